@@ -1,0 +1,48 @@
+# KELSO
+PYTHON_BASE ?= /usr/bin/python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+CORNERS := typ slow fast
+CORNER ?= typ
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all venv unit test loop corners oscillator model logic layout datasheet sweeps clean
+
+all: test
+
+$(VENV)/ready: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir -q -r requirements.txt
+	touch $@
+
+venv: $(VENV)/ready
+
+unit: venv
+	$(PYTHON) -m pytest -q tests
+
+test: unit
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+check-corner:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	  *) echo "unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
+
+loop: venv check-corner
+	signoff sim signoff/kelso.toml loop --corner $(CORNER)
+
+oscillator: venv check-corner
+	signoff sim signoff/kelso.toml oscillator --corner $(CORNER)
+
+corners: venv
+	$(MAKE) loop CORNER=slow
+	$(MAKE) loop CORNER=fast
+
+model logic layout datasheet sweeps:
+	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,3 @@
+* behavioural coil
+.subckt coil outp outn vss
+.ends coil

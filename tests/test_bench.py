@@ -1,0 +1,125 @@
+"""Tests of the bench script's figures and file handling."""
+
+import struct
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import kelso_bench  # noqa: E402
+from kelso import spice  # noqa: E402
+from kelso.spice import SimulationError  # noqa: E402
+
+VDD = 1.2
+
+
+def linear_table(step_ghz=0.015, kvco_ghz=0.1, top=2.6, narrow=None):
+    """f = top - code * step + kvco * (v - vhold); one code may tune over a narrower range."""
+    table = {}
+    for code in range(kelso_bench.CODES):
+        gain = kvco_ghz * (0.25 if code == narrow else 1.0)
+        for v in kelso_bench.window(VDD):
+            table[(code, v)] = top - code * step_ghz + gain * (v - VDD / 2)
+    return table
+
+
+def test_bank_figures_of_a_linear_bank():
+    figures = kelso_bench.bank_figures(linear_table(), VDD)
+    # the window spans 0.6 V, so each code tunes 60 MHz against a 15 MHz step: overlap (60 - 15) / 15
+    assert figures["overlap_pct"] == pytest.approx(300.0)
+    assert figures["top_ghz"] == pytest.approx(2.6 + 0.03)
+    assert figures["bottom_ghz"] == pytest.approx(2.6 - 31 * 0.015 - 0.03)
+    assert figures["largest_step_mhz"] == pytest.approx(15.0)
+
+
+@pytest.mark.parametrize("narrow", [3, 27])
+def test_bank_overlap_finds_the_worst_code_anywhere(narrow):
+    figures = kelso_bench.bank_figures(linear_table(narrow=narrow), VDD)
+    # a code tuning 15 MHz: its pair with the code above overlaps by (30 + 7.5 - 15) / 15
+    assert figures["overlap_pct"] == pytest.approx(100 * (0.03 + 0.0075 - 0.015) / 0.015)
+
+
+def test_bank_figures_refuse_codes_out_of_order():
+    table = linear_table(step_ghz=-0.015)
+    with pytest.raises(SimulationError):
+        kelso_bench.bank_figures(table, VDD)
+
+
+def test_kvco_at_hold_is_the_local_slope():
+    table = linear_table(kvco_ghz=0.12)
+    assert kelso_bench.kvco_at_hold(table, VDD, 5) == pytest.approx(120.0)
+
+
+def test_set_params_changes_only_named_values():
+    deck = "* t\n.param code=16 vctrl_set=0.6\n.param recode=3\nv1 a 0 {code}\n"
+    text = spice.set_params(deck, {"code": 7})
+    assert ".param code=7 vctrl_set=0.6" in text
+    assert ".param recode=3" in text
+
+
+def test_set_params_refuses_an_unknown_name():
+    with pytest.raises(SimulationError):
+        spice.set_params("* t\n.param code=1\n", {"vctrl": 0.3})
+
+
+def test_cell_text_swaps_one_cell():
+    netlist = ".subckt a x y\nr1 x y 1\n.ends a\n.subckt b x y\nr1 x y 2\n.ends b\n"
+    text = spice.cell_text(netlist, {"b": ".subckt b x y\nc1 x y 1p\n.ends b\n"})
+    assert "r1 x y 1" in text and "c1 x y 1p" in text and "r1 x y 2" not in text
+    with pytest.raises(SimulationError):
+        spice.cell_text(netlist, {"c": ".subckt c\n.ends c\n"})
+
+
+def test_environment_reports_what_is_missing(tmp_path):
+    with pytest.raises(SimulationError, match="SIGNOFF_HEADER"):
+        spice.Environment({"SIGNOFF_NETLIST": "x", "SIGNOFF_DIR": str(tmp_path),
+                           "SIGNOFF_VDD": "1.2", "SIGNOFF_CORNER": "typ"})
+    header = tmp_path / "h.spice"
+    header.write_text("* h\n")
+    with pytest.raises(SimulationError, match="not a number"):
+        spice.Environment({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(header),
+                           "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "typ", "SIGNOFF_CORNER": "typ"})
+
+
+def write_raw(path, names, rows, points=None):
+    header = ["Title: t", "Date: d", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {points if points is not None else len(rows)}",
+              "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    blob = ("\n".join(header) + "\nBinary:\n").encode()
+    blob += b"".join(struct.pack("<" + "d" * len(row), *row) for row in rows)
+    path.write_bytes(blob)
+
+
+def test_read_raw_gives_columns(tmp_path):
+    path = tmp_path / "a.raw"
+    write_raw(path, ["time", "v(a)"], [(0.0, 1.0), (1e-9, 2.0), (2e-9, 3.0)])
+    waves = spice.read_raw(path)
+    assert waves["time"][-1] == 2e-9
+    assert list(waves["v(a)"]) == [1.0, 2.0, 3.0]
+
+
+def test_read_raw_refuses_a_truncated_file(tmp_path):
+    path = tmp_path / "a.raw"
+    write_raw(path, ["time", "v(a)"], [(0.0, 1.0), (1e-9, 2.0)], points=5)
+    with pytest.raises(SimulationError, match="truncated"):
+        spice.read_raw(path)
+
+
+def test_read_raw_refuses_text_and_missing_files(tmp_path):
+    path = tmp_path / "a.raw"
+    path.write_text("Title: t\nValues:\n0 0\n")
+    with pytest.raises(SimulationError):
+        spice.read_raw(path)
+    with pytest.raises(SimulationError):
+        spice.read_raw(tmp_path / "none.raw")
+
+
+def test_run_cost_reads_the_statistics(tmp_path):
+    (tmp_path / "run.log").write_text("Transient timepoints = 1200\nTotal analysis time (seconds) = 3.6\n")
+    assert kelso_bench.run_cost(tmp_path) == (1200, 3.6)
+    (tmp_path / "run.log").write_text("nothing here\n")
+    with pytest.raises(SimulationError):
+        kelso_bench.run_cost(tmp_path)
