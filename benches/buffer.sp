@@ -2,16 +2,18 @@
 .include header.spice
 .include cells.spice
 .include stdcells.spice
-.param freq_ghz=2.44 amp=0.5 source_ohm=50 sweep=1
+.param freq_ghz=2.44 amp=0.5 source_ohm=50 sweep=1 ramp_ns=1
 
 .param period={1e-9/freq_ghz}
 .option method=trap
-.csparam per={period} half={vdd/2} amp={amp} sweep={sweep}
+.csparam per={period} half={vdd/2} amp={amp} sweep={sweep} rsource={source_ohm}
 
-* supplies, one per buffer
-vsup vdd 0 {vdd}
-vbufclk vddclk 0 {vdd}
-vbufdiv vdddiv 0 {vdd}
+* supplies, one per buffer, ramped from zero
+* Start from power-up, because the operating point cannot always resolve the divider's TSPC loops with its clock
+* at mid-rail.
+vsup vdd 0 pwl(0 0 {ramp_ns*1e-9} {vdd})
+vbufclk vddclk 0 pwl(0 0 {ramp_ns*1e-9} {vdd})
+vbufdiv vdddiv 0 pwl(0 0 {ramp_ns*1e-9} {vdd})
 
 * tank drive, amp is the differential peak
 vtankp srcp 0 sin({vdd/2} {amp/2} {freq_ghz*1e9})
@@ -39,25 +41,26 @@ xfbload fbbuf fb vdd 0 sg13g2_buf_2
 set num_threads=1
 * load the resistor model, since rppd needs r3_cmc
 pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
-let tstop = 30*per
+let tstop = 75*per
 let tstep = per/50
-let first = 15
+let first = 1
 let count = 10
+let settle = 60*per
 tran $&tstep $&tstop
 
-* average duty of clkout over ten cycles
+* average duty of clkout over ten cycles, after 60 cycles of power-up
 let hightime = 0
 let ok = 1
 let n = first
 let edge.tr0 = -1
-meas tran edge.tr0 when v(clkout)=half rise=$&first
+meas tran edge.tr0 when v(clkout)=half rise=$&first td=$&settle
 let last = first + count
 let edge.tr1 = -1
-meas tran edge.tr1 when v(clkout)=half rise=$&last
+meas tran edge.tr1 when v(clkout)=half rise=$&last td=$&settle
 while n < last
   let edge.tr = -1
   let edge.tf = -1
-  meas tran edge.tr when v(clkout)=half rise=$&n
+  meas tran edge.tr when v(clkout)=half rise=$&n td=$&settle
   meas tran edge.tf when v(clkout)=half fall=1 td=$&edge.tr
   if edge.tr < 0 or edge.tf < 0
     let ok = 0
@@ -83,14 +86,25 @@ else
     let delay_ps = (edge.tr0 - edge.tz)*1e12
     echo "delay_ps = $&delay_ps"
   end
-  let edge.iclk = 0
-  let edge.idiv = 0
-  meas tran edge.iclk avg i(vbufclk) from=$&edge.tr0 to=$&edge.tr1
-  meas tran edge.idiv avg i(vbufdiv) from=$&edge.tr0 to=$&edge.tr1
-  let buffer_ma = -edge.iclk*1e3
-  let buffer_div_ma = -edge.idiv*1e3
+  let mean.iclk = 0
+  let mean.idiv = 0
+  meas tran mean.iclk avg i(vbufclk) from=$&edge.tr0 to=$&edge.tr1
+  meas tran mean.idiv avg i(vbufdiv) from=$&edge.tr0 to=$&edge.tr1
+  let buffer_ma = -mean.iclk*1e3
+  let buffer_div_ma = -mean.idiv*1e3
   echo "buffer_ma = $&buffer_ma"
   echo "buffer_div_ma = $&buffer_div_ma"
+  * input capacitance of one side of one buffer, current projected on the slope of the tank voltage
+  let slope = deriv(v(tankp))
+  let current = (v(srcp) - v(tankp))/rsource
+  let product = current*slope
+  let square = slope*slope
+  let mean.product = 0
+  let mean.square = 0
+  meas tran mean.product integ product from=$&edge.tr0 to=$&edge.tr1
+  meas tran mean.square integ square from=$&edge.tr0 to=$&edge.tr1
+  let input_ff = mean.product/mean.square/2*1e15
+  echo "input_ff = $&input_ff"
 end
 
 * lowest differential peak that keeps duty and period
@@ -103,20 +117,21 @@ if sweep > 0
       alterparam amp=$level
       reset
       tran $&tstep $&tstop
-      let first = 15
+      let first = 1
       let count = 10
+      let settle = 60*per
       let last = first + count
       let hightime = 0
       let ok = 1
       let n = first
       let edge.tr0 = -1
       let edge.tr1 = -1
-      meas tran edge.tr0 when v(clkout)=half rise=$&first
-      meas tran edge.tr1 when v(clkout)=half rise=$&last
+      meas tran edge.tr0 when v(clkout)=half rise=$&first td=$&settle
+      meas tran edge.tr1 when v(clkout)=half rise=$&last td=$&settle
       while n < last
         let edge.tr = -1
         let edge.tf = -1
-        meas tran edge.tr when v(clkout)=half rise=$&n
+        meas tran edge.tr when v(clkout)=half rise=$&n td=$&settle
         meas tran edge.tf when v(clkout)=half fall=1 td=$&edge.tr
         if edge.tr < 0 or edge.tf < 0
           let ok = 0

@@ -2,7 +2,7 @@
 .include header.spice
 .include cells.spice
 .include stdcells.spice
-.param freq_ghz=2.40 ratio=14 amp=0.5 source_ohm=50 periods=9
+.param freq_ghz=2.40 ratio=14 amp=0.5 source_ohm=50 periods=9 ramp_ns=1
 
 .param period={1e-9/freq_ghz}
 .param bit3={floor(ratio/8)} bit2={floor(ratio/4)-2*floor(ratio/8)}
@@ -10,10 +10,12 @@
 .option method=trap
 .csparam per={period} half={vdd/2} ratio={ratio} periods={periods}
 
-* supplies
-vsup vdd 0 {vdd}
-vbufdiv vddbuf 0 {vdd}
-vdiv vdddiv 0 {vdd}
+* supplies, ramped from zero
+* Start from power-up so that the divider must find its count with no reset, and so that the operating point
+* does not have to resolve the TSPC loops with the clock at mid-rail.
+vsup vdd 0 pwl(0 0 {ramp_ns*1e-9} {vdd})
+vbufdiv vddbuf 0 pwl(0 0 {ramp_ns*1e-9} {vdd})
+vdiv vdddiv 0 pwl(0 0 {ramp_ns*1e-9} {vdd})
 
 * tank drive, amp is the differential peak
 vtankp srcp 0 sin({vdd/2} {amp/2} {freq_ghz*1e9})
@@ -44,15 +46,16 @@ set num_threads=1
 * load the resistor model, since rppd needs r3_cmc
 pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
 let divisor = ratio + 16
-let tstop = (periods + 2.5)*divisor*per
+let tstop = (periods + 4.5)*divisor*per
 let tstep = per/50
 tran $&tstep $&tstop
 
-* average fb period from the second rise
-let last = periods + 2
+* average fb period from the fourth rise, after the power-up transient
+let first = 4
+let last = first + periods
 let edge.t0 = -1
 let edge.t1 = -1
-meas tran edge.t0 when v(fb)=half rise=2
+meas tran edge.t0 when v(fb)=half rise=$&first
 meas tran edge.t1 when v(fb)=half rise=$&last
 if edge.t0 < 0 or edge.t1 < 0
   echo "measurement failed: fb edges"
@@ -63,7 +66,7 @@ else
   * spread of single periods
   let shortest = 1e9
   let longest = 0
-  let n = 2
+  let n = first
   while n < last
     let edge.ta = -1
     let edge.tb = -1
@@ -110,9 +113,9 @@ else
     let fb_delay_ps = (edge.tfb - edge.tz)*1e12
     echo "fb_delay_ps = $&fb_delay_ps"
   end
-  let edge.idiv = 0
-  meas tran edge.idiv avg i(vdiv) from=$&edge.t0 to=$&edge.t1
-  let divider_ma = -edge.idiv*1e3
+  let mean.idiv = 0
+  meas tran mean.idiv avg i(vdiv) from=$&edge.t0 to=$&edge.t1
+  let divider_ma = -mean.idiv*1e3
   echo "divider_ma = $&divider_ma"
 end
 .endc

@@ -7,7 +7,6 @@ vout out 0 dc {vdd/2} ac 1
 xfilter out vc1 0 filter
 
 .control
-pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
 
 * fit the series branch and the shunt capacitor at a high frequency
 ac lin 1 200meg 200meg

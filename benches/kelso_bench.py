@@ -20,10 +20,12 @@ REF_PERIOD = 12.5e-9
 CODES = 32
 WINDOW_MARGIN = 0.3
 KVCO_DELTA = 0.05
-RELEASE_NS = 80
-SETTLE_NS = 1200
+RELEASE_NS = 30
+SETTLE_NS = 700
 MEASURE_CYCLES = 40
 PHASE_STEP_NS = 0.2
+PHASE_RUN_CYCLES = 4
+PRESET_TOLERANCE_PPM = 200
 CHANNELS = {"2.40": (2.40, 14), "2.48": (2.48, 15)}
 
 
@@ -171,34 +173,51 @@ def run_cost(folder):
     return int(points.group(1)), float(seconds.group(1))
 
 
-def loop_mode(env):
+def loop_mode(env, given=None):
     started = clock.monotonic()
     target, ratio = CHANNELS["2.40"]
     oscillator = Oscillator(env)
-    progress(f"loop: searching the code for {target} GHz at VHOLD")
-    code, vctrl, kvco = preset(env, oscillator, target)
+    if given:
+        code, vctrl, kvco = int(given[0]), float(given[1]), float("nan")
+    else:
+        progress(f"loop: searching the code for {target} GHz at VHOLD")
+        code, vctrl, kvco = preset(env, oscillator, target)
     progress(f"loop: code {code}, VCTRL {vctrl:.4f} V, Kvco {kvco:.1f} MHz/V")
     figure("preset_code", code)
     figure("preset_vctrl_v", vctrl)
-    figure("preset_kvco_mhz_per_v", kvco)
+    if np.isfinite(kvco):
+        figure("preset_kvco_mhz_per_v", kvco)
     params = {"code": code, "vctrl_preset": f"{vctrl:.5f}", "ratio": ratio, "release_ns": RELEASE_NS}
 
     progress("loop: first run up to the release, to find the divider's phase")
     first = env.folder / "loop_phase"
-    stop = RELEASE_NS + 4 * REF_PERIOD * 1e9
-    run(env, first, "loop.sp", {**params, "stop_ns": f"{stop:.1f}", "ref_delay_ns": 5}, "phase run", progress)
+    # keep the pump disabled through the whole phase run, so the divider runs free
+    phase_stop = RELEASE_NS + PHASE_RUN_CYCLES * REF_PERIOD * 1e9
+    run(env, first, "loop.sp", {**params, "stop_ns": f"{phase_stop:.1f}", "release_ns": f"{2 * phase_stop:.1f}",
+                                "ref_delay_ns": 5}, "phase run", progress)
     waves, _ = loop_waves(first)
     ref_edges = edges(waves, "v(ref)", env.vdd)
     fb_edges = edges(waves, "v(fb)", env.vdd)
     release = RELEASE_NS * 1e-9
-    after = fb_edges[fb_edges > release + 1e-9]
-    if after.size < 2 or ref_edges.size < 2:
-        raise SimulationError("the divider gave fewer than two edges after the release in the phase run")
+    if fb_edges.size < 4 or ref_edges.size < 2:
+        raise SimulationError("the divider gave fewer than four edges in the phase run")
+    period = np.diff(fb_edges[-4:]).mean()
+    following = fb_edges[-1] - period * np.floor((fb_edges[-1] - release - 2e-9) / period)
+    preset_ppm = (period / REF_PERIOD - 1) * 1e6
+    figure("preset_error_ppm", preset_ppm)
+    progress(f"loop: feedback period off by {preset_ppm:.0f} ppm at the preset")
+
+    # Correct VCTRL for what the loop deck's oscillator shows, and move the predicted edge
+    # as the shorter or longer periods since time zero move it.
+    if abs(preset_ppm) > PRESET_TOLERANCE_PPM and np.isfinite(kvco):
+        vctrl += preset_ppm * 1e-6 * target * 1e3 / kvco
+        following -= following * (1 - REF_PERIOD / period)
+        params["vctrl_preset"] = f"{vctrl:.5f}"
+        figure("corrected_vctrl_v", vctrl)
+        progress(f"loop: VCTRL corrected to {vctrl:.4f} V")
     buffer_delay = (ref_edges[0] - 5e-9) % REF_PERIOD
-    target_ref = after[0] - PHASE_STEP_NS * 1e-9
-    delay = (target_ref - buffer_delay) % REF_PERIOD
-    preset_ppm = (np.diff(after).mean() / REF_PERIOD - 1) * 1e6
-    progress(f"loop: feedback period off by {preset_ppm:.0f} ppm at the preset, reference delay {delay * 1e9:.3f} ns")
+    delay = (following - PHASE_STEP_NS * 1e-9 - buffer_delay) % REF_PERIOD
+    progress(f"loop: reference delay {delay * 1e9:.3f} ns")
 
     stop = RELEASE_NS + SETTLE_NS + (MEASURE_CYCLES + 1) * REF_PERIOD * 1e9
     progress(f"loop: whole transistor deck to {stop:.0f} ns")
@@ -240,12 +259,17 @@ def main(argv=None):
     parser.add_argument("mode", choices=sorted(MODES))
     parser.add_argument("--behavioural", metavar="DIR",
                         help="replace the cells that DIR holds with its stand-ins (development only)")
+    parser.add_argument("--preset", nargs=2, metavar=("CODE", "VCTRL"),
+                        help="loop mode: start from this code and VCTRL without the search (development only)")
     args = parser.parse_args(argv)
     try:
         env = Environment()
         if args.behavioural:
             env.replace_cells(args.behavioural)
-        MODES[args.mode](env)
+        if args.preset:
+            loop_mode(env, args.preset)
+        else:
+            MODES[args.mode](env)
     except (SimulationError, measure.MeasureError) as error:
         print(f"kelso_bench {args.mode}: FAILED: {error}", file=sys.stderr, flush=True)
         return 1

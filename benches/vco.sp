@@ -3,7 +3,8 @@
 .include cells.spice
 .include stdcells.spice
 .param code=16 vctrl_set=0.6
-.param tclassb=0.2n tclassc=2n tclassboff=3.5n tsettle=6.5n tstop=11.5n
+.param tclassb=0.2n tclassc=2n tclassboff=3.5n tsettle=6.5n tstop=12n
+.csparam tclassboff={tclassboff} tsettle={tsettle} tstop={tstop}
 
 * decode the code into bit levels
 .param bit4={floor(code/16)} bit3={floor(code/8)-2*floor(code/16)} bit2={floor(code/4)-2*floor(code/8)}
@@ -18,8 +19,8 @@ ireference ibias 0 50u
 vhold vhold 0 {vdd/2}
 vcontrol vctrl 0 {vctrl_set}
 
-* varactor gate bias from a replica unit at 1 uA
-ireplica vdd vvar 1u
+* varactor gate bias from a replica unit at 10 uA
+ireplica vdd vvar 10u
 xreplica vvar vvar vhold 0 sg13_lv_nmos w=2u l=0.25u rfmode=1
 
 * enables through kit buffers, 80 ps edges
@@ -47,45 +48,62 @@ xbank outp outn bank4 bank3 bank2 bank1 bank0 vdd 0 bank
 xvaractor outp outn vctrl vvar 0 varactor
 xcoil outp outn 0 coil
 
-* two buffer inputs on each side until the buffer exists
-xloadp outp 0 cparasitic c=50f
-xloadn outn 0 cparasitic c=50f
+* output and divider buffers with their loads
+xbufout outp outn clkout vdd 0 buffer
+xwireclk clkout 0 cparasitic c=300f
+xadc adcclk clkout vdd 0 sg13g2_buf_8
+xbufdiv outp outn divclk vdd 0 buffer
+xdivin divin divclk vdd 0 sg13g2_buf_2
 
-* kick the tank so the start does not wait on numerical noise
-.ic v(outp)=0.7 v(outn)=0.5
+* tank wires
+xwirep outp 0 cparasitic c=8f
+xwiren outn 0 cparasitic c=8f
+
+* Kick the tank so the start does not wait on numerical noise. The 20 mV across the coil
+* holds about 6 mA in it at the operating point, which rings up to 0.2 V.
+.ic v(outp)=0.56 v(outn)=0.54
 
 * Loosen reltol to 3e-3, which moves the frequency by under 0.5 MHz and saves a third of the run.
 .option method=trap reltol=3e-3
 .control
 pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
 pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
-* The window times below follow tclassboff, tsettle and tstop on the .param line.
-tran 8p 11.5n 0 8p
+tran 8p $&tstop 0 8p
+
+* resample on an even 8 ps grid, so that means are time averages
 let vd = v(outp)-v(outn)
+let icore = -i(vcore)
+linearize vd icore
+let settled = time ge tsettle
 
 * amplitude with both pairs on, just before the class-B pair is released
-meas tran classbmax max vd from=2.5n to=3.5n
-meas tran classbmin min vd from=2.5n to=3.5n
-let amplitude_classb = (classbmax-classbmin)/2
-
-* ten cycles after settling
-let tfirst = -1
-let tlast = -1
-meas tran tfirst when vd=0 rise=1 from=6.5n
-meas tran tlast when vd=0 rise=11 from=6.5n
-meas tran vmax max vd from=6.5n to=11.5n
-meas tran vmin min vd from=6.5n to=11.5n
-let amplitude = (vmax-vmin)/2
+let before = (time ge tclassboff-1e-9) and (time le tclassboff)
+let amplitude_classb = (vecmax(vd*before-10*(1-before))-vecmin(vd*before+10*(1-before)))/2
 echo "amplitude_classb_v = $&amplitude_classb"
+
+* amplitude after settling
+let amplitude = (vecmax(vd*settled-10*(1-settled))-vecmin(vd*settled+10*(1-settled)))/2
 echo "amplitude_v = $&amplitude"
-if tlast > tfirst
-  if tfirst > 0
-    let freq = 10/(tlast-tfirst)/1e9
-    meas tran icore avg i(vcore) from=$&tfirst to=$&tlast
-    let supply = -icore*1e3
-    echo "freq_ghz = $&freq"
-    echo "supply_ma = $&supply"
-  end
+
+* rising zero crossings of the difference after settling, interpolated
+let last = length(time)-1
+let t0 = time[0,last-1]
+let t1 = time[1,last]
+let v0 = vd[0,last-1]
+let v1 = vd[1,last]
+let rising = (v0 lt 0) and (v1 ge 0) and (t0 ge tsettle)
+let crossing = t0-v0*(t1-t0)/(v1-v0+1e-12*(1-rising))
+let count = mean(rising)*length(rising)
+let tfirst = vecmin(crossing*rising+(1-rising))
+let tlast = vecmax(crossing*rising)
+
+* frequency and supply over whole cycles, reported only with ten or more of them
+if count ge 11
+  let freq = (count-1)/(tlast-tfirst)/1e9
+  let window = (time ge tfirst) and (time le tlast)
+  let supply = mean(icore*window)/mean(window)*1e3
+  echo "freq_ghz = $&freq"
+  echo "supply_ma = $&supply"
 end
 .endc
 .end

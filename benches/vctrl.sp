@@ -4,8 +4,8 @@
 .include stdcells.spice
 .include pll.sp
 
-.param code=16 ratio=14 probe_mv=10 probe_mhz=200 settle_ns=15 cycles=4 kick=0.1
-.param classc_on_ns=2 classb_off_ns=4
+.param code=16 ratio=14 probe_mv=10 probe_mhz=200 settle_ns=15 cycles=4 kick=0.01
+.param classc_on_ns=2 classb_off_ns=3.5 tank_cm=0.55
 .param b4={floor(code/16)} b3={floor(code/8)-2*floor(code/16)} b2={floor(code/4)-2*floor(code/8)}
 .param b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
 .param r3={floor(ratio/8)} r2={floor(ratio/4)-2*floor(ratio/8)} r1={floor(ratio/2)-2*floor(ratio/4)}
@@ -56,7 +56,8 @@ xpll ref clkout fb vctrl bank4 bank3 bank2 bank1 bank0 ratio3 ratio2 ratio1 rati
 xclkwire clkout 0 cparasitic c=300f
 xadc adc_clock clkout vdd 0 sg13g2_buf_8
 
-.ic v(xpll.outp)={vdd/2+kick} v(xpll.outn)={vdd/2-kick}
+* Hold both buffer outputs low for the operating point, as in the loop bench.
+.ic v(xpll.outp)={tank_cm+kick} v(xpll.outn)={tank_cm-kick} v(xpll.divclk)=0 v(clkout)=0
 .option method=trap klu
 .tran 8p {settle_ns*1n+cycles/(probe_mhz*1meg)} 0 8p
 

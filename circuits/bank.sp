@@ -8,10 +8,11 @@ xinvert2 bankb2 bank2 vdd vss sg13g2_inv_1
 xinvert1 bankb1 bank1 vdd vss sg13g2_inv_1
 xinvert0 bankb0 bank0 vdd vss sg13g2_inv_1
 
-* fixed part of the tank capacitance
-xfixed outp outn cap_cmim w=30.2u l=30.2u
+* fixed part of the tank
+* 1.3 pF centres the band between the slow and fast corners
+xfixed outp outn cap_cmim w=29.5u l=29.5u
 
-* bit 4, 16 unit pairs
+* bit 4, 16 unit pairs of 44 fF
 xunit4p0 outp nodep4 cap_cmim w=5.4u l=5.4u
 xunit4n0 outn noden4 cap_cmim w=5.4u l=5.4u
 xunit4p1 outp nodep4 cap_cmim w=5.4u l=5.4u
@@ -44,9 +45,10 @@ xunit4p14 outp nodep4 cap_cmim w=5.4u l=5.4u
 xunit4n14 outn noden4 cap_cmim w=5.4u l=5.4u
 xunit4p15 outp nodep4 cap_cmim w=5.4u l=5.4u
 xunit4n15 outn noden4 cap_cmim w=5.4u l=5.4u
-* switch of 5.5u per unit pair
+* 5.5u per unit pair, Q about 75 with all bits on and an off state near 8% of the on cap
 xswitch4 nodep4 bank4 noden4 vss sg13_lv_nmos w=88u l=0.13u ng=16
-* node bias to ground when on and to vdd when off
+* Bias the switch nodes to vdd when off, so the junctions stay reverse biased under the swing.
+* 42 kOhm keeps the off-state Q near 300.
 xbiasp4 nodep4 bankb4 vss rppd w=0.5u l=80u
 xbiasn4 noden4 bankb4 vss rppd w=0.5u l=80u
 
@@ -67,9 +69,8 @@ xunit3p6 outp nodep3 cap_cmim w=5.4u l=5.4u
 xunit3n6 outn noden3 cap_cmim w=5.4u l=5.4u
 xunit3p7 outp nodep3 cap_cmim w=5.4u l=5.4u
 xunit3n7 outn noden3 cap_cmim w=5.4u l=5.4u
-* switch of 5.5u per unit pair
+* 5.5u per unit pair
 xswitch3 nodep3 bank3 noden3 vss sg13_lv_nmos w=44u l=0.13u ng=8
-* node bias to ground when on and to vdd when off
 xbiasp3 nodep3 bankb3 vss rppd w=0.5u l=80u
 xbiasn3 noden3 bankb3 vss rppd w=0.5u l=80u
 
@@ -82,9 +83,8 @@ xunit2p2 outp nodep2 cap_cmim w=5.4u l=5.4u
 xunit2n2 outn noden2 cap_cmim w=5.4u l=5.4u
 xunit2p3 outp nodep2 cap_cmim w=5.4u l=5.4u
 xunit2n3 outn noden2 cap_cmim w=5.4u l=5.4u
-* switch of 5.5u per unit pair
+* 5.5u per unit pair
 xswitch2 nodep2 bank2 noden2 vss sg13_lv_nmos w=22u l=0.13u ng=4
-* node bias to ground when on and to vdd when off
 xbiasp2 nodep2 bankb2 vss rppd w=0.5u l=80u
 xbiasn2 noden2 bankb2 vss rppd w=0.5u l=80u
 
@@ -93,18 +93,16 @@ xunit1p0 outp nodep1 cap_cmim w=5.4u l=5.4u
 xunit1n0 outn noden1 cap_cmim w=5.4u l=5.4u
 xunit1p1 outp nodep1 cap_cmim w=5.4u l=5.4u
 xunit1n1 outn noden1 cap_cmim w=5.4u l=5.4u
-* switch of 5.5u per unit pair
+* 5.5u per unit pair
 xswitch1 nodep1 bank1 noden1 vss sg13_lv_nmos w=11u l=0.13u ng=2
-* node bias to ground when on and to vdd when off
 xbiasp1 nodep1 bankb1 vss rppd w=0.5u l=80u
 xbiasn1 noden1 bankb1 vss rppd w=0.5u l=80u
 
-* bit 0, 1 unit pairs
+* bit 0, 1 unit pair
 xunit0p0 outp nodep0 cap_cmim w=5.4u l=5.4u
 xunit0n0 outn noden0 cap_cmim w=5.4u l=5.4u
-* switch of 5.5u per unit pair
+* 5.5u per unit pair
 xswitch0 nodep0 bank0 noden0 vss sg13_lv_nmos w=5.5u l=0.13u ng=1
-* node bias to ground when on and to vdd when off
 xbiasp0 nodep0 bankb0 vss rppd w=0.5u l=80u
 xbiasn0 noden0 bankb0 vss rppd w=0.5u l=80u
 .ends bank

@@ -8,5 +8,6 @@ xcell2 out1 mod3 ratio2 mod2 out2 vdd vss div23
 xcell3 out2 vdd ratio3 mod3 out3 vdd vss div23
 
 * drive detector
+* kit buffer keeps the detector wire off the last cell
 xfb fb out3 vdd vss sg13g2_buf_2
 .ends divider

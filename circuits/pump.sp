@@ -9,7 +9,7 @@ xdn_on dn_on dnb enable_b vdd vss sg13g2_nor2_2
 xdn_off dn_off dn enable vdd vss sg13g2_nand2_2
 
 * reference diode, holds the ibias port at 100 uA
-* w=40u l=1u: 0.1 V overdrive leaves headroom for the up source
+* 0.1 V overdrive leaves headroom for the up source
 xref_diode ibias ibias vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 
 * up source, ten reference units for 1.0 mA
@@ -26,27 +26,28 @@ xup_source10 source_p ibias vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 
 * copy the reference into the down diode
 xdown_copy bias_n ibias vdd vdd sg13_lv_pmos w=40u l=1u ng=4
-* w=10u l=1u per 100 uA unit
-xdown_diode bias_n bias_n vss vss sg13_lv_nmos w=10u l=1u ng=2
+* w=20u l=1u per 100 uA unit, low overdrive for the 0.3 V floor
+xdown_diode bias_n bias_n vss vss sg13_lv_nmos w=20u l=1u ng=4
 
-* down sink, nine fixed units and one trimmed unit
-xdown_sink1 source_n bias_n vss vss sg13_lv_nmos w=10u l=1u ng=2
-xdown_sink2 source_n bias_n vss vss sg13_lv_nmos w=10u l=1u ng=2
-xdown_sink3 source_n bias_n vss vss sg13_lv_nmos w=10u l=1u ng=2
-xdown_sink4 source_n bias_n vss vss sg13_lv_nmos w=10u l=1u ng=2
-xdown_sink5 source_n bias_n vss vss sg13_lv_nmos w=10u l=1u ng=2
-xdown_sink6 source_n bias_n vss vss sg13_lv_nmos w=10u l=1u ng=2
-xdown_sink7 source_n bias_n vss vss sg13_lv_nmos w=10u l=1u ng=2
-xdown_sink8 source_n bias_n vss vss sg13_lv_nmos w=10u l=1u ng=2
-xdown_sink9 source_n bias_n vss vss sg13_lv_nmos w=10u l=1u ng=2
-xdown_trim source_n trim vss vss sg13_lv_nmos w=10u l=1u ng=2
+* down sink, eight fixed units and two trimmed units for a 20% trim range
+* Mirror mismatch is trimmed out with the rest, so these sizes are set by headroom.
+xdown_sink1 source_n bias_n vss vss sg13_lv_nmos w=20u l=1u ng=4
+xdown_sink2 source_n bias_n vss vss sg13_lv_nmos w=20u l=1u ng=4
+xdown_sink3 source_n bias_n vss vss sg13_lv_nmos w=20u l=1u ng=4
+xdown_sink4 source_n bias_n vss vss sg13_lv_nmos w=20u l=1u ng=4
+xdown_sink5 source_n bias_n vss vss sg13_lv_nmos w=20u l=1u ng=4
+xdown_sink6 source_n bias_n vss vss sg13_lv_nmos w=20u l=1u ng=4
+xdown_sink7 source_n bias_n vss vss sg13_lv_nmos w=20u l=1u ng=4
+xdown_sink8 source_n bias_n vss vss sg13_lv_nmos w=20u l=1u ng=4
+xdown_trim1 source_n trim vss vss sg13_lv_nmos w=20u l=1u ng=4
+xdown_trim2 source_n trim vss vss sg13_lv_nmos w=20u l=1u ng=4
 
 * steering switches, l=0.13u for speed
-* w=20u keeps the up switch drop near 50 mV at the top of the window
-xup_out out up_off source_p vdd sg13_lv_pmos w=20u l=0.13u ng=4
-xup_dummy dummy up_on source_p vdd sg13_lv_pmos w=20u l=0.13u ng=4
-xdown_out out dn_on source_n vss sg13_lv_nmos w=8u l=0.13u ng=2
-xdown_dummy dummy dn_off source_n vss sg13_lv_nmos w=8u l=0.13u ng=2
+* w=40u keeps the up switch drop near 70 mV at the top of the window, slow corner
+xup_out out up_off source_p vdd sg13_lv_pmos w=40u l=0.13u ng=8
+xup_dummy dummy up_on source_p vdd sg13_lv_pmos w=40u l=0.13u ng=8
+xdown_out out dn_on source_n vss sg13_lv_nmos w=20u l=0.13u ng=4
+xdown_dummy dummy dn_off source_n vss sg13_lv_nmos w=20u l=0.13u ng=4
 
 * dummy node reservoir, 2 pF
 xdummy_cap dummy vss cap_cmim w=36.5u l=36.5u
@@ -60,7 +61,7 @@ xamp_copy amp_bias ibias vdd vdd sg13_lv_pmos w=1u l=2.5u
 xamp_diode amp_bias amp_bias vss vss sg13_lv_nmos w=1u l=2u
 xamp_tail tail amp_bias vss vss sg13_lv_nmos w=1u l=2u
 
-* cascode gate, 5 uA through 40 kOhm puts the folding nodes 0.2 V below vdd
+* cascode gate, 5 uA through about 60 kOhm holds the folding nodes 0.3 V below vdd
 xcascode_sink cascode_gate amp_bias vss vss sg13_lv_nmos w=5u l=2u
 xcascode_diode cascode_gate cascode_gate cascode_top vdd sg13_lv_pmos w=10u l=1u
 xcascode_res vdd cascode_top vss rppd w=0.5u l=77u
@@ -79,10 +80,11 @@ xamp_mirror_out trim mirror vss vss sg13_lv_nmos w=1u l=2u
 xtrim_cap trim vss cap_cmim w=44.7u l=44.7u
 
 * hold switches to the hold voltage
+* NMOS 20u carries the settling of C1, the PMOS has little overdrive at mid supply
 xhold_inv hold_b hold vdd vss sg13g2_inv_1
 xhold_out_n out hold vhold vss sg13_lv_nmos w=10u l=0.13u ng=2
 xhold_out_p out hold_b vhold vdd sg13_lv_pmos w=20u l=0.13u ng=4
-xhold_c1_n vc1 hold vhold vss sg13_lv_nmos w=10u l=0.13u ng=2
+xhold_c1_n vc1 hold vhold vss sg13_lv_nmos w=20u l=0.13u ng=4
 xhold_c1_p vc1 hold_b vhold vdd sg13_lv_pmos w=20u l=0.13u ng=4
 
 .ends pump

@@ -134,3 +134,15 @@ def test_garbled_waveforms_fail(time, values):
 def test_unknown_edge_fails():
     with pytest.raises(MeasureError):
         measure.crossings([0.0, 1.0], [0.0, 1.0], 0.5, "both")
+
+
+def test_lock_ppm_is_not_ruled_by_one_late_end_edge():
+    fb = np.arange(41) * 12.5e-9
+    fb[-1] += 2e-12
+    # end points alone would read 4 ppm; the fit spreads the one edge over the window
+    assert measure.lock_ppm(fb, 12.5e-9, 40) < 1.5
+
+
+def test_lock_ppm_refuses_too_few_edges():
+    with pytest.raises(MeasureError):
+        measure.lock_ppm(np.arange(10) * 12.5e-9, 12.5e-9, 40)

@@ -72,11 +72,21 @@ def phase_errors(ref_edges, fb_edges):
 
 
 def lock_ppm(fb_edges, ref_period, cycles=40):
-    """Frequency error of the divided clock over its last cycles periods, in ppm (magnitude)."""
+    """Frequency error of the divided clock over its last cycles periods, in ppm (magnitude).
+
+    The period is the least-squares slope of edge time against edge count, so
+    that the jitter of the two end edges does not dominate the figure.
+    """
     if ref_period <= 0:
         raise MeasureError("reference period must be positive")
-    measured = frequency(fb_edges, cycles)
-    return abs(measured * ref_period - 1.0) * 1e6
+    edges = np.asarray(fb_edges, dtype=float)
+    if cycles < 2 or edges.size < cycles + 1:
+        raise MeasureError(f"{cycles} periods asked, {edges.size} edges found")
+    window = edges[-cycles - 1:]
+    if np.any(np.diff(window) <= 0):
+        raise MeasureError("edge times must increase")
+    period = np.polyfit(np.arange(window.size), window, 1)[0]
+    return abs(period / ref_period - 1.0) * 1e6
 
 
 def settling_time(times, errors, start, band):

@@ -1,0 +1,78 @@
+* bias bench
+.include header.spice
+.include cells.spice
+.include stdcells.spice
+.param tenable=100n thold=1u vstart=0.3
+
+* supplies, the bias block on its own
+vsupply vdd 0 {vdd}
+vsupply_bias vdd_bias 0 {vdd}
+
+* enable and hold through kit buffers
+venable enable_source 0 pwl(0 0 {tenable} 0 {tenable+80p} {vdd})
+vhold_drive hold_source 0 pwl(0 0 {thold} 0 {thold+80p} {vdd})
+xenable_buf enable enable_source vdd 0 sg13g2_buf_2
+xhold_buf hold hold_source vdd 0 sg13g2_buf_2
+
+xbias vdd_bias 0 enable ibias_pump ibias_vco vhold vvar bias
+
+* pump as the load of the pump reference and the hold voltage, idle and disabled
+vsense_pump ibias_pump pump_port 0
+xpump 0 vdd 0 vdd 0 hold vhold pump_port vctrl vc1 vdd 0 pump
+xfilter vctrl vc1 0 filter
+xwire_vctrl vctrl 0 cparasitic c=5f
+
+* oscillator reference diode as the load of the oscillator bias
+vsense_vco ibias_vco vco_port 0
+xvco_diode vco_port vco_port vdd vdd sg13_lv_pmos w=10u l=0.5u
+xvco_copy vco_copy vco_port vdd vdd sg13_lv_pmos w=10u l=0.5u
+vvco_copy vco_copy 0 {vdd/2}
+
+* varactor gates on vvar, tank nodes at their rest voltage
+vtank tank 0 {vdd/2}
+xvaractor tank tank vctrl vvar 0 varactor
+
+* hold C1 away from the hold voltage until just before hold
+vprecharge precharge 0 {vstart}
+vprecharge_control precharge_on 0 pwl(0 1 {thold-100n} 1 {thold-99n} 0)
+sprecharge vc1 precharge precharge_on 0 precharge_switch
+.model precharge_switch sw vt=0.5 vh=0.1 ron=100 roff=1e12
+
+.option method=trap
+.control
+tran 100p 2u
+
+* read the settled outputs before the hold switches close
+meas tran m.ibias_pump_ua avg i(vsense_pump) from=0.8u to=0.95u
+meas tran m.ibias_vco_ua avg i(vsense_vco) from=0.8u to=0.95u
+meas tran m.vhold_v avg v(vhold) from=0.8u to=0.95u
+meas tran m.vvar_v avg v(vvar) from=0.8u to=0.95u
+let supply_power = -v(vdd_bias)*i(vsupply_bias)
+meas tran m.pbias avg supply_power from=0.8u to=0.95u
+let ibias_pump_ua = -m.ibias_pump_ua*1e6
+let ibias_vco_ua = -m.ibias_vco_ua*1e6
+let bias_mw = m.pbias*1e3
+
+* time vvar and vhold into 10 mV of their settled values
+let vvar_error = abs(v(vvar) - m.vvar_v)
+let vhold_error = abs(v(vhold) - m.vhold_v)
+meas tran m.vvar_settled when vvar_error=0.01 cross=last from=100n to=0.95u
+meas tran m.vhold_settled when vhold_error=0.01 cross=last from=100n to=0.95u
+let settle_ns = (m.vvar_settled - 100e-9)*1e9
+let vhold_settle_ns = (m.vhold_settled - 100e-9)*1e9
+
+* time C1 into 1 percent of the hold voltage after hold
+let c1_error = abs(v(vc1) - v(vhold))
+meas tran m.c1_settled when c1_error=3m cross=last from=1u to=2u
+let hold_settle_ns = (m.c1_settled - 1e-6)*1e9
+
+echo "ibias_pump_ua = $&ibias_pump_ua"
+echo "ibias_vco_ua = $&ibias_vco_ua"
+echo "vhold_v = $&m.vhold_v"
+echo "vvar_v = $&m.vvar_v"
+echo "settle_ns = $&settle_ns"
+echo "vhold_settle_ns = $&vhold_settle_ns"
+echo "hold_settle_ns = $&hold_settle_ns"
+echo "bias_mw = $&bias_mw"
+.endc
+.end
