@@ -67,8 +67,9 @@ xadc adc_clock clkout vdd 0 sg13g2_buf_8
 + v(xpll.divclk)=0 v(clkout)=0
 
 * Loosen reltol to 2e-3, which the loop absorbs as a small frequency offset and which
-* saves about a third of the run.
-.option method=trap klu reltol=2e-3
+* saves about a third of the run. The 1 TOhm shunts give the transistors' internal noise
+* nodes a DC path, without which the operating point finds a singular matrix.
+.option method=trap klu reltol=2e-3 rshunt=1e12
 .tran {step_ps*1p} {stop_ns*1n} 0 {step_ps*1p}
 
 .control

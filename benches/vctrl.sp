@@ -58,7 +58,8 @@ xadc adc_clock clkout vdd 0 sg13g2_buf_8
 
 * Hold both buffer outputs low for the operating point, as in the loop bench.
 .ic v(xpll.outp)={tank_cm+kick} v(xpll.outn)={tank_cm-kick} v(xpll.divclk)=0 v(clkout)=0
-.option method=trap klu
+* The 1 TOhm shunts give the transistors' internal noise nodes a DC path, as in the loop bench.
+.option method=trap klu rshunt=1e12
 .tran 8p {settle_ns*1n+cycles/(probe_mhz*1meg)} 0 8p
 
 .csparam probe_mv={probe_mv} probe_mhz={probe_mhz} settle_ns={settle_ns} cycles={cycles}
