@@ -21,11 +21,12 @@ CODES = 32
 WINDOW_MARGIN = 0.3
 KVCO_DELTA = 0.05
 RELEASE_NS = 30
-SETTLE_NS = 700
+SETTLE_NS = 1000
 MEASURE_CYCLES = 40
-PHASE_STEP_NS = 0.2
+PHASE_STEP_NS = 0.15
 PHASE_RUN_CYCLES = 4
 PRESET_TOLERANCE_PPM = 200
+PRESET_NUDGES_V = (0.0, 0.005, -0.005)
 CHANNELS = {"2.40": (2.40, 14), "2.48": (2.48, 15)}
 
 
@@ -173,6 +174,41 @@ def run_cost(folder):
     return int(points.group(1)), float(seconds.group(1))
 
 
+def phase_run(env, params, name, label):
+    """Run the deck with the pump disabled and find the divider's phase at the release.
+
+    The operating point of the whole loop depends on the preset, so a failed one is
+    tried again with VCTRL moved by a few millivolts. Returns None when every try fails,
+    else the preset used, the feedback period, the first feedback edge after the release
+    and the delay of the reference buffer.
+    """
+    release = RELEASE_NS * 1e-9
+    stop = RELEASE_NS + PHASE_RUN_CYCLES * REF_PERIOD * 1e9
+    base = float(params["vctrl_preset"])
+    for attempt, nudge in enumerate(PRESET_NUDGES_V):
+        vctrl = base + nudge
+        folder = env.folder / f"{name}{attempt}"
+        progress(f"loop: {label} at VCTRL {vctrl:.4f} V, pump disabled")
+        try:
+            run(env, folder, "loop.sp", {**params, "vctrl_preset": f"{vctrl:.5f}", "stop_ns": f"{stop:.1f}",
+                                         "release_ns": f"{2 * stop:.1f}", "ref_delay_ns": 5}, label, progress)
+        except SimulationError as error:
+            if "operating point" not in str(error) and "op failed" not in str(error):
+                raise
+            progress(f"loop: no operating point at VCTRL {vctrl:.4f} V")
+            continue
+        waves, _ = loop_waves(folder)
+        ref_edges = edges(waves, "v(ref)", env.vdd)
+        fb_edges = edges(waves, "v(fb)", env.vdd)
+        if fb_edges.size < 4 or ref_edges.size < 2:
+            raise SimulationError(f"the divider gave fewer than four edges in {folder}")
+        period = np.diff(fb_edges[-4:]).mean()
+        following = fb_edges[-1] - period * np.floor((fb_edges[-1] - release - 2e-9) / period)
+        buffer_delay = (ref_edges[0] - 5e-9) % REF_PERIOD
+        return vctrl, period, following, buffer_delay
+    return None
+
+
 def loop_mode(env, given=None):
     started = clock.monotonic()
     target, ratio = CHANNELS["2.40"]
@@ -188,44 +224,37 @@ def loop_mode(env, given=None):
     if np.isfinite(kvco):
         figure("preset_kvco_mhz_per_v", kvco)
     params = {"code": code, "vctrl_preset": f"{vctrl:.5f}", "ratio": ratio, "release_ns": RELEASE_NS}
-
-    progress("loop: first run up to the release, to find the divider's phase")
-    first = env.folder / "loop_phase"
-    # keep the pump disabled through the whole phase run, so the divider runs free
-    phase_stop = RELEASE_NS + PHASE_RUN_CYCLES * REF_PERIOD * 1e9
-    run(env, first, "loop.sp", {**params, "stop_ns": f"{phase_stop:.1f}", "release_ns": f"{2 * phase_stop:.1f}",
-                                "ref_delay_ns": 5}, "phase run", progress)
-    waves, _ = loop_waves(first)
-    ref_edges = edges(waves, "v(ref)", env.vdd)
-    fb_edges = edges(waves, "v(fb)", env.vdd)
     release = RELEASE_NS * 1e-9
-    if fb_edges.size < 4 or ref_edges.size < 2:
-        raise SimulationError("the divider gave fewer than four edges in the phase run")
-    period = np.diff(fb_edges[-4:]).mean()
-    following = fb_edges[-1] - period * np.floor((fb_edges[-1] - release - 2e-9) / period)
+
+    first = phase_run(env, params, "loop_phase", "phase run")
+    if first is None:
+        raise SimulationError("the loop deck's operating point failed at every preset tried")
+    vctrl, period, following, buffer_delay = first
     preset_ppm = (period / REF_PERIOD - 1) * 1e6
     figure("preset_error_ppm", preset_ppm)
     progress(f"loop: feedback period off by {preset_ppm:.0f} ppm at the preset")
 
-    # Correct VCTRL for what the loop deck's oscillator shows, and move the predicted edge
-    # as the shorter or longer periods since time zero move it.
+    # Correct VCTRL for what the loop deck's oscillator shows, in a second phase run. Keep
+    # the first one where the corrected preset gives no operating point.
     if abs(preset_ppm) > PRESET_TOLERANCE_PPM and np.isfinite(kvco):
-        vctrl += preset_ppm * 1e-6 * target * 1e3 / kvco
-        following -= following * (1 - REF_PERIOD / period)
-        params["vctrl_preset"] = f"{vctrl:.5f}"
-        figure("corrected_vctrl_v", vctrl)
-        progress(f"loop: VCTRL corrected to {vctrl:.4f} V")
-    buffer_delay = (ref_edges[0] - 5e-9) % REF_PERIOD
+        corrected = vctrl + preset_ppm * 1e-6 * target * 1e3 / kvco
+        params["vctrl_preset"] = f"{corrected:.5f}"
+        second = phase_run(env, params, "loop_phase_corrected", "corrected phase run")
+        if second is not None:
+            vctrl, period, following, buffer_delay = second
+            figure("corrected_error_ppm", (period / REF_PERIOD - 1) * 1e6)
+    params["vctrl_preset"] = f"{vctrl:.5f}"
+    figure("start_vctrl_v", vctrl)
     delay = (following - PHASE_STEP_NS * 1e-9 - buffer_delay) % REF_PERIOD
-    progress(f"loop: reference delay {delay * 1e9:.3f} ns")
+    progress(f"loop: VCTRL {vctrl:.4f} V, reference delay {delay * 1e9:.3f} ns")
 
     stop = RELEASE_NS + SETTLE_NS + (MEASURE_CYCLES + 1) * REF_PERIOD * 1e9
     progress(f"loop: whole transistor deck to {stop:.0f} ns")
-    second = env.folder / "loop_settle"
-    run(env, second, "loop.sp", {**params, "stop_ns": f"{stop:.1f}", "ref_delay_ns": f"{delay * 1e9:.5f}"},
+    folder = env.folder / "loop_settle"
+    run(env, folder, "loop.sp", {**params, "stop_ns": f"{stop:.1f}", "ref_delay_ns": f"{delay * 1e9:.5f}"},
         "settling run", progress)
-    points, seconds = run_cost(second)
-    waves, time = loop_waves(second)
+    points, seconds = run_cost(folder)
+    waves, time = loop_waves(folder)
     ref_edges = edges(waves, "v(ref)", env.vdd)
     fb_edges = edges(waves, "v(fb)", env.vdd)
     times, errors = measure.phase_errors(ref_edges[ref_edges > release], fb_edges)

@@ -44,3 +44,141 @@ Cost of the transistor loop
    a corner. The loop deck therefore drives its static controls through resistors rather than
    through kit buffers, uses KLU and a reltol of 2e-3, releases the detector at 30 ns, and runs
    800 ns of settling plus 40 measured cycles. Looser abstol and vntol broke the operating point.
+
+Shared bench conventions
+   Every deck includes ``header.spice``, ``cells.spice`` and ``stdcells.spice`` from its run folder,
+   whose ``.spiceinit`` loads ``psp103.osdi``, ``psp103_nqs.osdi`` (RF varactor devices) and
+   ``r3_cmc.osdi`` (rppd). The first decks failed with "Unable to find definition of model
+   res_rppd" before the last two were added. ngspice prints every ``meas`` result as
+   ``name = value``, which a bench script reads as a figure, so intermediate results carry a dot in
+   their names (``edge.t0``) or are computed with vector expressions. A ``.param`` value is not a
+   vector in ``.control``, so decks export what they need with ``.csparam``.
+
+Runs ended by a stray kill
+   Two runs of the buffer and divider benches ended with SIGTERM while the first behavioural loop
+   was being stopped with a kill that matched every ngspice process on the machine. Both passed when
+   rerun. Processes are now stopped by their own job.
+
+Oscillator and tank
+-------------------
+
+Tank capacitance short by 1.2 pF
+   The first oscillation ran at 3.86 GHz because the bank, varactor and core added up to only
+   0.85 pF. The bank now holds a fixed cap_cmim of about 1.4 pF across the tank, and its unit
+   capacitors were scaled to a 0.64 pF switched range.
+
+Tail bias too slow for a short start
+   The first core switched the PMOS tail bias with the enables, so the 50 µA diode slewed 0.6 pF of
+   tail gates and the tails took 7 ns to turn on. The tails now sit on a static bias, and each mode is
+   enabled by a series NMOS switch in its own pull-down path.
+
+Two current sources in one stack
+   An NMOS tail under the class-C pair fought the PMOS tails, so the tank common mode had no defined
+   value and the pairs drifted into triode. The NMOS class-C pair now has no tail. Its gates sit at
+   0.9 of the sensed common mode, which closes a common-mode loop against the PMOS tails, and the
+   PMOS gates sit at 0.55 of it.
+
+Cleared class-C gates stopped the class-B start
+   Disabling the class-C pair by clearing its gates also pulled down the common-mode divider, so the
+   PMOS pair went into triode and loaded the tank until the class-B pair could not sustain it. A
+   series switch in the class-C pair's source replaces the gate clear.
+
+Stack too tall at the slow corner
+   At ss, 1.14 V and 105 °C the PMOS gate bias at 0.72 of the common mode pushed the tails into
+   triode, and the class-C amplitude decayed after the class-B pair was released. The divider tap
+   went to 0.55 and both pairs were widened (PMOS 120 µm, NMOS 64 µm), which keeps about 0.38 V of
+   differential amplitude at slow.
+
+RF varactor model loses Q with instance width
+   One varactor instance of 64 fingers showed a Q near 4 at 2.44 GHz, against about 50 for one
+   2 µm finger. Separate unit instances restore the Q but cost about 0.2 s of transient each, so the
+   varactor uses four instances of 13 fingers per half (Q about 14). The varactor holds a twentieth of
+   the tank capacitance, so the tank Q drops by under 2%.
+
+Steepest tuning below VHOLD
+   With the replica at 1 µA, the steepest tuning of the running oscillator sat about 0.1 V below
+   VHOLD at every corner, because the gate swing smears the C-V step unevenly. With 10 µA it sits at
+   0.60 V (typ), 0.60 V (slow) and 0.59 V (fast). The bias block's replica was raised to 10 µA, and
+   its start-up boost threshold with it.
+
+Replica node rectifies the tank's second harmonic
+   The varactor gates carry the tank's second harmonic in common mode, their bias resistors couple
+   it into the high-impedance replica node, and the replica diode rectified it, which put the gates
+   45 mV below VVAR. A 0.9 pF cap_cmim on VVAR inside the varactor block filters it.
+
+Tank kick too strong
+   An initial 0.2 V across the coil is 65 mA in its 3 Ω, and one fast-corner run stopped with
+   "timestep too small". A 20 mV kick starts as reliably.
+
+Buffer and divider
+------------------
+
+Wide single-finger PMOS gives half its current
+   A 34 µm PMOS with one finger gave 3.4 mA against 7.2 mA with 34 fingers, so the first buffer's
+   output rose slowly and the CLKOUT duty cycle was 35%. Every device wider than about 4 µm now uses
+   ``ng`` with fingers of 2 to 3 µm.
+
+Cross-coupled inverter paths break the operating point
+   A weak latch between two inverter paths of the buffer left both self-biased paths on a bistable
+   node, and the operating point failed. It moved the duty cycle by only 1%, so it was removed with
+   the second path.
+
+Buffer output stuck at the slow corner
+   At slow the CML tail sat at 0.14 V, the tail current fell to about 0.2 mA and CLKOUT never
+   crossed vdd/2. The gate bias went from 0.62 to 0.74 of vdd, the pair to 6 µm, the tail to 10 µm,
+   and the inverter chain to a four-stage taper ending at 14/34 µm.
+
+Divider miscounts N = 31 at the slow corner
+   With each cell clocked on the rising edge of the previous cell's output, the modulus had to return
+   within one input period (160 ps plus 166 ps at slow, against 312 ps at 3.2 GHz), and the divider
+   gave 32 instead of 31. Each cell now clocks the next on the falling edge, so the modulus returns
+   two input periods before it is sampled.
+
+Divider operating point at the fast corner
+   At DC the self-biased buffer holds the divider clock at mid-rail, every TSPC stage is half on, and
+   the operating point failed at fast. The buffer and divider benches ramp their supplies from zero
+   in 1 ns. After the ramp the first one or two FB periods are long, so the divider bench measures
+   from the fourth rising edge.
+
+Bias, detector, pump and filter
+-------------------------------
+
+Detector outputs inverted
+   The first driver chains took ``up`` from Q_N, so ``up`` was high between pulses. ``up`` and ``dn``
+   now come from Q and ``upb`` and ``dnb`` from Q_N, each through an inverter pair. Q_N leads Q by
+   about 35 ps, so the Q_N chains start with a smaller inverter, which leaves about 30 ps of skew.
+
+PHASE_OK window too narrow
+   Two delay cells delayed the sampling clock by 0.69 ns at typ, while the UP flip-flop clears about
+   0.6 ns after REF, so a 0.2 ns error already read as not ok. Four delay cells (about 1.4 ns) give
+   ok at 0.05 and 0.2 ns and not ok at 3 ns of either sign. DN is sampled on the delayed FB, so an
+   early FB is seen as well as a late one.
+
+Beta multiplier at twice its current
+   With 10 kΩ the beta multiplier ran at 9.7 µA, because its 4:1 pair sits in weak inversion where
+   the current goes as 1/R and not 1/R². The resistor is now about 18 kΩ.
+
+VVAR boost comparator stuck on
+   The first start-up boost read its sense fingers with an NMOS referred to vss, but that drain can
+   only fall to VHOLD, so the pull-up stayed on and drove VVAR to the rail. The sense current is now
+   folded by a PMOS mirror onto a vss-referred node and compared with a threshold current.
+
+Pump trim range at the slow corner
+   With one trimmed unit in ten, the slow corner left 9.4% and -7.4% of mismatch at the window ends,
+   because the steering switches dropped about 0.14 V at 1 mA. The switches are now 20 µm and 40 µm,
+   and two of ten units are trimmed, which brings every corner under 1.5%.
+
+Down current of a lone pulse
+   A lone 3 ns down pulse read 0.76 to 0.95 mA against 0.97 mA up. With only the up source on the
+   dummy node, that node rails and the drain-gate capacitance of the up-source units kicks the shared
+   reference gate. The pump bench takes the down current with both halves on the output and prints
+   the lone-pulse figure as ``idn_alone_ma``. In lock the one-sided part of a pulse lasts a few
+   hundred picoseconds.
+
+Pump bench stalled at the top of the window
+   The first pump bench settled the trim loop for 3 µs at 10 ps steps. The operating point already
+   settles the loop, so the pulses now start at 100 ns.
+
+C1 precharge in the bias bench
+   ``.ic`` with ``uic`` did not place C1 at 0.3 V, so the hold test timed nothing. The bench now
+   holds C1 through a bench switch until 100 ns before HOLD and runs from the operating point.

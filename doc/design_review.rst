@@ -96,3 +96,48 @@ Findings of the first review
      - Benches apply phase errors of 0.1 to 0.3 ns.
      - The loop bench prints ``applied_step_ns`` and ``vctrl_excursion_v`` and fails when the step
        lies outside 0.1 to 0.3 ns.
+
+Findings of the second review
+-----------------------------
+
+A second reading of the plan and the specification found the cases below. No simulation was run
+for them in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - PHASE_OK sampled only UP and DN on delayed REF. With FB 3 ns early, REF clears DN before the
+       sample, so an early feedback edge passes and lock can be declared on a loop railed 0.1% fast.
+     - serious
+     - The detector samples UP on delayed REF and DN on delayed FB, and PHASE_OK needs both samples
+       low. The logic synchronises the result.
+     - The detector bench reads PHASE_OK at ±0.05, ±0.2 and ±3 ns at each corner (ok, ok, not ok).
+       The logic's synchroniser and its lock case with an early feedback edge are pending with the
+       logic.
+   * - R2-2
+     - A normal channel hop leaves the loop about 20 MHz off, FB stays over 0.2 ns late for more than
+       ten cycles, PHASE_OK fails four cycles running and, with auto-recalibrate on, a full search
+       starts and the 4 µs hop is missed.
+     - serious
+     - On a hop, clear lock and suspend both loss detectors until PHASE_OK has held for 64 cycles,
+       with a timeout. The PHASE_OK window is specified as the detector's delay past the overlap
+       (about 1.4 ns of delayed clock, an ok window of 0.6 to 1.0 ns at typ).
+     - Pending: the logic and its hop cases with auto-recalibrate on.
+   * - R2-3
+     - A pump built to σ(ΔI/Icp) of 3% with 0.75 ns of overlap gives σ = 22.5 ps of static phase
+       error, so about one chip in 38 exceeds 50 ps, and a fixed-seed run of ten samples would still
+       pass.
+     - serious
+     - Budget σ of the whole static error at 15 ps or less (about 2% of current mismatch), and require
+       the mean plus 3σ below 50 ps in a longer recorded mismatch run. The pump now trims its
+       down current to its up current with the replica amplifier, which leaves the amplifier offset
+       and the switch pairs as the random part.
+     - Pending: the pump bench with ten samples for the ``static_phase`` row, and a longer recorded
+       mismatch run.

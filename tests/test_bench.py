@@ -123,3 +123,57 @@ def test_run_cost_reads_the_statistics(tmp_path):
     (tmp_path / "run.log").write_text("nothing here\n")
     with pytest.raises(SimulationError):
         kelso_bench.run_cost(tmp_path)
+
+
+class FakeEnvironment:
+    def __init__(self, folder):
+        self.folder = folder
+        self.vdd = 1.2
+
+
+def square_raw(path, fb_delay, fb_period, stop=80e-9):
+    """A raw file with REF at 5 ns plus a 40 ps buffer delay and FB from fb_delay."""
+    time = np.arange(0.0, stop, 5e-12)
+    ref = np.where(((time - 5.04e-9) % 12.5e-9 < 6.25e-9) & (time > 5.04e-9), 1.2, 0.0)
+    fb = np.where(((time - fb_delay) % fb_period < fb_period / 2) & (time > fb_delay), 1.2, 0.0)
+    rows = list(zip(time, ref, fb, np.full(time.size, 0.6), np.zeros(time.size), np.full(time.size, -1e-3)))
+    write_raw(path, ["time", "v(ref)", "v(fb)", "v(vctrl)", "v(phase_ok)", "i(vsupply)"], rows)
+
+
+def test_phase_run_retries_a_failed_operating_point(tmp_path, monkeypatch):
+    calls = []
+
+    def fake_run(env, folder, deck, params, label=None, log=print):
+        calls.append(float(params["vctrl_preset"]))
+        if len(calls) == 1:
+            raise SimulationError("loop.sp failed: Error: Transient op failed, timestep too small")
+        folder.mkdir(parents=True)
+        square_raw(folder / "loop.raw", fb_delay=8.3e-9, fb_period=12.5e-9)
+        return {}, 1.0
+
+    monkeypatch.setattr(kelso_bench, "run", fake_run)
+    result = kelso_bench.phase_run(FakeEnvironment(tmp_path), {"vctrl_preset": "0.55"}, "phase", "phase run")
+    vctrl, period, following, buffer_delay = result
+    assert calls == pytest.approx([0.55, 0.555])
+    assert vctrl == pytest.approx(0.555)
+    assert period == pytest.approx(12.5e-9, rel=1e-4)
+    # first FB edge at least 2 ns after the 30 ns release: 8.3 + 2 * 12.5 = 33.3 ns
+    assert following == pytest.approx(33.3e-9, abs=10e-12)
+    assert buffer_delay == pytest.approx(0.04e-9, abs=10e-12)
+
+
+def test_phase_run_gives_none_when_every_preset_fails(tmp_path, monkeypatch):
+    def fake_run(env, folder, deck, params, label=None, log=print):
+        raise SimulationError("loop.sp failed: Error: The operating point could not be simulated")
+
+    monkeypatch.setattr(kelso_bench, "run", fake_run)
+    assert kelso_bench.phase_run(FakeEnvironment(tmp_path), {"vctrl_preset": "0.6"}, "p", "p") is None
+
+
+def test_phase_run_passes_other_failures_on(tmp_path, monkeypatch):
+    def fake_run(env, folder, deck, params, label=None, log=print):
+        raise SimulationError("loop.sp failed: exit -11")
+
+    monkeypatch.setattr(kelso_bench, "run", fake_run)
+    with pytest.raises(SimulationError, match="exit -11"):
+        kelso_bench.phase_run(FakeEnvironment(tmp_path), {"vctrl_preset": "0.6"}, "p", "p")
