@@ -28,7 +28,6 @@ vdriven outn 0 dc {vcm} ac 0.5 180
 xdut outp outn bank4 bank3 bank2 bank1 bank0 vdd 0 bank
 
 .control
-pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
 let omega = 2*pi*2.44e9
 
 * code 0, all switches open

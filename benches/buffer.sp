@@ -40,7 +40,6 @@ xfbload fbbuf fb vdd 0 sg13g2_buf_2
 .control
 set num_threads=1
 * load the resistor model, since rppd needs r3_cmc
-pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
 let tstop = 75*per
 let tstep = per/50
 let first = 1

@@ -44,7 +44,6 @@ xfbflop q qn fb vdd vdd vdd 0 sg13g2_dfrbp_1
 .control
 set num_threads=1
 * load the resistor model, since rppd needs r3_cmc
-pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
 let divisor = ratio + 16
 let tstop = (periods + 4.5)*divisor*per
 let tstep = per/50

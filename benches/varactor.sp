@@ -17,8 +17,6 @@ vcontrol vctrl 0 {vdd/2}
 xdut outp outn vctrl vvar 0 varactor
 
 .control
-pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
-pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
 let supply = @vsupply[dc]
 let omega = 2*pi*2.44e9
 

@@ -66,8 +66,6 @@ xwiren outn 0 cparasitic c=8f
 * Loosen reltol to 3e-3, which moves the frequency by under 0.5 MHz and saves a third of the run.
 .option method=trap reltol=3e-3
 .control
-pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
-pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
 tran 8p $&tstop 0 8p
 
 * resample on an even 8 ps grid, so that means are time averages

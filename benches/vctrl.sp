@@ -65,6 +65,9 @@ xadc adc_clock clkout vdd 0 sg13g2_buf_8
 .csparam probe_mv={probe_mv} probe_mhz={probe_mhz} settle_ns={settle_ns} cycles={cycles}
 
 .control
+* Let a short pseudo-transient find the operating point where gmin and source stepping fail
+* (slow corner); VCTRL is held by the probe, so nothing drifts.
+optran 1 1 1 10p 10n 0
 run
 * Take the part of the probe current in quadrature with the probe voltage: the filter
 * resistor's branch is in phase at this frequency, the capacitance is not.

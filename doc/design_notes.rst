@@ -34,8 +34,37 @@ Frequency error from the end edges alone
 
 Operating point of the whole loop
    The loop deck's operating point ended in NaN at typ and in a singular matrix at fast, because
-   the self-biased buffers hold the divider clock at mid-rail and leave every TSPC stage half on.
-   The deck now holds both buffer outputs low with ``.ic`` for the operating point only.
+   the self-biased buffers hold the divider clock at mid-rail and leave every TSPC stage half on,
+   and because the transistors' internal noise nodes have no DC path of their own. The deck holds
+   both buffer outputs low with ``.ic`` for the operating point only, and ``rshunt`` puts 1 TΩ from
+   every node to ground. A supply ramp from zero also gives an operating point, but the bias block
+   then needs 130 to 170 ns to settle VVAR, which would add that time to every loop run.
+
+Preset frequency off by up to 0.18%
+   The loop deck's oscillator ran 1,840 ppm slow at typ and 1,755 ppm slow at fast against the
+   oscillator bench at the same code and VCTRL. The oscillator bench biases the varactor from a
+   10 µA replica in the deck with VHOLD at exactly vdd/2, while the bias block's VVAR sits about
+   50 mV higher (VHOLD 23 mV above vdd/2 from the replica current, and a larger replica drop), so
+   the varactor holds more capacitance in the loop. The loop bench now corrects the preset with the
+   measured Kvco in a second phase run, and starts the settling run from whichever preset gave an
+   operating point.
+
+Operating point depends on the preset
+   At fast, the loop deck found an operating point at VCTRL 0.621 V and none at 0.662 V (a singular
+   matrix in the varactor's bias resistor, then failed gmin and source stepping). Op-by-transient
+   with a 10 ps step found one, but let VCTRL drift from 0.66 to 0.55 V during its pseudo-transient,
+   so it cannot hold a preset. The settling run therefore uses exactly the preset of a phase run
+   whose operating point converged, and a phase run that finds no operating point is tried again
+   with VCTRL moved by 5 mV, up to three presets in all.
+
+Undershoot of the transistor loop
+   A first 242 ns run of the transistor loop at typ took a 0.21 ns step to zero in 100 ns and on to
+   an undershoot of -66 ps at 180 ns (32% of the step, against 13% for the behavioural stand-ins),
+   followed by a tail with the time constant of R and C1 (about 240 ns). With 700 ns of settling the
+   tail would still move the last 40 cycles by about 14 ppm. The bench now applies 0.15 ns and
+   settles for 1,000 ns before the measured cycles. The larger undershoot points to less phase
+   margin than planned (1.24 pF on VCTRL against 1.1 pF, and about 1 ns of divider delay); the loop
+   model will quantify it.
 
 Cost of the transistor loop
    The whole transistor loop costs about 19 ms of CPU per accepted time point at typ (a 20 ns run:
@@ -182,3 +211,77 @@ Pump bench stalled at the top of the window
 C1 precharge in the bias bench
    ``.ic`` with ``uic`` did not place C1 at 0.3 V, so the hold test timed nothing. The bench now
    holds C1 through a bench switch until 100 ns before HOLD and runs from the operating point.
+
+Block figures
+-------------
+
+The figures below come from the block decks in ``benches/``, each run once at a corner on the
+schematic while the block was designed. They are not part of the sign-off run.
+
+Oscillator (``benches/vco.sp``, frequencies in GHz at VCTRL 0.3 V / VHOLD / vdd - 0.3 V)
+
+====== ============================ ============================ ====================== ==============
+corner code 0                       code 31                      Kvco 0/15/31 (MHz/V)   core power mW
+====== ============================ ============================ ====================== ==============
+typ    2.5824 / 2.6090 / 2.6337     2.2521 / 2.2680 / 2.2884     111 / 102 / 97         2.6
+slow   2.5097 / 2.5308 / 2.5537     2.1703 / 2.1805 / 2.2022     106 / 102 / 88         2.3
+fast   2.6591 / 2.6905 / 2.7184     2.3361 / 2.3561 / 2.3773     120 / 107 / 100        3.0
+====== ============================ ============================ ====================== ==============
+
+The differential peak amplitude after the class-B pair is released is 0.51 to 0.76 V at typ,
+0.33 to 0.67 V at slow and 0.62 to 0.81 V at fast, lowest at code 31. The same deck was run at two
+crossings with hand-made headers: ff at 105 °C and 1.14 V with wcs passives gives code 0 at VHOLD
+at 2.5062 GHz and code 31 at 2.1725 GHz, and ss at -40 °C and 1.26 V with bcs passives gives
+code 31 at 2.3719 GHz and code 0 at 2.7191 GHz. Both band conditions hold there, by 19 and 23 MHz
+beyond the half step. The coil deck gives 2.014 nH and Q 9.92 at 2.44 GHz.
+
+Buffer and divider (``benches/buffer.sp`` at 2.44 GHz and 0.5 V differential peak,
+``benches/divider.sp`` with N = 30 and 31)
+
+====== ======= ======== ============= ================= ============== ================
+corner duty    delay    CLKOUT buffer divider buffer    FB delay       divides 2.0 and
+                        mA            mA                (input to FB)  3.2 GHz by 30, 31
+====== ======= ======== ============= ================= ============== ================
+typ    51.2%   227 ps   2.02          1.14              988 ps         yes
+slow   50.4%   306 ps   1.78          0.94              1,350 ps       yes
+fast   50.9%   167 ps   2.19          1.36              724 ps         yes
+====== ======= ======== ============= ================= ============== ================
+
+Every ratio from 16 to 31 divides exactly at typ and 2.40 GHz. The divider still works at 4.0 GHz
+at typ and 4.6 GHz at fast, but at slow only up to between 3.2 and 3.4 GHz.
+
+Pump (``benches/pump.sp``, bias block as reference, mA at VCTRL 0.3 V / VHOLD / vdd - 0.3 V)
+
+====== ============================ ============================ ==================
+corner up                           down                         mismatch %
+====== ============================ ============================ ==================
+typ    1.000 / 0.995 / 0.944        0.991 / 0.989 / 0.940        0.88 / 0.61 / 0.45
+slow   0.834 / 0.829 / 0.779        0.823 / 0.820 / 0.771        1.36 / 1.10 / 0.99
+fast   1.203 / 1.196 / 1.139        1.195 / 1.191 / 1.136        0.68 / 0.46 / 0.24
+====== ============================ ============================ ==================
+
+The pump current follows vdd over the reference resistor, so Icp·R stays within -3% and +2% of
+6·vdd. No run with the kit's mismatch models was made.
+
+Detector (``benches/pfd.sp``): the overlap of both pump halves is 0.39 ns at typ, 0.55 ns at slow
+and 0.29 ns at fast. PHASE_OK reads ok at ±0.05 and ±0.2 ns and not ok at ±3 ns at every corner.
+Its window ends between 0.6 and 1.0 ns at typ, and at slow -1.0 ns still reads ok while +1.0 ns
+does not.
+
+Filter (``benches/filter.sp``): R 7.21, 8.02 and 6.47 kΩ, C1 32.95, 36.24 and 29.66 pF, and drawn
+C2 0.505, 0.555 and 0.455 pF at typ, slow and fast, with 22,200 µm² of MIM.
+
+Bias (``benches/bias.sp``, with the 10 µA varactor replica): at typ the pump reference is 100.8 µA,
+the oscillator reference 51.0 µA, VHOLD 0.623 V and VVAR 1.130 V, and VVAR settles within 10 mV in
+129 ns after enable (169 ns at slow). The block draws 0.27 mW at typ.
+
+Open items of the first cut
+---------------------------
+
+- VVAR takes 129 to 169 ns to settle after enable, and VHOLD sits up to 23 mV above vdd/2.
+- ``upb`` leads ``up`` by 21 to 40 ps (``dnb`` and ``dn`` alike), so both steering switches of a
+  pump half are briefly off at each edge.
+- The FB delay of 1.0 to 1.4 ns uses most of the planned 1.5 ns of loop delay. FB is not retimed.
+- The CLKOUT buffer draws about 2.4 mW at typ against its 2 mW budget, most of it into the 300 fF
+  load.
+- The divider's margin above the highest oscillator frequency at slow is about 6%.

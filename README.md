@@ -19,6 +19,19 @@ BIAS (beta multiplier with start-up, ratiometric pump reference, VHOLD, VVAR) fe
 
 RESULTS_TABLE
 
+## How the loop is run
+
+The loop bench (`benches/kelso_bench.py loop`) first finds the bank code whose frequency at VHOLD
+lies nearest 2.40 GHz, and the VCTRL that puts it on 2.40 GHz, from runs of the oscillator deck.
+It then runs the whole transistor deck with the pump disabled to find the divider's phase, corrects
+the preset once for the frequency that the loop deck shows, and sets the reference so that FB lags
+it by 0.15 ns when the pump is enabled at 30 ns. The settling run goes on for 1,000 ns and 40 more
+reference cycles, over which it measures the frequency error of FB and the supply power.
+
+The whole transistor loop takes about 45 to 60 minutes a corner on one thread, over the planned
+30 minutes. The split into a behavioural settling run and ten reference cycles on transistors comes
+with the loop model.
+
 ## Set-up
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with OSDI, Python 3 with `venv`, and
@@ -33,7 +46,18 @@ make test               # unit tests, then signoff run on each configuration in 
 
 `make oscillator CORNER=typ` runs the bank and tuning sweep at one corner, and `make corners`
 repeats the loop at the slow and fast corners. The first call of any target builds a Python
-virtual environment in `.venv` from `requirements.txt`.
+virtual environment in `.venv` from `requirements.txt`. `KELSO_WORKERS` sets how many ngspice runs
+the oscillator sweep keeps going at once (2 by default), each single-threaded in its own folder.
+
+Each block deck in `benches/` is a plain ngspice deck that includes `header.spice` (models,
+temperature and `vdd` of a corner), `cells.spice` (the blocks) and `stdcells.spice` (the kit's
+standard cells) from its run folder, whose `.spiceinit` loads the kit's `psp103.osdi`,
+`psp103_nqs.osdi` and `r3_cmc.osdi`. `signoff sim` writes such a header for each corner of
+`signoff/kelso.limits.toml`.
+
+The model, the control logic, its flow, the drawn bank, the noise, spur and pump benches, and the
+`model`, `logic`, `layout`, `datasheet` and `sweeps` targets are not built yet. `signoff/pending`
+lists them with every row that is not met.
 
 ## Layout of the project
 
