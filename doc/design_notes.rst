@@ -67,12 +67,40 @@ Undershoot of the transistor loop
    model will quantify it.
 
 Cost of the transistor loop
-   The whole transistor loop costs about 19 ms of CPU per accepted time point at typ (a 20 ns run:
-   2,855 points, 55 s of transient), with 3.6 Newton iterations a point, and device evaluation takes
-   over 90% of it. At 8 ps steps, 1.8 µs of loop would take about 55 minutes, over the 30 minutes
-   a corner. The loop deck therefore drives its static controls through resistors rather than
-   through kit buffers, uses KLU and a reltol of 2e-3, releases the detector at 30 ns, and runs
-   800 ns of settling plus 40 measured cycles. Looser abstol and vntol broke the operating point.
+   A first 20 ns run of the whole transistor loop at typ cost about 19 ms of CPU per time point
+   (2,855 points, 55 s of transient), with 3.6 Newton iterations a point, and device evaluation took
+   over 90% of it. The loop deck therefore drives its static controls through resistors rather than
+   through kit buffers, uses KLU and a reltol of 2e-3, and releases the detector at 30 ns. Looser
+   abstol and vntol broke the operating point. The run times of the sign-off run are in the table
+   below. The whole loop takes 61 to 77 minutes a corner on one thread, which is over the 30 minutes
+   a corner, so the two-run split of the specification comes with the loop model.
+
+Slow VCTRL deck stuck in its operating point
+   In the sign-off run on commit 23bc479, the VCTRL capacitance deck at slow found no operating
+   point by gmin or source stepping, and ngspice's default op-by-transient (100 ns steps over
+   10 µs) ran past the bench's 30 minutes. The deck now starts its own op-by-transient with 10 ps
+   steps over 10 ns. VCTRL is held by the probe source there, so no preset drifts, and the deck
+   takes about two minutes at each corner.
+
+Run times
+   The sign-off run on commit 23bc479 (``.ci/run`` on a clean clone, three corners in parallel on
+   eight cores, schematic) gave these times.
+
+   ======== =============================== =============================== ===============================
+   corner   oscillator bench (160 runs)     loop bench, whole               loop settling run
+   ======== =============================== =============================== ===============================
+   typ      520 s, 4.9 s a run              3,806 s                         3,356 s, 194,765 points, 17.2 ms
+   slow     timed out in the VCTRL deck     3,658 s                         3,197 s, 194,269 points, 16.4 ms
+   fast     560 s, 5.4 s a run              4,592 s                         4,034 s, 223,200 points, 18.1 ms
+   ======== =============================== =============================== ===============================
+
+Loop in lock
+   In that run the loop locked at every corner, to 0.41 ppm (typ), 1.23 ppm (slow) and 0.14 ppm
+   (fast) over the last 40 reference cycles, and settled to 2% of a 0.15 ns step in 541, 675 and
+   528 ns. Two findings stay open for the pump and detector work. The static phase error in lock is
+   -38 ps at typ and -46 ps at slow (FB early), close to the 50 ps of the static phase row before
+   any mismatch. VCTRL also dips by up to about 90 mV at every reference edge in lock at typ, which
+   the spur bench will have to show against its row.
 
 Shared bench conventions
    Every deck includes ``header.spice``, ``cells.spice`` and ``stdcells.spice`` from its run folder,

@@ -22,22 +22,25 @@ Findings of the first review
        step stayed 260 ppm off after 2 µs.
      - serious
      - fc = Icp·R·Kvco/(2πN) with Icp 1.0 mA, R 7.2 kΩ, C1 33 pF and 1.1 pF on VCTRL.
-     - The loop bench prints ``settling_ns`` for the transistor loop at each corner. The bandwidth
-       and phase margin rows are pending with the loop model.
+     - The loop bench prints ``settling_ns`` for the transistor loop at each corner: 541, 675 and
+       528 ns to 2% of a 0.15 ns step at typ, slow and fast (sign-off run on commit 23bc479). The
+       bandwidth and phase margin rows are pending with the loop model.
    * - DR-2
      - The varactor channel and the pump and switch drains on VCTRL exceeded the planned 0.6 pF of C2,
        which took the margin to 46.6° at +20% gain.
      - serious
      - C2 is the whole VCTRL capacitance, measured at each corner, and the drawn C2 is the rest.
-     - The oscillator bench prints ``vctrl_cap_pf`` at each corner. Its use in the phase margin row
-       is pending with the loop model.
+     - The oscillator bench prints ``vctrl_cap_pf`` at each corner: 1.24 pF at typ and 1.09 pF at
+       fast in the sign-off run, 1.02 pF at slow from one run of the mended deck, against the planned
+       1.1 pF. Its use in the phase margin row is pending with the loop model.
    * - DR-3
      - With the varactor gates on the tank, the varactor inverted only for VCTRL below about 0.3 V, so
        Kvco at VHOLD was almost zero for some codes.
      - serious
      - The varactor gates are AC-coupled and biased at VVAR = VHOLD + Vth from a replica.
      - The oscillator bench prints Kvco at VHOLD for every code at every corner
-       (``kvco_codeNN_mhz_per_v``, with the least and largest), and the ``bank_overlap`` row.
+       (``kvco_codeNN_mhz_per_v``, with the least and largest: 98 to 112, 89 to 106 and 101 to
+       119 MHz/V at typ, slow and fast), and the ``bank_overlap`` row.
    * - DR-4
      - The bank rows judge the window ends while the search judges VHOLD, so a part could pass
        ``bank_top`` and still fail calibration.
@@ -45,7 +48,8 @@ Findings of the first review
      - At VHOLD, code 0 lies at least half a step above 2.48 GHz and code 31 half a step below
        2.40 GHz at every corner.
      - The oscillator bench prints ``code0_vhold_ghz``, ``code31_vhold_ghz`` and both margins in
-       steps. The cold lock of the logic bench is pending with the logic.
+       steps. The tightest are code 0 at slow, 4.1 steps above 2.48 GHz, and code 31 at fast, 5.3
+       steps below 2.40 GHz. The cold lock of the logic bench is pending with the logic.
    * - DR-5
      - The search compared each count with N times the window, so every search failed.
      - serious
@@ -80,22 +84,25 @@ Findings of the first review
      - serious
      - Only the oscillator bench measures every code; the loop bench measures what it needs.
      - Both benches print their run time (``oscillator_cpu_s``, ``loop_cpu_s``) and the loop bench
-       prints its cost per time step (``loop_step_cost_ms``). The figures are recorded in the design
-       notes.
+       prints its cost per time step (``loop_step_cost_ms``, 16 to 18 ms). The figures of the
+       sign-off run are recorded in the design notes. The whole loop takes 61 to 77 minutes a corner,
+       so the two-run split is pending with the model.
    * - DR-11
      - The kit's flip-flop clear path overlaps both pump halves by 0.47 to 0.72 ns, which leaves little
        room for pump mismatch.
      - minor
      - Overlap budgeted at 0.75 ns at slow, pump mirrors sized for σ(ΔI/Icp) of 3% or less.
-     - The detector bench prints the overlap. The ``static_phase`` row is pending with the pump
-       bench.
+     - The detector bench prints the overlap: 0.39, 0.55 and 0.29 ns at typ, slow and fast. The
+       ``static_phase`` row is pending with the pump bench. The transistor loop already shows -38 ps
+       at typ and -46 ps at slow in lock, before any mismatch.
    * - DR-12
      - At 1 mA into 1.1 pF, a 2 ns step rails VCTRL, so a comparison with the model would test
        clipping.
      - minor
      - Benches apply phase errors of 0.1 to 0.3 ns.
      - The loop bench prints ``applied_step_ns`` and ``vctrl_excursion_v`` and fails when the step
-       lies outside 0.1 to 0.3 ns.
+       lies outside 0.1 to 0.3 ns: 0.150 ns and 0.154 V at typ, 0.149 ns and 0.135 V at slow,
+       0.150 ns and 0.176 V at fast.
 
 Findings of the second review
 -----------------------------

@@ -17,7 +17,40 @@ BIAS (beta multiplier with start-up, ratiometric pump reference, VHOLD, VVAR) fe
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (transistors and kit devices, no layout). The bank and
+loop figures come from one `.ci/run` on a clean clone of commit 23bc479, whose `signoff run`
+ran the oscillator and loop benches at all three corners. The oscillator bench timed out at slow
+in that run, in its VCTRL capacitance deck, after it had printed the bank figures shown here. The
+next commit mends that deck, and its VCTRL figure at slow comes from a single run of that deck.
+
+| Row | Limit | typ | slow | fast | Status |
+|---|---|---|---|---|---|
+| `bank_bottom`: code 31 at VCTRL 0.3 V | at most 2.40 GHz | 2.252 | 2.170 | 2.336 | met |
+| `bank_top`: code 0 at vdd - 0.3 V | at least 2.48 GHz | 2.634 | 2.554 | 2.718 | met |
+| `bank_overlap`: least overlap of adjacent codes | at least 30% | 198% | 154% | 248% | met |
+| `lock_typ` and `lock`: FB frequency error, last 40 cycles | at most 10 ppm | 0.41 | 1.23 | 0.14 | met |
+| `power`: whole loop in lock | at most 35 mW at typ | 8.61 | 7.22 | 10.17 | met |
+| bandwidth, phase margin, cold lock, hop | | | | | pending: loop model and logic |
+| jitter, spur, static phase error | | | | | pending: noise, spur and pump benches |
+| model agreement, logic, flow | | | | | pending |
+
+| Loop bench figure | typ | slow | fast |
+|---|---|---|---|
+| bank code and VCTRL for 2.40 GHz | 17, 0.592 V | 10, 0.550 V | 26, 0.667 V |
+| applied phase step | 0.150 ns | 0.149 ns | 0.150 ns |
+| settling to 2% of the step | 541 ns | 675 ns | 528 ns |
+| largest VCTRL excursion | 0.154 V | 0.135 V | 0.176 V |
+| static phase error in lock (FB - REF) | -38.4 ps | -46.3 ps | -29.2 ps |
+| VCTRL node capacitance | 1.24 pF | 1.02 pF | 1.09 pF |
+| Kvco at VHOLD, least to largest over the codes | 98 to 112 MHz/V | 89 to 106 MHz/V | 101 to 119 MHz/V |
+| largest bank step | 14.6 MHz | 14.9 MHz | 14.3 MHz |
+| loop bench time on one thread | 63 min | 61 min | 77 min |
+
+![Lock transient at typ](doc/lock_typ.png)
+
+![Tuning curves at typ](doc/tuning_typ.png)
+
+Both plots are written by `doc/plots.py` from the bench folders of that run.
 
 ## How the loop is run
 
@@ -28,8 +61,8 @@ the preset once for the frequency that the loop deck shows, and sets the referen
 it by 0.15 ns when the pump is enabled at 30 ns. The settling run goes on for 1,000 ns and 40 more
 reference cycles, over which it measures the frequency error of FB and the supply power.
 
-The whole transistor loop takes about 45 to 60 minutes a corner on one thread, over the planned
-30 minutes. The split into a behavioural settling run and ten reference cycles on transistors comes
+The whole transistor loop takes 61 to 77 minutes a corner on one thread, over the planned
+30 minutes, at 16 to 18 ms of CPU per time step. The split into a behavioural settling run and ten reference cycles on transistors comes
 with the loop model.
 
 ## Set-up
