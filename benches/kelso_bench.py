@@ -202,7 +202,7 @@ def phase_run(env, params, name, label):
         fb_edges = edges(waves, "v(fb)", env.vdd)
         if fb_edges.size < 4 or ref_edges.size < 2:
             raise SimulationError(f"the divider gave fewer than four edges in {folder}")
-        period = np.diff(fb_edges[-4:]).mean()
+        period = 1.0 / measure.frequency(fb_edges, 3)
         following = fb_edges[-1] - period * np.floor((fb_edges[-1] - release - 2e-9) / period)
         buffer_delay = (ref_edges[0] - 5e-9) % REF_PERIOD
         return vctrl, period, following, buffer_delay

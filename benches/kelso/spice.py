@@ -113,29 +113,6 @@ def run(env, folder, deck, params=None, label=None, log=print):
     return figures, seconds
 
 
-def read_columns(path, names):
-    """Read an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
-    path = Path(path)
-    if not path.is_file():
-        raise SimulationError(f"missing waveform file {path}")
-    with path.open() as handle:
-        header = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise SimulationError(f"garbled waveform file {path}: {error}") from error
-    if data.size == 0:
-        raise SimulationError(f"empty waveform file {path}")
-    if data.shape[1] != len(header):
-        raise SimulationError(f"{path}: {len(header)} names for {data.shape[1]} columns")
-    columns = {}
-    for name in names:
-        if name not in header:
-            raise SimulationError(f"{path} has no column {name} (has {', '.join(header)})")
-        columns[name] = data[:, header.index(name)]
-    return columns
-
-
 def read_raw(path):
     """Read a real-valued binary ngspice raw file into a dict of arrays."""
     path = Path(path)
