@@ -25,9 +25,9 @@ next commit mends that deck, and its VCTRL figure at slow comes from a single ru
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
-| `bank_bottom`: code 31 at VCTRL 0.3 V | at most 2.40 GHz | 2.252 | 2.170 | 2.336 | met |
-| `bank_top`: code 0 at vdd - 0.3 V | at least 2.48 GHz | 2.634 | 2.554 | 2.718 | met |
-| `bank_overlap`: least overlap of adjacent codes | at least 30% | 198% | 154% | 248% | met |
+| `bank_bottom`: code 31 at VCTRL 0.3 V | at most 2.40 GHz | 2.252 | 2.170 | 2.336 | met at typ and fast; slow printed, not judged |
+| `bank_top`: code 0 at vdd - 0.3 V | at least 2.48 GHz | 2.634 | 2.554 | 2.718 | met at typ and fast; slow printed, not judged |
+| `bank_overlap`: least overlap of adjacent codes | at least 30% | 198% | 154% | 248% | met at typ and fast; slow printed, not judged |
 | `lock_typ` and `lock`: FB frequency error, last 40 cycles | at most 10 ppm | 0.41 | 1.23 | 0.14 | met |
 | `power`: whole loop in lock | at most 35 mW at typ | 8.61 | 7.22 | 10.17 | met |
 | bandwidth, phase margin, cold lock, hop | | | | | pending: loop model and logic |
