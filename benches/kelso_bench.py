@@ -25,6 +25,7 @@ SETTLE_NS = 1000
 MEASURE_CYCLES = 40
 PHASE_STEP_NS = 0.15
 PHASE_RUN_CYCLES = 4
+PHASE_RUN_REF_DELAY_NS = 5
 PRESET_TOLERANCE_PPM = 200
 PRESET_NUDGES_V = (0.0, 0.005, -0.005)
 CHANNELS = {"2.40": (2.40, 14), "2.48": (2.48, 15)}
@@ -191,7 +192,7 @@ def phase_run(env, params, name, label):
         progress(f"loop: {label} at VCTRL {vctrl:.4f} V, pump disabled")
         try:
             run(env, folder, "loop.sp", {**params, "vctrl_preset": f"{vctrl:.5f}", "stop_ns": f"{stop:.1f}",
-                                         "release_ns": f"{2 * stop:.1f}", "ref_delay_ns": 5}, label, progress)
+                                         "release_ns": f"{2 * stop:.1f}", "ref_delay_ns": PHASE_RUN_REF_DELAY_NS}, label, progress)
         except SimulationError as error:
             if "operating point" not in str(error) and "op failed" not in str(error):
                 raise
@@ -204,7 +205,7 @@ def phase_run(env, params, name, label):
             raise SimulationError(f"the divider gave fewer than four edges in {folder}")
         period = 1.0 / measure.frequency(fb_edges, 3)
         following = fb_edges[-1] - period * np.floor((fb_edges[-1] - release - 2e-9) / period)
-        buffer_delay = (ref_edges[0] - 5e-9) % REF_PERIOD
+        buffer_delay = (ref_edges[0] - PHASE_RUN_REF_DELAY_NS * 1e-9) % REF_PERIOD
         return vctrl, period, following, buffer_delay
     return None
 
