@@ -32,7 +32,7 @@ check-corner:
 	  *) echo "unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
 
 loop: venv check-corner
-	signoff sim signoff/kelso.toml loop --corner $(CORNER)
+	signoff sim benches/whole_loop.toml whole --corner $(CORNER)
 
 oscillator: venv check-corner
 	signoff sim signoff/kelso.toml oscillator --corner $(CORNER)

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import kelso_bench  # noqa: E402
+from kelso import common, oscillator, whole  # noqa: E402
 from kelso import spice  # noqa: E402
 from kelso.spice import SimulationError  # noqa: E402
 
@@ -18,15 +18,15 @@ VDD = 1.2
 def linear_table(step_ghz=0.015, kvco_ghz=0.1, top=2.6, narrow=None):
     """f = top - code * step + kvco * (v - vhold); one code may tune over a narrower range."""
     table = {}
-    for code in range(kelso_bench.CODES):
+    for code in range(common.CODES):
         gain = kvco_ghz * (0.25 if code == narrow else 1.0)
-        for v in kelso_bench.window(VDD):
+        for v in common.window(VDD):
             table[(code, v)] = top - code * step_ghz + gain * (v - VDD / 2)
     return table
 
 
 def test_bank_figures_of_a_linear_bank():
-    figures = kelso_bench.bank_figures(linear_table(), VDD)
+    figures = oscillator.bank_figures(linear_table(), VDD)
     # the window spans 0.6 V, so each code tunes 60 MHz against a 15 MHz step: overlap (60 - 15) / 15
     assert figures["overlap_pct"] == pytest.approx(300.0)
     assert figures["top_ghz"] == pytest.approx(2.6 + 0.03)
@@ -36,7 +36,7 @@ def test_bank_figures_of_a_linear_bank():
 
 @pytest.mark.parametrize("narrow", [3, 27])
 def test_bank_overlap_finds_the_worst_code_anywhere(narrow):
-    figures = kelso_bench.bank_figures(linear_table(narrow=narrow), VDD)
+    figures = oscillator.bank_figures(linear_table(narrow=narrow), VDD)
     # a code tuning 15 MHz: its pair with the code above overlaps by (30 + 7.5 - 15) / 15
     assert figures["overlap_pct"] == pytest.approx(100 * (0.03 + 0.0075 - 0.015) / 0.015)
 
@@ -44,12 +44,12 @@ def test_bank_overlap_finds_the_worst_code_anywhere(narrow):
 def test_bank_figures_refuse_codes_out_of_order():
     table = linear_table(step_ghz=-0.015)
     with pytest.raises(SimulationError):
-        kelso_bench.bank_figures(table, VDD)
+        oscillator.bank_figures(table, VDD)
 
 
 def test_kvco_at_hold_is_the_local_slope():
     table = linear_table(kvco_ghz=0.12)
-    assert kelso_bench.kvco_at_hold(table, VDD, 5) == pytest.approx(120.0)
+    assert oscillator.kvco_at_hold(table, VDD, 5) == pytest.approx(120.0)
 
 
 def test_set_params_changes_only_named_values():
@@ -119,10 +119,10 @@ def test_read_raw_refuses_text_and_missing_files(tmp_path):
 
 def test_run_cost_reads_the_statistics(tmp_path):
     (tmp_path / "run.log").write_text("Transient timepoints = 1200\nTotal analysis time (seconds) = 3.6\n")
-    assert kelso_bench.run_cost(tmp_path) == (1200, 3.6)
+    assert whole.run_cost(tmp_path) == (1200, 3.6)
     (tmp_path / "run.log").write_text("nothing here\n")
     with pytest.raises(SimulationError):
-        kelso_bench.run_cost(tmp_path)
+        whole.run_cost(tmp_path)
 
 
 class FakeEnvironment:
@@ -151,8 +151,8 @@ def test_phase_run_retries_a_failed_operating_point(tmp_path, monkeypatch):
         square_raw(folder / "loop.raw", fb_delay=8.3e-9, fb_period=12.5e-9)
         return {}, 1.0
 
-    monkeypatch.setattr(kelso_bench, "run", fake_run)
-    result = kelso_bench.phase_run(FakeEnvironment(tmp_path), {"vctrl_preset": "0.55"}, "phase", "phase run")
+    monkeypatch.setattr(whole, "run", fake_run)
+    result = whole.phase_run(FakeEnvironment(tmp_path), {"vctrl_preset": "0.55"}, "phase", "phase run")
     vctrl, period, following, buffer_delay = result
     assert calls == pytest.approx([0.55, 0.555])
     assert vctrl == pytest.approx(0.555)
@@ -166,14 +166,14 @@ def test_phase_run_gives_none_when_every_preset_fails(tmp_path, monkeypatch):
     def fake_run(env, folder, deck, params, label=None, log=print):
         raise SimulationError("loop.sp failed: Error: The operating point could not be simulated")
 
-    monkeypatch.setattr(kelso_bench, "run", fake_run)
-    assert kelso_bench.phase_run(FakeEnvironment(tmp_path), {"vctrl_preset": "0.6"}, "p", "p") is None
+    monkeypatch.setattr(whole, "run", fake_run)
+    assert whole.phase_run(FakeEnvironment(tmp_path), {"vctrl_preset": "0.6"}, "p", "p") is None
 
 
 def test_phase_run_passes_other_failures_on(tmp_path, monkeypatch):
     def fake_run(env, folder, deck, params, label=None, log=print):
         raise SimulationError("loop.sp failed: exit -11")
 
-    monkeypatch.setattr(kelso_bench, "run", fake_run)
+    monkeypatch.setattr(whole, "run", fake_run)
     with pytest.raises(SimulationError, match="exit -11"):
-        kelso_bench.phase_run(FakeEnvironment(tmp_path), {"vctrl_preset": "0.6"}, "p", "p")
+        whole.phase_run(FakeEnvironment(tmp_path), {"vctrl_preset": "0.6"}, "p", "p")
