@@ -41,7 +41,10 @@ corners: venv
 	$(MAKE) loop CORNER=slow
 	$(MAKE) loop CORNER=fast
 
-model logic layout datasheet sweeps:
+logic: venv
+	$(PYTHON) logic/bench.py all
+
+model layout datasheet sweeps:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:

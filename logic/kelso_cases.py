@@ -1,0 +1,440 @@
+"""Cases of kelso_ctrl closed around the loop model."""
+
+import numpy as np
+
+import cocotb
+from cocotb.triggers import Timer
+
+from measures import last_rise, settle_time, visited_codes
+from plant import (AUTO_RECALIBRATE, BANK, CAL_DONE, CAL_FAIL, CHANNEL, CODE0, CODE1, CTRL, ENABLE, LOCK,
+                   LOSS_OF_LOCK, N0, N1, OVERRIDE, RECALIBRATE, REF_PERIOD_PS, SEARCH_STATES, STATES, STATUS,
+                   Adjusted, Plant, apb, load_parameters, nearest_code, read, record, start, write)
+
+COLD_LOCK_LIMIT_US = 100.0
+HOP_LIMIT_US = 4.0
+WINDOW = 512
+START = 2
+COUNT = 6
+LOCKING = 7
+LOCKED = 8
+FAIL = 9
+
+
+def log(dut, message):
+    dut._log.info(message)
+
+
+async def cycles(count):
+    await Timer(count * REF_PERIOD_PS, "ps")
+
+
+async def run_until(dut, plant, done, limit, chunk=50):
+    """Run REF cycles until done(plant) holds; False after limit cycles."""
+    for _ in range(0, limit, chunk):
+        await cycles(chunk)
+        if done(plant):
+            return True
+    return False
+
+
+def count_hz(params, divide):
+    """Oscillator frequency of one count in the search window."""
+    return divide / params.ref_period_s / WINDOW
+
+
+def check_search(params, plant, divide, code, since=0):
+    """The stored code must be the visited code nearest the target, to within two counts.
+
+    Each count lies within one of its true value, so two codes whose true distances from W
+    differ by less than two counts can read alike or in either order.
+    """
+    visited = visited_codes(plant.state[since:], plant.bank[since:], plant.ratio[since:], divide - 16, COUNT)
+    assert len(visited) == 5, f"N {divide}: {len(visited)} codes visited, not 5"
+    target = divide / params.ref_period_s
+    miss = {v: abs(params.frequency_hz(v, params.vhold) - target) for v in visited}
+    nearest = min(miss, key=miss.get)
+    assert code in miss, f"N {divide}: stored code {code} was never visited ({visited})"
+    assert miss[code] < miss[nearest] + 2 * count_hz(params, divide), (
+        f"N {divide}: stored code {code} lies {miss[code] / 1e6:.1f} MHz off, visited code {nearest} "
+        f"{miss[nearest] / 1e6:.1f} MHz (visited {visited})")
+    return visited
+
+
+async def cold_lock(dut, plant, channel, released_ps, since_restart=False):
+    """Reset to within 10 ppm with the lock flag set, in microseconds."""
+    params = plant.params
+    period = params.ref_period_s
+    if channel:
+        await write(dut, CTRL, ENABLE | AUTO_RECALIBRATE | CHANNEL)
+    locked = await run_until(dut, plant, lambda p: any(p.lock), 12000)
+    assert locked, f"no lock within {len(plant.lock)} cycles, state {STATES[plant.state[-1]]}"
+    await cycles(400)
+
+    rise = last_rise(plant.lock)
+    assert rise is not None, "lock flag fell after it was set"
+    settled = settle_time(plant.fb_edges, period, 0.0)
+    assert settled is not None, "FB is still outside 10 ppm at the end of the run"
+
+    # Count from the release of reset, ahead of the plant's first edge
+    microseconds = max(settled, rise * period) * 1e6 + (plant.first_edge_ps - released_ps) * 1e-6
+    divide = plant.ratio[-1] + 16
+    code = await read(dut, CODE1 if channel else CODE0)
+    best = nearest_code(params, divide)
+    since = 0
+    if since_restart:
+        since = max(k for k in range(1, len(plant.state)) if plant.state[k] == START and plant.state[k - 1] != START)
+    check_search(params, plant, divide, code, since)
+    log(dut, f"channel {channel}: N {divide}, code {code} (nearest at VHOLD {best}), lock flag at "
+             f"{rise * period * 1e6:.2f} us, within 10 ppm at {settled * 1e6:.2f} us, "
+             f"cold lock {microseconds:.2f} us, VCTRL {plant.vctrl[-1]:.3f} V")
+    assert abs(code - best) <= 1, f"stored code {code} is more than one code from {best}"
+    return microseconds
+
+
+async def hop(dut, plant, channel):
+    """Hop to channel; returns the settling time in microseconds."""
+    period = plant.params.ref_period_s
+    before = len(plant.ratio)
+    await write(dut, CTRL, ENABLE | AUTO_RECALIBRATE | (CHANNEL if channel else 0))
+    await cycles(600)
+    divide = 31 if channel else 30
+    changes = [k for k in range(max(before, 1), len(plant.ratio))
+               if plant.ratio[k] != plant.ratio[k - 1]]
+    assert len(changes) == 1, f"the ratio changed {len(changes)} times during the hop"
+    edge = changes[0]
+    assert plant.ratio[edge] + 16 == divide
+    moved = [k for k in range(max(before, 1), len(plant.bank)) if plant.bank[k] != plant.bank[k - 1]]
+    assert set(moved) <= {edge}, f"the code moved at cycles {moved}, the ratio at {edge}"
+    stored = await read(dut, CODE1 if channel else CODE0)
+    assert plant.bank[edge] == stored, f"code {plant.bank[edge]} loaded, {stored} stored"
+    searched = [k for k in range(edge, len(plant.state)) if plant.state[k] in SEARCH_STATES]
+    assert not searched, f"a search started {(searched[0] - edge) * period * 1e6:.2f} us after the hop"
+    settled = settle_time(plant.fb_edges, period, edge * period)
+    assert settled is not None, "FB is still outside 10 ppm 600 cycles after the hop"
+    rise = last_rise(plant.lock)
+    assert rise is not None and rise > edge, "lock was not declared again after the hop"
+    microseconds = (settled - edge * period) * 1e6
+    log(dut, f"hop to N {divide}: within 10 ppm after {microseconds:.3f} us, lock flag again after "
+             f"{(rise - edge) * period * 1e6:.2f} us")
+    return microseconds
+
+
+@cocotb.test()
+async def registers(dut):
+    """Reset values, writes and reads, and refused writes."""
+    await start(dut)
+    expected = {CTRL: ENABLE | AUTO_RECALIBRATE, N0: 30, N1: 31, BANK: 16, CODE0: 16, CODE1: 16}
+    for address, value in expected.items():
+        got = await read(dut, address)
+        assert got == value, f"address {address} reads {got:#04x} after reset, not {value:#04x}"
+
+    # Stop the sequencer for the rest of the case
+    assert await write(dut, CTRL, 0) == 0
+    assert await read(dut, CTRL) == 0
+    status = await read(dut, STATUS)
+    assert status >> 4 == 0, f"state {status >> 4} while disabled"
+
+    # Write and read back every field
+    for address, value in ((N0, 16), (N1, 25), (BANK, 31), (BANK, 5), (N0, 31)):
+        assert await write(dut, address, value) == 0
+        assert await read(dut, address) == value
+    await write(dut, CTRL, CHANNEL | OVERRIDE | AUTO_RECALIBRATE)
+    assert await read(dut, CTRL) == CHANNEL | OVERRIDE | AUTO_RECALIBRATE
+    assert await write(dut, CTRL, RECALIBRATE) == 0
+    assert await read(dut, CTRL) == 0, "recalibrate did not clear itself"
+    log(dut, "fields read back as written")
+
+    # Refuse ratios outside 16 to 31 and writes to read-only addresses
+    for address, value in ((N0, 15), (N0, 32), (N1, 0), (N1, 0xFF), (CODE0, 3), (CODE1, 3), (7, 1)):
+        held = await read(dut, address) if address != 7 else 0
+        assert await write(dut, address, value) == 1, f"write of {value} to {address} gave no PSLVERR"
+        if address != 7:
+            assert await read(dut, address) == held, f"refused write changed address {address}"
+    value, error = await apb(dut, 7)
+    assert error == 1 and value == 0, "address 7 must read 0 with PSLVERR"
+    log(dut, "refused writes left every register unchanged")
+
+    # Write 1 to the status bits other than loss of lock: nothing changes
+    await write(dut, STATUS, 0xFF)
+    assert await read(dut, STATUS) == 0
+
+
+@cocotb.test()
+async def cold_lock_channel0(dut):
+    """Reset to lock on 2.40 GHz with both searches."""
+    released = await start(dut)
+    plant = Plant(dut, load_parameters())
+    plant.start()
+    microseconds = await cold_lock(dut, plant, 0, released)
+    record("cold_lock_channel0_us", microseconds)
+    assert microseconds <= COLD_LOCK_LIMIT_US
+
+
+@cocotb.test()
+async def cold_lock_channel1(dut):
+    """Reset to lock on 2.48 GHz with both searches."""
+    released = await start(dut)
+    plant = Plant(dut, load_parameters())
+    plant.start()
+    microseconds = await cold_lock(dut, plant, 1, released)
+    record("cold_lock_channel1_us", microseconds)
+    assert microseconds <= COLD_LOCK_LIMIT_US
+
+
+@cocotb.test()
+async def hops(dut):
+    """Hops both ways with auto-recalibrate on: no loss of lock, settled within 4 us."""
+    released = await start(dut)
+    plant = Plant(dut, load_parameters())
+    plant.start()
+    await cold_lock(dut, plant, 0, released)
+    up = await hop(dut, plant, 1)
+    down = await hop(dut, plant, 0)
+    record("hop_up_us", up)
+    record("hop_down_us", down)
+    status = await read(dut, STATUS)
+    assert not status & LOSS_OF_LOCK, "loss of lock was raised by a hop"
+    assert status & LOCK
+    assert up <= HOP_LIMIT_US and down <= HOP_LIMIT_US
+
+
+@cocotb.test()
+async def recalibrate_when_locked(dut):
+    """Recalibrate from lock: both channels searched again, the same codes, lock again."""
+    released = await start(dut)
+    params = load_parameters()
+    plant = Plant(dut, params)
+    plant.start()
+    await cold_lock(dut, plant, 0, released)
+    codes = (await read(dut, CODE0), await read(dut, CODE1))
+    begin = len(plant.state)
+    await write(dut, CTRL, ENABLE | AUTO_RECALIBRATE | RECALIBRATE)
+    relocked = await run_until(dut, plant, lambda p: p.state[-1] == LOCKED, 8000)
+    assert relocked, f"no lock after recalibrate, state {STATES[plant.state[-1]]}"
+    searched = sum(1 for k in range(begin + 1, len(plant.state))
+                   if plant.state[k] == COUNT and plant.state[k - 1] != COUNT)
+    again = (await read(dut, CODE0), await read(dut, CODE1))
+    status = await read(dut, STATUS)
+    log(dut, f"recalibrate: {searched} windows, codes {codes} then {again}, status {status:#04x}")
+    assert searched == 10, f"{searched} search windows after recalibrate, not 10"
+    assert again == codes
+    assert status & (LOCK | CAL_DONE) == LOCK | CAL_DONE and not status & LOSS_OF_LOCK
+
+
+@cocotb.test()
+async def target_outside_bank(dut):
+    """N = 27 (2.16 GHz) lies below every code: cal_fail, a settled state, no hang."""
+    await start(dut)
+    params = load_parameters()
+    plant = Plant(dut, params)
+    plant.start()
+    await write(dut, N0, 27)
+    lowest = params.frequency_hz(31, params.vhold) / 1e9
+    margin = params.frequency_hz(31, params.vhold) - 27 / params.ref_period_s
+    assert margin > 4 * count_hz(params, 27), f"code 31 lies only {margin / 1e6:.1f} MHz above 2.16 GHz"
+    failed = await run_until(dut, plant, lambda p: p.state[-1] == FAIL, 8000)
+    assert failed, f"no failure within {len(plant.state)} cycles, state {STATES[plant.state[-1]]}"
+    entered = len(plant.state)
+    await cycles(800)
+    assert all(state == FAIL for state in plant.state[entered:]), "the sequencer left its failed state"
+    status = await read(dut, STATUS)
+    assert status & CAL_FAIL and not status & (LOCK | CAL_DONE), f"status {status:#04x}"
+    assert not dut.pump_enable.value and dut.hold.value, "pump on or HOLD off after the failure"
+    log(dut, f"cal_fail after {entered * params.ref_period_s * 1e6:.1f} us with code 31 at "
+             f"{lowest:.4f} GHz, bank {int(dut.bank.value)}, held for 800 cycles")
+
+    # Restore N0 and restart from the failure
+    await write(dut, N0, 30)
+    await write(dut, CTRL, ENABLE | AUTO_RECALIBRATE | RECALIBRATE)
+    await cycles(10)
+    assert plant.state[-1] != FAIL, "recalibrate did not leave the failed state"
+    status = await read(dut, STATUS)
+    assert not status & CAL_FAIL
+
+
+@cocotb.test()
+async def no_oscillation(dut):
+    """An oscillator that never starts: the class-B start runs twice, then cal_fail."""
+    await start(dut)
+    plant = Plant(dut, load_parameters(), oscillates=False)
+    plant.start()
+    failed = await run_until(dut, plant, lambda p: p.state[-1] == FAIL, 2000)
+    assert failed, f"no failure, state {STATES[plant.state[-1]]}"
+    starts = sum(1 for a, b in zip(plant.state, plant.state[1:]) if b == START and a != START)
+    assert starts == 2, f"the class-B start ran {starts} times"
+    status = await read(dut, STATUS)
+    assert status & CAL_FAIL
+    log(dut, f"class-B start run {starts} times, cal_fail after {len(plant.state)} cycles")
+
+
+@cocotb.test()
+async def early_feedback_runaway(dut):
+    """Override code 0 for 2.40 GHz: FB early and running away, so lock is never declared."""
+    await start(dut)
+    params = load_parameters()
+    plant = Plant(dut, params)
+    plant.start()
+    await write(dut, BANK, 0)
+    await write(dut, CTRL, ENABLE | AUTO_RECALIBRATE | OVERRIDE)
+    await cycles(3600)
+    released = plant.state.index(LOCKING)
+    edges = np.array(plant.fb_edges)
+    edges = edges[edges >= released * params.ref_period_s]
+    ratio = edges.size / (len(plant.state) - released)
+    errors = np.array(plant.errors[released:])
+    errors = errors[np.isfinite(errors)]
+    window = params.phase_ok_window_s
+    inside = int(np.sum((errors >= window[0]) & (errors <= window[1])))
+    status = await read(dut, STATUS)
+    log(dut, f"VCTRL {plant.vctrl[-1]:.3f} V, {ratio:.4f} FB edges a REF cycle, FB - REF from "
+             f"{errors.min() * 1e9:.2f} to {errors.max() * 1e9:.2f} ns, inside the PHASE_OK window in "
+             f"{inside} of {errors.size} cycles, status {status:#04x}")
+    assert ratio > 1.01, "FB does not run away, so the case tests nothing"
+    assert not any(plant.lock), "lock declared on a runaway loop"
+    assert status & LOSS_OF_LOCK, "the lock timeout did not raise loss of lock"
+
+
+@cocotb.test()
+async def oscillator_stops_in_search(dut):
+    """The oscillator stops during the first search: one class-B restart, then lock."""
+    released = await start(dut)
+    params = load_parameters()
+    plant = Plant(dut, params)
+
+    def stall(p):
+        if p.state and p.state[-1] == COUNT and not p.stopped:
+            p.oscillates = False
+            p.stopped = len(p.state)
+        elif p.stopped and not p.oscillates and p.state[-1] == START:
+            p.oscillates = True
+
+    plant.stopped = 0
+    plant.on_cycle = stall
+    plant.start()
+    microseconds = await cold_lock(dut, plant, 0, released, since_restart=True)
+    starts = sum(1 for a, b in zip(plant.state, plant.state[1:]) if b == START and a != START)
+    log(dut, f"oscillator stopped at cycle {plant.stopped}, class-B start run {starts} times, "
+             f"lock after {microseconds:.1f} us")
+    assert starts == 2, f"the class-B start ran {starts} times"
+
+
+@cocotb.test()
+async def pump_disabled(dut):
+    """A pump that gives no current: lock is never declared and loss of lock is raised."""
+    await start(dut)
+    params = load_parameters()
+    plant = Plant(dut, params, pump_works=False)
+    plant.start()
+    searched = await run_until(dut, plant, lambda p: p.state[-1] == LOCKING, 8000)
+    assert searched, f"the search did not end, state {STATES[plant.state[-1]]}"
+    released = len(plant.state)
+    await cycles(2000)
+    code = await read(dut, CODE0)
+    offset = (params.frequency_hz(code, params.vhold) * params.ref_period_s / 30 - 1) * 1e6
+    status = await read(dut, STATUS)
+    log(dut, f"code {code} runs {offset:.0f} ppm from 2.40 GHz at VHOLD, status {status:#04x}")
+    flags = plant.lock[released:]
+    if any(flags):
+        first = flags.index(True)
+        held = flags[first:].index(False) if False in flags[first:] else len(flags) - first
+        log(dut, f"lock declared {first} cycles after HOLD was released and held for {held} cycles")
+    assert not any(flags), "lock declared with the pump disabled"
+    assert status & LOSS_OF_LOCK, "loss of lock was not raised"
+
+
+@cocotb.test()
+async def phase_ok_stuck(dut):
+    """PHASE_OK stuck ok and the pump disabled: the FB count catches the slipping loop."""
+    await start(dut)
+    params = load_parameters()
+    plant = Plant(dut, params, pump_works=False, phase_ok_stuck=1)
+    plant.start()
+    locked = await run_until(dut, plant, lambda p: LOCKED in p.state, 8000)
+    assert locked, f"no lock with PHASE_OK stuck ok, state {STATES[plant.state[-1]]}"
+    declared = plant.state.index(LOCKED)
+    lost = await run_until(dut, plant, lambda p: p.state[-1] != LOCKED, 6000)
+    assert lost, "no loss of lock while FB slipped"
+    index = next(k for k in range(declared, len(plant.state)) if plant.state[k] != LOCKED)
+    period = params.ref_period_s
+    edges = np.array(plant.fb_edges)
+    counted = np.sum((edges >= declared * period) & (edges < index * period))
+    slip = counted - (index - declared)
+    status = await read(dut, STATUS)
+    log(dut, f"loss of lock {index - declared} cycles after lock, FB count {counted} against "
+             f"{index - declared} REF cycles, status {status:#04x}")
+    assert status & LOSS_OF_LOCK
+    assert 1 <= abs(slip) <= 3, f"loss of lock after a slip of {slip} FB cycles, not about 2"
+
+
+@cocotb.test()
+async def drift_to_rail(dut):
+    """A locked loop drifting 2 MHz a microsecond: loss of lock at the rail, then a new search."""
+    released = await start(dut)
+    params = load_parameters()
+    plant = Plant(dut, params)
+    plant.start()
+    await cold_lock(dut, plant, 0, released)
+    await write(dut, STATUS, LOSS_OF_LOCK)
+    begin = len(plant.state)
+    rate = 2e6 / 1e-6 * params.ref_period_s
+
+    def drift(p):
+        if p.state and p.state[-1] == LOCKED:
+            p.params.offset_hz += rate
+
+    plant.on_cycle = drift
+    lost = await run_until(dut, plant, lambda p: p.state[-1] != LOCKED, 6000)
+    plant.on_cycle = None
+    assert lost, "no loss of lock after the drift"
+    index = next(k for k in range(begin, len(plant.state)) if plant.state[k] != LOCKED)
+    volts = plant.vctrl[index - 1]
+    status = await read(dut, STATUS)
+    log(dut, f"loss of lock {(index - begin) * params.ref_period_s * 1e6:.2f} us into the drift, "
+             f"{params.offset_hz / 1e6:.1f} MHz, VCTRL {volts:.3f} V, state {STATES[plant.state[-1]]}")
+    assert status & LOSS_OF_LOCK and not status & LOCK, f"status {status:#04x}"
+    assert volts < 0.1 or volts > params.vdd - 0.1, "loss of lock raised away from the rail"
+    await cycles(20)
+    assert any(state in SEARCH_STATES for state in plant.state[index:]), "no new search started"
+
+    # Clear the sticky flag by writing 1
+    await write(dut, STATUS, LOSS_OF_LOCK)
+    assert not await read(dut, STATUS) & LOSS_OF_LOCK
+
+
+@cocotb.test()
+async def search_spread(dut):
+    """Fixed-seed searches over start phases and bank spreads: none more than one code off."""
+    base = load_parameters()
+    vhold = np.array([base.frequency_hz(code, base.vhold) for code in range(32)])
+    steps = -np.diff(vhold)
+    misses = []
+    farther = []
+    searches = 0
+    for seed in range(6):
+        rng = np.random.default_rng(seed)
+        spread = steps * (1 + 0.15 * rng.standard_normal(steps.size)).clip(0.5, 1.5)
+        shifted = vhold[0] + rng.uniform(-0.5, 0.5) * steps.mean() - np.concatenate(([0.0], np.cumsum(spread)))
+        params = Adjusted(base.base, shifted / vhold)
+        fraction = rng.uniform()
+        await start(dut, clock=seed == 0)
+        plant = Plant(dut, params, start_fraction=fraction)
+        plant.start()
+        done = await run_until(dut, plant, lambda p: p.state[-1] in (LOCKING, FAIL), 8000)
+        plant.stop()
+        assert done, f"seed {seed}: the search did not end"
+        for divide, address in ((30, CODE0), (31, CODE1)):
+            code = await read(dut, address)
+            best = nearest_code(params, divide)
+            searches += 1
+            if abs(code - best) > 1:
+                misses.append((seed, divide, code, best))
+                log(dut, f"seed {seed}, N {divide}: code {code}, nearest {best}, start at {fraction:.3f} "
+                         f"of an FB period")
+            try:
+                check_search(params, plant, divide, code)
+            except AssertionError as error:
+                farther.append(str(error))
+                log(dut, f"seed {seed}, {error}")
+    log(dut, f"{len(misses)} of {searches} searches ended more than one code off, {len(farther)} kept a "
+             f"code over two counts farther than a visited one")
+    assert not misses and not farther

@@ -1,0 +1,1 @@
+"""KELSO loop model."""

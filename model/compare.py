@@ -1,0 +1,112 @@
+#!/usr/bin/env python3
+"""Model against a recorded transistor loop on a phase step."""
+
+import argparse
+import csv
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+from kelso import measure  # noqa: E402
+from model import loop  # noqa: E402
+from model.parameters import Parameters  # noqa: E402
+
+SETTLING_SHARE = 0.02
+SETTLING_FLOOR_S = 2e-12
+
+
+def read_record(path):
+    """Reference-edge times and FB - REF, both in seconds, from a two-column CSV.
+
+    Lines starting with # and one header line of names are skipped. Every other
+    line must hold two finite numbers, and times must rise.
+    """
+    times, errors = [], []
+    with open(path, newline="") as handle:
+        for number, row in enumerate(csv.reader(handle), 1):
+            if not row or row[0].lstrip().startswith("#"):
+                continue
+            if not times and not any(_is_number(cell) for cell in row):
+                continue
+            try:
+                time, error = (float(cell) for cell in row)
+            except ValueError as failure:
+                raise ValueError(f"{path}:{number}: not two numbers: {row}") from failure
+            if not (math.isfinite(time) and math.isfinite(error)):
+                raise ValueError(f"{path}:{number}: non-finite value")
+            times.append(time)
+            errors.append(error)
+    if len(times) < 16:
+        raise ValueError(f"{path} holds {len(times)} reference edges, fewer than 16")
+    times = np.array(times)
+    if np.any(np.diff(times) <= 0):
+        raise ValueError(f"{path}: times do not rise")
+    return times - times[0], np.array(errors)
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def overshoot_pct(errors):
+    """Largest swing past the final value, against the step, as a percentage of the step."""
+    errors = np.asarray(errors, dtype=float)
+    step = errors[0]
+    if step == 0 or not np.all(np.isfinite(errors)):
+        raise ValueError("the step must be non-zero and every error finite")
+    final = errors[-max(errors.size // 4, 2):].mean()
+    beyond = -(errors - final) * np.sign(step)
+    return 100.0 * max(float(beyond.max()), 0.0) / abs(step)
+
+
+def settling_s(times, errors):
+    band = max(SETTLING_SHARE * abs(errors[0]), SETTLING_FLOOR_S)
+    return measure.settling_time(times, errors, 0.0, band)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("fit", help="the corner's fit, for example tests/cases/fit_typ.json")
+    parser.add_argument("record", help="CSV of reference-edge time (s) and FB - REF (s)")
+    parser.add_argument("--divide", type=int, default=30)
+    parser.add_argument("--code", type=int, help="bank code (default: nearest the channel at VHOLD)")
+    parser.add_argument("--vctrl", type=float, help="VCTRL and C1 at the start (default: the lock point)")
+    args = parser.parse_args(argv)
+
+    try:
+        params = Parameters.from_json(args.fit)
+        times, errors = read_record(args.record)
+        code = args.code if args.code is not None else loop.stored_code(params, args.divide)
+        vctrl = args.vctrl if args.vctrl is not None else loop.lock_vctrl(params, code, args.divide)
+        print(f"compare: {len(times)} edges, step {errors[0] * 1e9:.3f} ns, code {code}, "
+              f"VCTRL {vctrl:.4f} V", file=sys.stderr)
+        model = loop.step_response(params, code, args.divide, vctrl, vctrl, errors[0], len(times))
+        results = {}
+        for name, (t, e) in (("record", (times, errors)), ("model", (model.times, model.errors))):
+            results[name] = (overshoot_pct(e), settling_s(t, e))
+    except (OSError, ValueError, measure.MeasureError) as error:
+        print(f"compare: FAILED: {error}", file=sys.stderr)
+        return 1
+
+    for name, (overshoot, settling) in results.items():
+        print(f"{name}_overshoot_pct = {overshoot:.4g}")
+        print(f"{name}_settling_ns = {settling * 1e9:.4g}")
+    (record_overshoot, record_settling), (model_overshoot, model_settling) = results["record"], results["model"]
+    if record_overshoot > 0:
+        print(f"overshoot_error_pct = {100 * abs(model_overshoot - record_overshoot) / record_overshoot:.4g}")
+    if record_settling > 0:
+        print(f"settling_error_pct = {100 * abs(model_settling - record_settling) / record_settling:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
