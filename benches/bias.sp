@@ -47,11 +47,15 @@ meas tran m.ibias_pump_ua avg i(vsense_pump) from=0.8u to=0.95u
 meas tran m.ibias_vco_ua avg i(vsense_vco) from=0.8u to=0.95u
 meas tran m.vhold_v avg v(vhold) from=0.8u to=0.95u
 meas tran m.vvar_v avg v(vvar) from=0.8u to=0.95u
+meas tran m.vdd_v avg v(vdd_bias) from=0.8u to=0.95u
+meas tran m.boost_gate_v avg v(xbias.boost_gate) from=0.8u to=0.95u
 let supply_power = -v(vdd_bias)*i(vsupply_bias)
 meas tran m.pbias avg supply_power from=0.8u to=0.95u
 let ibias_pump_ua = -m.ibias_pump_ua*1e6
 let ibias_vco_ua = -m.ibias_vco_ua*1e6
 let bias_mw = m.pbias*1e3
+let vvar_headroom_mv = (m.vdd_v - m.vvar_v)*1e3
+let boost_vsg_v = m.vdd_v - m.boost_gate_v
 
 * time vvar and vhold into 10 mV of their settled values
 let vvar_error = abs(v(vvar) - m.vvar_v)
@@ -70,6 +74,8 @@ echo "ibias_pump_ua = $&ibias_pump_ua"
 echo "ibias_vco_ua = $&ibias_vco_ua"
 echo "vhold_v = $&m.vhold_v"
 echo "vvar_v = $&m.vvar_v"
+echo "vvar_headroom_mv = $&vvar_headroom_mv"
+echo "boost_vsg_v = $&boost_vsg_v"
 echo "settle_ns = $&settle_ns"
 echo "vhold_settle_ns = $&vhold_settle_ns"
 echo "hold_settle_ns = $&hold_settle_ns"

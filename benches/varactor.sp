@@ -4,11 +4,11 @@
 .include stdcells.spice
 .param vcm=0.55
 
-* replica for the gate bias, one unit at 10 uA
+* replica for the gate bias, one unit at 10 uA in its own isolated p-well on vhold
 vsupply vdd 0 {vdd}
 vhold vhold 0 {vdd/2}
 ireplica vdd vvar 10u
-xreplica vvar vvar vhold 0 sg13_lv_nmos w=2u l=0.25u rfmode=1
+xreplica vvar vvar vhold vhold sg13_lv_nmos w=2u l=0.25u rfmode=1
 
 * differential drive of the tank nodes
 vdrivep outp 0 dc {vcm} ac 0.5

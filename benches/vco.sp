@@ -14,14 +14,18 @@
 vsupply vdd 0 {vdd}
 vcore vddcore 0 {vdd}
 
-* bias stimulus
-ireference ibias 0 50u
-vhold vhold 0 {vdd/2}
+* bias block as the loop wires it, enabled from time zero
+* The operating point is solved with the block enabled, because vvar needs 0.1 to 0.3 us to
+* settle after an enable and would lengthen every run.
+vbias_enable bias_source 0 {vdd}
+xbias_enable bias_enable bias_source vdd 0 sg13g2_buf_1
+xbias vdd 0 bias_enable ibias_pump ibias_vco vhold vvar bias
+
+* control voltage
 vcontrol vctrl 0 {vctrl_set}
 
-* varactor gate bias from a replica unit at 10 uA
-ireplica vdd vvar 10u
-xreplica vvar vvar vhold 0 sg13_lv_nmos w=2u l=0.25u rfmode=1
+* pump reference diode as the load of ibias_pump
+xpump_reference ibias_pump ibias_pump vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 
 * enables through kit buffers, 80 ps edges
 vstartb inb 0 pwl(0 0 {tclassb} 0 {tclassb+80p} {vdd} {tclassboff} {vdd} {tclassboff+80p} 0)
@@ -43,7 +47,7 @@ xdrive1 bank1 in1 vdd 0 sg13g2_buf_1
 xdrive0 bank0 in0 vdd 0 sg13g2_buf_1
 
 * tank and core
-xcore outp outn classb_enable classc_enable ibias vddcore 0 vco
+xcore outp outn classb_enable classc_enable ibias_vco vddcore 0 vco
 xbank outp outn bank4 bank3 bank2 bank1 bank0 vdd 0 bank
 xvaractor outp outn vctrl vvar 0 varactor
 xcoil outp outn 0 coil
@@ -55,9 +59,10 @@ xadc adcclk clkout vdd 0 sg13g2_buf_8
 xbufdiv outp outn divclk vdd 0 buffer
 xdivin divin divclk vdd 0 sg13g2_buf_2
 
-* tank wires
+* tank and control wires
 xwirep outp 0 cparasitic c=8f
 xwiren outn 0 cparasitic c=8f
+xwirevctrl vctrl 0 cparasitic c=5f
 
 * Kick the tank so the start does not wait on numerical noise. The 20 mV across the coil
 * holds about 6 mA in it at the operating point, which rings up to 0.2 V.
@@ -67,6 +72,12 @@ xwiren outn 0 cparasitic c=8f
 .option method=trap reltol=3e-3
 .control
 tran 8p $&tstop 0 8p
+
+* bias levels at the end of the run
+let vvar_end = v(vvar)[length(time)-1]
+let vhold_end = v(vhold)[length(time)-1]
+echo "bias.vvar_v = $&vvar_end"
+echo "bias.vhold_v = $&vhold_end"
 
 * resample on an even 8 ps grid, so that means are time averages
 let vd = v(outp)-v(outn)

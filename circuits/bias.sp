@@ -26,18 +26,6 @@ xstart_inject beta_p start beta_n vss sg13_lv_nmos w=1u l=0.5u
 xoff_beta_p beta_p enable vdd vdd sg13_lv_pmos w=1u l=0.13u
 xoff_beta_n beta_n enable_b vss vss sg13_lv_nmos w=1u l=0.13u
 
-* oscillator bias sink, ten units for 50 uA
-xvco_sink1 ibias_vco beta_n vss vss sg13_lv_nmos w=4u l=2u
-xvco_sink2 ibias_vco beta_n vss vss sg13_lv_nmos w=4u l=2u
-xvco_sink3 ibias_vco beta_n vss vss sg13_lv_nmos w=4u l=2u
-xvco_sink4 ibias_vco beta_n vss vss sg13_lv_nmos w=4u l=2u
-xvco_sink5 ibias_vco beta_n vss vss sg13_lv_nmos w=4u l=2u
-xvco_sink6 ibias_vco beta_n vss vss sg13_lv_nmos w=4u l=2u
-xvco_sink7 ibias_vco beta_n vss vss sg13_lv_nmos w=4u l=2u
-xvco_sink8 ibias_vco beta_n vss vss sg13_lv_nmos w=4u l=2u
-xvco_sink9 ibias_vco beta_n vss vss sg13_lv_nmos w=4u l=2u
-xvco_sink10 ibias_vco beta_n vss vss sg13_lv_nmos w=4u l=2u
-
 * hold reference divider, two equal rppd of about 60 kOhm
 xdivider_top_switch divider_top enable_b vdd vdd sg13_lv_pmos w=4u l=0.13u
 xdivider_top divider_top hold_ref vss rppd w=0.5u l=96u
@@ -87,6 +75,10 @@ xref_res5 ref_r4 ref_node vss rppd w=2u l=9.04u
 * w=10u l=2u pair, drains both near vdd/2
 xref_sink ref_node ref_gate vss vss sg13_lv_nmos w=10u l=2u ng=2
 xpump_sink ibias_pump ref_gate vss vss sg13_lv_nmos w=10u l=2u ng=2
+* Take the oscillator reference, about 57 uA, from the same gate rather than from the beta
+* multiplier, whose PTAT current fell to 34 uA at ss, 1.14 V and -40 C. The core needs at
+* least 40 uA there to keep 0.25 V of amplitude at code 31.
+xvco_sink ibias_vco ref_gate vss vss sg13_lv_nmos w=6u l=2u ng=2
 
 * reference amplifier, 5 uA tail
 xref_tail ref_tail beta_n vss vss sg13_lv_nmos w=4u l=2u
@@ -100,24 +92,26 @@ xoff_ref ref_gate enable_b vss vss sg13_lv_nmos w=1u l=0.13u
 
 * varactor gate bias, replica of one varactor finger at 10 uA
 * Ten times the first cut's 1 uA, because at 1 uA the tank's swing put the steepest
-* tuning 0.1 V below VHOLD; at 10 uA it sits within 40 mV of VHOLD at every corner.
-xvar_source vvar beta_p vdd vdd sg13_lv_pmos w=10u l=2.5u ng=10
-xvar_replica vvar vvar vhold vss sg13_lv_nmos w=2u l=0.25u rfmode=1
+* tuning 0.1 V below VHOLD.
+xvar_sink1 var_mirror beta_n vss vss sg13_lv_nmos w=4u l=2u
+xvar_sink2 var_mirror beta_n vss vss sg13_lv_nmos w=4u l=2u
+* wide for weak inversion, so the source still gives about 8 uA with 60 mV across it
+xvar_mirror var_mirror var_mirror vdd vdd sg13_lv_pmos w=40u l=1u ng=16
+xvar_source vvar var_mirror vdd vdd sg13_lv_pmos w=40u l=1u ng=16
+xoff_var_mirror var_mirror enable vdd vdd sg13_lv_pmos w=1u l=0.13u
+* The replica sits in an isolated p-well on vhold, as the varactor sits on vctrl. Without the
+* body effect vvar is about 60 mV lower, which keeps it clear of the supply at ss and -40 C.
+xvar_replica vvar vvar vhold vhold sg13_lv_nmos w=2u l=0.25u rfmode=1
+xreplica_well vhold vdd vss isolbox w=12u l=8u
 
-* The replica alone charges the varactor's gate network at 10 uA, which takes hundreds of ns. Four
-* fingers sense vvar, and their current is folded to a vss-referred node against 0.8 of their
-* nominal current, so a pull-up is on while vvar is more than about 10 mV low.
-xboost_replica1 boost_fold vvar vhold vss sg13_lv_nmos w=2u l=0.25u rfmode=1
-xboost_replica2 boost_fold vvar vhold vss sg13_lv_nmos w=2u l=0.25u rfmode=1
-xboost_replica3 boost_fold vvar vhold vss sg13_lv_nmos w=2u l=0.25u rfmode=1
-xboost_replica4 boost_fold vvar vhold vss sg13_lv_nmos w=2u l=0.25u rfmode=1
-* wide diode, keeps the sense fingers 0.15 V above vhold
-xboost_diode boost_fold boost_fold vdd vdd sg13_lv_pmos w=8u l=0.5u
-xboost_mirror boost_gate boost_fold vdd vdd sg13_lv_pmos w=8u l=0.5u
-* 32 uA threshold
-xboost_threshold boost_gate beta_n vss vss sg13_lv_nmos w=25.6u l=2u ng=10
-* about 40 uA when on, weak enough to limit the overshoot
-xboost_pull vvar boost_gate vdd vdd sg13_lv_pmos w=1u l=0.5u
+* start-up boost for vvar
+* Kick the boost gate low at enable and let it return to vdd through 75 ns of RC. The replica
+* clamps the overshoot, and the boost is off in steady state, so no second loop regulates vvar.
+xboost_kick enable_b boost_gate cap_cmim w=26u l=26u
+xboost_res boost_gate vdd vss rppd w=0.5u l=140u
+* about 1 mA at the start of the kick
+xboost_pull vvar boost_gate vdd vdd sg13_lv_pmos w=20u l=0.5u ng=8
+* hold the boost gate at vdd while disabled, so the rising enable_b cannot lift it
 xoff_boost_gate boost_gate enable vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 .ends bias
