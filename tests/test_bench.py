@@ -47,9 +47,14 @@ def test_bank_figures_refuse_codes_out_of_order():
         oscillator.bank_figures(table, VDD)
 
 
-def test_kvco_at_hold_is_the_local_slope():
+def test_half_window_slopes_split_at_the_centre():
     table = linear_table(kvco_ghz=0.12)
-    assert oscillator.kvco_at_hold(table, VDD, 5) == pytest.approx(120.0)
+    centre = VDD / 2
+    table[(5, VDD - 0.3)] = table[(5, centre)] + 0.003
+    lower, upper = oscillator.half_window_slopes(table, VDD, 5)
+    assert lower == pytest.approx(120.0)
+    # 3 MHz over the upper 0.3 V
+    assert upper == pytest.approx(10.0)
 
 
 def test_set_params_changes_only_named_values():

@@ -1,6 +1,7 @@
 """Constants, figures and oscillator runs shared by the bench modes."""
 
 import os
+import resource
 import sys
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
@@ -13,7 +14,6 @@ from .spice import SimulationError, run
 REF_PERIOD = 12.5e-9
 CODES = 32
 WINDOW_MARGIN = 0.3
-KVCO_DELTA = 0.05
 # channel: target in GHz and divide ratio N; the divider is programmed with N - 16
 CHANNELS = {"2.40": (2.40, 30), "2.48": (2.48, 31)}
 RATIO_OFFSET = 16
@@ -25,6 +25,12 @@ def progress(message):
 
 def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def cpu_seconds():
+    """CPU time of every ngspice run that this process has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def workers():
@@ -59,7 +65,7 @@ class Oscillator:
 
 def window(vdd):
     vhold = vdd / 2
-    return [WINDOW_MARGIN, vhold - KVCO_DELTA, vhold, vhold + KVCO_DELTA, vdd - WINDOW_MARGIN]
+    return [WINDOW_MARGIN, vhold, vdd - WINDOW_MARGIN]
 
 
 def preset(env, oscillator, target_ghz):

@@ -1,15 +1,15 @@
-"""Oscillator mode: every code at both window ends and at VHOLD."""
+"""Oscillator mode: every code at both window ends and at the centre."""
 
 import time as clock
 
 from . import measure
-from .common import CODES, Oscillator, figure, progress, window, workers
-from .spice import SimulationError, run
+from .common import CODES, Oscillator, cpu_seconds, figure, progress, window, workers
+from .spice import SimulationError
 
 
 def bank_figures(table, vdd):
     """Bank range, overlap and centre frequencies from a table f[(code, vctrl)] in GHz."""
-    low, _, vhold, _, high = window(vdd)
+    low, vhold, high = window(vdd)
     lowest = {code: min(f for (c, _), f in table.items() if c == code) for code in range(CODES)}
     highest = {code: max(f for (c, _), f in table.items() if c == code) for code in range(CODES)}
     overlaps = []
@@ -32,9 +32,11 @@ def bank_figures(table, vdd):
     }
 
 
-def kvco_at_hold(table, vdd, code):
-    _, below, _, above, _ = window(vdd)
-    return 1e3 * (table[(code, above)] - table[(code, below)]) / (above - below)
+def half_window_slopes(table, vdd, code):
+    """Tuning slope of one code over the lower and the upper half of the window, MHz/V."""
+    low, centre, high = window(vdd)
+    return (1e3 * (table[(code, centre)] - table[(code, low)]) / (centre - low),
+            1e3 * (table[(code, high)] - table[(code, centre)]) / (high - centre))
 
 
 def run_mode(env):
@@ -46,18 +48,10 @@ def run_mode(env):
     results = bank_figures(table, env.vdd)
     for name, value in results.items():
         figure(name, value)
-    kvco = [kvco_at_hold(table, env.vdd, code) for code in range(CODES)]
-    for code, value in enumerate(kvco):
-        figure(f"kvco_code{code:02d}_mhz_per_v", value)
-    figure("kvco_min_mhz_per_v", measure.worst(kvco, min))
-    figure("kvco_max_mhz_per_v", measure.worst(kvco, max))
-    progress("oscillator: VCTRL node capacitance")
-    capacitance, seconds = run(env, env.folder / "vctrl", "vctrl.sp", {})
-    if "vctrl_cap_pf" not in capacitance:
-        raise SimulationError("VCTRL capacitance deck printed no vctrl_cap_pf")
-    figure("vctrl_cap_pf", capacitance["vctrl_cap_pf"])
+    # A code whose steep tuning has left the centre shows a flat half window.
+    slopes = [slope for code in range(CODES) for slope in half_window_slopes(table, env.vdd, code)]
+    figure("half_slope_min_mhz_per_v", measure.worst(slopes, min))
+    figure("half_slope_max_mhz_per_v", measure.worst(slopes, max))
     figure("oscillator_run_s", oscillator.seconds / max(oscillator.runs, 1))
-    figure("oscillator_cpu_s", oscillator.seconds + seconds)
+    figure("oscillator_cpu_s", cpu_seconds())
     progress(f"oscillator: done in {clock.monotonic() - started:.0f} s")
-
-
