@@ -29,32 +29,35 @@ xdut outp outn bank4 bank3 bank2 bank1 bank0 vdd 0 bank
 
 .control
 let omega = 2*pi*2.44e9
-
-* code 0, all switches open
-alter vbit4 dc = 0
-alter vbit3 dc = 0
-alter vbit2 dc = 0
-alter vbit1 dc = 0
-alter vbit0 dc = 0
-ac lin 1 2.44e9 2.44e9
-let y = -i(vdrivep)
-let cbank = imag(y)/omega*1e15
-let qbank = imag(y)/real(y)
-echo "cbank0_ff = $&cbank"
-echo "qbank0 = $&qbank"
-
-* code 31, all switches closed
 let high = @vsupply[dc]
-alter vbit4 dc = $&high
-alter vbit3 dc = $&high
-alter vbit2 dc = $&high
-alter vbit1 dc = $&high
-alter vbit0 dc = $&high
-ac lin 1 2.44e9 2.44e9
-let y = -i(vdrivep)
-let cbank = imag(y)/omega*1e15
-let qbank = imag(y)/real(y)
-echo "cbank31_ff = $&cbank"
-echo "qbank31 = $&qbank"
+
+* every code, bits set by alter
+let code = 0
+while code < 32
+  let level4 = floor(code/16)*high
+  let level3 = (floor(code/8)-2*floor(code/16))*high
+  let level2 = (floor(code/4)-2*floor(code/8))*high
+  let level1 = (floor(code/2)-2*floor(code/4))*high
+  let level0 = (code-2*floor(code/2))*high
+  alter vbit4 dc = $&level4
+  alter vbit3 dc = $&level3
+  alter vbit2 dc = $&level2
+  alter vbit1 dc = $&level1
+  alter vbit0 dc = $&level0
+  ac lin 1 2.44e9 2.44e9
+  let y = -i(vdrivep)
+  let cbank = imag(y)/omega*1e15
+  let qbank = imag(y)/real(y)
+  echo "cbank.$&code = $&cbank"
+  if code = 0
+    echo "cbank0_ff = $&cbank"
+    echo "qbank0 = $&qbank"
+  end
+  if code = 31
+    echo "cbank31_ff = $&cbank"
+    echo "qbank31 = $&qbank"
+  end
+  let code = code + 1
+end
 .endc
 .end

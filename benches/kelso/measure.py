@@ -135,3 +135,140 @@ def worst(values, key=max):
     if not values or not all(np.isfinite(values)):
         raise MeasureError("no finite figures to pick the worst from")
     return key(values)
+
+
+def overshoot(errors):
+    """Overshoot of a step response in percent of the step.
+
+    The step is the first sample's distance from the final value (the mean of the
+    last quarter), and the overshoot is the farthest swing past the final value on
+    the other side, or zero when the response never crosses it.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 8:
+        raise MeasureError("overshoot needs at least eight samples")
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError("step response holds a non-finite value")
+    final = errors[-max(errors.size // 4, 2):].mean()
+    step = errors[0] - final
+    if step == 0:
+        raise MeasureError("step response starts at its final value")
+    beyond = -(errors - final) * np.sign(step)
+    return 100.0 * max(float(beyond.max()), 0.0) / abs(step)
+
+
+def miscounted_cycles(clock_edges, fb_edges, divide):
+    """Intervals between consecutive FB edges that do not hold divide clock edges.
+
+    Each FB edge follows its clock edge by the divider's delay, which can put it within
+    picoseconds of another clock edge. The count therefore runs between points half a
+    clock period before the clock edge that each FB edge follows on average, which keeps
+    it clear of edge timing by up to half a clock period.
+    """
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if divide < 1:
+        raise MeasureError("divide ratio must be positive")
+    if fb_edges.size < 2:
+        raise MeasureError("counting needs two FB edges")
+    if np.any(np.diff(fb_edges) <= 0) or np.any(np.diff(clock_edges) <= 0):
+        raise MeasureError("edge times must increase")
+    if clock_edges.size < 4 or clock_edges[1] > fb_edges[0] or clock_edges[-1] < fb_edges[-1]:
+        raise MeasureError("clock edges do not span the FB edges")
+
+    # mean lag of FB behind the clock, as an angle within the clock period
+    period = float(np.median(np.diff(clock_edges)))
+    before = clock_edges[np.searchsorted(clock_edges, fb_edges) - 1]
+    angle = np.angle(np.mean(np.exp(2j * np.pi * (fb_edges - before) / period)))
+    lag = (angle / (2 * np.pi)) % 1.0 * period
+
+    points = fb_edges - lag - period / 2
+    if points[0] < clock_edges[0]:
+        raise MeasureError("clock edges do not start early enough")
+    counts = np.diff(np.searchsorted(clock_edges, points))
+    return int(np.count_nonzero(counts != divide))
+
+
+def correction_sign(step, c1_change, least):
+    """+1 when C1 moved to correct a phase error of step (FB - REF), -1 when it added to it.
+
+    A late FB means a slow oscillator, so C1 must rise. A change smaller than least
+    shows no correction at all and fails.
+    """
+    if not (np.isfinite(step) and np.isfinite(c1_change)) or step == 0:
+        raise MeasureError("correction needs a finite, non-zero step and C1 change")
+    if abs(c1_change) < least:
+        raise MeasureError(f"C1 moved by {c1_change:.3g}, under {least:.3g}")
+    return 1 if step * c1_change > 0 else -1
+
+
+def ripple(time, values, edges):
+    """Peak-to-peak of values within each interval between consecutive edges."""
+    time, values = _checked(time, values)
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise MeasureError("ripple needs two increasing edges")
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise MeasureError("edges lie outside the waveform")
+    spans = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        keep = (time >= start) & (time <= stop)
+        if np.count_nonzero(keep) < 2:
+            raise MeasureError("an interval holds fewer than two points")
+        spans.append(float(np.ptp(values[keep])))
+    return np.array(spans)
+
+
+def phase_ok_misses(time, phase_ok, sample_times, level):
+    """Samples at which PHASE_OK (high when ok) reads below level."""
+    time, phase_ok = _checked(time, phase_ok)
+    sample_times = np.asarray(sample_times, dtype=float)
+    if sample_times.size < 1:
+        raise MeasureError("no PHASE_OK sample times")
+    if sample_times.min() < time[0] or sample_times.max() > time[-1]:
+        raise MeasureError("PHASE_OK sample lies outside the waveform")
+    return int(np.count_nonzero(np.interp(sample_times, time, phase_ok) < level))
+
+
+def covers(time, stop, tolerance):
+    """Refuse a waveform that ends short of its stop time."""
+    time = np.asarray(time, dtype=float)
+    if time.size < 2 or not np.isfinite(time[-1]):
+        raise MeasureError("waveform holds no time axis")
+    if time[-1] < stop - tolerance:
+        raise MeasureError(f"waveform ends at {time[-1]:.4g} s, short of {stop:.4g} s")
+
+
+def relative_error_pct(model, reference):
+    """100 |model - reference| / |reference|."""
+    if not (np.isfinite(model) and np.isfinite(reference)):
+        raise MeasureError("agreement needs finite figures")
+    if reference == 0:
+        raise MeasureError("reference figure is zero, so no relative error exists")
+    return 100.0 * abs(model - reference) / abs(reference)
+
+
+def buffer_delay(inputs, outputs):
+    """Median delay from each input edge to the first output edge after it."""
+    inputs = np.asarray(inputs, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    if inputs.size < 1 or outputs.size < 1:
+        raise MeasureError("buffer delay needs input and output edges")
+    index = np.searchsorted(outputs, inputs)
+    keep = index < outputs.size
+    if not np.any(keep):
+        raise MeasureError("no output edge follows an input edge")
+    delays = outputs[index[keep]] - inputs[keep]
+    return float(np.median(delays))
+
+
+def bank_dnl(capacitances):
+    """Largest departure of one code step from the mean step, as a share of the mean step."""
+    values = np.asarray(capacitances, dtype=float)
+    if values.ndim != 1 or values.size < 3 or not np.all(np.isfinite(values)):
+        raise MeasureError("bank DNL needs at least three finite capacitances in code order")
+    steps = np.diff(values)
+    mean = (values[-1] - values[0]) / steps.size
+    if mean <= 0:
+        raise MeasureError("bank capacitance does not rise with the code")
+    return float(np.max(np.abs(steps - mean)) / mean)
