@@ -44,7 +44,15 @@ corners: venv
 logic: venv
 	$(PYTHON) logic/bench.py all
 
-model layout datasheet sweeps:
+# The typ fit is copied before the other corners run, because signoff sim empties its folder.
+model: venv
+	signoff sim signoff/kelso.toml model --corner typ
+	$(PYTHON) model/write_fit.py build/signoff/kelso.sim.model/spec/model/typ/fit.json tests/cases/fit_typ.json
+	signoff sim signoff/kelso.toml model --corner slow
+	signoff sim signoff/kelso.toml model --corner fast
+	$(PYTHON) model/compare.py tests/cases/fit_typ.json tests/cases/whole_loop_typ.csv
+
+layout datasheet sweeps:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:

@@ -13,7 +13,9 @@ from kelso.spice import Environment, SimulationError  # noqa: E402
 # mode name and the module under kelso/ that holds its run_mode
 MODES = {
     "oscillator": "oscillator",
+    "model": "model_mode",
     "whole": "whole",
+    "loop": "loop",
 }
 
 

@@ -36,7 +36,9 @@ xc1_22 vc1 vss cap_cmim w=30.2u l=30.2u
 xc1_23 vc1 vss cap_cmim w=30.2u l=30.2u
 xc1_24 vc1 vss cap_cmim w=30.2u l=30.2u
 
-* drawn part of the ripple capacitor, 0.5 pF
-xc2 out vss cap_cmim w=18.2u l=18.2u
+* drawn part of the ripple capacitor, 0.25 pF
+* The varactor, pump and switches already put about 0.77 pF on VCTRL. Halving the drawn part from
+* 0.5 pF lifts the phase margin at fast from 54.7 to 56.4 degrees, for about 25% more ripple.
+xc2 out vss cap_cmim w=12.8u l=12.8u
 
 .ends filter

@@ -49,6 +49,16 @@ def read_record(path):
     return times - times[0], np.array(errors)
 
 
+def record_header(path):
+    """The record's '# name = value' lines, such as the code and VCTRL that the run started from."""
+    header = {}
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("#") and "=" in line:
+            name, _, value = line[1:].partition("=")
+            header[name.strip()] = value.strip()
+    return header
+
+
 def _is_number(text):
     try:
         float(text)
@@ -85,11 +95,15 @@ def main(argv=None):
     try:
         params = Parameters.from_json(args.fit)
         times, errors = read_record(args.record)
-        code = args.code if args.code is not None else loop.stored_code(params, args.divide)
-        vctrl = args.vctrl if args.vctrl is not None else loop.lock_vctrl(params, code, args.divide)
+        header = record_header(args.record)
+        divide = int(header.get("divide", args.divide))
+        code = args.code if args.code is not None else header.get("code")
+        code = int(code) if code is not None else loop.stored_code(params, divide)
+        vctrl = args.vctrl if args.vctrl is not None else header.get("vctrl")
+        vctrl = float(vctrl) if vctrl is not None else loop.lock_vctrl(params, code, divide)
         print(f"compare: {len(times)} edges, step {errors[0] * 1e9:.3f} ns, code {code}, "
               f"VCTRL {vctrl:.4f} V", file=sys.stderr)
-        model = loop.step_response(params, code, args.divide, vctrl, vctrl, errors[0], len(times))
+        model = loop.step_response(params, code, divide, vctrl, vctrl, errors[0], len(times))
         results = {}
         for name, (t, e) in (("record", (times, errors)), ("model", (model.times, model.errors))):
             results[name] = (overshoot_pct(e), settling_s(t, e))

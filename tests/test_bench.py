@@ -182,3 +182,16 @@ def test_phase_run_passes_other_failures_on(tmp_path, monkeypatch):
     monkeypatch.setattr(whole, "run", fake_run)
     with pytest.raises(SimulationError, match="exit -11"):
         whole.phase_run(FakeEnvironment(tmp_path), {"vctrl_preset": "0.6"}, "p", "p")
+
+
+def test_phase_record_reads_back_with_its_start(tmp_path):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+    from model import compare
+    times = np.arange(20) * 12.5e-9
+    errors = 0.15e-9 * np.exp(-np.arange(20) / 5.0)
+    path = tmp_path / "record.csv"
+    whole.write_record(path, times, errors, {"corner": "typ", "code": 17, "vctrl": "0.59200", "divide": 30})
+    read_times, read_errors = compare.read_record(path)
+    assert read_times == pytest.approx(times, abs=1e-15)
+    assert read_errors == pytest.approx(errors, rel=1e-6)
+    assert compare.record_header(path) == {"corner": "typ", "code": "17", "vctrl": "0.59200", "divide": "30"}

@@ -2,6 +2,7 @@
 
 import re
 import time as clock
+from pathlib import Path
 
 import numpy as np
 
@@ -73,6 +74,15 @@ def phase_run(env, params, name, label):
     return None
 
 
+def write_record(path, times, errors, header):
+    """Phase-error record of the run: reference-edge time after the release and FB - REF, in s."""
+    lines = ["# whole transistor loop (schematic), written by benches/kelso/whole.py"]
+    lines += [f"# {name} = {value}" for name, value in header.items()]
+    lines.append("time_s,error_s")
+    lines += [f"{time:.6e},{error:.6e}" for time, error in zip(times, errors)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def run_mode(env, given=None):
     started = clock.monotonic()
     target, divide = CHANNELS["2.40"]
@@ -130,6 +140,8 @@ def run_mode(env, given=None):
     window_start = fb_edges[-MEASURE_CYCLES - 1]
     excursion = np.max(np.abs(waves["v(vctrl)"][time > release] - vctrl))
     power = measure.mean_power(time, waves["i(vsupply)"], env.vdd, window_start, fb_edges[-1])
+    write_record(env.folder / "phase_record.csv", times - release, errors,
+                 {"corner": env.corner, "code": code, "vctrl": f"{vctrl:.5f}", "divide": divide})
     figure("applied_step_ns", step * 1e9)
     figure("settling_ns", settling * 1e9)
     figure("final_phase_ps", errors[-MEASURE_CYCLES:].mean() * 1e12)

@@ -1,0 +1,166 @@
+"""Model mode: fit the loop model at the corner and print its figures."""
+
+import re
+import subprocess
+import sys
+import time as clock
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from . import blocks, fit
+from .common import CHANNELS, CODES, RATIO_OFFSET, Oscillator, figure, progress, workers
+from .spice import ROOT, SimulationError
+
+from model import linear, loop  # noqa: E402  (fit puts the root on the path)
+
+TUNING_POINTS = 7
+HOP_BAND_PPM = 10.0
+LOGIC_BENCH = ROOT / "logic" / "bench.py"
+
+
+def tuning_volts(vdd):
+    return [round(v, 4) for v in blocks.window_points(vdd, TUNING_POINTS)]
+
+
+def stored_codes(codes_vhold_ghz):
+    """Each channel's code nearest its target at VHOLD, as the bank search keeps it."""
+    return {name: int(np.argmin([abs(f - target) for f in codes_vhold_ghz]))
+            for name, (target, _) in CHANNELS.items()}
+
+
+def measure_oscillator(env, oscillator):
+    vhold = round(env.vdd / 2, 4)
+    volts = tuning_volts(env.vdd)
+    if vhold not in volts:
+        raise SimulationError(f"VHOLD {vhold} V is not among the tuning points {volts}")
+
+    progress(f"model: every code at VHOLD, {CODES} runs on {workers()} workers")
+    table = oscillator.table([(code, vhold) for code in range(CODES)])
+    codes_vhold = [table[(code, vhold)] for code in range(CODES)]
+
+    # measure the lock codes and their neighbours over the window
+    stored = stored_codes(codes_vhold)
+    codes = sorted({c + d for c in stored.values() for d in (-1, 0, 1) if 0 <= c + d < CODES})
+    points = [(code, v) for code in codes for v in volts if (code, v) not in table]
+    progress(f"model: codes {codes} at {len(volts)} VCTRL points, {len(points)} runs")
+    table.update(oscillator.table(points))
+    tuning = {code: [volts, [table[(code, v)] for v in volts]] for code in codes}
+    return codes_vhold, stored, tuning
+
+
+def oscillator_side(env, stored):
+    """Divider delay, tuning port and VCTRL node capacitance at the 2.40 GHz lock code."""
+    code = stored["2.40"]
+    target, divide = CHANNELS["2.40"]
+    ratio = divide - RATIO_OFFSET
+    progress(f"model: divider delay at ratio {ratio}, tuning port and VCTRL load at code {code}")
+    with fit.ngspice_slot():
+        delay = blocks.divider_delay(env, ratio, target)
+    with fit.ngspice_slot():
+        port = blocks.tuning_port(env, code)
+    if port is not None:
+        return delay, (port["pole_hz"], port["zero_hz"]), port["vctrl_cap_f"]
+    progress("model: no tuning.sp, so the tuning port is taken as static and VCTRL is probed at 200 MHz")
+    with fit.ngspice_slot():
+        node = blocks.vctrl_capacitance(env, code, ratio)
+    return delay, None, node
+
+
+def revision():
+    """The checked-out commit, marked when tracked files hold changes."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "an unknown commit"
+    return f"commit {head}" + (" with local changes" if changed else "")
+
+
+def cold_lock(fit_path):
+    """cold_lock_us from the logic bench closed around this fit, or None without that bench."""
+    if not LOGIC_BENCH.is_file():
+        progress("model: logic/bench.py is not there, so cold_lock_us is not printed")
+        return None
+    progress("model: cold lock from the logic bench")
+    result = subprocess.run([sys.executable, str(LOGIC_BENCH), "cold-lock", "--fit", str(fit_path)],
+                            cwd=ROOT, capture_output=True, text=True)
+    (fit_path.parent / "cold_lock.log").write_text(result.stdout + result.stderr)
+    found = re.findall(r"^\s*cold_lock_us\s*=\s*([-+0-9.eE]+)\s*$", result.stdout, re.M)
+    if result.returncode != 0 or len(found) != 1:
+        raise SimulationError(f"logic bench cold-lock failed (exit {result.returncode}, "
+                              f"{len(found)} cold_lock_us lines; see {fit_path.parent}/cold_lock.log)")
+    return float(found[0])
+
+
+def print_fit(params):
+    vhold = params.vhold
+    figure("r_kohm", params.r_ohm / 1e3)
+    figure("c1_pf", params.c1_f * 1e12)
+    figure("c2_pf", params.c2_f * 1e12)
+    figure("icp_up_ma", params.pump_up(vhold) * 1e3)
+    figure("icp_down_ma", params.pump_down(vhold) * 1e3)
+    figure("overlap_ns", params.overlap_s * 1e9)
+    figure("fb_delay_ns", params.feedback_delay_s * 1e9)
+    if params.tuning_pole_hz is not None:
+        figure("tuning_pole_mhz", params.tuning_pole_hz / 1e6)
+        figure("tuning_zero_mhz", params.tuning_zero_hz / 1e6)
+    if params.phase_ok_window_s is not None:
+        figure("phase_ok_early_ns", params.phase_ok_window_s[0] * 1e9)
+        figure("phase_ok_late_ns", params.phase_ok_window_s[1] * 1e9)
+
+
+def run_mode(env):
+    started = clock.monotonic()
+    cpu_start = fit.child_cpu_seconds()
+    oscillator = Oscillator(env)
+    codes_vhold, stored, tuning = measure_oscillator(env, oscillator)
+    progress(f"model: {oscillator.runs} oscillator runs took {fit.child_cpu_seconds() - cpu_start:.0f} s of CPU")
+    with ThreadPoolExecutor(2) as pool:
+        side = pool.submit(oscillator_side, env, stored)
+        figures = fit.block_figures(env)
+        delay, pole_zero, node = side.result()
+    params = fit.parameters(env, figures, tuning, delay, node, codes_vhold_ghz=codes_vhold, pole_zero=pole_zero,
+                            origin=f"benches/kelso_bench.py model at {env.corner} on {revision()}, "
+                                   f"from the schematic")
+    fit_path = env.folder / "fit.json"
+    params.to_json(fit_path)
+    model_cpu = fit.child_cpu_seconds() - cpu_start
+    progress(f"model: all ngspice runs took {model_cpu:.0f} s of CPU")
+    progress(f"model: fit saved in {fit_path}")
+    print_fit(params)
+
+    # print bandwidth and margin at each lock point
+    lock = {}
+    for name, (_, divide) in CHANNELS.items():
+        code = stored[name]
+        try:
+            vctrl = loop.lock_vctrl(params, code, divide)
+        except ValueError as error:
+            raise SimulationError(f"channel {name}: {error}") from error
+        lock[name] = (code, divide)
+        bandwidth, margin = linear.loop_gain(params, code, divide, vctrl)
+        label = name.replace(".", "")
+        progress(f"model: {name} GHz on code {code} at {vctrl:.3f} V: {bandwidth / 1e6:.2f} MHz, {margin:.1f} deg")
+        figure(f"code_{label}", code)
+        figure(f"vctrl_{label}_v", vctrl)
+        figure(f"kvco_{label}_mhz_per_v", params.kvco_hz_per_v(code, vctrl) / 1e6)
+        figure("bandwidth_mhz", bandwidth / 1e6)
+        figure("phase_margin_deg", margin)
+
+    # hop both ways with the stored codes
+    for first, second in (("2.40", "2.48"), ("2.48", "2.40")):
+        try:
+            hop = loop.hop(params, lock[first], lock[second], band_ppm=HOP_BAND_PPM)
+        except ValueError as error:
+            raise SimulationError(f"hop {first} to {second} GHz: {error}") from error
+        progress(f"model: hop {first} to {second} GHz settles to {HOP_BAND_PPM:g} ppm in {hop.settle_s * 1e6:.3f} us")
+        figure("hop_us", hop.settle_s * 1e6)
+
+    figure("model_cpu_s", model_cpu)
+    cold = cold_lock(fit_path)
+    if cold is not None:
+        figure("cold_lock_us", cold)
+    progress(f"model: done in {clock.monotonic() - started:.0f} s")
