@@ -2,11 +2,31 @@
 .subckt pump up upb dn dnb enable hold vhold ibias out vc1 vdd vss
 
 * gate the steering signals with enable
+* Both output switches start from a NAND2 on the true pulse, so that both pulse widths are
+* distorted alike. A NOR2 on dnb made the down pulse about 30 ps narrower than the up pulse,
+* and the loop locked that far early.
 xenable_inv enable_b enable vdd vss sg13g2_inv_1
-xup_on up_on upb enable_b vdd vss sg13g2_nor2_2
-xup_off up_off up enable vdd vss sg13g2_nand2_2
-xdn_on dn_on dnb enable_b vdd vss sg13g2_nor2_2
-xdn_off dn_off dn enable vdd vss sg13g2_nand2_2
+xup_gate up_gated_b up enable vdd vss sg13g2_nand2_1
+xdn_gate dn_gated_b dn enable vdd vss sg13g2_nand2_1
+xup_dummy_gate up_dummy_b upb enable_b vdd vss sg13g2_nor2_1
+xdn_dummy_gate dn_dummy_b dnb enable_b vdd vss sg13g2_nor2_1
+
+* drive the output switches
+* inv_8 drives the 40u PMOS gates and inv_4 the 20u NMOS gates, a fan-out near four. The down
+* chain has two inverters more than polarity needs, which lines its edges up with the up chain
+* within about 10 ps at typ and keeps VCTRL from dipping at each reference edge.
+xup_out_drive1 up_gated up_gated_b vdd vss sg13g2_inv_4
+xup_out_drive2 up_off up_gated vdd vss sg13g2_inv_8
+xdn_out_drive1 dn_gated dn_gated_b vdd vss sg13g2_inv_4
+xdn_out_drive2 dn_delayed dn_gated vdd vss sg13g2_inv_4
+xdn_out_drive3 dn_on dn_delayed vdd vss sg13g2_inv_4
+
+* drive the dummy switches
+xup_dummy_drive1 up_dummy up_dummy_b vdd vss sg13g2_inv_4
+xup_dummy_drive2 up_on up_dummy vdd vss sg13g2_inv_8
+xdn_dummy_drive1 dn_dummy dn_dummy_b vdd vss sg13g2_inv_4
+xdn_dummy_drive2 dn_dummy_delayed dn_dummy vdd vss sg13g2_inv_4
+xdn_dummy_drive3 dn_off dn_dummy_delayed vdd vss sg13g2_inv_4
 
 * reference diode, holds the ibias port at 100 uA
 * 0.1 V overdrive leaves headroom for the up source
