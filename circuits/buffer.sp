@@ -21,27 +21,30 @@ xmref nref nref vss vss sg13_lv_nmos w=2u l=0.26u
 xmtail tail nref vss vss sg13_lv_nmos w=10u l=0.26u ng=4
 
 * switch pair
-xmpp cmln gatep tail vss sg13_lv_nmos w=6u l=0.13u ng=2
-xmpn cmlp gaten tail vss sg13_lv_nmos w=6u l=0.13u ng=2
+* 5 um offsets the Miller capacitance of the higher load gain, so the tank still sees about 14 fF
+xmpp cmln gatep tail vss sg13_lv_nmos w=5u l=0.13u ng=2
+xmpn cmlp gaten tail vss sg13_lv_nmos w=5u l=0.13u ng=2
 
-* loads, 1.9 kOhm for about 0.7 V of swing
-xrlp vdd cmlp vss rppd w=1u l=7u
-xrln vdd cmln vss rppd w=1u l=7u
+* loads, 2.7 kOhm for gain at slow and cold
+xrlp vdd cmlp vss rppd w=1u l=10u
+xrln vdd cmln vss rppd w=1u l=10u
 
 * couple to inverter
 xcac cmlp invin cap_cmim w=8u l=8u
 
 * self-biased first inverter
 * 30 kOhm feedback holds the input at the trip point
+* At ss and -40 C the trip point sits near threshold, and a first stage that cannot swing its load
+* rail to rail gives unequal edges that the taper turns into duty error. Drive a fanout of one.
 xrfb invin stage1 vss rppd w=0.5u l=58u
-xm1n stage1 invin vss vss sg13_lv_nmos w=2u l=0.13u
-xm1p stage1 invin vdd vdd sg13_lv_pmos w=4u l=0.13u
+xm1n stage1 invin vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xm1p stage1 invin vdd vdd sg13_lv_pmos w=8u l=0.13u ng=3
 
 * taper to output
-xm2n stage2 stage1 vss vss sg13_lv_nmos w=3u l=0.13u
-xm2p stage2 stage1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
-xm3n stage3 stage2 vss vss sg13_lv_nmos w=6u l=0.13u ng=2
-xm3p stage3 stage2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
+xm2n stage2 stage1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xm2p stage2 stage1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=3
+xm3n stage3 stage2 vss vss sg13_lv_nmos w=5u l=0.13u ng=2
+xm3p stage3 stage2 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4
 
 * drive output
 * sized for 300 fF of wire and the clock input at slow
