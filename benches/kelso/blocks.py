@@ -7,6 +7,7 @@ from .common import CODES, WINDOW_MARGIN
 from .spice import ROOT, SimulationError, run
 
 TUNING_POINTS = 7
+DIVIDER_PERIODS = 3
 
 
 def window_points(vdd, count=TUNING_POINTS):
@@ -88,7 +89,9 @@ def drawn_filter(env):
 def divider_delay(env, ratio, frequency_ghz):
     """Delay in s from the tank's zero crossing to FB, from the divider deck."""
     folder = env.folder / "divider" / f"ratio{ratio:02d}"
-    figures, _ = run(env, folder, "divider.sp", {"ratio": ratio, "freq_ghz": f"{frequency_ghz:.4f}"})
+    # Three FB periods give the delay and the ratio, at a third of the deck's default length.
+    figures, _ = run(env, folder, "divider.sp", {"ratio": ratio, "freq_ghz": f"{frequency_ghz:.4f}",
+                                                 "periods": DIVIDER_PERIODS})
     divide = ratio + 16
     if "fb_delay_ps" not in figures or "ratio" not in figures:
         raise SimulationError(f"divider deck printed no fb_delay_ps (see {folder}/run.log)")

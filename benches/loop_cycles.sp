@@ -1,0 +1,157 @@
+* ten transistor cycles bench
+.include header.spice
+.include cells.spice
+.include stdcells.spice
+.include pll.sp
+
+.param code=16 vctrl_preset=0.6 vc1_preset=0.6 ratio=14 step_ps=100 cycles=10 lead_ns=22 step_max_ps=8
+.param classc_on_ns=2 classb_off_ns=3.5 kick=0.01 tank_cm=0.55 ref_period=12.5n edge=60p
+.csparam lead={lead_ns*1n} half={vdd/2} vdd={vdd} step={step_ps*1p} cycles={cycles}
+.csparam ref_period={ref_period} edge={edge}
+
+* decode the bank code and ratio
+.param b4={floor(code/16)} b3={floor(code/8)-2*floor(code/16)} b2={floor(code/4)-2*floor(code/8)}
+.param b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
+.param r3={floor(ratio/8)} r2={floor(ratio/4)-2*floor(ratio/8)} r1={floor(ratio/2)-2*floor(ratio/4)}
+.param r0={ratio-2*floor(ratio/2)}
+
+* supplies
+vsupply vdd 0 {vdd}
+vbench vdd_bench 0 {vdd}
+
+* Reference through a kit buffer, from two sources in series. vtrain gives one pulse at 1 ns
+* that times the buffer, and both are moved once the divider's phase is known.
+vtrain ref_train 0 pulse(0 {vdd} 1n {edge} {edge} 2n 1)
+vclear ref_source ref_train pulse(0 {vdd} 1 {edge} {edge} 2n 2)
+xrefbuf ref ref_source vdd_bench 0 sg13g2_buf_2
+
+* static controls through a source resistance, as tie cells would hold them
+vbank4 bank4_source 0 {b4*vdd}
+vbank3 bank3_source 0 {b3*vdd}
+vbank2 bank2_source 0 {b2*vdd}
+vbank1 bank1_source 0 {b1*vdd}
+vbank0 bank0_source 0 {b0*vdd}
+rbank4 bank4_source bank4 1k
+rbank3 bank3_source bank3 1k
+rbank2 bank2_source bank2 1k
+rbank1 bank1_source bank1 1k
+rbank0 bank0_source bank0 1k
+vratio3 ratio3_source 0 {r3*vdd}
+vratio2 ratio2_source 0 {r2*vdd}
+vratio1 ratio1_source 0 {r1*vdd}
+vratio0 ratio0_source 0 {r0*vdd}
+rratio3 ratio3_source ratio3 1k
+rratio2 ratio2_source ratio2 1k
+rratio1 ratio1_source ratio1 1k
+rratio0 ratio0_source ratio0 1k
+
+* start-up sequence and release through kit buffers, as the control logic drives them
+vbias bias_source 0 {vdd}
+rbias bias_source bias_enable 1k
+vclassb classb_source 0 pwl(0 {vdd} {classb_off_ns*1n} {vdd} {classb_off_ns*1n+100p} 0)
+vclassc classc_source 0 pwl(0 0 {classc_on_ns*1n} 0 {classc_on_ns*1n+100p} {vdd})
+vpump pump_source 0 pulse(0 {vdd} 1 100p 100p 1 2)
+vhold hold_source 0 0
+rhold hold_source hold 1k
+xclassb classb_enable classb_source vdd_bench 0 sg13g2_buf_1
+xclassc classc_enable classc_source vdd_bench 0 sg13g2_buf_1
+xpumpen pump_enable pump_source vdd_bench 0 sg13g2_buf_1
+
+* loop under test
+xpll ref clkout fb vctrl bank4 bank3 bank2 bank1 bank0 ratio3 ratio2 ratio1 ratio0
++ bias_enable classb_enable classc_enable pump_enable hold phase_ok vdd 0 pll
+
+* ADC clock input and its wire
+xclkwire clkout 0 cparasitic c=300f
+xadc adc_clock clkout vdd 0 sg13g2_buf_8
+
+* Preset the filter and kick the tank. Hold both buffer outputs low for the operating
+* point, because a self-biased buffer at mid-rail leaves the TSPC stages half on.
+.ic v(vctrl)={vctrl_preset} v(xpll.vc1)={vc1_preset} v(xpll.outp)={tank_cm+kick} v(xpll.outn)={tank_cm-kick}
++ v(xpll.divclk)=0 v(clkout)=0
+
+* Keep reltol at 1e-3 for the picosecond figures. The 1 TOhm shunts give the transistors'
+* internal noise nodes a DC path, without which the operating point finds a singular matrix.
+.option method=trap klu reltol=1e-3 rshunt=1e12
+.tran {step_max_ps*1p} {lead_ns*1n+(cycles+5)*ref_period} 0 {step_max_ps*1p}
+
+.control
+save time v(ref_source) v(ref) v(fb) v(xpll.divclk) v(vctrl) v(xpll.vc1) v(phase_ok) i(vsupply) v(xpll.up) v(xpll.dn)
+
+* Keep the operating point's fallback transient short. Its default of 10 us runs for half an
+* hour when gmin and source stepping fail, and the bench then tries a nudged preset instead.
+optran 1 1 1 10p 2n 0
+
+* Run with the pump off and the reference quiet until FB is high after the lead-in, which
+* is long enough for the divider to have given one rising edge after the timing pulse, and
+* mostly two.
+stop when time > $&lead when v(fb) > $&half
+run
+
+* time the reference buffer on its first pulse
+let buffer.source = 1n+edge/2
+meas tran buffer.output when v(ref)=$&half rise=1
+let buffer.delay = buffer.output-buffer.source
+
+* last two FB rises so far, interpolated
+let last = length(time)-1
+let t0 = time[0,last-1]
+let t1 = time[1,last]
+let v0 = v(fb)[0,last-1]
+let v1 = v(fb)[1,last]
+let rising = (v0 lt half) and (v1 ge half)
+let crossing = t0+(half-v0)*(t1-t0)/(v1-v0+1e-12*(1-rising))
+let fb.last = vecmax(crossing*rising)
+let fb.before = vecmax(crossing*rising*(crossing lt fb.last-1n))
+let now = time[last]
+
+* Take the FB period from the last two rises, or one reference period where the lead-in
+* holds one rise only. The loop starts from the settled state, so either lies close.
+let fb.period = ref_period
+if fb.before gt 1.2n
+  let fb.period = fb.last-fb.before
+end
+
+* A DN that FB set with no reference edge before it is cleared by a lone reference pulse
+* now, and the pump is enabled after that. An UP left by the timing pulse is cleared by
+* the next FB edge, so the pump then waits for that edge.
+let dn.stale = v(xpll.dn)[last] gt half
+let up.stale = v(xpll.up)[last] gt half
+let clear.at = now+0.3n
+let release.at = clear.at+3n
+if up.stale
+  let release.at = fb.last+fb.period+1n
+end
+let fb.next = fb.last+fb.period
+while fb.next-step-buffer.delay lt release.at+2n
+  let fb.next = fb.next+fb.period
+end
+
+* The train places the next FB edge step late at the detector.
+let train.at = fb.next-step-buffer.delay-edge/2
+let train.high = ref_period/2-edge
+let stop.at = fb.next+(cycles+0.5)*ref_period
+echo "lead.buffer_delay_s = $&buffer.delay"
+echo "lead.fb_last_s = $&fb.last"
+echo "lead.fb_period_s = $&fb.period"
+echo "lead.dn_stale = $&dn.stale"
+echo "lead.up_stale = $&up.stale"
+
+* move the reference and release the pump, unless the divider gave no edge
+if fb.last gt 1n
+  echo "lead.first_compared_s = $&fb.next"
+  echo "lead.stop_s = $&stop.at"
+  if dn.stale
+    alter @vclear[pulse] = [ 0 $&vdd $&clear.at $&edge $&edge 1n 1 ]
+  end
+  alter @vtrain[pulse] = [ 0 $&vdd $&train.at $&edge $&edge $&train.high $&ref_period ]
+  alter @vpump[pulse] = [ 0 $&vdd $&release.at 100p 100p 1 2 ]
+  delete all
+  stop when time > $&stop.at
+  resume
+end
+
+write cycles.raw time v(ref_source) v(ref) v(fb) v(xpll.divclk) v(vctrl) v(xpll.vc1) v(phase_ok) i(vsupply)
+rusage everything
+.endc
+.end
