@@ -303,6 +303,157 @@ Bias (``benches/bias.sp``, with the 10 µA varactor replica): at typ the pump re
 the oscillator reference 51.0 µA, VHOLD 0.623 V and VVAR 1.130 V, and VVAR settles within 10 mV in
 129 ns after enable (169 ns at slow). The block draws 0.27 mW at typ.
 
+Repairs after the first loop
+----------------------------
+
+The figures in this section come from the schematic, each from one run of the named deck with
+``benches/deck.py`` at the named corner or crossing, unless they name another run. They were run
+while other blocks changed, so each names the circuit that it concerns.
+
+Static phase error from the pump's enable gates
+   The first loop locked with FB 38 ps early at typ and 46 ps early at slow. The lock deck
+   (``benches/pump_lock.sp``: bias, detector, pump and filter with REF and FB through kit buffers,
+   the net charge of a reference cycle against the FB offset) gave -33.6 ps at typ and -32.9 ps at
+   slow at 0.6 V before the fix. The dummy node was not the cause: a hundred times its capacitor,
+   bypassed bias gates and wider NMOS switches all left the net charge at 28 to 32 fC a cycle. The
+   up switch was driven by a NAND2 on ``up`` and the down switch by a NOR2 on ``dnb``. Equal 0.4 ns
+   detector pulses left them as 369 ps and 339 ps gate pulses, and the down switch moved 35 ps
+   ahead of the up switch. Both output switches are now driven from NAND2 gates on the true pulses
+   through inverter chains whose edges match within about 9 ps, and the dummy switches from NOR2
+   gates on the complements. The deck then gives -3.1 to +1.4 ps at typ, slow and fast at 0.55, 0.6
+   and 0.67 V, +0.2 ps at slow_cold and +1.3 ps at fast_hot_low. Halving reltol to 5e-4 moves the
+   typ figure by 0.56 ps. The deck and the first loop differed by 5 to 10 ps before the fix, which
+   is not explained.
+
+VCTRL dips at every reference edge
+   The same skew of the switch gates caused most of the 80 to 90 mV dips. The peak-to-peak VCTRL
+   ripple in the lock deck fell from 86 to 90 mV to 7.0 to 12.7 mV after the fix. A lone down
+   pulse still carries 0.942 mA against 0.990 mA up at typ (``benches/pump.sp``), because the dummy
+   node rails during a long lone pulse. In lock the lone part of a pulse is short, so this no longer
+   shows in the static phase error. The dummy node is not held at VCTRL by a buffer.
+
+Bank bits switched with the core running
+   An off bit's nodes sat at vdd through 41 kΩ, so a bit that turned on passed through a lossy
+   state for tens of nanoseconds, and the off switches saw up to 1.45 V from drain to gate. The
+   switching deck (``benches/bank_switch.sp``: core, varactor, bank, coil, both buffers and the
+   divider on the bias block, the pump holding VCTRL) stepped 15 to 16, bit 3 and bit 4 with the
+   core running. Before the fix the least amplitude was 0.099 V at slow and 0.020 V at slow_cold,
+   and FB missed 3 and 15 edges. The off nodes now sit at vdd/2 from a divider on the inverted bit,
+   with one 41 kΩ rppd to each node so that the off-state Q is kept, an NMOS pull-down on each node
+   gated by its bit, and a kit buffer sized to each bit on its switch gates. A first fix with two
+   82 kΩ resistors on every node lost switched capacitance on the small bits (the MSB step grew from
+   1.33 to 1.98 LSB) and was replaced. After the fix the least amplitude is 0.330 V at slow and
+   0.345 V at slow_cold, a step recovers within 3.2 ns, FB misses no edge, and the largest
+   drain-gate and drain-source voltage of any switch is 0.83 V, against the 1.65 V that the kit's
+   process specification (section 2.1) allows for its thin-oxide NMOS. FB still slips 1 to 2 tank
+   cycles across the 15 to 16 step.
+
+VVAR without headroom
+   VVAR sat at 1.13 V at typ, and at 1.117 V on a 1.14 V supply at slow_cold, where the replica's
+   source ran in triode and the comparator boost regulated VVAR in a second loop. The boost stayed
+   on at slow_cold because its fold diode left the sense fingers' drains at VHOLD. The replica now
+   sits in an isolated p-well on VHOLD, which removes its body effect and lowers VVAR by about
+   60 mV, and its 10 µA source is a wide weak-inversion mirror. The boost is a one-shot kick at
+   enable through a 75 ns RC, off in steady state. A first kick of 4 µm over 50 ns took VVAR 342 ns
+   to settle at slow_cold, and 20 µm over 75 ns takes 93 ns. ``benches/bias.sp`` now gives 78 to
+   232 mV of headroom at every corner and crossing, the least at slow_cold, and VVAR settles in 93
+   to 300 ns.
+
+Core reference at the cold corners
+   The core's 50 µA came from the beta multiplier, whose PTAT current fell to 34 µA at slow_cold,
+   where the class-C amplitude at code 31 was 0.17 V. The core reference now comes from the pump
+   reference's gate, ratiometric to vdd, and gives 47 to 68 µA over corners and crossings. The core
+   needs about 40 µA at slow_cold.
+
+Varactor bias lag
+   The varactor's gates are AC-coupled and float above the bias network's corner, which put a
+   lagging pole-zero near 8.7 and 10.5 MHz into the tuning path at typ (``benches/tuning.sp``, AC
+   of the loop's blocks at the operating point), 3.6° at the crossover. Tying the varactor's well
+   ring to vctrl, 60 units per half, a 7.4 pF filter on VVAR and 2.4 pF coupling capacitors move
+   it to 7.2 and 8.0 MHz, 2.1° at the crossover. A transient of the running oscillator with a 20 mV
+   VCTRL sine at typ agrees with the AC deck within 2% in magnitude and 0.3° in phase at 10 and
+   20 MHz.
+
+Oscillator bench biased from the bias block
+   The oscillator deck had fed the core, the varactor replica and VHOLD from ideal sources. It
+   now runs on the bias block, solved at its operating point with the block enabled. The block
+   moves code 0, 16 and 31 at VHOLD by -2.7 to -13.4 MHz against the ideal sources. One run costs
+   about 30% more CPU.
+
+Phase margin at the fast corner
+   The model's first runs (model mode at typ, slow and fast) gave 56.0 to 56.8° at typ and slow but
+   54.7° at fast. At fast the sampling of the detector costs 8.3°, the tuning port 2.7°, the node
+   capacitance of 1.29 pF against C1/29 about 2.0°, and the FB delay about 1°. The drawn C2 is now
+   0.25 pF instead of 0.5 pF, which the fitted model puts at 56.4° at fast and 58.1 to 58.5° at typ
+   (model arithmetic on those fits, not a run). The ripple grows by about a quarter.
+
+Buffer duty cycle at the slow and cold crossing
+   At ss, 1.14 V and -40 °C (``benches/buffer.sp``, 0.5 V differential peak at 2.44 GHz) the CLKOUT
+   duty cycle was 41.7%, and only a 1.2 V peak kept it within 45 to 55%. The inverters trip close
+   to threshold there, and the 2/4 µm first inverter drove a fanout of 1.5 with a swing of only
+   0.24 to 0.90 V, so the second stage rose 33 ps later than it fell. The trip points of every
+   stage lay within 7 mV of vdd/2 and were not the cause. The first two stages are now 4/8 µm, the
+   third 5/10 µm, the CML loads about 2.7 kΩ and the pair 5 µm. The duty cycle is 50.9 to 52.8% at
+   the three corners and four crossings, the least amplitude that keeps it is 0.2 V or less, and
+   the buffer draws 2.02 mA at typ as before.
+
+Lock rule of 64 cycles
+   The logic testbench found that 64 cycles of PHASE_OK accept a loop whose free-running error is
+   below about 1,250 ppm, since its phase drifts by less than the PHASE_OK window in that time. With
+   a hand-typed fit whose window was ±0.9 ns, a pump-disabled loop on a code 941 ppm off was
+   declared locked for 93 cycles before the count detector raised loss of lock. On the typ fit the
+   nearest code is 2,287 ppm off and the case passes. This stays open with the lock rule.
+
+Bank fault rerun cost
+   The planted MSB fault was judged by the bank overlap row, which reruns the oscillator bench at
+   every corner, about 24 CPU-minutes a corner on a loaded machine. It is now judged by the bank's
+   linearity deck (``benches/bank_check.py``, an AC analysis of every code), which gives 0.356 LSB
+   of DNL on the bank and 4.0 LSB with the fault at typ in a few seconds.
+
+Band too low at the fast and wcs crossing
+   With the fixed capacitor at 29.5 µm square, code 0 at VHOLD at fast_wcs (ff, 1.26 V, -40 °C,
+   wcs passives) ran at 2.4776 GHz, below 2.48 GHz itself, so the bank search could not reach
+   2.48 GHz from the centre there. The capacitor had been centred between the slow and fast corners
+   only. It is now 29 µm square (about 1.27 pF at typ), which leaves code 0 at fast_wcs 18.4 MHz
+   beyond half a step above 2.48 GHz and code 31 at slow_bcs 17.6 MHz beyond half a step below
+   2.40 GHz.
+
+Crossings
+---------
+
+Each block's shortest deck was run once at the four crossings of the specification's ranges with
+``benches/deck.py``: slow_cold (ss, 1.14 V, -40 °C, wcs passives), fast_hot_low (ff, 1.14 V,
+105 °C, bcs), slow_bcs (ss, 1.14 V, 105 °C, bcs) and fast_wcs (ff, 1.26 V, -40 °C, wcs). The
+figures are from the schematic with the circuits of the named fix. The buffer, bank and oscillator
+figures are those after their crossing fixes above.
+
+================== ================== ================== ================== ==================
+deck               slow_cold          fast_hot_low       slow_bcs           fast_wcs
+================== ================== ================== ================== ==================
+filter R, C1       7.85 kΩ, 36.2 pF   6.60 kΩ, 29.7 pF   6.60 kΩ, 29.7 pF   7.85 kΩ, 36.2 pF
+coil L, Q          2.014 nH, 9.92     2.014 nH, 9.92     2.014 nH, 9.92     2.014 nH, 9.92
+div23 ratios       2 and 3            2 and 3            2 and 3            2 and 3
+divider N=30, FB   30, 1,357 ps       30, 905 ps         30, 1,365 ps       30, 733 ps
+buffer duty        51.5%              51.5%              52.6%              51.0%
+bias VVAR headroom 78 mV              205 mV             111 mV             232 mV
+core reference     46.7 µA            60.9 µA            57.7 µA            55.9 µA
+PHASE_OK ±0.2/±3ns ok / not ok        ok / not ok        ok / not ok        ok / not ok
+overlap            0.541 ns           0.363 ns           0.555 ns           0.287 ns
+pump up, down      0.823, 0.823 mA    1.047, 1.047 mA    0.981, 0.980 mA    0.996, 0.996 mA
+static phase       +0.2 ps            +1.3 ps            +1.3 ps            -1.5 ps
+bank DNL           0.328 LSB          0.389 LSB          0.393 LSB          0.325 LSB
+code 0 at vdd/2    2.540 GHz          2.686 GHz          2.723 GHz          2.505 GHz
+code 31 at vdd/2   2.183 GHz          2.353 GHz          2.375 GHz          2.176 GHz
+least amplitude    0.308 V            0.531 V            0.480 V            0.590 V
+================== ================== ================== ================== ==================
+
+The static phase error at slow_cold and fast_hot_low was taken at 0.55 and 0.67 V, at the other two
+at 0.6 V. The bank switching deck ran at slow_cold only, before the fixed capacitor shrank, and
+kept every step clean (least amplitude 0.345 V, no FB edge missed). The pump's current at
+slow_cold lies 4% under a scaling by vdd and the sheet resistance alone, which is not explained.
+No block stopped working at a crossing. Two missed their budget there and were mended: the buffer's
+duty cycle at slow_cold and the band's centre at fast_wcs. Neither has a row of its own.
+
 Open items of the first cut
 ---------------------------
 

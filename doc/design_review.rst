@@ -54,31 +54,39 @@ Findings of the first review
      - The search compared each count with N times the window, so every search failed.
      - serious
      - Each count is compared with the window W.
-     - Pending: the logic bench's cold lock on both channels and the ``cold_lock`` row.
+     - The logic testbench locks both channels from reset around the typ fit (73.3 µs at 2.40 GHz
+       and 73.1 µs at 2.48 GHz), and the model mode runs that case at every corner for the
+       ``cold_lock`` row.
    * - DR-6
      - A 64-cycle window resolved only 37.5 MHz, and 4 to 9% of searches ended more than one step off.
      - serious
      - A 512-cycle window for every bit, the visited code nearest W is kept.
-     - Pending: the logic bench's searches over fixed-seed start phases and bank spreads.
+     - The logic testbench runs twelve searches (six fixed seeds of start phase and bank spread on
+       each channel) and prints those that end more than one code off. None did on the typ fit.
    * - DR-7
      - A frequency-count lock detector accepted a loop railed 6.5 MHz off, and the flag rose with the
        pump disabled.
      - serious
      - Lock from PHASE_OK for 64 cycles; loss of lock from the count or from PHASE_OK failing.
-     - The detector's PHASE_OK is built and its bench checks both signs of phase error. The logic
-       cases with the pump disabled and with a drift to the rail are pending with the logic.
+     - The detector bench checks PHASE_OK at both signs of phase error. The logic testbench never
+       declares lock with the pump disabled, raises loss of lock on a drift to the rail and on a
+       PHASE_OK stuck at ok, and then searches again. Open: 64 cycles of PHASE_OK accept a loop whose
+       free-running error is below about 1,250 ppm (design notes, "Lock rule of 64 cycles").
    * - DR-8
      - A chord Kvco in the model gave 19.9% overshoot against 13.2%.
      - serious
      - Kvco is the local slope of a spline through seven to nine VCTRL points.
-     - The loop bench already takes the preset Kvco as the slope of a monotone spline through seven
-       points. The agreement rows are pending with the model.
+     - The model takes Kvco from a monotone spline through seven VCTRL points of each lock code and
+       its neighbours, measured in the model mode at each corner. The loop bench compares the model
+       with its settling run on the ``agree_overshoot`` and ``agree_settling`` rows.
    * - DR-9
      - The fast corner at 2.48 GHz with 20% more Kvco gave 5.36 MHz and 54.1°.
      - serious
      - Crossover 3.7 MHz, gain allowed to move ±30%, Icp·R ratiometric to vdd, varactor centred at
        VHOLD.
-     - Pending: the bandwidth and phase margin rows for both channels at every corner.
+     - The model mode prints ``bandwidth_mhz`` and ``phase_margin_deg`` for both channels at every
+       corner. Its first runs gave 54.7° at fast, so the drawn C2 was halved (design notes, "Phase
+       margin at the fast corner").
    * - DR-10
      - A 64-point table per bench cost 13 minutes, and CI came to about 440 CPU-minutes.
      - serious
@@ -92,9 +100,10 @@ Findings of the first review
        room for pump mismatch.
      - minor
      - Overlap budgeted at 0.75 ns at slow, pump mirrors sized for σ(ΔI/Icp) of 3% or less.
-     - The detector bench prints the overlap: 0.39, 0.55 and 0.29 ns at typ, slow and fast. The
-       ``static_phase`` row is pending with the pump bench. The transistor loop already shows -38 ps
-       at typ and -46 ps at slow in lock, before any mismatch.
+     - The detector bench prints the overlap: 0.395, 0.555 and 0.287 ns at typ, slow and fast. The
+       lock deck (``benches/pump_lock.sp``) gives a systematic static phase error of -3.1 to +1.4 ps
+       at every corner. The ``static_phase`` row with ten mismatch samples is pending with the pump
+       bench.
    * - DR-12
      - At 1 mA into 1.1 pF, a 2 ns step rails VCTRL, so a comparison with the model would test
        clipping.
@@ -126,8 +135,8 @@ for them in that review.
      - The detector samples UP on delayed REF and DN on delayed FB, and PHASE_OK needs both samples
        low. The logic synchronises the result.
      - The detector bench reads PHASE_OK at ±0.05, ±0.2 and ±3 ns at each corner (ok, ok, not ok).
-       The logic's synchroniser and its lock case with an early feedback edge are pending with the
-       logic.
+       The logic synchronises PHASE_OK, and its testbench never declares lock on an early FB that
+       runs away (code 0 with VCTRL railed, 1.065 FB edges a reference cycle).
    * - R2-2
      - A normal channel hop leaves the loop about 20 MHz off, FB stays over 0.2 ns late for more than
        ten cycles, PHASE_OK fails four cycles running and, with auto-recalibrate on, a full search
@@ -136,7 +145,8 @@ for them in that review.
      - On a hop, clear lock and suspend both loss detectors until PHASE_OK has held for 64 cycles,
        with a timeout. The PHASE_OK window is specified as the detector's delay past the overlap
        (about 1.4 ns of delayed clock, an ok window of 0.6 to 1.0 ns at typ).
-     - Pending: the logic and its hop cases with auto-recalibrate on.
+     - The logic testbench hops both ways with auto-recalibrate on: within 10 ppm after 0.775 and
+       0.737 µs on the typ fit, with no loss of lock and no search.
    * - R2-3
      - A pump built to σ(ΔI/Icp) of 3% with 0.75 ns of overlap gives σ = 22.5 ps of static phase
        error, so about one chip in 38 exceeds 50 ps, and a fixed-seed run of ten samples would still
@@ -147,4 +157,94 @@ for them in that review.
        down current to its up current with the replica amplifier, which leaves the amplifier offset
        and the switch pairs as the random part.
      - Pending: the pump bench with ten samples for the ``static_phase`` row, and a longer recorded
-       mismatch run.
+       mismatch run. The pump's systematic part is now within ±3.1 ps (lock deck), so the budget is
+       left to mismatch, which now also enters through the delay of the two switch gate chains.
+
+Findings of the first loop's review
+-----------------------------------
+
+The first closed loop was reviewed as it landed. Its circuits, decks, configuration and pending
+list were read, its sign-off run was repeated, and cases were worked through by calculation. Two
+findings (RV-7 and RV-9) were confirmed by one run each before any fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-1
+     - The whole transistor loop takes 61 to 77 minutes a corner, so CI ran past its time-out and the
+       model, logic and other benches could not be added.
+     - serious
+     - CI runs the specification's two runs at every corner: a settling run on the fitted
+       behavioural oscillator and divider, and ten reference cycles on transistors alone. The whole
+       loop stays ``make loop`` and ``make corners``.
+     - The loop bench prints its own CPU time (``loop_cpu_s``) at each corner, and CI's wall time is
+       recorded in the README.
+   * - RV-2
+     - FB locked 38 ps early at typ and 46 ps early at slow before any mismatch.
+     - serious
+     - The pump's output switches are driven alike from the true pulses (design notes, "Static
+       phase error from the pump's enable gates").
+     - ``benches/pump_lock.sp`` gives -3.1 to +1.4 ps at typ, slow, fast and two crossings, and the
+       ten transistor cycles print ``static_phase_ps`` for each channel at every corner.
+   * - RV-3
+     - VCTRL dipped by 80 to 90 mV at every reference edge in lock.
+     - minor
+     - The same fix.
+     - ``benches/pump_lock.sp`` gives 7.0 to 12.7 mV of ripple against 86 to 90 mV before. The ten
+       transistor cycles print ``vctrl_ripple_mv``. The ``spur`` row is pending with the spur bench.
+   * - RV-4
+     - Only the 2.40 GHz channel was closed in CI.
+     - minor
+     - The loop bench runs both channels at every corner.
+     - Every figure of the loop bench is printed once for each channel and judged.
+   * - RV-5
+     - A phase figure in picoseconds from a run at reltol 2e-3 may move with the tolerance.
+     - minor
+     - Picosecond figures come from runs at reltol 1e-3 or tighter.
+     - ``benches/pump_lock.sp`` runs at 1e-3, and halving it moves the typ figure by 0.56 ps.
+   * - RV-6
+     - KLU breaks ``.noise``, and the configuration sets KLU for every run.
+     - serious
+     - The noise decks run with the sparse solver.
+     - Pending with the noise bench. The configuration still sets KLU.
+   * - RV-7
+     - A bank bit switched with the core running took the amplitude from 0.65 V to 0.09 V at slow.
+     - serious
+     - Off nodes biased at vdd/2, with pull-downs gated by the bit and per-bit gate drivers.
+     - ``benches/bank_switch.sp`` at slow and slow_cold: least amplitude 0.330 and 0.345 V, no FB
+       edge missed. Typ and fast were not run in that deck.
+   * - RV-8
+     - The varactor's gate network lagged the tuning path, and VCTRL carried more capacitance at loop
+       frequencies than the 200 MHz probe saw.
+     - serious
+     - The gate network's corner was moved (design notes, "Varactor bias lag"), and the pole, zero
+       and node capacitance at loop frequencies enter the model and the behavioural oscillator.
+     - ``benches/tuning.sp`` at every corner in the model and loop benches, and the
+       ``phase_margin`` row.
+   * - RV-9
+     - VVAR had no headroom, and the core reference fell to 34 µA at slow_cold.
+     - serious
+     - The replica sits in its own well, the boost is a one-shot kick, and the core reference is
+       ratiometric.
+     - ``benches/bias.sp`` at the three corners and four crossings (78 to 232 mV of headroom), and
+       the oscillator deck biased from the bias block for the bank rows.
+   * - RV-10
+     - An off switch saw about 1.55 V from drain to gate at code 0.
+     - serious
+     - The off nodes sit at vdd/2.
+     - ``benches/bank_switch.sp`` prints the largest drain-gate, drain-source and gate-source voltage
+       of every switch: 0.83, 0.83 and 1.19 V at most, against 1.65 V in the kit's process
+       specification (section 2.1). Code 0 at fast, the worst case by calculation, was not run.
+   * - RV-11
+     - A loop whose static error lay outside the detector's window, or whose waveform stopped short,
+       could still pass the lock row.
+     - minor
+     - The settling run prints the PHASE_OK misses over its last 40 cycles and its final phase, and
+       the bench fails when a waveform stops short of its stop time.
+     - The loop bench's ``phase_ok_misses`` and ``final_phase_ps`` for each channel.

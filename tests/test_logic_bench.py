@@ -168,3 +168,10 @@ def test_nearest_code_at_vhold(offset_hz, divide, expected):
     params.offset_hz = offset_hz
     print(f"offset {offset_hz / 1e6:+.0f} MHz, N {divide}: code {nearest_code(params, divide)}")
     assert nearest_code(params, divide) == expected
+
+
+def test_listed_miss_is_reported_but_not_counted(tmp_path):
+    path = results_file(tmp_path, '<testcase name="a"><failure/></testcase><testcase name="b"><failure/></testcase>'
+                                  '<testcase name="c"/>')
+    assert bench.read_results(path, ["a", "b", "c"], {"b": "a known miss"}) == 1
+    assert bench.read_results(path, ["a", "b", "c"], {"c": "a miss that passes"}) == 2
