@@ -367,3 +367,15 @@ def test_settle_figures_refuse_a_run_that_stopped_short():
     waves, first, stop = settle_waves(0.15e-9)
     with pytest.raises(MeasureError):
         loop.settle_figures(waves, 0.6, 1.2, first, stop + 5e-9, 40)
+
+
+def test_paused_log_accepts_a_transient_operating_point():
+    log = ("Warning: True gmin stepping failed\nNote: Starting source stepping\nWarning: source stepping failed\n"
+           "Note: Transient op started\nNote: Transient op finished successfully\n"
+           "12: condition met: stop  when time > 2.2e-08\ndoAnalyses: pause requested\n")
+    assert loop.log_errors(log) == []
+
+
+def test_paused_log_reports_a_failed_operating_point():
+    log = "Warning: source stepping failed\nWarning: Transient op failed\nError: no convergence\n"
+    assert loop.log_errors(log) == ["Warning: Transient op failed", "Error: no convergence"]

@@ -184,15 +184,21 @@ def settle_figures(waves, vctrl_preset, vdd, first, stop, count):
     }
 
 
+def log_errors(output):
+    """Error lines of a paused run's log. Failed gmin or source stepping is no error while the
+    transient operating point that follows it succeeds, and the pause notes are none either."""
+    return [line for line in output.splitlines()
+            if re.search(r"\berror\b|timestep too small|failed", line, re.I)
+            and "Note" not in line and "stepping failed" not in line]
+
+
 def run_paused(env, folder, deck, params):
     """Run a deck that stops and resumes its transient, whose pause notes are no error."""
     folder = prepare(env, folder, deck, params)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     output = result.stdout + result.stderr
     (folder / "run.log").write_text(output)
-    errors = [line for line in output.splitlines()
-              if re.search(r"\berror\b|timestep too small|failed", line, re.I)
-              and "Note" not in line and "gmin stepping failed" not in line]
+    errors = log_errors(output)
     if result.returncode != 0 or errors:
         raise SimulationError(f"{deck} in {folder} failed: " + (errors[0] if errors else f"exit {result.returncode}"))
     return {key: float(value) for key, value in LEAD.findall(output)}
