@@ -116,6 +116,63 @@ Runs ended by a stray kill
    was being stopped with a kill that matched every ngspice process on the machine. Both passed when
    rerun. Processes are now stopped by their own job.
 
+Two runs in place of the whole loop
+   CI's loop bench makes the specification's two runs for each channel. The settling run has the
+   bias block, detector, pump and filter on transistors, and an oscillator and divider fitted at
+   the corner: an XSPICE ``d_osc`` at the FB rate whose frequency follows the tuning spline of the
+   lock code, behind the tuning port's pole-zero, with the divider's delay and the VCTRL load that
+   the tuning deck measures less the pump side. The ten cycles run the whole transistor deck from
+   the settled code, VCTRL and C1. Its first typ run (commit before the pump fix, outside signoff)
+   settled a 0.161 ns step in 562 ns at 2.40 GHz and 550 ns at 2.48 GHz, with 0.11 ppm over the
+   last 40 cycles. The ten cycles at 2.40 GHz counted every cycle, moved C1 by +8.0 mV against a
+   late FB and drew 8.86 mW.
+
+FB edge skipped by the time step
+   A behavioural ramp for FB was stepped over at a 250 ps step, and its edges wandered by up to
+   100 ps. FB now comes from a ``d_osc`` phase integrator through a ``dac_bridge``, whose events are
+   breakpoints. ``d_osc`` ignores its output delays, so FB first came 0.89 ns early. The divider's
+   delay now sits in a ``d_and`` gate, named as an ideal element of the stand-in.
+
+Kit buffer edges between time points
+   With the default chgtol the kit buffers' output edges scatter by ±2 ps between coarse time
+   points, which a 2% band of the step reads as unsettled. A chgtol of 1e-16 removed it at five
+   times the time points. The edges are now timed at their sources, which sit on breakpoints, and
+   the buffers' median delay is added.
+
+Detector state left by the operating point
+   A DN left set by the operating point locked the detector one cycle off in the settling run, so
+   one reference edge with no FB edge after it now precedes the release. In the ten-cycle run a
+   clearing pulse with no DN pending set UP instead and sent VCTRL to the rail, so that run reads
+   the state of UP and DN at its pause and clears only what is set.
+
+False miscount
+   FB edges 4 ps from a divider clock edge gave a count of 32 against 30. Cycles are now counted
+   between points half a clock period clear of the clock edges.
+
+Whole deck with no operating point at 2.48 GHz
+   At typ and the 2.48 GHz preset (code 8, 0.581 V) gmin and source stepping failed, and ngspice's
+   default operating point by transient (100 ns steps over 10 µs) ran for half an hour. The
+   ten-cycle deck now limits that fallback to 2 ns of 10 ps steps, which found the operating point
+   in the same case, and the bench retries a failed preset 5 mV away. The first version took the
+   warning of the failed source stepping for an error.
+
+Cost of the loop bench
+   On a machine loaded to 5 to 10, the settling runs took 520 to 620 s of CPU a channel, the ten
+   cycles 650 to 780 s, and the fits about 1,000 s a corner, about 60 CPU-minutes a corner in all
+   against the 15 planned. The divider deck now runs three FB periods (92 s at typ) instead of
+   nine.
+
+Loop model
+   The model (``model/``) advances the filter and the tuning port's pole-zero in closed form
+   between edges and integrates the oscillator phase over the exact VCTRL curve. Its first typ run
+   gave 3.80 and 3.84 MHz and 59.6° before the tuning deck existed, and 3.54 and 3.69 MHz and 56.5
+   and 56.0° with it. Each detector run costs 70 to 90 s, so the PHASE_OK window is probed at
+   ±0.5, ±0.35 and ±0.2 ns only and the widest probe that reads ok is kept. It was ±0.5 ns at every
+   corner, while the window's ends lie between 0.5 and 0.8 ns, so the model's window is narrower
+   than the detector's. The model takes the oscillator's frequency from VCTRL before VCTRL is
+   clipped at the rails, so a loop railed at 0 V on code 0 gives 1.063 FB edges a cycle where 1.075
+   are due. The model mode takes 21 to 24 CPU-minutes a corner on a loaded machine, against 10.
+
 Oscillator and tank
 -------------------
 
