@@ -72,7 +72,9 @@ xadc adc_clock clkout vdd 0 sg13g2_buf_8
 
 * Keep reltol at 1e-3 for the picosecond figures. The 1 TOhm shunts give the transistors'
 * internal noise nodes a DC path, without which the operating point finds a singular matrix.
-.option method=trap klu reltol=1e-3 rshunt=1e12
+* A gmin of 1e-10 lets the operating point converge at slow, where the varactor's bias
+* resistor left a singular matrix at the default 1e-12.
+.option method=trap klu reltol=1e-3 rshunt=1e12 gmin=1e-10
 .tran {step_max_ps*1p} {lead_ns*1n+(cycles+5)*ref_period} 0 {step_max_ps*1p}
 
 .control

@@ -379,3 +379,13 @@ def test_paused_log_accepts_a_transient_operating_point():
 def test_paused_log_reports_a_failed_operating_point():
     log = "Warning: source stepping failed\nWarning: Transient op failed\nError: no convergence\n"
     assert loop.log_errors(log) == ["Warning: Transient op failed", "Error: no convergence"]
+
+
+@pytest.mark.parametrize("line", ["Transient solution failed -", "Error: Transient op failed, timestep too small",
+                                  "Error: The operating point could not be simulated successfully."])
+def test_failed_operating_point_is_retried(line):
+    assert loop.OPERATING_POINT.search(f"loop_cycles.sp in x failed: {line}")
+
+
+def test_other_failures_are_not_retried():
+    assert not loop.OPERATING_POINT.search("loop_cycles.sp in x failed: exit -11")

@@ -37,7 +37,7 @@ PHASE_OK_SAMPLE_NS = 0.3
 # The whole deck's operating point depends on the preset, so a failed one is tried again a few
 # millivolts away, as the whole loop's phase run does.
 PRESET_NUDGES_V = (0.0, 0.005, -0.005)
-OPERATING_POINT = re.compile(r"operating point|op failed|optran|gmin|source stepping", re.I)
+OPERATING_POINT = re.compile(r"operating point|op failed|transient solution failed|timestep too small", re.I)
 LEAD = re.compile(r"^lead\.([a-z_]+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 
@@ -200,7 +200,8 @@ def run_paused(env, folder, deck, params):
     (folder / "run.log").write_text(output)
     errors = log_errors(output)
     if result.returncode != 0 or errors:
-        raise SimulationError(f"{deck} in {folder} failed: " + (errors[0] if errors else f"exit {result.returncode}"))
+        raise SimulationError(f"{deck} in {folder} failed: " + ("; ".join(errors[:4]) if errors
+                                                               else f"exit {result.returncode}"))
     return {key: float(value) for key, value in LEAD.findall(output)}
 
 
