@@ -70,18 +70,18 @@ xadc adc_clock clkout vdd 0 sg13g2_buf_8
 .ic v(vctrl)={vctrl_preset} v(xpll.vc1)={vc1_preset} v(xpll.outp)={tank_cm+kick} v(xpll.outn)={tank_cm-kick}
 + v(xpll.divclk)=0 v(clkout)=0
 
-* Keep reltol at 1e-3 for the picosecond figures. The 1 TOhm shunts give the transistors'
-* internal noise nodes a DC path, without which the operating point finds a singular matrix.
-* A gmin of 1e-10 lets the operating point converge at slow, where the varactor's bias
-* resistor left a singular matrix at the default 1e-12.
-.option method=trap klu reltol=1e-3 rshunt=1e12 gmin=1e-10
+* Keep reltol at 1e-3 for the picosecond figures. The 10 GOhm shunts and a gmin of 1e-10 give
+* the transistors' internal nodes a DC path. With 1 TOhm and the default gmin the operating point
+* found a singular matrix in the varactor's bias resistor at slow.
+.option method=trap klu reltol=1e-3 rshunt=1e10 gmin=1e-10
 .tran {step_max_ps*1p} {lead_ns*1n+(cycles+5)*ref_period} 0 {step_max_ps*1p}
 
 .control
 save time v(ref_source) v(ref) v(fb) v(xpll.divclk) v(vctrl) v(xpll.vc1) v(phase_ok) i(vsupply) v(xpll.up) v(xpll.dn)
 
 * Keep the operating point's fallback transient short. Its default of 10 us runs for half an
-* hour when gmin and source stepping fail, and the bench then tries a nudged preset instead.
+* hour when gmin and source stepping fail, and it loses the preset VCTRL and C1, so the bench
+* takes it as a failure and tries a nudged preset instead.
 optran 1 1 1 10p 2n 0
 
 * Run with the pump off and the reference quiet until FB is high after the lead-in, which

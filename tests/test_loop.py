@@ -389,3 +389,18 @@ def test_failed_operating_point_is_retried(line):
 
 def test_other_failures_are_not_retried():
     assert not loop.OPERATING_POINT.search("loop_cycles.sp in x failed: exit -11")
+
+
+def test_operating_point_by_transient_is_retried(tmp_path, monkeypatch):
+    log = "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+
+    class Finished:
+        returncode = 0
+        stdout = log
+        stderr = ""
+
+    monkeypatch.setattr(loop, "prepare", lambda env, folder, deck, params: tmp_path)
+    monkeypatch.setattr(loop.subprocess, "run", lambda *args, **kwargs: Finished())
+    with pytest.raises(loop.SimulationError) as failure:
+        loop.run_paused(None, tmp_path, "loop_cycles.sp", {})
+    assert loop.OPERATING_POINT.search(str(failure.value))

@@ -38,6 +38,7 @@ PHASE_OK_SAMPLE_NS = 0.3
 # millivolts away, as the whole loop's phase run does.
 PRESET_NUDGES_V = (0.0, 0.005, -0.005)
 OPERATING_POINT = re.compile(r"operating point|op failed|transient solution failed|timestep too small", re.I)
+TRANSIENT_OPERATING_POINT = "Transient op started"
 LEAD = re.compile(r"^lead\.([a-z_]+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 
@@ -199,6 +200,8 @@ def run_paused(env, folder, deck, params):
     output = result.stdout + result.stderr
     (folder / "run.log").write_text(output)
     errors = log_errors(output)
+    if TRANSIENT_OPERATING_POINT in output:
+        errors.insert(0, "operating point found only by transient, which loses the preset VCTRL and C1")
     if result.returncode != 0 or errors:
         raise SimulationError(f"{deck} in {folder} failed: " + ("; ".join(errors[:4]) if errors
                                                                else f"exit {result.returncode}"))
