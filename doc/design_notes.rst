@@ -149,12 +149,23 @@ False miscount
    FB edges 4 ps from a divider clock edge gave a count of 32 against 30. Cycles are now counted
    between points half a clock period clear of the clock edges.
 
-Whole deck with no operating point at 2.48 GHz
+Whole deck with no operating point
    At typ and the 2.48 GHz preset (code 8, 0.581 V) gmin and source stepping failed, and ngspice's
-   default operating point by transient (100 ns steps over 10 µs) ran for half an hour. The
-   ten-cycle deck now limits that fallback to 2 ns of 10 ps steps, which found the operating point
-   in the same case, and the bench retries a failed preset 5 mV away. The first version took the
-   warning of the failed source stepping for an error.
+   default operating point by transient (100 ns steps over 10 µs) ran for half an hour. Limiting
+   that fallback to 2 ns of 10 ps steps found an operating point there. In the sign-off run of
+   commit e705dd3 the slow corner's fallback failed outright (a singular matrix in the varactor's
+   bias resistor), and where a 2 ns fallback did succeed at slow it lost the preset: VCTRL started
+   at 0.078 V instead of 0.569 V, the pump railed it, and FB gave no edge for 100 ns. With 10 GΩ
+   node shunts and a gmin of 1e-10 the operating point converges in dynamic gmin stepping at typ,
+   slow and fast on both channels. The bench now takes an operating point found only by transient
+   as a failure and retries the preset 5 mV away. The first version also took the warning of a
+   failed source stepping for an error.
+
+Whole loop at typ for the model comparison
+   The whole transistor loop at typ (``make loop``, commit 675d524, pump fix and halved C2, old
+   buffer) was started to record the phase step for the model comparison. It shared the machine
+   with two sign-off runs and ran past the bench's 120 minutes in its settling run, so no record
+   was made. The comparison of ``make model`` has no record to read yet.
 
 Cost of the loop bench
    On a machine loaded to 5 to 10, the settling runs took 520 to 620 s of CPU a channel, the ten
