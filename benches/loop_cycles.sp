@@ -4,7 +4,7 @@
 .include stdcells.spice
 .include pll.sp
 
-.param code=16 vctrl_preset=0.6 vc1_preset=0.6 ratio=14 step_ps=100 cycles=10 lead_ns=22 step_max_ps=8
+.param code=16 vctrl_preset=0.6 vc1_preset=0.6 ratio=14 step_ps=100 cycles=10 lead_ns=32 step_max_ps=8
 .param classc_on_ns=2 classb_off_ns=3.5 kick=0.01 tank_cm=0.55 ref_period=12.5n edge=60p
 .csparam lead={lead_ns*1n} half={vdd/2} vdd={vdd} step={step_ps*1p} cycles={cycles}
 .csparam ref_period={ref_period} edge={edge}
@@ -85,8 +85,8 @@ save time v(ref_source) v(ref) v(fb) v(xpll.divclk) v(vctrl) v(xpll.vc1) v(phase
 optran 1 1 1 10p 2n 0
 
 * Run with the pump off and the reference quiet until FB is high after the lead-in, which
-* is long enough for the divider to have given one rising edge after the timing pulse, and
-* mostly two.
+* is long enough for the divider to have given two rising edges after its power-up edge at
+* every corner.
 stop when time > $&lead when v(fb) > $&half
 run
 
@@ -108,10 +108,15 @@ let fb.before = vecmax(crossing*rising*(crossing lt fb.last-1n))
 let now = time[last]
 
 * Take the FB period from the last two rises, or one reference period where the lead-in
-* holds one rise only. The loop starts from the settled state, so either lies close.
+* holds one rise only. The loop starts from the settled state, so either lies close. At slow
+* the divider gives a rise at power-up, 2 ns in, and a period from it reads 15.8 ns, so a
+* period more than 2% from the reference's is not used.
 let fb.period = ref_period
 if fb.before gt 1.2n
-  let fb.period = fb.last-fb.before
+  let fb.measured = fb.last-fb.before
+  if abs(fb.measured-ref_period) lt 0.02*ref_period
+    let fb.period = fb.measured
+  end
 end
 
 * A DN that FB set with no reference edge before it is cleared by a lone reference pulse
