@@ -86,7 +86,8 @@ Findings of the first review
        VHOLD.
      - The model mode prints ``bandwidth_mhz`` and ``phase_margin_deg`` for both channels at every
        corner. Its first runs gave 54.7° at fast, so the drawn C2 was halved (design notes, "Phase
-       margin at the fast corner").
+       margin at the fast corner"). The sign-off run of commit e705dd3 gave 3.58 to 3.81 MHz and
+       56.3 to 59.6° over both channels and the three corners.
    * - DR-10
      - A 64-point table per bench cost 13 minutes, and CI came to about 440 CPU-minutes.
      - serious
@@ -183,8 +184,9 @@ findings (RV-7 and RV-9) were confirmed by one run each before any fix.
      - CI runs the specification's two runs at every corner: a settling run on the fitted
        behavioural oscillator and divider, and ten reference cycles on transistors alone. The whole
        loop stays ``make loop`` and ``make corners``.
-     - The loop bench prints its own CPU time (``loop_cpu_s``) at each corner, and CI's wall time is
-       recorded in the README.
+     - The loop bench prints its own CPU time (``loop_cpu_s``, 3,856 s at typ in the sign-off run of
+       commit e705dd3), and CI's wall time is recorded in the README (71 minutes). Both are over
+       their budgets and listed in ``signoff/pending``.
    * - RV-2
      - FB locked 38 ps early at typ and 46 ps early at slow before any mismatch.
      - serious

@@ -4,101 +4,155 @@ KELSO is an integer-N charge-pump PLL on IHP SG13G2. It multiplies an 80 MHz ref
 to give the 2.40 or 2.48 GHz sampling clock of a 2.4 GS/s time-interleaved ADC, from 1.2 V ±5% over
 -40 to 105 °C. The oscillator is a complementary class-C LC core with capacitive source
 degeneration, split PMOS tail sources in subthreshold with RC tail feedback, and an auxiliary NMOS
-class-B pair that starts it. Every block is a hand-written SPICE subcircuit on the kit's devices,
-simulated in ngspice.
+class-B pair that starts it. Every analog block is a hand-written SPICE subcircuit on the kit's
+devices, simulated in ngspice. The control logic `kelso_ctrl` is SystemVerilog, and the loop model
+is Python.
 
 ```
 REF 80 MHz --> PFD --UP,DN--> PUMP --> FILTER --VCTRL--> VCO core + BANK + VARACTOR + COIL --+--> BUFFER --> CLKOUT
                 ^               ^ HOLD   (R, C1, C2)                                         |
                 |               |                                                            |
                 +---- FB <-- DIVIDER (four TSPC 2/3 cells) <-- BUFFER <----------------------+
-BIAS (beta multiplier with start-up, ratiometric pump reference, VHOLD, VVAR) feeds the analog blocks.
+BIAS (beta multiplier with start-up, ratiometric pump and core references, VHOLD, VVAR) feeds the analog blocks.
+kelso_ctrl (80 MHz): start-up, bank search for both channels, lock and loss of lock, APB registers.
 ```
+
+After reset, `kelso_ctrl` enables the bias, starts the oscillator with the class-B pair, hands it
+over to the class-C core, and searches the bank code of each channel with HOLD on and the pump off.
+It stores both codes, releases the loop on the selected channel and sets the lock flag once
+PHASE_OK has held for 64 reference cycles. A channel hop loads the other stored code and N in the
+same cycle. The registers, ports and sequence are in `logic/README.md`.
 
 ## Results
 
-Every figure below comes from the schematic (transistors and kit devices, no layout). The bank and
-loop figures come from one `.ci/run` on a clean clone of commit 23bc479, whose `signoff run`
-ran the oscillator and loop benches at all three corners. The oscillator bench timed out at slow
-in that run, in its VCTRL capacitance deck, after it had printed the bank figures shown here. The
-next commit mends that deck, and its VCTRL figure at slow comes from a single run of that deck.
+Every figure below comes from the schematic (transistors and kit devices, no layout) or from the
+loop model fitted to schematic block decks; none comes from an extracted layout. Unless a line says
+otherwise, the figures come from one `.ci/run` on a clean clone of commit e705dd3 (`signoff run`
+on 8 cores, started 03:33). In that run the loop bench failed at slow in its ten transistor cycles,
+whose operating point failed, and at fast, where it was found only by transient and lost the preset
+VCTRL. Commits eecf05b and 3ada747 mend the ten-cycle deck's operating point and lead-in. The slow
+ten-cycle figures below come from single runs of the deck of 3ada747 at slow, the fast ones from
+single runs of the deck of eecf05b at fast, each from the settled state of that sign-off run. The
+final commit's own sign-off run was not seen before this landing.
 
-| Row | Limit | typ | slow | fast | Status |
+| Row | Limit | Source | typ | slow | fast |
 |---|---|---|---|---|---|
-| `bank_bottom`: code 31 at VCTRL 0.3 V | at most 2.40 GHz | 2.252 | 2.170 | 2.336 | met at typ and fast; slow printed, not judged |
-| `bank_top`: code 0 at vdd - 0.3 V | at least 2.48 GHz | 2.634 | 2.554 | 2.718 | met at typ and fast; slow printed, not judged |
-| `bank_overlap`: least overlap of adjacent codes | at least 30% | 198% | 154% | 248% | met at typ and fast; slow printed, not judged |
-| `lock_typ` and `lock`: FB frequency error, last 40 cycles | at most 10 ppm | 0.41 | 1.23 | 0.14 | met |
-| `power`: whole loop in lock | at most 35 mW at typ | 8.61 | 7.22 | 10.17 | met |
-| bandwidth, phase margin, cold lock, hop | | | | | pending: loop model and logic |
-| jitter, spur, static phase error | | | | | pending: noise, spur and pump benches |
-| model agreement, logic, flow | | | | | pending |
+| `bank_bottom`: code 31 at VCTRL 0.3 V | at most 2.40 GHz | oscillator bench | 2.254 | 2.177 | 2.327 |
+| `bank_top`: code 0 at vdd - 0.3 V | at least 2.48 GHz | oscillator bench | 2.639 | 2.566 | 2.712 |
+| `bank_overlap` | at least 30% | oscillator bench | 233% | 181% | 286% |
+| `bandwidth` (2.40, 2.48 GHz) | 2.5 to 5.5 MHz | model | 3.70, 3.69 | 3.58, 3.70 | 3.81, 3.80 |
+| `phase_margin` (2.40, 2.48 GHz) | at least 55° | model | 58.2, 58.3 | 59.6, 59.1 | 56.3, 56.3 |
+| `hop` (there, back) | at most 4 µs | model | 0.84, 0.86 | 1.11, 1.11 | 0.74, 0.75 |
+| `cold_lock` | at most 100 µs | logic around the model | 72.9 | 73.1 | 72.3 |
+| `lock_typ`, `lock` (2.40, 2.48 GHz) | at most 10 ppm | settling run | 0.23, 0.49 | 0.59, 0.59 | 0.035, 0.005 |
+| `loop_count` (2.40, 2.48 GHz) | 0 | ten transistor cycles | 0, 0 | 0, 0 | 0, 0 |
+| `loop_correction` (2.40, 2.48 GHz) | +1 | ten transistor cycles | +1, +1 | +1, +1 | +1, +1 |
+| `power` (2.40, 2.48 GHz) | at most 35 mW at typ | ten transistor cycles | 8.87, 8.96 mW | | |
+| `agree_overshoot` (2.40, 2.48 GHz) | at most 20% | model against settling run | 15.1, 14.1 | 32.3, 33.5 (missed) | 14.6, 16.0 |
+| `agree_settling` (2.40, 2.48 GHz) | at most 20% | model against settling run | 2.4, 4.8 | 17.4, 9.4 | 11.7, 9.5 |
+| `logic_bench`, `logic_reset` | 0, 0 | cocotb and Icarus | 0, 0 | | |
+| `static_phase`, `spur`, `jitter`, flow rows | | | not built | | |
 
-| Loop bench figure | typ | slow | fast |
+`agree_overshoot` is missed at slow and stays in `signoff/pending`. The settling run at typ
+settled a 0.162 ns step to 2% in 525 ns on both channels, with no PHASE_OK miss over its last 40
+cycles, and at slow in 712 and 662 ns.
+
+At fast the sign-off run's ten-cycle deck also lost its preset, and a single run of the mended deck
+(rshunt and gmin of commit eecf05b) at fast gave no miscounted cycle and a correction of +1 on both
+channels. The settling run's figures at slow and fast were read from its waveforms with the bench's own
+functions after the bench had stopped: at fast it settled in 538 and 525 ns.
+
+| Loop figure | typ | slow | fast |
 |---|---|---|---|
-| bank code and VCTRL for 2.40 GHz | 17, 0.592 V | 10, 0.550 V | 26, 0.667 V |
-| applied phase step | 0.150 ns | 0.149 ns | 0.150 ns |
-| settling to 2% of the step | 541 ns | 675 ns | 528 ns |
-| largest VCTRL excursion | 0.154 V | 0.135 V | 0.176 V |
-| static phase error in lock (FB - REF) | -38.4 ps | -46.3 ps | -29.2 ps |
-| VCTRL node capacitance | 1.24 pF | 1.02 pF | 1.09 pF |
-| Kvco at VHOLD, least to largest over the codes | 98 to 112 MHz/V | 89 to 106 MHz/V | 101 to 119 MHz/V |
-| largest bank step | 14.6 MHz | 14.9 MHz | 14.3 MHz |
-| loop bench time on one thread | 63 min | 61 min | 77 min |
+| lock code and VCTRL, 2.40 GHz (model) | 18, 0.634 V | 11, 0.568 V | 25, 0.603 V |
+| lock code and VCTRL, 2.48 GHz (model) | 11, 0.642 V | 5, 0.619 V | 17, 0.614 V |
+| Kvco at the lock point (model) | 103, 107 MHz/V | 108, 117 MHz/V | 98, 101 MHz/V |
+| VCTRL node at loop frequencies | 1.02 pF | 0.99 pF | 1.06 pF |
+| tuning port pole, zero | 7.2, 8.0 MHz | 6.8, 7.5 MHz | 7.5, 8.5 MHz |
+| pump current at VHOLD | 0.990 mA | 0.824 mA | 1.193 mA |
+| overlap of both pump halves | 0.395 ns | 0.556 ns | 0.288 ns |
+| FB delay | 0.97 ns | 1.34 ns | 0.72 ns |
+
+The lock deck gives a systematic static phase error of -3.1 to +1.4 ps and 7 to 13 mV of VCTRL
+ripple in lock at every corner and crossing (`benches/pump_lock.sp`). The ten transistor cycles
+read -23 and -24 ps at typ over their last five cycles, because the 0.1 ns step has not settled
+within ten cycles.
+
+### Time
+
+In that run the benches took, in CPU time of their ngspice runs: oscillator 1,593 to 1,882 s a
+corner, model 1,628 to 1,854 s, loop 3,856 s at typ. The whole `.ci/run` took 71 minutes of wall
+time and 350 CPU-minutes on 8 cores, with the loop bench stopped early at slow and fast, and the
+planted faults took 140 s of it. That is over the 45 minutes and 200 CPU-minutes planned, and it is
+listed in `signoff/pending`. Note that CPU time grows by about half when every core is busy.
 
 ![Lock transient at typ](doc/lock_typ.png)
 
 ![Tuning curves at typ](doc/tuning_typ.png)
 
-Both plots are written by `doc/plots.py` from the bench folders of that run.
+Both plots come from the first closed loop (commit 23bc479) and are written by `doc/plots.py`; they
+were not redrawn for the repaired circuits.
 
-## How the loop is run
+## How the loop is judged
 
-The loop bench (`benches/kelso_bench.py loop`) first finds the bank code whose frequency at VHOLD
-lies nearest 2.40 GHz, and the VCTRL that puts it on 2.40 GHz, from runs of the oscillator deck.
-It then runs the whole transistor deck with the pump disabled to find the divider's phase, corrects
-the preset once for the frequency that the loop deck shows, and sets the reference so that FB lags
-it by 0.15 ns when the pump is enabled at 30 ns. The settling run goes on for 1,000 ns and 40 more
-reference cycles, over which it measures the frequency error of FB and the supply power.
+The whole transistor loop takes over an hour a corner on one thread, so CI runs the
+specification's two runs in its place, for both channels at every corner (`loop` mode of
+`benches/kelso_bench.py`):
 
-The whole transistor loop takes 61 to 77 minutes a corner on one thread, over the planned
-30 minutes, at 16 to 18 ms of CPU per time step. The split into a behavioural settling run and ten reference cycles on transistors comes
-with the loop model.
+- The settling run has the bias block, detector, pump and filter on transistors, and a behavioural
+  oscillator and divider fitted at that corner: the lock code's frequency against VCTRL as a spline
+  through seven points of the oscillator deck, the tuning port's pole-zero and VCTRL load from the
+  tuning deck, and the divider's delay from the divider deck. It starts from the lock code and
+  VCTRL with FB 0.15 ns late, settles for 1 µs and runs 40 more reference cycles. It gives
+  `lock_ppm`, `settling_ns`, the final phase, the VCTRL excursion and the PHASE_OK misses.
+- Ten reference cycles of the whole transistor deck start from the settled code, VCTRL and C1 with
+  FB 0.1 ns late. They give `miscounted_cycles`, `correction_sign`, `power_mw`, the static phase
+  error and the VCTRL ripple.
+- The loop model, fitted from the bench's own decks, runs from the settling run's start, and its
+  overshoot and settling are compared with the settling run's.
+
+The `model` mode fits the model at the corner from every code at VHOLD, the lock codes and their
+neighbours at seven VCTRL points, the pump, detector, divider, filter and tuning decks. It gives the
+bandwidth and phase margin of both channels, the hop time in each direction, and the cold lock time
+from the logic testbench closed around that corner's fit.
+
+## Make targets
+
+| Target | What it runs | Time |
+|---|---|---|
+| `make test` | unit tests, then `signoff run` on each configuration in `signoff/` (what `.ci/run` calls) | see Results |
+| `make loop CORNER=typ` | the whole transistor loop at one corner until settled, outside CI | over an hour a corner |
+| `make corners` | the whole transistor loop at slow and fast | over two hours |
+| `make oscillator CORNER=typ` | the bank sweep at one corner | about 25 CPU-minutes |
+| `make model` | the model mode at every corner, the typ fit into `tests/cases/fit_typ.json`, and the comparison with the recorded whole loop | about 70 CPU-minutes |
+| `make logic` | the cocotb testbench and the reset test | about 2 minutes |
+
+`make layout`, `make datasheet` and `make sweeps` are not built yet and stop with a message.
 
 ## Set-up
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with OSDI, Python 3 with `venv`, and
-the `signoff` command. `signoff` is the project's sign-off tool: only a run whose last line is
-`SIGNOFF PASS` is signed off. While rows stay in `signoff/pending`, a run ends in
-`SIGNOFF OPEN`.
-
-```
-make loop CORNER=typ    # the whole transistor loop at one corner (typ, slow or fast)
-make test               # unit tests, then signoff run on each configuration in signoff/
-```
-
-`make oscillator CORNER=typ` runs the bank and tuning sweep at one corner, and `make corners`
-repeats the loop at the slow and fast corners. The first call of any target builds a Python
-virtual environment in `.venv` from `requirements.txt`. `KELSO_WORKERS` sets how many ngspice runs
-the oscillator sweep keeps going at once (2 by default), each single-threaded in its own folder.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with OSDI, Icarus Verilog, Python 3 with
+`venv`, and the `signoff` command. `signoff` is the project's sign-off tool: only a run whose last
+line is `SIGNOFF PASS` is signed off. While rows stay in `signoff/pending`, a run ends in
+`SIGNOFF OPEN`. The first call of any target builds a Python virtual environment in `.venv` from
+`requirements.txt` (numpy, scipy, matplotlib, pytest and cocotb). `KELSO_WORKERS` sets how many
+ngspice runs a bench keeps going at once (2 by default), each single-threaded in its own folder.
 
 Each block deck in `benches/` is a plain ngspice deck that includes `header.spice` (models,
 temperature and `vdd` of a corner), `cells.spice` (the blocks) and `stdcells.spice` (the kit's
-standard cells) from its run folder, whose `.spiceinit` loads the kit's `psp103.osdi`,
-`psp103_nqs.osdi` and `r3_cmc.osdi`. `signoff sim` writes such a header for each corner of
-`signoff/kelso.limits.toml`.
-
-The model, the control logic, its flow, the drawn bank, the noise, spur and pump benches, and the
-`model`, `logic`, `layout`, `datasheet` and `sweeps` targets are not built yet. `signoff/pending`
-lists them with every row that is not met.
+standard cells) from its run folder. `signoff sim` writes such a header for each corner, and
+`benches/deck.py DECK --corner C` runs one deck at a corner or at one of the crossings
+(`slow_cold`, `fast_hot_low`, `slow_bcs`, `fast_wcs`).
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one subcircuit per block, and the parent `pll` that the loop decks include |
-| `benches/` | one ngspice deck per block, the loop and VCTRL decks, and the command bench `kelso_bench.py` |
-| `benches/behavioural/` | stand-ins used to close the loop before the transistor blocks existed; no signed-off deck uses them |
+| `benches/` | one ngspice deck per block, the loop, lock, tuning and switching decks, the command bench `kelso_bench.py` with one module a mode in `benches/kelso/`, and `whole_loop.toml` for `make loop` |
+| `benches/behavioural/` | the fitted oscillator of the settling run, and the first cut's stand-ins |
+| `model/` | the edge-by-edge loop model, its linear loop gain, and the comparison with a recorded loop |
+| `logic/` | `kelso_ctrl`, its cocotb testbench closed around the model, and the reset test |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests of the measurements, and planted faults in `tests/faults/` |
-| `doc/` | design notes and the design review table |
+| `tests/` | unit tests, fits in `tests/cases/`, and planted faults in `tests/faults/` |
+| `doc/` | design notes, the design review table and plots |
