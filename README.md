@@ -31,9 +31,10 @@ otherwise, the figures come from one `.ci/run` on a clean clone of commit e705dd
 on 8 cores, started 03:33). In that run the loop bench failed at slow in its ten transistor cycles,
 whose operating point failed, and at fast, where it was found only by transient and lost the preset
 VCTRL. Commits eecf05b and 3ada747 mend the ten-cycle deck's operating point and lead-in. The slow
-ten-cycle figures below come from single runs of the deck of 3ada747 at slow, the fast ones from
-single runs of the deck of eecf05b at fast, each from the settled state of that sign-off run. The
-final commit's own sign-off run was not seen before this landing.
+and fast ten-cycle figures below come from single runs of the deck of 3ada747 from the settled
+states of that sign-off run. The same deck from the typ settled states also counted every cycle,
+corrected with +1 and drew 8.9 and 9.0 mW. The final commit's own sign-off run was not seen before
+this landing.
 
 | Row | Limit | Source | typ | slow | fast |
 |---|---|---|---|---|---|
@@ -57,9 +58,7 @@ final commit's own sign-off run was not seen before this landing.
 settled a 0.162 ns step to 2% in 525 ns on both channels, with no PHASE_OK miss over its last 40
 cycles, and at slow in 712 and 662 ns.
 
-At fast the sign-off run's ten-cycle deck also lost its preset, and a single run of the mended deck
-(rshunt and gmin of commit eecf05b) at fast gave no miscounted cycle and a correction of +1 on both
-channels. The settling run's figures at slow and fast were read from its waveforms with the bench's own
+The settling run's figures at slow and fast were read from its waveforms with the bench's own
 functions after the bench had stopped: at fast it settled in 538 and 525 ns.
 
 | Loop figure | typ | slow | fast |
