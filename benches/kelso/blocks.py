@@ -4,7 +4,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from .common import CODES, WINDOW_MARGIN
-from .spice import ROOT, SimulationError, run
+from .spice import SimulationError, run
 
 TUNING_POINTS = 7
 DIVIDER_PERIODS = 3
@@ -61,18 +61,6 @@ def lock_point(env, oscillator, target_ghz, count=TUNING_POINTS):
     raise SimulationError(f"{target_ghz} GHz lies in neither window of codes {low} and {high}")
 
 
-def vctrl_capacitance(env, code, ratio):
-    """Whole VCTRL node capacitance in F at VHOLD, from the VCTRL deck."""
-    folder = env.folder / "vctrl" / f"code{code:02d}"
-
-    # Two probe cycles after 10 ns read within 1% of the deck's default four after 15 ns
-    # (1.097 against 1.106 pF at typ, code 17) for two thirds of its cost.
-    figures, _ = run(env, folder, "vctrl.sp", {"code": code, "ratio": ratio, "settle_ns": 10, "cycles": 2})
-    if "vctrl_cap_pf" not in figures:
-        raise SimulationError(f"VCTRL deck printed no vctrl_cap_pf (see {folder}/run.log)")
-    return figures["vctrl_cap_pf"] * 1e-12
-
-
 def drawn_filter(env):
     """R in ohms, C1 and the drawn C2 in F, from the filter deck."""
     folder = env.folder / "filter"
@@ -111,9 +99,7 @@ def feedback_buffer_delay(env):
 
 def tuning_port(env, code):
     """Pole and zero in Hz from VCTRL to frequency and the VCTRL capacitance in F at loop
-    frequencies, from the tuning deck; None while that deck does not exist."""
-    if not (ROOT / "benches" / "tuning.sp").is_file():
-        return None
+    frequencies, from the tuning deck."""
     folder = env.folder / "tuning" / f"code{code:02d}"
     figures, _ = run(env, folder, "tuning.sp", {"code": code})
     names = ("tuning_pole_mhz", "tuning_zero_mhz", "vctrl_cap_loop_pf")

@@ -26,7 +26,6 @@ SETTLE_MAX_STEP_PS = 1000
 REF_START_NS = 2
 EDGE_PS = 60
 TABLE_POINTS = 49
-STATIC_PORT_MHZ = 1000
 CYCLES = 10
 CYCLES_STEP_PS = 100
 CYCLES_STEP_LIMITS_NS = (0.05, 0.15)
@@ -84,14 +83,7 @@ def fit_channel(env, gate, name, shared):
     started = clock.monotonic()
     with gate:
         port = blocks.tuning_port(env, code)
-    if port is None:
-        progress(f"loop {name}: benches/tuning.sp does not exist, so the tuning port is static "
-                 "and the VCTRL load comes from the VCTRL deck")
-        with gate:
-            capacitance = blocks.vctrl_capacitance(env, code, ratio)
-        pole = zero = None
-    else:
-        capacitance, pole, zero = port["vctrl_cap_f"], port["pole_hz"], port["zero_hz"]
+    capacitance, pole, zero = port["vctrl_cap_f"], port["pole_hz"], port["zero_hz"]
     with gate:
         delay = blocks.divider_delay(env, ratio, target)
     progress(f"loop {name}: VCTRL node {capacitance * 1e12:.3f} pF, divider delay {delay * 1e12:.0f} ps "
@@ -125,12 +117,10 @@ def settle(env, gate, fit):
     (folder / "fitted.spice").write_text(fitted_models(fit["volts"], fit["frequencies_ghz"], fit["divide"], env.vdd,
                                                        start, delay))
     shutil.copyfile(ROOT / "benches" / "behavioural" / "fitted_oscillator.sp", folder / "fitted_oscillator.sp")
-    static = fit["pole_hz"] is None
     params = {
         "vctrl_preset": f"{fit['vctrl']:.5f}", "vc1_preset": f"{fit['vctrl']:.5f}",
         "load_pf": f"{fit['load_f'] * 1e12:.4f}",
-        "pole_mhz": STATIC_PORT_MHZ if static else f"{fit['pole_hz'] / 1e6:.4f}",
-        "zero_mhz": STATIC_PORT_MHZ if static else f"{fit['zero_hz'] / 1e6:.4f}",
+        "pole_mhz": f"{fit['pole_hz'] / 1e6:.4f}", "zero_mhz": f"{fit['zero_hz'] / 1e6:.4f}",
         "settle_ns": SETTLE_NS, "cycles": MEASURE_CYCLES, "max_step_ps": SETTLE_MAX_STEP_PS,
     }
     first = (REF_START_NS + 2 * REF_PERIOD * 1e9) * 1e-9
@@ -287,7 +277,7 @@ def agreement(params, fit, settled):
 def channel(env, gate, name, shared):
     fit = fit_channel(env, gate, name, shared)
     settled = settle(env, gate, fit)
-    pole_zero = None if fit["pole_hz"] is None else (fit["pole_hz"], fit["zero_hz"])
+    pole_zero = (fit["pole_hz"], fit["zero_hz"])
     params = model_fit.parameters(env, shared["blocks"].result(),
                                   {fit["code"]: [list(fit["volts"]), [float(f) for f in fit["frequencies_ghz"]]]},
                                   fit["divider_delay_s"], fit["vctrl_cap_f"], pole_zero=pole_zero,

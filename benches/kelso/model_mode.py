@@ -59,12 +59,7 @@ def oscillator_side(env, stored):
         delay = blocks.divider_delay(env, ratio, target)
     with fit.ngspice_slot():
         port = blocks.tuning_port(env, code)
-    if port is not None:
-        return delay, (port["pole_hz"], port["zero_hz"]), port["vctrl_cap_f"]
-    progress("model: no tuning.sp, so the tuning port is taken as static and VCTRL is probed at 200 MHz")
-    with fit.ngspice_slot():
-        node = blocks.vctrl_capacitance(env, code, ratio)
-    return delay, None, node
+    return delay, (port["pole_hz"], port["zero_hz"]), port["vctrl_cap_f"]
 
 
 def revision():
