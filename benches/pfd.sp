@@ -26,18 +26,19 @@ xwire_dnb dnb 0 cparasitic c=3f
 xwire_vctrl vctrl 0 cparasitic c=5f
 rvco_load ibias_vco vdd 10k
 
+* A 30 ps step limit moves the overlap by about 6 ps against 10 ps, at a third of the CPU time.
 .option method=trap
 .control
-tran 10p 76n
+tran 10p 51n 0 30p
 
-* measure the fifth cycle, which starts at 52 ns
+* measure the third cycle, which starts at 27 ns; the first clears the operating point's state
 let half = 0.5*v(vdd)
-meas tran m.up_rise when v(up)=half rise=1 from=47.5n
-meas tran m.up_fall when v(up)=half fall=1 from=47.5n
-meas tran m.dn_rise when v(dn)=half rise=1 from=47.5n
-meas tran m.dn_fall when v(dn)=half fall=1 from=47.5n
-meas tran m.upb_fall when v(upb)=half fall=1 from=47.5n
-meas tran m.dnb_fall when v(dnb)=half fall=1 from=47.5n
+meas tran m.up_rise when v(up)=half rise=1 from=22.5n
+meas tran m.up_fall when v(up)=half fall=1 from=22.5n
+meas tran m.dn_rise when v(dn)=half rise=1 from=22.5n
+meas tran m.dn_fall when v(dn)=half fall=1 from=22.5n
+meas tran m.upb_fall when v(upb)=half fall=1 from=22.5n
+meas tran m.dnb_fall when v(dnb)=half fall=1 from=22.5n
 let up_width_ns = (m.up_fall - m.up_rise)*1e9
 let dn_width_ns = (m.dn_fall - m.dn_rise)*1e9
 let overlap_ns = (m.up_fall - m.dn_rise)*1e9
@@ -47,14 +48,14 @@ end
 let skew_up_ps = (m.upb_fall - m.up_rise)*1e12
 let skew_dn_ps = (m.dnb_fall - m.dn_rise)*1e12
 
-* read phase_ok late in the sixth cycle
-meas tran m.phase_ok_v find v(phase_ok) at=73.5n
-meas tran m.vdd_now find v(vdd) at=73.5n
+* read phase_ok late in the fourth cycle
+meas tran m.phase_ok_v find v(phase_ok) at=48.5n
+meas tran m.vdd_now find v(vdd) at=48.5n
 let phase_ok = m.phase_ok_v gt 0.5*m.vdd_now
 
-* average the detector supply over the fifth cycle
+* average the detector supply over the third cycle
 let pfd_power = -v(vdd_pfd)*i(vsupply_pfd)
-meas tran m.p_pfd avg pfd_power from=52n to=64.5n
+meas tran m.p_pfd avg pfd_power from=27n to=39.5n
 let pfd_mw = m.p_pfd*1e3
 
 echo "up_width_ns = $&up_width_ns"

@@ -3,7 +3,9 @@
 .include cells.spice
 .include stdcells.spice
 .param code=16 vctrl_set=0.6
-.param tclassb=0.2n tclassc=2n tclassboff=3.5n tsettle=6.5n tstop=12n
+* Four nanoseconds after settling hold nine or more cycles; against 5.5 ns more at the end the
+* frequency reads about 0.3 MHz low, as the amplitude is still falling, at 80% of the CPU time.
+.param tclassb=0.2n tclassc=2n tclassboff=3.5n tsettle=5.5n tstop=9.5n
 .csparam tclassboff={tclassboff} tsettle={tsettle} tstop={tstop}
 
 * decode the code into bit levels
@@ -106,8 +108,8 @@ let count = mean(rising)*length(rising)
 let tfirst = vecmin(crossing*rising+(1-rising))
 let tlast = vecmax(crossing*rising)
 
-* frequency and supply over whole cycles, reported only with ten or more of them
-if count ge 11
+* frequency and supply over whole cycles, reported only with seven or more of them
+if count ge 8
   let freq = (count-1)/(tlast-tfirst)/1e9
   let window = (time ge tfirst) and (time le tlast)
   let supply = mean(icore*window)/mean(window)*1e3

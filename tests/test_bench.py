@@ -195,3 +195,40 @@ def test_phase_record_reads_back_with_its_start(tmp_path):
     assert read_times == pytest.approx(times, abs=1e-15)
     assert read_errors == pytest.approx(errors, rel=1e-6)
     assert compare.record_header(path) == {"corner": "typ", "code": "17", "vctrl": "0.59200", "divide": "30"}
+
+
+def test_oscillator_runs_a_point_once_for_two_callers(monkeypatch):
+    calls = []
+    gate = __import__("threading").Barrier(2)
+
+    def fake_run(self, code, vctrl):
+        calls.append((code, vctrl))
+        return 2.4 + 0.01 * code + vctrl
+
+    monkeypatch.setattr(common.Oscillator, "_run", fake_run)
+    shared = common.Oscillator(env=None)
+
+    def ask(code):
+        gate.wait()
+        return shared.frequency(code, 0.6)
+
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(2) as pool:
+        results = list(pool.map(ask, [3, 3]))
+    assert results == [pytest.approx(3.03), pytest.approx(3.03)]
+    assert calls == [(3, 0.6)]
+    # a different point, or the same code at another VCTRL, is a new run
+    assert shared.frequency(4, 0.6) == pytest.approx(3.04)
+    assert shared.frequency(3, 0.7) == pytest.approx(3.13)
+    assert len(calls) == 3
+
+
+def test_oscillator_passes_a_failed_run_to_every_caller(monkeypatch):
+    def failing(self, code, vctrl):
+        raise SimulationError("no oscillation")
+
+    monkeypatch.setattr(common.Oscillator, "_run", failing)
+    shared = common.Oscillator(env=None)
+    for _ in range(2):
+        with pytest.raises(SimulationError, match="no oscillation"):
+            shared.frequency(5, 0.3)

@@ -371,7 +371,7 @@ def test_compare_script_runs_on_a_model_record_and_fails_on_a_missing_one(tmp_pa
 # Fitting helpers of the model mode
 
 from kelso import fit as fitting  # noqa: E402
-from kelso import model_mode  # noqa: E402
+from kelso import blocks, model_mode  # noqa: E402
 from kelso.spice import SimulationError  # noqa: E402
 
 
@@ -411,6 +411,70 @@ def test_stored_codes_pick_the_nearest_code_in_either_order():
     falling = rising[::-1]
     assert model_mode.stored_codes(falling) == {"2.40": 21, "2.48": 13}
     assert model_mode.stored_codes(rising) == {"2.40": 10, "2.48": 18}
+
+
+def lc_bank(code, vctrl=0.6, l_h=1e-9, c0_f=3.75e-12, unit_f=33.5e-15, bow_f=0.0, kvar_f_per_v=-0.2e-12):
+    """An ideal LC tank in GHz: code 0 plus unit capacitors, a varactor, and an optional
+    capacitance bow_f that only codes with both bits 3 and 4 on carry (a non-additive bank)."""
+    c = c0_f + unit_f * code + kvar_f_per_v * (vctrl - 0.6) + (bow_f if code >> 3 & 3 == 3 else 0.0)
+    return 1e-9 / (2 * math.pi * math.sqrt(l_h * c))
+
+
+def test_bank_from_bits_rebuilds_an_additive_bank():
+    measured = {code: lc_bank(code) for code in blocks.BIT_CODES}
+    built = blocks.bank_from_bits(measured)
+    assert len(built) == 32
+    assert built == pytest.approx([lc_bank(code) for code in range(32)], rel=1e-12)
+    # a bit taken twice or left out would move code 15 by a whole step of 5 MHz or more
+    assert 1e3 * (built[15] - built[31]) == pytest.approx(1e3 * (lc_bank(15) - lc_bank(31)), abs=1e-6)
+
+
+def test_bank_from_bits_refuses_a_missing_bit_and_a_bit_that_raises_the_frequency():
+    measured = {code: lc_bank(code) for code in blocks.BIT_CODES}
+    with pytest.raises(SimulationError, match="needs codes 8"):
+        blocks.bank_from_bits({code: f for code, f in measured.items() if code != 8})
+    with pytest.raises(SimulationError, match="does not lower"):
+        blocks.bank_from_bits({**measured, 4: measured[0] + 0.01})
+    with pytest.raises(SimulationError, match="got frequencies"):
+        blocks.bank_from_bits({**measured, 2: float("nan")})
+
+
+class BankOscillator:
+    def __init__(self, bow_f=0.0):
+        self.bow_f = bow_f
+        self.asked = []
+
+    def table(self, points):
+        self.asked += list(points)
+        return {(code, v): lc_bank(code, v, bow_f=self.bow_f) for code, v in points}
+
+
+def test_model_bank_measures_bits_check_code_and_stored_curves():
+    env = type("Env", (), {"vdd": 1.2})()
+    oscillator = BankOscillator()
+    codes_vhold, stored, tuning, gap = model_mode.measure_oscillator(env, oscillator)
+    # 2.40 GHz lies nearest code 19 and 2.48 GHz nearest code 11 in this tank
+    assert stored == {"2.40": 19, "2.48": 11}
+    assert sorted(tuning) == sorted(set(stored.values()))
+    assert abs(gap) < 1e-6
+    # six bit codes and code 31 at VHOLD, then seven points for each stored code
+    assert len(oscillator.asked) == len(set(oscillator.asked)) == 7 + 2 * 7
+
+
+@pytest.mark.parametrize("bow_f", [2e-15, -2e-15])
+def test_model_bank_reports_the_gap_of_a_non_additive_bank_with_its_sign(bow_f):
+    env = type("Env", (), {"vdd": 1.2})()
+    _, _, _, gap = model_mode.measure_oscillator(env, BankOscillator(bow_f))
+    # code 31 carries the bow: more capacitance reads low
+    expected = 1e3 * (lc_bank(31, bow_f=bow_f) - lc_bank(31))
+    assert gap == pytest.approx(expected, rel=1e-6)
+    assert np.sign(gap) == -np.sign(bow_f)
+
+
+def test_model_bank_refuses_a_gap_over_half_a_step():
+    env = type("Env", (), {"vdd": 1.2})()
+    with pytest.raises(SimulationError, match="over half the least step"):
+        model_mode.measure_oscillator(env, BankOscillator(25e-15))
 
 
 def block_figures(**changes):

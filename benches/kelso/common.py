@@ -3,8 +3,9 @@
 import os
 import resource
 import sys
+import threading
 import time as clock
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
@@ -41,18 +42,36 @@ def workers():
 
 
 class Oscillator:
-    """Runs of the oscillator deck, one folder each."""
+    """Runs of the oscillator deck, one folder each. A point asked for twice, from any thread,
+    is run once: the second caller waits for the first one's result."""
 
     def __init__(self, env):
         self.env = env
         self.seconds = 0.0
         self.runs = 0
+        self._lock = threading.Lock()
+        self._results = {}
 
     def frequency(self, code, vctrl):
+        key = (int(code), f"{vctrl:.4f}")
+        with self._lock:
+            future = self._results.get(key)
+            owner = future is None
+            if owner:
+                future = self._results[key] = Future()
+        if owner:
+            try:
+                future.set_result(self._run(code, vctrl))
+            except BaseException as error:
+                future.set_exception(error)
+        return future.result()
+
+    def _run(self, code, vctrl):
         folder = self.env.folder / "oscillator" / f"code{code:02d}_v{vctrl:.3f}"
         figures, seconds = run(self.env, folder, "vco.sp", {"code": code, "vctrl_set": f"{vctrl:.4f}"})
-        self.seconds += seconds
-        self.runs += 1
+        with self._lock:
+            self.seconds += seconds
+            self.runs += 1
         if "freq_ghz" not in figures or figures.get("amplitude_v", 0.0) < 0.2:
             raise SimulationError(f"no oscillation at code {code}, VCTRL {vctrl:.3f} V (see {folder}/run.log)")
         return figures["freq_ghz"]

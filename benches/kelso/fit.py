@@ -16,7 +16,7 @@ if str(ROOT) not in sys.path:
 from model.parameters import Parameters  # noqa: E402
 
 PUMP_POINTS = 3
-# Each pfd.sp run costs over a minute, so the PHASE_OK window is only probed at these
+# Each pfd.sp run costs about half a minute of CPU, so the PHASE_OK window is only probed at these
 # errors (ns) on each side, and its ends are taken at the largest one that reads ok.
 WINDOW_PROBES_NS = (0.5, 0.35, 0.2)
 

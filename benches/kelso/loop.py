@@ -48,9 +48,9 @@ class GatedOscillator(Oscillator):
         super().__init__(env)
         self.gate = gate
 
-    def frequency(self, code, vctrl):
+    def _run(self, code, vctrl):
         with self.gate:
-            return super().frequency(code, vctrl)
+            return super()._run(code, vctrl)
 
 
 def fitted_models(volts, frequencies_ghz, divide, vdd, start_phase, delay):
@@ -74,11 +74,11 @@ def fit_channel(env, gate, name, shared):
     """Lock point, tuning curve, VCTRL load and divider delay of one channel at this corner."""
     target, divide = CHANNELS[name]
     ratio = divide - RATIO_OFFSET
-    oscillator = GatedOscillator(env, gate)
+    oscillator = shared["oscillator"]
     started = clock.monotonic()
     code, vctrl, volts, frequencies = blocks.lock_point(env, oscillator, target)
-    progress(f"loop {name}: code {code}, VCTRL {vctrl:.4f} V from {oscillator.runs} oscillator runs "
-             f"in {clock.monotonic() - started:.0f} s")
+    progress(f"loop {name}: code {code}, VCTRL {vctrl:.4f} V, {oscillator.runs} oscillator runs so far on both "
+             f"channels, in {clock.monotonic() - started:.0f} s")
 
     started = clock.monotonic()
     with gate:
@@ -100,8 +100,7 @@ def fit_channel(env, gate, name, shared):
         raise SimulationError(f"divider delay {delay:.3g} s is no longer than its FB buffer {buffer_delay:.3g} s")
     return {"name": name, "target_ghz": target, "divide": divide, "ratio": ratio, "code": code, "vctrl": vctrl,
             "volts": volts, "frequencies_ghz": frequencies, "vctrl_cap_f": capacitance, "load_f": load,
-            "pole_hz": pole, "zero_hz": zero, "divider_delay_s": delay, "buffer_delay_s": buffer_delay,
-            "oscillator_runs": oscillator.runs}
+            "pole_hz": pole, "zero_hz": zero, "divider_delay_s": delay, "buffer_delay_s": buffer_delay}
 
 
 def settle(env, gate, fit):
@@ -298,7 +297,8 @@ def run_mode(env):
     # Run the pump, detector and filter decks, time the FB buffer and probe the pump side of
     # VCTRL while the channels search their codes. Every run waits for one of the same slots.
     with ThreadPoolExecutor(3 + len(CHANNELS)) as pool:
-        shared = {"blocks": pool.submit(model_fit.block_figures, env)}
+        # Both channels share one oscillator table, so a point that both visit runs once.
+        shared = {"blocks": pool.submit(model_fit.block_figures, env), "oscillator": GatedOscillator(env, gate)}
         shared["buffer"] = pool.submit(gated, gate, blocks.feedback_buffer_delay, env)
         shared["pump_side"] = pool.submit(gated, gate, blocks.pump_side_capacitance, env)
         futures = [pool.submit(channel, env, gate, name, shared) for name in CHANNELS]

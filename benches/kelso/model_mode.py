@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import blocks, fit
+from . import blocks, fit, measure
 from .common import CHANNELS, CODES, RATIO_OFFSET, Oscillator, figure, progress, workers
 from .spice import ROOT, SimulationError
 
@@ -30,23 +30,45 @@ def stored_codes(codes_vhold_ghz):
 
 
 def measure_oscillator(env, oscillator):
+    """Every code at VHOLD from the bit codes, and the stored codes over the window.
+
+    Returns the 32 frequencies at VHOLD (measured where a code was run, built from the bits
+    elsewhere), the stored codes, their tuning curves, and the worst gap in MHz between a
+    measured code and its frequency built from the bits.
+    """
     vhold = round(env.vdd / 2, 4)
     volts = tuning_volts(env.vdd)
     if vhold not in volts:
         raise SimulationError(f"VHOLD {vhold} V is not among the tuning points {volts}")
 
-    progress(f"model: every code at VHOLD, {CODES} runs on {workers()} workers")
-    table = oscillator.table([(code, vhold) for code in range(CODES)])
-    codes_vhold = [table[(code, vhold)] for code in range(CODES)]
+    checks = (CODES - 1,)
+    progress(f"model: codes {list(blocks.BIT_CODES)} and check code {checks[0]} at VHOLD on {workers()} workers")
+    table = oscillator.table([(code, vhold) for code in blocks.BIT_CODES + checks])
+    built = blocks.bank_from_bits({code: table[(code, vhold)] for code in blocks.BIT_CODES})
 
-    # measure the lock codes and their neighbours over the window
-    stored = stored_codes(codes_vhold)
-    codes = sorted({c + d for c in stored.values() for d in (-1, 0, 1) if 0 <= c + d < CODES})
-    points = [(code, v) for code in codes for v in volts if (code, v) not in table]
-    progress(f"model: codes {codes} at {len(volts)} VCTRL points, {len(points)} runs")
-    table.update(oscillator.table(points))
-    tuning = {code: [volts, [table[(code, v)] for v in volts]] for code in codes}
-    return codes_vhold, stored, tuning
+    # Measure the stored codes over the window. A stored code's measured frequency at VHOLD
+    # replaces the built one and can move the choice to its neighbour, which is then measured too.
+    codes_vhold = built
+    for _ in range(CODES):
+        stored = stored_codes(codes_vhold)
+        points = [(code, v) for code in sorted(set(stored.values())) for v in volts if (code, v) not in table]
+        if not points:
+            break
+        progress(f"model: codes {sorted(set(stored.values()))} at {len(volts)} VCTRL points, {len(points)} runs")
+        table.update(oscillator.table(points))
+        measured = {code: f for (code, v), f in table.items() if v == vhold}
+        codes_vhold = [measured.get(code, built[code]) for code in range(CODES)]
+    tuning = {code: [volts, [table[(code, v)] for v in volts]] for code in sorted(set(stored.values()))}
+
+    gaps = [1e3 * (f - built[code]) for (code, v), f in table.items() if v == vhold and code not in blocks.BIT_CODES]
+    gap = measure.worst(gaps, lambda values: max(values, key=abs))
+    steps = -np.diff(codes_vhold)
+    if np.any(steps <= 0):
+        raise SimulationError("the bank's frequencies at VHOLD do not fall code by code")
+    if abs(gap) > 0.5e3 * float(np.min(steps)):
+        raise SimulationError(f"a measured code lies {gap:+.2f} MHz from its frequency built from the bits, "
+                              f"over half the least step")
+    return codes_vhold, stored, tuning, gap
 
 
 def oscillator_side(env, stored):
@@ -111,7 +133,7 @@ def run_mode(env):
     started = clock.monotonic()
     cpu_start = fit.child_cpu_seconds()
     oscillator = Oscillator(env)
-    codes_vhold, stored, tuning = measure_oscillator(env, oscillator)
+    codes_vhold, stored, tuning, gap = measure_oscillator(env, oscillator)
     progress(f"model: {oscillator.runs} oscillator runs took {fit.child_cpu_seconds() - cpu_start:.0f} s of CPU")
     with ThreadPoolExecutor(2) as pool:
         side = pool.submit(oscillator_side, env, stored)
@@ -126,6 +148,7 @@ def run_mode(env):
     progress(f"model: all ngspice runs took {model_cpu:.0f} s of CPU")
     progress(f"model: fit saved in {fit_path}")
     print_fit(params)
+    figure("bank_built_gap_mhz", gap)
 
     # print bandwidth and margin at each lock point
     lock = {}
