@@ -168,10 +168,37 @@ Whole loop at typ for the model comparison
    was made. The comparison of ``make model`` has no record to read yet.
 
 Cost of the loop bench
-   On a machine loaded to 5 to 10, the settling runs took 520 to 620 s of CPU a channel, the ten
-   cycles 650 to 780 s, and the fits about 1,000 s a corner, about 60 CPU-minutes a corner in all
-   against the 15 planned. The divider deck now runs three FB periods (92 s at typ) instead of
-   nine.
+   The loop bench is over its 15 CPU-minutes a corner. These are the recorded attempts, each with
+   the CPU time that the ``time`` command gave for every ngspice run of one ``signoff sim`` at typ,
+   schematic.
+
+   1. Commit 675d524: the divider deck went from nine FB periods to three. On a machine loaded to
+      5 to 10 the settling runs then took 520 to 620 s a channel, the ten cycles 650 to 780 s, and
+      the fits about 1,000 s, about 60 CPU-minutes a corner.
+   2. Commit fc2738b, against commit f6012fd on a machine loaded to 3 to 6. Before: 3,884 s at typ,
+      of which the settling runs took 620 and 633 s, the ten cycles 676 s at 2.40 GHz, the pump
+      deck 3 × 65 s, the detector deck 2 × 120 s, the divider deck 2 × 112 s, the tuning deck 2 ×
+      36 s, and 24 oscillator runs 20 to 22 s each, one of them run by both channels into the same
+      folder. The pump deck now takes steps of up to 200 ps between its pulses (65 to 10 s; the
+      currents move by under 0.1%), the detector deck measures its third cycle with a 30 ps step
+      limit (120 to 34 s; the overlap moves from 0.395 to 0.402 ns), the divider deck runs one FB
+      period after power-up (112 to 63 s; the delay is the same to 0.01 ps), the oscillator deck
+      stops at 9.5 ns instead of 12 ns (about 20% less; the frequency reads 0.3 MHz lower), and both
+      channels share one table of oscillator runs.
+   3. A looser charge tolerance in the settling run (``chgtol`` 1e-13 and 5e-14 against the default
+      1e-14) halved its CPU time at typ (302 and 343 s against 620 s), but moved its figures:
+      settling 525 ns became 800 and 500 ns, overshoot 16.0% became 19.2% and 13.2%, and lock
+      0.23 ppm became 0.71 and 1.04 ppm. It was not taken. ``trtol`` 20 and ``itl4`` 30 left the
+      step count unchanged, and Gear integration took a third more steps.
+
+   What is left is the two runs that the specification sets. The settling run spends about 1,100
+   Newton iterations a reference cycle at 3.8 ms each: about two thirds around the rising edges
+   and the pump pulses, one third around the falling edges of REF and FB, which switch the
+   detector's clock inverters and its PHASE_OK delay chain. The ten transistor cycles, with their
+   lead-in, take 24,374 time points of 7 ps, held by the 8 ps step limit that the oscillator deck
+   shares so that the trapezoidal rule shifts both frequencies alike, and 98,000 iterations at
+   6.9 ms. Both runs for both channels need about 2,600 s at typ, over the 900 s of the budget
+   before any fit, so the budget stays open in ``signoff/pending``.
 
 Loop model
    The model (``model/``) advances the filter and the tuning port's pole-zero in closed form
@@ -182,7 +209,17 @@ Loop model
    corner, while the window's ends lie between 0.5 and 0.8 ns, so the model's window is narrower
    than the detector's. The model takes the oscillator's frequency from VCTRL before VCTRL is
    clipped at the rails, so a loop railed at 0 V on code 0 gives 1.063 FB edges a cycle where 1.075
-   are due. The model mode takes 21 to 24 CPU-minutes a corner on a loaded machine, against 10.
+   are due. The model mode took 21 to 24 CPU-minutes a corner on a loaded machine, against 10.
+
+Model bench within its budget
+   The model bench ran every code at VHOLD, 68 oscillator runs a corner, and took 1,921 s of CPU at
+   typ (commit f6012fd). It now runs code 0, the five codes with one bit on and code 31 at VHOLD,
+   and builds every other code from the tank's 1/f² = 4π²LC, to which each bit adds its own
+   capacitance; then it runs the two stored codes over the window. That is 21 runs. Code 31 and
+   the stored codes, which are measured as well as built, give the gap between the two, which the
+   bench prints as ``bank_built_gap_mhz`` and refuses beyond half the least step: -1.18 MHz at typ
+   against a least step of 8.3 MHz. With the cheaper fit decks of the loop bench's second attempt
+   the model bench took 416 s at typ, and its rows moved by under 0.03 MHz and 0.06°.
 
 Oscillator and tank
 -------------------

@@ -95,8 +95,10 @@ def fit_path(requested):
 # Cases that fail and stay in, each with its reason. They are reported on every run and listed
 # in signoff/pending, and they do not count as failures.
 LISTED_MISSES = {
-    "recalibrate_when_locked": "it expects the same codes after a recalibration, but on the typ fit codes 15 "
-                               "and 16 lie almost equally near 2.40 GHz and one count in 512 swaps them",
+    "recalibrate_when_locked": "it expects the same codes after a recalibration, but on the typ fit of commit "
+                               "fc2738b 2.48 GHz lies 5.9 MHz above code 10 and 4.7 MHz below code 11, within "
+                               "the one count in 512 reference cycles (4.8 MHz at the oscillator) that the "
+                               "search resolves, and the second search kept code 10",
 }
 
 

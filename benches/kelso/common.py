@@ -2,6 +2,7 @@
 
 import os
 import resource
+import subprocess
 import sys
 import threading
 import time as clock
@@ -10,7 +11,7 @@ from concurrent.futures import Future, ThreadPoolExecutor
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from .spice import SimulationError, run
+from .spice import ROOT, SimulationError, run
 
 REF_PERIOD = 12.5e-9
 CODES = 32
@@ -115,3 +116,13 @@ def preset(env, oscillator, target_ghz):
     return code, vctrl, kvco
 
 
+def revision():
+    """The checked-out commit, marked when tracked files hold changes."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "an unknown commit"
+    return f"commit {head}" + (" with local changes" if changed else "")

@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from . import blocks, fit, measure
-from .common import CHANNELS, CODES, RATIO_OFFSET, Oscillator, figure, progress, workers
+from .common import CHANNELS, CODES, RATIO_OFFSET, Oscillator, figure, progress, revision, workers
 from .spice import ROOT, SimulationError
 
 from model import linear, loop  # noqa: E402  (fit puts the root on the path)
@@ -82,18 +82,6 @@ def oscillator_side(env, stored):
     with fit.ngspice_slot():
         port = blocks.tuning_port(env, code)
     return delay, (port["pole_hz"], port["zero_hz"]), port["vctrl_cap_f"]
-
-
-def revision():
-    """The checked-out commit, marked when tracked files hold changes."""
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                              text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                                 capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "an unknown commit"
-    return f"commit {head}" + (" with local changes" if changed else "")
 
 
 def cold_lock(fit_path):

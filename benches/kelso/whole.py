@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .common import CHANNELS, RATIO_OFFSET, REF_PERIOD, Oscillator, figure, preset, progress
+from .common import CHANNELS, RATIO_OFFSET, REF_PERIOD, Oscillator, figure, preset, progress, revision
 from .spice import SimulationError, read_raw, run
 
 RELEASE_NS = 30
@@ -141,7 +141,8 @@ def run_mode(env, given=None):
     excursion = np.max(np.abs(waves["v(vctrl)"][time > release] - vctrl))
     power = measure.mean_power(time, waves["i(vsupply)"], env.vdd, window_start, fb_edges[-1])
     write_record(env.folder / "phase_record.csv", times - release, errors,
-                 {"corner": env.corner, "code": code, "vctrl": f"{vctrl:.5f}", "divide": divide})
+                 {"run": f"benches/kelso_bench.py whole at {env.corner} on {revision()}",
+                  "corner": env.corner, "code": code, "vctrl": f"{vctrl:.5f}", "divide": divide})
     figure("applied_step_ns", step * 1e9)
     figure("settling_ns", settling * 1e9)
     figure("final_phase_ps", errors[-MEASURE_CYCLES:].mean() * 1e12)
