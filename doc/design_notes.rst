@@ -213,13 +213,22 @@ Loop model
 
 Model bench within its budget
    The model bench ran every code at VHOLD, 68 oscillator runs a corner, and took 1,921 s of CPU at
-   typ (commit f6012fd). It now runs code 0, the five codes with one bit on and code 31 at VHOLD,
-   and builds every other code from the tank's 1/f² = 4π²LC, to which each bit adds its own
-   capacitance; then it runs the two stored codes over the window. That is 21 runs. Code 31 and
-   the stored codes, which are measured as well as built, give the gap between the two, which the
-   bench prints as ``bank_built_gap_mhz`` and refuses beyond half the least step: -1.18 MHz at typ
-   against a least step of 8.3 MHz. With the cheaper fit decks of the loop bench's second attempt
-   the model bench took 416 s at typ, and its rows moved by under 0.03 MHz and 0.06°.
+   typ (commit f6012fd). It now runs code 0 and the five codes with one bit on at VHOLD, and builds
+   every other code from the tank's 1/f² = 4π²LC, to which each bit adds its own capacitance; then
+   it runs the two stored codes over the window and their neighbours at VHOLD, 24 runs in all. A
+   measured frequency replaces the built one, and the gap between the two at the measured codes is
+   printed as ``bank_built_gap_mhz`` and refused beyond half the least step. With the cheaper fit
+   decks of the loop bench's second attempt the model bench took 416 s at typ (commit fc2738b,
+   code 31 measured as the check code), with a gap of -1.18 MHz against a least step of 8.3 MHz,
+   and its rows moved by under 0.03 MHz and 0.06°.
+
+Bank built from its bits misses at code 31 at slow
+   In the sign-off run of commit 3f1a98a the model bench stopped at slow: code 31 lay 6.55 MHz
+   below its frequency built from the bits, over half the least step of 8.1 MHz. The bits add up
+   where the amplitude is high, but at code 31 at slow the amplitude falls to 0.33 V and the
+   tank's nonlinear capacitance no longer adds. The stored codes 5 and 11 lay 0.17 and 0.90 MHz
+   off. The check now measures the codes where the search makes its last choice, the stored codes
+   and their neighbours, in place of code 31, which no search of these channels reaches.
 
 Oscillator and tank
 -------------------

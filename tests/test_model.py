@@ -415,8 +415,8 @@ def test_stored_codes_pick_the_nearest_code_in_either_order():
 
 def lc_bank(code, vctrl=0.6, l_h=1e-9, c0_f=3.75e-12, unit_f=33.5e-15, bow_f=0.0, kvar_f_per_v=-0.2e-12):
     """An ideal LC tank in GHz: code 0 plus unit capacitors, a varactor, and an optional
-    capacitance bow_f that only codes with both bits 3 and 4 on carry (a non-additive bank)."""
-    c = c0_f + unit_f * code + kvar_f_per_v * (vctrl - 0.6) + (bow_f if code >> 3 & 3 == 3 else 0.0)
+    capacitance bow_f that only codes with both bits 0 and 1 on carry (a non-additive bank)."""
+    c = c0_f + unit_f * code + kvar_f_per_v * (vctrl - 0.6) + (bow_f if code & 3 == 3 else 0.0)
     return 1e-9 / (2 * math.pi * math.sqrt(l_h * c))
 
 
@@ -449,26 +449,32 @@ class BankOscillator:
         return {(code, v): lc_bank(code, v, bow_f=self.bow_f) for code, v in points}
 
 
-def test_model_bank_measures_bits_check_code_and_stored_curves():
+def test_model_bank_measures_bits_stored_curves_and_neighbours():
     env = type("Env", (), {"vdd": 1.2})()
     oscillator = BankOscillator()
     codes_vhold, stored, tuning, gap = model_mode.measure_oscillator(env, oscillator)
     # 2.40 GHz lies nearest code 19 and 2.48 GHz nearest code 11 in this tank
     assert stored == {"2.40": 19, "2.48": 11}
-    assert sorted(tuning) == sorted(set(stored.values()))
+    assert sorted(tuning) == [11, 19]
     assert abs(gap) < 1e-6
-    # six bit codes and code 31 at VHOLD, then seven points for each stored code
-    assert len(oscillator.asked) == len(set(oscillator.asked)) == 7 + 2 * 7
+    # six bit codes at VHOLD, seven points for each stored code, and codes 10, 12, 18 and 20 at VHOLD
+    assert len(oscillator.asked) == len(set(oscillator.asked)) == 6 + 2 * 7 + 4
+    assert {(code, 0.6) for code in (10, 12, 18, 20)} <= set(oscillator.asked)
+    assert codes_vhold == pytest.approx([lc_bank(code) for code in range(32)], rel=1e-12)
 
 
 @pytest.mark.parametrize("bow_f", [2e-15, -2e-15])
 def test_model_bank_reports_the_gap_of_a_non_additive_bank_with_its_sign(bow_f):
     env = type("Env", (), {"vdd": 1.2})()
-    _, _, _, gap = model_mode.measure_oscillator(env, BankOscillator(bow_f))
-    # code 31 carries the bow: more capacitance reads low
-    expected = 1e3 * (lc_bank(31, bow_f=bow_f) - lc_bank(31))
-    assert gap == pytest.approx(expected, rel=1e-6)
+    codes_vhold, stored, _, gap = model_mode.measure_oscillator(env, BankOscillator(bow_f))
+    assert stored == {"2.40": 19, "2.48": 11}
+    # codes 11 and 19 carry the bow, and code 11, higher in frequency, moves more
+    assert abs(lc_bank(11, bow_f=bow_f) - lc_bank(11)) > abs(lc_bank(19, bow_f=bow_f) - lc_bank(19))
+    assert gap == pytest.approx(1e3 * (lc_bank(11, bow_f=bow_f) - lc_bank(11)), rel=1e-6)
     assert np.sign(gap) == -np.sign(bow_f)
+    # a measured code keeps its measured frequency, and an unmeasured one its built one
+    assert codes_vhold[11] == pytest.approx(lc_bank(11, bow_f=bow_f), rel=1e-12)
+    assert codes_vhold[27] == pytest.approx(lc_bank(27), rel=1e-12)
 
 
 def test_model_bank_refuses_a_gap_over_half_a_step():

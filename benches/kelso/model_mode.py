@@ -30,35 +30,40 @@ def stored_codes(codes_vhold_ghz):
 
 
 def measure_oscillator(env, oscillator):
-    """Every code at VHOLD from the bit codes, and the stored codes over the window.
+    """Every code at VHOLD from the bit codes, the stored codes over the window, and their
+    neighbours at VHOLD.
 
     Returns the 32 frequencies at VHOLD (measured where a code was run, built from the bits
     elsewhere), the stored codes, their tuning curves, and the worst gap in MHz between a
-    measured code and its frequency built from the bits.
+    measured code and its frequency built from the bits. The gap is taken where the search
+    makes its last choice, at the stored codes and their neighbours: far from them, at code 31
+    at slow, the bits' sum lay 6.6 MHz off, where no search of these channels goes.
     """
     vhold = round(env.vdd / 2, 4)
     volts = tuning_volts(env.vdd)
     if vhold not in volts:
         raise SimulationError(f"VHOLD {vhold} V is not among the tuning points {volts}")
 
-    checks = (CODES - 1,)
-    progress(f"model: codes {list(blocks.BIT_CODES)} and check code {checks[0]} at VHOLD on {workers()} workers")
-    table = oscillator.table([(code, vhold) for code in blocks.BIT_CODES + checks])
+    progress(f"model: codes {list(blocks.BIT_CODES)} at VHOLD on {workers()} workers")
+    table = oscillator.table([(code, vhold) for code in blocks.BIT_CODES])
     built = blocks.bank_from_bits({code: table[(code, vhold)] for code in blocks.BIT_CODES})
 
-    # Measure the stored codes over the window. A stored code's measured frequency at VHOLD
-    # replaces the built one and can move the choice to its neighbour, which is then measured too.
+    # Measure the stored codes over the window and their neighbours at VHOLD. A measured
+    # frequency replaces the built one and can move the choice, whose codes are then measured too.
     codes_vhold = built
     for _ in range(CODES):
         stored = stored_codes(codes_vhold)
-        points = [(code, v) for code in sorted(set(stored.values())) for v in volts if (code, v) not in table]
+        chosen = sorted(set(stored.values()))
+        near = sorted({code + side for code in chosen for side in (-1, 1) if 0 <= code + side < CODES})
+        points = ([(code, v) for code in chosen for v in volts if (code, v) not in table]
+                  + [(code, vhold) for code in near if (code, vhold) not in table])
         if not points:
             break
-        progress(f"model: codes {sorted(set(stored.values()))} at {len(volts)} VCTRL points, {len(points)} runs")
+        progress(f"model: codes {chosen} at {len(volts)} VCTRL points and {near} at VHOLD, {len(points)} runs")
         table.update(oscillator.table(points))
         measured = {code: f for (code, v), f in table.items() if v == vhold}
         codes_vhold = [measured.get(code, built[code]) for code in range(CODES)]
-    tuning = {code: [volts, [table[(code, v)] for v in volts]] for code in sorted(set(stored.values()))}
+    tuning = {code: [volts, [table[(code, v)] for v in volts]] for code in chosen}
 
     gaps = [1e3 * (f - built[code]) for (code, v), f in table.items() if v == vhold and code not in blocks.BIT_CODES]
     gap = measure.worst(gaps, lambda values: max(values, key=abs))
