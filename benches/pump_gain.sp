@@ -47,8 +47,8 @@ xvaractor_channel vctrl 0 cap_cmim w=19.8u l=19.8u
 .control
 * The loop's small-signal pump gain: the net charge of a reference cycle into the filter with
 * FB error_ps early and error_ps late, at the lock voltage, divided by the difference of the two
-* errors. Six cycles at each; the fifth is measured, from mid-cycle to mid-cycle, so that it
-* holds one whole pulse pair. A 20 ps step limit keeps each run near a minute at typ.
+* errors. Six cycles at each; the fifth pulse pair, at 56.25 ns, is measured from 50 to 62.5 ns,
+* half a cycle either side of it. A 20 ps step limit keeps each run near a minute at typ.
 let step = step_ps*1e-12
 let charges = vector(2)
 let pins = vector(2)
@@ -61,10 +61,10 @@ foreach sign -1 1
   let m.q = 1e30
   let m.ref_edge = 1e30
   let m.fb_edge = 1e30
-  meas tran m.q integ i(vsense) from=56.25n to=68.75n
+  meas tran m.q integ i(vsense) from=50n to=62.5n
   let half = 0.5*v(vdd)
-  meas tran m.ref_edge when v(ref)=half rise=1 from=56.25n
-  meas tran m.fb_edge when v(fb)=half rise=1 from=56.25n
+  meas tran m.ref_edge when v(ref)=half rise=1 from=50n
+  meas tran m.fb_edge when v(fb)=half rise=1 from=50n
   if abs(m.q) + abs(m.ref_edge) + abs(m.fb_edge) > 1e20
     echo "error: a measure of the run at $&offset_now ps failed"
   end

@@ -198,7 +198,34 @@ Cost of the loop bench
    lead-in, take 24,374 time points of 7 ps, held by the 8 ps step limit that the oscillator deck
    shares so that the trapezoidal rule shifts both frequencies alike, and 98,000 iterations at
    6.9 ms. Both runs for both channels need about 2,600 s at typ, over the 900 s of the budget
-   before any fit, so the budget stays open in ``signoff/pending``.
+   before any fit, so the budget stays open in ``signoff/pending``. A 10 ps step limit in the
+   oscillator deck and the whole deck would save about 14% of their time, but at code 0 and
+   0.3 V at typ the oscillator deck reads 2.58056, 2.57849 and 2.57599 GHz at 8, 10 and 12 ps:
+   the trapezoidal rule puts the frequency about 3.7 MHz low at 8 ps, by the square of the step,
+   and 5.8 MHz low at 10 ps. It was not taken. In the sign-off run of commit 3f1a98a the loop
+   bench took 3,557, 3,126 and 3,886 s of CPU at typ, slow and fast, the oscillator bench 1,392,
+   1,300 and 1,513 s, and the model bench 458 s at typ and 478 s at fast.
+
+Model against the settling run's overshoot
+   ``agree_overshoot`` is missed at slow. These are the recorded attempts, on the schematic.
+
+   1. Sign-off run of commit e705dd3: 32 to 34% at slow (model 11.1% against 16.4% at 2.40 GHz),
+      14 to 15% at typ and 15 to 16% at fast.
+   2. Tolerance of the settling run, at typ and 2.40 GHz (``loop_settle.sp`` from the settled
+      state of commit f6012fd's loop bench): its overshoot is 16.0% at the bench's tolerances,
+      16.8% with ``chgtol`` 2e-15 (834 s of CPU) and 16.4% with ``reltol`` 5e-4 (740 s), against
+      the model's 13.7%. The gap is not numerical.
+   3. The pump's small-signal gain. ``benches/pump_gain.sp`` (detector, pump, bias and filter, FB
+      100 ps early and late at 0.6 V, net charge of the fifth cycle) gives 0.860, 0.723 and
+      1.007 mA at typ, slow and fast, 0.87, 0.88 and 0.84 of the settled current that
+      ``benches/pump.sp`` gives and the model uses. With the model's pump currents scaled by 0.891
+      its overshoot at typ rises from 13.7% to 14.4%, and at slow, with the settling run of the
+      sign-off run of commit 3f1a98a, scaling by 0.85 moves it from 11.1% to 12.1% against the
+      run's 16.5%. Phase errors at slow, in ps a cycle from the step: settling run 166, 133, 99, 68,
+      41, 19, 1, -14, -25, -33, -38, -40, -40; model 166, 129, 89, 55, 30, 12, 0, -8, -13, -16, -18,
+      -18, -19. The run corrects 10 to 15% less in its first cycles, which the pump gain explains,
+      and undershoots twice as deep, which it does not. The cause of the undershoot is not found,
+      and the gain is not in the model yet, because it would add two detector runs to every fit.
 
 Loop model
    The model (``model/``) advances the filter and the tuning port's pole-zero in closed form
