@@ -242,12 +242,16 @@ Model bench within its budget
    The model bench ran every code at VHOLD, 68 oscillator runs a corner, and took 1,921 s of CPU at
    typ (commit f6012fd). It now runs code 0 and the five codes with one bit on at VHOLD, and builds
    every other code from the tank's 1/f² = 4π²LC, to which each bit adds its own capacitance; then
-   it runs the two stored codes over the window and their neighbours at VHOLD, 24 runs in all. A
-   measured frequency replaces the built one, and the gap between the two at the measured codes is
-   printed as ``bank_built_gap_mhz`` and refused beyond half the least step. With the cheaper fit
-   decks of the loop bench's second attempt the model bench took 416 s at typ (commit fc2738b,
-   code 31 measured as the check code), with a gap of -1.18 MHz against a least step of 8.3 MHz,
-   and its rows moved by under 0.03 MHz and 0.06°.
+   it runs the two stored codes over the window and, at VHOLD, the neighbour that brackets each
+   target with its stored code, 22 runs in all. A measured frequency replaces the built one, and
+   the gap between the two at the measured codes is printed as ``bank_built_gap_mhz`` and refused
+   beyond half the least step. With the cheaper fit decks of the loop bench's second attempt the
+   model bench took 416 s at typ (commit fc2738b, code 31 measured as the check code), with a gap
+   of -1.18 MHz against a least step of 8.3 MHz, and its rows moved by under 0.03 MHz and 0.06°.
+   With both neighbours of each stored code measured (commit a9350b7, sign-off run) it took 582,
+   517 and 593 s of ngspice CPU at typ, slow and fast, and the cold-lock testbench took 27 s
+   more in one run on the typ fit, so only the bracketing neighbour is run now, and
+   ``model_cpu_s`` counts the testbench.
 
 Bank built from its bits misses at code 31 at slow
    In the sign-off run of commit 3f1a98a the model bench stopped at slow: code 31 lay 6.55 MHz
@@ -255,7 +259,9 @@ Bank built from its bits misses at code 31 at slow
    where the amplitude is high, but at code 31 at slow the amplitude falls to 0.33 V and the
    tank's nonlinear capacitance no longer adds. The stored codes 5 and 11 lay 0.17 and 0.90 MHz
    off. The check now measures the codes where the search makes its last choice, the stored codes
-   and their neighbours, in place of code 31, which no search of these channels reaches.
+   and the neighbours that bracket the targets, in place of code 31, which no search of these
+   channels reaches. The gap was then -0.11, -1.23 and +0.37 MHz at typ, slow and fast (commit
+   a9350b7, sign-off run, with both neighbours measured).
 
 Oscillator and tank
 -------------------

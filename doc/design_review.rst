@@ -76,9 +76,10 @@ Findings of the first review
      - A chord Kvco in the model gave 19.9% overshoot against 13.2%.
      - serious
      - Kvco is the local slope of a spline through seven to nine VCTRL points.
-     - The model takes Kvco from a monotone spline through seven VCTRL points of each lock code and
-       its neighbours, measured in the model mode at each corner. The loop bench compares the model
-       with its settling run on the ``agree_overshoot`` and ``agree_settling`` rows.
+     - The model takes Kvco from a monotone spline through seven VCTRL points of each lock code,
+       measured in the model mode at each corner, and scales that curve to another code's frequency
+       at VHOLD. The loop bench compares the model with its settling run on the ``agree_overshoot``
+       and ``agree_settling`` rows.
    * - DR-9
      - The fast corner at 2.48 GHz with 20% more Kvco gave 5.36 MHz and 54.1°.
      - serious

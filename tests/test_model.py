@@ -457,9 +457,11 @@ def test_model_bank_measures_bits_stored_curves_and_neighbours():
     assert stored == {"2.40": 19, "2.48": 11}
     assert sorted(tuning) == [11, 19]
     assert abs(gap) < 1e-6
-    # six bit codes at VHOLD, seven points for each stored code, and codes 10, 12, 18 and 20 at VHOLD
-    assert len(oscillator.asked) == len(set(oscillator.asked)) == 6 + 2 * 7 + 4
-    assert {(code, 0.6) for code in (10, 12, 18, 20)} <= set(oscillator.asked)
+    # six bit codes at VHOLD, seven points for each stored code, and the bracketing neighbours
+    # at VHOLD: 2.40 GHz lies below code 19 and 2.48 GHz above code 11
+    assert lc_bank(19) > 2.40 and lc_bank(11) < 2.48
+    assert len(oscillator.asked) == len(set(oscillator.asked)) == 6 + 2 * 7 + 2
+    assert {(20, 0.6), (10, 0.6)} <= set(oscillator.asked)
     assert codes_vhold == pytest.approx([lc_bank(code) for code in range(32)], rel=1e-12)
 
 
@@ -475,6 +477,12 @@ def test_model_bank_reports_the_gap_of_a_non_additive_bank_with_its_sign(bow_f):
     # a measured code keeps its measured frequency, and an unmeasured one its built one
     assert codes_vhold[11] == pytest.approx(lc_bank(11, bow_f=bow_f), rel=1e-12)
     assert codes_vhold[27] == pytest.approx(lc_bank(27), rel=1e-12)
+
+
+@pytest.mark.parametrize("code, target, expected", [(5, 2.553, 4), (5, 2.547, 6), (0, 2.603, None), (31, 2.0, None)])
+def test_bracketing_code_lies_on_the_target_side(code, target, expected):
+    falling = [2.60 - 0.01 * c for c in range(32)]
+    assert model_mode.bracketing_code(falling, code, target) == expected
 
 
 def test_model_bank_refuses_a_gap_over_half_a_step():

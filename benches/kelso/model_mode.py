@@ -29,15 +29,22 @@ def stored_codes(codes_vhold_ghz):
             for name, (target, _) in CHANNELS.items()}
 
 
+def bracketing_code(codes_vhold_ghz, code, target_ghz):
+    """The neighbour of a code on the target's side at VHOLD, or None past the bank's end.
+    The frequency falls as the code rises."""
+    neighbour = code - 1 if codes_vhold_ghz[code] < target_ghz else code + 1
+    return neighbour if 0 <= neighbour < CODES else None
+
+
 def measure_oscillator(env, oscillator):
-    """Every code at VHOLD from the bit codes, the stored codes over the window, and their
-    neighbours at VHOLD.
+    """Every code at VHOLD from the bit codes, the stored codes over the window, and the
+    neighbour of each on its target's side at VHOLD.
 
     Returns the 32 frequencies at VHOLD (measured where a code was run, built from the bits
     elsewhere), the stored codes, their tuning curves, and the worst gap in MHz between a
     measured code and its frequency built from the bits. The gap is taken where the search
-    makes its last choice, at the stored codes and their neighbours: far from them, at code 31
-    at slow, the bits' sum lay 6.6 MHz off, where no search of these channels goes.
+    makes its last choice, between the two codes on either side of each target: far from them,
+    at code 31 at slow, the bits' sum lay 6.6 MHz off, where no search of these channels goes.
     """
     vhold = round(env.vdd / 2, 4)
     volts = tuning_volts(env.vdd)
@@ -48,13 +55,15 @@ def measure_oscillator(env, oscillator):
     table = oscillator.table([(code, vhold) for code in blocks.BIT_CODES])
     built = blocks.bank_from_bits({code: table[(code, vhold)] for code in blocks.BIT_CODES})
 
-    # Measure the stored codes over the window and their neighbours at VHOLD. A measured
-    # frequency replaces the built one and can move the choice, whose codes are then measured too.
+    # Measure the stored codes over the window, and at VHOLD the neighbour that brackets each
+    # target with its stored code. A measured frequency replaces the built one and can move the
+    # choice, whose codes are then measured too.
     codes_vhold = built
     for _ in range(CODES):
         stored = stored_codes(codes_vhold)
         chosen = sorted(set(stored.values()))
-        near = sorted({code + side for code in chosen for side in (-1, 1) if 0 <= code + side < CODES})
+        near = sorted({bracketing_code(codes_vhold, code, CHANNELS[name][0]) for name, code in stored.items()}
+                      - {None})
         points = ([(code, v) for code in chosen for v in volts if (code, v) not in table]
                   + [(code, vhold) for code in near if (code, vhold) not in table])
         if not points:
@@ -170,8 +179,8 @@ def run_mode(env):
         progress(f"model: hop {first} to {second} GHz settles to {HOP_BAND_PPM:g} ppm in {hop.settle_s * 1e6:.3f} us")
         figure("hop_us", hop.settle_s * 1e6)
 
-    figure("model_cpu_s", model_cpu)
     cold = cold_lock(fit_path)
     if cold is not None:
         figure("cold_lock_us", cold)
+    figure("model_cpu_s", fit.child_cpu_seconds() - cpu_start)
     progress(f"model: done in {clock.monotonic() - started:.0f} s")

@@ -110,10 +110,13 @@ specification's two runs in its place, for both channels at every corner (`loop`
 - The loop model, fitted from the bench's own decks, runs from the settling run's start, and its
   overshoot and settling are compared with the settling run's.
 
-The `model` mode fits the model at the corner from every code at VHOLD, the lock codes and their
-neighbours at seven VCTRL points, the pump, detector, divider, filter and tuning decks. It gives the
-bandwidth and phase margin of both channels, the hop time in each direction, and the cold lock time
-from the logic testbench closed around that corner's fit.
+The `model` mode fits the model at the corner from the pump, detector, divider, filter and tuning
+decks and from 21 or 22 oscillator runs: code 0 and the five codes with one bit on at VHOLD, from
+which every other code is built (each bit adds its own capacitance to the tank), the two stored
+codes at seven VCTRL points, and at VHOLD the neighbour that brackets each target with its stored
+code. A measured code replaces its built value. It gives
+the bandwidth and phase margin of both channels, the hop time in each direction, and the cold lock
+time from the logic testbench closed around that corner's fit.
 
 ## Make targets
 
