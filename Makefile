@@ -6,6 +6,9 @@ CORNERS := typ slow fast
 CORNER ?= typ
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+GDS := build/layout/bank.gds
 
 .PHONY: all venv unit test loop corners oscillator model logic layout datasheet sweeps clean
 
@@ -21,7 +24,7 @@ venv: $(VENV)/ready
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-test: unit
+test: unit $(GDS)
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -52,7 +55,15 @@ model: venv
 	signoff sim signoff/kelso.toml model --corner fast
 	$(PYTHON) model/compare.py tests/cases/fit_typ.json tests/cases/whole_loop_typ.csv
 
-layout datasheet sweeps:
+# The bank's PCells need the kit's KLayout set-up on KLAYOUT_PATH.
+$(GDS): layout/bank.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bank.py
+
+layout: venv $(GDS)
+	signoff run signoff/bank.toml
+	$(PYTHON_EXE) layout/plot.py
+
+datasheet sweeps:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:

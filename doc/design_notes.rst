@@ -387,6 +387,48 @@ C1 precharge in the bias bench
    ``.ic`` with ``uic`` did not place C1 at 0.3 V, so the hold test timed nothing. The bench now
    holds C1 through a bench switch until 100 ns before HOLD and runs from the operating point.
 
+Drawn bank
+----------
+
+The bank is the one block that is drawn (``layout/bank.py``, ``make layout``). The script places
+the kit's cap_cmim, sg13_lv_nmos and rppd PCells and its buffer and inverter cells, and writes
+``build/layout/bank.gds``. Each bit's units form one array beside its switch, the outp half of a
+bit is mirrored to make the outn half, and the switches, drivers, the fixed capacitor and the
+gate tracks sit on the axis. The rppd resistors are drawn straight at 80 µm, which sets the block
+at 153.6 by 171 µm. The tank wires are TopMetal1 under TopMetal2, 20 µm wide and about 128 µm long,
+which by estimate costs about 6% of the bank's Q against about 15% on TopMetal1 alone. Extraction
+is capacitance only, so ``qbank31`` holds no wire resistance.
+
+The figures come from ``signoff run signoff/bank.toml`` on the extracted bank (no commit yet, run
+folder build/signoff/bank, 08:48), against ``benches/bank_check.py`` on the schematic.
+
+====== ========================= ======================= ======================= ===========
+corner DNL, schematic / drawn     code 0, drawn (fF)      code 31, drawn (fF)     Q, code 31
+====== ========================= ======================= ======================= ===========
+typ    0.356 / 0.349 LSB         1403.9 (+75.1)          2001.1 (+44.5)          75.3
+slow   0.330 / 0.334 LSB         1533.3 (+76.5)          2194.3 (+44.4)          52.9
+fast   0.388 / 0.370 LSB         1274.7 (+73.7)          1807.2 (+44.6)          97.5
+====== ========================= ======================= ======================= ===========
+
+DRC has no error in the kit's deck, LVS matches 128 devices and 9 ports, and the wiring adds
+685.2 fF. The planted fault exchanges the drivers of bits 3 and 4, which LVS catches.
+
+Wiring that does not grow with a bit
+   The first drawn bank gave 0.443, 0.422 and 0.472 LSB at typ, slow and fast. Each bit's node
+   carries about 2 fF of wiring that does not scale with its units, so at the step from 15 to 16
+   four such shares switch off while one switches on. Three grounded Metal4 plates under bit 4's
+   bottom plates give it the wiring share of the four small bits, which brings the DNL back to the
+   schematic's within 0.02 LSB. They are wiring, not in the schematic, and LVS does not see them.
+   A plate under every unit but one, or plates on bits 2 to 4, lost more range for less DNL.
+
+Range lost to the drawn bank
+   The extracted bank spans 4.6 to 5.2% less capacitance than the schematic's: about 1 fF to
+   ground per unit on each node, mostly bottom plate, 0.6 fF per unit pair across the switch, and
+   0.8 fF per unit from node to outp. By hand estimate with the coil's 2.014 nH, code 0 falls by
+   50 to 57 MHz and code 31 by 18 to 23 MHz. At the fast_wcs crossing code 0 cleared half a step
+   above 2.48 GHz by only 18 MHz, so the fixed capacitor will need about 60 fF less once the
+   extracted bank goes into the loop. That step is not taken yet.
+
 Block figures
 -------------
 
