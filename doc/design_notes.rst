@@ -399,8 +399,8 @@ at 153.6 by 171 µm. The tank wires are TopMetal1 under TopMetal2, 20 µm wide a
 which by estimate costs about 6% of the bank's Q against about 15% on TopMetal1 alone. Extraction
 is capacitance only, so ``qbank31`` holds no wire resistance.
 
-The figures come from ``signoff run signoff/bank.toml`` on the extracted bank (no commit yet, run
-folder build/signoff/bank, 08:48), against ``benches/bank_check.py`` on the schematic.
+The figures come from ``signoff run signoff/bank.toml`` on the extracted bank, on a clean clone of
+commit 6f2e420, against ``benches/bank_check.py`` on the schematic.
 
 ====== ========================= ======================= ======================= ===========
 corner DNL, schematic / drawn     code 0, drawn (fF)      code 31, drawn (fF)     Q, code 31

@@ -185,9 +185,10 @@ findings (RV-7 and RV-9) were confirmed by one run each before any fix.
      - CI runs the specification's two runs at every corner: a settling run on the fitted
        behavioural oscillator and divider, and ten reference cycles on transistors alone. The whole
        loop stays ``make loop`` and ``make corners``.
-     - The loop bench prints its own CPU time (``loop_cpu_s``, 3,856 s at typ in the sign-off run of
-       commit e705dd3), and CI's wall time is recorded in the README (71 minutes). Both are over
-       their budgets and listed in ``signoff/pending``.
+     - The loop bench prints its own CPU time (``loop_cpu_s``, 3,770 s at typ in the sign-off run of
+       commit a9350b7), and CI's wall time is recorded in the README (60 minutes). Both are over
+       their budgets after three recorded attempts (design notes, "Cost of the loop bench") and
+       listed in ``signoff/pending``.
    * - RV-2
      - FB locked 38 ps early at typ and 46 ps early at slow before any mismatch.
      - serious

@@ -26,64 +26,69 @@ same cycle. The registers, ports and sequence are in `logic/README.md`.
 ## Results
 
 Every figure below comes from the schematic (transistors and kit devices, no layout) or from the
-loop model fitted to schematic block decks; none comes from an extracted layout. Unless a line says
-otherwise, the figures come from one `.ci/run` on a clean clone of commit e705dd3 (`signoff run`
-on 8 cores, started 03:33). In that run the loop bench failed at slow in its ten transistor cycles,
-whose operating point failed, and at fast, where it was found only by transient and lost the preset
-VCTRL. Commits eecf05b and 3ada747 mend the ten-cycle deck's operating point and lead-in. The slow
-and fast ten-cycle figures below come from single runs of the deck of 3ada747 from the settled
-states of that sign-off run. The same deck from the typ settled states also counted every cycle,
-corrected with +1 and drew 8.9 and 9.0 mW. The final commit's own sign-off run was not seen before
-this landing.
+loop model fitted to schematic block decks; none of the loop's figures comes from an extracted
+layout yet. Unless a line says otherwise, the figures come from one `.ci/run` on a clean clone of
+commit a9350b7 (`signoff run` on 8 cores, started 08:02), which ended in `SIGNOFF OPEN`: every
+row that failed is in `signoff/pending`.
 
 | Row | Limit | Source | typ | slow | fast |
 |---|---|---|---|---|---|
 | `bank_bottom`: code 31 at VCTRL 0.3 V | at most 2.40 GHz | oscillator bench | 2.254 | 2.177 | 2.327 |
-| `bank_top`: code 0 at vdd - 0.3 V | at least 2.48 GHz | oscillator bench | 2.639 | 2.566 | 2.712 |
-| `bank_overlap` | at least 30% | oscillator bench | 233% | 181% | 286% |
-| `bandwidth` (2.40, 2.48 GHz) | 2.5 to 5.5 MHz | model | 3.70, 3.69 | 3.58, 3.70 | 3.81, 3.80 |
-| `phase_margin` (2.40, 2.48 GHz) | at least 55° | model | 58.2, 58.3 | 59.6, 59.1 | 56.3, 56.3 |
+| `bank_top`: code 0 at vdd - 0.3 V | at least 2.48 GHz | oscillator bench | 2.639 | 2.565 | 2.712 |
+| `bank_overlap` | at least 30% | oscillator bench | 232% | 180% | 285% |
+| `bandwidth` (2.40, 2.48 GHz) | 2.5 to 5.5 MHz | model | 3.69, 3.67 | 3.56, 3.69 | 3.81, 3.80 |
+| `phase_margin` (2.40, 2.48 GHz) | at least 55° | model | 58.3, 58.3 | 59.6, 59.2 | 56.3, 56.3 |
 | `hop` (there, back) | at most 4 µs | model | 0.84, 0.86 | 1.11, 1.11 | 0.74, 0.75 |
-| `cold_lock` | at most 100 µs | logic around the model | 72.9 | 73.1 | 72.3 |
-| `lock_typ`, `lock` (2.40, 2.48 GHz) | at most 10 ppm | settling run | 0.23, 0.49 | 0.59, 0.59 | 0.035, 0.005 |
+| `cold_lock` | at most 100 µs | logic around the model | 72.3 | 73.3 | 72.7 |
+| `lock_typ`, `lock` (2.40, 2.48 GHz) | at most 10 ppm | settling run | 0.26, 0.47 | 0.57, 0.98 | 0.034, 0.006 |
 | `loop_count` (2.40, 2.48 GHz) | 0 | ten transistor cycles | 0, 0 | 0, 0 | 0, 0 |
 | `loop_correction` (2.40, 2.48 GHz) | +1 | ten transistor cycles | +1, +1 | +1, +1 | +1, +1 |
-| `power` (2.40, 2.48 GHz) | at most 35 mW at typ | ten transistor cycles | 8.87, 8.96 mW | | |
-| `agree_overshoot` (2.40, 2.48 GHz) | at most 20% | model against settling run | 15.1, 14.1 | 32.3, 33.5 (missed) | 14.6, 16.0 |
-| `agree_settling` (2.40, 2.48 GHz) | at most 20% | model against settling run | 2.4, 4.8 | 17.4, 9.4 | 11.7, 9.5 |
+| `power` (2.40, 2.48 GHz) | at most 35 mW at typ | ten transistor cycles | 8.87, 8.96 mW | 7.10, 7.19 mW | 10.96, 11.08 mW |
+| `agree_overshoot` (2.40, 2.48 GHz) | at most 20% | model against settling run | 15.1, 13.8 | 32.6, 32.0 (missed) | 13.1, 14.2 |
+| `agree_settling` (2.40, 2.48 GHz) | at most 20% | model against settling run | 4.8, 4.8 | 17.5, 9.4 | 9.5, 9.5 |
 | `logic_bench`, `logic_reset` | 0, 0 | cocotb and Icarus | 0, 0 | | |
 | `static_phase`, `spur`, `jitter`, flow rows | | | not built | | |
 
-`agree_overshoot` is missed at slow and stays in `signoff/pending`. The settling run at typ
-settled a 0.162 ns step to 2% in 525 ns on both channels, with no PHASE_OK miss over its last 40
-cycles, and at slow in 712 and 662 ns.
-
-The settling run's figures at slow and fast were read from its waveforms with the bench's own
-functions after the bench had stopped: at fast it settled in 538 and 525 ns.
+`agree_overshoot` is missed at slow and stays in `signoff/pending`, with three recorded attempts in
+the design notes. The settling run settled a 0.16 ns step to 2% in 525 ns at typ and fast on both
+channels and in 712 and 662 ns at slow, with no PHASE_OK miss over its last 40 cycles.
 
 | Loop figure | typ | slow | fast |
 |---|---|---|---|
-| lock code and VCTRL, 2.40 GHz (model) | 18, 0.634 V | 11, 0.568 V | 25, 0.603 V |
-| lock code and VCTRL, 2.48 GHz (model) | 11, 0.642 V | 5, 0.619 V | 17, 0.614 V |
-| Kvco at the lock point (model) | 103, 107 MHz/V | 108, 117 MHz/V | 98, 101 MHz/V |
+| lock code and VCTRL, 2.40 GHz (model) | 18, 0.638 V | 11, 0.569 V | 25, 0.605 V |
+| lock code and VCTRL, 2.48 GHz (model) | 11, 0.644 V | 5, 0.621 V | 17, 0.614 V |
+| Kvco at the lock point (model) | 103, 106 MHz/V | 107, 116 MHz/V | 98, 101 MHz/V |
 | VCTRL node at loop frequencies | 1.02 pF | 0.99 pF | 1.06 pF |
 | tuning port pole, zero | 7.2, 8.0 MHz | 6.8, 7.5 MHz | 7.5, 8.5 MHz |
 | pump current at VHOLD | 0.990 mA | 0.824 mA | 1.193 mA |
-| overlap of both pump halves | 0.395 ns | 0.556 ns | 0.288 ns |
+| overlap of both pump halves | 0.402 ns | 0.560 ns | 0.296 ns |
 | FB delay | 0.97 ns | 1.34 ns | 0.72 ns |
 
 The lock deck gives a systematic static phase error of -3.1 to +1.4 ps and 7 to 13 mV of VCTRL
 ripple in lock at every corner and crossing (`benches/pump_lock.sp`). The ten transistor cycles
-read -23 and -24 ps at typ over their last five cycles, because the 0.1 ns step has not settled
-within ten cycles.
+read -13 to -37 ps over their last five cycles and 51 to 63 mV of ripple, because the 0.1 ns step
+has not settled within ten cycles.
+
+### Drawn bank
+
+![Bank layout](doc/layout_bank.png)
+
+`signoff run signoff/bank.toml` on a clean clone of commit 6f2e420 ended in `SIGNOFF PASS`: no DRC
+error, LVS matched 128 devices and 9 ports, the wiring adds 685 fF, and the planted layout fault was
+caught by LVS. On the extracted bank `bank_dnl` is 0.349, 0.334 and 0.370 LSB at typ, slow and fast
+(at most 0.5), and the differential capacitance is 1404 fF at code 0 and 2001 fF at code 31 at typ,
+with a Q of 75 at code 31 (no wire resistance, since extraction is capacitance only). The picture
+is drawn from the GDS by `layout/plot.py`. The oscillator, model and loop benches still simulate the
+schematic bank, which is listed in `signoff/pending`.
 
 ### Time
 
-In that run the benches took, in CPU time of their ngspice runs: oscillator 1,593 to 1,882 s a
-corner, model 1,628 to 1,854 s, loop 3,856 s at typ. The whole `.ci/run` took 71 minutes of wall
-time and 350 CPU-minutes on 8 cores, with the loop bench stopped early at slow and fast, and the
-planted faults took 140 s of it. That is over the 45 minutes and 200 CPU-minutes planned, and it is
-listed in `signoff/pending`. Note that CPU time grows by about half when every core is busy.
+In the run of commit a9350b7 the benches took, in CPU time of their ngspice runs: loop 3,770,
+3,389 and 3,816 s at typ, slow and fast, oscillator 1,492, 1,415 and 1,617 s, and model 582, 517
+and 593 s. The whole `.ci/run` took 60 minutes of wall time and 293 CPU-minutes on 8 cores, while a
+whole transistor loop and the bank's layout work ran beside it, and the planted faults took 128 s.
+That is over the 45 minutes and 200 CPU-minutes planned, and it is listed in `signoff/pending`. The
+loop bench at fast only starts when the first of eight bench corners ends.
 
 ![Lock transient at typ](doc/lock_typ.png)
 
@@ -128,8 +133,9 @@ time from the logic testbench closed around that corner's fit.
 | `make oscillator CORNER=typ` | the bank sweep at one corner | about 25 CPU-minutes |
 | `make model` | the model mode at every corner, the typ fit into `tests/cases/fit_typ.json`, and the comparison with the recorded whole loop | about 70 CPU-minutes |
 | `make logic` | the cocotb testbench and the reset test | about 2 minutes |
+| `make layout` | draws the bank into `build/layout/bank.gds`, signs it off with `signoff/bank.toml` (DRC, LVS, capacitance extraction, the bank bench at every corner and the layout fault), and redraws `doc/layout_bank.png` with `layout/plot.py` under `$PYTHON_EXE` | about 1 minute |
 
-`make layout`, `make datasheet` and `make sweeps` are not built yet and stop with a message.
+`make datasheet` and `make sweeps` are not built yet and stop with a message.
 
 ## Set-up
 
@@ -157,4 +163,5 @@ standard cells) from its run folder. `signoff sim` writes such a header for each
 | `logic/` | `kelso_ctrl`, its cocotb testbench closed around the model, and the reset test |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, fits in `tests/cases/`, and planted faults in `tests/faults/` |
+| `layout/` | the bank's layout script and the script that draws its picture |
 | `doc/` | design notes, the design review table and plots |
