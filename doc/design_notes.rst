@@ -162,10 +162,17 @@ Whole deck with no operating point
    failed source stepping for an error.
 
 Whole loop at typ for the model comparison
-   The whole transistor loop at typ (``make loop``, commit 675d524, pump fix and halved C2, old
-   buffer) was started to record the phase step for the model comparison. It shared the machine
-   with two sign-off runs and ran past the bench's 120 minutes in its settling run, so no record
-   was made. The comparison of ``make model`` has no record to read yet.
+   The whole transistor loop at typ (``make loop`` on commit 3f1a98a) took 7,974 s of CPU for
+   212,384 time points, 37.5 ms each on a machine that ran two sign-off runs beside it. It started
+   from code 18 at 0.6329 V, the VCTRL of its corrected phase run, whose FB still ran 214 ppm fast,
+   took a 0.150 ns step, settled to 2% in 516 ns, and gave 0.46 ppm over its last 40 cycles, -4.3 ps of
+   final phase and 8.87 mW. Its phase record is ``tests/cases/whole_loop_typ.csv``, copied from the
+   run folder and written by ``benches/kelso/whole.py``. ``model/compare.py`` with the typ fit of
+   commit fc2738b gives an overshoot of 17.9% for the record against 13.7% for the model, 23.8%
+   apart, and settling in 512.5 against 550 ns, 7.3% apart. Phase errors in ps a cycle: record
+   150, 120, 91, 64, 39, 18, 1, -13, -23, -28, -31, -31; model 150, 117, 83, 53, 30, 12, 0, -9,
+   -14, -18, -20, -21. Started from the record's own VCTRL, 4.8 mV below its lock point on the
+   model's curve, the model gave 9.5%, so the comparison now starts the model in its own lock.
 
 Cost of the loop bench
    The loop bench is over its 15 CPU-minutes a corner. These are the recorded attempts, each with
@@ -226,6 +233,8 @@ Model against the settling run's overshoot
       -18, -19. The run corrects 10 to 15% less in its first cycles, which the pump gain explains,
       and undershoots twice as deep, which it does not. The cause of the undershoot is not found,
       and the gain is not in the model yet, because it would add two detector runs to every fit.
+      The whole transistor loop at typ overshoots more again, 17.9% against the settling run's
+      16.0% and the model's 13.7% (Whole loop at typ for the model comparison).
 
 Loop model
    The model (``model/``) advances the filter and the tuning port's pole-zero in closed form

@@ -89,7 +89,7 @@ def main(argv=None):
     parser.add_argument("record", help="CSV of reference-edge time (s) and FB - REF (s)")
     parser.add_argument("--divide", type=int, default=30)
     parser.add_argument("--code", type=int, help="bank code (default: nearest the channel at VHOLD)")
-    parser.add_argument("--vctrl", type=float, help="VCTRL and C1 at the start (default: the lock point)")
+    parser.add_argument("--vctrl", type=float, help="the model's VCTRL and C1 at the start (default: its lock point)")
     args = parser.parse_args(argv)
 
     try:
@@ -99,10 +99,12 @@ def main(argv=None):
         divide = int(header.get("divide", args.divide))
         code = args.code if args.code is not None else header.get("code")
         code = int(code) if code is not None else loop.stored_code(params, divide)
-        vctrl = args.vctrl if args.vctrl is not None else header.get("vctrl")
-        vctrl = float(vctrl) if vctrl is not None else loop.lock_vctrl(params, code, divide)
-        print(f"compare: {len(times)} edges, step {errors[0] * 1e9:.3f} ns, code {code}, "
-              f"VCTRL {vctrl:.4f} V", file=sys.stderr)
+        # Start the model in its own lock, as the record starts in the transistor loop's. The
+        # record's VCTRL lies where the transistor oscillator is on frequency, which is a few
+        # hundred ppm off the model's curve, so starting the model there adds a ramp to its step.
+        vctrl = args.vctrl if args.vctrl is not None else loop.lock_vctrl(params, code, divide)
+        print(f"compare: {len(times)} edges, step {errors[0] * 1e9:.3f} ns, code {code}, model from "
+              f"VCTRL {vctrl:.4f} V, record from {header.get('vctrl', 'an unstated VCTRL')}", file=sys.stderr)
         model = loop.step_response(params, code, divide, vctrl, vctrl, errors[0], len(times))
         results = {}
         for name, (t, e) in (("record", (times, errors)), ("model", (model.times, model.errors))):

@@ -353,12 +353,17 @@ def test_garbled_record_is_refused(tmp_path, body):
         compare.read_record(path)
 
 
-def test_compare_script_runs_on_a_model_record_and_fails_on_a_missing_one(tmp_path, capsys):
+def model_fit_and_step(tmp_path):
+    """A fit file and the model's own step response from its lock point on code 4."""
     params = parameters()
     fit = tmp_path / "fit.json"
     params.to_json(fit)
     vctrl = loop.lock_vctrl(params, 4, 30)
-    response = loop.step_response(params, 4, 30, vctrl, vctrl, 0.15e-9, 160)
+    return fit, vctrl, loop.step_response(params, 4, 30, vctrl, vctrl, 0.15e-9, 160)
+
+
+def test_compare_script_runs_on_a_model_record_and_fails_on_a_missing_one(tmp_path, capsys):
+    fit, _, response = model_fit_and_step(tmp_path)
     record = tmp_path / "record.csv"
     write_record(record, response.times, response.errors)
     assert compare.main([str(fit), str(record)]) == 0
@@ -366,6 +371,21 @@ def test_compare_script_runs_on_a_model_record_and_fails_on_a_missing_one(tmp_pa
     assert float(printed["overshoot_error_pct"]) < 1e-6
     assert float(printed["settling_error_pct"]) < 1e-6
     assert compare.main([str(fit), str(tmp_path / "absent.csv")]) == 1
+
+
+def test_compare_starts_the_model_in_its_own_lock_whatever_the_record_header_says(tmp_path, capsys):
+    fit, vctrl, response = model_fit_and_step(tmp_path)
+    record = tmp_path / "record.csv"
+    lines = ["# code = 4", f"# vctrl = {vctrl + 0.02:.5f}", "# divide = 30", "time_s,error_s"]
+    lines += [f"{t:.9e},{e:.9e}" for t, e in zip(response.times, response.errors)]
+    record.write_text("\n".join(lines) + "\n")
+    assert compare.main([str(fit), str(record)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["overshoot_error_pct"]) < 1e-6
+    # started 20 mV off its lock, the model's step carries a frequency ramp
+    assert compare.main([str(fit), str(record), "--vctrl", f"{vctrl + 0.02:.5f}"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["overshoot_error_pct"]) > 5
 
 
 # Fitting helpers of the model mode
