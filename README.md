@@ -88,7 +88,11 @@ In the run of commit a9350b7 the benches took, in CPU time of their ngspice runs
 and 593 s. The whole `.ci/run` took 60 minutes of wall time and 293 CPU-minutes on 8 cores, while a
 whole transistor loop and the bank's layout work ran beside it, and the planted faults took 128 s.
 That is over the 45 minutes and 200 CPU-minutes planned, and it is listed in `signoff/pending`. The
-loop bench at fast only starts when the first of eight bench corners ends.
+loop bench at fast only starts when the first of eight bench corners ends. A second `.ci/run`, on a
+clean clone of commit 6b485b6 with the drawn bank's sign-off and a model bench with two oscillator
+runs fewer, gave the same figures but for cold lock (72.2, 73.2 and 72.8 µs), `SIGNOFF PASS` for
+the bank and `SIGNOFF OPEN` for the loop, in 59 minutes and 324 CPU-minutes: loop 4,106, 3,642 and 4,410 s, oscillator 1,639, 1,535 and
+1,791 s, and model 639, 573 and 664 s with its cold-lock testbench.
 
 ![Lock transient at typ](doc/lock_typ.png)
 
