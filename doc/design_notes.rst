@@ -438,6 +438,27 @@ Range lost to the drawn bank
    above 2.48 GHz by only 18 MHz, so the fixed capacitor will need about 60 fF less once the
    extracted bank goes into the loop. That step is not taken yet.
 
+Extracted bank in the oscillator bench
+   The oscillator bench was run once at each corner with the bank's layout key added to a copy of
+   ``signoff/kelso.toml`` (commit 8e8e998, three workers, not a sign-off run). Against the sign-off
+   run of commit a9350b7 on the schematic bank:
+
+   ====================== ========================== ========================== ==========================
+   figure                 typ                        slow                       fast
+   ====================== ========================== ========================== ==========================
+   ``bank_bottom``        2.2338 GHz (-20.3 MHz)     2.1579 GHz (-19.0 MHz)     2.3050 GHz (-22.0 MHz)
+   ``bank_top``           2.5873 GHz (-51.3 MHz)     2.5179 GHz (-47.6 MHz)     2.6577 GHz (-54.6 MHz)
+   ``bank_overlap``       265% (+33)                 208% (+28)                 323% (+37)
+   largest step           13.9 MHz (-1.0)            14.5 MHz (-0.9)            13.7 MHz (-1.0)
+   code 0 at VHOLD        2.5600 GHz                 2.4917 GHz                 2.6274 GHz
+   code 0 above 2.48 GHz  7.3 steps (10.7)           1.0 step (4.7)             13.9 steps (16.8)
+   ====================== ========================== ========================== ==========================
+
+   Every bank row is still met, and the hand estimate holds. At slow 2.48 GHz now lies one step
+   below code 0 at VHOLD, so the band must move up before the extracted bank goes into the loop.
+   An oscillator run took 20 to 23 s of CPU against 15 to 17 s on the schematic bank in the sign-off
+   run, because the extracted bank flattens its kit cells and carries its wiring capacitors.
+
 Block figures
 -------------
 
