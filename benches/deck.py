@@ -2,6 +2,7 @@
 """Run one block deck at a corner or crossing, outside signoff."""
 
 import argparse
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -64,6 +65,12 @@ class DeckEnvironment:
         self.replacements = {}
 
 
+def subcircuits(text):
+    """Each subcircuit of a netlist by name."""
+    found = re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n?", text, re.S | re.M | re.I)
+    return {match.group(1): match.group(0) for match in found}
+
+
 def main(argv=None):
     import os
     parser = argparse.ArgumentParser(description=__doc__)
@@ -72,6 +79,8 @@ def main(argv=None):
                         + ", ".join(CROSSINGS))
     parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE")
     parser.add_argument("--folder", help="run folder (default build/decks/DECK.CORNER)")
+    parser.add_argument("--cells", metavar="FILE",
+                        help="subcircuits that replace the schematic's own, such as an extracted bank")
     args = parser.parse_args(argv)
     table = corners()
     if args.corner not in table:
@@ -80,6 +89,11 @@ def main(argv=None):
     params = dict(item.split("=", 1) for item in args.param)
     folder = Path(args.folder or ROOT / "build/decks" / f"{Path(args.deck).stem}.{args.corner}")
     env = DeckEnvironment(args.corner, table[args.corner], folder, os.environ.get("PDK_ROOT", "/opt/pdk"))
+    if args.cells:
+        env.replacements = subcircuits(Path(args.cells).read_text())
+        if not env.replacements:
+            print(f"deck: no subcircuit in {args.cells}", file=sys.stderr)
+            return 2
     try:
         figures, seconds = run(env, folder, args.deck, params)
     except SimulationError as error:

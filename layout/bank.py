@@ -28,7 +28,7 @@ BITS = {
 }
 
 UNIT = 5.4
-FIXED = 29.0
+FIXED = 28.25
 # 1.8 um between MIMs leaves 0.6 um between the Metal5 plates for their links
 PITCH = UNIT + 1.8
 FINGER_PITCH = 0.51
@@ -283,7 +283,11 @@ for bit, (cell, origin) in halves.items():
 # Place the fixed capacitor at the left end, bottom plate to outn
 fixed = pcell("cmim", {"w": f"{FIXED}u", "l": f"{FIXED}u"})
 place(top, fixed, 0.6, -FIXED / 2)
-box(top, "TopMetal1", 0.78, FIXED / 2 - 0.18, 0.6 + FIXED - 0.18, TANK_LOW + 1.0)
+
+# The PCell's TopMetal1 follows its via array, whose margin changes with the size, so the strap to
+# outp takes the plate's own edges to avoid a notch.
+plate = fixed.dbbox_per_layer(index["TopMetal1"])
+box(top, "TopMetal1", 0.6 + plate.left, -FIXED / 2 + plate.top - 0.5, 0.6 + plate.right, TANK_LOW + 1.0)
 box(top, "Metal5", 0.6, -FIXED / 2 - 0.6, 0.6 + FIXED, -TANK_LOW - TANK_WIDTH + 0.5)
 box(top, "TopMetal1", 0.6, -TANK_LOW - 0.5, 0.6 + FIXED, -TANK_LOW - TANK_WIDTH + 0.5)
 via_array(top, "TopVia1", 0.6, -TANK_LOW - 0.5, 0.6 + FIXED, -TANK_LOW - TANK_WIDTH + 0.5,
