@@ -34,10 +34,10 @@ check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
 
-loop: venv check-corner
+loop: venv check-corner $(GDS)
 	signoff sim benches/whole_loop.toml whole --corner $(CORNER)
 
-oscillator: venv check-corner
+oscillator: venv check-corner $(GDS)
 	signoff sim signoff/kelso.toml oscillator --corner $(CORNER)
 
 corners: venv
@@ -48,7 +48,7 @@ logic: venv
 	$(PYTHON) logic/bench.py all
 
 # The typ fit is copied before the other corners run, because signoff sim empties its folder.
-model: venv
+model: venv $(GDS)
 	signoff sim signoff/kelso.toml model --corner typ
 	$(PYTHON) model/write_fit.py build/signoff/kelso.sim.model/spec/model/typ/fit.json tests/cases/fit_typ.json
 	signoff sim signoff/kelso.toml model --corner slow

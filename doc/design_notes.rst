@@ -435,8 +435,8 @@ Range lost to the drawn bank
    ground per unit on each node, mostly bottom plate, 0.6 fF per unit pair across the switch, and
    0.8 fF per unit from node to outp. By hand estimate with the coil's 2.014 nH, code 0 falls by
    50 to 57 MHz and code 31 by 18 to 23 MHz. At the fast_wcs crossing code 0 cleared half a step
-   above 2.48 GHz by only 18 MHz, so the fixed capacitor will need about 60 fF less once the
-   extracted bank goes into the loop. That step is not taken yet.
+   above 2.48 GHz by only 18 MHz, so the fixed capacitor needed about 60 fF less once the
+   extracted bank went into the loop (see Band centred on the drawn bank).
 
 Extracted bank in the oscillator bench
    The oscillator bench was run once at each corner with the bank's layout key added to a copy of
@@ -458,6 +458,24 @@ Extracted bank in the oscillator bench
    below code 0 at VHOLD, so the band must move up before the extracted bank goes into the loop.
    An oscillator run took 20 to 23 s of CPU against 15 to 17 s on the schematic bank in the sign-off
    run, because the extracted bank flattens its kit cells and carries its wiring capacitors.
+
+Band centred on the drawn bank
+   With the extracted bank and the fixed capacitor at 29 µm square, code 0 at VHOLD ran at
+   2.4606 GHz at fast_wcs, below 2.48 GHz itself, and code 31 at VHOLD at 2.3503 GHz at slow_bcs
+   (``benches/deck.py vco.sp --cells`` with the extracted bank of commit 8e8e998). The drawn bank
+   moves code 0 down about twice as far as code 31, so the band had to move up by the difference.
+   Solving the two margins for equal size by 1/f² gave 64 fF less, and the fixed capacitor is now
+   28.25 µm square (about 1.20 pF at typ). On the extracted bank of commit 16e55f1, code 0 at
+   VHOLD runs at 2.5015 GHz at fast_wcs, 15.8 MHz beyond half its 11.5 MHz step above 2.48 GHz,
+   and code 31 at 2.3808 GHz at slow_bcs, 15.2 MHz beyond half its 8.1 MHz step below 2.40 GHz.
+
+Fixed capacitor's strap off its plate
+   The first layout with the 28.25 µm capacitor failed LVS (outp lacked one top plate) and DRC
+   (TopMetal1 notch), and the bank bench's transient operating point failed at fast. The kit's
+   cmim PCell covers its top plate with TopMetal1 only as far as its via array reaches, which
+   left 0.01 µm of margin at 29 µm and 0.265 µm at 28.25 µm, so the strap drawn 0.18 µm inside
+   the plate's edge no longer met it. The strap now takes its edges from the PCell's own
+   TopMetal1.
 
 Block figures
 -------------

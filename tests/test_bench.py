@@ -232,3 +232,10 @@ def test_oscillator_passes_a_failed_run_to_every_caller(monkeypatch):
     for _ in range(2):
         with pytest.raises(SimulationError, match="no oscillation"):
             shared.frequency(5, 0.3)
+
+
+def test_views_name_the_extracted_blocks():
+    from kelso.spice import views
+    assert views("* The cells\n.subckt pump a b\n.ends\n") == "from the schematic"
+    text = "* The cells\n* bank, extracted by Magic\n.subckt bank outp outn\n.ends bank\n"
+    assert views(text) == "from the schematic with the extracted bank"

@@ -10,7 +10,7 @@ import numpy as np
 
 from . import blocks, fit, measure
 from .common import CHANNELS, CODES, RATIO_OFFSET, Oscillator, figure, progress, revision, workers
-from .spice import ROOT, SimulationError
+from .spice import ROOT, SimulationError, views
 
 from model import linear, loop  # noqa: E402  (fit puts the root on the path)
 
@@ -143,7 +143,7 @@ def run_mode(env):
         delay, pole_zero, node = side.result()
     params = fit.parameters(env, figures, tuning, delay, node, codes_vhold_ghz=codes_vhold, pole_zero=pole_zero,
                             origin=f"benches/kelso_bench.py model at {env.corner} on {revision()}, "
-                                   f"from the schematic")
+                                   f"{views(env.netlist.read_text())}")
     fit_path = env.folder / "fit.json"
     params.to_json(fit_path)
     model_cpu = fit.child_cpu_seconds() - cpu_start

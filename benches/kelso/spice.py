@@ -48,6 +48,14 @@ class Environment:
             self.replacements[path.stem] = path.read_text()
 
 
+def views(netlist_text):
+    """Where the cells come from, in words: the schematic, and the blocks that signoff extracted."""
+    extracted = re.findall(r"^\*\s*(\w+), extracted by\b", netlist_text, re.M)
+    if not extracted:
+        return "from the schematic"
+    return f"from the schematic with the extracted {', '.join(extracted)}"
+
+
 def cell_text(netlist_text, replacements):
     """The netlist with each replaced subcircuit swapped for its stand-in."""
     text = netlist_text
