@@ -46,14 +46,15 @@ xvaractor_channel vctrl 0 cap_cmim w=19.8u l=19.8u
 .option method=trap
 .control
 * The loop's small-signal pump gain: the net charge of a reference cycle into the filter with
-* FB error_ps early and error_ps late, at the lock voltage, divided by the difference of the two
-* errors. Six cycles at each; the fifth pulse pair, at 56.25 ns, is measured from 50 to 62.5 ns,
-* half a cycle either side of it. A 20 ps step limit keeps each run near a minute at typ.
+* FB error_ps early, on time and error_ps late, at the lock voltage, divided by the difference of
+* the errors, over the whole span and over each half (down and up). Six cycles at each; the fifth
+* pulse pair, at 56.25 ns, is measured from 50 to 62.5 ns, half a cycle either side of it. A 20 ps
+* step limit keeps each run near a minute at typ.
 let step = step_ps*1e-12
-let charges = vector(2)
-let pins = vector(2)
+let charges = vector(3)
+let pins = vector(3)
 let run_index = 0
-foreach sign -1 1
+foreach sign -1 0 1
   let offset_now = $sign*error_ps
   alterparam offset_ps = $&offset_now
   reset
@@ -75,12 +76,16 @@ foreach sign -1 1
   echo "run at $&offset_now ps: at the pins $&pin_ps ps, net charge $&charge_fc fC"
   let run_index = run_index + 1
 end
-let pump_gain_ma = (charges[1] - charges[0])/(pins[1] - pins[0])*1e3
-let gain_offset_fc = (charges[1] + charges[0])/2*1e15
+let pump_gain_ma = (charges[2] - charges[0])/(pins[2] - pins[0])*1e3
+let gain_offset_fc = (charges[2] + charges[0])/2*1e15
+let down_gain_ma = (charges[1] - charges[0])/(pins[1] - pins[0])*1e3
+let up_gain_ma = (charges[2] - charges[1])/(pins[2] - pins[1])*1e3
 if pump_gain_ma < 0.1
   echo "error: net charge does not rise with the FB error ($&pump_gain_ma mA)"
 end
 echo "pump_gain_ma = $&pump_gain_ma"
 echo "gain_offset_fc = $&gain_offset_fc"
+echo "down_gain_ma = $&down_gain_ma"
+echo "up_gain_ma = $&up_gain_ma"
 .endc
 .end
