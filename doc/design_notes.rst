@@ -237,12 +237,12 @@ Model against the settling run's overshoot
       16.0% and the model's 13.7% (Whole loop at typ for the model comparison).
    4. Up and down gains apart. ``benches/pump_gain.sp`` now adds a run with FB on time and gives
       the gain of each half: 0.863 mA up and 0.862 mA down at typ (VCTRL 0.605 V), 0.748 and
-      0.713 mA at slow (0.547 V), commit 60a730a. The halves agree within 5%, so a weak down
-      half does not explain the undershoot. In the model, the same gain on the part of a pulse
-      where only one half conducts (0.85 of the settled current) gives 14.5% at typ against the
-      run's 15.9% and the model's 13.4%.
+      0.713 mA at slow (0.547 V), with the deck of commit f940a4e. The halves agree within 5%, so
+      a weak down half does not explain the undershoot. In the model, the same gain on the part of
+      a pulse where only one half conducts (0.85 of the settled current) gives 14.5% at typ against
+      the run's 15.9% and the model's 13.4%.
 
-   With the extracted bank (sign-off run of commit 16e55f1 on the working tree) the lock points
+   With the extracted bank (``signoff run`` of commit 16e55f1 in a clean worktree) the lock points
    at slow moved to 0.547 and 0.527 V, and the slow settling runs took 775 and 812 ns to settle
    against the model's 600 ns, so ``agree_settling`` is missed at slow too (22.6 and 26.2%).
    The cause is the same deep undershoot, whose slow tail sets the time to enter the 2% band.
