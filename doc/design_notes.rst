@@ -451,36 +451,48 @@ Range lost to the drawn bank
    above 2.48 GHz by only 18 MHz, so the fixed capacitor needed about 60 fF less once the
    extracted bank went into the loop (see Band centred on the drawn bank).
 
-Extracted bank in the oscillator bench
-   The oscillator bench was run once at each corner with the bank's layout key added to a copy of
-   ``signoff/kelso.toml`` (commit 8e8e998, three workers, not a sign-off run). Against the sign-off
-   run of commit a9350b7 on the schematic bank:
+Extracted bank in the loop
+   The bank's layout key is in ``signoff/kelso.toml``, so every oscillator, model and loop run
+   simulates the extracted bank. The 8 fF on each tank node stays, because it stands for the
+   wiring between the core, coil, varactor, buffers and bank, which is not drawn. With the fixed
+   capacitor at 28.25 µm square on both sides of the comparison, the drawn bank moves the figures
+   as follows. The extracted figures come from ``signoff run`` of commit 16e55f1 in a clean
+   worktree, the schematic ones from ``signoff sim`` of the oscillator and model benches on a copy
+   of its configuration without the layout key. Frequencies are in GHz, Kvco in MHz/V, and the
+   lock points are the model's, 2.40 GHz first.
 
-   ====================== ========================== ========================== ==========================
-   figure                 typ                        slow                       fast
-   ====================== ========================== ========================== ==========================
-   ``bank_bottom``        2.2338 GHz (-20.3 MHz)     2.1579 GHz (-19.0 MHz)     2.3050 GHz (-22.0 MHz)
-   ``bank_top``           2.5873 GHz (-51.3 MHz)     2.5179 GHz (-47.6 MHz)     2.6577 GHz (-54.6 MHz)
-   ``bank_overlap``       265% (+33)                 208% (+28)                 323% (+37)
-   largest step           13.9 MHz (-1.0)            14.5 MHz (-0.9)            13.7 MHz (-1.0)
-   code 0 at VHOLD        2.5600 GHz                 2.4917 GHz                 2.6274 GHz
-   code 0 above 2.48 GHz  7.3 steps (10.7)           1.0 step (4.7)             13.9 steps (16.8)
-   ====================== ========================== ========================== ==========================
+   ======================= ============================= ============================= =============================
+   figure                  typ                           slow                          fast
+   ======================= ============================= ============================= =============================
+   code 31 at 0.3 V        2.2619 (-20.8 MHz)            2.1869 (-19.3 MHz)            2.3323 (-22.4 MHz)
+   code 0 at vdd - 0.3 V   2.6305 (-53.3 MHz)            2.5620 (-49.7 MHz)            2.6995 (-56.5 MHz)
+   code 31 at VHOLD        2.2794 (-21.3 MHz)            2.1974 (-19.9 MHz)            2.3546 (-23.2 MHz)
+   code 0 at VHOLD         2.6022 (-52.0 MHz)            2.5351 (-48.8 MHz)            2.6678 (-55.1 MHz)
+   largest step            14.52 MHz (-1.06)             15.09 MHz (-0.99)             14.55 MHz (-0.73)
+   least overlap           263% (+33)                    198% (+19)                    315% (+31)
+   half-window slopes      58.3 to 96.8 (60.2 to 103.4)  39.1 to 99.5 (41.2 to 102.7)  67.6 to 101.5 (70.1 to 108.1)
+   lock codes              18, 10 (21, 14)               11, 4 (14, 8)                 26, 17 (28, 20)
+   lock VCTRL              0.605, 0.560 V (0.611, 0.626) 0.547, 0.527 V (0.553, 0.613) 0.667, 0.619 V (0.589, 0.599)
+   Kvco at the lock point  100.9, 108.2 (102.1, 107.7)   108.9, 113.0 (109.2, 119.3)   94.7, 100.4 (99.6, 103.0)
+   ======================= ============================= ============================= =============================
 
-   Every bank row is still met, and the hand estimate holds. At slow 2.48 GHz now lies one step
-   below code 0 at VHOLD, so the band must move up before the extracted bank goes into the loop.
-   An oscillator run took 20 to 23 s of CPU against 15 to 17 s on the schematic bank in the sign-off
-   run, because the extracted bank flattens its kit cells and carries its wiring capacitors.
+   Every bank row holds with margin. The lock codes move down by two to four, and the lock
+   points move by up to 86 mV, as the nearest code at VHOLD changes. The oscillator bench took
+   1,802, 1,720 and 1,976 s of CPU in that run with every core busy, against 1,436, 1,357 and
+   1,551 s on the schematic bank with six of eight cores busy, because the extracted bank carries
+   its wiring capacitors and its kit cells flattened.
 
 Band centred on the drawn bank
    With the extracted bank and the fixed capacitor at 29 µm square, code 0 at VHOLD ran at
    2.4606 GHz at fast_wcs, below 2.48 GHz itself, and code 31 at VHOLD at 2.3503 GHz at slow_bcs
-   (``benches/deck.py vco.sp --cells`` with the extracted bank of commit 8e8e998). The drawn bank
-   moves code 0 down about twice as far as code 31, so the band had to move up by the difference.
-   Solving the two margins for equal size by 1/f² gave 64 fF less, and the fixed capacitor is now
-   28.25 µm square (about 1.20 pF at typ). On the extracted bank of commit 16e55f1, code 0 at
-   VHOLD runs at 2.5015 GHz at fast_wcs, 15.8 MHz beyond half its 11.5 MHz step above 2.48 GHz,
-   and code 31 at 2.3808 GHz at slow_bcs, 15.2 MHz beyond half its 8.1 MHz step below 2.40 GHz.
+   (``benches/deck.py vco.sp --cells`` with the extracted bank of commit 8e8e998). The oscillator
+   bench on that bank also left 2.48 GHz only one step below code 0 at VHOLD at slow. The drawn
+   bank lowers code 0 about two and a half times as far as code 31, so the band narrows and must
+   move up. Making the two crossing margins equal by 1/f² gave 64 fF less, and the fixed
+   capacitor is now 28.25 µm square (about 1.20 pF at typ). On the extracted bank of commit
+   16e55f1, code 0 at VHOLD runs at 2.5015 GHz at fast_wcs, 15.8 MHz beyond half its 11.5 MHz
+   step above 2.48 GHz, and code 31 at 2.3808 GHz at slow_bcs, 15.2 MHz beyond half its 8.1 MHz
+   step below 2.40 GHz.
 
 Fixed capacitor's strap off its plate
    The first layout with the 28.25 µm capacitor failed LVS (outp lacked one top plate) and DRC
