@@ -9,8 +9,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 GDS := build/layout/bank.gds
+SEED_CORES ?= 4
 
-.PHONY: all venv unit test loop corners oscillator model logic layout datasheet sweeps clean
+.PHONY: all venv unit test loop corners oscillator model logic layout pump-seeds datasheet sweeps clean
 
 all: test
 
@@ -62,6 +63,10 @@ $(GDS): layout/bank.py
 layout: venv $(GDS)
 	signoff run signoff/bank.toml
 	$(PYTHON_EXE) layout/plot.py
+
+# Fifty fixed mismatch seeds of the pump bench at typ and slow, outside CI
+pump-seeds: venv $(GDS)
+	$(PYTHON) benches/pump_seeds.py --corners typ,slow --samples 50 --cores $(SEED_CORES)
 
 datasheet sweeps:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1

@@ -16,6 +16,8 @@ MODES = {
     "model": "model_mode",
     "whole": "whole",
     "loop": "loop",
+    "pump": "pump_mode",
+    "spur": "spur_mode",
 }
 
 

@@ -104,7 +104,7 @@ Findings of the first review
      - Overlap budgeted at 0.75 ns at slow, pump mirrors sized for σ(ΔI/Icp) of 3% or less.
      - The detector bench prints the overlap: 0.395, 0.555 and 0.287 ns at typ, slow and fast. The
        lock deck (``benches/pump_lock.sp``) gives a systematic static phase error of -3.1 to +1.4 ps
-       at every corner. The ``static_phase`` row with ten mismatch samples is pending with the pump
+       at every corner. The ``static_phase`` row is judged on ten mismatch samples by the pump
        bench.
    * - DR-12
      - At 1 mA into 1.1 pF, a 2 ns step rails VCTRL, so a comparison with the model would test
@@ -158,9 +158,10 @@ for them in that review.
        the mean plus 3σ below 50 ps in a longer recorded mismatch run. The pump now trims its
        down current to its up current with the replica amplifier, which leaves the amplifier offset
        and the switch pairs as the random part.
-     - Pending: the pump bench with ten samples for the ``static_phase`` row, and a longer recorded
-       mismatch run. The pump's systematic part is now within ±3.1 ps (lock deck), so the budget is
-       left to mismatch, which now also enters through the delay of the two switch gate chains.
+     - The pump bench (``pump`` mode) judges the ``static_phase`` row on ten mismatch samples at
+       typ, each at the lock points that its own oscillator gives. ``make pump-seeds`` runs 50
+       fixed seeds at typ and slow and prints |mean| + 3σ of the signed error against 50 ps; its
+       recorded result is in the design notes (Static phase error under mismatch).
 
 Findings of the first loop's review
 -----------------------------------
@@ -201,7 +202,10 @@ findings (RV-7 and RV-9) were confirmed by one run each before any fix.
      - minor
      - The same fix.
      - ``benches/pump_lock.sp`` gives 7.0 to 12.7 mV of ripple against 86 to 90 mV before. The ten
-       transistor cycles print ``vctrl_ripple_mv``. The ``spur`` row is pending with the spur bench.
+       transistor cycles print ``vctrl_ripple_mv``. The spur bench (``spur`` mode) holds detector,
+       pump, filter and bias in lock at each channel's lock point for 20 reference cycles and
+       judges the ``spur`` row at every corner from VCTRL's tones at 80 to 400 MHz and the
+       oscillator's measured gain.
    * - RV-4
      - Only the 2.40 GHz channel was closed in CI.
      - minor
@@ -211,7 +215,12 @@ findings (RV-7 and RV-9) were confirmed by one run each before any fix.
      - A phase figure in picoseconds from a run at reltol 2e-3 may move with the tolerance.
      - minor
      - Picosecond figures come from runs at reltol 1e-3 or tighter.
-     - ``benches/pump_lock.sp`` runs at 1e-3, and halving it moves the typ figure by 0.56 ps.
+     - ``benches/pump_lock.sp`` runs at 1e-3, and halving it moves the typ figure by 0.56 ps. The
+       pump and spur benches balance the pump with ``benches/pump_balance.sp`` at 1e-3. A sign-off
+       run gives the pump bench only its mismatch samples, so the spur bench balances both channels
+       again at half the tolerance at each corner's own point and fails on a shift of 2 ps or
+       more (``reltol_shift_ps``). The mismatch samples themselves are not rerun at half the
+       tolerance.
    * - RV-6
      - KLU breaks ``.noise``, and the configuration sets KLU for every run.
      - serious

@@ -272,3 +272,73 @@ def bank_dnl(capacitances):
     if mean <= 0:
         raise MeasureError("bank capacitance does not rise with the code")
     return float(np.max(np.abs(steps - mean)) / mean)
+
+
+def harmonic_amplitudes(time, values, period, start, cycles, harmonics=5, points_per_cycle=2048):
+    """Peak amplitudes of the components of values at 1 to harmonics times 1/period.
+
+    The waveform is resampled on an even grid over whole periods from start, and the
+    least-squares line through it is removed first, so that a slow drift reads as no tone.
+    """
+    time, values = _checked(time, values)
+    if not (np.isfinite(period) and period > 0 and np.isfinite(start)):
+        raise MeasureError("period must be positive and start finite")
+    if int(cycles) != cycles or cycles < 1:
+        raise MeasureError(f"need a whole number of periods, not {cycles}")
+    if harmonics < 1:
+        raise MeasureError("need at least one harmonic")
+    stop = start + cycles * period
+    if start < time[0] or stop > time[-1] * (1 + 1e-12):
+        raise MeasureError(f"{cycles} periods from {start:.4g} s do not fit a waveform of "
+                           f"{time[0]:.4g} to {time[-1]:.4g} s")
+
+    # resample at the centres of an even grid
+    count = int(cycles) * points_per_cycle
+    grid = start + (np.arange(count) + 0.5) * (stop - start) / count
+    samples = np.interp(grid, time, values)
+    samples = samples - np.polyval(np.polyfit(grid - start, samples, 1), grid - start)
+
+    orders = np.arange(1, harmonics + 1)
+    phases = np.exp(-2j * np.pi * np.outer(orders, grid - start) / period)
+    return 2.0 * np.abs(phases @ samples) / count
+
+
+def spur_dbc(kvco_hz_per_v, amplitude_v, harmonic, ref_hz):
+    """Reference spur in dBc of a VCTRL tone of amplitude_v at harmonic times ref_hz."""
+    if not all(np.isfinite([kvco_hz_per_v, amplitude_v, ref_hz])):
+        raise MeasureError("spur needs finite gain, amplitude and reference")
+    if kvco_hz_per_v <= 0 or ref_hz <= 0 or harmonic < 1:
+        raise MeasureError("spur needs a positive gain, reference and harmonic")
+    if amplitude_v <= 0:
+        raise MeasureError(f"VCTRL tone of {amplitude_v:.3g} V has no spur in dB")
+
+    # Narrowband FM: the tone swings the frequency by Kvco A_k, a modulation index of
+    # Kvco A_k / (k f_ref), and each sideband is half of it.
+    # spur = 20 log10(Kvco A_k / (2 k f_ref)) dBc
+    return 20.0 * np.log10(kvco_hz_per_v * amplitude_v / (2.0 * harmonic * ref_hz))
+
+
+def zero_charge_offset(offsets, charges, least_slope):
+    """FB offset at which the net charge of a reference cycle is zero.
+
+    The secant runs through the last point and, of the earlier ones, the one on the other
+    side of zero, or the nearest to zero when none is. Charge must rise with the offset
+    (a late FB pumps up) by at least least_slope.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.ndim != 1 or offsets.size < 2 or charges.shape != offsets.shape:
+        raise MeasureError("the secant needs two or more offsets, each with its charge")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise MeasureError("offsets and charges must be finite")
+    last = offsets.size - 1
+    earlier = np.arange(last)
+    across = earlier[charges[earlier] * charges[last] <= 0]
+    pool = across if across.size else earlier
+    partner = int(pool[np.argmin(np.abs(charges[pool]))])
+    if offsets[partner] == offsets[last]:
+        raise MeasureError("the secant's two points lie at one offset")
+    slope = (charges[last] - charges[partner]) / (offsets[last] - offsets[partner])
+    if slope < least_slope:
+        raise MeasureError(f"net charge does not rise with the offset ({slope:.3g} against {least_slope:.3g})")
+    return float(offsets[last] - charges[last] / slope), float(slope)

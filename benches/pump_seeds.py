@@ -1,0 +1,115 @@
+#!/usr/bin/env python3
+"""Recorded mismatch run of the pump bench."""
+
+import argparse
+import csv
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+from kelso.common import CHANNELS  # noqa: E402
+
+BOUND_LIMIT_PS = 50.0
+FIGURES = {name: re.compile(rf"^{name}\s*=\s*(\S+)\s*$", re.M)
+           for name in ("static_phase_ps", "static_phase_signed_ps", "pump_cpu_s")}
+
+
+def progress(message):
+    print(f"pump_seeds: {message}", file=sys.stderr, flush=True)
+
+
+def sample_figures(log, channels):
+    """Each channel's magnitude and signed static phase error, and the CPU time, of one sample's log."""
+    text = log.read_text() if log.is_file() else ""
+    found = {name: [float(value) for value in pattern.findall(text)] for name, pattern in FIGURES.items()}
+    counts = {"static_phase_ps": len(channels), "static_phase_signed_ps": len(channels), "pump_cpu_s": 1}
+    wrong = [f"{len(found[name])} {name}" for name, count in counts.items() if len(found[name]) != count]
+    if wrong:
+        raise SystemExit(f"pump_seeds: {log} holds {', '.join(wrong)} lines")
+    values = [value for name in FIGURES for value in found[name]]
+    if not all(np.isfinite(values)):
+        raise SystemExit(f"pump_seeds: {log} holds a non-finite figure")
+    return found
+
+
+def statistics(values):
+    values = np.asarray(values, dtype=float)
+    if values.size < 2:
+        raise SystemExit("pump_seeds: statistics need two samples or more")
+    mean, sigma = float(values.mean()), float(values.std(ddof=1))
+    return mean, sigma, mean + 3 * sigma
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--config", default="signoff/kelso.toml", help="a configuration with the pump bench")
+    parser.add_argument("--corners", default="typ,slow")
+    parser.add_argument("--samples", type=int, default=50)
+    parser.add_argument("--cores", type=int, default=1, help="samples at once, each on KELSO_WORKERS ngspice runs")
+    parser.add_argument("--out", default="build/pump_seeds")
+    args = parser.parse_args(argv)
+    out = ROOT / args.out
+    channels = list(CHANNELS)
+    rows = []
+    summary = []
+
+    for corner in args.corners.split(","):
+        # run every sample through signoff
+        folder = out / corner
+        command = ["signoff", "sim", args.config, "pump", "--corner", corner, "--samples", str(args.samples),
+                   "-j", str(args.cores), "--out", str(folder)]
+        progress(f"{corner}: {args.samples} samples, {args.cores} at once: {' '.join(command)}")
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=os.environ)
+        (out / f"{corner}.log").parent.mkdir(parents=True, exist_ok=True)
+        (out / f"{corner}.log").write_text(result.stdout + result.stderr)
+
+        # read each sample's figures
+        magnitudes = {name: [] for name in channels}
+        signed = {name: [] for name in channels}
+        cpu = []
+        for sample in range(1, args.samples + 1):
+            found = sample_figures(folder / "spec" / "pump" / f"{corner}_sample_{sample}" / "command.log", channels)
+            cpu.append(found["pump_cpu_s"][0])
+            for index, name in enumerate(channels):
+                magnitudes[name].append(found["static_phase_ps"][index])
+                signed[name].append(found["static_phase_signed_ps"][index])
+                rows.append([corner, sample, name, found["static_phase_signed_ps"][index],
+                             found["static_phase_ps"][index]])
+
+        # summarise each channel and both together
+        groups = {**{name: magnitudes[name] for name in channels}, "both": sum(magnitudes.values(), [])}
+        # The bound is taken on the signed error, |mean| + 3 sigma, since the error can fall on either side.
+        for group, values in groups.items():
+            mean, sigma, _ = statistics(values)
+            signed_values = sum(signed.values(), []) if group == "both" else signed[group]
+            signed_mean, signed_sigma, _ = statistics(signed_values)
+            bound = abs(signed_mean) + 3 * signed_sigma
+            summary.append([corner, group, len(values), signed_mean, signed_sigma, bound, mean, sigma])
+            print(f"{corner} {group}: signed mean {signed_mean:+.2f} ps, sigma {signed_sigma:.2f} ps, "
+                  f"|mean| + 3 sigma {bound:.2f} ps (limit {BOUND_LIMIT_PS:g} ps); magnitude mean {mean:.2f} ps, "
+                  f"sigma {sigma:.2f} ps ({len(values)} values)", flush=True)
+        print(f"{corner}: {np.mean(cpu):.0f} s of CPU a sample, {np.sum(cpu) / 3600:.2f} CPU-hours", flush=True)
+
+    # write the record
+    out.mkdir(parents=True, exist_ok=True)
+    with open(out / "static_phase.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "sample", "channel_ghz", "static_phase_signed_ps", "static_phase_ps"])
+        writer.writerows(rows)
+    with open(out / "static_phase_summary.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "channel_ghz", "values", "signed_mean_ps", "signed_sigma_ps",
+                         "abs_mean_plus_3sigma_ps", "magnitude_mean_ps", "magnitude_sigma_ps"])
+        writer.writerows([[f"{v:.4g}" if isinstance(v, float) else v for v in row] for row in summary])
+    progress(f"wrote {out / 'static_phase.csv'} and {out / 'static_phase_summary.csv'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
