@@ -680,6 +680,36 @@ Band too low at the fast and wcs crossing
    beyond half a step above 2.48 GHz and code 31 at slow_bcs 17.6 MHz beyond half a step below
    2.40 GHz.
 
+Pump and spur benches
+---------------------
+
+Both benches balance the pump with ``benches/pump_balance.sp``, which integrates the pump's
+output current on its own 1 pF node and lets the time step follow the truncation error (trtol 1,
+at most 200 ps). Each run settles for two reference cycles and measures one.
+
+Charge read high by meas integ
+   The lock deck (``benches/pump_lock.sp``) measures the net charge with ``meas integ`` on the
+   current through the sense source. At 0 ps and 10 ps steps that read +0.87 fC a cycle while an
+   integrating node in the same run read -0.63 fC, and 5 ps steps gave -0.63 and -0.69 fC. The
+   error of about 1.5 fC a cycle moves the zero by about 1.6 ps. The balance deck therefore
+   integrates the current in the circuit, where the simulator integrates it as it does the
+   filter's charge. At typ its zero lies 0.8 to 1.5 ps from the lock deck's, at 0.61 to 0.64 V.
+
+Lock points of the pump and spur benches
+   Each bench finds its own lock points, because benches share no results: code 0 and the five
+   one-bit codes at VHOLD build the bank, and each channel's nearest code is run at VHOLD and
+   50 mV toward its target. On the tree of commit 0e92dac at typ the ten runs took 148 to 150 s of
+   CPU, more than the pump bench's 2 minutes by themselves, and a spur corner took 477 s against
+   4 minutes. Both stay over budget and are listed.
+
+VCTRL ripple under mismatch
+   In the first of two mismatch samples at typ (tree of commit 0e92dac) the balance read 34 to 42 mV
+   of VCTRL ripple over its last cycle, against 14 to 15 mV in the second sample and at the corner's
+   own point. Six settling cycles in place of two left the ripple at 34 to 43 mV and moved the zero
+   by 0.06 ps, so it is the sample's steady state and not a start-up transient. Its cause is not
+   found yet. The spur row is judged at each corner's own point, not under mismatch.
+
+
 Crossings
 ---------
 

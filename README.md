@@ -25,74 +25,80 @@ same cycle. The registers, ports and sequence are in `logic/README.md`.
 
 ## Results
 
-Every figure below comes from the schematic (transistors and kit devices, no layout) or from the
-loop model fitted to schematic block decks; none of the loop's figures comes from an extracted
-layout yet. Unless a line says otherwise, the figures come from one `.ci/run` on a clean clone of
-commit a9350b7 (`signoff run` on 8 cores, started 08:02), which ended in `SIGNOFF OPEN`: every
-row that failed is in `signoff/pending`.
+The bank is drawn, and every oscillator, model and loop run simulates its extracted netlist
+(capacitance only). Every other block is simulated from its schematic (transistors and kit
+devices), and the loop rows come from the loop model fitted to those block decks or from the
+two runs that stand in for the whole transistor loop. Unless a line says otherwise, the figures
+come from one `signoff run signoff/kelso.toml` of commit 16e55f1 in a clean worktree on 8 cores,
+which ended in `SIGNOFF OPEN`: every row that failed is in `signoff/pending`.
 
 | Row | Limit | Source | typ | slow | fast |
 |---|---|---|---|---|---|
-| `bank_bottom`: code 31 at VCTRL 0.3 V | at most 2.40 GHz | oscillator bench | 2.254 | 2.177 | 2.327 |
-| `bank_top`: code 0 at vdd - 0.3 V | at least 2.48 GHz | oscillator bench | 2.639 | 2.565 | 2.712 |
-| `bank_overlap` | at least 30% | oscillator bench | 232% | 180% | 285% |
-| `bandwidth` (2.40, 2.48 GHz) | 2.5 to 5.5 MHz | model | 3.69, 3.67 | 3.56, 3.69 | 3.81, 3.80 |
-| `phase_margin` (2.40, 2.48 GHz) | at least 55° | model | 58.3, 58.3 | 59.6, 59.2 | 56.3, 56.3 |
-| `hop` (there, back) | at most 4 µs | model | 0.84, 0.86 | 1.11, 1.11 | 0.74, 0.75 |
-| `cold_lock` | at most 100 µs | logic around the model | 72.3 | 73.3 | 72.7 |
-| `lock_typ`, `lock` (2.40, 2.48 GHz) | at most 10 ppm | settling run | 0.26, 0.47 | 0.57, 0.98 | 0.034, 0.006 |
+| `bank_bottom`: code 31 at VCTRL 0.3 V | at most 2.40 GHz | oscillator bench, extracted bank | 2.262 | 2.187 | 2.332 |
+| `bank_top`: code 0 at vdd - 0.3 V | at least 2.48 GHz | oscillator bench, extracted bank | 2.630 | 2.562 | 2.699 |
+| `bank_overlap` | at least 30% | oscillator bench, extracted bank | 263% | 198% | 315% |
+| `bandwidth` (2.40, 2.48 GHz) | 2.5 to 5.5 MHz | model | 3.63, 3.76 | 3.62, 3.64 | 3.68, 3.78 |
+| `phase_margin` (2.40, 2.48 GHz) | at least 55° | model | 58.4, 58.1 | 59.4, 59.4 | 56.6, 56.4 |
+| `hop` (there, back) | at most 4 µs | model | 0.49, 0.46 | 0.80, 0.66 | 0.56, 0.62 |
+| `cold_lock` | at most 100 µs | logic around the model | 72.9 | 73.2 | 72.8 |
+| `lock_typ`, `lock` (2.40, 2.48 GHz) | at most 10 ppm | settling run | 0.080, 0.25 | 0.96, 1.35 | 0.020, 0.004 |
 | `loop_count` (2.40, 2.48 GHz) | 0 | ten transistor cycles | 0, 0 | 0, 0 | 0, 0 |
 | `loop_correction` (2.40, 2.48 GHz) | +1 | ten transistor cycles | +1, +1 | +1, +1 | +1, +1 |
-| `power` (2.40, 2.48 GHz) | at most 35 mW at typ | ten transistor cycles | 8.87, 8.96 mW | 7.10, 7.19 mW | 10.96, 11.08 mW |
-| `agree_overshoot` (2.40, 2.48 GHz) | at most 20% | model against settling run | 15.1, 13.8 | 32.6, 32.0 (missed) | 13.1, 14.2 |
-| `agree_settling` (2.40, 2.48 GHz) | at most 20% | model against settling run | 4.8, 4.8 | 17.5, 9.4 | 9.5, 9.5 |
+| `power` (2.40, 2.48 GHz) | at most 35 mW at typ | ten transistor cycles | 8.88, 8.98 mW | 7.10, 7.21 mW | 10.96, 11.08 mW |
+| `agree_overshoot` (2.40, 2.48 GHz) | at most 20% | model against settling run | 15.9, 18.7 | 31.4, 31.1 (missed) | 14.0, 14.3 |
+| `agree_settling` (2.40, 2.48 GHz) | at most 20% | model against settling run | 2.3, 2.3 | 22.6, 26.2 (missed) | 7.3, 9.5 |
+| `spur` (2.40, 2.48 GHz) | at most -42 dBc | spur bench | -77.5, -76.8 dBc | | |
+| `static_phase` | at most 50 ps | pump bench, mismatch samples at typ | 2.5 to 6.0 ps | | |
 | `logic_bench`, `logic_reset` | 0, 0 | cocotb and Icarus | 0, 0 | | |
-| `static_phase`, `spur`, `jitter`, flow rows | | | not built | | |
+| `jitter`, flow rows | | | not built | | |
 
-`agree_overshoot` is missed at slow and stays in `signoff/pending`, with three recorded attempts in
-the design notes. The settling run settled a 0.16 ns step to 2% in 525 ns at typ and fast on both
-channels and in 712 and 662 ns at slow, with no PHASE_OK miss over its last 40 cycles.
+The `spur` figures at typ come from `signoff sim signoff/kelso.toml spur --corner typ` and the
+`static_phase` figures from two mismatch samples (`--samples 2`), both on the tree of commit
+0e92dac; the sign-off run of commit 16e55f1 had no spur or pump bench yet. `agree_overshoot` and
+`agree_settling` are missed at slow and stay in `signoff/pending`, with their recorded attempts in
+the design notes. The settling run settled a 0.16 ns step to 2% in 512 to 550 ns at typ and fast
+and in 775 and 812 ns at slow, with no PHASE_OK miss over its last 40 cycles.
 
 | Loop figure | typ | slow | fast |
 |---|---|---|---|
-| lock code and VCTRL, 2.40 GHz (model) | 18, 0.638 V | 11, 0.569 V | 25, 0.605 V |
-| lock code and VCTRL, 2.48 GHz (model) | 11, 0.644 V | 5, 0.621 V | 17, 0.614 V |
-| Kvco at the lock point (model) | 103, 106 MHz/V | 107, 116 MHz/V | 98, 101 MHz/V |
+| lock code and VCTRL, 2.40 GHz (model) | 18, 0.605 V | 11, 0.547 V | 26, 0.667 V |
+| lock code and VCTRL, 2.48 GHz (model) | 10, 0.560 V | 4, 0.527 V | 17, 0.619 V |
+| Kvco at the lock point (model) | 101, 108 MHz/V | 109, 113 MHz/V | 95, 100 MHz/V |
 | VCTRL node at loop frequencies | 1.02 pF | 0.99 pF | 1.06 pF |
 | tuning port pole, zero | 7.2, 8.0 MHz | 6.8, 7.5 MHz | 7.5, 8.5 MHz |
 | pump current at VHOLD | 0.990 mA | 0.824 mA | 1.193 mA |
 | overlap of both pump halves | 0.402 ns | 0.560 ns | 0.296 ns |
 | FB delay | 0.97 ns | 1.34 ns | 0.72 ns |
 
-The lock deck gives a systematic static phase error of -3.1 to +1.4 ps and 7 to 13 mV of VCTRL
-ripple in lock at every corner and crossing (`benches/pump_lock.sp`). The ten transistor cycles
-read -13 to -37 ps over their last five cycles and 51 to 63 mV of ripple, because the 0.1 ns step
-has not settled within ten cycles.
+At typ the spur bench holds the detector, pump, filter and bias in lock for 20 cycles with
+14.0 to 14.2 mV of VCTRL ripple peak to peak, and the balance moves by 0.10 to 0.18 ps when the
+tolerance is halved. The ripple is a short spike up and down, whose tone at 80 MHz is under
+0.5 mV. The ten transistor cycles read -12 to -36 ps over their last five cycles and 52 to 71 mV of
+ripple, because the 0.1 ns step has not settled within ten cycles.
 
 ### Drawn bank
 
 ![Bank layout](doc/layout_bank.png)
 
-`signoff run signoff/bank.toml` on a clean clone of commit 6f2e420 ended in `SIGNOFF PASS`: no DRC
-error, LVS matched 128 devices and 9 ports, the wiring adds 685 fF, and the planted layout fault was
-caught by LVS. On the extracted bank `bank_dnl` is 0.349, 0.334 and 0.370 LSB at typ, slow and fast
-(at most 0.5), and the differential capacitance is 1404 fF at code 0 and 2001 fF at code 31 at typ,
-with a Q of 75 at code 31 (no wire resistance, since extraction is capacitance only). The picture
-is drawn from the GDS by `layout/plot.py`. The oscillator, model and loop benches still simulate the
-schematic bank, which is listed in `signoff/pending`.
+`signoff run signoff/bank.toml` on the tree of commit 16e55f1 ended in `SIGNOFF PASS`: no DRC error, LVS
+matched, and the planted layout fault was caught by LVS. On the extracted bank `bank_dnl` is
+0.349, 0.334 and 0.370 LSB at typ, slow and fast (at most 0.5), and the differential capacitance
+is 1339 fF at code 0 and 1936 fF at code 31 at typ, with a Q of 73 at code 31 (no wire resistance,
+since extraction is capacitance only). The fixed capacitor is 28.25 µm square, which centres the
+drawn band between the fast_wcs and slow_bcs crossings. The design notes (Extracted bank in the
+loop) give how far the drawn bank moves each oscillator and lock figure from the schematic. The
+picture is drawn from the GDS by `layout/plot.py`.
 
 ### Time
 
-In the run of commit a9350b7 the benches took, in CPU time of their ngspice runs: loop 3,770,
-3,389 and 3,816 s at typ, slow and fast, oscillator 1,492, 1,415 and 1,617 s, and model 582, 517
-and 593 s. The whole `.ci/run` took 60 minutes of wall time and 293 CPU-minutes on 8 cores, while a
-whole transistor loop and the bank's layout work ran beside it, and the planted faults took 128 s.
-That is over the 45 minutes and 200 CPU-minutes planned, and it is listed in `signoff/pending`. The
-loop bench at fast only starts when the first of eight bench corners ends. A second `.ci/run`, on a
-clean clone of commit 6b485b6 with the drawn bank's sign-off and a model bench with two oscillator
-runs fewer, gave the same figures but for cold lock (72.2, 73.2 and 72.8 µs), `SIGNOFF PASS` for
-the bank and `SIGNOFF OPEN` for the loop, in 59 minutes and 324 CPU-minutes: loop 4,106, 3,642 and 4,410 s, oscillator 1,639, 1,535 and
-1,791 s, and model 639, 573 and 664 s with its cold-lock testbench.
+In the run of commit 16e55f1 the benches took, in CPU time of their ngspice runs: loop 3,571,
+3,288 and 4,072 s at typ, slow and fast, oscillator 1,802, 1,720 and 1,976 s, and model 596, 559
+and 634 s with its cold-lock testbench. The whole `signoff run` took 51 minutes of wall time and
+309 CPU-minutes on 8 cores, while a helper's pump and spur runs and a whole transistor loop ran
+beside it. The spur bench takes about 480 s a corner and the pump bench about 220 s a sample
+(at typ, on the tree of commit 0e92dac), so the loop bench, the spur bench and the ten pump
+samples together are well over the 45 minutes and 200 CPU-minutes planned for `.ci/run`. That is
+listed in `signoff/pending`, bench by bench.
 
 ![Lock transient at typ](doc/lock_typ.png)
 
@@ -127,6 +133,17 @@ code. A measured code replaces its built value. It gives
 the bandwidth and phase margin of both channels, the hop time in each direction, and the cold lock
 time from the logic testbench closed around that corner's fit.
 
+The `spur` and `pump` modes find both lock points from ten oscillator runs: code 0 and the five
+codes with one bit on at VHOLD, which build the bank, then each channel's nearest code at VHOLD
+and 50 mV toward its target, which give the lock VCTRL and Kvco. They then hold the bias block,
+detector, pump and filter on transistors at that VCTRL with REF and FB from sources, and find the
+FB offset at which the pump's net charge over a reference cycle is zero (`benches/pump_balance.sp`,
+reltol 1e-3). The pump bench prints that offset at the detector pins as `static_phase_ps`, once a
+channel, for each of the ten mismatch samples of the `static_phase` row. The spur bench holds the
+loop there for 20 more cycles and takes each reference spur from VCTRL's tone at k × 80 MHz
+(k = 1 to 5) as narrowband FM, 20 log10(Kvco A_k / (2 k · 80 MHz)) dBc, with no credit for the
+tuning port's own roll-off.
+
 ## Make targets
 
 | Target | What it runs | Time |
@@ -137,7 +154,8 @@ time from the logic testbench closed around that corner's fit.
 | `make oscillator CORNER=typ` | the bank sweep at one corner | about 25 CPU-minutes |
 | `make model` | the model mode at every corner, the typ fit into `tests/cases/fit_typ.json`, and the comparison with the recorded whole loop | about 70 CPU-minutes |
 | `make logic` | the cocotb testbench and the reset test | about 2 minutes |
-| `make layout` | draws the bank into `build/layout/bank.gds`, signs it off with `signoff/bank.toml` (DRC, LVS, capacitance extraction, the bank bench at every corner and the layout fault), and redraws `doc/layout_bank.png` with `layout/plot.py` under `$PYTHON_EXE` | about 1 minute |
+| `make layout` | draws the bank into `build/layout/bank.gds`, signs it off with `signoff/bank.toml` (DRC, LVS, capacitance extraction, the bank bench at every corner and the layout fault), and redraws `doc/layout_bank.png` with `layout/plot.py` under `$PYTHON_EXE`; `signoff/kelso.toml` takes the bank from that GDS, so every loop run simulates its extraction | about 1 minute |
+| `make pump-seeds` | the pump bench on 50 fixed mismatch seeds at typ and slow, with the mean, sigma and \|mean\| + 3σ of the static phase error of each channel, into `build/pump_seeds/` (`SEED_CORES` samples at once, 4 by default) | about 6 CPU-hours |
 
 `make datasheet` and `make sweeps` are not built yet and stop with a message.
 
