@@ -47,6 +47,7 @@ corners: venv
 
 logic: venv
 	$(PYTHON) logic/bench.py all
+	$(PYTHON) flow/run.py
 
 # The typ fit is copied before the other corners run, because signoff sim empties its folder.
 model: venv $(GDS)
