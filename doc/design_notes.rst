@@ -94,6 +94,20 @@ Run times
    fast     560 s, 5.4 s a run              4,592 s                         4,034 s, 223,200 points, 18.1 ms
    ======== =============================== =============================== ===============================
 
+   The ``.ci/run`` of commit 4ba84d2 on a clean clone (extracted bank, eight cores, with helpers'
+   runs beside it) gave these CPU times of each bench's ngspice runs and testbench. The whole run
+   took 50 minutes and 236 CPU-minutes, and the oscillator bench, at a lower priority, ended last.
+
+   ======== ============ ============ ============ ============ ==============================
+   corner   loop         oscillator   model        spur         pump, ten samples
+   ======== ============ ============ ============ ============ ==============================
+   typ      2,250 s      1,116 s      352 s        371 s        143 to 160 s a sample
+   slow     2,032 s      1,058 s      337 s        349 s
+   fast     2,614 s      1,216 s      372 s        354 s
+   ======== ============ ============ ============ ============ ==============================
+
+   From that run on, each bench's printed CPU time also counts its own Python process.
+
 Loop in lock
    In that run the loop locked at every corner, to 0.41 ppm (typ), 1.23 ppm (slow) and 0.14 ppm
    (fast) over the last 40 reference cycles, and settled to 2% of a 0.15 ns step in 541, 675 and

@@ -30,9 +30,10 @@ def figure(name, value):
 
 
 def cpu_seconds():
-    """CPU time of every ngspice run that this process has waited for."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+    """CPU time of this process and of every ngspice run that it has waited for."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
 
 
 def workers():

@@ -42,6 +42,12 @@ def child_cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def bench_cpu_seconds():
+    """CPU time of this process and of every finished child process so far."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return child_cpu_seconds() + own.ru_utime + own.ru_stime
+
+
 def _figure(figures, name, deck, folder):
     if name not in figures:
         raise SimulationError(f"{deck} printed no {name} (see {folder}/run.log)")

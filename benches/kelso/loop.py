@@ -290,7 +290,7 @@ def channel(env, gate, name, shared):
 
 def run_mode(env):
     started = clock.monotonic()
-    cpu_before = model_fit.child_cpu_seconds()
+    cpu_before = model_fit.bench_cpu_seconds()
     gate = model_fit.ngspice_slot()
     progress(f"loop: {env.corner}, both channels, at most {workers()} ngspice runs at once")
 
@@ -329,7 +329,7 @@ def run_mode(env):
         figure("static_phase_ps", transistors["static_phase"] * 1e12)
         figure("vctrl_ripple_mv", transistors["ripple"] * 1e3)
 
-    figure("loop_cpu_s", model_fit.child_cpu_seconds() - cpu_before)
+    figure("loop_cpu_s", model_fit.bench_cpu_seconds() - cpu_before)
     progress(f"loop: done in {clock.monotonic() - started:.0f} s of wall time")
 
 

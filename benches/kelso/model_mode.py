@@ -133,10 +133,10 @@ def print_fit(params):
 
 def run_mode(env):
     started = clock.monotonic()
-    cpu_start = fit.child_cpu_seconds()
+    cpu_start = fit.bench_cpu_seconds()
     oscillator = Oscillator(env)
     codes_vhold, stored, tuning, gap = measure_oscillator(env, oscillator)
-    progress(f"model: {oscillator.runs} oscillator runs took {fit.child_cpu_seconds() - cpu_start:.0f} s of CPU")
+    progress(f"model: {oscillator.runs} oscillator runs and the bench took {fit.bench_cpu_seconds() - cpu_start:.0f} s of CPU")
     with ThreadPoolExecutor(2) as pool:
         side = pool.submit(oscillator_side, env, stored)
         figures = fit.block_figures(env)
@@ -146,8 +146,8 @@ def run_mode(env):
                                    f"{views(env.netlist.read_text())}")
     fit_path = env.folder / "fit.json"
     params.to_json(fit_path)
-    model_cpu = fit.child_cpu_seconds() - cpu_start
-    progress(f"model: all ngspice runs took {model_cpu:.0f} s of CPU")
+    model_cpu = fit.bench_cpu_seconds() - cpu_start
+    progress(f"model: ngspice runs and the bench took {model_cpu:.0f} s of CPU")
     progress(f"model: fit saved in {fit_path}")
     print_fit(params)
     figure("bank_built_gap_mhz", gap)
@@ -182,5 +182,5 @@ def run_mode(env):
     cold = cold_lock(fit_path)
     if cold is not None:
         figure("cold_lock_us", cold)
-    figure("model_cpu_s", fit.child_cpu_seconds() - cpu_start)
+    figure("model_cpu_s", fit.bench_cpu_seconds() - cpu_start)
     progress(f"model: done in {clock.monotonic() - started:.0f} s")

@@ -64,7 +64,7 @@ def balance(env, name, point, tolerance=TOLERANCE, suffix=""):
 
 def run_mode(env):
     started = clock.monotonic()
-    cpu_start = fit.child_cpu_seconds()
+    cpu_start = fit.bench_cpu_seconds()
     check = nominal()
     progress(f"pump: {env.corner}, {'nominal' if check else 'sample ' + os.environ['SIGNOFF_SEED']}, "
              f"{workers()} workers")
@@ -72,8 +72,8 @@ def run_mode(env):
     # find both lock points
     oscillator = Oscillator(env)
     points = lock.lock_points(env, oscillator)
-    search_cpu = fit.child_cpu_seconds() - cpu_start
-    progress(f"pump: {oscillator.runs} oscillator runs took {search_cpu:.0f} s of CPU")
+    search_cpu = fit.bench_cpu_seconds() - cpu_start
+    progress(f"pump: {oscillator.runs} oscillator runs and the bench took {search_cpu:.0f} s of CPU")
 
     # balance both channels, and at half the tolerance on the nominal run
     tolerances = [TOLERANCE, TOLERANCE / 2] if check else [TOLERANCE]
@@ -102,7 +102,7 @@ def run_mode(env):
             shifts.append((name, shift))
 
     figure("lock_search_cpu_s", search_cpu)
-    figure("pump_cpu_s", fit.child_cpu_seconds() - cpu_start)
+    figure("pump_cpu_s", fit.bench_cpu_seconds() - cpu_start)
     progress(f"pump: done in {clock.monotonic() - started:.0f} s")
     moved = [f"{name} GHz by {shift:.2f} ps" for name, shift in shifts if shift >= SHIFT_LIMIT_PS]
     if moved:

@@ -62,14 +62,14 @@ def hold(env, name, point):
 
 def run_mode(env):
     started = clock.monotonic()
-    cpu_start = fit.child_cpu_seconds()
+    cpu_start = fit.bench_cpu_seconds()
     progress(f"spur: {env.corner}, {workers()} workers")
 
     # find both lock points
     oscillator = Oscillator(env)
     points = lock.lock_points(env, oscillator)
-    search_cpu = fit.child_cpu_seconds() - cpu_start
-    progress(f"spur: {oscillator.runs} oscillator runs took {search_cpu:.0f} s of CPU")
+    search_cpu = fit.bench_cpu_seconds() - cpu_start
+    progress(f"spur: {oscillator.runs} oscillator runs and the bench took {search_cpu:.0f} s of CPU")
 
     # balance and hold both channels, and balance again at half the tolerance
     # The pump bench runs only mismatch samples in a sign-off run, so its deck's tolerance is
@@ -96,7 +96,7 @@ def run_mode(env):
         figure("reltol_shift_ps", shifts[name])
 
     figure("lock_search_cpu_s", search_cpu)
-    figure("spur_cpu_s", fit.child_cpu_seconds() - cpu_start)
+    figure("spur_cpu_s", fit.bench_cpu_seconds() - cpu_start)
     progress(f"spur: done in {clock.monotonic() - started:.0f} s")
     moved = [f"{name} GHz by {shift:.2f} ps" for name, shift in shifts.items() if shift >= SHIFT_LIMIT_PS]
     if moved:

@@ -29,8 +29,10 @@ The bank is drawn, and every oscillator, model and loop run simulates its extrac
 (capacitance only). Every other block is simulated from its schematic (transistors and kit
 devices), and the loop rows come from the loop model fitted to those block decks or from the
 two runs that stand in for the whole transistor loop. Unless a line says otherwise, the figures
-come from one `signoff run signoff/kelso.toml` of commit 16e55f1 in a clean worktree on 8 cores,
-which ended in `SIGNOFF OPEN`: every row that failed is in `signoff/pending`.
+come from the `.ci/run` of commit 4ba84d2 on a clean clone with an empty `HOME` on 8 cores,
+which ended in `SIGNOFF PASS` for `signoff/bank.toml` and `SIGNOFF OPEN` for `signoff/kelso.toml`:
+every row that failed is in `signoff/pending`. The flow rows come from the flow script of commit
+f16c624 (see Control logic flow below).
 
 | Row | Limit | Source | typ | slow | fast |
 |---|---|---|---|---|---|
@@ -47,14 +49,14 @@ which ended in `SIGNOFF OPEN`: every row that failed is in `signoff/pending`.
 | `power` (2.40, 2.48 GHz) | at most 35 mW at typ | ten transistor cycles | 8.88, 8.98 mW | 7.10, 7.21 mW | 10.96, 11.08 mW |
 | `agree_overshoot` (2.40, 2.48 GHz) | at most 20% | model against settling run | 15.9, 18.7 | 31.4, 31.1 (missed) | 14.0, 14.3 |
 | `agree_settling` (2.40, 2.48 GHz) | at most 20% | model against settling run | 2.3, 2.3 | 22.6, 26.2 (missed) | 7.3, 9.5 |
-| `spur` (2.40, 2.48 GHz) | at most -42 dBc | spur bench | -77.5, -76.8 dBc | | |
-| `static_phase` | at most 50 ps | pump bench, mismatch samples at typ | 2.5 to 6.0 ps | | |
+| `spur` (2.40, 2.48 GHz) | at most -42 dBc | spur bench | -77.5, -76.8 dBc | -70.5, -70.1 dBc | -91.7, -92.7 dBc |
+| `static_phase` | at most 50 ps | pump bench, ten mismatch samples at typ | 0.03 to 11.1 ps | | |
 | `logic_bench`, `logic_reset` | 0, 0 | cocotb and Icarus | 0, 0 | | |
-| `jitter`, flow rows | | | not built | | |
+| `flow_routing`, `flow_setup`, `flow_hold`, `flow_derate` | 0, at least 0, at least 0, at least 5% | OpenROAD flow, routed and extracted | 0, 2.127 ns, 0.099 ns, 5% | | |
+| `jitter` | at most 1.5 ps at slow | noise bench (estimate) | | not built | |
 
-The `spur` figures at typ come from `signoff sim signoff/kelso.toml spur --corner typ` and the
-`static_phase` figures from two mismatch samples (`--samples 2`), both on the tree of commit
-0e92dac; the sign-off run of commit 16e55f1 had no spur or pump bench yet. `agree_overshoot` and
+The `static_phase` figures span both channels over the ten mismatch samples, and the row judges
+the largest, 11.1 ps in sample 8. `agree_overshoot` and
 `agree_settling` are missed at slow and stay in `signoff/pending`, with their recorded attempts in
 the design notes. The settling run settled a 0.16 ns step to 2% in 512 to 550 ns at typ and fast
 and in 775 and 812 ns at slow, with no PHASE_OK miss over its last 40 cycles.
@@ -70,11 +72,12 @@ and in 775 and 812 ns at slow, with no PHASE_OK miss over its last 40 cycles.
 | overlap of both pump halves | 0.402 ns | 0.560 ns | 0.296 ns |
 | FB delay | 0.97 ns | 1.34 ns | 0.72 ns |
 
-At typ the spur bench holds the detector, pump, filter and bias in lock for 20 cycles with
-14.0 to 14.2 mV of VCTRL ripple peak to peak, and the balance moves by 0.10 to 0.18 ps when the
-tolerance is halved. The ripple is a short spike up and down, whose tone at 80 MHz is under
-0.5 mV. The ten transistor cycles read -12 to -36 ps over their last five cycles and 52 to 71 mV of
-ripple, because the 0.1 ns step has not settled within ten cycles.
+The spur bench holds the detector, pump, filter and bias in lock for 20 cycles with 14.0 to
+14.2 mV of VCTRL ripple peak to peak at typ, 13.8 mV at slow and 12.4 mV at fast, and the balance
+moves by 0.03 to 0.39 ps when the tolerance is halved. The ripple is a short spike up and down,
+whose tone at 80 MHz is under 0.5 mV at typ. The ten transistor cycles read -12 to -36 ps over
+their last five cycles and 52 to 71 mV of ripple, because the 0.1 ns step has not settled within
+ten cycles.
 
 ### Drawn bank
 
@@ -89,16 +92,23 @@ drawn band between the fast_wcs and slow_bcs crossings. The design notes (Extrac
 loop) give how far the drawn bank moves each oscillator and lock figure from the schematic. The
 picture is drawn from the GDS by `layout/plot.py`.
 
+### Control logic flow
+
+`flow/run.py` takes `kelso_ctrl` through the kit's stock OpenROAD flow to a routed layout and
+times the extracted layout at the kit's slow and fast Liberty corners with a 5% derate. Its run on
+the tree of commit f16c624 (`signoff sim` of the flow bench, 199 s of wall time, 301 s of CPU)
+routed 1,424 cells, 203 of them flip-flops, with no violation, and left 2.127 ns of setup slack at
+slow and 0.099 ns of hold slack at fast. The constraints and settings are in `flow/README.md`.
+
 ### Time
 
-In the run of commit 16e55f1 the benches took, in CPU time of their ngspice runs: loop 3,571,
-3,288 and 4,072 s at typ, slow and fast, oscillator 1,802, 1,720 and 1,976 s, and model 596, 559
-and 634 s with its cold-lock testbench. The whole `signoff run` took 51 minutes of wall time and
-309 CPU-minutes on 8 cores, while a helper's pump and spur runs and a whole transistor loop ran
-beside it. The spur bench takes about 480 s a corner and the pump bench about 220 s a sample
-(at typ, on the tree of commit 0e92dac), so the loop bench, the spur bench and the ten pump
-samples together are well over the 45 minutes and 200 CPU-minutes planned for `.ci/run`. That is
-listed in `signoff/pending`, bench by bench.
+In the `.ci/run` of commit 4ba84d2 the benches took, in CPU time of their ngspice runs and
+the model: loop 2,250, 2,032 and 2,614 s at typ, slow and fast, oscillator 1,116, 1,058 and
+1,216 s, model 352, 337 and 372 s, spur 371, 349 and 354 s, and the pump 143 to 160 s in each of
+its ten samples. The whole `.ci/run` took 50 minutes of wall time and 236 CPU-minutes on 8 cores,
+while helpers' runs of the flow, the noise bench and model fits went on beside it, against the 45
+minutes and 200 CPU-minutes planned. The oscillator bench, which runs at a lower priority, ended
+last, after 46 minutes. Each bench over its own budget is listed in `signoff/pending`.
 
 ![Lock transient at typ](doc/lock_typ.png)
 
@@ -153,7 +163,7 @@ tuning port's own roll-off.
 | `make corners` | the whole transistor loop at slow and fast | over two hours |
 | `make oscillator CORNER=typ` | the bank sweep at one corner | about 25 CPU-minutes |
 | `make model` | the model mode at every corner, the typ fit into `tests/cases/fit_typ.json`, and the comparison with the recorded whole loop | about 70 CPU-minutes |
-| `make logic` | the cocotb testbench and the reset test | about 2 minutes |
+| `make logic` | the cocotb testbench, the reset test, and the OpenROAD flow of `kelso_ctrl` (`flow/run.py`) | about 5 minutes |
 | `make layout` | draws the bank into `build/layout/bank.gds`, signs it off with `signoff/bank.toml` (DRC, LVS, capacitance extraction, the bank bench at every corner and the layout fault), and redraws `doc/layout_bank.png` with `layout/plot.py` under `$PYTHON_EXE`; `signoff/kelso.toml` takes the bank from that GDS, so every loop run simulates its extraction | about 1 minute |
 | `make pump-seeds` | the pump bench on 50 fixed mismatch seeds at typ and slow, with the mean, sigma and \|mean\| + 3σ of the static phase error of each channel, into `build/pump_seeds/` (`SEED_CORES` samples at once, 4 by default) | about 6 CPU-hours |
 
@@ -183,6 +193,7 @@ standard cells) from its run folder. `signoff sim` writes such a header for each
 | `benches/behavioural/` | the fitted oscillator of the settling run, and the first cut's stand-ins |
 | `model/` | the edge-by-edge loop model, its linear loop gain, and the comparison with a recorded loop |
 | `logic/` | `kelso_ctrl`, its cocotb testbench closed around the model, and the reset test |
+| `flow/` | the OpenROAD flow script of `kelso_ctrl`, its configuration, constraints and report parser |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, fits in `tests/cases/`, and planted faults in `tests/faults/` |
 | `layout/` | the bank's layout script and the script that draws its picture |
