@@ -69,8 +69,20 @@ layout: venv $(GDS)
 pump-seeds: venv $(GDS)
 	$(PYTHON) benches/pump_seeds.py --corners typ,slow --samples 50 --cores $(SEED_CORES)
 
-datasheet sweeps:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+build/signoff/kelso/report.json:
+	@echo "make datasheet: no sign-off run in build/signoff/kelso (make test writes one)" >&2; exit 1
+
+# The power split takes the extracted bank and the 2.40 GHz lock point of the run it follows.
+build/power_split/power.json: $(VENV)/ready benches/power_split.sp benches/power_split.py build/signoff/kelso/report.json
+	$(PYTHON) benches/power_split.py --run build/signoff/kelso
+
+datasheet: venv build/power_split/power.json
+	$(PYTHON) doc/plots.py build/signoff/kelso
+	$(PYTHON) doc/datasheet.py build/signoff/kelso
+
+# Long sweeps, outside CI: each writes its record in doc/sweeps/, failures too, and doc/sweeps.md is written from them
+sweeps: venv $(GDS)
+	$(PYTHON) benches/sweeps.py all --seed-cores $(SEED_CORES)
 
 clean:
 	rm -rf build

@@ -131,8 +131,11 @@ def read_results(xml_path, names, misses=None):
     return sum(outcome[name] for name in names if name not in misses)
 
 
-def run_cases(names, fit, label):
-    """Run the named cocotb cases on Icarus; returns (failures, figures)."""
+def run_cases(names, fit, label, seed=None):
+    """Run the named cocotb cases on Icarus; returns (failures, figures).
+
+    A seed spreads the bank and the start phase of the cold-lock cases.
+    """
     need("iverilog")
     need("vvp")
     try:
@@ -142,7 +145,7 @@ def run_cases(names, fit, label):
 
     # Give each fit its own folder, since the model bench runs its corners at once
     digest = hashlib.sha1(str(Path(fit).resolve()).encode()).hexdigest()[:10]
-    folder = BUILD / label / digest
+    folder = BUILD / label / (digest if seed is None else f"{digest}_seed{seed}")
     folder.mkdir(parents=True, exist_ok=True)
     results = folder / "figures.json"
     if results.exists():
@@ -154,11 +157,12 @@ def run_cases(names, fit, label):
         with stdout_to_stderr():
             runner.build(sources=[DESIGN], hdl_toplevel="kelso_ctrl", build_dir=folder,
                          timescale=("1ns", "1ps"), always=True)
-            progress(f"running {len(names)} cases on {fit}")
+            progress(f"running {len(names)} cases on {fit}" + ("" if seed is None else f" with seed {seed}"))
             pattern = r"^kelso_cases\.(" + "|".join(names) + ")$"
             xml_path = runner.test(test_module="kelso_cases", hdl_toplevel="kelso_ctrl", test_filter=pattern,
                                    build_dir=folder, test_dir=folder,
-                                   extra_env={"KELSO_FIT": str(Path(fit).resolve()), "KELSO_RESULTS": str(results)})
+                                   extra_env={"KELSO_FIT": str(Path(fit).resolve()), "KELSO_RESULTS": str(results),
+                                              "KELSO_SEED": "" if seed is None else str(seed)})
     except SystemExit as error:
         raise BenchError(f"the simulation ended with code {error.code}") from error
     except subprocess.CalledProcessError as error:
@@ -200,7 +204,10 @@ def main(argv=None):
     parser.add_argument("mode", choices=["all", "cold-lock"])
     parser.add_argument("--fit", help="fit JSON to close the loop around (default: the committed typ fit)")
     parser.add_argument("--case", action="append", help="run only this case (all mode, while working)")
+    parser.add_argument("--seed", type=int, help="spread the bank and the start phase by this seed (cold-lock mode)")
     args = parser.parse_args(argv)
+    if args.seed is not None and (args.mode != "cold-lock" or args.seed < 0):
+        parser.error("--seed takes a number from 0 up, in cold-lock mode only")
     started = time.time()
     try:
         BUILD.mkdir(parents=True, exist_ok=True)
@@ -217,7 +224,7 @@ def main(argv=None):
             figure("failures", failures)
             figure("reset_unknown", unknown_bits)
         else:
-            failures, figures = run_cases(COLD_LOCK_CASES, fit, "cold_lock")
+            failures, figures = run_cases(COLD_LOCK_CASES, fit, "cold_lock", args.seed)
             if failures:
                 progress(f"{failures} cold-lock cases failed; see the log above")
             times = [figures.get(f"{name}_us") for name in COLD_LOCK_CASES]

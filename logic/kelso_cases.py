@@ -1,5 +1,7 @@
 """Cases of kelso_ctrl closed around the loop model."""
 
+import os
+
 import numpy as np
 
 import cocotb
@@ -22,6 +24,27 @@ FAIL = 9
 
 def log(dut, message):
     dut._log.info(message)
+
+
+def spread(base, seed):
+    """A fit with its bank steps spread by 15% and shifted, and a start phase, drawn from seed."""
+    vhold = np.array([base.frequency_hz(code, base.vhold) for code in range(32)])
+    steps = -np.diff(vhold)
+    rng = np.random.default_rng(seed)
+    drawn = steps * (1 + 0.15 * rng.standard_normal(steps.size)).clip(0.5, 1.5)
+    shifted = vhold[0] + rng.uniform(-0.5, 0.5) * steps.mean() - np.concatenate(([0.0], np.cumsum(drawn)))
+    return Adjusted(base.base, shifted / vhold), rng.uniform()
+
+
+def cold_lock_plant(dut):
+    """The plant of a cold-lock case, spread by KELSO_SEED when the bench sets one."""
+    params = load_parameters()
+    seed = os.environ.get("KELSO_SEED")
+    if not seed:
+        return Plant(dut, params)
+    params, fraction = spread(params, int(seed))
+    log(dut, f"seed {seed}: bank spread and start at {fraction:.3f} of an FB period")
+    return Plant(dut, params, start_fraction=fraction)
 
 
 async def cycles(count):
@@ -163,7 +186,7 @@ async def registers(dut):
 async def cold_lock_channel0(dut):
     """Reset to lock on 2.40 GHz with both searches."""
     released = await start(dut)
-    plant = Plant(dut, load_parameters())
+    plant = cold_lock_plant(dut)
     plant.start()
     microseconds = await cold_lock(dut, plant, 0, released)
     record("cold_lock_channel0_us", microseconds)
@@ -174,7 +197,7 @@ async def cold_lock_channel0(dut):
 async def cold_lock_channel1(dut):
     """Reset to lock on 2.48 GHz with both searches."""
     released = await start(dut)
-    plant = Plant(dut, load_parameters())
+    plant = cold_lock_plant(dut)
     plant.start()
     microseconds = await cold_lock(dut, plant, 1, released)
     record("cold_lock_channel1_us", microseconds)
@@ -405,17 +428,11 @@ async def drift_to_rail(dut):
 async def search_spread(dut):
     """Fixed-seed searches over start phases and bank spreads: none more than one code off."""
     base = load_parameters()
-    vhold = np.array([base.frequency_hz(code, base.vhold) for code in range(32)])
-    steps = -np.diff(vhold)
     misses = []
     farther = []
     searches = 0
     for seed in range(6):
-        rng = np.random.default_rng(seed)
-        spread = steps * (1 + 0.15 * rng.standard_normal(steps.size)).clip(0.5, 1.5)
-        shifted = vhold[0] + rng.uniform(-0.5, 0.5) * steps.mean() - np.concatenate(([0.0], np.cumsum(spread)))
-        params = Adjusted(base.base, shifted / vhold)
-        fraction = rng.uniform()
+        params, fraction = spread(base, seed)
         await start(dut, clock=seed == 0)
         plant = Plant(dut, params, start_fraction=fraction)
         plant.start()

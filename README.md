@@ -110,12 +110,18 @@ while helpers' runs of the flow, the noise bench and model fits went on beside i
 minutes and 200 CPU-minutes planned. The oscillator bench, which runs at a lower priority, ended
 last, after 46 minutes. Each bench over its own budget is listed in `signoff/pending`.
 
-![Lock transient at typ](doc/lock_typ.png)
+### Plots and datasheet
 
-![Tuning curves at typ](doc/tuning_typ.png)
+`make datasheet` writes [the datasheet](doc/datasheet.md) and these plots from the last sign-off
+run in `build/signoff/kelso`, with the power split by block from one extra run of
+`benches/power_split.sp`. The plots below come from the `.ci/run` of commit 4ba84d2, and each
+one names its source in its caption.
 
-Both plots come from the first closed loop (commit 23bc479) and are written by `doc/plots.py`; they
-were not redrawn for the repaired circuits.
+![Tuning curves at typ, slow and fast](doc/tuning_corners.png)
+
+![Settling run at typ](doc/lock_settle_typ.png)
+
+![Ten transistor cycles at typ](doc/lock_cycles_typ.png)
 
 ## How the loop is judged
 
@@ -166,8 +172,9 @@ tuning port's own roll-off.
 | `make logic` | the cocotb testbench, the reset test, and the OpenROAD flow of `kelso_ctrl` (`flow/run.py`) | about 5 minutes |
 | `make layout` | draws the bank into `build/layout/bank.gds`, signs it off with `signoff/bank.toml` (DRC, LVS, capacitance extraction, the bank bench at every corner and the layout fault), and redraws `doc/layout_bank.png` with `layout/plot.py` under `$PYTHON_EXE`; `signoff/kelso.toml` takes the bank from that GDS, so every loop run simulates its extraction | about 1 minute |
 | `make pump-seeds` | the pump bench on 50 fixed mismatch seeds at typ and slow, with the mean, sigma and \|mean\| + 3σ of the static phase error of each channel, into `build/pump_seeds/` (`SEED_CORES` samples at once, 4 by default) | about 6 CPU-hours |
+| `make datasheet` | the power split at typ, the plots and `doc/datasheet.md` from the last `signoff run` in `build/signoff/kelso` | about 3 minutes |
+| `make sweeps` | the long sweeps of `benches/sweeps.py` (the whole transistor loop at every corner, the 50 pump seeds, cold lock over 20 seeds at every corner, and the temperature ramp in the model), each recorded in `doc/sweeps/` and summed up in [the sweep summary](doc/sweeps.md), failures too | over ten CPU-hours |
 
-`make datasheet` and `make sweeps` are not built yet and stop with a message.
 
 ## Set-up
 
