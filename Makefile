@@ -4,6 +4,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CORNERS := typ slow fast
 CORNER ?= typ
+CHANNEL ?= 2.40
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PDK_ROOT ?= /opt/pdk
@@ -36,7 +37,7 @@ check-corner:
 	  *) echo "unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
 
 loop: venv check-corner $(GDS)
-	signoff sim benches/whole_loop.toml whole --corner $(CORNER)
+	KELSO_CHANNEL=$(CHANNEL) signoff sim benches/whole_loop.toml whole --corner $(CORNER)
 
 oscillator: venv check-corner $(GDS)
 	signoff sim signoff/kelso.toml oscillator --corner $(CORNER)

@@ -222,26 +222,25 @@ def read_pump_summary(path):
 def sweep_whole(args, record):
     record["source"] = "the transistors, schematic blocks with the extracted bank, in benches/kelso/whole.py"
     for corner in CORNERS:
-        shutil.rmtree(WHOLE_FOLDER / corner, ignore_errors=True)
-        facts = run_command(["make", "loop", f"CORNER={corner}"], BUILD / "whole" / f"{corner}.log",
-                            {"KELSO_WORKERS": str(args.workers)})
-        record["runs"].append(facts)
-        row = {"corner": corner, "channel_ghz": "2.40"}
-        try:
-            row.update(whole_result(corner, facts))
-        except SweepError as error:
-            row["failure"] = str(error)
-        record["results"].append(row)
-        record["results"].append({"corner": corner, "channel_ghz": "2.48",
-                                  "not_run": "benches/kelso/whole.py runs the 2.40 GHz channel (N = 30) only"})
+        for channel in ("2.40", "2.48"):
+            shutil.rmtree(WHOLE_FOLDER / corner, ignore_errors=True)
+            facts = run_command(["make", "loop", f"CORNER={corner}", f"CHANNEL={channel}"],
+                                BUILD / "whole" / f"{corner}_{channel}.log", {"KELSO_WORKERS": str(args.workers)})
+            record["runs"].append(facts)
+            row = {"corner": corner, "channel_ghz": channel}
+            try:
+                row.update(whole_result(corner, facts, channel))
+            except SweepError as error:
+                row["failure"] = str(error)
+            record["results"].append(row)
     failed = [row for row in record["results"] if "failure" in row or row.get("lock_ppm", 0) > LOCK_LIMIT_PPM]
     record["status"] = "failed" if failed else "passed"
-    record["summary"] = (f"{len(failed)} of {len(CORNERS)} corners failed or missed the specification's "
+    record["summary"] = (f"{len(failed)} of {2 * len(CORNERS)} runs failed or missed the specification's "
                          f"{LOCK_LIMIT_PPM:g} ppm" if failed else
-                         f"every corner held lock within the specification's {LOCK_LIMIT_PPM:g} ppm")
+                         f"every corner and channel held lock within the specification's {LOCK_LIMIT_PPM:g} ppm")
 
 
-def whole_result(corner, facts):
+def whole_result(corner, facts, channel="2.40"):
     """Keep a corner's log and phase record, and read its figures."""
     source = WHOLE_FOLDER / corner
     log = source / "command.log"
@@ -256,11 +255,11 @@ def whole_result(corner, facts):
     phase = source / "phase_record.csv"
     if not phase.is_file():
         raise SweepError(f"no {relative(phase)}")
-    kept = RECORDS / f"whole_{corner}_phase.csv"
+    kept = RECORDS / f"whole_{corner}_{channel}_phase.csv"
     RECORDS.mkdir(parents=True, exist_ok=True)
     (BUILD / "whole").mkdir(parents=True, exist_ok=True)
     shutil.copyfile(phase, kept)
-    shutil.copyfile(log, BUILD / "whole" / f"{corner}_command.log")
+    shutil.copyfile(log, BUILD / "whole" / f"{corner}_{channel}_command.log")
     result["phase_record"] = relative(kept)
     return result
 
@@ -516,8 +515,8 @@ TITLES = {
     "temperature": "Temperature ramp after calibration",
 }
 MAKES = {
-    "whole": "the whole transistor loop (`make loop`) at typ, slow and fast, 60 to 100 minutes a corner. The "
-             "whole bench runs the 2.40 GHz channel only, so the 2.48 GHz channel is marked as not run",
+    "whole": "the whole transistor loop (`make loop CORNER=... CHANNEL=...`) at typ, slow and fast on both "
+             "channels, 60 to 100 minutes a run",
     "pump-seeds": "the pump bench over 50 fixed mismatch seeds at typ and slow (`make pump-seeds`)",
     "cold-lock": "the cold-lock cases of the logic bench over 20 fixed seeds of bank spread and start phase, "
                  "around the model fitted at each corner",

@@ -260,8 +260,8 @@ def test_whole_result_reads_the_figures_and_keeps_the_phase_record(tmp_path, mon
     whole_folders(tmp_path, monkeypatch, WHOLE_LOG)
     result = sweeps.whole_result("typ", {"exit": 0, "log": "make.log"})
     assert result["lock_ppm"] == 0.08 and result["settling_ns"] == 530.5 and result["preset_code"] == 18
-    assert result["phase_record"] == "doc/sweeps/whole_typ_phase.csv"
-    assert (tmp_path / "doc" / "sweeps" / "whole_typ_phase.csv").read_text().startswith("# whole")
+    assert result["phase_record"] == "doc/sweeps/whole_typ_2.40_phase.csv"
+    assert (tmp_path / "doc" / "sweeps" / "whole_typ_2.40_phase.csv").read_text().startswith("# whole")
 
 
 @pytest.mark.parametrize("log_text, exit_code", [(WHOLE_LOG.replace("lock_ppm = 0.08\n", ""), 0),

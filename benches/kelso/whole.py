@@ -1,5 +1,6 @@
 """Whole transistor loop: the loop deck from a preset code and VCTRL until settled."""
 
+import os
 import re
 import time as clock
 from pathlib import Path
@@ -85,7 +86,10 @@ def write_record(path, times, errors, header):
 
 def run_mode(env, given=None):
     started = clock.monotonic()
-    target, divide = CHANNELS["2.40"]
+    channel = os.environ.get("KELSO_CHANNEL", "2.40")
+    if channel not in CHANNELS:
+        raise SimulationError(f"KELSO_CHANNEL {channel!r} is none of the channels {', '.join(CHANNELS)}")
+    target, divide = CHANNELS[channel]
     ratio = divide - RATIO_OFFSET
     oscillator = Oscillator(env)
     if given:

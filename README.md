@@ -165,7 +165,7 @@ tuning port's own roll-off.
 | Target | What it runs | Time |
 |---|---|---|
 | `make test` | unit tests, then `signoff run` on each configuration in `signoff/` (what `.ci/run` calls) | see Results |
-| `make loop CORNER=typ` | the whole transistor loop at one corner until settled, outside CI | over an hour a corner |
+| `make loop CORNER=typ` | the whole transistor loop at one corner until settled, outside CI, on the 2.40 GHz channel (`CHANNEL=2.48` for the other) | over an hour a corner |
 | `make corners` | the whole transistor loop at slow and fast | over two hours |
 | `make oscillator CORNER=typ` | the bank sweep at one corner | about 25 CPU-minutes |
 | `make model` | the model mode at every corner, the typ fit into `tests/cases/fit_typ.json`, and the comparison with the recorded whole loop | about 70 CPU-minutes |
