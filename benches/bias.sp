@@ -38,7 +38,7 @@ vprecharge_control precharge_on 0 pwl(0 1 {thold-100n} 1 {thold-99n} 0)
 sprecharge vc1 precharge precharge_on 0 precharge_switch
 .model precharge_switch sw vt=0.5 vh=0.1 ron=100 roff=1e12
 
-.option method=trap
+.option method=trap klu
 .control
 tran 100p 2u
 

@@ -5,7 +5,7 @@
 .param freq_ghz=2.44 amp=0.5 source_ohm=50 sweep=1 ramp_ns=1
 
 .param period={1e-9/freq_ghz}
-.option method=trap
+.option method=trap klu
 .csparam per={period} half={vdd/2} amp={amp} sweep={sweep} rsource={source_ohm}
 
 * supplies, one per buffer, ramped from zero

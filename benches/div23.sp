@@ -5,7 +5,7 @@
 .param freq_ghz=3.2 edge_ps=50 cycles=40
 
 .param period={1e-9/freq_ghz} edge={edge_ps*1e-12}
-.option method=trap
+.option method=trap klu
 .csparam per={period} cycles={cycles} half={vdd/2}
 
 * supplies

@@ -7,7 +7,7 @@
 .param period={1e-9/freq_ghz}
 .param bit3={floor(ratio/8)} bit2={floor(ratio/4)-2*floor(ratio/8)}
 .param bit1={floor(ratio/2)-2*floor(ratio/4)} bit0={ratio-2*floor(ratio/2)}
-.option method=trap
+.option method=trap klu
 .csparam per={period} half={vdd/2} ratio={ratio} periods={periods}
 
 * supplies, ramped from zero

@@ -18,6 +18,7 @@ MODES = {
     "loop": "loop",
     "pump": "pump_mode",
     "spur": "spur_mode",
+    "noise": "noise_mode",
 }
 
 

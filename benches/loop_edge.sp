@@ -16,7 +16,7 @@ xwfb fb 0 cparasitic c=6f
 vref ref 0 0
 xpfd ref fb up upb dn dnb phase_ok vdd 0 pfd
 
-.option method=trap
+.option method=trap klu
 .tran 2p 2.5n 0 2p
 
 .control

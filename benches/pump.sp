@@ -28,7 +28,7 @@ xpump up upb dn dnb enable hold vhold ibias_pump out vc1 vdd_pump 0 pump
 vout out 0 {vout}
 xfilter_res vc1 out 0 rppd w=2u l=9.04u
 
-.option method=trap
+.option method=trap klu
 .control
 * Steps up to 200 ps between the pulses; the currents move by under 0.1% against 20 ps steps.
 tran 20p 230n 0 200p

@@ -54,7 +54,7 @@ ccharge charge 0 1p
 * Steps are left to the truncation error with trtol=1, up to 200 ps. With the default trtol of 7
 * VCTRL ran 6 mV away in five cycles at 0 ps, and a fixed 10 ps step costs 2.7 times as much for
 * a net charge within 0.3 fC a cycle of this one.
-.option method=trap
+.option method=trap klu
 .control
 let cycle = 12.5e-9
 let offsets = vector(2)

@@ -43,7 +43,7 @@ xvaractor_channel vctrl 0 cap_cmim w=19.8u l=19.8u
 * no start-up pulse moves C1.
 .ic v(vctrl)={vlock} v(vc1)={vlock} v(out)={vlock} v(xpfd.up_q)=0 v(xpfd.down_q)=0
 
-.option method=trap
+.option method=trap klu
 .control
 * The loop's small-signal pump gain: the net charge of a reference cycle into the filter with
 * FB error_ps early, on time and error_ps late, at the lock voltage, divided by the difference of

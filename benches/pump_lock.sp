@@ -43,7 +43,7 @@ xvaractor_channel vctrl 0 cap_cmim w=19.8u l=19.8u
 * no start-up pulse moves C1.
 .ic v(vctrl)={vlock} v(vc1)={vlock} v(out)={vlock} v(xpfd.up_q)=0 v(xpfd.down_q)=0
 
-.option method=trap
+.option method=trap klu
 .control
 let step = step_ps*1e-12
 let offsets = vector(3)

@@ -71,7 +71,7 @@ xwirevctrl vctrl 0 cparasitic c=5f
 .ic v(outp)=0.56 v(outn)=0.54
 
 * Loosen reltol to 3e-3, which moves the frequency by under 0.5 MHz and saves a third of the run.
-.option method=trap reltol=3e-3
+.option method=trap klu reltol=3e-3
 .control
 tran 8p $&tstop 0 8p
 

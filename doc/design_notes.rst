@@ -624,6 +624,25 @@ Bank bits switched with the core running
    process specification (section 2.1) allows for its thin-oxide NMOS. FB still slips 1 to 2 tank
    cycles across the 15 to 16 step.
 
+   With the extracted bank (fixed capacitor of 28.25 µm, the bank of the ``.ci/run`` of commit
+   4ba84d2) the switching deck ran at all three corners and at slow_cold on the tree of commit
+   102b14e (``benches/deck.py bank_switch.sp --cells`` with that bank). Every step stayed clean
+   and FB missed no edge.
+
+   ==================== ========== ========== ========== ==========
+   figure               typ        slow       fast       slow_cold
+   ==================== ========== ========== ========== ==========
+   least amplitude      0.531 V    0.347 V    0.660 V    0.364 V
+   recovery             2.1 ns     2.9 ns     1.4 ns     2.9 ns
+   switch drain-gate    1.00 V     0.83 V     1.05 V     0.90 V
+   switch gate-source   1.34 V     1.28 V     1.39 V     1.30 V
+   CPU time             654 s      875 s      763 s      911 s
+   ==================== ========== ========== ========== ==========
+
+   The largest gate-source voltage exceeds the supply by up to 0.13 V, and its cause was not
+   examined. It stays below the 1.65 V rating. Code 0 at fast, where the off switches see the largest
+   swing by calculation, was not run.
+
 VVAR without headroom
    VVAR sat at 1.13 V at typ, and at 1.117 V on a 1.14 V supply at slow_cold, where the replica's
    source ran in triode and the comparator boost regulated VVAR in a second loop. The boost stayed
@@ -723,6 +742,47 @@ VCTRL ripple under mismatch
    by 0.06 ps, so it is the sample's steady state and not a start-up transient. Its cause is not
    found yet. The spur row is judged at each corner's own point, not under mismatch.
 
+
+Jitter estimate
+---------------
+
+ngspice has no periodic noise analysis, so the noise bench (``noise`` mode, slow corner only)
+estimates the jitter. Its figures are estimates from the schematic with the extracted bank, from
+``signoff sim`` of the noise bench at slow on the tree of commit 15c60d7 with the bench's own
+files added, which took 651 and 697 s of CPU in two runs with identical figures.
+
+Jitter estimate at slow
+   One transient of the oscillator at 200 trap steps a cycle carries 30 charge kicks of 20 fC
+   (12 positive and 12 negative at the same phases, and 6 common-mode). A fit of every zero
+   crossing gives the phase step that each kick leaves after its 2.1 ns amplitude tail. The
+   positive and negative kicks agree within 2.3% rms, and kicks of 10 and 40 fC give impulse
+   sensitivities within 1.1% and 0.7% rms of the 20 fC one, so the kicks are linear. ``.noise``
+   at 12 points of the cycle gives each device's noise current into the held tank. The two
+   combine in the linear time-variant view of phase noise (Design of Complementary Class-C
+   Oscillator with Tail Current Source Feedback and Noise Suppression for Wireless Applications,
+   section 2.2). The loop model's open-loop gain then shapes the oscillator, the pump,
+   the zero resistor, the divider and detector, and a -150 dBc/Hz reference floor. At slow this
+   gives 0.536 ps rms from 10 kHz to 40 MHz, and -107.9 dBc/Hz at 1 MHz for the free-running
+   oscillator, whose flicker corner lies at 196 kHz.
+
+Leeson check of the oscillator part
+   The tank without its core (``benches/noise_tank.sp``) has 3.85 mS of loss at 2.403 GHz and a
+   Q of 8.43. With the kicked run's 0.522 V differential amplitude, that is 0.523 mW in the loss.
+   Leeson's formula with F = 1 gives -123.9 dBc/Hz at 1 MHz, and the kicks with ``.noise`` give
+   -124.0 dBc/Hz for the same loss, 0.1 dB apart. The core alone would read -117.6 dBc/Hz (core
+   PMOS -122.9, coil -124.6). The rest of the -107.9 dBc/Hz comes through VVAR: the replica's
+   well on VHOLD couples the noise of the bias block's hold buffer and beta multiplier into the
+   varactor gates, which tune the tank at 107 MHz/V. The loop suppresses it inside 3.6 MHz, so
+   it is 7.8% of the jitter.
+
+Largest shares
+   The divider and detector give 39% of the jitter's power, the pump 26% and the reference floor
+   22%. The divider and detector are the crudest part of the estimate: 29 gate stages, each taken
+   as a kit inverter with 138 fs of noise from its devices at mid-rail
+   (``benches/noise_edge.sp``), not a simulation of their edges. The pump's noise is taken from a
+   static both-on ``.noise`` and weighted by the 0.56 ns overlap out of each 12.5 ns. The estimate
+   leaves out common-mode injection into the tank, which acts at 29% of a differential kick, and
+   the degeneration capacitors' memory over the cycle, since each point of the cycle is frozen.
 
 Crossings
 ---------

@@ -225,7 +225,9 @@ findings (RV-7 and RV-9) were confirmed by one run each before any fix.
      - KLU breaks ``.noise``, and the configuration sets KLU for every run.
      - serious
      - The noise decks run with the sparse solver.
-     - Pending with the noise bench. The configuration still sets KLU.
+     - The configuration no longer sets KLU. Every transient deck sets it on its own option line,
+       and the noise bench's decks select the sparse solver (``.option sparse``). The noise bench
+       ran at slow with ``.noise`` at 12 points of the cycle (design notes, Jitter estimate at slow).
    * - RV-7
      - A bank bit switched with the core running took the amplitude from 0.65 V to 0.09 V at slow.
      - serious

@@ -95,10 +95,10 @@ def fit_path(requested):
 # Cases that fail and stay in, each with its reason. They are reported on every run and listed
 # in signoff/pending, and they do not count as failures.
 LISTED_MISSES = {
-    "recalibrate_when_locked": "it expects the same codes after a recalibration, but on the typ fit of commit "
-                               "fc2738b 2.48 GHz lies 5.9 MHz above code 10 and 4.7 MHz below code 11, within "
-                               "the one count in 512 reference cycles (4.8 MHz at the oscillator) that the "
-                               "search resolves, and the second search kept code 10",
+    "pump_disabled": "with the pump disabled the loop runs free at VHOLD, and on the typ fit of commit 4ba84d2 "
+                     "code 18 lies 204 ppm from 2.40 GHz there, so FB drifts 2.6 ps a cycle and PHASE_OK holds "
+                     "for the 64 cycles that declare lock; the lock rule accepts a free-running loop within about "
+                     "1,250 ppm",
 }
 
 

@@ -53,9 +53,13 @@ f16c624 (see Control logic flow below).
 | `static_phase` | at most 50 ps | pump bench, ten mismatch samples at typ | 0.03 to 11.1 ps | | |
 | `logic_bench`, `logic_reset` | 0, 0 | cocotb and Icarus | 0, 0 | | |
 | `flow_routing`, `flow_setup`, `flow_hold`, `flow_derate` | 0, at least 0, at least 0, at least 5% | OpenROAD flow, routed and extracted | 0, 2.127 ns, 0.099 ns, 5% | | |
-| `jitter` | at most 1.5 ps at slow | noise bench (estimate) | | not built | |
+| `jitter` (estimate) | at most 1.5 ps at slow | noise bench, impulse sensitivity and `.noise` | | 0.54 ps | |
 
-The `static_phase` figures span both channels over the ten mismatch samples, and the row judges
+The `jitter` figure is an estimate from the noise bench at slow on the tree of commit 15c60d7
+with its own files added (`signoff sim`), not from the CI run: it comes from the impulse
+sensitivity of one kicked transient, `.noise` at 12 points of the cycle, and the loop model's
+shaping, with 22% of its power from the -150 dBc/Hz reference floor (design notes, Jitter
+estimate). The `static_phase` figures span both channels over the ten mismatch samples, and the row judges
 the largest, 11.1 ps in sample 8. `agree_overshoot` and
 `agree_settling` are missed at slow and stay in `signoff/pending`, with their recorded attempts in
 the design notes. The settling run settled a 0.16 ns step to 2% in 512 to 550 ns at typ and fast
