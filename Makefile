@@ -56,7 +56,7 @@ model: venv $(GDS)
 	$(PYTHON) model/write_fit.py build/signoff/kelso.sim.model/spec/model/typ/fit.json tests/cases/fit_typ.json
 	signoff sim signoff/kelso.toml model --corner slow
 	signoff sim signoff/kelso.toml model --corner fast
-	$(PYTHON) model/compare.py tests/cases/fit_typ.json tests/cases/whole_loop_typ.csv
+	$(PYTHON) model/compare.py tests/cases/fit_typ.json tests/cases/whole_loop_typ.csv --notes doc/design_notes.rst
 
 # The bank's PCells need the kit's KLayout set-up on KLAYOUT_PATH.
 $(GDS): layout/bank.py

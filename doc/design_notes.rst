@@ -188,6 +188,17 @@ Whole loop at typ for the model comparison
    -14, -18, -20, -21. Started from the record's own VCTRL, 4.8 mV below its lock point on the
    model's curve, the model gave 9.5%, so the comparison now starts the model in its own lock.
 
+.. model comparison, written by model/compare.py
+
+Model against the recorded whole loop
+   The model ran the recorded whole transistor loop's phase step (benches/kelso_bench.py whole at
+   typ on commit 3f1a98a) with the fit whose origin reads: Copied by model/write_fit.py from the fit
+   of benches/kelso_bench.py model at typ on commit 4ba84d2, from the schematic with the extracted
+   bank. It overshot by 13.4% against the record's 17.9%, 25.4% apart, and settled to 2% in 537.5 ns
+   against 512.5 ns, 4.9% apart. ``make model`` rewrites this paragraph.
+
+.. end of the model comparison
+
 Cost of the loop bench
    The loop bench is over its 15 CPU-minutes a corner. These are the recorded attempts, each with
    the CPU time that the ``time`` command gave for every ngspice run of one ``signoff sim`` at typ,

@@ -5,6 +5,7 @@ import argparse
 import csv
 import math
 import sys
+import textwrap
 from pathlib import Path
 
 import numpy as np
@@ -18,6 +19,8 @@ from model.parameters import Parameters  # noqa: E402
 
 SETTLING_SHARE = 0.02
 SETTLING_FLOOR_S = 2e-12
+NOTES_BEGIN = ".. model comparison, written by model/compare.py"
+NOTES_END = ".. end of the model comparison"
 
 
 def read_record(path):
@@ -83,6 +86,31 @@ def settling_s(times, errors):
     return measure.settling_time(times, errors, 0.0, band)
 
 
+def notes_block(fit_origin, record_origin, results, errors):
+    """The comparison as a paragraph of the design notes, between its two markers."""
+    (record_overshoot, record_settling), (model_overshoot, model_settling) = results["record"], results["model"]
+    text = (f"The model ran the recorded whole transistor loop's phase step ({record_origin}) with the fit "
+            f"whose origin reads: {fit_origin.rstrip('.')}. It overshot by {model_overshoot:.1f}% against the "
+            f"record's {record_overshoot:.1f}%, {errors['overshoot']:.1f}% apart, and settled to 2% in "
+            f"{model_settling * 1e9:.1f} ns against {record_settling * 1e9:.1f} ns, {errors['settling']:.1f}% "
+            f"apart. ``make model`` rewrites this paragraph.")
+    body = textwrap.fill(text, width=100, initial_indent="   ", subsequent_indent="   ")
+    return "\n".join([NOTES_BEGIN, "", "Model against the recorded whole loop", body, "", NOTES_END]) + "\n"
+
+
+def write_notes(path, block):
+    """Replace the marked comparison in the notes, or add it at their end."""
+    text = Path(path).read_text()
+    begin, end = text.find(NOTES_BEGIN), text.find(NOTES_END)
+    if (begin < 0) != (end < 0) or end < begin:
+        raise ValueError(f"{path} holds only one of the comparison's markers, or them in the wrong order")
+    if begin < 0:
+        text = text.rstrip("\n") + "\n\n" + block
+    else:
+        text = text[:begin] + block + text[end + len(NOTES_END) + 1:]
+    Path(path).write_text(text)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("fit", help="the corner's fit, for example tests/cases/fit_typ.json")
@@ -90,6 +118,7 @@ def main(argv=None):
     parser.add_argument("--divide", type=int, default=30)
     parser.add_argument("--code", type=int, help="bank code (default: nearest the channel at VHOLD)")
     parser.add_argument("--vctrl", type=float, help="the model's VCTRL and C1 at the start (default: its lock point)")
+    parser.add_argument("--notes", help="design notes to write the comparison into, for example doc/design_notes.rst")
     args = parser.parse_args(argv)
 
     try:
@@ -117,10 +146,23 @@ def main(argv=None):
         print(f"{name}_overshoot_pct = {overshoot:.4g}")
         print(f"{name}_settling_ns = {settling * 1e9:.4g}")
     (record_overshoot, record_settling), (model_overshoot, model_settling) = results["record"], results["model"]
+    errors = {}
     if record_overshoot > 0:
-        print(f"overshoot_error_pct = {100 * abs(model_overshoot - record_overshoot) / record_overshoot:.4g}")
+        errors["overshoot"] = 100 * abs(model_overshoot - record_overshoot) / record_overshoot
+        print(f"overshoot_error_pct = {errors['overshoot']:.4g}")
     if record_settling > 0:
-        print(f"settling_error_pct = {100 * abs(model_settling - record_settling) / record_settling:.4g}")
+        errors["settling"] = 100 * abs(model_settling - record_settling) / record_settling
+        print(f"settling_error_pct = {errors['settling']:.4g}")
+    if args.notes:
+        if len(errors) != 2:
+            print("compare: FAILED: the record has no overshoot or settling to compare with", file=sys.stderr)
+            return 1
+        try:
+            write_notes(args.notes, notes_block(params.origin, header.get("run", args.record), results, errors))
+        except (OSError, ValueError) as error:
+            print(f"compare: FAILED: {error}", file=sys.stderr)
+            return 1
+        print(f"compare: wrote the comparison into {args.notes}", file=sys.stderr)
     return 0
 
 
