@@ -266,16 +266,47 @@ def whole_result(corner, facts, channel="2.40"):
 
 # Pump mismatch
 
+def existing_pump_run(checkout):
+    """The facts of a pump mismatch run already made in another checkout, from its own log."""
+    folder = Path(checkout) / "build" / "pump_seeds"
+    log = folder / "run.log"
+    if not log.is_file():
+        raise SweepError(f"no {log}: keep the output of benches/pump_seeds.py there")
+    text = log.read_text()
+    command = re.search(r"^command: (.+)$", text, re.M)
+    hours = [float(value) for value in re.findall(r"^\w+: \d+ s of CPU a sample, ([0-9.]+) CPU-hours$", text, re.M)]
+    if command is None or not hours:
+        raise SweepError(f"{log} names no command or no CPU time")
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=checkout, capture_output=True, text=True)
+    if head.returncode != 0:
+        raise SweepError(f"{checkout} is no git checkout")
+
+    # take the start from the first sample's command file and the end from the summary
+    commands = sorted(folder.glob("*/spec/pump/*/command.log.cmd"), key=lambda path: path.stat().st_mtime)
+    summary = folder / "static_phase_summary.csv"
+    if not commands or not summary.is_file():
+        raise SweepError(f"{folder} holds no sample command files or no summary")
+    start, end = commands[0].stat().st_mtime, summary.stat().st_mtime
+    return {"command": f"{command.group(1)} (in {checkout})", "revision": f"commit {head.stdout.strip()}",
+            "started": clock.strftime("%Y-%m-%d %H:%M:%S UTC", clock.gmtime(start)),
+            "wall_s": round(end - start, 1), "cpu_s": round(3600 * sum(hours), 1), "exit": 0, "log": str(log)}
+
+
 def sweep_pump_seeds(args, record):
     record["source"] = "the transistors, schematic blocks with the extracted bank, in the pump bench under mismatch"
-    PUMP_SUMMARY.unlink(missing_ok=True)
-    facts = run_command(["make", "pump-seeds", f"SEED_CORES={args.seed_cores}"], BUILD / "pump_seeds.log",
-                        {"KELSO_WORKERS": str(args.workers)})
+    if args.existing:
+        facts = existing_pump_run(args.existing)
+        summary = Path(args.existing) / "build" / "pump_seeds" / "static_phase_summary.csv"
+    else:
+        PUMP_SUMMARY.unlink(missing_ok=True)
+        facts = run_command(["make", "pump-seeds", f"SEED_CORES={args.seed_cores}"], BUILD / "pump_seeds.log",
+                            {"KELSO_WORKERS": str(args.workers)})
+        summary = PUMP_SUMMARY
     record["runs"].append(facts)
     if facts["exit"] != 0:
         raise SweepError(f"make pump-seeds exited with {facts['exit']}: "
                          + failure_reason((ROOT / facts["log"]).read_text(), facts["exit"]))
-    table, worst = read_pump_summary(PUMP_SUMMARY)
+    table, worst = read_pump_summary(summary)
     record["results"] = table
     bound = worst["abs_mean_plus_3sigma_ps"]
     record["status"] = "passed" if bound <= STATIC_PHASE_LIMIT_PS else "failed"
@@ -681,6 +712,10 @@ def main(argv=None):
         command.add_argument("--workers", type=int, default=2, help="KELSO_WORKERS for each bench")
         if sweep in ("pump-seeds", "all"):
             command.add_argument("--seed-cores", type=int, default=1, help="pump samples at once")
+        if sweep == "pump-seeds":
+            command.add_argument("--existing", metavar="CHECKOUT",
+                                 help="record the run that benches/pump_seeds.py made in that checkout, "
+                                      "whose output and run.log lie in its build/pump_seeds")
         if sweep in ("cold-lock", "temperature", "all"):
             command.add_argument("--reuse-fits", dest="refit", action="store_false",
                                  help="use the last fits that this script recorded instead of fitting again")

@@ -336,3 +336,32 @@ def test_read_record_refuses_garbled_records(tmp_path, monkeypatch, change):
     sweeps.record_path("whole").write_text(json.dumps(record))
     with pytest.raises(sweeps.SweepError):
         sweeps.read_record("whole")
+
+
+def test_existing_pump_run_reads_its_command_and_cpu(tmp_path):
+    import subprocess
+    folder = tmp_path / "build" / "pump_seeds"
+    (folder / "typ" / "spec" / "pump" / "typ_sample_1").mkdir(parents=True)
+    (folder / "typ" / "spec" / "pump" / "typ_sample_1" / "command.log.cmd").write_text("x\n")
+    (folder / "static_phase_summary.csv").write_text("corner\n")
+    (folder / "run.log").write_text("command: benches/pump_seeds.py --cores 5\n"
+                                    "typ: 157 s of CPU a sample, 2.19 CPU-hours\n"
+                                    "slow: 160 s of CPU a sample, 0.50 CPU-hours\n")
+    subprocess.run(["git", "init", "-q", str(tmp_path)], check=True)
+    subprocess.run(["git", "-C", str(tmp_path), "-c", "user.name=t", "-c", "user.email=t@t", "commit", "-q",
+                    "--allow-empty", "-m", "t"], check=True)
+    facts = sweeps.existing_pump_run(tmp_path)
+    assert facts["cpu_s"] == pytest.approx(3600 * 2.69)
+    assert facts["command"].startswith("benches/pump_seeds.py --cores 5")
+    assert facts["exit"] == 0 and facts["wall_s"] >= 0
+
+
+def test_existing_pump_run_refuses_a_log_without_cpu(tmp_path):
+    folder = tmp_path / "build" / "pump_seeds"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("command: benches/pump_seeds.py\n")
+    with pytest.raises(sweeps.SweepError):
+        sweeps.existing_pump_run(tmp_path)
+    (folder / "run.log").unlink()
+    with pytest.raises(sweeps.SweepError):
+        sweeps.existing_pump_run(tmp_path)
