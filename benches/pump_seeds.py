@@ -38,6 +38,13 @@ def sample_figures(log, channels):
     return found
 
 
+def failure_reason(log):
+    """The bench's own failure line in a sample's log, if it wrote one."""
+    text = log.read_text() if log.is_file() else ""
+    found = re.search(r"FAILED: (.+)$", text, re.M)
+    return found.group(1).strip() if found else ""
+
+
 def statistics(values):
     values = np.asarray(values, dtype=float)
     if values.size < 2:
@@ -53,28 +60,43 @@ def main(argv=None):
     parser.add_argument("--samples", type=int, default=50)
     parser.add_argument("--cores", type=int, default=1, help="samples at once, each on KELSO_WORKERS ngspice runs")
     parser.add_argument("--out", default="build/pump_seeds")
+    parser.add_argument("--reuse", action="store_true",
+                        help="read the samples already in the output folder instead of running them again")
     args = parser.parse_args(argv)
     out = ROOT / args.out
     channels = list(CHANNELS)
     rows = []
     summary = []
+    failed = []
 
     for corner in args.corners.split(","):
         # run every sample through signoff
         folder = out / corner
         command = ["signoff", "sim", args.config, "pump", "--corner", corner, "--samples", str(args.samples),
                    "-j", str(args.cores), "--out", str(folder)]
-        progress(f"{corner}: {args.samples} samples, {args.cores} at once: {' '.join(command)}")
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=os.environ)
-        (out / f"{corner}.log").parent.mkdir(parents=True, exist_ok=True)
-        (out / f"{corner}.log").write_text(result.stdout + result.stderr)
+        if args.reuse:
+            progress(f"{corner}: reading the samples already in {folder}")
+        else:
+            progress(f"{corner}: {args.samples} samples, {args.cores} at once: {' '.join(command)}")
+            result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=os.environ)
+            (out / f"{corner}.log").parent.mkdir(parents=True, exist_ok=True)
+            (out / f"{corner}.log").write_text(result.stdout + result.stderr)
 
-        # read each sample's figures
+        # read each sample's figures; a sample that gave none is kept as a failure
         magnitudes = {name: [] for name in channels}
         signed = {name: [] for name in channels}
         cpu = []
+        misses = 0
         for sample in range(1, args.samples + 1):
-            found = sample_figures(folder / "spec" / "pump" / f"{corner}_sample_{sample}" / "command.log", channels)
+            log = folder / "spec" / "pump" / f"{corner}_sample_{sample}" / "command.log"
+            try:
+                found = sample_figures(log, channels)
+            except SystemExit as error:
+                reason = failure_reason(log) or str(error)
+                failed.append([corner, sample, reason])
+                misses += 1
+                progress(f"{corner} sample {sample} failed: {reason}")
+                continue
             cpu.append(found["pump_cpu_s"][0])
             for index, name in enumerate(channels):
                 magnitudes[name].append(found["static_phase_ps"][index])
@@ -90,7 +112,7 @@ def main(argv=None):
             signed_values = sum(signed.values(), []) if group == "both" else signed[group]
             signed_mean, signed_sigma, _ = statistics(signed_values)
             bound = abs(signed_mean) + 3 * signed_sigma
-            summary.append([corner, group, len(values), signed_mean, signed_sigma, bound, mean, sigma])
+            summary.append([corner, group, len(values), misses, signed_mean, signed_sigma, bound, mean, sigma])
             print(f"{corner} {group}: signed mean {signed_mean:+.2f} ps, sigma {signed_sigma:.2f} ps, "
                   f"|mean| + 3 sigma {bound:.2f} ps (limit {BOUND_LIMIT_PS:g} ps); magnitude mean {mean:.2f} ps, "
                   f"sigma {sigma:.2f} ps ({len(values)} values)", flush=True)
@@ -104,10 +126,17 @@ def main(argv=None):
         writer.writerows(rows)
     with open(out / "static_phase_summary.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["corner", "channel_ghz", "values", "signed_mean_ps", "signed_sigma_ps",
+        writer.writerow(["corner", "channel_ghz", "values", "failed_samples", "signed_mean_ps", "signed_sigma_ps",
                          "abs_mean_plus_3sigma_ps", "magnitude_mean_ps", "magnitude_sigma_ps"])
         writer.writerows([[f"{v:.4g}" if isinstance(v, float) else v for v in row] for row in summary])
-    progress(f"wrote {out / 'static_phase.csv'} and {out / 'static_phase_summary.csv'}")
+    with open(out / "failed_samples.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "sample", "reason"])
+        writer.writerows(failed)
+    progress(f"wrote {out / 'static_phase.csv'}, {out / 'static_phase_summary.csv'} and {out / 'failed_samples.csv'}")
+    if failed:
+        progress(f"{len(failed)} samples gave no figure, so the run fails")
+        return 1
     return 0
 
 

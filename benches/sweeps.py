@@ -37,8 +37,8 @@ WHOLE_FOLDER = ROOT / "build" / "signoff" / "whole_loop.sim.whole" / "spec" / "w
 WHOLE_FIGURES = ("preset_code", "start_vctrl_v", "applied_step_ns", "settling_ns", "final_phase_ps", "lock_ppm",
                  "power_mw", "loop_cpu_s")
 PUMP_SUMMARY = ROOT / "build" / "pump_seeds" / "static_phase_summary.csv"
-PUMP_COLUMNS = ["corner", "channel_ghz", "values", "signed_mean_ps", "signed_sigma_ps", "abs_mean_plus_3sigma_ps",
-                "magnitude_mean_ps", "magnitude_sigma_ps"]
+PUMP_COLUMNS = ["corner", "channel_ghz", "values", "failed_samples", "signed_mean_ps", "signed_sigma_ps",
+                "abs_mean_plus_3sigma_ps", "magnitude_mean_ps", "magnitude_sigma_ps"]
 
 # the specification's limits that the sweeps are read against
 LOCK_LIMIT_PPM = 10.0
@@ -204,11 +204,12 @@ def read_pump_summary(path):
         entry = {"corner": row[0], "channel_ghz": row[1]}
         try:
             entry["values"] = int(row[2])
-            for name, value in zip(PUMP_COLUMNS[3:], row[3:]):
+            entry["failed_samples"] = int(row[3])
+            for name, value in zip(PUMP_COLUMNS[4:], row[4:]):
                 entry[name] = float(value)
         except ValueError as error:
             raise SweepError(f"{path.name} line {line}: {error}") from error
-        if not all(math.isfinite(entry[name]) for name in PUMP_COLUMNS[3:]):
+        if not all(math.isfinite(entry[name]) for name in PUMP_COLUMNS[4:]):
             raise SweepError(f"{path.name} line {line} holds a non-finite figure")
         table.append(entry)
     if not table:
@@ -274,7 +275,9 @@ def existing_pump_run(checkout):
         raise SweepError(f"no {log}: keep the output of benches/pump_seeds.py there")
     text = log.read_text()
     command = re.search(r"^command: (.+)$", text, re.M)
-    hours = [float(value) for value in re.findall(r"^\w+: \d+ s of CPU a sample, ([0-9.]+) CPU-hours$", text, re.M)]
+    # a corner read twice counts once
+    hours = dict(re.findall(r"^(\w+): \d+ s of CPU a sample, ([0-9.]+) CPU-hours$", text, re.M))
+    hours = [float(value) for value in hours.values()]
     if command is None or not hours:
         raise SweepError(f"{log} names no command or no CPU time")
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=checkout, capture_output=True, text=True)
@@ -287,9 +290,11 @@ def existing_pump_run(checkout):
     if not commands or not summary.is_file():
         raise SweepError(f"{folder} holds no sample command files or no summary")
     start, end = commands[0].stat().st_mtime, summary.stat().st_mtime
+    exit_line = re.search(r"^exit: (\d+)$", text, re.M)
     return {"command": f"{command.group(1)} (in {checkout})", "revision": f"commit {head.stdout.strip()}",
             "started": clock.strftime("%Y-%m-%d %H:%M:%S UTC", clock.gmtime(start)),
-            "wall_s": round(end - start, 1), "cpu_s": round(3600 * sum(hours), 1), "exit": 0, "log": str(log)}
+            "wall_s": round(end - start, 1), "cpu_s": round(3600 * sum(hours), 1),
+            "exit": int(exit_line.group(1)) if exit_line else 0, "log": str(log)}
 
 
 def sweep_pump_seeds(args, record):
@@ -303,16 +308,21 @@ def sweep_pump_seeds(args, record):
                             {"KELSO_WORKERS": str(args.workers)})
         summary = PUMP_SUMMARY
     record["runs"].append(facts)
-    if facts["exit"] != 0:
+    if facts["exit"] != 0 and not summary.is_file():
         raise SweepError(f"make pump-seeds exited with {facts['exit']}: "
                          + failure_reason((ROOT / facts["log"]).read_text(), facts["exit"]))
     table, worst = read_pump_summary(summary)
     record["results"] = table
     bound = worst["abs_mean_plus_3sigma_ps"]
-    record["status"] = "passed" if bound <= STATIC_PHASE_LIMIT_PS else "failed"
+    misses = {row["corner"]: row["failed_samples"] for row in table if row["failed_samples"]}
+    record["status"] = "passed" if bound <= STATIC_PHASE_LIMIT_PS and not misses else "failed"
     record["summary"] = (f"the worst |mean| + 3 sigma of the signed static phase error is {bound:.2f} ps "
                          f"({worst['corner']}, {worst['channel_ghz']}) against the specification's "
                          f"{STATIC_PHASE_LIMIT_PS:g} ps")
+    if misses:
+        record["summary"] += ", over the samples that gave a figure; " + ", ".join(
+            f"{count} sample{'s' if count > 1 else ''} at {corner}" for corner, count in misses.items()) + \
+            " gave none, so the sweep failed"
 
 
 # Cold lock over seeds
@@ -589,10 +599,10 @@ def whole_lines(record):
 
 
 def pump_lines(record):
-    rows = [[row["corner"], row["channel_ghz"], row["values"], number(row["signed_mean_ps"]),
+    rows = [[row["corner"], row["channel_ghz"], row["values"], row["failed_samples"], number(row["signed_mean_ps"]),
              number(row["signed_sigma_ps"]), number(row["abs_mean_plus_3sigma_ps"])] for row in record["results"]]
-    return table(["Corner", "Channel (GHz)", "Values", "Signed mean (ps)", "Sigma (ps)", "abs(mean) + 3 sigma (ps)"],
-                 rows)
+    return table(["Corner", "Channel (GHz)", "Values", "Failed samples", "Signed mean (ps)", "Sigma (ps)",
+                  "abs(mean) + 3 sigma (ps)"], rows)
 
 
 def cold_lock_lines(record):

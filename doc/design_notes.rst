@@ -746,6 +746,20 @@ Lock points of the pump and spur benches
    CPU, more than the pump bench's 2 minutes by themselves, and a spur corner took 477 s against
    4 minutes. Both stay over budget and are listed.
 
+Static phase error under mismatch
+   ``benches/pump_seeds.py`` ran the pump bench on 50 fixed mismatch seeds at typ and at slow on the
+   tree of commit f16c624 (schematic with the extracted bank, five samples at once on one worker
+   each, 2.19 and 2.27 CPU-hours). At typ every sample balanced: the signed static phase error of
+   both channels has a mean of -0.47 ps and a sigma of 8.05 ps, so |mean| + 3σ is 24.6 ps against
+   the specification's 50 ps, and the largest magnitude is 21.4 ps (sample 46). At slow 49 samples
+   balanced, with a mean of -1.09 ps and a sigma of 11.5 ps, so |mean| + 3σ is 35.7 ps (36.3 ps on
+   the 2.48 GHz channel alone). Sample 32 at slow gave no figure, so the run fails as a whole. Its
+   2.48 GHz channel balanced at -0.09 ps, but at 2.40 GHz the net charge moved by only 0.11 fC
+   between FB offsets of 0 and 2 ps, a slope of 0.056 fC/ps against about 1 fC/ps elsewhere, and
+   the bench refuses a slope under 0.3 fC/ps. Both points lie within 0.1 fC of zero charge, with
+   36 mV of ripple. The cause is not found. The record is ``doc/sweeps/pump_seeds.json``, and the
+   VCTRL ripple over the typ samples ran from 7.9 to 42.1 mV.
+
 VCTRL ripple under mismatch
    In the first of two mismatch samples at typ (tree of commit 0e92dac) the balance read 34 to 42 mV
    of VCTRL ripple over its last cycle, against 14 to 15 mV in the second sample and at the corner's

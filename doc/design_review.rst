@@ -160,8 +160,10 @@ for them in that review.
        and the switch pairs as the random part.
      - The pump bench (``pump`` mode) judges the ``static_phase`` row on ten mismatch samples at
        typ, each at the lock points that its own oscillator gives. ``make pump-seeds`` runs 50
-       fixed seeds at typ and slow and prints |mean| + 3σ of the signed error against 50 ps; its
-       recorded result is in the design notes (Static phase error under mismatch).
+       fixed seeds at typ and slow and prints |mean| + 3σ of the signed error against 50 ps. Its run
+       of commit f16c624 gave 24.6 ps at typ and 35.7 ps at slow over 49 samples, and one sample at
+       slow gave no figure, so the run failed and the case stays open (design notes, Static phase
+       error under mismatch).
 
 Findings of the first loop's review
 -----------------------------------

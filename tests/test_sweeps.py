@@ -105,15 +105,16 @@ def write_summary(path, rows):
 
 @pytest.mark.parametrize("bounds", [(12.5, 30.25), (30.25, 12.5)])
 def test_pump_summary_picks_the_worst_bound_in_either_order(tmp_path, bounds):
-    rows = [f"typ,2.40,50,-1.5,3.2,{bounds[0]},4.1,2.2", f"slow,2.48,50,2.5,6.1,{bounds[1]},7.0,3.3"]
+    rows = [f"typ,2.40,50,0,-1.5,3.2,{bounds[0]},4.1,2.2", f"slow,2.48,49,1,2.5,6.1,{bounds[1]},7.0,3.3"]
     table, worst = sweeps.read_pump_summary(write_summary(tmp_path / "summary.csv", rows))
     assert len(table) == 2 and worst["abs_mean_plus_3sigma_ps"] == 30.25
     assert worst["corner"] == ("slow" if bounds[1] > bounds[0] else "typ")
     assert table[0]["signed_mean_ps"] == -1.5 and table[0]["values"] == 50
+    assert table[1]["failed_samples"] == 1
 
 
-@pytest.mark.parametrize("rows", [["typ,2.40,50,-1.5,3.2,x,4.1,2.2"], ["typ,2.40,50,-1.5,3.2"], [],
-                                  ["typ,2.40,50,-1.5,3.2,nan,4.1,2.2"]])
+@pytest.mark.parametrize("rows", [["typ,2.40,50,0,-1.5,3.2,x,4.1,2.2"], ["typ,2.40,50,0,-1.5,3.2"], [],
+                                  ["typ,2.40,50,0,-1.5,3.2,nan,4.1,2.2"], ["typ,2.40,50,one,-1.5,3.2,9,4.1,2.2"]])
 def test_pump_summary_refuses_garbled_rows(tmp_path, rows):
     with pytest.raises(sweeps.SweepError):
         sweeps.read_pump_summary(write_summary(tmp_path / "summary.csv", rows))
@@ -305,7 +306,8 @@ def test_records_and_report(tmp_path, monkeypatch):
         {"corner": "typ", "channel_ghz": "2.40", **figures}, {"corner": "typ", "channel_ghz": "2.48", "not_run": "r"},
         {"corner": "slow", "channel_ghz": "2.40", "failure": "no oscillation"}]}
     pump = {"generator": "benches/sweeps.py pump-seeds", "status": "passed", "summary": "s", "runs": run,
-            "results": [{"corner": "typ", "channel_ghz": "both", "values": 100, "signed_mean_ps": -1.0,
+            "results": [{"corner": "typ", "channel_ghz": "both", "values": 100, "failed_samples": 0,
+                         "signed_mean_ps": -1.0,
                          "signed_sigma_ps": 2.0, "abs_mean_plus_3sigma_ps": 7.0}]}
     sweeps.record_path("whole").write_text(json.dumps(whole))
     sweeps.record_path("pump-seeds").write_text(json.dumps(pump))
@@ -313,7 +315,7 @@ def test_records_and_report(tmp_path, monkeypatch):
     text = (tmp_path / "sweeps.md").read_text()
     assert "| typ | 2.40 | 18, 0.605 | 0.158 | 530 | -3.2 | 12.500 | 8.88 | over 10 ppm |" in text
     assert "| slow | 2.40 |" in text and "failed: no oscillation" in text
-    assert "| typ | both | 100 | -1.00 | 2.00 | 7.00 |" in text
+    assert "| typ | both | 100 | 0 | -1.00 | 2.00 | 7.00 |" in text
     assert text.count("Not run.") == 1
 
     # a garbled record is written down and fails the report
@@ -346,7 +348,8 @@ def test_existing_pump_run_reads_its_command_and_cpu(tmp_path):
     (folder / "static_phase_summary.csv").write_text("corner\n")
     (folder / "run.log").write_text("command: benches/pump_seeds.py --cores 5\n"
                                     "typ: 157 s of CPU a sample, 2.19 CPU-hours\n"
-                                    "slow: 160 s of CPU a sample, 0.50 CPU-hours\n")
+                                    "slow: 160 s of CPU a sample, 0.50 CPU-hours\n"
+                                    "typ: 157 s of CPU a sample, 2.19 CPU-hours\n")
     subprocess.run(["git", "init", "-q", str(tmp_path)], check=True)
     subprocess.run(["git", "-C", str(tmp_path), "-c", "user.name=t", "-c", "user.email=t@t", "commit", "-q",
                     "--allow-empty", "-m", "t"], check=True)
