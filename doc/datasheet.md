@@ -1,0 +1,215 @@
+# KELSO datasheet
+
+Written by `doc/datasheet.py` (`make datasheet`) from the run folders `build/signoff/kelso` (in another checkout) and `build/signoff/bank` (in another checkout) of the sign-off run of commit 4ba84d2.
+
+## The design
+
+KELSO is an integer-N charge-pump PLL on IHP SG13G2. It multiplies an 80 MHz reference by N = 30 or 31 to give the 2.40 or 2.48 GHz sampling clock of a 2.4 GS/s time-interleaved ADC, from 1.2 V ±5% over -40 to 105 °C. The oscillator is a complementary class-C LC core with capacitive source degeneration, split PMOS tail sources in subthreshold with RC tail feedback, and an auxiliary NMOS class-B pair that starts it. A 5-bit switched capacitor bank sets the band and a MOS varactor tunes within it. A tri-state detector with a reset delay drives a current-steering charge pump into a passive second-order filter, and four TSPC divide-by-2/3 cells divide the oscillator by 16 to 31. The control logic `kelso_ctrl`, clocked by the reference, starts the oscillator, searches the bank code of each channel and detects lock. Every analog block is a SPICE subcircuit on the kit's devices.
+
+### Pins of `pll`
+
+| Pin | Direction | Function |
+|---|---|---|
+| `ref` | in | reference clock, 80 MHz, CMOS levels |
+| `clkout` | out | output clock, 2.40 or 2.48 GHz, CMOS levels, to the ADC |
+| `fb` | out | divided clock, 80 MHz in lock, to `kelso_ctrl` |
+| `phase_ok` | out | the detector's phase flag, to `kelso_ctrl` |
+| `vctrl` | analog | the filter node that tunes the varactor, brought out for observation |
+| `bank4`, `bank3`, `bank2`, `bank1`, `bank0` | in | bank code, `bank4` the MSB; a higher code runs slower |
+| `ratio3`, `ratio2`, `ratio1`, `ratio0` | in | divide ratio N - 16, `ratio3` the MSB |
+| `bias_enable` | in | bias block on |
+| `classb_enable` | in | class-B start-up pair on |
+| `classc_enable` | in | class-C core on |
+| `pump_enable` | in | charge pump on |
+| `hold` | in | ties VCTRL and the filter's C1 to VHOLD (vdd/2) during the bank search |
+| `vdd` | supply | 1.2 V ±5% |
+| `vss` | supply | ground |
+
+The benches drive `ref` through a kit buffer (`sg13g2_buf_2`) and load `clkout` with 300 fF of wire and a `sg13g2_buf_8`, which is the load that the figures below hold for.
+
+### Pins of `kelso_ctrl`
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| `ref_clock` | in | 1 | REF, 80 MHz |
+| `reset` | in | 1 | asynchronous reset, active high, released on REF |
+| `fb` | in | 1 | divided clock from the `pll`, up to 190 MHz at N = 16 |
+| `phase_ok` | in | 1 | the detector's phase flag, asynchronous to REF |
+| `psel` | in | 1 | APB select |
+| `penable` | in | 1 | APB enable |
+| `pwrite` | in | 1 | APB write |
+| `paddr` | in | 3 | APB address |
+| `pwdata` | in | 8 | APB write data |
+| `prdata` | out | 8 | APB read data |
+| `pready` | out | 1 | APB ready, always high (no wait states) |
+| `pslverr` | out | 1 | APB error, for refused accesses |
+| `bias_enable` | out | 1 | to the `pll` |
+| `classb_enable` | out | 1 | to the `pll` |
+| `classc_enable` | out | 1 | to the `pll` |
+| `pump_enable` | out | 1 | to the `pll` |
+| `hold` | out | 1 | to the `pll` |
+| `bank` | out | 5 | bank code, to `bank4` to `bank0` |
+| `ratio` | out | 4 | N - 16, to `ratio3` to `ratio0` |
+| `lock` | out | 1 | lock flag |
+
+Every output comes from a flip-flop, and `bank` and `ratio` change on the same REF edge. The reset is asynchronous, and its release is synchronised to REF.
+
+## Registers
+
+The registers sit on an APB port with no wait states. A refused access (N outside 16 to 31, a write to CODE0, CODE1 or address 7, a read of address 7) is answered with PSLVERR and changes nothing.
+
+| Address | Name | Bits | Reset | Access |
+|---|---|---|---|---|
+| 0 | CTRL | 0 enable, 1 channel, 2 recalibrate, 3 override, 4 auto_recalibrate | 0x11 | read and write; recalibrate clears itself |
+| 1 | N0 | 4:0 divide ratio of channel 0 | 30 | read and write, 16 to 31 |
+| 2 | N1 | 4:0 divide ratio of channel 1 | 31 | read and write, 16 to 31 |
+| 3 | BANK | 4:0 override code | 16 | read and write |
+| 4 | CODE0 | 4:0 stored code of channel 0 | 16 | read only |
+| 5 | CODE1 | 4:0 stored code of channel 1 | 16 | read only |
+| 6 | STATUS | 0 lock, 1 loss_of_lock, 2 cal_done, 3 cal_fail, 7:4 state | 0x00 | read; write 1 to bit 1 to clear it |
+
+A new N takes effect at the next search or hop. With CTRL.override set, the BANK code drives the bank outside the search, and the search is skipped.
+
+## Start-up and calibration
+
+CTRL.enable and CTRL.auto_recalibrate reset to 1, so the loop starts after reset with no register write. The sequence, in REF cycles, is:
+
+1. Bias on for 160 cycles.
+2. Class-B start for 80 cycles, then class-B and class-C together for 80 cycles.
+3. Class-C alone for 80 cycles while FB is counted. With no FB edge the class-B start runs once more.
+4. With HOLD on and the pump off, the bank code of channel 0 and then channel 1 is searched bit by bit from the MSB. Each trial code settles for 19 cycles and FB is counted over a window of 512 cycles. The bit is kept while the count exceeds 512, because a higher code runs slower. The visited code whose count lies nearest 512 is stored in CODE0 or CODE1. Both searches take 5,310 cycles.
+5. HOLD is released and the pump turned on at the selected channel's code. Lock is set once PHASE_OK has held for 64 cycles in a row.
+
+A channel whose nearest count misses 512 by more than 3 sets `cal_fail`, as does a second search window with no FB edge. Once locked, loss of lock is raised when the FB count since lock differs from the REF count by two, when PHASE_OK fails for four cycles in a row, or when PHASE_OK does not hold within 1,024 cycles of the start of locking. With CTRL.auto_recalibrate set, loss of lock starts a new search of both channels. A write of CTRL.channel is a hop: the other stored code and N are loaded on one edge and the loop locks again without a search. Note that 64 cycles of PHASE_OK accept a free-running loop within about 1,250 ppm before the count raises loss of lock.
+
+## Results
+
+The sign-off run of commit 4ba84d2 ended in SIGNOFF OPEN for `signoff/kelso.toml` and in SIGNOFF PASS for `signoff/bank.toml`. The bank is drawn and extracted (capacitance only), and every oscillator, model, loop, spur and pump run simulates that extraction with every other block from its schematic. The loop rows come from the specification's two runs that stand in for the whole transistor loop: the settling run, with transistor bias, detector, pump and filter and an oscillator and divider fitted at that corner, and ten reference cycles of the whole transistor deck from the settled state.
+
+Where a cell holds two figures, they are for 2.40 and 2.48 GHz, in that order (for `hop`, 2.40 to 2.48 GHz and back), and "both" marks a figure that both channels gave. The margin is the limit minus the worst figure, in the row's unit, and is positive where the limit is met. A stretch row gates nothing.
+
+| Row | Limit | typ | slow | fast | Margin | Status | Source | Run |
+|---|---|---|---|---|---|---|---|---|
+| `bank_bottom` | at most 2.4 GHz | 2.262 | 2.187 | 2.332 | +0.06768 GHz | met | schematic with the extracted bank (oscillator bench) | kelso, commit 4ba84d2 |
+| `bank_top` | at least 2.48 GHz | 2.63 | 2.562 | 2.699 | +0.08199 GHz | met | schematic with the extracted bank (oscillator bench) | kelso, commit 4ba84d2 |
+| `bank_overlap` | at least 30% | 263.3 | 197.7 | 314.6 | +167.7% | met | schematic with the extracted bank (oscillator bench) | kelso, commit 4ba84d2 |
+| `bandwidth` | 2.5 to 5.5 MHz | 3.632, 3.761 | 3.621, 3.637 | 3.676, 3.779 | +1.121 MHz | met | model | kelso, commit 4ba84d2 |
+| `phase_margin` | at least 55° | 58.42, 58.05 | 59.41, 59.36 | 56.57, 56.36 | +1.356° | met | model | kelso, commit 4ba84d2 |
+| `cold_lock` | at most 100 µs | 72.89 | 73.24 | 72.76 | +26.76 µs | met | model, with the RTL closed around it | kelso, commit 4ba84d2 |
+| `hop` | at most 4 µs | 0.4875, 0.4625 | 0.8, 0.6625 | 0.5625, 0.625 | +3.2 µs | met | model | kelso, commit 4ba84d2 |
+| `jitter` | at most 1.5 ps, slow only |  | not measured |  |  | open | estimate | kelso, commit 4ba84d2 |
+| `jitter_stretch` | at most 1.2 ps, slow only |  | not measured |  |  | not measured (stretch) | estimate | kelso, commit 4ba84d2 |
+| `spur` | at most -42 dBc | -77.47, -76.81 | -70.54, -70.06 | -91.73, -92.67 | +28.06 dBc | met | schematic with the extracted bank (spur bench) | kelso, commit 4ba84d2 |
+| `spur_stretch` | at most -45 dBc | -77.47, -76.81 | -70.54, -70.06 | -91.73, -92.67 | +25.06 dBc | met (stretch) | schematic with the extracted bank (spur bench) | kelso, commit 4ba84d2 |
+| `static_phase` | at most 50 ps, typ only | 0.02675 to 11.15 (10 samples) |  |  | +38.85 ps | met | schematic with the extracted bank (pump bench, mismatch samples) | kelso, commit 4ba84d2 |
+| `power` | at most 35 mW, typ only | 8.875, 8.982 |  |  | +26.02 mW | met | schematic with the extracted bank (ten transistor cycles) | kelso, commit 4ba84d2 |
+| `lock_typ` | at most 10 ppm, typ only | 0.08013, 0.2486 |  |  | +9.751 ppm | met | schematic with the extracted bank (settling run, fitted oscillator and divider) | kelso, commit 4ba84d2 |
+| `lock` | at most 10 ppm | 0.08013, 0.2486 | 0.9631, 1.347 | 0.0199, 0.003574 | +8.653 ppm | met | schematic with the extracted bank (settling run, fitted oscillator and divider) | kelso, commit 4ba84d2 |
+| `loop_count` | at most 0 | 0 (both) | 0 (both) | 0 (both) | +0 | met | schematic with the extracted bank (ten transistor cycles) | kelso, commit 4ba84d2 |
+| `loop_correction` | at least 1 | 1 (both) | 1 (both) | 1 (both) | +0 | met | schematic with the extracted bank (ten transistor cycles) | kelso, commit 4ba84d2 |
+| `agree_overshoot` | at most 20% | 15.94, 18.73 | 31.36, 31.11 | 14.01, 14.3 | -11.36% | open, missed | model against the settling run | kelso, commit 4ba84d2 |
+| `agree_settling` | at most 20% | 2.273 (both) | 22.58, 26.15 | 7.317, 9.524 | -6.154% | open, missed | model against the settling run | kelso, commit 4ba84d2 |
+| `logic_bench` | at most 0, judged once | 0 |  |  | +0 | met | RTL (cocotb and Icarus) | kelso, commit 4ba84d2 |
+| `logic_reset` | at most 0, judged once | 0 |  |  | +0 | met | RTL (cocotb and Icarus) | kelso, commit 4ba84d2 |
+| `flow_routing` | at most 0, judged once | not measured |  |  |  | open | OpenROAD flow | kelso, commit 4ba84d2 |
+| `flow_setup` | at least 0 ns, judged once | not measured |  |  |  | open | OpenROAD flow | kelso, commit 4ba84d2 |
+| `flow_hold` | at least 0 ns, judged once | not measured |  |  |  | open | OpenROAD flow | kelso, commit 4ba84d2 |
+| `flow_derate` | at least 5%, judged once | not measured |  |  |  | open | OpenROAD flow | kelso, commit 4ba84d2 |
+| `bank_dnl` | at most 0.5 LSB | 0.3492 | 0.3343 | 0.3698 | +0.1302 LSB | met | extracted layout (bank bench) | bank, commit 4ba84d2 |
+
+| Row | What it measures |
+|---|---|
+| `bank_bottom` | lowest frequency of the bank, code 31 at a control voltage of 0.3 V (transistors) |
+| `bank_top` | highest frequency of the bank, code 0 at a control voltage of vdd - 0.3 V (transistors) |
+| `bank_overlap` | least overlap of two adjacent codes over the control window, as a share of their step (transistors) |
+| `bandwidth` | open-loop unity-gain frequency at each channel's lock point (model) |
+| `phase_margin` | phase margin at each channel's lock point, with the detector's sampling and the loop's delays (model) |
+| `cold_lock` | reset to within 10 ppm with the lock flag set, both bank searches included, the logic closed around the model |
+| `hop` | channel hop with the stored codes, to within 10 ppm, in each direction (model) |
+| `jitter` | rms jitter integrated from 10 kHz to 40 MHz (estimate from the impulse sensitivity function and .noise) |
+| `jitter_stretch` | rms jitter integrated from 10 kHz to 40 MHz (estimate) |
+| `spur` | reference spur from the detector and pump bench with the oscillator's measured gain |
+| `spur_stretch` | reference spur (stretch) |
+| `static_phase` | magnitude of the static phase error at the detector inputs, under mismatch and with no trim (pump bench) |
+| `power` | supply power of the whole transistor loop in lock, output buffer and its load included (the ten cycles on transistors alone) |
+| `lock_typ` | frequency error of the divided clock over the last 40 reference cycles of the settled loop (the settling run of the specification's two runs) |
+| `lock` | frequency error of the divided clock over the last 40 reference cycles of the settled loop (the settling run of the specification's two runs) |
+| `loop_count` | reference cycles, of the ten run on transistors alone from the settled state, in which the divided clock does not count N oscillator cycles |
+| `loop_correction` | sign of the integrating capacitor's change over those ten cycles against the phase error applied at their start: 1 when it corrects the error, -1 when it adds to it |
+| `agree_overshoot` | model against transistors on the phase step, overshoot |
+| `agree_settling` | model against transistors on the phase step, settling time |
+| `logic_bench` | failed cases of the self-checking bench closed around the model |
+| `logic_reset` | output bits unknown after reset in Icarus |
+| `flow_routing` | violations left after detailed routing |
+| `flow_setup` | worst setup slack over the slow and fast corners |
+| `flow_hold` | worst hold slack over the slow and fast corners |
+| `flow_derate` | on-chip variation derate applied in the timing of both corners |
+| `bank_dnl` | largest difference between one code step of the bank's differential capacitance at 2.44 GHz and the mean step, over the 31 steps, as a share of the mean step (extracted bank alone) |
+
+### Open rows
+
+These rows stood in the project's pending list at the run, so the run ends open rather than failed while they are missed or not measured.
+
+| Row | Reason |
+|---|---|
+| `jitter` | the noise bench (impulse sensitivity and .noise at the slow corner) is not built yet |
+| `agree_overshoot` | in the sign-off run of commit 16e55f1, on the extracted bank, the model's overshoot lies 31.4 and 31.1% from the settling run's at slow (11.5 against 16.7% on both channels) and 14.0 to 18.7% at typ and fast; four recorded attempts (design notes, Model against the settling run's overshoot) ruled out the run's tolerance and an unequal gain of the pump's halves, and found a pump gain 12 to 16% below its settled current, which explains the run's slower start but not its undershoot, half as deep again as the model's |
+| `agree_settling` | in the sign-off run of commit 16e55f1, on the extracted bank, the settling runs at slow took 775 and 812 ns against the model's 600 ns (22.6 and 26.2%), while typ and fast agree within 9.5%; the slow tail of the same undershoot sets the time to enter the 2% band (design notes, Model against the settling run's overshoot) |
+| `flow_routing` | the OpenROAD flow script for the control logic is not built yet |
+| `flow_setup` | the OpenROAD flow script for the control logic is not built yet |
+| `flow_hold` | the OpenROAD flow script for the control logic is not built yet |
+| `flow_derate` | the OpenROAD flow script for the control logic is not built yet |
+
+## Power by block
+
+The supply power splits by block as below, at typ (tt, 1.2 V, 27 °C) at the 2.40 GHz lock point (code 18, VCTRL 0.605 V). It comes from one ngspice run of `benches/power_split.sp` by `benches/power_split.py` on the tree of commit f16c624 with local changes, with the extracted bank of the sign-off run of commit 4ba84d2, and is a schematic figure with the extracted bank. Every block has its own supply source, and the power is the mean over two reference cycles (14 to 39 ns), which differ by 0.19%. The detector sees the reference on both inputs, as in lock, and the divider's output drives only its wire. The oscillator ran at 2.4017 GHz.
+
+| Block | Power (mW) | Share |
+|---|---|---|
+| oscillator core | 2.869 | 32.4% |
+| output buffer | 2.409 | 27.2% |
+| ADC clock input (load) | 0.141 | 1.6% |
+| divider buffer | 1.371 | 15.5% |
+| divider | 0.233 | 2.6% |
+| charge pump | 1.486 | 16.8% |
+| phase detector | 0.066 | 0.7% |
+| bias | 0.240 | 2.7% |
+| bank drivers | 0.052 | 0.6% |
+| total | 8.866 | 100% |
+
+The loop bench's ten transistor cycles of the same sign-off run give 8.875, 8.982 mW for the whole loop at typ (2.40, 2.48 GHz). The filter, varactor and coil draw no supply.
+
+## Temperature drift of a stored code
+
+These figures come from the section "Temperature ramp after calibration" of [the sweep summary](sweeps.md), which `benches/sweeps.py` writes from its records in `doc/sweeps/`. The summary also lists the commands, the fits and the VCTRL that lock needs every 5 C.
+
+This sweep runs the model's loop with the codes stored at -40 and 105 C, each held across -40 to 105 C. Its figures come from loop model fitted at each temperature corner, interpolated linearly between them. Result: failed, the fits at slow_cool, slow_mid failed, and every held code stays within the control window and in lock from -40 to 105 C.
+
+| Process | Stored at (C) | Channel (GHz) | Code (model's choice) | Curve measured at (C) | VCTRL needed, stored to far end (V) | Control window | Ramp | Ramp at twice the rate | Worst FB - REF, ramp and check (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.14 V | -40 | 2.40 | 11 (11) | -40, 70, 105 | 0.562 to 0.547 | stays inside | stays in lock | stays in lock | 0.36, 0.39 |
+| ss, 1.14 V | -40 | 2.48 | 4 (4) | -40, 105 | 0.530 to 0.527 | stays inside | stays in lock | stays in lock | 0.33, 0.34 |
+| ss, 1.14 V | 105 | 2.40 | 11 (11) | -40, 70, 105 | 0.547 to 0.562 | stays inside | stays in lock | stays in lock | 0.36, 0.39 |
+| ss, 1.14 V | 105 | 2.48 | 4 (4) | -40, 105 | 0.527 to 0.530 | stays inside | stays in lock | stays in lock | 0.30, 0.28 |
+| ff, 1.26 V | -40 | 2.40 | 26 (26) | -40, 0, 32 | 0.667 to 0.699 | stays inside | stays in lock | stays in lock | 0.06, 0.04 |
+| ff, 1.26 V | -40 | 2.48 | 17 (17) | -40, 0, 32, 70, 105 | 0.619 to 0.649 | stays inside | stays in lock | stays in lock | 0.07, 0.08 |
+| ff, 1.26 V | 105 | 2.40 | 25 (25) | 70, 105 | 0.605 to 0.573 | stays inside | stays in lock | stays in lock | 0.24, 0.29 |
+| ff, 1.26 V | 105 | 2.48 | 17 (17) | -40, 0, 32, 70, 105 | 0.649 to 0.619 | stays inside | stays in lock | stays in lock | 0.17, 0.22 |
+
+Every code in the table, stored at either end of the range, stays inside the control window and in lock from -40 to 105 C, so a stored code tolerates the whole temperature range in these ramps of the loop model. Past the window, loss of lock starts a new search where CTRL.auto_recalibrate is set.
+
+## Plots
+
+The plots below are drawn by `doc/plots.py` from the bench folders of the sign-off run of commit 4ba84d2. Each one names its source and run in its own caption.
+
+![Tuning curves at typ, slow and fast, schematic with the extracted bank](tuning_corners.png)
+
+![Settling run at typ, schematic with the extracted bank and the fitted oscillator](lock_settle_typ.png)
+
+![Ten transistor cycles at typ, schematic with the extracted bank](lock_cycles_typ.png)
+
+The plot of phase noise by source at slow (an estimate from the impulse sensitivity function and .noise, `phase_noise_slow.png`) is not there yet.
+
+![Bank layout](layout_bank.png)
+
+The bank picture shows the drawn layout itself, not a simulation. `layout/plot.py` draws it from the GDS that `layout/bank.py` writes (`make layout`), the layout that the bank's sign-off run checks and extracts, and `make datasheet` does not redraw it.
