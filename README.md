@@ -127,6 +127,33 @@ one names its source in its caption.
 
 ![Ten transistor cycles at typ](doc/lock_cycles_typ.png)
 
+### Long sweeps
+
+`make sweeps` runs the long sweeps outside CI and records each in `doc/sweeps/`, failures too,
+and [the sweep summary](doc/sweeps.md) gives every run that made a record.
+
+| Sweep | Result | Source |
+|---|---|---|
+| pump bench, 50 fixed mismatch seeds at typ and slow | \|mean\| + 3σ of the signed static phase error 24.6 ps at typ and 35.7 ps at slow against 50 ps, but one slow sample gave no figure, so the sweep failed | schematic with the extracted bank, tree of commit f16c624 |
+| cold lock over 20 fixed seeds at each corner | 60 of 60 locked, the worst in 73.7 µs (slow) against 100 µs | logic around the model |
+| temperature ramp of codes stored at -40 and 105 °C, at the slow and fast process | every stored code stays inside the control window and in lock from -40 to 105 °C | model |
+| whole transistor loop at every corner on both channels | not run yet (six runs of 60 to 100 minutes) | |
+
+### Open items
+
+These stand in `signoff/pending`, each with its figure and reason, and CI prints them.
+
+| Item | State |
+|---|---|
+| `agree_overshoot`, `agree_settling` | missed at slow (31.4 and 26.2% against 20%) after four recorded attempts; typ and fast agree |
+| budgets of the loop, oscillator, spur and pump benches and of `.ci/run` | over, with each bench's CPU time and three recorded attempts on the loop bench |
+| lock rule | 64 cycles of PHASE_OK accept a free-running loop within about 1,250 ppm, so the logic case `pump_disabled` is a listed miss on the current typ fit |
+| pump mismatch sweep | one slow sample gave no balance (slope 0.056 fC/ps), cause not found |
+| pump dummy node | not held at VCTRL by a buffer; a lone down pulse carries 5% less than up |
+| bank switching at code 0 at fast | not run; typ, slow, fast and slow_cold ran clean |
+| crossing cases | two cases mended at crossings have no row of their own |
+| whole transistor loop sweep | not run yet |
+
 ## How the loop is judged
 
 The whole transistor loop takes over an hour a corner on one thread, so CI runs the
