@@ -77,9 +77,12 @@ build/signoff/kelso/report.json:
 build/power_split/power.json: $(VENV)/ready benches/power_split.sp benches/power_split.py build/signoff/kelso/report.json
 	$(PYTHON) benches/power_split.py --run build/signoff/kelso
 
+# The run is named before the plots are redrawn, since redrawn plots count as local changes.
 datasheet: venv build/power_split/power.json
-	$(PYTHON) doc/plots.py build/signoff/kelso
-	$(PYTHON) doc/datasheet.py build/signoff/kelso
+	name="$$($(PYTHON) -c 'import sys; sys.path.insert(0, "benches"); from kelso.common import revision; print(revision())')"; \
+	$(PYTHON) doc/plots.py build/signoff/kelso "$$name" && \
+	$(PYTHON) doc/noise_plot.py build/signoff/kelso/spec/noise/slow/noise.json && \
+	$(PYTHON) doc/datasheet.py build/signoff/kelso "$$name"
 
 # Long sweeps, outside CI: each writes its record in doc/sweeps/, failures too, and doc/sweeps.md is written from them
 sweeps: venv $(GDS)

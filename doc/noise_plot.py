@@ -42,7 +42,8 @@ def plot(result, output):
                    f"{result['jitter_ps']:.2f} ps rms, 10 kHz to 40 MHz", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, loc="lower left")
-    figure.tight_layout()
+    figure.text(0.01, 0.01, f"Estimate from {result.get('origin', 'an unnamed run')}", fontsize=6)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(output, metadata={"Description": NOTE, "Source": result.get("origin", "")})
     print(f"wrote {output}")
 

@@ -29,10 +29,10 @@ The bank is drawn, and every oscillator, model and loop run simulates its extrac
 (capacitance only). Every other block is simulated from its schematic (transistors and kit
 devices), and the loop rows come from the loop model fitted to those block decks or from the
 two runs that stand in for the whole transistor loop. Unless a line says otherwise, the figures
-come from the `.ci/run` of commit 4ba84d2 on a clean clone with an empty `HOME` on 8 cores,
+come from the `.ci/run` of commit b9a8f49 on a clean clone with an empty `HOME` on 8 cores,
 which ended in `SIGNOFF PASS` for `signoff/bank.toml` and `SIGNOFF OPEN` for `signoff/kelso.toml`:
-every row that failed is in `signoff/pending`. The flow rows come from the flow script of commit
-f16c624 (see Control logic flow below).
+every row that failed is in `signoff/pending`. The run of commit 4ba84d2 gave the same figures
+for every row that both measured.
 
 | Row | Limit | Source | typ | slow | fast |
 |---|---|---|---|---|---|
@@ -55,11 +55,11 @@ f16c624 (see Control logic flow below).
 | `flow_routing`, `flow_setup`, `flow_hold`, `flow_derate` | 0, at least 0, at least 0, at least 5% | OpenROAD flow, routed and extracted | 0, 2.127 ns, 0.099 ns, 5% | | |
 | `jitter` (estimate) | at most 1.5 ps at slow | noise bench, impulse sensitivity and `.noise` | | 0.54 ps | |
 
-The `jitter` figure is an estimate from the noise bench at slow on the tree of commit 15c60d7
-with its own files added (`signoff sim`), not from the CI run: it comes from the impulse
+The `jitter` figure is an estimate from the noise bench at slow: it comes from the impulse
 sensitivity of one kicked transient, `.noise` at 12 points of the cycle, and the loop model's
-shaping, with 22% of its power from the -150 dBc/Hz reference floor (design notes, Jitter
-estimate). The `static_phase` figures span both channels over the ten mismatch samples, and the row judges
+shaping, with 39% of its power from the divider and detector, 26% from the pump and 22% from the
+-150 dBc/Hz reference floor (design notes, Jitter estimate). It also meets the 1.2 ps stretch row.
+The `static_phase` figures span both channels over the ten mismatch samples, and the row judges
 the largest, 11.1 ps in sample 8. `agree_overshoot` and
 `agree_settling` are missed at slow and stay in `signoff/pending`, with their recorded attempts in
 the design notes. The settling run settled a 0.16 ns step to 2% in 512 to 550 ns at typ and fast
@@ -100,26 +100,29 @@ picture is drawn from the GDS by `layout/plot.py`.
 
 `flow/run.py` takes `kelso_ctrl` through the kit's stock OpenROAD flow to a routed layout and
 times the extracted layout at the kit's slow and fast Liberty corners with a 5% derate. Its run on
-the tree of commit f16c624 (`signoff sim` of the flow bench, 199 s of wall time, 301 s of CPU)
-routed 1,424 cells, 203 of them flip-flops, with no violation, and left 2.127 ns of setup slack at
+the tree of commit f16c624 (`signoff sim` of the flow bench, 199 s of wall time, 301 s of CPU),
+and again in the `.ci/run` of commit b9a8f49 (205 s of wall time, 257 s of CPU), routed 1,424 cells, 203 of them flip-flops, with no violation, and left 2.127 ns of setup slack at
 slow and 0.099 ns of hold slack at fast. The constraints and settings are in `flow/README.md`.
 
 ### Time
 
-In the `.ci/run` of commit 4ba84d2 the benches took, in CPU time of their ngspice runs and
-the model: loop 2,250, 2,032 and 2,614 s at typ, slow and fast, oscillator 1,116, 1,058 and
-1,216 s, model 352, 337 and 372 s, spur 371, 349 and 354 s, and the pump 143 to 160 s in each of
-its ten samples. The whole `.ci/run` took 50 minutes of wall time and 236 CPU-minutes on 8 cores,
-while helpers' runs of the flow, the noise bench and model fits went on beside it, against the 45
-minutes and 200 CPU-minutes planned. The oscillator bench, which runs at a lower priority, ended
-last, after 46 minutes. Each bench over its own budget is listed in `signoff/pending`.
+In the `.ci/run` of commit b9a8f49 the benches took, in CPU time of their ngspice runs and their
+own process: loop 2,165, 1,997 and 2,458 s at typ, slow and fast, oscillator 1,088, 1,045 and
+1,194 s, model 294, 274 and 304 s, spur 297, 271 and 317 s, the pump 117 to 165 s in each of its
+ten samples, the noise bench 544 s at slow, and the flow 257 s. The whole `.ci/run` took 33
+minutes of wall time and 235 CPU-minutes on 8 cores with nothing else running, so it meets the 45
+minutes planned but not the 200 CPU-minutes. The oscillator runs, about 550 of them at 10 to 13 s
+each over all the benches, take about 43% of that CPU. Each bench over its own budget is listed
+in `signoff/pending`.
 
 ### Plots and datasheet
 
 `make datasheet` writes [the datasheet](doc/datasheet.md) and these plots from the last sign-off
 run in `build/signoff/kelso`, with the power split by block from one extra run of
-`benches/power_split.sp`. The plots below come from the `.ci/run` of commit 4ba84d2, and each
+`benches/power_split.sp`. The plots below come from the `.ci/run` of commit b9a8f49, and each
 one names its source in its caption.
+
+![Phase noise by source at slow, estimate](doc/phase_noise_slow.png)
 
 ![Tuning curves at typ, slow and fast](doc/tuning_corners.png)
 

@@ -1,6 +1,6 @@
 # KELSO datasheet
 
-Written by `doc/datasheet.py` (`make datasheet`) from the run folders `build/signoff/kelso` (in another checkout) and `build/signoff/bank` (in another checkout) of the sign-off run of commit 4ba84d2.
+Written by `doc/datasheet.py` (`make datasheet`) from the run folders `build/signoff/kelso` and `build/signoff/bank` of the sign-off run of commit b9a8f49.
 
 ## The design
 
@@ -84,38 +84,38 @@ A channel whose nearest count misses 512 by more than 3 sets `cal_fail`, as does
 
 ## Results
 
-The sign-off run of commit 4ba84d2 ended in SIGNOFF OPEN for `signoff/kelso.toml` and in SIGNOFF PASS for `signoff/bank.toml`. The bank is drawn and extracted (capacitance only), and every oscillator, model, loop, spur and pump run simulates that extraction with every other block from its schematic. The loop rows come from the specification's two runs that stand in for the whole transistor loop: the settling run, with transistor bias, detector, pump and filter and an oscillator and divider fitted at that corner, and ten reference cycles of the whole transistor deck from the settled state.
+The sign-off run of commit b9a8f49 ended in SIGNOFF OPEN for `signoff/kelso.toml` and in SIGNOFF PASS for `signoff/bank.toml`. The bank is drawn and extracted (capacitance only), and every oscillator, model, loop, spur and pump run simulates that extraction with every other block from its schematic. The loop rows come from the specification's two runs that stand in for the whole transistor loop: the settling run, with transistor bias, detector, pump and filter and an oscillator and divider fitted at that corner, and ten reference cycles of the whole transistor deck from the settled state.
 
 Where a cell holds two figures, they are for 2.40 and 2.48 GHz, in that order (for `hop`, 2.40 to 2.48 GHz and back), and "both" marks a figure that both channels gave. The margin is the limit minus the worst figure, in the row's unit, and is positive where the limit is met. A stretch row gates nothing.
 
 | Row | Limit | typ | slow | fast | Margin | Status | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| `bank_bottom` | at most 2.4 GHz | 2.262 | 2.187 | 2.332 | +0.06768 GHz | met | schematic with the extracted bank (oscillator bench) | kelso, commit 4ba84d2 |
-| `bank_top` | at least 2.48 GHz | 2.63 | 2.562 | 2.699 | +0.08199 GHz | met | schematic with the extracted bank (oscillator bench) | kelso, commit 4ba84d2 |
-| `bank_overlap` | at least 30% | 263.3 | 197.7 | 314.6 | +167.7% | met | schematic with the extracted bank (oscillator bench) | kelso, commit 4ba84d2 |
-| `bandwidth` | 2.5 to 5.5 MHz | 3.632, 3.761 | 3.621, 3.637 | 3.676, 3.779 | +1.121 MHz | met | model | kelso, commit 4ba84d2 |
-| `phase_margin` | at least 55° | 58.42, 58.05 | 59.41, 59.36 | 56.57, 56.36 | +1.356° | met | model | kelso, commit 4ba84d2 |
-| `cold_lock` | at most 100 µs | 72.89 | 73.24 | 72.76 | +26.76 µs | met | model, with the RTL closed around it | kelso, commit 4ba84d2 |
-| `hop` | at most 4 µs | 0.4875, 0.4625 | 0.8, 0.6625 | 0.5625, 0.625 | +3.2 µs | met | model | kelso, commit 4ba84d2 |
-| `jitter` | at most 1.5 ps, slow only |  | not measured |  |  | open | estimate | kelso, commit 4ba84d2 |
-| `jitter_stretch` | at most 1.2 ps, slow only |  | not measured |  |  | not measured (stretch) | estimate | kelso, commit 4ba84d2 |
-| `spur` | at most -42 dBc | -77.47, -76.81 | -70.54, -70.06 | -91.73, -92.67 | +28.06 dBc | met | schematic with the extracted bank (spur bench) | kelso, commit 4ba84d2 |
-| `spur_stretch` | at most -45 dBc | -77.47, -76.81 | -70.54, -70.06 | -91.73, -92.67 | +25.06 dBc | met (stretch) | schematic with the extracted bank (spur bench) | kelso, commit 4ba84d2 |
-| `static_phase` | at most 50 ps, typ only | 0.02675 to 11.15 (10 samples) |  |  | +38.85 ps | met | schematic with the extracted bank (pump bench, mismatch samples) | kelso, commit 4ba84d2 |
-| `power` | at most 35 mW, typ only | 8.875, 8.982 |  |  | +26.02 mW | met | schematic with the extracted bank (ten transistor cycles) | kelso, commit 4ba84d2 |
-| `lock_typ` | at most 10 ppm, typ only | 0.08013, 0.2486 |  |  | +9.751 ppm | met | schematic with the extracted bank (settling run, fitted oscillator and divider) | kelso, commit 4ba84d2 |
-| `lock` | at most 10 ppm | 0.08013, 0.2486 | 0.9631, 1.347 | 0.0199, 0.003574 | +8.653 ppm | met | schematic with the extracted bank (settling run, fitted oscillator and divider) | kelso, commit 4ba84d2 |
-| `loop_count` | at most 0 | 0 (both) | 0 (both) | 0 (both) | +0 | met | schematic with the extracted bank (ten transistor cycles) | kelso, commit 4ba84d2 |
-| `loop_correction` | at least 1 | 1 (both) | 1 (both) | 1 (both) | +0 | met | schematic with the extracted bank (ten transistor cycles) | kelso, commit 4ba84d2 |
-| `agree_overshoot` | at most 20% | 15.94, 18.73 | 31.36, 31.11 | 14.01, 14.3 | -11.36% | open, missed | model against the settling run | kelso, commit 4ba84d2 |
-| `agree_settling` | at most 20% | 2.273 (both) | 22.58, 26.15 | 7.317, 9.524 | -6.154% | open, missed | model against the settling run | kelso, commit 4ba84d2 |
-| `logic_bench` | at most 0, judged once | 0 |  |  | +0 | met | RTL (cocotb and Icarus) | kelso, commit 4ba84d2 |
-| `logic_reset` | at most 0, judged once | 0 |  |  | +0 | met | RTL (cocotb and Icarus) | kelso, commit 4ba84d2 |
-| `flow_routing` | at most 0, judged once | not measured |  |  |  | open | OpenROAD flow | kelso, commit 4ba84d2 |
-| `flow_setup` | at least 0 ns, judged once | not measured |  |  |  | open | OpenROAD flow | kelso, commit 4ba84d2 |
-| `flow_hold` | at least 0 ns, judged once | not measured |  |  |  | open | OpenROAD flow | kelso, commit 4ba84d2 |
-| `flow_derate` | at least 5%, judged once | not measured |  |  |  | open | OpenROAD flow | kelso, commit 4ba84d2 |
-| `bank_dnl` | at most 0.5 LSB | 0.3492 | 0.3343 | 0.3698 | +0.1302 LSB | met | extracted layout (bank bench) | bank, commit 4ba84d2 |
+| `bank_bottom` | at most 2.4 GHz | 2.262 | 2.187 | 2.332 | +0.06768 GHz | met | schematic with the extracted bank (oscillator bench) | kelso, commit b9a8f49 |
+| `bank_top` | at least 2.48 GHz | 2.63 | 2.562 | 2.699 | +0.08199 GHz | met | schematic with the extracted bank (oscillator bench) | kelso, commit b9a8f49 |
+| `bank_overlap` | at least 30% | 263.3 | 197.7 | 314.6 | +167.7% | met | schematic with the extracted bank (oscillator bench) | kelso, commit b9a8f49 |
+| `bandwidth` | 2.5 to 5.5 MHz | 3.632, 3.761 | 3.621, 3.637 | 3.676, 3.779 | +1.121 MHz | met | model | kelso, commit b9a8f49 |
+| `phase_margin` | at least 55° | 58.42, 58.05 | 59.41, 59.36 | 56.57, 56.36 | +1.356° | met | model | kelso, commit b9a8f49 |
+| `cold_lock` | at most 100 µs | 72.89 | 73.24 | 72.76 | +26.76 µs | met | model, with the RTL closed around it | kelso, commit b9a8f49 |
+| `hop` | at most 4 µs | 0.4875, 0.4625 | 0.8, 0.6625 | 0.5625, 0.625 | +3.2 µs | met | model | kelso, commit b9a8f49 |
+| `jitter` | at most 1.5 ps, slow only |  | 0.5356 |  | +0.9644 ps | met | estimate | kelso, commit b9a8f49 |
+| `jitter_stretch` | at most 1.2 ps, slow only |  | 0.5356 |  | +0.6644 ps | met (stretch) | estimate | kelso, commit b9a8f49 |
+| `spur` | at most -42 dBc | -77.47, -76.81 | -70.54, -70.06 | -91.73, -92.67 | +28.06 dBc | met | schematic with the extracted bank (spur bench) | kelso, commit b9a8f49 |
+| `spur_stretch` | at most -45 dBc | -77.47, -76.81 | -70.54, -70.06 | -91.73, -92.67 | +25.06 dBc | met (stretch) | schematic with the extracted bank (spur bench) | kelso, commit b9a8f49 |
+| `static_phase` | at most 50 ps, typ only | 0.02675 to 11.15 (10 samples) |  |  | +38.85 ps | met | schematic with the extracted bank (pump bench, mismatch samples) | kelso, commit b9a8f49 |
+| `power` | at most 35 mW, typ only | 8.875, 8.982 |  |  | +26.02 mW | met | schematic with the extracted bank (ten transistor cycles) | kelso, commit b9a8f49 |
+| `lock_typ` | at most 10 ppm, typ only | 0.08013, 0.2486 |  |  | +9.751 ppm | met | schematic with the extracted bank (settling run, fitted oscillator and divider) | kelso, commit b9a8f49 |
+| `lock` | at most 10 ppm | 0.08013, 0.2486 | 0.9631, 1.347 | 0.0199, 0.003574 | +8.653 ppm | met | schematic with the extracted bank (settling run, fitted oscillator and divider) | kelso, commit b9a8f49 |
+| `loop_count` | at most 0 | 0 (both) | 0 (both) | 0 (both) | +0 | met | schematic with the extracted bank (ten transistor cycles) | kelso, commit b9a8f49 |
+| `loop_correction` | at least 1 | 1 (both) | 1 (both) | 1 (both) | +0 | met | schematic with the extracted bank (ten transistor cycles) | kelso, commit b9a8f49 |
+| `agree_overshoot` | at most 20% | 15.94, 18.73 | 31.36, 31.11 | 14.01, 14.3 | -11.36% | open, missed | model against the settling run | kelso, commit b9a8f49 |
+| `agree_settling` | at most 20% | 2.273 (both) | 22.58, 26.15 | 7.317, 9.524 | -6.154% | open, missed | model against the settling run | kelso, commit b9a8f49 |
+| `logic_bench` | at most 0, judged once | 0 |  |  | +0 | met | RTL (cocotb and Icarus) | kelso, commit b9a8f49 |
+| `logic_reset` | at most 0, judged once | 0 |  |  | +0 | met | RTL (cocotb and Icarus) | kelso, commit b9a8f49 |
+| `flow_routing` | at most 0, judged once | 0 |  |  | +0 | met | OpenROAD flow | kelso, commit b9a8f49 |
+| `flow_setup` | at least 0 ns, judged once | 2.127 |  |  | +2.127 ns | met | OpenROAD flow | kelso, commit b9a8f49 |
+| `flow_hold` | at least 0 ns, judged once | 0.0992 |  |  | +0.0992 ns | met | OpenROAD flow | kelso, commit b9a8f49 |
+| `flow_derate` | at least 5%, judged once | 5 |  |  | +0% | met | OpenROAD flow | kelso, commit b9a8f49 |
+| `bank_dnl` | at most 0.5 LSB | 0.3492 | 0.3343 | 0.3698 | +0.1302 LSB | met | extracted layout (bank bench) | bank, commit b9a8f49 |
 
 | Row | What it measures |
 |---|---|
@@ -152,17 +152,12 @@ These rows stood in the project's pending list at the run, so the run ends open 
 
 | Row | Reason |
 |---|---|
-| `jitter` | the noise bench (impulse sensitivity and .noise at the slow corner) is not built yet |
-| `agree_overshoot` | in the sign-off run of commit 16e55f1, on the extracted bank, the model's overshoot lies 31.4 and 31.1% from the settling run's at slow (11.5 against 16.7% on both channels) and 14.0 to 18.7% at typ and fast; four recorded attempts (design notes, Model against the settling run's overshoot) ruled out the run's tolerance and an unequal gain of the pump's halves, and found a pump gain 12 to 16% below its settled current, which explains the run's slower start but not its undershoot, half as deep again as the model's |
-| `agree_settling` | in the sign-off run of commit 16e55f1, on the extracted bank, the settling runs at slow took 775 and 812 ns against the model's 600 ns (22.6 and 26.2%), while typ and fast agree within 9.5%; the slow tail of the same undershoot sets the time to enter the 2% band (design notes, Model against the settling run's overshoot) |
-| `flow_routing` | the OpenROAD flow script for the control logic is not built yet |
-| `flow_setup` | the OpenROAD flow script for the control logic is not built yet |
-| `flow_hold` | the OpenROAD flow script for the control logic is not built yet |
-| `flow_derate` | the OpenROAD flow script for the control logic is not built yet |
+| `agree_overshoot` | in the .ci/run of commit 4ba84d2 and the sign-off run of commit 16e55f1, on the extracted bank, the model's overshoot lies 31.4 and 31.1% from the settling run's at slow (11.5 against 16.7% on both channels) and 14.0 to 18.7% at typ and fast; four recorded attempts (design notes, Model against the settling run's overshoot) ruled out the run's tolerance and an unequal gain of the pump's halves, and found a pump gain 12 to 16% below its settled current, which explains the run's slower start but not its undershoot, half as deep again as the model's |
+| `agree_settling` | in the .ci/run of commit 4ba84d2 and the sign-off run of commit 16e55f1, on the extracted bank, the settling runs at slow took 775 and 812 ns against the model's 600 ns (22.6 and 26.2%), while typ and fast agree within 9.5%; the slow tail of the same undershoot sets the time to enter the 2% band (design notes, Model against the settling run's overshoot) |
 
 ## Power by block
 
-The supply power splits by block as below, at typ (tt, 1.2 V, 27 °C) at the 2.40 GHz lock point (code 18, VCTRL 0.605 V). It comes from one ngspice run of `benches/power_split.sp` by `benches/power_split.py` on the tree of commit f16c624 with local changes, with the extracted bank of the sign-off run of commit 4ba84d2, and is a schematic figure with the extracted bank. Every block has its own supply source, and the power is the mean over two reference cycles (14 to 39 ns), which differ by 0.19%. The detector sees the reference on both inputs, as in lock, and the divider's output drives only its wire. The oscillator ran at 2.4017 GHz.
+The supply power splits by block as below, at typ (tt, 1.2 V, 27 °C) at the 2.40 GHz lock point (code 18, VCTRL 0.605 V). It comes from one ngspice run of `benches/power_split.sp` by `benches/power_split.py` on the tree of commit b9a8f49, with the extracted bank of the sign-off run of commit b9a8f49, and is a schematic figure with the extracted bank. Every block has its own supply source, and the power is the mean over two reference cycles (14 to 39 ns), which differ by 0.19%. The detector sees the reference on both inputs, as in lock, and the divider's output drives only its wire. The oscillator ran at 2.4017 GHz.
 
 | Block | Power (mW) | Share |
 |---|---|---|
@@ -183,14 +178,14 @@ The loop bench's ten transistor cycles of the same sign-off run give 8.875, 8.98
 
 These figures come from the section "Temperature ramp after calibration" of [the sweep summary](sweeps.md), which `benches/sweeps.py` writes from its records in `doc/sweeps/`. The summary also lists the commands, the fits and the VCTRL that lock needs every 5 C.
 
-This sweep runs the model's loop with the codes stored at -40 and 105 C, each held across -40 to 105 C. Its figures come from loop model fitted at each temperature corner, interpolated linearly between them. Result: failed, the fits at slow_cool, slow_mid failed, and every held code stays within the control window and in lock from -40 to 105 C.
+This sweep runs the model's loop with the codes stored at -40 and 105 C, each held across -40 to 105 C. Its figures come from the loop model, fitted to the schematic blocks with the extracted bank at each temperature corner of benches/temperature.toml. Result: passed, every held code stays within the control window and in lock from -40 to 105 C.
 
 | Process | Stored at (C) | Channel (GHz) | Code (model's choice) | Curve measured at (C) | VCTRL needed, stored to far end (V) | Control window | Ramp | Ramp at twice the rate | Worst FB - REF, ramp and check (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| ss, 1.14 V | -40 | 2.40 | 11 (11) | -40, 70, 105 | 0.562 to 0.547 | stays inside | stays in lock | stays in lock | 0.36, 0.39 |
-| ss, 1.14 V | -40 | 2.48 | 4 (4) | -40, 105 | 0.530 to 0.527 | stays inside | stays in lock | stays in lock | 0.33, 0.34 |
-| ss, 1.14 V | 105 | 2.40 | 11 (11) | -40, 70, 105 | 0.547 to 0.562 | stays inside | stays in lock | stays in lock | 0.36, 0.39 |
-| ss, 1.14 V | 105 | 2.48 | 4 (4) | -40, 105 | 0.527 to 0.530 | stays inside | stays in lock | stays in lock | 0.30, 0.28 |
+| ss, 1.14 V | -40 | 2.40 | 11 (11) | -40, 0, 32, 70, 105 | 0.562 to 0.547 | stays inside | stays in lock | stays in lock | 0.91, 0.98 |
+| ss, 1.14 V | -40 | 2.48 | 4 (4) | -40, 105 | 0.530 to 0.527 | stays inside | stays in lock | stays in lock | 0.92, 0.98 |
+| ss, 1.14 V | 105 | 2.40 | 11 (11) | -40, 0, 32, 70, 105 | 0.547 to 0.562 | stays inside | stays in lock | stays in lock | 0.81, 0.79 |
+| ss, 1.14 V | 105 | 2.48 | 4 (4) | -40, 105 | 0.527 to 0.530 | stays inside | stays in lock | stays in lock | 0.85, 0.84 |
 | ff, 1.26 V | -40 | 2.40 | 26 (26) | -40, 0, 32 | 0.667 to 0.699 | stays inside | stays in lock | stays in lock | 0.06, 0.04 |
 | ff, 1.26 V | -40 | 2.48 | 17 (17) | -40, 0, 32, 70, 105 | 0.619 to 0.649 | stays inside | stays in lock | stays in lock | 0.07, 0.08 |
 | ff, 1.26 V | 105 | 2.40 | 25 (25) | 70, 105 | 0.605 to 0.573 | stays inside | stays in lock | stays in lock | 0.24, 0.29 |
@@ -200,7 +195,7 @@ Every code in the table, stored at either end of the range, stays inside the con
 
 ## Plots
 
-The plots below are drawn by `doc/plots.py` from the bench folders of the sign-off run of commit 4ba84d2. Each one names its source and run in its own caption.
+The plots below are drawn by `doc/plots.py` from the bench folders of the sign-off run of commit b9a8f49. Each one names its source and run in its own caption.
 
 ![Tuning curves at typ, slow and fast, schematic with the extracted bank](tuning_corners.png)
 
@@ -208,7 +203,7 @@ The plots below are drawn by `doc/plots.py` from the bench folders of the sign-o
 
 ![Ten transistor cycles at typ, schematic with the extracted bank](lock_cycles_typ.png)
 
-The plot of phase noise by source at slow (an estimate from the impulse sensitivity function and .noise, `phase_noise_slow.png`) is not there yet.
+![Phase noise by source at slow, estimate](phase_noise_slow.png)
 
 ![Bank layout](layout_bank.png)
 
