@@ -86,7 +86,7 @@ datasheet: venv build/power_split/power.json
 
 # Long sweeps, outside CI: each writes its record in doc/sweeps/, failures too, and doc/sweeps.md is written from them
 sweeps: venv $(GDS)
-	$(PYTHON) benches/sweeps.py all --seed-cores $(SEED_CORES)
+	$(PYTHON) benches/sweeps.py all --seed-cores $(SEED_CORES) --jobs $(SEED_CORES)
 
 clean:
 	rm -rf build

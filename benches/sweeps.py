@@ -7,10 +7,10 @@ import json
 import math
 import os
 import re
-import resource
 import shutil
 import statistics
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 import sys
 import time as clock
 import tomllib
@@ -61,11 +61,6 @@ class SweepError(RuntimeError):
 
 def progress(message):
     print(f"[{clock.strftime('%H:%M:%S')}] sweeps: {message}", file=sys.stderr, flush=True)
-
-
-def children_cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def relative(path):
@@ -122,15 +117,19 @@ def run_command(command, log, environment=None):
     log.parent.mkdir(parents=True, exist_ok=True)
     progress(f"running {' '.join(command)} (log {relative(log)})")
     started = clock.strftime("%Y-%m-%d %H:%M:%S %Z")
-    wall_start, cpu_start = clock.monotonic(), children_cpu_seconds()
+    wall_start = clock.monotonic()
+
+    # Wait for this child alone, so that its CPU time is its own when several run at once.
     with open(log, "w") as handle:
-        result = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT, text=True,
-                                env={**os.environ, **(environment or {})})
+        child = subprocess.Popen(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT, text=True,
+                                 env={**os.environ, **(environment or {})})
+        _, status, usage = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
     facts = {"command": " ".join(f"{name}={value}" for name, value in (environment or {}).items())
                         + (" " if environment else "") + " ".join(command),
              "revision": revision(), "started": started, "wall_s": round(clock.monotonic() - wall_start, 1),
-             "cpu_s": round(children_cpu_seconds() - cpu_start, 1), "exit": result.returncode, "log": relative(log)}
-    progress(f"exit {result.returncode} after {facts['wall_s']:.0f} s, {facts['cpu_s']:.0f} s of CPU")
+             "cpu_s": round(usage.ru_utime + usage.ru_stime, 1), "exit": child.returncode, "log": relative(log)}
+    progress(f"exit {child.returncode} after {facts['wall_s']:.0f} s, {facts['cpu_s']:.0f} s of CPU")
     return facts
 
 
@@ -220,34 +219,44 @@ def read_pump_summary(path):
 
 # Whole transistor loop
 
+def whole_run(args, corner, channel):
+    """One whole-loop run in a folder of its own, so that several can run at once."""
+    out = BUILD / "whole" / f"{corner}_{channel}"
+    shutil.rmtree(out, ignore_errors=True)
+    command = ["signoff", "sim", "benches/whole_loop.toml", "whole", "--corner", corner, "-j", "1",
+               "--out", relative(out)]
+    facts = run_command(command, BUILD / "whole" / f"{corner}_{channel}.log",
+                        {"KELSO_WORKERS": str(args.workers), "KELSO_CHANNEL": channel})
+    row = {"corner": corner, "channel_ghz": channel}
+    try:
+        row.update(whole_result(corner, facts, channel, out / "spec" / "whole" / corner))
+    except SweepError as error:
+        row["failure"] = str(error)
+    return facts, row
+
+
 def sweep_whole(args, record):
     record["source"] = "the transistors, schematic blocks with the extracted bank, in benches/kelso/whole.py"
-    for corner in CORNERS:
-        for channel in ("2.40", "2.48"):
-            shutil.rmtree(WHOLE_FOLDER / corner, ignore_errors=True)
-            facts = run_command(["make", "loop", f"CORNER={corner}", f"CHANNEL={channel}"],
-                                BUILD / "whole" / f"{corner}_{channel}.log", {"KELSO_WORKERS": str(args.workers)})
-            record["runs"].append(facts)
-            row = {"corner": corner, "channel_ghz": channel}
-            try:
-                row.update(whole_result(corner, facts, channel))
-            except SweepError as error:
-                row["failure"] = str(error)
-            record["results"].append(row)
+    pairs = [(corner, channel) for corner in CORNERS for channel in ("2.40", "2.48")]
+    with ThreadPoolExecutor(args.jobs) as pool:
+        done = list(pool.map(lambda pair: whole_run(args, *pair), pairs))
+    for facts, row in done:
+        record["runs"].append(facts)
+        record["results"].append(row)
     failed = [row for row in record["results"] if "failure" in row or row.get("lock_ppm", 0) > LOCK_LIMIT_PPM]
     record["status"] = "failed" if failed else "passed"
-    record["summary"] = (f"{len(failed)} of {2 * len(CORNERS)} runs failed or missed the specification's "
+    record["summary"] = (f"{len(failed)} of {len(pairs)} runs failed or missed the specification's "
                          f"{LOCK_LIMIT_PPM:g} ppm" if failed else
                          f"every corner and channel held lock within the specification's {LOCK_LIMIT_PPM:g} ppm")
 
 
-def whole_result(corner, facts, channel="2.40"):
+def whole_result(corner, facts, channel="2.40", source=None):
     """Keep a corner's log and phase record, and read its figures."""
-    source = WHOLE_FOLDER / corner
+    source = source or WHOLE_FOLDER / corner
     log = source / "command.log"
     text = log.read_text() if log.is_file() else ""
     if facts["exit"] != 0:
-        raise SweepError(f"make loop exited with {facts['exit']}: "
+        raise SweepError(f"the whole loop exited with {facts['exit']}: "
                          + failure_reason(text + (ROOT / facts["log"]).read_text(), facts["exit"]))
     if not log.is_file():
         raise SweepError(f"no {relative(log)}")
@@ -556,7 +565,7 @@ TITLES = {
     "temperature": "Temperature ramp after calibration",
 }
 MAKES = {
-    "whole": "the whole transistor loop (`make loop CORNER=... CHANNEL=...`) at typ, slow and fast on both "
+    "whole": "the whole transistor loop (the whole bench of `make loop`) at typ, slow and fast on both "
              "channels, 60 to 100 minutes a run",
     "pump-seeds": "the pump bench over 50 fixed mismatch seeds at typ and slow (`make pump-seeds`)",
     "cold-lock": "the cold-lock cases of the logic bench over 20 fixed seeds of bank spread and start phase, "
@@ -722,6 +731,8 @@ def main(argv=None):
         command.add_argument("--workers", type=int, default=2, help="KELSO_WORKERS for each bench")
         if sweep in ("pump-seeds", "all"):
             command.add_argument("--seed-cores", type=int, default=1, help="pump samples at once")
+        if sweep in ("whole", "all"):
+            command.add_argument("--jobs", type=int, default=1, help="whole-loop runs at once, one core each")
         if sweep == "pump-seeds":
             command.add_argument("--existing", metavar="CHECKOUT",
                                  help="record the run that benches/pump_seeds.py made in that checkout, "

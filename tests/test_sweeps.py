@@ -368,3 +368,17 @@ def test_existing_pump_run_refuses_a_log_without_cpu(tmp_path):
     (folder / "run.log").unlink()
     with pytest.raises(sweeps.SweepError):
         sweeps.existing_pump_run(tmp_path)
+
+
+def test_run_command_gives_each_child_its_own_cpu_and_exit(tmp_path, monkeypatch):
+    import sys as system
+    from concurrent.futures import ThreadPoolExecutor
+    monkeypatch.setattr(sweeps, "ROOT", tmp_path)
+    busy = [system.executable, "-c", "import time\nend = time.process_time() + 0.4\nwhile time.process_time() < end: pass"]
+    idle = [system.executable, "-c", "import time, sys\ntime.sleep(0.4)\nsys.exit(3)"]
+    with ThreadPoolExecutor(2) as pool:
+        first = pool.submit(sweeps.run_command, busy, tmp_path / "busy.log")
+        second = pool.submit(sweeps.run_command, idle, tmp_path / "idle.log")
+        busy_facts, idle_facts = first.result(), second.result()
+    assert busy_facts["exit"] == 0 and busy_facts["cpu_s"] >= 0.35
+    assert idle_facts["exit"] == 3 and idle_facts["cpu_s"] < 0.2

@@ -4,7 +4,7 @@
 
 ## Whole transistor loop at the three corners
 
-Not run. This sweep has written no record (`doc/sweeps/whole.json`) yet. It runs the whole transistor loop (`make loop CORNER=... CHANNEL=...`) at typ, slow and fast on both channels, 60 to 100 minutes a run. Type `make sweeps` or `benches/sweeps.py whole` to run it.
+Not run. This sweep has written no record (`doc/sweeps/whole.json`) yet. It runs the whole transistor loop (the whole bench of `make loop`) at typ, slow and fast on both channels, 60 to 100 minutes a run. Type `make sweeps` or `benches/sweeps.py whole` to run it.
 
 ## Pump mismatch over 50 seeds
 
