@@ -111,7 +111,9 @@ own process: loop 2,165, 1,997 and 2,458 s at typ, slow and fast, oscillator 1,0
 1,194 s, model 294, 274 and 304 s, spur 297, 271 and 317 s, the pump 117 to 165 s in each of its
 ten samples, the noise bench 544 s at slow, and the flow 257 s. The whole `.ci/run` took 33
 minutes of wall time and 235 CPU-minutes on 8 cores with nothing else running, so it meets the 45
-minutes planned but not the 200 CPU-minutes. The oscillator runs, about 550 of them at 10 to 13 s
+minutes planned but not the 200 CPU-minutes. The `.ci/run` of commit 42ac7c3, the last before
+these notes, took 31 minutes and 220 CPU-minutes, with six whole-loop runs at the lowest priority
+beside it, and gave the same figures for every row. The oscillator runs, about 550 of them at 10 to 13 s
 each over all the benches, take about 43% of that CPU. Each bench over its own budget is listed
 in `signoff/pending`.
 
