@@ -757,8 +757,18 @@ Static phase error under mismatch
    2.48 GHz channel balanced at -0.09 ps, but at 2.40 GHz the net charge moved by only 0.11 fC
    between FB offsets of 0 and 2 ps, a slope of 0.056 fC/ps against about 1 fC/ps elsewhere, and
    the bench refuses a slope under 0.3 fC/ps. Both points lie within 0.1 fC of zero charge, with
-   36 mV of ripple. The cause is not found. The record is ``doc/sweeps/pump_seeds.json``, and the
-   VCTRL ripple over the typ samples ran from 7.9 to 42.1 mV.
+   36 mV of ripple. The record is ``doc/sweeps/pump_seeds.json``, and the VCTRL ripple over the
+   typ samples ran from 7.9 to 42.1 mV.
+
+   Eight more runs of that sample's balance deck at other FB offsets (the deck of the run, on the
+   tree of commit f16c624, started by hand) read -14.3 fC at -20 ps, -4.3 fC at -4.9 ps and
+   +4.6 fC at 7.6 ps, a slope of 0.6 to 0.9 fC/ps, but near the zero they scatter: -1.32 fC at
+   0.5 ps, +0.10 fC at 1 ps, +0.79 fC at 2.15 ps and +0.81 fC at 3 ps. The net charge of one cycle
+   therefore carries about 1 fC of numerical noise at this point, as large as the 2 ps step that
+   the bench takes between its two runs, and the bench's slope check refused the pair. Within
+   that noise of about 1 ps the zero lies near 1 ps at the source, about 4 ps at the pins, far
+   inside the row.
+   A wider step or more measured cycles would make the balance robust, and neither is tried yet.
 
 VCTRL ripple under mismatch
    In the first of two mismatch samples at typ (tree of commit 0e92dac) the balance read 34 to 42 mV
