@@ -196,6 +196,14 @@ loop there for 20 more cycles and takes each reference spur from VCTRL's tone at
 (k = 1 to 5) as narrowband FM, 20 log10(Kvco A_k / (2 k · 80 MHz)) dBc, with no credit for the
 tuning port's own roll-off.
 
+The `noise` mode runs at slow only, because the `jitter` rows name no other corner. It takes the
+oscillator's impulse sensitivity from 30 small charge kicks in one transient, runs `.noise` at 12
+points of the cycle with the sparse solver, adds the pump, the zero resistor, the varactor's bias,
+the divider and detector and a -150 dBc/Hz reference floor, shapes each by the loop gain of the
+model that it fits at slow, and integrates from 10 kHz to 40 MHz. It prints `jitter_ps`, the
+free-running oscillator's phase noise at 1 MHz and each source's share, and writes `noise.json`
+for the phase noise plot. Every figure it prints is an estimate.
+
 ## Make targets
 
 | Target | What it runs | Time |
@@ -207,7 +215,7 @@ tuning port's own roll-off.
 | `make model` | the model mode at every corner, the typ fit into `tests/cases/fit_typ.json`, and the comparison with the recorded whole loop | about 70 CPU-minutes |
 | `make logic` | the cocotb testbench, the reset test, and the OpenROAD flow of `kelso_ctrl` (`flow/run.py`) | about 5 minutes |
 | `make layout` | draws the bank into `build/layout/bank.gds`, signs it off with `signoff/bank.toml` (DRC, LVS, capacitance extraction, the bank bench at every corner and the layout fault), and redraws `doc/layout_bank.png` with `layout/plot.py` under `$PYTHON_EXE`; `signoff/kelso.toml` takes the bank from that GDS, so every loop run simulates its extraction | about 1 minute |
-| `make pump-seeds` | the pump bench on 50 fixed mismatch seeds at typ and slow, with the mean, sigma and \|mean\| + 3σ of the static phase error of each channel, into `build/pump_seeds/` (`SEED_CORES` samples at once, 4 by default) | about 6 CPU-hours |
+| `make pump-seeds` | the pump bench on 50 fixed mismatch seeds at typ and slow, with the mean, sigma and \|mean\| + 3σ of the static phase error of each channel, into `build/pump_seeds/` (`SEED_CORES` samples at once, 4 by default) | about 4.5 CPU-hours |
 | `make datasheet` | the power split at typ, the plots and `doc/datasheet.md` from the last `signoff run` in `build/signoff/kelso` | about 3 minutes |
 | `make sweeps` | the long sweeps of `benches/sweeps.py` (the whole transistor loop at every corner, the 50 pump seeds, cold lock over 20 seeds at every corner, and the temperature ramp in the model), each recorded in `doc/sweeps/` and summed up in [the sweep summary](doc/sweeps.md), failures too | over ten CPU-hours |
 
