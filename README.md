@@ -142,7 +142,7 @@ and [the sweep summary](doc/sweeps.md) gives every run that made a record.
 | pump bench, 50 fixed mismatch seeds at typ and slow | \|mean\| + 3σ of the signed static phase error 24.6 ps at typ and 35.7 ps at slow against 50 ps, but one slow sample gave no figure, so the sweep failed | schematic with the extracted bank, tree of commit f16c624 |
 | cold lock over 20 fixed seeds at each corner | 60 of 60 locked, the worst in 73.7 µs (slow) against 100 µs | logic around the model |
 | temperature ramp of codes stored at -40 and 105 °C, at the slow and fast process | every stored code stays inside the control window and in lock from -40 to 105 °C | model |
-| whole transistor loop at every corner on both channels | not run yet (six runs of 60 to 100 minutes) | |
+| whole transistor loop at every corner on both channels | all six runs locked, to 0.04 to 1.35 ppm over their last 40 cycles, and settled a 0.15 ns step to 2% in 422 to 679 ns, with 4,370 to 5,470 s of CPU a run | transistors, schematic with the extracted bank, tree of commit 42ac7c3 |
 
 ### Open items
 
@@ -157,7 +157,6 @@ These stand in `signoff/pending`, each with its figure and reason, and CI prints
 | pump dummy node | not held at VCTRL by a buffer; a lone down pulse carries 5% less than up |
 | bank switching at code 0 at fast | not run; typ, slow, fast and slow_cold ran clean |
 | crossing cases | two cases mended at crossings have no row of their own |
-| whole transistor loop sweep | not run yet |
 
 ## How the loop is judged
 

@@ -4,7 +4,25 @@
 
 ## Whole transistor loop at the three corners
 
-Not run. This sweep has written no record (`doc/sweeps/whole.json`) yet. It runs the whole transistor loop (the whole bench of `make loop`) at typ, slow and fast on both channels, 60 to 100 minutes a run. Type `make sweeps` or `benches/sweeps.py whole` to run it.
+This sweep runs the whole transistor loop (the whole bench of `make loop`) at typ, slow and fast on both channels, 60 to 100 minutes a run. Its figures come from the transistors, schematic blocks with the extracted bank, in benches/kelso/whole.py. Result: passed, every corner and channel held lock within the specification's 10 ppm.
+
+| Command | Commit | Started | Wall (s) | CPU (s) | Exit |
+|---|---|---|---|---|---|
+| `KELSO_WORKERS=1 KELSO_CHANNEL=2.40 signoff sim benches/whole_loop.toml whole --corner typ -j 1 --out build/sweeps/whole/typ_2.40` | commit 42ac7c3 | 2026-12-21 16:07:56 UTC | 6443 | 4849 | 0 |
+| `KELSO_WORKERS=1 KELSO_CHANNEL=2.48 signoff sim benches/whole_loop.toml whole --corner typ -j 1 --out build/sweeps/whole/typ_2.48` | commit 42ac7c3 | 2026-12-21 16:07:56 UTC | 6690 | 5099 | 0 |
+| `KELSO_WORKERS=1 KELSO_CHANNEL=2.40 signoff sim benches/whole_loop.toml whole --corner slow -j 1 --out build/sweeps/whole/slow_2.40` | commit 42ac7c3 | 2026-12-21 16:07:56 UTC | 5998 | 4408 | 0 |
+| `KELSO_WORKERS=1 KELSO_CHANNEL=2.48 signoff sim benches/whole_loop.toml whole --corner slow -j 1 --out build/sweeps/whole/slow_2.48` | commit 42ac7c3 | 2026-12-21 16:07:56 UTC | 5965 | 4372 | 0 |
+| `KELSO_WORKERS=1 KELSO_CHANNEL=2.40 signoff sim benches/whole_loop.toml whole --corner fast -j 1 --out build/sweeps/whole/fast_2.40` | commit 42ac7c3 | 2026-12-21 16:07:56 UTC | 7056 | 5468 | 0 |
+| `KELSO_WORKERS=1 KELSO_CHANNEL=2.48 signoff sim benches/whole_loop.toml whole --corner fast -j 1 --out build/sweeps/whole/fast_2.48` | commit 42ac7c3 | 2026-12-21 16:07:56 UTC | 7014 | 5426 | 0 |
+
+| Corner | Channel (GHz) | Code, start VCTRL (V) | Step (ns) | Settling (ns) | Final phase (ps) | Lock (ppm) | Power (mW) | Result |
+|---|---|---|---|---|---|---|---|---|
+| typ | 2.40 | 18, 0.596 | 0.150 | 453 | -5.0 | 0.261 | 8.87 | locked |
+| typ | 2.48 | 10, 0.553 | 0.150 | 422 | -8.7 | 0.093 | 8.98 | locked |
+| slow | 2.40 | 11, 0.539 | 0.150 | 679 | -12.7 | 1.353 | 7.10 | locked |
+| slow | 2.48 | 4, 0.520 | 0.150 | 579 | -9.8 | 0.803 | 7.21 | locked |
+| fast | 2.40 | 26, 0.667 | 0.149 | 462 | -3.2 | 0.035 | 10.96 | locked |
+| fast | 2.48 | 17, 0.619 | 0.149 | 425 | -3.2 | 0.111 | 11.08 | locked |
 
 ## Pump mismatch over 50 seeds
 
