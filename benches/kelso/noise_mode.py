@@ -4,7 +4,6 @@ import json
 import math
 import os
 import re
-import resource
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
 
@@ -58,11 +57,6 @@ def temperature_k():
         return float(value) + 273.15
     except ValueError as error:
         raise SimulationError(f"SIGNOFF_TEMP is not a temperature: {value!r}") from error
-
-
-def own_cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_SELF)
-    return usage.ru_utime + usage.ru_stime
 
 
 def dotted(folder, prefix):
@@ -392,7 +386,7 @@ def run_mode(env):
                  f"sets its limit; nothing runs at {env.corner} ({views(env.netlist.read_text())})")
         return
     started = clock.monotonic()
-    cpu_start = fit.child_cpu_seconds() + own_cpu_seconds()
+    cpu_start = fit.bench_cpu_seconds()
     kelvin = temperature_k()
     progress("noise: an estimate from the impulse sensitivity function and .noise at points of the cycle; "
              "ngspice has no periodic noise analysis and its devices are silent in transient")
@@ -480,7 +474,7 @@ def run_mode(env):
     figure("isf_tank_1mhz_dbc", passive)
     figure("edge_jitter_fs", 1e15 * sigma_edge)
     figure("bandwidth_mhz", bandwidth / 1e6)
-    figure("noise_cpu_s", fit.child_cpu_seconds() + own_cpu_seconds() - cpu_start)
+    figure("noise_cpu_s", fit.bench_cpu_seconds() - cpu_start)
 
     # result file for the plot
     result = {
