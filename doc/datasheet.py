@@ -22,7 +22,7 @@ WHERE = re.compile(r"(?P<corner>[A-Za-z_]\w*)(?: sample (?P<sample>\d+))?")
 STATUS = re.compile(r"(?P<word>met|missed|measured|not measured)(?: on the schematic)?(?P<stretch> \(stretch\))?")
 CHANNELS = ("2.40 GHz", "2.48 GHz")
 # benches that no corner bears on, whose rows are judged once
-ONCE = ("logic", "flow")
+ONCE = ("logic", "flow", "crossings")
 UNITS = {"deg": "°", "us": "µs", "": ""}
 
 # figures that the benches print once for each channel, in this order
@@ -57,6 +57,9 @@ SOURCES = {
     "logic": "RTL (cocotb and Icarus)",
     "flow": "OpenROAD flow",
     "bank": "extracted layout (bank bench)",
+    "memory": "schematic (pump memory bench)",
+    "crossings": f"{EXTRACTED_BANK} (crossings bench, four crossings)",
+    "crossings.duty_pct": "schematic (crossings bench, output buffer at four crossings)",
 }
 
 PLL_PINS = [
