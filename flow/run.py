@@ -132,7 +132,10 @@ def main():
     figure("hold_slack_ns", f"{found['hold_slack_ns']:.4f}")
     figure("derate_pct", f"{found['derate_pct']:.2f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    progress(f"flow took {time.time() - started:.0f} s wall and {used.ru_utime + used.ru_stime:.0f} s CPU")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    cpu = used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime
+    figure("flow_cpu_s", f"{cpu:.1f}")
+    progress(f"flow took {time.time() - started:.0f} s wall and {cpu:.0f} s CPU")
     return 0
 
 

@@ -8,6 +8,7 @@ import hashlib
 import json
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -199,6 +200,13 @@ def unknown_bits(text):
     return int(found[0])
 
 
+def cpu_seconds():
+    """CPU time of this process and of every simulator run it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("mode", choices=["all", "cold-lock"])
@@ -223,6 +231,7 @@ def main(argv=None):
             unknown_bits = run_reset_test()
             figure("failures", failures)
             figure("reset_unknown", unknown_bits)
+            figure("logic_cpu_s", f"{cpu_seconds():.1f}")
         else:
             failures, figures = run_cases(COLD_LOCK_CASES, fit, "cold_lock", args.seed)
             if failures:
