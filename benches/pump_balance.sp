@@ -2,9 +2,9 @@
 .include header.spice
 .include cells.spice
 .include stdcells.spice
-.param vlock=0.6 offset_ps=0 first_ps=0 gain_fc_per_ps=0.95 least_step_ps=2 tolerance=1e-3 period=12.5n
+.param vlock=0.6 offset_ps=0 first_ps=0 gain_fc_per_ps=0.95 spread_ps=4 tolerance=1e-3 period=12.5n
 .param settle_cycles=3 measure_cycles=2 hold_cycles=0
-.csparam first_ps={first_ps} gain_fc_per_ps={gain_fc_per_ps} least_step_ps={least_step_ps} tolerance={tolerance}
+.csparam first_ps={first_ps} gain_fc_per_ps={gain_fc_per_ps} spread_ps={spread_ps} tolerance={tolerance}
 .csparam settle_cycles={settle_cycles} measure_cycles={measure_cycles} hold_cycles={hold_cycles}
 
 vsupply vdd 0 {vdd}
@@ -57,29 +57,25 @@ ccharge charge 0 1p
 .option method=trap klu
 .control
 let cycle = 12.5e-9
-let offsets = vector(2)
-let charges = vector(2)
-let skews = vector(2)
-let ripples = vector(2)
+let offsets = vector(3)
+let charges = vector(3)
+let skews = vector(3)
+let ripples = vector(3)
 let held = vector(2)
 let run_index = 0
 
 * Settle each run from the preset, then take the net charge of whole cycles that run from
-* mid-cycle to mid-cycle, so that each holds one pulse pair. The second run is placed where
-* the first run's charge and the expected pump gain put the zero, but least_step_ps away at
-* least, so that the noise of the charge does not swamp the slope.
-foreach run first second
+* mid-cycle to mid-cycle, so that each holds one pulse pair. The first run's charge and the
+* expected pump gain place the zero, and the other two runs lie spread_ps either side of it.
+* One cycle's charge carries about 1 fC of numerical noise, so the line is fitted to all three
+* runs over a span of 2 spread_ps rather than taken from two runs a few picoseconds apart.
+foreach run first second third
   if run_index = 0
     let offsets[0] = first_ps
   else
-    let step_ps = -charges[0]/gain_fc_per_ps
-    if abs(step_ps) < least_step_ps
-      let step_ps = least_step_ps
-      if charges[0] > 0
-        let step_ps = -least_step_ps
-      end
-    end
-    let offsets[1] = offsets[0] + step_ps
+    let guess = offsets[0] - charges[0]/gain_fc_per_ps
+    let side = 2*run_index - 3
+    let offsets[run_index] = guess + side*spread_ps
   end
   let offset_now = offsets[run_index]
 
@@ -126,15 +122,19 @@ foreach run first second
   let run_index = run_index + 1
 end
 
-* each run's point for the secant
+* each run's point for the fit
 let offset_first = offsets[0]
-let offset_second = offsets[1]
 let charge_first = charges[0]
-let charge_second = charges[1]
 let skew_first = skews[0]
-let skew_second = skews[1]
 let ripple_first = ripples[0]
+let offset_second = offsets[1]
+let charge_second = charges[1]
+let skew_second = skews[1]
 let ripple_second = ripples[1]
+let offset_third = offsets[2]
+let charge_third = charges[2]
+let skew_third = skews[2]
+let ripple_third = ripples[2]
 echo "offset_first_ps = $&offset_first"
 echo "charge_first_fc = $&charge_first"
 echo "skew_first_ps = $&skew_first"
@@ -143,14 +143,21 @@ echo "offset_second_ps = $&offset_second"
 echo "charge_second_fc = $&charge_second"
 echo "skew_second_ps = $&skew_second"
 echo "ripple_second_mv = $&ripple_second"
+echo "offset_third_ps = $&offset_third"
+echo "charge_third_fc = $&charge_third"
+echo "skew_third_ps = $&skew_third"
+echo "ripple_third_mv = $&ripple_third"
 
 * hold at the zero for the spur
 if hold_cycles > 0
-  let slope = (charges[1] - charges[0])/(offsets[1] - offsets[0])
+  * least-squares line through the three runs
+  let offset_mean = mean(offsets)
+  let charge_mean = mean(charges)
+  let slope = mean((offsets - offset_mean)*(charges - charge_mean))/mean((offsets - offset_mean)^2)
   if slope < 0.3
     echo "error: net charge does not rise with the offset ($&slope fC/ps)"
   end
-  let held[0] = offsets[1] - charges[1]/slope
+  let held[0] = offset_mean - charge_mean/slope
   let offset_zero = held[0]
   alterparam offset_ps = $&offset_zero
   reset

@@ -13,7 +13,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-from kelso.common import CHANNELS  # noqa: E402
+from kelso.pump_mode import BRACKET_V  # noqa: E402
 
 BOUND_LIMIT_PS = 50.0
 FIGURES = {name: re.compile(rf"^{name}\s*=\s*(\S+)\s*$", re.M)
@@ -24,17 +24,22 @@ def progress(message):
     print(f"pump_seeds: {message}", file=sys.stderr, flush=True)
 
 
-def sample_figures(log, channels):
-    """Each channel's magnitude and signed static phase error, and the CPU time, of one sample's log."""
+def sample_figures(log, points):
+    """The signed static phase error at each bracket point, the worse magnitude and the CPU time of one
+    sample's log."""
     text = log.read_text() if log.is_file() else ""
     found = {name: [float(value) for value in pattern.findall(text)] for name, pattern in FIGURES.items()}
-    counts = {"static_phase_ps": len(channels), "static_phase_signed_ps": len(channels), "pump_cpu_s": 1}
+    counts = {"static_phase_ps": 1, "static_phase_signed_ps": len(points), "pump_cpu_s": 1}
     wrong = [f"{len(found[name])} {name}" for name, count in counts.items() if len(found[name]) != count]
     if wrong:
         raise SystemExit(f"pump_seeds: {log} holds {', '.join(wrong)} lines")
     values = [value for name in FIGURES for value in found[name]]
     if not all(np.isfinite(values)):
         raise SystemExit(f"pump_seeds: {log} holds a non-finite figure")
+    worst = max(abs(value) for value in found["static_phase_signed_ps"])
+    if abs(found["static_phase_ps"][0] - worst) > 1e-3 * max(1.0, worst):
+        raise SystemExit(f"pump_seeds: {log} gives {found['static_phase_ps'][0]} ps as the worse of "
+                         f"{found['static_phase_signed_ps']}")
     return found
 
 
@@ -64,7 +69,7 @@ def main(argv=None):
                         help="read the samples already in the output folder instead of running them again")
     args = parser.parse_args(argv)
     out = ROOT / args.out
-    channels = list(CHANNELS)
+    points = [f"{volts:.2f}" for volts in BRACKET_V]
     rows = []
     summary = []
     failed = []
@@ -83,14 +88,14 @@ def main(argv=None):
             (out / f"{corner}.log").write_text(result.stdout + result.stderr)
 
         # read each sample's figures; a sample that gave none is kept as a failure
-        magnitudes = {name: [] for name in channels}
-        signed = {name: [] for name in channels}
+        magnitudes = {name: [] for name in points}
+        signed = {name: [] for name in points}
         cpu = []
         misses = 0
         for sample in range(1, args.samples + 1):
             log = folder / "spec" / "pump" / f"{corner}_sample_{sample}" / "command.log"
             try:
-                found = sample_figures(log, channels)
+                found = sample_figures(log, points)
             except SystemExit as error:
                 reason = failure_reason(log) or str(error)
                 failed.append([corner, sample, reason])
@@ -98,14 +103,14 @@ def main(argv=None):
                 progress(f"{corner} sample {sample} failed: {reason}")
                 continue
             cpu.append(found["pump_cpu_s"][0])
-            for index, name in enumerate(channels):
-                magnitudes[name].append(found["static_phase_ps"][index])
-                signed[name].append(found["static_phase_signed_ps"][index])
-                rows.append([corner, sample, name, found["static_phase_signed_ps"][index],
-                             found["static_phase_ps"][index]])
+            for index, name in enumerate(points):
+                value = found["static_phase_signed_ps"][index]
+                magnitudes[name].append(abs(value))
+                signed[name].append(value)
+                rows.append([corner, sample, name, value, abs(value)])
 
-        # summarise each channel and both together
-        groups = {**{name: magnitudes[name] for name in channels}, "both": sum(magnitudes.values(), [])}
+        # summarise each bracket point and both together
+        groups = {**{name: magnitudes[name] for name in points}, "both": sum(magnitudes.values(), [])}
         # The bound is taken on the signed error, |mean| + 3 sigma, since the error can fall on either side.
         for group, values in groups.items():
             mean, sigma, _ = statistics(values)
@@ -122,11 +127,11 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     with open(out / "static_phase.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["corner", "sample", "channel_ghz", "static_phase_signed_ps", "static_phase_ps"])
+        writer.writerow(["corner", "sample", "vctrl_v", "static_phase_signed_ps", "static_phase_ps"])
         writer.writerows(rows)
     with open(out / "static_phase_summary.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["corner", "channel_ghz", "values", "failed_samples", "signed_mean_ps", "signed_sigma_ps",
+        writer.writerow(["corner", "vctrl_v", "values", "failed_samples", "signed_mean_ps", "signed_sigma_ps",
                          "abs_mean_plus_3sigma_ps", "magnitude_mean_ps", "magnitude_sigma_ps"])
         writer.writerows([[f"{v:.4g}" if isinstance(v, float) else v for v in row] for row in summary])
     with open(out / "failed_samples.csv", "w", newline="") as handle:

@@ -37,8 +37,10 @@ WHOLE_FOLDER = ROOT / "build" / "signoff" / "whole_loop.sim.whole" / "spec" / "w
 WHOLE_FIGURES = ("preset_code", "start_vctrl_v", "applied_step_ns", "settling_ns", "final_phase_ps", "lock_ppm",
                  "power_mw", "loop_cpu_s")
 PUMP_SUMMARY = ROOT / "build" / "pump_seeds" / "static_phase_summary.csv"
-PUMP_COLUMNS = ["corner", "channel_ghz", "values", "failed_samples", "signed_mean_ps", "signed_sigma_ps",
+PUMP_COLUMNS = ["corner", "vctrl_v", "values", "failed_samples", "signed_mean_ps", "signed_sigma_ps",
                 "abs_mean_plus_3sigma_ps", "magnitude_mean_ps", "magnitude_sigma_ps"]
+PUMP_SAMPLE_COLUMNS = ["corner", "sample", "vctrl_v", "static_phase_signed_ps", "static_phase_ps"]
+PUMP_FAILED_COLUMNS = ["corner", "sample", "reason"]
 
 # the specification's limits that the sweeps are read against
 LOCK_LIMIT_PPM = 10.0
@@ -187,20 +189,27 @@ def cold_lock_summary(times, limit_us=COLD_LOCK_LIMIT_US):
             "worst_us": max(locked) if locked else None}
 
 
+def read_pump_csv(path, columns):
+    """The rows under a pump record's header, each of the header's length."""
+    path = Path(path)
+    if not path.is_file():
+        raise SweepError(f"no pump record {relative(path)}")
+    with open(path, newline="") as handle:
+        rows = list(csv.reader(handle))
+    if not rows or rows[0] != columns:
+        raise SweepError(f"{path.name} has the header {rows[0] if rows else None}, not {columns}")
+    for line, row in enumerate(rows[1:], start=2):
+        if len(row) != len(columns):
+            raise SweepError(f"{path.name} line {line} holds {len(row)} fields")
+    return rows[1:]
+
+
 def read_pump_summary(path):
     """Rows of the pump mismatch summary, with the worst bound over them."""
     path = Path(path)
-    if not path.is_file():
-        raise SweepError(f"no pump summary {relative(path)}")
-    with open(path, newline="") as handle:
-        rows = list(csv.reader(handle))
-    if not rows or rows[0] != PUMP_COLUMNS:
-        raise SweepError(f"{path.name} has the header {rows[0] if rows else None}, not {PUMP_COLUMNS}")
     table = []
-    for line, row in enumerate(rows[1:], start=2):
-        if len(row) != len(PUMP_COLUMNS):
-            raise SweepError(f"{path.name} line {line} holds {len(row)} fields")
-        entry = {"corner": row[0], "channel_ghz": row[1]}
+    for line, row in enumerate(read_pump_csv(path, PUMP_COLUMNS), start=2):
+        entry = {"corner": row[0], "vctrl_v": row[1]}
         try:
             entry["values"] = int(row[2])
             entry["failed_samples"] = int(row[3])
@@ -215,6 +224,27 @@ def read_pump_summary(path):
         raise SweepError(f"{path.name} holds no rows")
     worst = max(table, key=lambda entry: entry["abs_mean_plus_3sigma_ps"])
     return table, worst
+
+
+def read_pump_samples(folder):
+    """Every sample's signed static phase error at each bracket point, and the samples that gave none."""
+    folder = Path(folder)
+    samples = []
+    for line, row in enumerate(read_pump_csv(folder / "static_phase.csv", PUMP_SAMPLE_COLUMNS), start=2):
+        try:
+            entry = {"corner": row[0], "sample": int(row[1]), "vctrl_v": row[2],
+                     "static_phase_signed_ps": float(row[3]), "static_phase_ps": float(row[4])}
+        except ValueError as error:
+            raise SweepError(f"static_phase.csv line {line}: {error}") from error
+        if not (math.isfinite(entry["static_phase_signed_ps"]) and math.isfinite(entry["static_phase_ps"])):
+            raise SweepError(f"static_phase.csv line {line} holds a non-finite figure")
+        samples.append(entry)
+    try:
+        failed = [{"corner": row[0], "sample": int(row[1]), "reason": row[2]}
+                  for row in read_pump_csv(folder / "failed_samples.csv", PUMP_FAILED_COLUMNS)]
+    except ValueError as error:
+        raise SweepError(f"failed_samples.csv: {error}") from error
+    return samples, failed
 
 
 # Whole transistor loop
@@ -322,11 +352,12 @@ def sweep_pump_seeds(args, record):
                          + failure_reason((ROOT / facts["log"]).read_text(), facts["exit"]))
     table, worst = read_pump_summary(summary)
     record["results"] = table
+    record["samples"], record["failed"] = read_pump_samples(summary.parent)
     bound = worst["abs_mean_plus_3sigma_ps"]
     misses = {row["corner"]: row["failed_samples"] for row in table if row["failed_samples"]}
     record["status"] = "passed" if bound <= STATIC_PHASE_LIMIT_PS and not misses else "failed"
     record["summary"] = (f"the worst |mean| + 3 sigma of the signed static phase error is {bound:.2f} ps "
-                         f"({worst['corner']}, {worst['channel_ghz']}) against the specification's "
+                         f"({worst['corner']}, VCTRL {worst['vctrl_v']} V) against the specification's "
                          f"{STATIC_PHASE_LIMIT_PS:g} ps")
     if misses:
         record["summary"] += ", over the samples that gave a figure; " + ", ".join(
@@ -608,10 +639,28 @@ def whole_lines(record):
 
 
 def pump_lines(record):
-    rows = [[row["corner"], row["channel_ghz"], row["values"], row["failed_samples"], number(row["signed_mean_ps"]),
+    rows = [[row["corner"], row["vctrl_v"], row["values"], row["failed_samples"], number(row["signed_mean_ps"]),
              number(row["signed_sigma_ps"]), number(row["abs_mean_plus_3sigma_ps"])] for row in record["results"]]
-    return table(["Corner", "Channel (GHz)", "Values", "Failed samples", "Signed mean (ps)", "Sigma (ps)",
-                  "abs(mean) + 3 sigma (ps)"], rows)
+    lines = table(["Corner", "VCTRL (V)", "Values", "Failed samples", "Signed mean (ps)", "Sigma (ps)",
+                   "abs(mean) + 3 sigma (ps)"], rows)
+    if record.get("failed"):
+        lines += ["", "These samples gave no figure, so the sweep fails:", ""]
+        lines += table(["Corner", "Sample", "Reason"], [[row["corner"], row["sample"], row["reason"]]
+                                                        for row in record["failed"]])
+    if record.get("samples"):
+        points = sorted({row["vctrl_v"] for row in record["samples"]}, key=float)
+        signed = {(row["corner"], row["sample"], row["vctrl_v"]): row["static_phase_signed_ps"]
+                  for row in record["samples"]}
+        keys = sorted({(row["corner"], row["sample"]) for row in record["samples"]},
+                      key=lambda key: (CORNERS.index(key[0]) if key[0] in CORNERS else len(CORNERS), key[0], key[1]))
+        rows = []
+        for corner, sample in keys:
+            values = [signed.get((corner, sample, volts)) for volts in points]
+            found = [abs(value) for value in values if value is not None]
+            rows.append([corner, sample] + [number(value) for value in values] + [number(max(found))])
+        lines += ["", "Each sample's signed static phase error at the pins, in ps:", ""]
+        lines += table(["Corner", "Sample"] + [f"At {volts} V" for volts in points] + ["Worse magnitude"], rows)
+    return lines
 
 
 def cold_lock_lines(record):

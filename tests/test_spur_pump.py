@@ -83,27 +83,75 @@ def test_spur_refuses_what_has_no_sideband(kvco, amplitude):
 # Zero of the net charge
 
 def test_zero_charge_lies_where_the_line_crosses():
-    # 0.9 fC/ps with the zero 1.5 ps late
-    zero, slope = measure.zero_charge_offset([0.0, 2.0], [-1.35, 0.45], 0.3)
+    # 0.9 fC/ps with the zero 1.5 ps late, in either order
+    zero, slope = measure.zero_charge_fit([0.0, 2.0, -4.0], [-1.35, 0.45, -4.95], 0.3)
     assert zero == pytest.approx(1.5)
     assert slope == pytest.approx(0.9)
-    zero, _ = measure.zero_charge_offset([2.0, 0.0], [0.45, -1.35], 0.3)
+    zero, slope = measure.zero_charge_fit([-4.0, 2.0, 0.0], [-4.95, 0.45, -1.35], 0.3)
     assert zero == pytest.approx(1.5)
+    assert slope == pytest.approx(0.9)
 
 
-def test_zero_charge_takes_the_partner_across_zero():
-    # the far point lies on a bent curve; the secant must use the one across zero
-    zero, _ = measure.zero_charge_offset([-40.0, 0.0, -1.2], [-39.0, 0.9, -0.18], 0.3)
-    assert zero == pytest.approx(-1.2 + 0.18 / (1.08 / 1.2))
+def deck_offsets(charge, first=0.0, gain=0.95, spread=4.0):
+    """The three offsets of the balance deck for a charge curve."""
+    guess = first - charge(first) / gain
+    return [first, guess - spread, guess + spread]
+
+
+def test_zero_charge_fit_rides_out_noise_that_broke_the_two_point_step():
+    # 0.8 fC/ps through a zero 1 ps late, with 1 fC of noise in each cycle's charge
+    generator = np.random.default_rng(32)
+    errors = []
+    broken = 0
+    for zero in np.linspace(-20.0, 20.0, 41):
+        noise = iter(generator.uniform(-1.0, 1.0, size=5))
+        values = {}
+
+        def charge(offset):
+            if offset not in values:
+                values[offset] = 0.8 * (offset - zero) + next(noise)
+            return values[offset]
+
+        # the old deck: a second run 2 ps from the first where the first lies near zero
+        first = charge(0.0)
+        step = -first / 0.95
+        second = 2.0 if abs(step) < 2.0 and first <= 0 else -2.0 if abs(step) < 2.0 else step
+        try:
+            found, _ = measure.zero_charge_fit([0.0, second], [first, charge(second)], 0.3)
+            broken += abs(found - zero) > 1.0
+        except MeasureError:
+            broken += 1
+
+        offsets = deck_offsets(charge)
+        found, slope = measure.zero_charge_fit(offsets, [charge(offset) for offset in offsets], 0.3)
+        assert slope == pytest.approx(0.8, abs=0.2)
+        errors.append(found - zero)
+    assert broken >= 5
+    assert np.sqrt(np.mean(np.square(errors))) < 0.6
+    assert max(np.abs(errors)) < 1.1
+
+
+def test_zero_charge_fit_known_noise_of_sample_32():
+    # The slow sample read 0.11 fC more at 2 ps than at 0 ps (0.056 fC/ps); with the same noise
+    # the three runs of the deck find the zero within 0.3 ps.
+    zero, slope = 1.0, 0.75
+    noise = {0.0: 0.64, 2.0: -0.64}
+    with pytest.raises(MeasureError, match="does not rise"):
+        measure.zero_charge_fit([0.0, 2.0], [slope * (offset - zero) + noise[offset] for offset in (0.0, 2.0)], 0.3)
+    first = slope * (0.0 - zero) + noise[0.0]
+    offsets = deck_offsets(lambda offset: first)
+    charges = [first, slope * (offsets[1] - zero) - 0.5, slope * (offsets[2] - zero) + 0.3]
+    found, _ = measure.zero_charge_fit(offsets, charges, 0.3)
+    assert found == pytest.approx(zero, abs=0.3)
 
 
 @pytest.mark.parametrize("offsets, charges", [
-    ([0.0], [0.3]), ([0.0, 2.0], [0.3]), ([0.0, 2.0], [0.3, float("nan")]), ([1.0, 1.0], [0.2, 0.4]),
-    ([0.0, 2.0], [1.0, -0.8]),
+    ([0.0], [0.3]), ([0.0, 2.0], [0.3]), ([0.0, 2.0, 4.0], [0.3, float("nan"), 0.5]), ([1.0, 1.0, 1.0], [0.2, 0.4, 0.1]),
+    ([0.0, 2.0, -2.0], [1.0, -0.8, 2.8]), ([], []), ([0.0, 4.0, -4.0], [0.1, 0.2, 0.0]),
 ])
-def test_zero_charge_refuses_too_few_garbled_or_falling_points(offsets, charges):
+def test_zero_charge_refuses_too_few_garbled_flat_or_falling_points(offsets, charges):
     with pytest.raises(MeasureError):
-        measure.zero_charge_offset(offsets, charges, 0.3)
+        measure.zero_charge_fit(offsets, charges, 0.3)
 
 
 # Lock point
@@ -166,29 +214,37 @@ def test_lock_points_step_toward_each_target():
 
 # Balance and hold figures
 
-def points(zero=1.2, slope=0.9, skew=-0.05):
-    second = zero + 2.0
-    return {"offset_first_ps": 0.0, "charge_first_fc": -slope * zero, "skew_first_ps": skew, "ripple_first_mv": 14.0,
-            "offset_second_ps": second, "charge_second_fc": slope * 2.0, "skew_second_ps": skew,
-            "ripple_second_mv": 18.0}
+def points(zero=1.2, slope=0.9, skew=-0.05, spread=4.0):
+    figures = {}
+    for run, offset, ripple in (("first", 0.0, 14.0), ("second", zero - spread, 10.0), ("third", zero + spread, 18.0)):
+        figures.update({f"offset_{run}_ps": offset, f"charge_{run}_fc": slope * (offset - zero),
+                        f"skew_{run}_ps": skew, f"ripple_{run}_mv": ripple})
+    return figures
 
 
 def test_balance_gives_the_signed_zero_at_the_pins():
     result = pump_mode.balance_figures(points(zero=-3.0, skew=0.2), "log")
     assert result["static_ps"] == pytest.approx(-2.8)
     assert result["slope"] == pytest.approx(0.9)
-    # ripple interpolated at 3 ps of the 1 ps span from 0 to -1 ps
-    assert result["ripple_mv"] == pytest.approx(14.0 + 4.0 * (-3.0) / -1.0)
+    # ripple interpolated at -3 ps between -7 ps (10 mV) and 0 ps (14 mV)
+    assert result["ripple_mv"] == pytest.approx(10.0 + 4.0 * 4.0 / 7.0)
+    result = pump_mode.balance_figures(points(zero=2.0, skew=-0.3), "log")
+    assert result["static_ps"] == pytest.approx(1.7)
+    assert result["ripple_mv"] == pytest.approx(14.0 + 4.0 * 2.0 / 6.0)
 
 
 def test_balance_refuses_a_missing_or_garbled_point():
     figures = points()
-    del figures["charge_second_fc"]
-    with pytest.raises(SimulationError, match="charge_second_fc"):
+    del figures["charge_third_fc"]
+    with pytest.raises(SimulationError, match="charge_third_fc"):
         pump_mode.balance_figures(figures, "log")
     figures = points()
     figures["skew_first_ps"] = float("nan")
     with pytest.raises(SimulationError):
+        pump_mode.balance_figures(figures, "log")
+    figures = points()
+    figures["charge_second_fc"], figures["charge_third_fc"] = figures["charge_third_fc"], figures["charge_second_fc"]
+    with pytest.raises(SimulationError, match="does not rise"):
         pump_mode.balance_figures(figures, "log")
 
 
@@ -227,17 +283,25 @@ def test_hold_refuses_a_hold_off_its_zero_or_too_short():
         spur_mode.hold_figures(figures, {name: wave[keep] for name, wave in waves.items()}, 100.0, "log")
 
 
-def test_seed_record_reads_both_channels_and_refuses_a_short_log(tmp_path):
+def test_seed_record_reads_both_bracket_points_and_refuses_a_short_or_garbled_log(tmp_path):
     log = tmp_path / "command.log"
-    log.write_text("static_phase_ps = 6.6\nstatic_phase_signed_ps = 6.6\nstatic_phase_ps = 3.2\n"
-                   "static_phase_signed_ps = -3.2\npump_cpu_s = 229\n")
-    found = pump_seeds.sample_figures(log, ["2.40", "2.48"])
-    assert found["static_phase_signed_ps"] == [6.6, -3.2] and found["static_phase_ps"] == [6.6, 3.2]
-    log.write_text("static_phase_ps = 6.6\nstatic_phase_signed_ps = 6.6\npump_cpu_s = 229\n")
+    log.write_text("vctrl_v = 0.45\nstatic_phase_signed_ps = 6.6\nvctrl_v = 0.75\nstatic_phase_signed_ps = -8.2\n"
+                   "static_phase_ps = 8.2\npump_cpu_s = 41\n")
+    found = pump_seeds.sample_figures(log, ["0.45", "0.75"])
+    assert found["static_phase_signed_ps"] == [6.6, -8.2] and found["static_phase_ps"] == [8.2]
+    log.write_text("static_phase_signed_ps = 6.6\nstatic_phase_ps = 6.6\npump_cpu_s = 41\n")
     with pytest.raises(SystemExit):
-        pump_seeds.sample_figures(log, ["2.40", "2.48"])
+        pump_seeds.sample_figures(log, ["0.45", "0.75"])
+    log.write_text("static_phase_signed_ps = 6.6\nstatic_phase_signed_ps = -8.2\nstatic_phase_ps = 6.6\n"
+                   "pump_cpu_s = 41\n")
+    with pytest.raises(SystemExit, match="worse"):
+        pump_seeds.sample_figures(log, ["0.45", "0.75"])
+    log.write_text("static_phase_signed_ps = nan\nstatic_phase_signed_ps = -8.2\nstatic_phase_ps = 8.2\n"
+                   "pump_cpu_s = 41\n")
     with pytest.raises(SystemExit):
-        pump_seeds.sample_figures(tmp_path / "missing.log", ["2.40", "2.48"])
+        pump_seeds.sample_figures(log, ["0.45", "0.75"])
+    with pytest.raises(SystemExit):
+        pump_seeds.sample_figures(tmp_path / "missing.log", ["0.45", "0.75"])
 
 
 def test_seed_statistics_known_answer():

@@ -129,6 +129,42 @@ def test_pump_summary_refuses_a_missing_file_or_another_header(tmp_path):
         sweeps.read_pump_summary(path)
 
 
+def write_samples(folder, samples, failed):
+    (folder / "static_phase.csv").write_text("\n".join([",".join(sweeps.PUMP_SAMPLE_COLUMNS)] + samples) + "\n")
+    (folder / "failed_samples.csv").write_text("\n".join([",".join(sweeps.PUMP_FAILED_COLUMNS)] + failed) + "\n")
+
+
+def test_pump_samples_keep_every_figure_and_each_failure(tmp_path):
+    write_samples(tmp_path, ["typ,1,0.45,-3.5,3.5", "typ,1,0.75,6.25,6.25", "slow,2,0.45,1.0,1.0"],
+                  ["slow,32,net charge does not rise with the offset"])
+    samples, failed = sweeps.read_pump_samples(tmp_path)
+    assert [row["static_phase_signed_ps"] for row in samples] == [-3.5, 6.25, 1.0]
+    assert samples[1] == {"corner": "typ", "sample": 1, "vctrl_v": "0.75", "static_phase_signed_ps": 6.25,
+                          "static_phase_ps": 6.25}
+    assert failed == [{"corner": "slow", "sample": 32, "reason": "net charge does not rise with the offset"}]
+    lines = "\n".join(sweeps.pump_lines({"results": [], "samples": samples, "failed": failed}))
+    assert "| slow | 32 | net charge does not rise with the offset |" in lines
+    assert "| typ | 1 | -3.50 | 6.25 | 6.25 |" in lines
+    assert "| slow | 2 | 1.00 | not run | 1.00 |" in lines
+
+
+@pytest.mark.parametrize("samples, failed", [
+    (["typ,1,0.45,x,3.5"], []), (["typ,one,0.45,3.5,3.5"], []), (["typ,1,0.45,nan,3.5"], []),
+    (["typ,1,0.45,3.5"], []), ([], ["slow,x,reason"]),
+])
+def test_pump_samples_refuse_garbled_rows(tmp_path, samples, failed):
+    write_samples(tmp_path, samples, failed)
+    with pytest.raises(sweeps.SweepError):
+        sweeps.read_pump_samples(tmp_path)
+
+
+def test_pump_samples_refuse_a_missing_file(tmp_path):
+    write_samples(tmp_path, [], [])
+    (tmp_path / "failed_samples.csv").unlink()
+    with pytest.raises(sweeps.SweepError):
+        sweeps.read_pump_samples(tmp_path)
+
+
 # Control window
 
 def test_window_exit_interpolates_the_crossing_on_either_side():
@@ -306,7 +342,7 @@ def test_records_and_report(tmp_path, monkeypatch):
         {"corner": "typ", "channel_ghz": "2.40", **figures}, {"corner": "typ", "channel_ghz": "2.48", "not_run": "r"},
         {"corner": "slow", "channel_ghz": "2.40", "failure": "no oscillation"}]}
     pump = {"generator": "benches/sweeps.py pump-seeds", "status": "passed", "summary": "s", "runs": run,
-            "results": [{"corner": "typ", "channel_ghz": "both", "values": 100, "failed_samples": 0,
+            "results": [{"corner": "typ", "vctrl_v": "both", "values": 100, "failed_samples": 0,
                          "signed_mean_ps": -1.0,
                          "signed_sigma_ps": 2.0, "abs_mean_plus_3sigma_ps": 7.0}]}
     sweeps.record_path("whole").write_text(json.dumps(whole))

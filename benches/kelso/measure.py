@@ -318,27 +318,23 @@ def spur_dbc(kvco_hz_per_v, amplitude_v, harmonic, ref_hz):
     return 20.0 * np.log10(kvco_hz_per_v * amplitude_v / (2.0 * harmonic * ref_hz))
 
 
-def zero_charge_offset(offsets, charges, least_slope):
-    """FB offset at which the net charge of a reference cycle is zero.
+def zero_charge_fit(offsets, charges, least_slope):
+    """FB offset at which the net charge of a reference cycle is zero, and the slope there.
 
-    The secant runs through the last point and, of the earlier ones, the one on the other
-    side of zero, or the nearest to zero when none is. Charge must rise with the offset
-    (a late FB pumps up) by at least least_slope.
+    A least-squares line through every point gives both, so that the noise of one point's charge
+    moves the zero by a fraction of itself. Charge must rise with the offset (a late FB pumps up)
+    by at least least_slope.
     """
     offsets = np.asarray(offsets, dtype=float)
     charges = np.asarray(charges, dtype=float)
     if offsets.ndim != 1 or offsets.size < 2 or charges.shape != offsets.shape:
-        raise MeasureError("the secant needs two or more offsets, each with its charge")
+        raise MeasureError("the fit needs two or more offsets, each with its charge")
     if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
         raise MeasureError("offsets and charges must be finite")
-    last = offsets.size - 1
-    earlier = np.arange(last)
-    across = earlier[charges[earlier] * charges[last] <= 0]
-    pool = across if across.size else earlier
-    partner = int(pool[np.argmin(np.abs(charges[pool]))])
-    if offsets[partner] == offsets[last]:
-        raise MeasureError("the secant's two points lie at one offset")
-    slope = (charges[last] - charges[partner]) / (offsets[last] - offsets[partner])
+    if np.ptp(offsets) == 0:
+        raise MeasureError("every point lies at one offset")
+    centre = offsets.mean()
+    slope = float(np.sum((offsets - centre) * (charges - charges.mean())) / np.sum((offsets - centre) ** 2))
     if slope < least_slope:
-        raise MeasureError(f"net charge does not rise with the offset ({slope:.3g} against {least_slope:.3g})")
-    return float(offsets[last] - charges[last] / slope), float(slope)
+        raise MeasureError(f"net charge does not rise with the offset ({slope:.3g} against {least_slope:.3g} fC/ps)")
+    return float(centre - charges.mean() / slope), slope

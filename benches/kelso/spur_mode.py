@@ -76,7 +76,7 @@ def run_mode(env):
     # checked here, at each corner's own point, on the same balance.
     with ThreadPoolExecutor(2 * len(CHANNELS)) as pool:
         futures = {name: pool.submit(hold, env, name, points[name]) for name in CHANNELS}
-        halves = {name: pool.submit(balance, env, name, points[name], TOLERANCE / 2, "_half_reltol")
+        halves = {name: pool.submit(balance, env, name, points[name].vctrl, TOLERANCE / 2, "_half_reltol")
                   for name in CHANNELS}
         results = {name: future.result() for name, future in futures.items()}
         shifts = {name: abs(future.result()["static_ps"] - results[name]["static_ps"])
@@ -87,6 +87,8 @@ def run_mode(env):
         tones = ", ".join(f"{1e3 * a:.3f}" for a in result["amplitudes_v"])
         progress(f"spur {name}: code {point.code}, VCTRL {point.vctrl:.4f} V, Kvco {point.kvco_mhz_per_v:.1f} MHz/V, "
                  f"tones {tones} mV, worst at {result['harmonic']} x 80 MHz")
+        figure("code", point.code)
+        figure("lock_vctrl_v", point.vctrl)
         figure("kvco_mhz_per_v", point.kvco_mhz_per_v)
         figure("spur_dbc", result["spur_dbc"])
         figure("spur_harmonic", result["harmonic"])
