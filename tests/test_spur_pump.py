@@ -178,15 +178,34 @@ def test_lock_refuses_a_falling_curve_or_a_point_outside_the_window(volts, frequ
         lock.interpolate_lock(volts, frequencies, target, VDD)
 
 
-class FakeOscillator:
-    """A tank whose bits add capacitance, tuning at 100 MHz/V."""
+def test_predicted_code_follows_capacitance_and_stays_in_the_bank():
+    # 1/f^2 rises by equal steps from 2.6 GHz at code 0 to 2.2 GHz at code 31
+    first, last = 2.6, 2.2
+    for code in (0, 7, 18, 31):
+        target = (first ** -2 + code / 31 * (last ** -2 - first ** -2)) ** -0.5
+        assert lock.predicted_code(first, last, target) == code
+    assert lock.predicted_code(first, last, 2.7) == 0
+    assert lock.predicted_code(first, last, 2.1) == 31
 
-    def __init__(self):
+
+@pytest.mark.parametrize("first, last", [(2.2, 2.6), (2.6, float("nan")), (0.0, 2.2)])
+def test_predicted_code_refuses_a_bank_that_does_not_slow(first, last):
+    with pytest.raises(SimulationError):
+        lock.predicted_code(first, last, 2.4)
+
+
+class FakeOscillator:
+    """A tank whose codes add unequal capacitance, tuning at 100 MHz/V."""
+
+    def __init__(self, bend=0.0):
         self.points = []
+        self.bend = bend
 
     def frequency(self, code, vctrl):
         self.points.append((code, round(vctrl, 4)))
-        return 2.62 / np.sqrt(1 + 0.0125 * code) + 0.1 * (vctrl - VDD / 2)
+        # the bend lifts the middle codes, so that the line from code 0 to code 31 misplaces them
+        capacitance = 0.0125 * code + self.bend * np.sin(np.pi * code / 31)
+        return 2.62 / np.sqrt(1 + capacitance) + 0.1 * (vctrl - VDD / 2)
 
     def table(self, points):
         return {point: self.frequency(*point) for point in points}
@@ -197,19 +216,20 @@ class FakeEnvironment:
     corner = "typ"
 
 
-def test_lock_points_step_toward_each_target():
-    oscillator = FakeOscillator()
+@pytest.mark.parametrize("bend", [0.0, 0.03, -0.03])
+def test_lock_points_find_the_nearest_code_and_step_toward_each_target(bend):
+    oscillator = FakeOscillator(bend)
     points = lock.lock_points(FakeEnvironment(), oscillator)
-    # six bit codes, two chosen codes at VHOLD, one step each
-    assert len(set(oscillator.points)) == 10
+    # both ends, then each channel's code, at most two neighbours and a step
+    assert len(set(oscillator.points)) <= (8 if bend == 0 else 12)
     for name, target in (("2.40", 2.40), ("2.48", 2.48)):
         point = points[name]
         at_hold = oscillator.frequency(point.code, VDD / 2)
         assert point.kvco_mhz_per_v == pytest.approx(100.0)
         assert point.vctrl == pytest.approx(VDD / 2 + (target - at_hold) / 0.1)
         assert (point.volts[1] - point.volts[0]) * (target - at_hold) > 0
-        neighbours = [oscillator.frequency(point.code + step, VDD / 2) for step in (-1, 1)]
-        assert all(abs(f - target) >= abs(at_hold - target) for f in neighbours)
+        every = [abs(oscillator.frequency(code, VDD / 2) - target) for code in range(32)]
+        assert abs(at_hold - target) == pytest.approx(min(every))
 
 
 # Balance and hold figures

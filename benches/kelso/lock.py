@@ -1,15 +1,18 @@
 """Lock point of each channel."""
 
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
 
-from . import blocks
-from .common import CHANNELS, Oscillator, progress, window, workers
+from .common import CHANNELS, CODES, Oscillator, progress, window, workers
 from .spice import SimulationError
 
 # second tuning point, this far from VHOLD toward the target
 STEP_V = 0.05
+# A code this close to its target, in parts of the mean step, is the nearest one even where the
+# bank's steps are 0.7 of their mean; a code further away is compared with its neighbour.
+ACCEPT_STEPS = 0.3
 
 
 @dataclass
@@ -22,9 +25,15 @@ class LockPoint:
     frequencies_ghz: tuple
 
 
-def nearest_codes(codes_ghz):
-    """Each channel's code nearest its target, from a list of frequencies in code order."""
-    return {name: int(np.argmin([abs(f - target) for f in codes_ghz])) for name, (target, _) in CHANNELS.items()}
+def predicted_code(first_ghz, last_ghz, target_ghz, codes=CODES):
+    """The code whose 1/f^2 lies nearest the target's on the line from code 0 to the last code."""
+    values = [float(value) for value in (first_ghz, last_ghz, target_ghz)]
+    if not all(np.isfinite(values)) or min(values) <= 0:
+        raise SimulationError(f"frequencies {values} GHz are not usable")
+    if values[1] >= values[0]:
+        raise SimulationError(f"the last code runs at {values[1]:.4f} GHz, not below code 0 at {values[0]:.4f} GHz")
+    fraction = (values[2] ** -2 - values[0] ** -2) / (values[1] ** -2 - values[0] ** -2)
+    return int(np.clip(np.rint(fraction * (codes - 1)), 0, codes - 1))
 
 
 def interpolate_lock(volts, frequencies_ghz, target_ghz, vdd):
@@ -51,37 +60,55 @@ def interpolate_lock(volts, frequencies_ghz, target_ghz, vdd):
     return vctrl, 1e3 * slope
 
 
+def nearest_code(oscillator, vhold, start, target_ghz, accept_ghz, codes=CODES):
+    """The code nearest the target at VHOLD, walking from start until the target is passed."""
+    code = start
+    frequency = oscillator.frequency(code, vhold)
+    while abs(frequency - target_ghz) > accept_ghz:
+        # a higher code adds capacitance and runs slower
+        neighbour = code + (1 if frequency > target_ghz else -1)
+        if not 0 <= neighbour < codes:
+            break
+        further = oscillator.frequency(neighbour, vhold)
+        if abs(further - target_ghz) >= abs(frequency - target_ghz):
+            break
+        code, frequency = neighbour, further
+    return code, frequency
+
+
+def channel_point(oscillator, name, vhold, start, accept_ghz, vdd):
+    target = CHANNELS[name][0]
+    code, at_hold = nearest_code(oscillator, vhold, start, target, accept_ghz)
+
+    # then a step toward the target
+    volts = (vhold, round(vhold + (STEP_V if at_hold < target else -STEP_V), 4))
+    frequencies = (at_hold, oscillator.frequency(code, volts[1]))
+    try:
+        vctrl, kvco = interpolate_lock(volts, frequencies, target, vdd)
+    except SimulationError as error:
+        raise SimulationError(f"channel {name} on code {code}: {error}") from error
+    return LockPoint(name, code, vctrl, kvco, volts, frequencies)
+
+
 def lock_points(env, oscillator=None):
     """Code, VCTRL and oscillator gain of both channels at VHOLD's nearest code."""
     oscillator = oscillator or Oscillator(env)
     vhold = round(env.vdd / 2, 4)
 
-    # build the bank from its bit codes
-    progress(f"lock: codes {list(blocks.BIT_CODES)} at VHOLD {vhold} V on {workers()} workers")
-    table = oscillator.table([(code, vhold) for code in blocks.BIT_CODES])
-    built = blocks.bank_from_bits({code: table[(code, vhold)] for code in blocks.BIT_CODES})
-    codes = nearest_codes(built)
+    # place each channel's code between both ends of the bank
+    progress(f"lock: codes 0 and {CODES - 1} at VHOLD {vhold} V on {workers()} workers")
+    table = oscillator.table([(0, vhold), (CODES - 1, vhold)])
+    first, last = table[(0, vhold)], table[(CODES - 1, vhold)]
+    accept = ACCEPT_STEPS * (first - last) / (CODES - 1)
+    starts = {name: predicted_code(first, last, target) for name, (target, _) in CHANNELS.items()}
+    progress("lock: " + ", ".join(f"{name} GHz near code {code}" for name, code in starts.items()))
 
-    # measure each chosen code at VHOLD
-    progress(f"lock: codes {sorted(set(codes.values()))} at VHOLD")
-    table.update(oscillator.table([(code, vhold) for code in set(codes.values())]))
-
-    # then a step toward each target
-    seconds = {}
-    for name, code in codes.items():
-        direction = 1 if table[(code, vhold)] < CHANNELS[name][0] else -1
-        seconds[name] = round(vhold + direction * STEP_V, 4)
-    progress("lock: " + ", ".join(f"code {codes[name]} at {volts} V" for name, volts in seconds.items()))
-    table.update(oscillator.table([(codes[name], volts) for name, volts in seconds.items()]))
-
-    points = {}
-    for name, code in codes.items():
-        volts = (vhold, seconds[name])
-        frequencies = tuple(table[(code, v)] for v in volts)
-        try:
-            vctrl, kvco = interpolate_lock(volts, frequencies, CHANNELS[name][0], env.vdd)
-        except SimulationError as error:
-            raise SimulationError(f"channel {name} on code {code}: {error}") from error
-        points[name] = LockPoint(name, code, vctrl, kvco, volts, frequencies)
-        progress(f"lock {name}: code {code}, VCTRL {vctrl:.4f} V, Kvco {kvco:.1f} MHz/V")
+    # find each nearest code and its tuning slope, both channels at once
+    with ThreadPoolExecutor(min(len(CHANNELS), workers())) as pool:
+        futures = {name: pool.submit(channel_point, oscillator, name, vhold, start, accept, env.vdd)
+                   for name, start in starts.items()}
+        points = {name: future.result() for name, future in futures.items()}
+    for name, point in points.items():
+        progress(f"lock {name}: code {point.code}, {point.frequencies_ghz[0]:.4f} GHz at VHOLD, "
+                 f"VCTRL {point.vctrl:.4f} V, Kvco {point.kvco_mhz_per_v:.1f} MHz/V")
     return points
