@@ -26,20 +26,125 @@ This sweep runs the whole transistor loop (the whole bench of `make loop`) at ty
 
 ## Pump mismatch over 50 seeds
 
-This sweep runs the pump bench over 50 fixed mismatch seeds at typ and slow (`make pump-seeds`). Its figures come from the transistors, schematic blocks with the extracted bank, in the pump bench under mismatch. Result: failed, the worst |mean| + 3 sigma of the signed static phase error is 36.26 ps (slow, 2.48) against the specification's 50 ps, over the samples that gave a figure; 1 sample at slow gave none, so the sweep failed.
+This sweep runs the pump bench over 50 fixed mismatch seeds at typ and slow (`make pump-seeds`). Its figures come from the transistors, schematic blocks with the extracted bank, in the pump bench under mismatch. Result: passed, the worst |mean| + 3 sigma of the signed static phase error is 41.76 ps (slow, VCTRL 0.75 V) against the specification's 50 ps.
 
 | Command | Commit | Started | Wall (s) | CPU (s) | Exit |
 |---|---|---|---|---|---|
-| `KELSO_WORKERS=1 benches/pump_seeds.py --corners typ,slow --samples 50 --cores 5, then benches/pump_seeds.py --corners typ,slow --samples 50 --reuse to read the samples past the failed one (in /work/wt_seeds)` | commit f16c624 | 2026-12-21 14:16:43 UTC | 4237 | 16056 | 1 |
+| `KELSO_WORKERS=1 .venv/bin/python benches/pump_seeds.py --corners typ,slow --samples 50 --cores 3 (in /work/wt/pump)` | commit 80b410e | 2026-12-21 22:57:32 UTC | 2183 | 5040 | 0 |
 
-| Corner | Channel (GHz) | Values | Failed samples | Signed mean (ps) | Sigma (ps) | abs(mean) + 3 sigma (ps) |
+| Corner | VCTRL (V) | Values | Failed samples | Signed mean (ps) | Sigma (ps) | abs(mean) + 3 sigma (ps) |
 |---|---|---|---|---|---|---|
-| typ | 2.40 | 50 | 0 | -0.26 | 8.07 | 24.48 |
-| typ | 2.48 | 50 | 0 | -0.67 | 8.12 | 25.02 |
-| typ | both | 100 | 0 | -0.47 | 8.05 | 24.63 |
-| slow | 2.40 | 49 | 1 | -1.18 | 11.41 | 35.42 |
-| slow | 2.48 | 49 | 1 | -1.01 | 11.75 | 36.26 |
-| slow | both | 98 | 1 | -1.09 | 11.52 | 35.67 |
+| typ | 0.45 | 50 | 0 | -1.88 | 8.62 | 27.74 |
+| typ | 0.75 | 50 | 0 | 2.83 | 8.33 | 27.81 |
+| typ | both | 100 | 0 | 0.48 | 8.76 | 26.75 |
+| slow | 0.45 | 50 | 0 | -2.28 | 11.61 | 37.12 |
+| slow | 0.75 | 50 | 0 | 3.72 | 12.68 | 41.76 |
+| slow | both | 100 | 0 | 0.72 | 12.47 | 38.12 |
+
+Each sample's signed static phase error at the pins, in ps:
+
+| Corner | Sample | At 0.45 V | At 0.75 V | Worse magnitude |
+|---|---|---|---|---|
+| typ | 1 | 5.03 | 12.41 | 12.41 |
+| typ | 2 | 2.05 | 4.73 | 4.73 |
+| typ | 3 | 2.33 | 8.46 | 8.46 |
+| typ | 4 | 1.67 | 7.48 | 7.48 |
+| typ | 5 | 4.45 | 10.03 | 10.03 |
+| typ | 6 | 5.97 | 9.19 | 9.19 |
+| typ | 7 | 9.98 | 12.04 | 12.04 |
+| typ | 8 | 8.43 | 14.40 | 14.40 |
+| typ | 9 | -0.12 | 2.60 | 2.60 |
+| typ | 10 | -0.44 | 1.47 | 1.47 |
+| typ | 11 | -1.75 | 2.95 | 2.95 |
+| typ | 12 | -8.89 | -2.62 | 8.89 |
+| typ | 13 | 0.75 | 6.28 | 6.28 |
+| typ | 14 | -19.87 | -13.35 | 19.87 |
+| typ | 15 | 1.25 | 4.38 | 4.38 |
+| typ | 16 | 4.42 | 7.39 | 7.39 |
+| typ | 17 | -3.52 | 0.53 | 3.52 |
+| typ | 18 | 6.02 | 10.69 | 10.69 |
+| typ | 19 | -12.85 | -6.90 | 12.85 |
+| typ | 20 | -22.65 | -15.98 | 22.65 |
+| typ | 21 | -14.39 | -9.01 | 14.39 |
+| typ | 22 | 7.32 | 12.92 | 12.92 |
+| typ | 23 | -9.77 | -3.98 | 9.77 |
+| typ | 24 | -8.44 | -6.29 | 8.44 |
+| typ | 25 | -2.60 | 1.82 | 2.60 |
+| typ | 26 | -3.39 | 0.53 | 3.39 |
+| typ | 27 | 1.21 | 5.88 | 5.88 |
+| typ | 28 | -3.37 | 0.15 | 3.37 |
+| typ | 29 | 0.38 | 8.94 | 8.94 |
+| typ | 30 | -2.67 | 1.56 | 2.67 |
+| typ | 31 | -10.09 | -3.75 | 10.09 |
+| typ | 32 | 3.88 | 8.85 | 8.85 |
+| typ | 33 | 5.38 | 11.32 | 11.32 |
+| typ | 34 | -13.84 | -10.26 | 13.84 |
+| typ | 35 | -9.39 | -4.04 | 9.39 |
+| typ | 36 | 3.38 | 7.92 | 7.92 |
+| typ | 37 | 5.68 | 9.21 | 9.21 |
+| typ | 38 | 0.09 | 5.14 | 5.14 |
+| typ | 39 | -12.91 | -8.69 | 12.91 |
+| typ | 40 | 11.48 | 14.80 | 14.80 |
+| typ | 41 | 1.04 | 5.96 | 5.96 |
+| typ | 42 | 8.66 | 14.01 | 14.01 |
+| typ | 43 | -0.41 | 3.34 | 3.34 |
+| typ | 44 | -0.56 | 2.58 | 2.58 |
+| typ | 45 | -12.34 | -5.39 | 12.34 |
+| typ | 46 | -24.17 | -18.60 | 24.17 |
+| typ | 47 | -0.32 | 3.95 | 3.95 |
+| typ | 48 | -2.09 | 3.56 | 3.56 |
+| typ | 49 | -8.38 | -4.78 | 8.38 |
+| typ | 50 | 14.41 | 17.70 | 17.70 |
+| slow | 1 | 8.29 | 20.86 | 20.86 |
+| slow | 2 | 1.64 | 6.56 | 6.56 |
+| slow | 3 | 5.41 | 12.62 | 12.62 |
+| slow | 4 | 2.68 | 9.25 | 9.25 |
+| slow | 5 | 5.63 | 13.58 | 13.58 |
+| slow | 6 | 11.09 | 16.30 | 16.30 |
+| slow | 7 | 13.37 | 18.70 | 18.70 |
+| slow | 8 | 14.26 | 20.84 | 20.84 |
+| slow | 9 | -1.01 | 4.05 | 4.05 |
+| slow | 10 | -2.43 | 2.47 | 2.47 |
+| slow | 11 | -3.28 | 4.93 | 4.93 |
+| slow | 12 | -12.95 | -6.97 | 12.95 |
+| slow | 13 | -0.97 | 6.97 | 6.97 |
+| slow | 14 | -25.32 | -19.19 | 25.32 |
+| slow | 15 | -2.41 | 4.89 | 4.89 |
+| slow | 16 | 4.75 | 10.62 | 10.62 |
+| slow | 17 | -5.28 | 0.22 | 5.28 |
+| slow | 18 | 10.69 | 17.43 | 17.43 |
+| slow | 19 | -14.71 | -7.35 | 14.71 |
+| slow | 20 | -27.26 | -23.55 | 27.26 |
+| slow | 21 | -21.55 | -16.63 | 21.55 |
+| slow | 22 | 9.68 | 16.92 | 16.92 |
+| slow | 23 | -13.21 | -8.31 | 13.21 |
+| slow | 24 | -13.47 | -13.00 | 13.47 |
+| slow | 25 | -5.50 | -0.66 | 5.50 |
+| slow | 26 | -6.31 | -3.50 | 6.31 |
+| slow | 27 | 1.96 | 8.24 | 8.24 |
+| slow | 28 | -5.86 | -1.40 | 5.86 |
+| slow | 29 | 1.23 | 12.78 | 12.78 |
+| slow | 30 | -0.02 | 4.69 | 4.69 |
+| slow | 31 | -8.39 | -2.78 | 8.39 |
+| slow | 32 | 3.52 | 14.76 | 14.76 |
+| slow | 33 | 7.86 | 16.26 | 16.26 |
+| slow | 34 | -17.96 | -16.03 | 17.96 |
+| slow | 35 | -13.02 | -8.14 | 13.02 |
+| slow | 36 | 3.82 | 11.12 | 11.12 |
+| slow | 37 | 9.89 | 15.38 | 15.38 |
+| slow | 38 | -0.06 | 4.76 | 4.76 |
+| slow | 39 | -16.82 | -13.23 | 16.82 |
+| slow | 40 | 15.59 | 23.32 | 23.32 |
+| slow | 41 | 5.77 | 11.20 | 11.20 |
+| slow | 42 | 11.91 | 18.85 | 18.85 |
+| slow | 43 | -1.30 | 5.87 | 5.87 |
+| slow | 44 | 0.70 | 7.02 | 7.02 |
+| slow | 45 | -18.82 | -8.11 | 18.82 |
+| slow | 46 | -31.25 | -28.29 | 31.25 |
+| slow | 47 | -1.91 | 1.81 | 1.91 |
+| slow | 48 | -1.55 | 4.39 | 4.39 |
+| slow | 49 | -9.86 | -7.97 | 9.86 |
+| slow | 50 | 18.91 | 23.43 | 23.43 |
 
 ## Cold lock over 20 seeds
 
