@@ -729,7 +729,16 @@ Pump and spur benches
 
 Both benches balance the pump with ``benches/pump_balance.sp``, which integrates the pump's
 output current on its own 1 pF node and lets the time step follow the truncation error (trtol 1,
-at most 200 ps). Each run settles for two reference cycles and measures one.
+at most 200 ps). Each run settles for two reference cycles and measures one. A balance takes three
+runs. The first has FB on time, and its charge with the expected gain of 0.95 fC/ps places the
+zero. The other two lie 4 ps either side of that guess. A least-squares line through all three
+gives the zero of net charge and its slope, and a slope under 0.3 fC/ps is refused.
+
+The pump bench runs no oscillator. Each mismatch sample is balanced at VCTRL 0.45 and 0.75 V,
+either side of every lock point below, and the larger magnitude is judged as ``static_phase_ps``.
+Mismatch moves a lock point by a few tens of millivolts at most. With the older bench, samples 1
+and 2 at typ locked 2.40 GHz at 0.612 and 0.627 V against 0.605 V with no mismatch. The spur bench finds each channel's lock point on the
+oscillator, holds the pump there for 20 cycles, and balances it again at half reltol.
 
 Charge read high by meas integ
    The lock deck (``benches/pump_lock.sp``) measures the net charge with ``meas integ`` on the
@@ -739,26 +748,109 @@ Charge read high by meas integ
    integrates the current in the circuit, where the simulator integrates it as it does the
    filter's charge. At typ its zero lies 0.8 to 1.5 ps from the lock deck's, at 0.61 to 0.64 V.
 
-Lock points of the pump and spur benches
-   Each bench finds its own lock points, because benches share no results: code 0 and the five
-   one-bit codes at VHOLD build the bank, and each channel's nearest code is run at VHOLD and
-   50 mV toward its target. On the tree of commit 0e92dac at typ the ten runs took 148 to 150 s of
-   CPU, more than the pump bench's 2 minutes by themselves, and a spur corner took 477 s against
-   4 minutes. Both stay over budget and are listed.
+Lock points of the spur bench
+   The spur bench runs code 0 and code 31 at VHOLD and places each channel's code on the line
+   of 1/f² between them. That code is run at VHOLD. If it lies more than 0.3 of the mean step
+   from its target, its neighbour toward the target is run too, and the walk goes on while the
+   frequency comes closer. The nearest code is then run 50 mV toward its target, and the line
+   through its two points gives the lock VCTRL and Kvco. That makes six to eight runs. The older
+   search built the bank from code 0 and its five one-bit codes before it ran the same two
+   points of each channel, ten runs, or nine where a chosen code had one bit.
+
+   A cheaper search was tried first and dropped. With code 0 run at VHOLD ± 0.1 V, every code's
+   1/f² was taken as the bank's share plus the varactor's share of code 0, so that the bits and
+   two more runs gave both channels. At typ that put Kvco 14.5% low on code 18 and 7.3% low on
+   code 10 (87.6 and 99.4 against 102.4 and 107.2 MHz/V), because a code's tuning slope does not
+   scale as f³ from code 0's. The bank built from its bits is also 0.88 MHz off at code 11 at
+   slow, so a single run a channel against the built frequency at VHOLD would misplace Kvco by
+   about 16% over a 50 mV step.
+
+   The table compares both searches. The ten-run figures come from ``signoff sim
+   signoff/kelso.toml spur`` at each corner on an export of commit d50b8b6, the new ones from the
+   same command on commit 80b410e, schematic with the extracted bank in both. Each search chose
+   the same codes and ran the same two points on them, so VCTRL and Kvco agree exactly, and the
+   error against the ten-run search is zero at typ, slow and fast. Either search carries the
+   error of a 50 mV secant, which is the same in both.
+
+   ====== =========================== =========================== ===============
+   corner 2.40 GHz: code, VCTRL, Kvco 2.48 GHz: code, VCTRL, Kvco runs, old / new
+   ====== =========================== =========================== ===============
+   typ    18, 0.6048 V, 102.4 MHz/V   10, 0.5604 V, 107.2 MHz/V   10 / 7
+   slow   11, 0.5468 V, 107.2 MHz/V   4, 0.5264 V, 112.4 MHz/V    9 / 7
+   fast   26, 0.6660 V, 96.0 MHz/V    17, 0.6189 V, 101.2 MHz/V   10 / 7
+   ====== =========================== =========================== ===============
+
+Lock points that the pump bench brackets
+   ``benches/lock_points.py`` ran the spur bench's search at the corners and at the four
+   crossings of ``benches/deck.py``, schematic with the extracted bank (the bank's subcircuit
+   taken from the netlist of a spur run), with the lock search of commit 80b410e. The lock points lie
+   between 0.526 and 0.672 V, so the pump bench's 0.45 and 0.75 V clear them by 76 and 78 mV.
+
+   ============ ======= ===================== =====================
+   corner       VHOLD   2.40 GHz: code, VCTRL 2.48 GHz: code, VCTRL
+   ============ ======= ===================== =====================
+   typ          0.600 V 18, 0.6048 V          10, 0.5604 V
+   slow         0.570 V 11, 0.5468 V          4, 0.5264 V
+   fast         0.630 V 26, 0.6660 V          17, 0.6189 V
+   slow_cold    0.570 V 11, 0.5617 V          4, 0.5291 V
+   fast_hot_low 0.570 V 26, 0.5690 V          18, 0.6086 V
+   slow_bcs     0.570 V 29, 0.5875 V          20, 0.5312 V
+   fast_wcs     0.630 V 9, 0.6715 V           2, 0.6536 V
+   ============ ======= ===================== =====================
+
+Static phase error across the bracket
+   With no mismatch the balance was run every 50 mV from 0.45 to 0.75 V at typ and slow
+   (``benches/deck.py pump_balance.sp --corner C --param vlock=V --param settle_cycles=2
+   --param measure_cycles=1`` on commit 80b410e, schematic). The error at the pins rises
+   monotonically with VCTRL, from -1.72 to +2.59 ps at typ and from -2.48 to +3.48 ps at slow,
+   so the ends of the bracket hold the largest magnitudes. Under mismatch the ends lie further
+   apart. Over the 50 seeds of the sweep below, the error at 0.75 V lies 1.9 to 8.6 ps above the
+   one at 0.45 V at typ (4.7 ps on average) and 0.5 to 12.6 ps above it at slow (6.0 ps on
+   average). The judged figure is therefore pessimistic by up to a few picoseconds against the
+   figure at the lock point. In sample 1 at typ it is 12.41 ps at 0.75 V, where the older bench
+   gave 6.04 ps at that sample's own lock point of 0.612 V.
+
+Cost of the pump and spur benches
+   The table gives the CPU time that each bench printed (``pump_cpu_s``, ``spur_cpu_s``) before
+   and after the change, schematic with the extracted bank. Before is an export of commit
+   d50b8b6, after is commit 80b410e's bench code, each run with ``signoff sim
+   signoff/kelso.toml pump --corner typ --samples 2 -j 1`` or ``signoff sim signoff/kelso.toml
+   spur --corner C -j 1``. The pump runs had KELSO_WORKERS at 2 before and 1 after. The spur runs
+   of both trees ran side by side at each corner on one worker each, so that both saw the same
+   load from the other work on the machine (a load average of about 10 on 8 cores). The pump
+   figures are the static phase error of each channel at its lock point before and the worse end
+   of the bracket after, the spur figures are both channels, 2.40 GHz first.
+
+   ================== ======================== ======================= ================ ================
+   bench and corner   CPU before (lock search) CPU after (lock search) figures before   figures after
+   ================== ======================== ======================= ================ ================
+   pump, typ sample 1 112.0 s (75.9 s)         51.7 s (none)           6.04, 5.43 ps    12.41 ps
+   pump, typ sample 2 109.0 s (74.2 s)         49.0 s (none)           3.23, 2.52 ps    4.73 ps
+   spur, typ          228.5 s (71.3 s)         233.8 s (47.3 s)        -77.5, -76.8 dBc -77.0, -76.8 dBc
+   spur, slow         210.2 s (57.4 s)         225.3 s (43.8 s)        -70.5, -70.1 dBc -70.5, -69.8 dBc
+   spur, fast         253.1 s (72.4 s)         265.0 s (50.5 s)        -91.7, -92.7 dBc -91.6, -87.0 dBc
+   ================== ======================== ======================= ================ ================
+
+   A pump sample now costs less than half as much, and the 100 samples of the seeds run took
+   41.5 to 61.7 s each. The spur bench saves 14 to 24 s in its lock search but spends 29 to 34 s
+   more on its balances, because each of its four balances takes three runs instead of two, so
+   it costs 2 to 7% more than before. Its figures stay about 28 dB inside the -42 dBc row. The
+   2.48 GHz spur at fast moved by 5.7 dB, from a first harmonic of about 37 µV to about 71 µV,
+   and its hold sits 0.18 ps off its zero against 0.06 ps before. The cause was not looked into.
 
 Static phase error under mismatch
    ``benches/pump_seeds.py`` ran the pump bench on 50 fixed mismatch seeds at typ and at slow on the
    tree of commit f16c624 (schematic with the extracted bank, five samples at once on one worker
    each, 2.19 and 2.27 CPU-hours). At typ every sample balanced: the signed static phase error of
-   both channels has a mean of -0.47 ps and a sigma of 8.05 ps, so |mean| + 3σ is 24.6 ps against
+   both channels has a mean of -0.47 ps and a sigma of 8.05 ps, so \|mean\| + 3σ is 24.6 ps against
    the specification's 50 ps, and the largest magnitude is 21.4 ps (sample 46). At slow 49 samples
-   balanced, with a mean of -1.09 ps and a sigma of 11.5 ps, so |mean| + 3σ is 35.7 ps (36.3 ps on
+   balanced, with a mean of -1.09 ps and a sigma of 11.5 ps, so \|mean\| + 3σ is 35.7 ps (36.3 ps on
    the 2.48 GHz channel alone). Sample 32 at slow gave no figure, so the run fails as a whole. Its
    2.48 GHz channel balanced at -0.09 ps, but at 2.40 GHz the net charge moved by only 0.11 fC
    between FB offsets of 0 and 2 ps, a slope of 0.056 fC/ps against about 1 fC/ps elsewhere, and
    the bench refuses a slope under 0.3 fC/ps. Both points lie within 0.1 fC of zero charge, with
-   36 mV of ripple. The record is ``doc/sweeps/pump_seeds.json``, and the VCTRL ripple over the
-   typ samples ran from 7.9 to 42.1 mV.
+   36 mV of ripple. The VCTRL ripple over the typ samples ran from 7.9 to 42.1 mV. That run's
+   record in ``doc/sweeps/pump_seeds.json`` was replaced by the one below in commit ac6502d.
 
    Eight more runs of that sample's balance deck at other FB offsets (the deck of the run, on the
    tree of commit f16c624, started by hand) read -14.3 fC at -20 ps, -4.3 fC at -4.9 ps and
@@ -768,7 +860,17 @@ Static phase error under mismatch
    the bench takes between its two runs, and the bench's slope check refused the pair. Within
    that noise of about 1 ps the zero lies near 1 ps at the source, about 4 ps at the pins, far
    inside the row.
-   A wider step or more measured cycles would make the balance robust, and neither is tried yet.
+
+   The balance now fits a line to three runs spread over 8 ps (see the top of this section).
+   ``benches/pump_seeds.py`` ran the new bench on the same 50 seeds at typ and slow on commit
+   80b410e (three samples at once on one worker each, 1.40 CPU-hours against 4.46 before). Every
+   one of the 100 samples balanced, sample 32 at slow included, at +3.52 ps at 0.45 V and
+   +14.76 ps at 0.75 V. Its 0.75 V balance shows the noise again: -5.70 fC at 0 ps and -4.87 fC at
+   2 ps, a slope of 0.41 fC/ps between those two alone, but -0.53 fC at 10 ps, and the line
+   through all three has 0.52 fC/ps. At the bracket's ends \|mean\| + 3σ of the signed error is
+   27.7 and 27.8 ps at typ and 37.1 and 41.8 ps at slow, against 50 ps. The largest magnitude is
+   24.2 ps at typ and 31.3 ps at slow, both in sample 46. The record, with every sample's figure,
+   is ``doc/sweeps/pump_seeds.json``.
 
 VCTRL ripple under mismatch
    In the first of two mismatch samples at typ (tree of commit 0e92dac) the balance read 34 to 42 mV
