@@ -83,27 +83,75 @@ def test_spur_refuses_what_has_no_sideband(kvco, amplitude):
 # Zero of the net charge
 
 def test_zero_charge_lies_where_the_line_crosses():
-    # 0.9 fC/ps with the zero 1.5 ps late
-    zero, slope = measure.zero_charge_offset([0.0, 2.0], [-1.35, 0.45], 0.3)
+    # 0.9 fC/ps with the zero 1.5 ps late, in either order
+    zero, slope = measure.zero_charge_fit([0.0, 2.0, -4.0], [-1.35, 0.45, -4.95], 0.3)
     assert zero == pytest.approx(1.5)
     assert slope == pytest.approx(0.9)
-    zero, _ = measure.zero_charge_offset([2.0, 0.0], [0.45, -1.35], 0.3)
+    zero, slope = measure.zero_charge_fit([-4.0, 2.0, 0.0], [-4.95, 0.45, -1.35], 0.3)
     assert zero == pytest.approx(1.5)
+    assert slope == pytest.approx(0.9)
 
 
-def test_zero_charge_takes_the_partner_across_zero():
-    # the far point lies on a bent curve; the secant must use the one across zero
-    zero, _ = measure.zero_charge_offset([-40.0, 0.0, -1.2], [-39.0, 0.9, -0.18], 0.3)
-    assert zero == pytest.approx(-1.2 + 0.18 / (1.08 / 1.2))
+def deck_offsets(charge, first=0.0, gain=0.95, spread=4.0):
+    """The three offsets of the balance deck for a charge curve."""
+    guess = first - charge(first) / gain
+    return [first, guess - spread, guess + spread]
+
+
+def test_zero_charge_fit_rides_out_noise_that_broke_the_two_point_step():
+    # 0.8 fC/ps through a zero 1 ps late, with 1 fC of noise in each cycle's charge
+    generator = np.random.default_rng(32)
+    errors = []
+    broken = 0
+    for zero in np.linspace(-20.0, 20.0, 41):
+        noise = iter(generator.uniform(-1.0, 1.0, size=5))
+        values = {}
+
+        def charge(offset):
+            if offset not in values:
+                values[offset] = 0.8 * (offset - zero) + next(noise)
+            return values[offset]
+
+        # the old deck: a second run 2 ps from the first where the first lies near zero
+        first = charge(0.0)
+        step = -first / 0.95
+        second = 2.0 if abs(step) < 2.0 and first <= 0 else -2.0 if abs(step) < 2.0 else step
+        try:
+            found, _ = measure.zero_charge_fit([0.0, second], [first, charge(second)], 0.3)
+            broken += abs(found - zero) > 1.0
+        except MeasureError:
+            broken += 1
+
+        offsets = deck_offsets(charge)
+        found, slope = measure.zero_charge_fit(offsets, [charge(offset) for offset in offsets], 0.3)
+        assert slope == pytest.approx(0.8, abs=0.2)
+        errors.append(found - zero)
+    assert broken >= 5
+    assert np.sqrt(np.mean(np.square(errors))) < 0.6
+    assert max(np.abs(errors)) < 1.1
+
+
+def test_zero_charge_fit_known_noise_of_sample_32():
+    # The slow sample read 0.11 fC more at 2 ps than at 0 ps (0.056 fC/ps); with the same noise
+    # the three runs of the deck find the zero within 0.3 ps.
+    zero, slope = 1.0, 0.75
+    noise = {0.0: 0.64, 2.0: -0.64}
+    with pytest.raises(MeasureError, match="does not rise"):
+        measure.zero_charge_fit([0.0, 2.0], [slope * (offset - zero) + noise[offset] for offset in (0.0, 2.0)], 0.3)
+    first = slope * (0.0 - zero) + noise[0.0]
+    offsets = deck_offsets(lambda offset: first)
+    charges = [first, slope * (offsets[1] - zero) - 0.5, slope * (offsets[2] - zero) + 0.3]
+    found, _ = measure.zero_charge_fit(offsets, charges, 0.3)
+    assert found == pytest.approx(zero, abs=0.3)
 
 
 @pytest.mark.parametrize("offsets, charges", [
-    ([0.0], [0.3]), ([0.0, 2.0], [0.3]), ([0.0, 2.0], [0.3, float("nan")]), ([1.0, 1.0], [0.2, 0.4]),
-    ([0.0, 2.0], [1.0, -0.8]),
+    ([0.0], [0.3]), ([0.0, 2.0], [0.3]), ([0.0, 2.0, 4.0], [0.3, float("nan"), 0.5]), ([1.0, 1.0, 1.0], [0.2, 0.4, 0.1]),
+    ([0.0, 2.0, -2.0], [1.0, -0.8, 2.8]), ([], []), ([0.0, 4.0, -4.0], [0.1, 0.2, 0.0]),
 ])
-def test_zero_charge_refuses_too_few_garbled_or_falling_points(offsets, charges):
+def test_zero_charge_refuses_too_few_garbled_flat_or_falling_points(offsets, charges):
     with pytest.raises(MeasureError):
-        measure.zero_charge_offset(offsets, charges, 0.3)
+        measure.zero_charge_fit(offsets, charges, 0.3)
 
 
 # Lock point
@@ -130,15 +178,34 @@ def test_lock_refuses_a_falling_curve_or_a_point_outside_the_window(volts, frequ
         lock.interpolate_lock(volts, frequencies, target, VDD)
 
 
-class FakeOscillator:
-    """A tank whose bits add capacitance, tuning at 100 MHz/V."""
+def test_predicted_code_follows_capacitance_and_stays_in_the_bank():
+    # 1/f^2 rises by equal steps from 2.6 GHz at code 0 to 2.2 GHz at code 31
+    first, last = 2.6, 2.2
+    for code in (0, 7, 18, 31):
+        target = (first ** -2 + code / 31 * (last ** -2 - first ** -2)) ** -0.5
+        assert lock.predicted_code(first, last, target) == code
+    assert lock.predicted_code(first, last, 2.7) == 0
+    assert lock.predicted_code(first, last, 2.1) == 31
 
-    def __init__(self):
+
+@pytest.mark.parametrize("first, last", [(2.2, 2.6), (2.6, float("nan")), (0.0, 2.2)])
+def test_predicted_code_refuses_a_bank_that_does_not_slow(first, last):
+    with pytest.raises(SimulationError):
+        lock.predicted_code(first, last, 2.4)
+
+
+class FakeOscillator:
+    """A tank whose codes add unequal capacitance, tuning at 100 MHz/V."""
+
+    def __init__(self, bend=0.0):
         self.points = []
+        self.bend = bend
 
     def frequency(self, code, vctrl):
         self.points.append((code, round(vctrl, 4)))
-        return 2.62 / np.sqrt(1 + 0.0125 * code) + 0.1 * (vctrl - VDD / 2)
+        # the bend lifts the middle codes, so that the line from code 0 to code 31 misplaces them
+        capacitance = 0.0125 * code + self.bend * np.sin(np.pi * code / 31)
+        return 2.62 / np.sqrt(1 + capacitance) + 0.1 * (vctrl - VDD / 2)
 
     def table(self, points):
         return {point: self.frequency(*point) for point in points}
@@ -149,46 +216,55 @@ class FakeEnvironment:
     corner = "typ"
 
 
-def test_lock_points_step_toward_each_target():
-    oscillator = FakeOscillator()
+@pytest.mark.parametrize("bend", [0.0, 0.03, -0.03])
+def test_lock_points_find_the_nearest_code_and_step_toward_each_target(bend):
+    oscillator = FakeOscillator(bend)
     points = lock.lock_points(FakeEnvironment(), oscillator)
-    # six bit codes, two chosen codes at VHOLD, one step each
-    assert len(set(oscillator.points)) == 10
+    # both ends, then each channel's code, at most two neighbours and a step
+    assert len(set(oscillator.points)) <= (8 if bend == 0 else 12)
     for name, target in (("2.40", 2.40), ("2.48", 2.48)):
         point = points[name]
         at_hold = oscillator.frequency(point.code, VDD / 2)
         assert point.kvco_mhz_per_v == pytest.approx(100.0)
         assert point.vctrl == pytest.approx(VDD / 2 + (target - at_hold) / 0.1)
         assert (point.volts[1] - point.volts[0]) * (target - at_hold) > 0
-        neighbours = [oscillator.frequency(point.code + step, VDD / 2) for step in (-1, 1)]
-        assert all(abs(f - target) >= abs(at_hold - target) for f in neighbours)
+        every = [abs(oscillator.frequency(code, VDD / 2) - target) for code in range(32)]
+        assert abs(at_hold - target) == pytest.approx(min(every))
 
 
 # Balance and hold figures
 
-def points(zero=1.2, slope=0.9, skew=-0.05):
-    second = zero + 2.0
-    return {"offset_first_ps": 0.0, "charge_first_fc": -slope * zero, "skew_first_ps": skew, "ripple_first_mv": 14.0,
-            "offset_second_ps": second, "charge_second_fc": slope * 2.0, "skew_second_ps": skew,
-            "ripple_second_mv": 18.0}
+def points(zero=1.2, slope=0.9, skew=-0.05, spread=4.0):
+    figures = {}
+    for run, offset, ripple in (("first", 0.0, 14.0), ("second", zero - spread, 10.0), ("third", zero + spread, 18.0)):
+        figures.update({f"offset_{run}_ps": offset, f"charge_{run}_fc": slope * (offset - zero),
+                        f"skew_{run}_ps": skew, f"ripple_{run}_mv": ripple})
+    return figures
 
 
 def test_balance_gives_the_signed_zero_at_the_pins():
     result = pump_mode.balance_figures(points(zero=-3.0, skew=0.2), "log")
     assert result["static_ps"] == pytest.approx(-2.8)
     assert result["slope"] == pytest.approx(0.9)
-    # ripple interpolated at 3 ps of the 1 ps span from 0 to -1 ps
-    assert result["ripple_mv"] == pytest.approx(14.0 + 4.0 * (-3.0) / -1.0)
+    # ripple interpolated at -3 ps between -7 ps (10 mV) and 0 ps (14 mV)
+    assert result["ripple_mv"] == pytest.approx(10.0 + 4.0 * 4.0 / 7.0)
+    result = pump_mode.balance_figures(points(zero=2.0, skew=-0.3), "log")
+    assert result["static_ps"] == pytest.approx(1.7)
+    assert result["ripple_mv"] == pytest.approx(14.0 + 4.0 * 2.0 / 6.0)
 
 
 def test_balance_refuses_a_missing_or_garbled_point():
     figures = points()
-    del figures["charge_second_fc"]
-    with pytest.raises(SimulationError, match="charge_second_fc"):
+    del figures["charge_third_fc"]
+    with pytest.raises(SimulationError, match="charge_third_fc"):
         pump_mode.balance_figures(figures, "log")
     figures = points()
     figures["skew_first_ps"] = float("nan")
     with pytest.raises(SimulationError):
+        pump_mode.balance_figures(figures, "log")
+    figures = points()
+    figures["charge_second_fc"], figures["charge_third_fc"] = figures["charge_third_fc"], figures["charge_second_fc"]
+    with pytest.raises(SimulationError, match="does not rise"):
         pump_mode.balance_figures(figures, "log")
 
 
@@ -227,17 +303,25 @@ def test_hold_refuses_a_hold_off_its_zero_or_too_short():
         spur_mode.hold_figures(figures, {name: wave[keep] for name, wave in waves.items()}, 100.0, "log")
 
 
-def test_seed_record_reads_both_channels_and_refuses_a_short_log(tmp_path):
+def test_seed_record_reads_both_bracket_points_and_refuses_a_short_or_garbled_log(tmp_path):
     log = tmp_path / "command.log"
-    log.write_text("static_phase_ps = 6.6\nstatic_phase_signed_ps = 6.6\nstatic_phase_ps = 3.2\n"
-                   "static_phase_signed_ps = -3.2\npump_cpu_s = 229\n")
-    found = pump_seeds.sample_figures(log, ["2.40", "2.48"])
-    assert found["static_phase_signed_ps"] == [6.6, -3.2] and found["static_phase_ps"] == [6.6, 3.2]
-    log.write_text("static_phase_ps = 6.6\nstatic_phase_signed_ps = 6.6\npump_cpu_s = 229\n")
+    log.write_text("vctrl_v = 0.45\nstatic_phase_signed_ps = 6.6\nvctrl_v = 0.75\nstatic_phase_signed_ps = -8.2\n"
+                   "static_phase_ps = 8.2\npump_cpu_s = 41\n")
+    found = pump_seeds.sample_figures(log, ["0.45", "0.75"])
+    assert found["static_phase_signed_ps"] == [6.6, -8.2] and found["static_phase_ps"] == [8.2]
+    log.write_text("static_phase_signed_ps = 6.6\nstatic_phase_ps = 6.6\npump_cpu_s = 41\n")
     with pytest.raises(SystemExit):
-        pump_seeds.sample_figures(log, ["2.40", "2.48"])
+        pump_seeds.sample_figures(log, ["0.45", "0.75"])
+    log.write_text("static_phase_signed_ps = 6.6\nstatic_phase_signed_ps = -8.2\nstatic_phase_ps = 6.6\n"
+                   "pump_cpu_s = 41\n")
+    with pytest.raises(SystemExit, match="worse"):
+        pump_seeds.sample_figures(log, ["0.45", "0.75"])
+    log.write_text("static_phase_signed_ps = nan\nstatic_phase_signed_ps = -8.2\nstatic_phase_ps = 8.2\n"
+                   "pump_cpu_s = 41\n")
     with pytest.raises(SystemExit):
-        pump_seeds.sample_figures(tmp_path / "missing.log", ["2.40", "2.48"])
+        pump_seeds.sample_figures(log, ["0.45", "0.75"])
+    with pytest.raises(SystemExit):
+        pump_seeds.sample_figures(tmp_path / "missing.log", ["0.45", "0.75"])
 
 
 def test_seed_statistics_known_answer():
