@@ -98,26 +98,55 @@ def prepare(env, folder, deck, params=None):
     return folder
 
 
+class Figures(dict):
+    """Figures of one run by name, with the run's own CPU time (ngspice alone) and its wall time."""
+
+    def __init__(self, values=(), cpu_seconds=0.0, wall_seconds=0.0):
+        super().__init__(values)
+        self.cpu_seconds = cpu_seconds
+        self.wall_seconds = wall_seconds
+
+
+def spawn(command, folder):
+    """Run a command in folder and return its exit code, stdout, stderr and its own CPU seconds."""
+    out_path, err_path = folder / ".stdout", folder / ".stderr"
+    with open(out_path, "w") as out, open(err_path, "w") as err:
+        process = subprocess.Popen(command, cwd=folder, stdout=out, stderr=err)
+        # Reap the child with wait4, which gives its own rusage; Popen.wait would lose it.
+        while True:
+            try:
+                _, status, usage = os.wait4(process.pid, 0)
+                break
+            except InterruptedError:
+                continue
+    process.returncode = os.waitstatus_to_exitcode(status)
+    stdout, stderr = out_path.read_text(errors="replace"), err_path.read_text(errors="replace")
+    out_path.unlink()
+    err_path.unlink()
+    return process.returncode, stdout, stderr, usage.ru_utime + usage.ru_stime
+
+
 def run(env, folder, deck, params=None, label=None, log=print):
-    """Run one deck in its own folder and return its figures and the wall time."""
+    """Run one deck in its own folder and return its figures and the wall time. The figures carry
+    the run's CPU time as figures.cpu_seconds."""
     folder = prepare(env, folder, deck, params)
     started = clock.monotonic()
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    returncode, stdout, stderr, cpu = spawn(["ngspice", "-b", "run.sp"], folder)
     seconds = clock.monotonic() - started
-    output = result.stdout + result.stderr
+    output = stdout + stderr
     (folder / "run.log").write_text(output)
     errors = [line for line in output.splitlines()
               if re.search(r"\berror\b|doAnalyses|timestep too small|simulation interrupted", line, re.I)
               and "Note" not in line]
-    if result.returncode != 0 or errors:
-        raise SimulationError(f"{deck} in {folder} failed: " + (errors[0] if errors else f"exit {result.returncode}"))
-    figures = {}
+    if returncode != 0 or errors:
+        raise SimulationError(f"{deck} in {folder} failed: " + (errors[0] if errors else f"exit {returncode}"))
+    figures = Figures(cpu_seconds=cpu, wall_seconds=seconds)
     for line in output.splitlines():
         match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
     if label:
-        log(f"  {label}: {seconds:.1f} s")
+        log(f"  {label}: {seconds:.1f} s, {cpu:.1f} s of CPU")
     return figures, seconds
 
 
