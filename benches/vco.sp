@@ -3,10 +3,10 @@
 .include cells.spice
 .include stdcells.spice
 .param code=16 vctrl_set=0.6
-* Four nanoseconds after settling hold nine or more cycles; against 5.5 ns more at the end the
-* frequency reads about 0.3 MHz low, as the amplitude is still falling, at 80% of the CPU time.
-.param tclassb=0.2n tclassc=2n tclassboff=3.5n tsettle=5.5n tstop=9.5n
-.csparam tclassboff={tclassboff} tsettle={tsettle} tstop={tstop}
+* The run starts near its steady oscillation, and vco_start.sp keeps the start from rest.
+* The 2.4 ns after settling hold four whole cycles or more down to 2.0 GHz.
+.param tclassboff=1p tsettle=1n tstop=3.4n
+.csparam tsettle={tsettle} tstop={tstop}
 
 * decode the code into bit levels
 .param bit4={floor(code/16)} bit3={floor(code/8)-2*floor(code/16)} bit2={floor(code/4)-2*floor(code/8)}
@@ -30,8 +30,13 @@ vcontrol vctrl 0 {vctrl_set}
 xpump_reference ibias_pump ibias_pump vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 
 * enables through kit buffers, 80 ps edges
-vstartb inb 0 pwl(0 0 {tclassb} 0 {tclassb+80p} {vdd} {tclassboff} {vdd} {tclassboff+80p} 0)
-vstartc inc 0 pwl(0 0 {tclassc} 0 {tclassc+80p} {vdd})
+* Solve the operating point with both pairs on and release the class-B pair at once. The class-B
+* pair holds the tank's common mode near its value in oscillation, so the core gates, varactor
+* gates and bank nodes, which follow it through their coupling capacitors, start close to their
+* steady levels. With the class-C pair alone the common mode sits about 30 mV high, and the
+* frequency drifts by several MHz over tens of nanoseconds.
+vstartb inb 0 pwl(0 {vdd} {tclassboff} {vdd} {tclassboff+80p} 0)
+vstartc inc 0 {vdd}
 xdriveb classb_enable inb vdd 0 sg13g2_buf_1
 xdrivec classc_enable inc vdd 0 sg13g2_buf_1
 
@@ -66,9 +71,13 @@ xwirep outp 0 cparasitic c=8f
 xwiren outn 0 cparasitic c=8f
 xwirevctrl vctrl 0 cparasitic c=5f
 
-* Kick the tank so the start does not wait on numerical noise. The 20 mV across the coil
-* holds about 6 mA in it at the operating point, which rings up to 0.2 V.
-.ic v(outp)=0.56 v(outn)=0.54
+* Kick the tank to kick_v, the steady amplitude that the bench expects, with a 40 ps pulse of
+* differential charge: 0.97 of kick_v on 1.85 pF at code 0 and 2.5 pF at code 31. The factor is
+* set so that code 31 at VCTRL 0.3 V runs within 0.35 MHz of the start from rest at typ, slow and
+* fast. An .ic would hold the difference across the coil's 3 ohm through the operating point
+* and leave the coupled gates of each side offset by half of it.
+.param kick_v=0.6 tkick=40p
+ikick outn outp pulse(0 {0.97*kick_v*(1.85p+0.65p*code/31)/tkick} 0 1p 1p {tkick-1p} 1)
 
 * Loosen reltol to 3e-3, which moves the frequency by under 0.5 MHz and saves a third of the run.
 .option method=trap klu reltol=3e-3
@@ -87,11 +96,6 @@ let icore = -i(vcore)
 linearize vd icore
 let settled = time ge tsettle
 
-* amplitude with both pairs on, just before the class-B pair is released
-let before = (time ge tclassboff-1e-9) and (time le tclassboff)
-let amplitude_classb = (vecmax(vd*before-10*(1-before))-vecmin(vd*before+10*(1-before)))/2
-echo "amplitude_classb_v = $&amplitude_classb"
-
 * amplitude after settling
 let amplitude = (vecmax(vd*settled-10*(1-settled))-vecmin(vd*settled+10*(1-settled)))/2
 echo "amplitude_v = $&amplitude"
@@ -108,8 +112,8 @@ let count = mean(rising)*length(rising)
 let tfirst = vecmin(crossing*rising+(1-rising))
 let tlast = vecmax(crossing*rising)
 
-* frequency and supply over whole cycles, reported only with seven or more of them
-if count ge 8
+* frequency and supply over whole cycles, reported only with four or more of them
+if count ge 5
   let freq = (count-1)/(tlast-tfirst)/1e9
   let window = (time ge tfirst) and (time le tlast)
   let supply = mean(icore*window)/mean(window)*1e3

@@ -1,5 +1,6 @@
 """Constants, figures and oscillator runs shared by the bench modes."""
 
+import math
 import os
 import resource
 import subprocess
@@ -19,6 +20,13 @@ WINDOW_MARGIN = 0.3
 # channel: target in GHz and divide ratio N; the divider is programmed with N - 16
 CHANNELS = {"2.40": (2.40, 30), "2.48": (2.48, 31)}
 RATIO_OFFSET = 16
+
+# Steady differential amplitude (V) at code 0 and code 31 at VHOLD, and its slope against VCTRL
+# (V/V), which set the oscillator deck's kick. They are the from-rest deck's amplitudes at commit
+# d50b8b6 on the extracted bank, rounded, which agree within 3 mV with runs of 80 ns at code 31.
+# A corner that is not listed takes typ's, and only the settling suffers.
+STEADY_AMPLITUDE = {"typ": (0.78, 0.57), "slow": (0.64, 0.34), "fast": (0.88, 0.73)}
+AMPLITUDE_SLOPE = 0.05
 
 
 def progress(message):
@@ -47,10 +55,13 @@ class Oscillator:
     """Runs of the oscillator deck, one folder each. A point asked for twice, from any thread,
     is run once: the second caller waits for the first one's result."""
 
-    def __init__(self, env):
+    def __init__(self, env, deck="vco.sp", kick=True):
         self.env = env
+        self.deck = deck
+        self.kick = kick
         self.seconds = 0.0
         self.runs = 0
+        self.cpu = []
         self._lock = threading.Lock()
         self._results = {}
 
@@ -69,19 +80,36 @@ class Oscillator:
         return future.result()
 
     def _run(self, code, vctrl):
-        folder = self.env.folder / "oscillator" / f"code{code:02d}_v{vctrl:.3f}"
-        figures, seconds = run(self.env, folder, "vco.sp", {"code": code, "vctrl_set": f"{vctrl:.4f}"})
+        return self.figures(code, vctrl)["freq_ghz"]
+
+    def figures(self, code, vctrl, name=None):
+        """Every figure of one run of the deck, checked for an oscillation."""
+        folder = self.env.folder / "oscillator" / (name or f"code{code:02d}_v{vctrl:.3f}")
+        params = {"code": code, "vctrl_set": f"{vctrl:.4f}"}
+        if self.kick:
+            params["kick_v"] = f"{steady_amplitude(self.env.corner, self.env.vdd, code, vctrl):.4f}"
+        figures, seconds = run(self.env, folder, self.deck, params)
         with self._lock:
             self.seconds += seconds
             self.runs += 1
-        if "freq_ghz" not in figures or figures.get("amplitude_v", 0.0) < 0.2:
+            self.cpu.append(figures.cpu_seconds)
+            count = self.runs
+        progress(f"{self.deck} run {count}: code {code}, VCTRL {vctrl:.3f} V, {figures.cpu_seconds:.1f} s of CPU, "
+                 f"{figures.get('freq_ghz', math.nan):.5f} GHz, {figures.get('amplitude_v', math.nan):.3f} V")
+        if not math.isfinite(figures.get("freq_ghz", math.nan)) or not figures.get("amplitude_v", math.nan) >= 0.2:
             raise SimulationError(f"no oscillation at code {code}, VCTRL {vctrl:.3f} V (see {folder}/run.log)")
-        return figures["freq_ghz"]
+        return figures
 
     def table(self, points):
         with ThreadPoolExecutor(workers()) as pool:
             futures = {point: pool.submit(self.frequency, *point) for point in points}
             return {point: future.result() for point, future in futures.items()}
+
+
+def steady_amplitude(corner, vdd, code, vctrl):
+    """Expected differential amplitude (V) of the running oscillator, for its deck's kick."""
+    first, last = STEADY_AMPLITUDE.get(corner, STEADY_AMPLITUDE["typ"])
+    return first + (last - first) * code / (CODES - 1) + AMPLITUDE_SLOPE * (vctrl - vdd / 2)
 
 
 def window(vdd):

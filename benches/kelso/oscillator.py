@@ -1,10 +1,16 @@
 """Oscillator mode: every code at both window ends and at the centre."""
 
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
 
 from . import measure
 from .common import CODES, Oscillator, cpu_seconds, figure, progress, window, workers
 from .spice import SimulationError
+
+# The kicked deck must agree with a start from rest within this, at the start point.
+START_LIMIT_MHZ = 0.5
 
 
 def bank_figures(table, vdd):
@@ -39,12 +45,40 @@ def half_window_slopes(table, vdd, code):
             1e3 * (table[(code, high)] - table[(code, centre)]) / (high - centre))
 
 
+def start_point(vdd):
+    """Code 31 at the low end of the window, the bench's lowest amplitude at every corner."""
+    return CODES - 1, window(vdd)[0]
+
+
+def start_shift(kicked_ghz, start):
+    """Frequency of the kicked deck less that of the start from rest (MHz); start holds the
+    start deck's figures."""
+    reference = start.get("freq_ghz", np.nan)
+    shift = 1e3 * (kicked_ghz - reference)
+    if not np.isfinite(shift):
+        raise SimulationError(f"no frequency to compare: {kicked_ghz} GHz against {reference} GHz from rest")
+    return shift
+
+
+def check_start(shift):
+    if not abs(shift) < START_LIMIT_MHZ:
+        raise SimulationError(f"the kicked deck runs {shift:+.3f} MHz from the start from rest, "
+                              f"not within {START_LIMIT_MHZ} MHz")
+
+
 def run_mode(env):
     started = clock.monotonic()
     points = [(code, vctrl) for code in range(CODES) for vctrl in window(env.vdd)]
-    progress(f"oscillator: {len(points)} runs at {env.corner} on {workers()} workers")
+    code, vctrl = start_point(env.vdd)
+    progress(f"oscillator: {len(points)} runs at {env.corner} and one start from rest at code {code}, "
+             f"VCTRL {vctrl:.2f} V, on {workers()} workers")
     oscillator = Oscillator(env)
-    table = oscillator.table(points)
+    from_rest = Oscillator(env, "vco_start.sp", kick=False)
+    with ThreadPoolExecutor(workers()) as pool:
+        start = pool.submit(from_rest.figures, code, vctrl, f"start_code{code:02d}_v{vctrl:.3f}")
+        futures = {point: pool.submit(oscillator.frequency, *point) for point in points}
+        table = {point: future.result() for point, future in futures.items()}
+        start = start.result()
     results = bank_figures(table, env.vdd)
     for name, value in results.items():
         figure(name, value)
@@ -52,6 +86,23 @@ def run_mode(env):
     slopes = [slope for code in range(CODES) for slope in half_window_slopes(table, env.vdd, code)]
     figure("half_slope_min_mhz_per_v", measure.worst(slopes, min))
     figure("half_slope_max_mhz_per_v", measure.worst(slopes, max))
+
+    # start from rest against the kicked deck at the same point
+    figure("start_freq_ghz", start["freq_ghz"])
+    for name in ("amplitude_classb_v", "amplitude_v"):
+        if name not in start:
+            raise SimulationError(f"vco_start.sp printed no {name}")
+        figure(f"start_{name}", start[name])
+    shift = start_shift(table[(code, vctrl)], start)
+    figure("start_shift_mhz", shift)
+    progress(f"oscillator: code {code} at {vctrl:.2f} V runs at {table[(code, vctrl)]:.5f} GHz kicked and "
+             f"{start['freq_ghz']:.5f} GHz from rest, {shift:+.3f} MHz apart")
+
+    # cost
     figure("oscillator_run_s", oscillator.seconds / max(oscillator.runs, 1))
+    figure("oscillator_run_cpu_s", float(np.mean(oscillator.cpu)))
+    figure("oscillator_run_cpu_max_s", measure.worst(oscillator.cpu, max))
+    figure("start_run_cpu_s", from_rest.cpu[0])
     figure("oscillator_cpu_s", cpu_seconds())
     progress(f"oscillator: done in {clock.monotonic() - started:.0f} s")
+    check_start(shift)
