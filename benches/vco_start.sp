@@ -102,7 +102,9 @@ let t0 = time[0,last-1]
 let t1 = time[1,last]
 let v0 = vd[0,last-1]
 let v1 = vd[1,last]
-let rising = (v0 lt 0) and (v1 ge 0) and (t0 ge tsettle)
+* Drop the last resampled point past tstop. When tstop is not a whole number of 8 ps steps,
+* linearize adds one point beyond it with an extrapolated value, which can read as a crossing.
+let rising = (v0 lt 0) and (v1 ge 0) and (t0 ge tsettle) and (t1 le tstop)
 let crossing = t0-v0*(t1-t0)/(v1-v0+1e-12*(1-rising))
 let count = mean(rising)*length(rising)
 let tfirst = vecmin(crossing*rising+(1-rising))
