@@ -3,7 +3,7 @@
 .include cells.spice
 .include stdcells.spice
 .param code=16 vctrl_set=0.6 freq_ghz=2.40
-.param charge_fc=20 phases=12 cycles=10 tsettle=20n
+.param charge_fc=20 phases=12 cycles=10 tsettle=6n kick_v=0.35
 .param bit4={floor(code/16)} bit3={floor(code/8)-2*floor(code/16)} bit2={floor(code/4)-2*floor(code/8)}
 .param bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
 
@@ -38,9 +38,11 @@ vcontrol vctrl 0 {vctrl_set}
 * pump reference diode as the load of ibias_pump
 xpump_reference ibias_pump ibias_pump vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 
-* enables through kit buffers, 80 ps edges, the class-B start released at 3.5 ns
-vstartb inb 0 pwl(0 0 0.2n 0 0.28n {vdd} 3.5n {vdd} 3.58n 0)
-vstartc inc 0 pwl(0 0 2n 0 2.08n {vdd})
+* enables through kit buffers, 80 ps edges
+* Both pairs are on for the operating point and the class-B pair is released at once, so that
+* the run starts near its steady oscillation, as in vco.sp.
+vstartb inb 0 pwl(0 {vdd} 1p {vdd} 81p 0)
+vstartc inc 0 {vdd}
 xdriveb classb_enable inb vdd 0 sg13g2_buf_1
 xdrivec classc_enable inc vdd 0 sg13g2_buf_1
 
@@ -81,7 +83,8 @@ ikick_negative outp outn pulse(0 {kick_current} {negative_start} {kick_rise} {ki
 ikick_common_p 0 outp pulse(0 {kick_current} {common_start} {kick_rise} {kick_rise} {kick_width} {common_spacing} {phases/2})
 ikick_common_n 0 outn pulse(0 {kick_current} {common_start} {kick_rise} {kick_rise} {kick_width} {common_spacing} {phases/2})
 
-.ic v(outp)=0.56 v(outn)=0.54
+* tank kicked to about its steady amplitude, as in vco.sp
+ikick_start outn outp pulse(0 {0.97*kick_v*(1.85p+0.65p*code/31)/40p} 0 1p 1p 39p 1)
 
 .option method=trap klu
 

@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from . import blocks, fit, lock, measure, phase_noise
-from .common import CHANNELS, RATIO_OFFSET, Oscillator, figure, progress, revision, workers
+from .common import CHANNELS, RATIO_OFFSET, Oscillator, figure, progress, revision, steady_amplitude, workers
 from .spice import SimulationError, read_raw, run, views
 
 from model import linear, loop  # noqa: E402  (fit puts the root on the path)
@@ -26,7 +26,8 @@ DETECTOR_ERROR_NS = 0.2
 # kicks
 # 20 fC is 1.8% of the tank's charge swing at slow. The negative train repeats the positive
 # one's phases, so the two agree where the kicks are linear.
-KICKS = {"charge_fc": 20, "phases": 12, "cycles": 10, "tsettle": 20e-9}
+# The transient starts near its steady oscillation (kicked, as vco.sp), so the kicks begin after 6 ns.
+KICKS = {"charge_fc": 20, "phases": 12, "cycles": 10, "tsettle": 6e-9}
 KICK_RISE, KICK_WIDTH = 1e-12, 2e-12
 ISF_HARMONICS = 5
 SKIP_CYCLES = 1.0
@@ -161,7 +162,8 @@ def impulse_sensitivity(env, code, vctrl, nodes):
                                                 for i in range(0, len(saved), 8)))
     params = {"code": code, "vctrl_set": f"{vctrl:.4f}", "freq_ghz": f"{target:.4f}",
               "charge_fc": KICKS["charge_fc"], "phases": KICKS["phases"], "cycles": KICKS["cycles"],
-              "tsettle": f"{KICKS['tsettle']:.4g}"}
+              "tsettle": f"{KICKS['tsettle']:.4g}",
+              "kick_v": f"{steady_amplitude(env.corner, env.vdd, code, vctrl):.4f}"}
     kicks, charges, common, charge = kick_schedule(target)
     progress(f"noise: {kicks.size + common.size} kicks of {KICKS['charge_fc']} fC in one transient at "
              f"200 steps a cycle ({folder})")
