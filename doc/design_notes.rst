@@ -361,6 +361,121 @@ Tank kick too strong
    An initial 0.2 V across the coil is 65 mA in its 3 Ω, and one fast-corner run stopped with
    "timestep too small". A 20 mV kick starts as reliably.
 
+Oscillator runs from near steady state
+   Every oscillator run of the benches (``benches/vco.sp``) starts near its steady oscillation.
+   The operating point is solved with both pairs on, the class-B pair is released at once, and a
+   40 ps pulse of differential charge kicks the tank to the amplitude that the bench expects for
+   the corner, code and VCTRL (``STEADY_AMPLITUDE`` in ``benches/kelso/common.py``, the from-rest
+   amplitudes at code 0 and code 31 at VHOLD). Frequency and amplitude are taken from 1.0 to
+   3.4 ns, which holds four whole cycles or more. The start from rest, with the class-B start and
+   the handover, is kept as ``benches/vco_start.sp``. The oscillator bench runs it once a corner at
+   code 31 and VCTRL 0.3 V, the bench's lowest amplitude at every corner, and fails when the kicked
+   deck differs from it there by 0.5 MHz or more. Each run's own CPU time is taken from ``wait4``
+   on its ngspice process and printed with the run.
+
+   The figures below come from ``signoff sim signoff/kelso.toml oscillator --corner C`` (schematic
+   with the extracted bank), with the other benches of the team running beside it. Before is
+   commit d50b8b6 (typ from the lead's run, slow and fast from an export of that commit), after is
+   commit 99348db. The CPU of a run before and after is the start deck's and the mean of the
+   kicked deck's in the same bench run, so both saw the same load.
+
+   ====================== ===================== ===================== =====================
+   figure                 typ, before / after   slow, before / after  fast, before / after
+   ====================== ===================== ===================== =====================
+   ``bottom_ghz``         2.26194 / 2.26207     2.18685 / 2.18684     2.33232 / 2.33200
+   ``top_ghz``            2.63047 / 2.63140     2.56199 / 2.56308     2.69948 / 2.70108
+   ``overlap_pct``        263.3 / 261.1         197.7 / 208.4         314.6 / 321.8
+   ``largest_step_mhz``   14.52 / 14.61         15.09 / 15.18         14.55 / 14.26
+   ``start_shift_mhz``    none / +0.13          none / -0.01          none / -0.32
+   CPU of a run (s)       6.10 / 3.19           6.19 / 3.52           7.09 / 3.70
+   CPU of the bench (s)   710 / 313             628 / 345             726 / 363
+   ====================== ===================== ===================== =====================
+
+   A kicked run took 0.52 to 0.57 of the CPU of a start from rest in these runs. At typ, code 16
+   and VHOLD it needs 1,966 iterations against 4,649 and 2.5 s of analysis against 5.9 s. The
+   rest of each run's CPU, about a second, goes to reading the netlist and the kit's models,
+   which the kicked deck cannot shorten.
+
+   At typ every one of the 96 points was also run from rest with the corrected crossing count
+   below (``vco_start.sp`` of commit 99348db, run by a script outside the repository on the typ
+   bench's netlist). The kicked deck reads from -0.06 to +1.96 MHz against it, +0.63 MHz
+   on average, and within 0.5 MHz at 50 points. The largest differences sit at codes 0 to 6 at
+   VHOLD, the highest amplitudes at the steepest tuning, where the varactor gates start furthest
+   from VVAR (below). The notes that follow come from hand runs of variants of the deck on the
+   bench's typ and slow netlists (schematic with the extracted bank) at commit d50b8b6.
+
+Class-C operating point left the frequency drifting
+   The first kicked deck solved the operating point with the class-C pair alone. The tank's common
+   mode then sat at about 0.55 V against 0.521 V in oscillation (typ, code 0, VCTRL 0.9 V), and
+   the core gates, varactor gates and bank nodes, which follow it through their coupling
+   capacitors, started offset. The frequency began about 5 MHz low and rose by 6.5 MHz over 40 ns.
+   With the class-B pair on for the operating point, the common mode at code 31 (typ, VCTRL 0.3 V)
+   starts 13 mV under its value in oscillation and reaches it within 5 ns.
+
+Kick held through the coil offset each side's gates
+   A kick set by ``.ic``, or by a current held in the coil through the operating point, puts the
+   coil current times its 3 Ω across the tank at the operating point (80 mV for 26 mA). The gates
+   coupled to each output start offset by half of it and settle through their bias resistors. A
+   40 ps pulse of charge after the operating point leaves them level.
+
+Kick amplitude moves the frequency
+   The amplitude relaxes over several nanoseconds, and the frequency moves with it. At typ, code 31
+   and VCTRL 0.3 V, a kick 30 mV under the steady amplitude read 0.7 MHz high against the start
+   from rest. The kick therefore follows each corner's steady amplitude, and the charge is 0.97 of
+   the kick on the tank's capacitance, a factor set at code 31 and VCTRL 0.3 V. A corner that the
+   table does not list takes typ's amplitudes, and the bench's start check shows whether that holds.
+
+Crossing read past the end of the run
+   The from-rest deck stopped at 9.5 ns, which is not a whole number of its 8 ps steps, and
+   ``linearize`` then adds one point at 9.504 ns with an extrapolated value. Where the difference
+   was negative at the end, that point read as a rising crossing. At typ, code 9 and VCTRL 0.3 V
+   the deck printed 2.46837 GHz, against 2.47046 GHz with the point dropped and 2.47052 GHz when the
+   run stops at 9.504 ns. Both oscillator decks now count no crossing past tstop. The before
+   figures above were made with the old deck.
+
+Varactor gates settle over 100 ns
+   The varactor gates sit on 6 kΩ and VVAR on a 10 µA replica with 7.4 pF, so a shift of the gates'
+   mean under a large swing settles over about 100 ns in either deck. At typ, code 0 and VCTRL 0.9 V
+   the kicked deck starts with the gates 33 mV under VVAR and reads 1.0 MHz above an 80 ns run,
+   while the start from rest reads 0.4 MHz above it. A bench-side servo that pulled each gate's
+   mean to VVAR during the first nanosecond moved the frequency by 50 MHz while it acted and left
+   the gates 4 to 26 mV off after release, so it was not kept. At code 31, where the start is
+   checked, both decks agree with an 80 ns run within 0.1 MHz at typ.
+
+Noise bench's kicked transient
+   The noise bench's impulse sensitivity transient (``benches/noise_isf.sp``) starts as the
+   oscillator deck does, and its kicks begin at 6 ns instead of 20 ns, about 9% of the transient.
+   Its lock point comes from the kicked oscillator deck. The figures come from
+   ``KELSO_WORKERS=1 signoff sim signoff/kelso.toml noise --corner slow`` (schematic with the
+   extracted bank), before at commit d50b8b6 and after at commit 51f4950, with other benches
+   running beside both.
+
+   ================================ ================ ================
+   figure                           before           after
+   ================================ ================ ================
+   ``jitter_ps``                    0.5356           0.5362
+   ``share_divider_detector_pct``   38.95            38.91
+   ``share_pump_pct``               26.30            26.10
+   ``share_reference_pct``          22.26            22.24
+   ``share_varactor_bias_pct``      7.78             7.94
+   ``share_resistor_pct``           1.53             1.53
+   ``share_core_pmos_pct``          1.00             0.96
+   ``share_tank_pct``               0.66             0.73
+   ``share_core_nmos_pct``          0.58             0.56
+   ``share_core_bias_pct``          0.44             0.53
+   ``share_tail_pct``               0.39             0.40
+   ``osc_pn_1mhz_dbc``              -107.86          -107.66
+   ``osc_amplitude_v``              0.522            0.506
+   ``isf_kick_asymmetry_pct``       2.3              4.6
+   ``noise_cpu_s``                  465              353
+   ================================ ================ ================
+
+   The bank, varactor, buffer and other shares stay under 0.1%. The jitter moves by 0.1%, but the
+   kicks now land on an oscillation that still settles: the amplitude is 3% lower and positive
+   and negative kicks differ twice as much. A run of the same commit with the kicks moved to 10 ns gave 0.5362 ps and
+   6.2%, so a longer wait within the first 10 ns does not restore them. The slowly settling
+   varactor gates (above) are the likely cause, which no run has tested.
+
 Buffer and divider
 ------------------
 
