@@ -23,7 +23,7 @@ RATIO_OFFSET = 16
 
 # Steady differential amplitude (V) at code 0 and code 31 at VHOLD, and its slope against VCTRL
 # (V/V), which set the oscillator deck's kick. They are the from-rest deck's amplitudes at commit
-# d50b8b6 on the extracted bank, rounded, which agree within 3 mV with runs of 80 ns at code 31.
+# d50b8b6 on the extracted bank, rounded. At typ, code 31 and VCTRL 0.3 V an 80 ns run agrees within 3 mV.
 # A corner that is not listed takes typ's, and only the settling suffers.
 STEADY_AMPLITUDE = {"typ": (0.78, 0.57), "slow": (0.64, 0.34), "fast": (0.88, 0.73)}
 AMPLITUDE_SLOPE = 0.05
