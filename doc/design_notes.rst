@@ -440,7 +440,9 @@ Varactor gates settle over 100 ns
    while the start from rest reads 0.4 MHz above it. A bench-side servo that pulled each gate's
    mean to VVAR during the first nanosecond moved the frequency by 50 MHz while it acted and left
    the gates 4 to 26 mV off after release, so it was not kept. At code 31, where the start is
-   checked, both decks agree with an 80 ns run within 0.1 MHz at typ.
+   checked, both decks agree with an 80 ns run within 0.1 MHz at typ. At code 16 and VHOLD the
+   start from rest reads within 0.1 MHz of an 80 ns run and the kicked deck 1.3 MHz above it, so
+   near VHOLD, where the lock points lie, the kicked deck is the less accurate one and stays open.
 
 Noise bench's kicked transient
    The noise bench's impulse sensitivity transient (``benches/noise_isf.sp``) starts as the
