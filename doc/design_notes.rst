@@ -433,16 +433,76 @@ Crossing read past the end of the run
    run stops at 9.504 ns. Both oscillator decks now count no crossing past tstop. The before
    figures above were made with the old deck.
 
-Varactor gates settle over 100 ns
-   The varactor gates sit on 6 kΩ and VVAR on a 10 µA replica with 7.4 pF, so a shift of the gates'
-   mean under a large swing settles over about 100 ns in either deck. At typ, code 0 and VCTRL 0.9 V
-   the kicked deck starts with the gates 33 mV under VVAR and reads 1.0 MHz above an 80 ns run,
-   while the start from rest reads 0.4 MHz above it. A bench-side servo that pulled each gate's
-   mean to VVAR during the first nanosecond moved the frequency by 50 MHz while it acted and left
-   the gates 4 to 26 mV off after release, so it was not kept. At code 31, where the start is
-   checked, both decks agree with an 80 ns run within 0.1 MHz at typ. At code 16 and VHOLD the
-   start from rest reads within 0.1 MHz of an 80 ns run and the kicked deck 1.3 MHz above it, so
-   near VHOLD, where the lock points lie, the kicked deck is the less accurate one and stays open.
+Kicked deck reads high near VHOLD
+   Near VHOLD the kicked deck reads up to 1.3 MHz high at typ and 3.9 MHz high at fast against an
+   80 ns run from rest, and no bench-side start tried so far brings it within 0.3 MHz. It stays
+   open. The causes below were found from the mean of every node over whole cycles at typ, code 16
+   and VCTRL 0.6 V, against the last 20 ns of an 80 ns run from rest. Two disturbances start at the
+   operating point and the class-B release, and both take longer to settle than the 3.4 ns run.
+
+   * Tank common mode. With both pairs on, the operating point puts the tank's common mode at
+     0.569 V, and in oscillation it is 0.538 V, which it reaches within 0.8 ns of the kick. The
+     varactor gates and the bank's off nodes follow it through their coupling capacitors and start
+     22 mV and 12 to 23 mV under their steady levels. They settle through their 6 kΩ and 41 kΩ over
+     tens of nanoseconds. Low gates read high and low bank nodes read low, so the two partly cancel.
+     VVAR is not the cause: it sits within 1 mV of its steady level during the run, and its drift
+     over 80 ns (4 mV down, then back up) is slower than anything the deck resolves.
+   * Core reference. The class-B tail (200 µm by 0.5 µm, about 0.8 pF of gate) hangs on
+     ``nreference``, the core's 50 µA NMOS reference diode. Turning its switch off pulls that node
+     about 15 mV low, and it recovers over about 3 ns, with the core's tail current behind it. In
+     steady oscillation the node sits exactly at its operating point. The class-C and tail gates
+     also start 1 to 3 mV off and settle over about 10 ns.
+
+   Each attempt below was a hand run at typ, code 16 and VCTRL 0.6 V, where the 80 ns run gives
+   2.41881 GHz and the kicked deck 2.42015 GHz (+1.34 MHz).
+
+   ==================================================================== ================
+   start tried in a copy of ``vco.sp``                                  against 80 ns
+   ==================================================================== ================
+   tank common mode switched to 0.5382 V (the 80 ns run's) for the op   +0.87 MHz
+   the same, and ``nreference`` held on 10 nF until 0.3 ns              +0.38 MHz
+   ``nreference`` held alone, no added CPU                              +0.93 MHz
+   class-C pair alone for the op, common mode switched to 0.5382 V      +0.67 MHz
+   0.8 ns probe run for the common mode (``alterparam``, ``reset``)     +0.70 MHz
+   1.2 ns probe run, gates, bank and buffer nodes preset by its offsets -0.99 MHz
+   filtered servos on each node pair's mean, released at 0.6 to 0.8 ns  -2.1 to +1.2 MHz
+   ==================================================================== ================
+
+   The common-mode preset needs the level in oscillation, which only a probe run gives, and a probe
+   long enough to see the settled common mode adds 1.2 ns to the 3.4 ns run, about 35% more. The
+   servos act while the tank's common mode is still moving and leave the nodes off by that much
+   at release. Holding ``nreference`` helps at typ but moves fast code 31 at 0.3 V to 0.88 MHz under
+   the start from rest, past the start check's 0.5 MHz, so it was not kept either.
+
+   The table holds the kicked deck, the hold of ``nreference`` alone, and the start from rest at the
+   three points, each against an 80 ns run from rest, with each run's own CPU. The runs were made
+   at commit ec7ced0 by a script outside the repository that calls ``kelso.spice.run``, on the
+   extracted bank of that commit
+   (``build/layout/bank.gds`` as signoff extracts it) and the corner headers of
+   ``benches/deck.py``, with two to three other runs beside them. The 80 ns run is
+   ``vco_start.sp`` with ``tsettle=60n tstop=80n``, and its time is wall time. Frequencies are in
+   MHz from the 80 ns run, CPU in seconds.
+
+   ====== =========== =========== ====== ===== ===== ========== ======== ======== ==========
+   corner code, VCTRL 80 ns (GHz) kicked hold  rest  kicked CPU hold CPU rest CPU 80 ns wall
+   ====== =========== =========== ====== ===== ===== ========== ======== ======== ==========
+   typ    16, 0.60    2.41881     +1.34  +0.93 +0.11 3.11       3.42     7.01     55
+   typ    0, 0.90     2.63042     +0.98  +0.39 +0.05 3.37       3.55     8.93     53
+   typ    31, 0.30    2.26201     +0.06  -0.01 -0.07 2.94       3.05     8.34     50
+   slow   16, 0.57    2.34489     -0.02  -0.02 -0.82 3.11       3.08     6.41     47
+   slow   0, 0.84     2.56258     +0.50  +0.31 -0.59 3.35       3.20     6.57     51
+   slow   31, 0.30    2.18705     -0.21  -0.15 -0.20 3.14       3.25     6.06     50
+   fast   16, 0.63    2.48866     +2.78  +1.90 +1.40 3.31       3.57     7.31     64
+   fast   0, 0.96     2.69720     +3.88  +2.42 +2.28 3.40       3.46     7.36     66
+   fast   31, 0.30    2.33221     -0.21  -0.77 +0.11 2.99       3.08     6.64     50
+   ====== =========== =========== ====== ===== ===== ========== ======== ======== ==========
+
+   At code 16 and VHOLD the kicked deck runs 1.23, 0.80 and 1.38 MHz above the start from rest at
+   typ, slow and fast, so a second start check there with the 0.5 MHz bar would fail at every
+   corner today, and it has not been added. Note that at fast the 80 ns run has not settled
+   either. It still falls by 0.08 MHz every 10 ns over its last 20 ns, and VVAR there moves from
+   1.039 V at the operating point to 1.031 V at 25 ns and back to 1.034 V at 70 ns. A reference
+   for a 0.3 MHz bar at fast therefore needs a longer run than 80 ns.
 
 Noise bench's kicked transient
    The noise bench's impulse sensitivity transient (``benches/noise_isf.sp``) starts as the
