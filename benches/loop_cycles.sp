@@ -4,10 +4,10 @@
 .include stdcells.spice
 .include pll.sp
 
-.param code=16 vctrl_preset=0.6 vc1_preset=0.6 ratio=14 step_ps=100 cycles=10 lead_ns=32 step_max_ps=8
-.param classc_on_ns=2 classb_off_ns=3.5 kick=0.01 tank_cm=0.55 ref_period=12.5n edge=60p
+.param code=16 vctrl_preset=0.6 vc1_preset=0.6 ratio=14 step_ps=100 cycles=10 lead_ns=4 step_max_ps=8
+.param hold_ns=6 kick=0.034 tank_cm=0.55 ref_period=12.5n edge=60p
 .csparam lead={lead_ns*1n} half={vdd/2} vdd={vdd} step={step_ps*1p} cycles={cycles}
-.csparam ref_period={ref_period} edge={edge}
+.csparam ref_period={ref_period} edge={edge} divide={ratio+16} settled={hold_ns*1n+4n}
 
 * decode the bank code and ratio
 .param b4={floor(code/16)} b3={floor(code/8)-2*floor(code/16)} b2={floor(code/4)-2*floor(code/8)}
@@ -45,17 +45,26 @@ rratio2 ratio2_source ratio2 1k
 rratio1 ratio1_source ratio1 1k
 rratio0 ratio0_source ratio0 1k
 
-* start-up sequence and release through kit buffers, as the control logic drives them
+* Enables through kit buffers. The class-C core runs from time zero with the class-B pair
+* off, since the tank is kicked near its steady amplitude below.
 vbias bias_source 0 {vdd}
 rbias bias_source bias_enable 1k
-vclassb classb_source 0 pwl(0 {vdd} {classb_off_ns*1n} {vdd} {classb_off_ns*1n+100p} 0)
-vclassc classc_source 0 pwl(0 0 {classc_on_ns*1n} 0 {classc_on_ns*1n+100p} {vdd})
+vclassb classb_source 0 0
+vclassc classc_source 0 {vdd}
 vpump pump_source 0 pulse(0 {vdd} 1 100p 100p 1 2)
 vhold hold_source 0 0
 rhold hold_source hold 1k
 xclassb classb_enable classb_source vdd_bench 0 sg13g2_buf_1
 xclassc classc_enable classc_source vdd_bench 0 sg13g2_buf_1
 xpumpen pump_enable pump_source vdd_bench 0 sg13g2_buf_1
+
+* Hold VCTRL at its preset while the tank starts. The varactor's charge changes by about
+* 20 mV on the VCTRL node once the tank swings, which would otherwise decay through R
+* for several tens of nanoseconds and pull FB during the compared cycles.
+vfix fix_source 0 {vctrl_preset}
+vfixgate fix_gate 0 pwl(0 {vdd} {hold_ns*1n} {vdd} {hold_ns*1n+100p} 0)
+sfix fix_source vctrl fix_gate 0 fix_switch
+.model fix_switch sw(vt={vdd/2} vh=0 ron=100 roff=1e13)
 
 * loop under test
 xpll ref clkout fb vctrl bank4 bank3 bank2 bank1 bank0 ratio3 ratio2 ratio1 ratio0
@@ -65,8 +74,9 @@ xpll ref clkout fb vctrl bank4 bank3 bank2 bank1 bank0 ratio3 ratio2 ratio1 rati
 xclkwire clkout 0 cparasitic c=300f
 xadc adc_clock clkout vdd 0 sg13g2_buf_8
 
-* Preset the filter and kick the tank. Hold both buffer outputs low for the operating
-* point, because a self-biased buffer at mid-rail leaves the TSPC stages half on.
+* Preset the filter and kick the tank. The kick puts about 20 mA in the coil, which rings
+* up close to the steady swing. Hold both buffer outputs low for the operating point,
+* because a self-biased buffer at mid-rail leaves the TSPC stages half on.
 .ic v(vctrl)={vctrl_preset} v(xpll.vc1)={vc1_preset} v(xpll.outp)={tank_cm+kick} v(xpll.outn)={tank_cm-kick}
 + v(xpll.divclk)=0 v(clkout)=0
 
@@ -84,11 +94,25 @@ save time v(ref_source) v(ref) v(fb) v(xpll.divclk) v(vctrl) v(xpll.vc1) v(phase
 * takes it as a failure and tries a nudged preset instead.
 optran 1 1 1 10p 2n 0
 
-* Run with the pump off and the reference quiet until FB is high after the lead-in, which
-* is long enough for the divider to have given two rising edges after its power-up edge at
-* every corner.
-stop when time > $&lead when v(fb) > $&half
+* Run with the pump off and the reference quiet until the first FB rise after the lead-in,
+* which skips the divider's power-up edge.
+stop when time > $&lead
 run
+let last = length(time)-1
+if v(fb)[last] gt half
+  delete all
+  stop when v(fb) < $&half
+  resume
+end
+delete all
+stop when v(fb) > $&half
+resume
+
+* Read the detector's state 1 ns after that rise, once its flip-flops have settled
+let settle.at = time[length(time)-1]+1n
+delete all
+stop when time > $&settle.at
+resume
 
 * time the reference buffer on its first pulse
 let buffer.source = 1n+edge/2
@@ -104,19 +128,20 @@ let v1 = v(fb)[1,last]
 let rising = (v0 lt half) and (v1 ge half)
 let crossing = t0+(half-v0)*(t1-t0)/(v1-v0+1e-12*(1-rising))
 let fb.last = vecmax(crossing*rising)
-let fb.before = vecmax(crossing*rising*(crossing lt fb.last-1n))
 let now = time[last]
 
-* Take the FB period from the last two rises, or one reference period where the lead-in
-* holds one rise only. The loop starts from the settled state, so either lies close. At slow
-* the divider gives a rise at power-up, 2 ns in, and a period from it reads 15.8 ns, so a
-* period more than 2% from the reference's is not used.
-let fb.period = ref_period
-if fb.before gt 1.2n
-  let fb.measured = fb.last-fb.before
-  if abs(fb.measured-ref_period) lt 0.02*ref_period
-    let fb.period = fb.measured
-  end
+* Take the FB period from the divider clock since VCTRL was let go, because the first FB
+* period after power-up is irregular.
+let c0 = v(xpll.divclk)[0,last-1]
+let c1 = v(xpll.divclk)[1,last]
+let clock.rising = (c0 lt half) and (c1 ge half) and (t0 ge settled)
+let clock.crossing = t0+(half-c0)*(t1-t0)/(c1-c0+1e-12*(1-clock.rising))
+let clock.count = mean(clock.rising)*length(clock.rising)
+let clock.first = vecmin(clock.crossing*clock.rising+(1-clock.rising))
+let clock.last = vecmax(clock.crossing*clock.rising)
+let fb.period = 0
+if clock.count ge 10
+  let fb.period = divide*(clock.last-clock.first)/(clock.count-1)
 end
 
 * A DN that FB set with no reference edge before it is cleared by a lone reference pulse
@@ -141,11 +166,13 @@ let stop.at = fb.next+(cycles+0.5)*ref_period
 echo "lead.buffer_delay_s = $&buffer.delay"
 echo "lead.fb_last_s = $&fb.last"
 echo "lead.fb_period_s = $&fb.period"
+echo "lead.clock_rises = $&clock.count"
 echo "lead.dn_stale = $&dn.stale"
 echo "lead.up_stale = $&up.stale"
 
-* move the reference and release the pump, unless the divider gave no edge
-if fb.last gt 1n
+* Move the reference and release the pump, unless the divider gave no edge or its period
+* lies over 2% from the reference's, which a settled start rules out.
+if fb.last gt lead and abs(fb.period-ref_period) lt 0.02*ref_period
   echo "lead.first_compared_s = $&fb.next"
   echo "lead.stop_s = $&stop.at"
   if dn.stale

@@ -29,7 +29,7 @@ TABLE_POINTS = 49
 CYCLES = 10
 CYCLES_STEP_PS = 100
 CYCLES_STEP_LIMITS_NS = (0.05, 0.15)
-CYCLES_LEAD_NS = 32
+CYCLES_LEAD_NS = 4
 LAST_CYCLES = 5
 LEAST_C1_CHANGE_V = 1e-3
 PHASE_OK_SAMPLE_NS = 0.3
@@ -223,7 +223,8 @@ def cycles(env, gate, fit, settled):
     seconds = clock.monotonic() - started
     missing = [key for key in ("first_compared_s", "stop_s", "buffer_delay_s") if key not in lead]
     if missing:
-        raise SimulationError(f"cycles run printed no lead.{', lead.'.join(missing)} (see {folder}/run.log)")
+        raise SimulationError(f"cycles run printed no lead.{', lead.'.join(missing)}, with the FB period in the lead-in "
+                              f"at {lead.get('fb_period_s', float('nan')) * 1e9:.4f} ns (see {folder}/run.log)")
     progress(f"loop {name}: ten cycles took {seconds:.0f} s; first compared edge at "
              f"{lead['first_compared_s'] * 1e9:.2f} ns, FB period in the lead-in "
              f"{lead.get('fb_period_s', float('nan')) * 1e9:.4f} ns")
