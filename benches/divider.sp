@@ -117,5 +117,6 @@ else
   let divider_ma = -mean.idiv*1e3
   echo "divider_ma = $&divider_ma"
 end
+rusage everything
 .endc
 .end

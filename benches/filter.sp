@@ -28,5 +28,6 @@ let c2_pf = ac1.c2*1e12
 echo "r_kohm = $&ac1.r_kohm"
 echo "c1_pf = $&c1_pf"
 echo "c2_pf = $&c2_pf"
+rusage everything
 .endc
 .end

@@ -31,5 +31,6 @@ else
   let buffer_delay_ps = (delay.rise-delay.input)*1e12
   echo "buffer_delay_ps = $&buffer_delay_ps"
 end
+rusage everything
 .endc
 .end

@@ -45,5 +45,6 @@ let quadrature = -i(vprobe)*cos(omega*time)
 meas tran charge integ quadrature from=$&start to=$&stop
 let capacitance = 2*charge/((stop-start)*probe_mv*1e-3*omega)*1e12
 echo "pump_side_cap_pf = $&capacitance"
+rusage everything
 .endc
 .end

@@ -67,5 +67,6 @@ echo "skew_up_ps = $&skew_up_ps"
 echo "skew_dn_ps = $&skew_dn_ps"
 echo "phase_ok = $&phase_ok"
 echo "pfd_mw = $&pfd_mw"
+rusage everything
 .endc
 .end

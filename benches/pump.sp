@@ -54,5 +54,6 @@ echo "idn_alone_ma = $&idn_alone_ma"
 echo "mismatch_pct = $&mismatch_pct"
 echo "idle_ua = $&idle_ua"
 echo "pump_mw = $&pump_mw"
+rusage everything
 .endc
 .end

@@ -96,5 +96,6 @@ let rest = imag(-i(vprobe)-i(vsense_filter))/omega
 let vctrl_cap_loop_pf = mean(rest)*1e12+$drawn
 echo "tuning.drawn_c2_pf = $drawn"
 echo "vctrl_cap_loop_pf = $&vctrl_cap_loop_pf"
+rusage everything
 .endc
 .end
