@@ -58,9 +58,9 @@ xclassb classb_enable classb_source vdd_bench 0 sg13g2_buf_1
 xclassc classc_enable classc_source vdd_bench 0 sg13g2_buf_1
 xpumpen pump_enable pump_source vdd_bench 0 sg13g2_buf_1
 
-* Hold VCTRL at its preset while the tank starts. The varactor's charge changes by about
-* 20 mV on the VCTRL node once the tank swings, which would otherwise decay through R
-* for several tens of nanoseconds and pull FB during the compared cycles.
+* Hold VCTRL at its preset for the first few nanoseconds, while the tank starts. Once the
+* tank swings, the varactor's charge lifts VCTRL by about 20 mV, which would otherwise decay
+* through R over some 40 ns and pull FB in the compared cycles.
 vfix fix_source 0 {vctrl_preset}
 vfixgate fix_gate 0 pwl(0 {vdd} {hold_ns*1n} {vdd} {hold_ns*1n+100p} 0)
 sfix fix_source vctrl fix_gate 0 fix_switch
@@ -159,10 +159,11 @@ while fb.next-step-buffer.delay lt release.at+2n
   let fb.next = fb.next+fb.period
 end
 
-* The train places the next FB edge step late at the detector.
+* The train places the next FB edge step late at the detector. The run ends 1.5 ns after
+* the last compared FB edge is due, which leaves that edge room to land 100 ps either side.
 let train.at = fb.next-step-buffer.delay-edge/2
 let train.high = ref_period/2-edge
-let stop.at = fb.next+(cycles+0.5)*ref_period
+let stop.at = fb.next+cycles*ref_period+1.5n
 echo "lead.buffer_delay_s = $&buffer.delay"
 echo "lead.fb_last_s = $&fb.last"
 echo "lead.fb_period_s = $&fb.period"
@@ -171,7 +172,7 @@ echo "lead.dn_stale = $&dn.stale"
 echo "lead.up_stale = $&up.stale"
 
 * Move the reference and release the pump, unless the divider gave no edge or its period
-* lies over 2% from the reference's, which a settled start rules out.
+* lies over 2% from the reference's.
 if fb.last gt lead and abs(fb.period-ref_period) lt 0.02*ref_period
   echo "lead.first_compared_s = $&fb.next"
   echo "lead.stop_s = $&stop.at"

@@ -227,11 +227,12 @@ def square(time, first, period, high, vdd=1.2, edge=50e-12):
     return vdd * np.clip(np.minimum(phase / edge, (high + edge - phase) / edge), 0, 1)
 
 
-def cycles_waves(late, divide=30, c1_slope=2e5, count=10):
-    """Ten cycles with FB late by `late` at the first compared edge, closing 10% a cycle."""
+def cycles_waves(late, divide=30, c1_slope=2e5, count=10, tail=PERIOD / 2):
+    """Ten cycles with FB late by `late` at the first compared edge, closing 10% a cycle, and
+    the run stopping `tail` after the last compared edge."""
     first = 20e-9
-    stop = first + (count + 0.5) * PERIOD
-    time = np.arange(0, stop + 1e-9, 2e-12)
+    stop = first + count * PERIOD + tail
+    time = np.append(np.arange(0, stop, 2e-12), stop)
     ref_edges = first - late + PERIOD * np.arange(-1, count + 2)
     errors = late * 0.9 ** np.arange(-1, count + 2)
     fb_edges = ref_edges + errors
@@ -258,6 +259,20 @@ def test_cycles_figures_of_a_correcting_loop():
     assert figures["power"] == pytest.approx(7e-3 * 1.2)
     assert figures["ripple"] == pytest.approx(0.05, rel=0.05)
     assert figures["static_phase"] == pytest.approx(np.mean(0.1e-9 * 0.9 ** np.arange(6, 11)), rel=0.02)
+
+
+def test_cycles_figures_need_only_1_5_ns_after_the_last_compared_edge():
+    full = loop.cycles_figures(*cycles_waves(0.1e-9), 30, 1.2, 10)
+    waves, lead = cycles_waves(0.1e-9, tail=1.5e-9)
+    short = loop.cycles_figures(waves, lead, 30, 1.2, 10)
+    for name in ("step", "miscounted", "sign", "power", "static_phase", "ripple"):
+        assert short[name] == pytest.approx(full[name], rel=1e-6), name
+
+
+def test_cycles_figures_refuse_a_run_that_ends_before_the_last_compared_edge():
+    waves, lead = cycles_waves(0.1e-9, tail=-0.2e-9)
+    with pytest.raises(SimulationError):
+        loop.cycles_figures(waves, lead, 30, 1.2, 10)
 
 
 def test_cycles_figures_catch_a_wrong_count_and_a_wrong_sign():

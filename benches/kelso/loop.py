@@ -243,8 +243,9 @@ def cycles_figures(waves, lead, divide, vdd, count):
     fb_edges = edges(waves, "v(fb)", vdd)
     ref_edges = ref_edges[ref_edges > first - REF_PERIOD / 2]
     times, errors = measure.phase_errors(ref_edges, fb_edges)
-    if times.size < count:
-        raise SimulationError(f"only {times.size} of {count} cycles compared")
+    if times.size < count + 1:
+        raise SimulationError(f"only {times.size} of {count + 1} compared edges, so not {count} cycles")
+    times, errors = times[:count + 1], errors[:count + 1]
     step = errors[0]
     low, high = CYCLES_STEP_LIMITS_NS
     if not low * 1e-9 <= step <= high * 1e-9:
@@ -255,7 +256,7 @@ def cycles_figures(waves, lead, divide, vdd, count):
     vc1 = waves["v(xpll.vc1)"]
     change = float(vc1[-1] - np.interp(times[0], time, vc1))
     sign = measure.correction_sign(step, change, LEAST_C1_CHANGE_V)
-    window = ref_edges[-LAST_CYCLES - 1:]
+    window = times[-LAST_CYCLES - 1:]
     power = measure.mean_power(time, waves["i(vsupply)"], vdd, window[0], window[-1])
     ripple = measure.worst(measure.ripple(time, waves["v(vctrl)"], window), max)
     return {"step": step, "errors": errors, "miscounted": miscounted, "sign": sign, "c1_change": change,
