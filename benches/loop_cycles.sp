@@ -130,7 +130,7 @@ let crossing = t0+(half-v0)*(t1-t0)/(v1-v0+1e-12*(1-rising))
 let fb.last = vecmax(crossing*rising)
 let now = time[last]
 
-* Take the FB period from the divider clock since VCTRL was let go, because the first FB
+* Take the FB period from the divider clock from 4 ns after VCTRL is let go, because the first FB
 * period after power-up is irregular.
 let c0 = v(xpll.divclk)[0,last-1]
 let c1 = v(xpll.divclk)[1,last]
