@@ -222,6 +222,54 @@ Cost of the loop bench
       settling 525 ns became 800 and 500 ns, overshoot 16.0% became 19.2% and 13.2%, and lock
       0.23 ppm became 0.71 and 1.04 ppm. It was not taken. ``trtol`` 20 and ``itl4`` 30 left the
       step count unchanged, and Gear integration took a third more steps.
+   4. Commits 920a55e and 010f2d1, against the bench of commit d50b8b6. The ten transistor
+      cycles used to start the oscillator from rest with the class-B pair and wait 32 ns for two
+      regular FB rises, so the first compared edge came at 41.7 to 43.9 ns of about 173 ns. The
+      deck now enables the class-C core from time zero, keeps the class-B pair off, kicks the tank
+      with 34 mV a side (about 20 mA in the coil, about 1% above the steady swing in the first
+      2 ns), holds VCTRL at its preset for the first 6 ns, pauses at the first FB rise after 4 ns,
+      and takes the FB period from the divider clock. The first compared edge now comes at 29.2
+      to 31.0 ns, and the run ends 1.5 ns after the last compared edge instead of half a period
+      after it, about 157 ns in all. The settling runs and the fits did not change and took
+      exactly the same iterations. Each run below is ``signoff sim signoff/kelso.toml loop
+      --corner C`` (schematic with the extracted bank) on a machine that ran three other
+      helpers' benches beside it, at a load of 9 to 12 on 8 cores.
+
+      ====== ======================== ============== ==========================================
+      corner run                      ``loop_cpu_s`` ten cycles, Newton iterations (2.40, 2.48)
+      ====== ======================== ============== ==========================================
+      typ    d50b8b6, two workers     1,427 s        96,200 and 98,347
+      typ    920a55e, one worker      1,504 s        89,494 and 91,607
+      typ    010f2d1, one worker      1,434 s        86,885 and 88,969
+      slow   d50b8b6, one worker      1,308 s        81,635 and 82,347
+      slow   920a55e, one worker      1,357 s        75,685 and 76,391
+      fast   d50b8b6, one worker      1,652 s        121,149 and 125,317
+      fast   920a55e, one worker      1,690 s        112,621 and 116,473
+      ====== ======================== ============== ==========================================
+
+      The iterations of the ten cycles fell by 7% with the start and by 10% with the earlier stop.
+      The CPU time did not follow, because the time an iteration took moved by up to 20% with the
+      load (3.9 ms at typ in the first run, 4.3 ms in the last, for the same deck). At the first
+      run's 3.9 ms the 19,000 fewer iterations at typ are about 70 s a corner, so the bench stays
+      above the 1,300 s a corner that the CI budget needs. Only the figures of the ten cycles
+      moved, by up to 2.2 ps, 2.8 mV and 0.001 mW, because VCTRL no longer drifts while they are
+      compared (VCTRL lifted as the tank starts).
+
+      ======== ======================= ======================= =======================
+      corner   ``static_phase_ps``     ``vctrl_ripple_mv``     ``power_mw``
+      ======== ======================= ======================= =======================
+      typ      -28.67, -27.83 before   60.72, 52.62 before     8.8754, 8.9816 before
+      typ      -27.80, -27.55 after    59.72, 52.63 after      8.8754, 8.9809 after
+      slow     -36.44, -29.14 before   54.84, 51.67 before     7.0981, 7.2133 before
+      slow     -34.24, -27.94 after    52.01, 52.42 after      7.0978, 7.2133 after
+      fast     -16.28, -12.27 before   70.92, 64.87 before     10.9568, 11.0830 before
+      fast     -15.52, -11.95 after    69.98, 65.02 after      10.9568, 11.0831 after
+      ======== ======================= ======================= =======================
+
+      Both channels are given, 2.40 GHz first. ``miscounted_cycles`` stayed 0 and
+      ``correction_sign`` +1 everywhere. The typ figures of commit 010f2d1 equal those of
+      920a55e to the last printed digit, because the cycles figures take exactly the eleven
+      compared edges.
 
    What is left is the two runs that the specification sets. The settling run spends about 1,100
    Newton iterations a reference cycle at 3.8 ms each: about two thirds around the rising edges
@@ -309,6 +357,68 @@ Bank built from its bits misses at code 31 at slow
    and the neighbours that bracket the targets, in place of code 31, which no search of these
    channels reaches. The gap was then -0.11, -1.23 and +0.37 MHz at typ, slow and fast (commit
    a9350b7, sign-off run, with both neighbours measured).
+
+VCTRL lifted as the tank starts
+   In the ten-cycle deck the tank's swing lifts VCTRL as soon as it starts, through the
+   varactor's charge. At typ and 2.40 GHz, with the pump off and a preset of 0.6049 V, VCTRL
+   averaged 0.628 V over the first 3 ns with the class-B start and 0.623 V with the class-C
+   start, and came down through R to 0.607 V by 45 ns, while the tank's frequency fell from
+   2.4025 to 2.4011 GHz (two runs of the deck to 45 ns outside the bench, on the typ folder of
+   the baseline). The old 32 ns lead-in hid this drift. A switch of 100 Ω now holds VCTRL at its preset for the
+   first 6 ns, so the node takes its charge from the source, and the remaining offset of about
+   5 mV decays for 24 ns before the first compared edge. The FB period measured on the divider
+   clock from 10 ns to the pause reads 12.492 to 12.496 ns at every corner.
+
+DN read before the detector had switched
+   The first run of the shortened lead-in at typ and 2.48 GHz railed VCTRL to 0 V within 4 ns of
+   the pump's release, and the bench refused it because FB came 0.178 ns late at the first
+   compared edge. The deck paused on the FB rise itself and read DN before the detector's
+   flip-flop had switched, so no clearing pulse was sent and the pump was released with DN set.
+   The deck now reads UP and DN 1 ns after that FB rise.
+
+Shorter settling run, not taken
+   Each 100 ns of settling costs about 6.5% of a settling run, so the 1 µs before the 40 measured
+   cycles was checked against the waveforms of the runs of commit 920a55e, cut where a shorter run
+   would have stopped. The overshoot stays the same, but the slow tail of the undershoot still
+   moves ``lock_ppm`` over the last 40 cycles, and at slow and 2.48 GHz the settling time too:
+
+   ================ ================ ================ ================ ================
+   corner, channel  1,000 ns         950 ns           900 ns           850 ns
+   ================ ================ ================ ================ ================
+   typ, 2.40 GHz    0.08 ppm         0.20 ppm         0.40 ppm         0.60 ppm
+   typ, 2.48 GHz    0.25 ppm         0.20 ppm         0.23 ppm         0.37 ppm
+   slow, 2.40 GHz   0.96 ppm         1.20 ppm         1.69 ppm         2.76 ppm
+   slow, 2.48 GHz   1.35 ppm         1.73 ppm         2.59 ppm         3.94 ppm
+   fast, 2.40 GHz   0.02 ppm         0.02 ppm         0.06 ppm         0.08 ppm
+   fast, 2.48 GHz   0.004 ppm        0.004 ppm        0.002 ppm        0.08 ppm
+   ================ ================ ================ ================ ================
+
+   The settling time at slow and 2.48 GHz reads 800 ns instead of 812.5 ns from 950 ns down, and
+   the final phase moves by under 0.25 ps. The rows stay met at 850 ns, but the figures are not
+   kept, so the settling run still settles for 1 µs.
+
+Where the loop bench's time goes
+   Every deck of the loop bench now prints ngspice's usage at the end of its run log, except the
+   oscillator deck, which another part of the work owns. In the typ run of commit 010f2d1 (one
+   worker, ``loop_cpu_s`` 1,434 s) the runs took these analysis times, which ngspice counts in
+   wall time. The oscillator runs are timed from the bench's own progress lines, less the block
+   decks that shared the worker with them.
+
+   ======================================= ====== ===========
+   deck                                     runs   time
+   ======================================= ====== ===========
+   settling run                             2      448 s
+   ten transistor cycles                    2      734 s
+   oscillator, lock points and curves       21     about 124 s
+   divider                                  2      53 s
+   detector                                 2      27 s
+   pump, tuning, pump side, FB buffer       7      20 s
+   ======================================= ====== ===========
+
+   The two runs that the specification sets take 82% of the bench. The oscillator runs are the
+   binary search of the bank at VHOLD (9 runs on both channels together) and six more points on
+   each lock code's curve. A search that starts from interpolated codes would save two or three
+   runs, under 2% of the bench, and was not made.
 
 Oscillator and tank
 -------------------
