@@ -222,7 +222,8 @@ Cost of the loop bench
       settling 525 ns became 800 and 500 ns, overshoot 16.0% became 19.2% and 13.2%, and lock
       0.23 ppm became 0.71 and 1.04 ppm. It was not taken. ``trtol`` 20 and ``itl4`` 30 left the
       step count unchanged, and Gear integration took a third more steps.
-   4. Commits 920a55e and 010f2d1, against the bench of commit d50b8b6. The ten transistor
+   4. Commits 920a55e, 010f2d1 and 181e7c4 (the same bench as 010f2d1), against the bench of
+      commit d50b8b6. The ten transistor
       cycles used to start the oscillator from rest with the class-B pair and wait 32 ns for two
       regular FB rises, so the first compared edge came at 41.7 to 43.9 ns of about 173 ns. The
       deck now enables the class-C core from time zero, keeps the class-B pair off, kicks the tank
@@ -243,15 +244,17 @@ Cost of the loop bench
       typ    010f2d1, one worker      1,434 s        86,885 and 88,969
       slow   d50b8b6, one worker      1,308 s        81,635 and 82,347
       slow   920a55e, one worker      1,357 s        75,685 and 76,391
+      slow   181e7c4, one worker      1,244 s        73,467 and 74,176
       fast   d50b8b6, one worker      1,652 s        121,149 and 125,317
       fast   920a55e, one worker      1,690 s        112,621 and 116,473
+      fast   181e7c4, one worker      1,600 s        109,307 and 113,146
       ====== ======================== ============== ==========================================
 
       The iterations of the ten cycles fell by 7% with the start and by 10% with the earlier stop.
-      The CPU time did not follow, because the time an iteration took moved by up to 20% with the
-      load (3.9 ms at typ in the first run, 4.3 ms in the last, for the same deck). At the first
+      The CPU time follows only loosely, because the time an iteration took moved by up to 20% with
+      the load (3.9 ms at typ in the first run, 4.3 ms in the last, for the same deck). At the first
       run's 3.9 ms the 19,000 fewer iterations at typ are about 70 s a corner, so the bench stays
-      above the 1,300 s a corner that the CI budget needs. Only the figures of the ten cycles
+      near or above the 1,300 s a corner that the CI budget needs at typ and fast. Only the figures of the ten cycles
       moved, by up to 2.2 ps, 2.8 mV and 0.001 mW, because VCTRL no longer drifts while they are
       compared (VCTRL lifted as the tank starts).
 
@@ -269,7 +272,7 @@ Cost of the loop bench
       Both channels are given, 2.40 GHz first. ``miscounted_cycles`` stayed 0 and
       ``correction_sign`` +1 everywhere. The typ figures of commit 010f2d1 equal those of
       920a55e to the last printed digit, because the cycles figures take exactly the eleven
-      compared edges.
+      compared edges, and so do the slow and fast figures of commit 181e7c4.
 
    What is left is the two runs that the specification sets. The settling run spends about 1,100
    Newton iterations a reference cycle at 3.8 ms each: about two thirds around the rising edges
