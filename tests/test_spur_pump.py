@@ -329,3 +329,10 @@ def test_seed_statistics_known_answer():
     assert mean == pytest.approx(3.0) and sigma == pytest.approx(2.0) and bound == pytest.approx(9.0)
     with pytest.raises(SystemExit):
         pump_seeds.statistics([4.0])
+
+
+def test_nearest_codes_pick_each_channel_in_both_orders():
+    falling = [2.60, 2.49, 2.45, 2.405, 2.37, 2.30]
+    assert lock.nearest_codes(falling) == {"2.40": 3, "2.48": 1}
+    rising = list(reversed(falling))
+    assert lock.nearest_codes(rising) == {"2.40": 2, "2.48": 4}

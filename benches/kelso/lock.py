@@ -25,6 +25,11 @@ class LockPoint:
     frequencies_ghz: tuple
 
 
+def nearest_codes(codes_ghz):
+    """Each channel's code nearest its target, from a list of frequencies in code order."""
+    return {name: int(np.argmin([abs(f - target) for f in codes_ghz])) for name, (target, _) in CHANNELS.items()}
+
+
 def predicted_code(first_ghz, last_ghz, target_ghz, codes=CODES):
     """The code whose 1/f^2 lies nearest the target's on the line from code 0 to the last code."""
     values = [float(value) for value in (first_ghz, last_ghz, target_ghz)]
