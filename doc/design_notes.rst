@@ -423,6 +423,57 @@ Where the loop bench's time goes
    each lock code's curve. A search that starts from interpolated codes would save two or three
    runs, under 2% of the bench, and was not made.
 
+Time in CI on two cores
+   CI may run on a machine with two cores, where signoff runs two benches at once and a bench's
+   wall time is about its own CPU time. Five changes brought the benches' CPU down: the
+   oscillator runs start near steady oscillation (Oscillator runs from near steady state), the
+   pump bench balances at two fixed control voltages with no oscillator run (Pump and spur
+   benches), the spur bench finds its lock points from six to eight oscillator runs, the ten
+   transistor cycles start with the class-C core running (Cost of the loop bench, fourth
+   attempt), and ``.ci/run`` gives each bench one ngspice run at a time. Every bench runs at full
+   priority, where the oscillator bench ran at nice 5 before.
+
+   The table gives the CPU time that each bench printed, in seconds, in four clean-clone runs of
+   ``.ci/run`` with an empty ``HOME``. The first is the run of commit bfeecc7 on another 8-core
+   machine, as the review recorded it, and the second the run of commit b9a8f49 on the machine
+   that made the earlier figures of these notes. The third is commit 05c4ad1 on 8 cores with two
+   ngspice runs a bench, where the noise bench stopped on a missing function (it took 407 s in a
+   ``signoff sim`` at slow beside it, on commit b6e9862). The fourth is commit ff56a14 pinned to
+   two cores (``taskset -c 0,1``) with nothing else running, one ngspice run a bench. The last
+   two ran on one machine, and a time holds only for the machine that made it.
+
+   ==================== =============== =============== =============== ===============
+   bench                bfeecc7, other  b9a8f49         05c4ad1, 8      ff56a14, 2
+   ==================== =============== =============== =============== ===============
+   loop, typ            3,943           2,165           1,561           1,477
+   loop, slow           3,541           1,997           1,371           1,396
+   loop, fast           4,511           2,458           1,668           1,583
+   oscillator, typ      2,035           1,088           432             295
+   oscillator, slow     1,935           1,045           444             294
+   oscillator, fast     time-out        1,194           467             327
+   model, typ           686             294             214             138
+   model, slow          646             274             203             135
+   model, fast          723             304             225             142
+   spur, typ            705             297             311             206
+   spur, slow           605             271             296             208
+   spur, fast           705             317             318             225
+   pump, ten samples    3,047           117 to 165 each 668             484
+   noise, slow          1,242           544             (stopped)       343
+   flow                 608             257             235             256
+   logic                198             not printed     52              42
+   ==================== =============== =============== =============== ===============
+
+   The sum is 127 CPU-minutes in the 2-core run with the rerun of the logic fault, which took 75 minutes of wall time
+   against 110, and 141 CPU-minutes without the noise bench in the 8-core run of commit 05c4ad1.
+   A single ngspice run
+   costs more CPU when two runs of each bench share the cores of a loaded 8-core machine: the
+   oscillator runs of the same deck took 4.4 to 4.7 s there and 3.0 to 3.3 s in the 2-core run,
+   which is why ``.ci/run`` now sets ``KELSO_WORKERS`` to 1. In the 2-core run each bench's wall
+   time was under two thirds of its time-out: the loop bench took 23 to 27 minutes
+   against 90, the oscillator bench 4.9 to 5.5 against 40, the noise bench 5.7 against 40, the
+   spur bench 3.5 to 3.8 against 25, the model bench 2.3 to 2.4 against 30 and a pump sample
+   0.8 to 0.9 against 15.
+
 Oscillator and tank
 -------------------
 

@@ -159,11 +159,11 @@ for them in that review.
        down current to its up current with the replica amplifier, which leaves the amplifier offset
        and the switch pairs as the random part.
      - The pump bench (``pump`` mode) judges the ``static_phase`` row on ten mismatch samples at
-       typ, each at the lock points that its own oscillator gives. ``make pump-seeds`` runs 50
-       fixed seeds at typ and slow and prints |mean| + 3σ of the signed error against 50 ps. Its run
-       of commit f16c624 gave 24.6 ps at typ and 35.7 ps at slow over 49 samples, and one sample at
-       slow gave no figure, so the run failed and the case stays open (design notes, Static phase
-       error under mismatch).
+       typ, each balanced at VCTRL 0.45 and 0.75 V, which bracket every lock point at the corners
+       and crossings, and takes the worse end. ``make pump-seeds`` runs 50 fixed seeds at typ and
+       slow and prints |mean| + 3σ of the signed error against 50 ps. Its run of commit 80b410e
+       balanced all 100 samples and gave 27.7 and 27.8 ps at typ and 37.1 and 41.8 ps at slow at
+       the two ends (design notes, Pump and spur benches).
 
 Findings of the first loop's review
 -----------------------------------
@@ -265,3 +265,98 @@ findings (RV-7 and RV-9) were confirmed by one run each before any fix.
      - The settling run prints the PHASE_OK misses over its last 40 cycles and its final phase, and
        the bench fails when a waveform stops short of its stop time.
      - The loop bench's ``phase_ok_misses`` and ``final_phase_ps`` for each channel.
+
+Findings of the review of the model and logic
+---------------------------------------------
+
+The landed model, control logic, drawn bank, flow, jitter estimate and sweeps were reviewed
+together. The sign-off run was repeated on a clean clone, the pump was run beside a copy with its
+dummy node forced to VCTRL, and the logic was run against cases that its own testbench does not
+hold. A finding marked pending is taken up by the part named in its last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-12
+     - The pump's floating dummy node and its trim amplifier form a lightly damped second loop after
+       a phase step. Driven with the model's step response at slow, the pump delivered 17 fC less
+       over the first three cycles and 50.5 fC more over the seven around zero error than a copy
+       with its dummy forced to VCTRL, which takes the model's overshoot at slow from 11.0% to
+       16.0%.
+     - serious
+     - Hold the dummy node at VCTRL with a fast unity-gain buffer, and match the halves on a replica
+       branch with a slow loop of its own.
+     - Pending: the pump memory bench (row ``pump_memory``, listed in ``signoff/pending`` as not
+       built) and the agreement rows at slow come with the pump repair.
+   * - RV-13
+     - With its dummy forced to VCTRL the pump still delivers only 0.77 to 0.83 of Icp times the
+       pulse width in a step's first cycles, so the model's loop rows rest on a pump with more gain
+       than the transistors have.
+     - serious
+     - Mend the switches' source nodes, or fit the pump's small-signal gain in the model mode.
+     - Pending: the model mode's fitted pump gain comes with the pump repair.
+   * - RV-14
+     - The ``bandwidth`` row judges the open-loop crossover, while the closed-loop -3 dB bandwidth
+       (6.3 to 6.6 MHz, 1.35 dB of peaking) is stated nowhere.
+     - minor
+     - The model mode prints the closed-loop bandwidth and peaking, and the datasheet gives both.
+     - Pending: comes with the pump repair and its model.
+   * - RV-15
+     - The bank search never counts code 0, so a target just above code 0 ends in ``cal_fail``.
+     - serious
+     - Count code 0 when the search has cleared every bit.
+     - Pending: logic cases with the target just above and just below code 0 come with the logic
+       repairs.
+   * - RV-16
+     - With automatic re-search off or the bank override on, a stopped oscillator is retried every
+       1,024 cycles forever, with no failure flagged.
+     - serious
+     - A lock attempt that sees no FB edges goes to the class-B restart in every mode.
+     - Pending: logic cases that stop FB in lock come with the logic repairs.
+   * - RV-17
+     - The register map disagrees with the logic in STATUS after reset, early transfers, BANK's
+       upper bits and the APB clock.
+     - minor
+     - Document each, or change the logic to match the map.
+     - Pending: the register case comes with the logic repairs.
+   * - RV-18
+     - Sixty-four cycles of PHASE_OK accept a free-running loop within about 1,250 ppm.
+     - serious
+     - Declare lock after 512 cycles, with cold lock still under 100 µs.
+     - Pending: the ``pump_disabled`` case, listed as a miss, and ``cold_lock`` come with the logic
+       repairs (``signoff/pending``, lock-rule).
+   * - RV-19
+     - The free-running oscillator reads -107.9 dBc/Hz at 1 MHz at slow against -117.6 dBc/Hz for
+       the core and tank alone, because VVAR carries the bias block's noise into the varactor.
+     - minor
+     - Filter VVAR well below the loop bandwidth.
+     - Pending: the noise bench's free-running phase noise and its share by source, after the
+       VVAR filter.
+   * - RV-20
+     - The whole transistor loop settles to -12.6 ps of static phase at slow against about ±3 ps
+       from the pump balance, a state of the trim loop rather than the pump's error.
+     - minor
+     - Find the cause once RV-12 is mended.
+     - Pending: the ten transistor cycles' static phase against the pump bench, after the pump
+       repair.
+   * - RV-21
+     - ``.ci/run`` took 72 minutes and 455 CPU-minutes on another 8-core machine and ended in
+       SIGNOFF FAIL, with the oscillator bench at nice 5 past its time-out at fast. A 2-core
+       machine could not finish within CI's 120 minutes.
+     - serious
+     - No bench repeats oscillator runs that do not move its figure, oscillator runs start near
+       their steady state, and every bench runs at full priority with a time-out sized for a
+       2-core machine.
+     - The benches print their CPU time. In the ``.ci/run`` of commit ff56a14 on a clean clone
+       pinned to two cores they printed 127 CPU-minutes and the run took 75 minutes, with
+       every bench's wall time under two thirds of its time-out (design notes, Time in CI on two
+       cores). The oscillator bench runs the start from rest once a corner at code 31 and VCTRL
+       0.3 V and fails at a shift of 0.5 MHz or more (+0.13, -0.01 and -0.32 MHz). Near VHOLD the
+       kicked runs read 0.8 to 1.4 MHz above the start from rest, which stays open in
+       ``signoff/pending``, as do the loop and spur benches over their planned CPU.

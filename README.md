@@ -29,28 +29,28 @@ The bank is drawn, and every oscillator, model and loop run simulates its extrac
 (capacitance only). Every other block is simulated from its schematic (transistors and kit
 devices), and the loop rows come from the loop model fitted to those block decks or from the
 two runs that stand in for the whole transistor loop. Unless a line says otherwise, the figures
-come from the `.ci/run` of commit b9a8f49 on a clean clone with an empty `HOME` on 8 cores,
-which ended in `SIGNOFF PASS` for `signoff/bank.toml` and `SIGNOFF OPEN` for `signoff/kelso.toml`:
-every row that failed is in `signoff/pending`. The run of commit 4ba84d2 gave the same figures
-for every row that both measured.
+come from the `.ci/run` of commit ff56a14 on a clean clone with an empty `HOME`, pinned to two
+cores, which ended in `SIGNOFF PASS` for `signoff/bank.toml` and `SIGNOFF OPEN` for
+`signoff/kelso.toml`: every row that failed is in `signoff/pending`. The 8-core run of commit
+05c4ad1 gave the same figures for every row that both measured.
 
 | Row | Limit | Source | typ | slow | fast |
 |---|---|---|---|---|---|
 | `bank_bottom`: code 31 at VCTRL 0.3 V | at most 2.40 GHz | oscillator bench, extracted bank | 2.262 | 2.187 | 2.332 |
-| `bank_top`: code 0 at vdd - 0.3 V | at least 2.48 GHz | oscillator bench, extracted bank | 2.630 | 2.562 | 2.699 |
-| `bank_overlap` | at least 30% | oscillator bench, extracted bank | 263% | 198% | 315% |
-| `bandwidth` (2.40, 2.48 GHz) | 2.5 to 5.5 MHz | model | 3.63, 3.76 | 3.62, 3.64 | 3.68, 3.78 |
-| `phase_margin` (2.40, 2.48 GHz) | at least 55° | model | 58.4, 58.1 | 59.4, 59.4 | 56.6, 56.4 |
-| `hop` (there, back) | at most 4 µs | model | 0.49, 0.46 | 0.80, 0.66 | 0.56, 0.62 |
-| `cold_lock` | at most 100 µs | logic around the model | 72.9 | 73.2 | 72.8 |
-| `lock_typ`, `lock` (2.40, 2.48 GHz) | at most 10 ppm | settling run | 0.080, 0.25 | 0.96, 1.35 | 0.020, 0.004 |
+| `bank_top`: code 0 at vdd - 0.3 V | at least 2.48 GHz | oscillator bench, extracted bank | 2.631 | 2.563 | 2.701 |
+| `bank_overlap` | at least 30% | oscillator bench, extracted bank | 261% | 208% | 322% |
+| `bandwidth` (2.40, 2.48 GHz) | 2.5 to 5.5 MHz | model | 3.66, 3.64 | 3.70, 3.72 | 3.65, 3.84 |
+| `phase_margin` (2.40, 2.48 GHz) | at least 55° | model | 58.3, 58.4 | 59.1, 59.1 | 56.6, 56.2 |
+| `hop` (there, back) | at most 4 µs | model | 0.94, 0.95 | 1.18, 1.16 | 0.54, 0.63 |
+| `cold_lock` | at most 100 µs | logic around the model | 73.0 | 73.3 | 72.6 |
+| `lock_typ`, `lock` (2.40, 2.48 GHz) | at most 10 ppm | settling run | 0.34, 0.48 | 1.26, 0.41 | 0.065, 0.023 |
 | `loop_count` (2.40, 2.48 GHz) | 0 | ten transistor cycles | 0, 0 | 0, 0 | 0, 0 |
 | `loop_correction` (2.40, 2.48 GHz) | +1 | ten transistor cycles | +1, +1 | +1, +1 | +1, +1 |
-| `power` (2.40, 2.48 GHz) | at most 35 mW at typ | ten transistor cycles | 8.88, 8.98 mW | 7.10, 7.21 mW | 10.96, 11.08 mW |
-| `agree_overshoot` (2.40, 2.48 GHz) | at most 20% | model against settling run | 15.9, 18.7 | 31.4, 31.1 (missed) | 14.0, 14.3 |
-| `agree_settling` (2.40, 2.48 GHz) | at most 20% | model against settling run | 2.3, 2.3 | 22.6, 26.2 (missed) | 7.3, 9.5 |
-| `spur` (2.40, 2.48 GHz) | at most -42 dBc | spur bench | -77.5, -76.8 dBc | -70.5, -70.1 dBc | -91.7, -92.7 dBc |
-| `static_phase` | at most 50 ps | pump bench, ten mismatch samples at typ | 0.03 to 11.1 ps | | |
+| `power` (2.40, 2.48 GHz) | at most 35 mW at typ | ten transistor cycles | 8.88, 8.96 mW | 7.10, 7.19 mW | 10.96, 11.08 mW |
+| `agree_overshoot` (2.40, 2.48 GHz) | at most 20% | model against settling run | 15.3, 13.7 | 33.3, 33.1 (missed) | 13.3, 13.3 |
+| `agree_settling` (2.40, 2.48 GHz) | at most 20% | model against settling run | 2.3, 2.3 | 25.4 (missed), 9.4 | 4.9, 9.5 |
+| `spur` (2.40, 2.48 GHz) | at most -42 dBc | spur bench | -77.5, -77.2 dBc | -69.9, -69.9 dBc | -88.5, -85.3 dBc |
+| `static_phase` | at most 50 ps | pump bench, ten mismatch samples at typ, worse of VCTRL 0.45 and 0.75 V | 1.47 to 14.4 ps | | |
 | `logic_bench`, `logic_reset` | 0, 0 | cocotb and Icarus | 0, 0 | | |
 | `flow_routing`, `flow_setup`, `flow_hold`, `flow_derate` | 0, at least 0, at least 0, at least 5% | OpenROAD flow, routed and extracted | 0, 2.127 ns, 0.099 ns, 5% | | |
 | `jitter` (estimate) | at most 1.5 ps at slow | noise bench, impulse sensitivity and `.noise` | | 0.54 ps | |
@@ -59,29 +59,33 @@ The `jitter` figure is an estimate from the noise bench at slow: it comes from t
 sensitivity of one kicked transient, `.noise` at 12 points of the cycle, and the loop model's
 shaping, with 39% of its power from the divider and detector, 26% from the pump and 22% from the
 -150 dBc/Hz reference floor (design notes, Jitter estimate). It also meets the 1.2 ps stretch row.
-The `static_phase` figures span both channels over the ten mismatch samples, and the row judges
-the largest, 11.1 ps in sample 8. `agree_overshoot` and
+The `static_phase` figures span the ten mismatch samples, each the worse of its balances at VCTRL
+0.45 and 0.75 V, and the row judges the largest, 14.4 ps in sample 8. `agree_overshoot` and
 `agree_settling` are missed at slow and stay in `signoff/pending`, with their recorded attempts in
 the design notes. The settling run settled a 0.16 ns step to 2% in 512 to 550 ns at typ and fast
-and in 775 and 812 ns at slow, with no PHASE_OK miss over its last 40 cycles.
+and in 788 and 663 ns at slow, with no PHASE_OK miss over its last 40 cycles. The `hop` times
+rose from 0.46 to 0.80 µs to 0.54 to 1.18 µs when the oscillator runs began near steady
+oscillation, because the kicked runs read about 1 MHz high near VHOLD and the model now stores
+code 11 at typ and code 5 at slow for 2.48 GHz (codes 10 and 4 before), so each hop moves VCTRL
+further.
 
 | Loop figure | typ | slow | fast |
 |---|---|---|---|
-| lock code and VCTRL, 2.40 GHz (model) | 18, 0.605 V | 11, 0.547 V | 26, 0.667 V |
-| lock code and VCTRL, 2.48 GHz (model) | 10, 0.560 V | 4, 0.527 V | 17, 0.619 V |
-| Kvco at the lock point (model) | 101, 108 MHz/V | 109, 113 MHz/V | 95, 100 MHz/V |
+| lock code and VCTRL, 2.40 GHz (model) | 18, 0.593 V | 11, 0.539 V | 26, 0.657 V |
+| lock code and VCTRL, 2.48 GHz (model) | 11, 0.641 V | 5, 0.614 V | 17, 0.606 V |
+| Kvco at the lock point (model) | 102, 105 MHz/V | 111, 117 MHz/V | 94, 102 MHz/V |
 | VCTRL node at loop frequencies | 1.02 pF | 0.99 pF | 1.06 pF |
 | tuning port pole, zero | 7.2, 8.0 MHz | 6.8, 7.5 MHz | 7.5, 8.5 MHz |
 | pump current at VHOLD | 0.990 mA | 0.824 mA | 1.193 mA |
 | overlap of both pump halves | 0.402 ns | 0.560 ns | 0.296 ns |
 | FB delay | 0.97 ns | 1.34 ns | 0.72 ns |
 
-The spur bench holds the detector, pump, filter and bias in lock for 20 cycles with 14.0 to
-14.2 mV of VCTRL ripple peak to peak at typ, 13.8 mV at slow and 12.4 mV at fast, and the balance
-moves by 0.03 to 0.39 ps when the tolerance is halved. The ripple is a short spike up and down,
-whose tone at 80 MHz is under 0.5 mV at typ. The ten transistor cycles read -12 to -36 ps over
-their last five cycles and 52 to 71 mV of ripple, because the 0.1 ns step has not settled within
-ten cycles.
+The spur bench holds the detector, pump, filter and bias in lock for 20 cycles with 14.2 and
+14.4 mV of VCTRL ripple peak to peak at typ, 14.3 mV at slow and 12.1 to 12.7 mV at fast, and the
+balance moves by 0.003 to 0.41 ps when the tolerance is halved. The ripple is a short spike up and
+down, whose tone at 80 MHz is under 0.5 mV at typ. The ten transistor cycles read -18 to +8 ps
+over their last five cycles and 49 to 106 mV of ripple, because the 0.1 ns step has not settled
+within ten cycles.
 
 ### Drawn bank
 
@@ -101,27 +105,42 @@ picture is drawn from the GDS by `layout/plot.py`.
 `flow/run.py` takes `kelso_ctrl` through the kit's stock OpenROAD flow to a routed layout and
 times the extracted layout at the kit's slow and fast Liberty corners with a 5% derate. Its run on
 the tree of commit f16c624 (`signoff sim` of the flow bench, 199 s of wall time, 301 s of CPU),
-and again in the `.ci/run` of commit b9a8f49 (205 s of wall time, 257 s of CPU), routed 1,424 cells, 203 of them flip-flops, with no violation, and left 2.127 ns of setup slack at
+again in the `.ci/run` of commit b9a8f49 (205 s of wall time, 257 s of CPU), and in the 2-core
+`.ci/run` of commit ff56a14 (256 s of CPU), routed 1,424 cells, 203 of them flip-flops, with no violation, and left 2.127 ns of setup slack at
 slow and 0.099 ns of hold slack at fast. The constraints and settings are in `flow/README.md`.
 
 ### Time
 
-In the `.ci/run` of commit b9a8f49 the benches took, in CPU time of their ngspice runs and their
-own process: loop 2,165, 1,997 and 2,458 s at typ, slow and fast, oscillator 1,088, 1,045 and
-1,194 s, model 294, 274 and 304 s, spur 297, 271 and 317 s, the pump 117 to 165 s in each of its
-ten samples, the noise bench 544 s at slow, and the flow 257 s. The whole `.ci/run` took 33
-minutes of wall time and 235 CPU-minutes on 8 cores with nothing else running, so it meets the 45
-minutes planned but not the 200 CPU-minutes. The `.ci/run` of commit 42ac7c3, the last before
-these notes, took 31 minutes and 220 CPU-minutes, with six whole-loop runs at the lowest priority
-beside it, and gave the same figures for every row. The oscillator runs, about 550 of them at 10 to 13 s
-each over all the benches, take about 43% of that CPU. Each bench over its own budget is listed
-in `signoff/pending`.
+`.ci/run` fits a machine with two cores. Every bench runs at full priority, `.ci/run` gives each
+bench one ngspice run at a time, and each bench's time-out in `signoff/kelso.toml` is at least
+1.5 times its wall time on two cores. The table gives the CPU time in seconds that each bench
+printed (its ngspice runs and its own process) in clean-clone runs of `.ci/run` with an empty
+`HOME`: commit b9a8f49 on 8 cores before this work, and commit ff56a14 pinned to two cores
+(`taskset -c 0,1 bash .ci/run`) with nothing else running. A time holds only for the machine
+that made it, and these two runs need not come from the same machine. The design notes (Time in
+CI on two cores) add the review's run on another machine and an 8-core run of this work.
+
+| Bench | b9a8f49, 8 cores (typ, slow, fast) | ff56a14, 2 cores (typ, slow, fast) |
+|---|---|---|
+| loop | 2,165, 1,997, 2,458 | 1,477, 1,396, 1,583 |
+| oscillator | 1,088, 1,045, 1,194 | 295, 294, 327 |
+| model | 294, 274, 304 | 138, 135, 142 |
+| spur | 297, 271, 317 | 206, 208, 225 |
+| pump, each of ten samples at typ | 117 to 165 | 44 to 54 |
+| noise, slow | 544 | 343 |
+| flow | 257 | 256 |
+| logic | not printed | 42 |
+
+The 2-core run took 75 minutes of wall time, within the 110 minutes that CI allows it, and
+its benches printed 127 CPU-minutes with the rerun of the logic fault, within the 150 planned. The loop bench's settling runs
+and ten transistor cycles take about 80% of its CPU, and the loop bench stays over its planned
+15 CPU-minutes a corner in `signoff/pending`, as does the spur bench over its 4.
 
 ### Plots and datasheet
 
 `make datasheet` writes [the datasheet](doc/datasheet.md) and these plots from the last sign-off
 run in `build/signoff/kelso`, with the power split by block from one extra run of
-`benches/power_split.sp`. The plots below come from the `.ci/run` of commit b9a8f49, and each
+`benches/power_split.sp`. The plots below come from the 2-core `.ci/run` of commit ff56a14, and each
 one names its source in its caption.
 
 ![Phase noise by source at slow, estimate](doc/phase_noise_slow.png)
@@ -139,7 +158,7 @@ and [the sweep summary](doc/sweeps.md) gives every run that made a record.
 
 | Sweep | Result | Source |
 |---|---|---|
-| pump bench, 50 fixed mismatch seeds at typ and slow | \|mean\| + 3σ of the signed static phase error 24.6 ps at typ and 35.7 ps at slow against 50 ps, but one slow sample gave no figure, so the sweep failed | schematic with the extracted bank, tree of commit f16c624 |
+| pump bench, 50 fixed mismatch seeds at typ and slow, balanced at VCTRL 0.45 and 0.75 V | every sample balanced; \|mean\| + 3σ of the signed static phase error 27.7 and 27.8 ps at typ and 37.1 and 41.8 ps at slow against 50 ps | schematic with the extracted bank, tree of commit 80b410e |
 | cold lock over 20 fixed seeds at each corner | 60 of 60 locked, the worst in 73.7 µs (slow) against 100 µs | logic around the model |
 | temperature ramp of codes stored at -40 and 105 °C, at the slow and fast process | every stored code stays inside the control window and in lock from -40 to 105 °C | model |
 | whole transistor loop at every corner on both channels | all six runs locked, to 0.04 to 1.35 ppm over their last 40 cycles, and settled a 0.15 ns step to 2% in 422 to 679 ns, with 4,370 to 5,470 s of CPU a run | transistors, schematic with the extracted bank, tree of commit 42ac7c3 |
@@ -150,13 +169,14 @@ These stand in `signoff/pending`, each with its figure and reason, and CI prints
 
 | Item | State |
 |---|---|
-| `agree_overshoot`, `agree_settling` | missed at slow (31.4 and 26.2% against 20%) after four recorded attempts; typ and fast agree |
-| budgets of the loop, oscillator, spur and pump benches and of `.ci/run` | over, with each bench's CPU time and three recorded attempts on the loop bench |
+| `agree_overshoot`, `agree_settling` | missed at slow (33.3% and 25.4% against 20%) after four recorded attempts; typ and fast agree; the pump's dummy node is the cause found in review |
+| budgets of the loop and spur benches | over their planned CPU a corner (Time, above), with four recorded attempts on the loop bench |
+| kicked oscillator start near VHOLD | the kicked runs read 0.8 to 1.4 MHz above the start from rest at code 16 and VHOLD |
 | lock rule | 64 cycles of PHASE_OK accept a free-running loop within about 1,250 ppm, so the logic case `pump_disabled` is a listed miss on the current typ fit |
-| pump mismatch sweep | one slow sample gave no balance (slope 0.056 fC/ps), cause not found |
 | pump dummy node | not held at VCTRL by a buffer; a lone down pulse carries 5% less than up |
 | bank switching at code 0 at fast | not run; typ, slow, fast and slow_cold ran clean |
-| crossing cases | two cases mended at crossings have no row of their own |
+| `pump_memory`, `crossing_band`, `crossing_amplitude`, `crossing_duty` | rows of the specification whose benches are not built yet |
+| drawn core and varactor | their configurations and rows (`core_amplitude`, `varactor_span`) are not built yet |
 
 ## How the loop is judged
 
@@ -184,16 +204,29 @@ code. A measured code replaces its built value. It gives
 the bandwidth and phase margin of both channels, the hop time in each direction, and the cold lock
 time from the logic testbench closed around that corner's fit.
 
-The `spur` and `pump` modes find both lock points from ten oscillator runs: code 0 and the five
-codes with one bit on at VHOLD, which build the bank, then each channel's nearest code at VHOLD
-and 50 mV toward its target, which give the lock VCTRL and Kvco. They then hold the bias block,
-detector, pump and filter on transistors at that VCTRL with REF and FB from sources, and find the
-FB offset at which the pump's net charge over a reference cycle is zero (`benches/pump_balance.sp`,
-reltol 1e-3). The pump bench prints that offset at the detector pins as `static_phase_ps`, once a
-channel, for each of the ten mismatch samples of the `static_phase` row. The spur bench holds the
-loop there for 20 more cycles and takes each reference spur from VCTRL's tone at k × 80 MHz
-(k = 1 to 5) as narrowband FM, 20 log10(Kvco A_k / (2 k · 80 MHz)) dBc, with no credit for the
-tuning port's own roll-off.
+Both hold the bias block, detector, pump and filter on transistors at a fixed VCTRL with REF and
+FB from sources, and find the FB offset at which the pump's net charge over a reference cycle is
+zero (`benches/pump_balance.sp`, reltol 1e-3). A balance takes three runs, FB on time and 4 ps
+either side of the zero that the first predicts, and a straight line through the three gives the
+zero and the slope. The `pump` mode runs no oscillator. It balances each of the ten mismatch
+samples of the `static_phase` row at VCTRL 0.45 and 0.75 V, which bracket the lock points of both
+channels at every corner and crossing (0.526 to 0.672 V), and prints the larger magnitude at the
+detector pins as `static_phase_ps`. The `spur` mode finds each channel's lock VCTRL and Kvco from
+six to eight oscillator runs: code 0 and code 31 at VHOLD, each channel's code placed on the line
+of 1/f² between them and run at VHOLD (with its neighbour where it lies over 0.3 of a step off),
+and that code again 50 mV toward its target. It balances the pump there, holds the loop for 20
+more cycles and takes each reference spur from VCTRL's tone at k × 80 MHz (k = 1 to 5) as
+narrowband FM, 20 log10(Kvco A_k / (2 k · 80 MHz)) dBc, with no credit for the tuning port's own
+roll-off.
+
+Every oscillator run of these benches (`benches/vco.sp`) starts near its steady oscillation. The
+operating point is solved with both pairs on, the class-B pair is released at once, a 40 ps pulse
+of charge kicks the tank to the corner's steady amplitude, and the frequency and amplitude are
+taken from 1.0 to 3.4 ns. The start from rest, with the class-B start and the handover, stays in
+`benches/vco_start.sp`, which the oscillator bench runs once a corner at code 31 and VCTRL 0.3 V
+and compares with the kicked run (`start_shift_mhz`, at most 0.5 MHz). Near VHOLD the kicked run
+reads 0.8 to 1.4 MHz above the start from rest, which stays open in `signoff/pending`. The ten
+transistor cycles start the same way, with VCTRL held at its preset for the first 6 ns.
 
 The `noise` mode runs at slow only, because the `jitter` rows name no other corner. It takes the
 oscillator's impulse sensitivity from 30 small charge kicks in one transient, runs `.noise` at 12
@@ -210,11 +243,11 @@ for the phase noise plot. Every figure it prints is an estimate.
 | `make test` | unit tests, then `signoff run` on each configuration in `signoff/` (what `.ci/run` calls) | see Results |
 | `make loop CORNER=typ` | the whole transistor loop at one corner until settled, outside CI, on the 2.40 GHz channel (`CHANNEL=2.48` for the other) | over an hour a corner |
 | `make corners` | the whole transistor loop at slow and fast | over two hours |
-| `make oscillator CORNER=typ` | the bank sweep at one corner | about 25 CPU-minutes |
-| `make model` | the model mode at every corner, the typ fit into `tests/cases/fit_typ.json`, and the comparison with the recorded whole loop | about 70 CPU-minutes |
+| `make oscillator CORNER=typ` | the bank sweep at one corner | about 7 CPU-minutes |
+| `make model` | the model mode at every corner, the typ fit into `tests/cases/fit_typ.json`, and the comparison with the recorded whole loop | about 12 CPU-minutes |
 | `make logic` | the cocotb testbench, the reset test, and the OpenROAD flow of `kelso_ctrl` (`flow/run.py`) | about 5 minutes |
 | `make layout` | draws the bank into `build/layout/bank.gds`, signs it off with `signoff/bank.toml` (DRC, LVS, capacitance extraction, the bank bench at every corner and the layout fault), and redraws `doc/layout_bank.png` with `layout/plot.py` under `$PYTHON_EXE`; `signoff/kelso.toml` takes the bank from that GDS, so every loop run simulates its extraction | about 1 minute |
-| `make pump-seeds` | the pump bench on 50 fixed mismatch seeds at typ and slow, with the mean, sigma and \|mean\| + 3σ of the static phase error of each channel, into `build/pump_seeds/` (`SEED_CORES` samples at once, 4 by default) | about 4.5 CPU-hours |
+| `make pump-seeds` | the pump bench on 50 fixed mismatch seeds at typ and slow, with the mean, sigma and \|mean\| + 3σ of the static phase error of each channel, into `build/pump_seeds/` (`SEED_CORES` samples at once, 4 by default) | about 1.4 CPU-hours |
 | `make datasheet` | the power split at typ, the plots and `doc/datasheet.md` from the last `signoff run` in `build/signoff/kelso` | about 3 minutes |
 | `make sweeps` | the long sweeps of `benches/sweeps.py` (the whole transistor loop at every corner, the 50 pump seeds, cold lock over 20 seeds at every corner, and the temperature ramp in the model), each recorded in `doc/sweeps/` and summed up in [the sweep summary](doc/sweeps.md), failures too | over ten CPU-hours |
 
@@ -226,7 +259,8 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with OSDI, Icarus Veri
 line is `SIGNOFF PASS` is signed off. While rows stay in `signoff/pending`, a run ends in
 `SIGNOFF OPEN`. The first call of any target builds a Python virtual environment in `.venv` from
 `requirements.txt` (numpy, scipy, matplotlib, pytest and cocotb). `KELSO_WORKERS` sets how many
-ngspice runs a bench keeps going at once (2 by default), each single-threaded in its own folder.
+ngspice runs a bench keeps going at once (2 by default, 1 in `.ci/run`, where signoff already
+runs one bench a core), each single-threaded in its own folder.
 
 Each block deck in `benches/` is a plain ngspice deck that includes `header.spice` (models,
 temperature and `vdd` of a corner), `cells.spice` (the blocks) and `stdcells.spice` (the kit's

@@ -1,6 +1,6 @@
 # KELSO datasheet
 
-Written by `doc/datasheet.py` (`make datasheet`) from the run folders `build/signoff/kelso` and `build/signoff/bank` of the sign-off run of commit b9a8f49.
+Written by `doc/datasheet.py` (`make datasheet`) from the run folders `build/signoff/kelso` and `build/signoff/bank` of the sign-off run of commit ff56a14.
 
 ## The design
 
@@ -84,38 +84,42 @@ A channel whose nearest count misses 512 by more than 3 sets `cal_fail`, as does
 
 ## Results
 
-The sign-off run of commit b9a8f49 ended in SIGNOFF OPEN for `signoff/kelso.toml` and in SIGNOFF PASS for `signoff/bank.toml`. The bank is drawn and extracted (capacitance only), and every oscillator, model, loop, spur and pump run simulates that extraction with every other block from its schematic. The loop rows come from the specification's two runs that stand in for the whole transistor loop: the settling run, with transistor bias, detector, pump and filter and an oscillator and divider fitted at that corner, and ten reference cycles of the whole transistor deck from the settled state.
+The sign-off run of commit ff56a14 ended in SIGNOFF OPEN for `signoff/kelso.toml` and in SIGNOFF PASS for `signoff/bank.toml`. The bank is drawn and extracted (capacitance only), and every oscillator, model, loop, spur and pump run simulates that extraction with every other block from its schematic. The loop rows come from the specification's two runs that stand in for the whole transistor loop: the settling run, with transistor bias, detector, pump and filter and an oscillator and divider fitted at that corner, and ten reference cycles of the whole transistor deck from the settled state.
 
 Where a cell holds two figures, they are for 2.40 and 2.48 GHz, in that order (for `hop`, 2.40 to 2.48 GHz and back), and "both" marks a figure that both channels gave. The margin is the limit minus the worst figure, in the row's unit, and is positive where the limit is met. A stretch row gates nothing.
 
 | Row | Limit | typ | slow | fast | Margin | Status | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| `bank_bottom` | at most 2.4 GHz | 2.262 | 2.187 | 2.332 | +0.06768 GHz | met | schematic with the extracted bank (oscillator bench) | kelso, commit b9a8f49 |
-| `bank_top` | at least 2.48 GHz | 2.63 | 2.562 | 2.699 | +0.08199 GHz | met | schematic with the extracted bank (oscillator bench) | kelso, commit b9a8f49 |
-| `bank_overlap` | at least 30% | 263.3 | 197.7 | 314.6 | +167.7% | met | schematic with the extracted bank (oscillator bench) | kelso, commit b9a8f49 |
-| `bandwidth` | 2.5 to 5.5 MHz | 3.632, 3.761 | 3.621, 3.637 | 3.676, 3.779 | +1.121 MHz | met | model | kelso, commit b9a8f49 |
-| `phase_margin` | at least 55° | 58.42, 58.05 | 59.41, 59.36 | 56.57, 56.36 | +1.356° | met | model | kelso, commit b9a8f49 |
-| `cold_lock` | at most 100 µs | 72.89 | 73.24 | 72.76 | +26.76 µs | met | model, with the RTL closed around it | kelso, commit b9a8f49 |
-| `hop` | at most 4 µs | 0.4875, 0.4625 | 0.8, 0.6625 | 0.5625, 0.625 | +3.2 µs | met | model | kelso, commit b9a8f49 |
-| `jitter` | at most 1.5 ps, slow only |  | 0.5356 |  | +0.9644 ps | met | estimate | kelso, commit b9a8f49 |
-| `jitter_stretch` | at most 1.2 ps, slow only |  | 0.5356 |  | +0.6644 ps | met (stretch) | estimate | kelso, commit b9a8f49 |
-| `spur` | at most -42 dBc | -77.47, -76.81 | -70.54, -70.06 | -91.73, -92.67 | +28.06 dBc | met | schematic with the extracted bank (spur bench) | kelso, commit b9a8f49 |
-| `spur_stretch` | at most -45 dBc | -77.47, -76.81 | -70.54, -70.06 | -91.73, -92.67 | +25.06 dBc | met (stretch) | schematic with the extracted bank (spur bench) | kelso, commit b9a8f49 |
-| `static_phase` | at most 50 ps, typ only | 0.02675 to 11.15 (10 samples) |  |  | +38.85 ps | met | schematic with the extracted bank (pump bench, mismatch samples) | kelso, commit b9a8f49 |
-| `power` | at most 35 mW, typ only | 8.875, 8.982 |  |  | +26.02 mW | met | schematic with the extracted bank (ten transistor cycles) | kelso, commit b9a8f49 |
-| `lock_typ` | at most 10 ppm, typ only | 0.08013, 0.2486 |  |  | +9.751 ppm | met | schematic with the extracted bank (settling run, fitted oscillator and divider) | kelso, commit b9a8f49 |
-| `lock` | at most 10 ppm | 0.08013, 0.2486 | 0.9631, 1.347 | 0.0199, 0.003574 | +8.653 ppm | met | schematic with the extracted bank (settling run, fitted oscillator and divider) | kelso, commit b9a8f49 |
-| `loop_count` | at most 0 | 0 (both) | 0 (both) | 0 (both) | +0 | met | schematic with the extracted bank (ten transistor cycles) | kelso, commit b9a8f49 |
-| `loop_correction` | at least 1 | 1 (both) | 1 (both) | 1 (both) | +0 | met | schematic with the extracted bank (ten transistor cycles) | kelso, commit b9a8f49 |
-| `agree_overshoot` | at most 20% | 15.94, 18.73 | 31.36, 31.11 | 14.01, 14.3 | -11.36% | open, missed | model against the settling run | kelso, commit b9a8f49 |
-| `agree_settling` | at most 20% | 2.273 (both) | 22.58, 26.15 | 7.317, 9.524 | -6.154% | open, missed | model against the settling run | kelso, commit b9a8f49 |
-| `logic_bench` | at most 0, judged once | 0 |  |  | +0 | met | RTL (cocotb and Icarus) | kelso, commit b9a8f49 |
-| `logic_reset` | at most 0, judged once | 0 |  |  | +0 | met | RTL (cocotb and Icarus) | kelso, commit b9a8f49 |
-| `flow_routing` | at most 0, judged once | 0 |  |  | +0 | met | OpenROAD flow | kelso, commit b9a8f49 |
-| `flow_setup` | at least 0 ns, judged once | 2.127 |  |  | +2.127 ns | met | OpenROAD flow | kelso, commit b9a8f49 |
-| `flow_hold` | at least 0 ns, judged once | 0.0992 |  |  | +0.0992 ns | met | OpenROAD flow | kelso, commit b9a8f49 |
-| `flow_derate` | at least 5%, judged once | 5 |  |  | +0% | met | OpenROAD flow | kelso, commit b9a8f49 |
-| `bank_dnl` | at most 0.5 LSB | 0.3492 | 0.3343 | 0.3698 | +0.1302 LSB | met | extracted layout (bank bench) | bank, commit b9a8f49 |
+| `bank_bottom` | at most 2.4 GHz | 2.262 | 2.187 | 2.332 | +0.068 GHz | met | schematic with the extracted bank (oscillator bench) | kelso, commit ff56a14 |
+| `bank_top` | at least 2.48 GHz | 2.631 | 2.563 | 2.701 | +0.08308 GHz | met | schematic with the extracted bank (oscillator bench) | kelso, commit ff56a14 |
+| `bank_overlap` | at least 30% | 261.1 | 208.4 | 321.8 | +178.4% | met | schematic with the extracted bank (oscillator bench) | kelso, commit ff56a14 |
+| `bandwidth` | 2.5 to 5.5 MHz | 3.664, 3.641 | 3.699, 3.717 | 3.651, 3.841 | +1.141 MHz | met | model | kelso, commit ff56a14 |
+| `phase_margin` | at least 55° | 58.33, 58.39 | 59.14, 59.08 | 56.62, 56.22 | +1.219° | met | model | kelso, commit ff56a14 |
+| `cold_lock` | at most 100 µs | 72.99 | 73.26 | 72.64 | +26.74 µs | met | model, with the RTL closed around it | kelso, commit ff56a14 |
+| `hop` | at most 4 µs | 0.9375, 0.95 | 1.175, 1.163 | 0.5375, 0.625 | +2.825 µs | met | model | kelso, commit ff56a14 |
+| `jitter` | at most 1.5 ps, slow only |  | 0.5362 |  | +0.9638 ps | met | estimate | kelso, commit ff56a14 |
+| `jitter_stretch` | at most 1.2 ps, slow only |  | 0.5362 |  | +0.6638 ps | met (stretch) | estimate | kelso, commit ff56a14 |
+| `spur` | at most -42 dBc | -77.49, -77.24 | -69.92, -69.86 | -88.49, -85.3 | +27.86 dBc | met | schematic with the extracted bank (spur bench) | kelso, commit ff56a14 |
+| `spur_stretch` | at most -45 dBc | -77.49, -77.24 | -69.92, -69.86 | -88.49, -85.3 | +24.86 dBc | met (stretch) | schematic with the extracted bank (spur bench) | kelso, commit ff56a14 |
+| `static_phase` | at most 50 ps, typ only | 1.474 to 14.4 (10 samples) |  |  | +35.6 ps | met | schematic with the extracted bank (pump bench, mismatch samples) | kelso, commit ff56a14 |
+| `pump_memory` | at most 1 fC | not measured | not measured | not measured |  | open | schematic (pump memory bench) | kelso, commit ff56a14 |
+| `power` | at most 35 mW, typ only | 8.875, 8.959 |  |  | +26.04 mW | met | schematic with the extracted bank (ten transistor cycles) | kelso, commit ff56a14 |
+| `lock_typ` | at most 10 ppm, typ only | 0.3375, 0.4769 |  |  | +9.523 ppm | met | schematic with the extracted bank (settling run, fitted oscillator and divider) | kelso, commit ff56a14 |
+| `lock` | at most 10 ppm | 0.3375, 0.4769 | 1.26, 0.4142 | 0.06459, 0.02273 | +8.74 ppm | met | schematic with the extracted bank (settling run, fitted oscillator and divider) | kelso, commit ff56a14 |
+| `loop_count` | at most 0 | 0 (both) | 0 (both) | 0 (both) | +0 | met | schematic with the extracted bank (ten transistor cycles) | kelso, commit ff56a14 |
+| `loop_correction` | at least 1 | 1 (both) | 1 (both) | 1 (both) | +0 | met | schematic with the extracted bank (ten transistor cycles) | kelso, commit ff56a14 |
+| `agree_overshoot` | at most 20% | 15.33, 13.66 | 33.35, 33.06 | 13.32, 13.29 | -13.35% | open, missed | model against the settling run | kelso, commit ff56a14 |
+| `agree_settling` | at most 20% | 2.273, 2.326 | 25.4, 9.434 | 4.878, 9.524 | -5.397% | open, missed | model against the settling run | kelso, commit ff56a14 |
+| `logic_bench` | at most 0, judged once | 0 |  |  | +0 | met | RTL (cocotb and Icarus) | kelso, commit ff56a14 |
+| `logic_reset` | at most 0, judged once | 0 |  |  | +0 | met | RTL (cocotb and Icarus) | kelso, commit ff56a14 |
+| `flow_routing` | at most 0, judged once | 0 |  |  | +0 | met | OpenROAD flow | kelso, commit ff56a14 |
+| `flow_setup` | at least 0 ns, judged once | 2.127 |  |  | +2.127 ns | met | OpenROAD flow | kelso, commit ff56a14 |
+| `flow_hold` | at least 0 ns, judged once | 0.0992 |  |  | +0.0992 ns | met | OpenROAD flow | kelso, commit ff56a14 |
+| `flow_derate` | at least 5%, judged once | 5 |  |  | +0% | met | OpenROAD flow | kelso, commit ff56a14 |
+| `crossing_band` | at least 0.5 steps, judged once | not measured |  |  |  | open | schematic with the extracted bank (crossings bench, four crossings) | kelso, commit ff56a14 |
+| `crossing_amplitude` | at least 0.25 V, judged once | not measured |  |  |  | open | schematic with the extracted bank (crossings bench, four crossings) | kelso, commit ff56a14 |
+| `crossing_duty` | 45 to 55%, judged once | not measured |  |  |  | open | schematic (crossings bench, output buffer at four crossings) | kelso, commit ff56a14 |
+| `bank_dnl` | at most 0.5 LSB | 0.3492 | 0.3343 | 0.3698 | +0.1302 LSB | met | extracted layout (bank bench) | bank, commit ff56a14 |
 
 | Row | What it measures |
 |---|---|
@@ -131,6 +135,7 @@ Where a cell holds two figures, they are for 2.40 and 2.48 GHz, in that order (f
 | `spur` | reference spur from the detector and pump bench with the oscillator's measured gain |
 | `spur_stretch` | reference spur (stretch) |
 | `static_phase` | magnitude of the static phase error at the detector inputs, under mismatch and with no trim (pump bench) |
+| `pump_memory` | largest difference of the pump's net charge per reference cycle, over the five on-time cycles that follow ten cycles with FB 0.2 ns late, from a run of on-time cycles started with VCTRL and C1 at the values those ten cycles leave (detector, pump, filter and bias, starting at VHOLD, schematic) |
 | `power` | supply power of the whole transistor loop in lock, output buffer and its load included (the ten cycles on transistors alone) |
 | `lock_typ` | frequency error of the divided clock over the last 40 reference cycles of the settled loop (the settling run of the specification's two runs) |
 | `lock` | frequency error of the divided clock over the last 40 reference cycles of the settled loop (the settling run of the specification's two runs) |
@@ -144,6 +149,9 @@ Where a cell holds two figures, they are for 2.40 and 2.48 GHz, in that order (f
 | `flow_setup` | worst setup slack over the slow and fast corners |
 | `flow_hold` | worst hold slack over the slow and fast corners |
 | `flow_derate` | on-chip variation derate applied in the timing of both corners |
+| `crossing_band` | least margin, in steps of the bank at that end, of code 0 above 2.48 GHz and of code 31 below 2.40 GHz at VHOLD, over slow and cold, fast and hot at low supply, slow with best-case passives and fast with worst-case passives (transistors with the extracted bank, on the bias block) |
+| `crossing_amplitude` | least differential amplitude of the oscillator at code 31 and VHOLD over the same four crossings (transistors with the extracted bank, on the bias block) |
+| `crossing_duty` | CLKOUT duty cycle over the same four crossings, the buffer driven at the least amplitude that the oscillator gives there (schematic) |
 | `bank_dnl` | largest difference between one code step of the bank's differential capacitance at 2.44 GHz and the mean step, over the 31 steps, as a share of the mean step (extracted bank alone) |
 
 ### Open rows
@@ -152,27 +160,31 @@ These rows stood in the project's pending list at the run, so the run ends open 
 
 | Row | Reason |
 |---|---|
-| `agree_overshoot` | in the .ci/run of commit 4ba84d2 and the sign-off run of commit 16e55f1, on the extracted bank, the model's overshoot lies 31.4 and 31.1% from the settling run's at slow (11.5 against 16.7% on both channels) and 14.0 to 18.7% at typ and fast; four recorded attempts (design notes, Model against the settling run's overshoot) ruled out the run's tolerance and an unequal gain of the pump's halves, and found a pump gain 12 to 16% below its settled current, which explains the run's slower start but not its undershoot, half as deep again as the model's |
-| `agree_settling` | in the .ci/run of commit 4ba84d2 and the sign-off run of commit 16e55f1, on the extracted bank, the settling runs at slow took 775 and 812 ns against the model's 600 ns (22.6 and 26.2%), while typ and fast agree within 9.5%; the slow tail of the same undershoot sets the time to enter the 2% band (design notes, Model against the settling run's overshoot) |
+| `pump_memory` | not built: the pump memory bench (detector, pump, filter and bias from VHOLD through ten cycles with FB 0.2 ns late and five on time, against a run started in the state they leave) comes with the pump whose dummy node follows VCTRL |
+| `agree_overshoot` | in the .ci/runs of commits b9a8f49 and 4ba84d2 and the sign-off run of commit 16e55f1, on the extracted bank, the model's overshoot lies 31.4 and 31.1% from the settling run's at slow (11.5 against 16.7% on both channels) and 14.0 to 18.7% at typ and fast; four recorded attempts (design notes, Model against the settling run's overshoot) ruled out the run's tolerance and an unequal gain of the pump's halves, and found a pump gain 12 to 16% below its settled current, which explains the run's slower start but not its undershoot, half as deep again as the model's |
+| `agree_settling` | in the .ci/runs of commits b9a8f49 and 4ba84d2 and the sign-off run of commit 16e55f1, on the extracted bank, the settling runs at slow took 775 and 812 ns against the model's 600 ns (22.6 and 26.2%), while typ and fast agree within 9.5%; the slow tail of the same undershoot sets the time to enter the 2% band (design notes, Model against the settling run's overshoot) |
+| `crossing_band` | not built: the crossings bench will run the oscillator at code 0 and code 31 at VHOLD at slow and cold, fast and hot at low supply, slow_bcs and fast_wcs; the band's centre at fast_wcs was mended by hand so far (design notes, Crossings) |
+| `crossing_amplitude` | not built: the crossings bench will take the oscillator's amplitude at code 31 and VHOLD at the same four crossings |
+| `crossing_duty` | not built: the crossings bench will drive the output buffer at the least amplitude of the four crossings; the duty cycle at slow_cold was mended by hand so far (design notes, Crossings) |
 
 ## Power by block
 
-The supply power splits by block as below, at typ (tt, 1.2 V, 27 °C) at the 2.40 GHz lock point (code 18, VCTRL 0.605 V). It comes from one ngspice run of `benches/power_split.sp` by `benches/power_split.py` on the tree of commit b9a8f49, with the extracted bank of the sign-off run of commit b9a8f49, and is a schematic figure with the extracted bank. Every block has its own supply source, and the power is the mean over two reference cycles (14 to 39 ns), which differ by 0.19%. The detector sees the reference on both inputs, as in lock, and the divider's output drives only its wire. The oscillator ran at 2.4017 GHz.
+The supply power splits by block as below, at typ (tt, 1.2 V, 27 °C) at the 2.40 GHz lock point (code 18, VCTRL 0.594 V). It comes from one ngspice run of `benches/power_split.sp` by `benches/power_split.py` on the tree of commit ff56a14, with the extracted bank of the sign-off run of commit ff56a14, and is a schematic figure with the extracted bank. Every block has its own supply source, and the power is the mean over two reference cycles (14 to 39 ns), which differ by 0.20%. The detector sees the reference on both inputs, as in lock, and the divider's output drives only its wire. The oscillator ran at 2.4004 GHz.
 
 | Block | Power (mW) | Share |
 |---|---|---|
 | oscillator core | 2.869 | 32.4% |
-| output buffer | 2.409 | 27.2% |
+| output buffer | 2.408 | 27.2% |
 | ADC clock input (load) | 0.141 | 1.6% |
-| divider buffer | 1.371 | 15.5% |
+| divider buffer | 1.370 | 15.5% |
 | divider | 0.233 | 2.6% |
 | charge pump | 1.486 | 16.8% |
 | phase detector | 0.066 | 0.7% |
 | bias | 0.240 | 2.7% |
 | bank drivers | 0.052 | 0.6% |
-| total | 8.866 | 100% |
+| total | 8.865 | 100% |
 
-The loop bench's ten transistor cycles of the same sign-off run give 8.875, 8.982 mW for the whole loop at typ (2.40, 2.48 GHz). The filter, varactor and coil draw no supply.
+The loop bench's ten transistor cycles of the same sign-off run give 8.875, 8.959 mW for the whole loop at typ (2.40, 2.48 GHz). The filter, varactor and coil draw no supply.
 
 ## Temperature drift of a stored code
 
@@ -195,7 +207,7 @@ Every code in the table, stored at either end of the range, stays inside the con
 
 ## Plots
 
-The plots below are drawn by `doc/plots.py` from the bench folders of the sign-off run of commit b9a8f49. Each one names its source and run in its own caption.
+The plots below are drawn by `doc/plots.py` from the bench folders of the sign-off run of commit ff56a14. Each one names its source and run in its own caption.
 
 ![Tuning curves at typ, slow and fast, schematic with the extracted bank](tuning_corners.png)
 
