@@ -474,6 +474,13 @@ Time in CI on two cores
    spur bench 3.5 to 3.8 against 25, the model bench 2.3 to 2.4 against 30 and a pump sample
    0.8 to 0.9 against 15.
 
+   The final 8-core ``.ci/run`` of commit 8bc4307, one ngspice run a bench, gave the same figures
+   for every row in 41 minutes, but its benches printed 156 CPU-minutes with the logic fault's
+   rerun: loop 1,649, 1,507 and 1,888 s, oscillator 439, 432 and 463 s, model 189, 186 and 206 s,
+   spur 309, 295 and 334 s, the pump 622 s over ten samples, noise 492 s, flow 271 s and logic
+   52 s. Eight benches at once on 8 cores cost 23% more CPU in all than two on two cores
+   (13% for the loop bench, 40 to 47% for the others), so the 150 CPU-minutes are met on two cores and missed on eight.
+
 Oscillator and tank
 -------------------
 

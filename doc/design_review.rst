@@ -359,4 +359,6 @@ hold. A finding marked pending is taken up by the part named in its last column.
        cores). The oscillator bench runs the start from rest once a corner at code 31 and VCTRL
        0.3 V and fails at a shift of 0.5 MHz or more (+0.13, -0.01 and -0.32 MHz). Near VHOLD the
        kicked runs read 0.8 to 1.4 MHz above the start from rest, which stays open in
-       ``signoff/pending``, as do the loop and spur benches over their planned CPU.
+       ``signoff/pending``, as do the loop and spur benches over their planned CPU. The final
+       8-core run of commit 8bc4307 took 41 minutes but printed 156 CPU-minutes, over the 150,
+       and that budget stays open too.

@@ -132,7 +132,13 @@ CI on two cores) add the review's run on another machine and an 8-core run of th
 | logic | not printed | 42 |
 
 The 2-core run took 75 minutes of wall time, within the 110 minutes that CI allows it, and
-its benches printed 127 CPU-minutes with the rerun of the logic fault, within the 150 planned. The loop bench's settling runs
+its benches printed 127 CPU-minutes with the rerun of the logic fault. The final 8-core run of
+commit 8bc4307 (clean clone, same figures for every row) took 41 minutes, but its benches printed
+156 CPU-minutes, over the 150 planned, because the same runs take 23% more CPU in all when eight
+run at once (13% for the loop bench, 40 to 47% for the others). There the loop bench printed
+1,649, 1,507 and 1,888 s, the oscillator 439, 432 and 463 s, the model 189, 186 and 206 s, the
+spur 309, 295 and 334 s, the pump 52 to 73 s a sample, the noise bench 492 s and the flow 271 s.
+That budget stays open in `signoff/pending`. The loop bench's settling runs
 and ten transistor cycles take about 80% of its CPU, and the loop bench stays over its planned
 15 CPU-minutes a corner in `signoff/pending`, as does the spur bench over its 4.
 
