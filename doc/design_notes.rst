@@ -465,10 +465,10 @@ Time in CI on two cores
 
    The sum is 127 CPU-minutes in the 2-core run with the rerun of the logic fault, which took 75 minutes of wall time
    against 110, and 141 CPU-minutes without the noise bench in the 8-core run of commit 05c4ad1.
-   A single ngspice run
-   costs more CPU when two runs of each bench share the cores of a loaded 8-core machine: the
-   oscillator runs of the same deck took 4.4 to 4.7 s there and 3.0 to 3.3 s in the 2-core run,
-   which is why ``.ci/run`` now sets ``KELSO_WORKERS`` to 1. In the 2-core run each bench's wall
+   A single ngspice run costs more CPU when eight benches run at once on 8 cores: the oscillator
+   runs of the same deck took 4.4 to 4.7 s in both 8-core runs, with two ngspice runs a bench and
+   with one, and 3.0 to 3.3 s in the 2-core run. ``.ci/run`` gives each bench one ngspice run, so
+   that two benches on two cores do not share a core. In the 2-core run each bench's wall
    time was under two thirds of its time-out: the loop bench took 23 to 27 minutes
    against 90, the oscillator bench 4.9 to 5.5 against 40, the noise bench 5.7 against 40, the
    spur bench 3.5 to 3.8 against 25, the model bench 2.3 to 2.4 against 30 and a pump sample
