@@ -1,6 +1,5 @@
 """Loop model fit from the block decks."""
 
-import resource
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -8,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from . import blocks
-from .common import REF_PERIOD, WINDOW_MARGIN, progress, workers
+from .common import REF_PERIOD, WINDOW_MARGIN, cpu_seconds, progress, workers
 from .spice import ROOT, SimulationError, run
 
 if str(ROOT) not in sys.path:
@@ -36,16 +35,8 @@ def _run(env, folder, deck, params):
         return run(env, folder, deck, params)
 
 
-def child_cpu_seconds():
-    """CPU time of every finished child process so far (the ngspice runs)."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def bench_cpu_seconds():
-    """CPU time of this process and of every finished child process so far."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    return child_cpu_seconds() + own.ru_utime + own.ru_stime
+# bench CPU, its own and its finished ngspice runs
+bench_cpu_seconds = cpu_seconds
 
 
 def _figure(figures, name, deck, folder):
