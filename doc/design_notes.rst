@@ -481,6 +481,12 @@ Time in CI on two cores
    52 s. Eight benches at once on 8 cores cost 23% more CPU in all than two on two cores
    (13% for the loop bench, 40 to 47% for the others), so the 150 CPU-minutes are met on two cores and missed on eight.
 
+Noise bench lost its lock-point helper in a merge
+   In the 8-core ``.ci/run`` of commit 05c4ad1 the noise bench stopped at slow, because the spur
+   bench's new lock search had dropped ``lock.nearest_codes``, which the noise bench still called.
+   No unit test imported that path. The function is back with a test of its own (commit b6e9862),
+   and the 2-core run of commit ff56a14 gave ``jitter_ps`` 0.5362.
+
 Oscillator and tank
 -------------------
 
