@@ -19,6 +19,7 @@ MODES = {
     "pump": "pump_mode",
     "spur": "spur_mode",
     "noise": "noise_mode",
+    "memory": "memory_mode",
 }
 
 

@@ -338,3 +338,24 @@ def zero_charge_fit(offsets, charges, least_slope):
     if slope < least_slope:
         raise MeasureError(f"net charge does not rise with the offset ({slope:.3g} against {least_slope:.3g} fC/ps)")
     return float(centre - charges.mean() / slope), slope
+
+
+def cycle_charges(integrated):
+    """Net charge of each cycle from the integrated charge at the cycle boundaries, in order."""
+    values = np.asarray(integrated, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise MeasureError("cycle charges need the integrated charge at two or more boundaries")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("integrated charge holds a non-finite value")
+    return np.diff(values)
+
+
+def largest_difference(first, second):
+    """Largest magnitude of first minus second, taken cycle by cycle."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.ndim != 1 or first.size < 1 or second.shape != first.shape:
+        raise MeasureError("the difference needs two equal, non-empty lists of cycles")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise MeasureError("cycle charges must be finite")
+    return float(np.max(np.abs(first - second)))
