@@ -1234,6 +1234,66 @@ VCTRL ripple under mismatch
    found yet. The spur row is judged at each corner's own point, not under mismatch.
 
 
+Pump memory
+-----------
+
+The memory bench (``memory`` mode, ``benches/pump_memory.sp``) holds the bias block, detector,
+pump and filter as the balance deck does, with REF and FB through kit buffers, 0.6 pF for the
+varactor's channel on VCTRL and the pump current integrated on its own 1 pF node. Both clocks are
+high for a quarter period, so that no source moves at the mid-cycle points where the cycles are
+cut. One ngspice run makes two transients at the same tolerance (reltol 1e-3, trtol 1, steps of
+at most 200 ps):
+
+1. From VHOLD, with VCTRL and C1 preset there and both detector flip-flops clear, ten cycles with
+   FB 0.2 ns late and then five on time.
+2. From VCTRL and C1 as the first run left them at the mid-cycle point after its tenth late
+   cycle, five cycles on time. Every other node starts from the operating point, so the pump's
+   dummy node and trim gate start settled.
+
+``charge_fc`` is the largest difference of the net charge between corresponding on-time cycles
+of the two runs, each cycle taken from mid-cycle to mid-cycle. The second run has no lead cycles,
+because the zero resistor and VCTRL's capacitance settle in about one reference period, and on-time
+cycles ahead of the counted ones would carry the filter away from the state read from the first
+run. The progress log prints every cycle's charge of both runs and the carried VCTRL and C1.
+
+Dummy node's memory
+   On the present pump the five on-time cycles that follow the late ones carry 6 to 17 fC more
+   (or, at fast in the fifth cycle, 3 fC less) than the same cycles started from the carried
+   state, against 1.0 fC. The floating 2 pF dummy node and the slow trim loop that servoes it
+   against VCTRL are still settling from the late cycles. At slow the difference is still 15.7 fC
+   in the fifth cycle. The pump is being redrawn with a buffer that holds the dummy node at VCTRL.
+   The table comes from ``signoff sim signoff/kelso.toml memory --corner C`` on commit b7efa32,
+   schematic (the bench holds no bank), run one corner at a time beside other helpers' benches.
+
+   ====== =============== ======================================= ======================================= ============= ================
+   corner VCTRL, C1 (V)   on-time cycles after the late ones (fC) same cycles from the carried state (fC) ``charge_fc``  ``memory_cpu_s``
+   ====== =============== ======================================= ======================================= ============= ================
+   typ    0.7309, 0.6436  25.28, 27.16, 22.25, 14.61, 6.22        15.34, 11.67, 5.79, 0.16, -3.43         16.46         55.8
+   slow   0.6895, 0.6026  23.19, 28.23, 27.43, 24.11, 19.43       14.60, 13.43, 10.63, 7.05, 3.69         17.06         56.5
+   fast   0.7678, 0.6869  24.13, 22.62, 13.14, 1.49, -5.96        15.74, 8.29, -0.49, -4.42, -2.98        14.33         54.9
+   ====== =============== ======================================= ======================================= ============= ================
+
+   The late cycles carry 141 to 165 fC each at typ, 121 to 139 fC at slow and 164 to 188 fC at fast.
+
+Resolution of the bench
+   With FB on time in all fifteen cycles of the first run (``benches/deck.py pump_memory.sp
+   --corner C --param late_ps=0`` on the deck of commit b7efa32, schematic), the two runs differ by
+   at most 0.03 fC at typ, 0.20 fC at slow and 0.09 fC at fast. That is the bench's floor of
+   time step and start-up. At reltol 1e-4 the experiment below read 0.675 against 0.668 fC at
+   typ, so the tolerance does not set the figure.
+
+Trim gate left at its operating point
+   A local copy of the pump with the dummy capacitor replaced by an ideal buffer from the output
+   (run with ``benches/deck.py --cells`` on the deck of commit b7efa32, never committed) reads
+   0.67 fC at typ, 0.81 fC at slow and 0.60 fC at fast. The first run reads 0.5 to 0.8 fC less
+   than the second in every on-time cycle. The trim amplifier then sees no error, so its gate keeps
+   the operating point of the start. A copy of the deck that also read the gate found it at
+   294.7 mV after the late cycles at typ, and at 291.8 mV in the second run's operating point. With
+   the trim gate also held at a fixed voltage the figure at typ fell to 0.05 fC. A pump whose
+   replica loop follows VCTRL slowly can therefore keep most of a femtocoulomb of memory even
+   with the dummy node held.
+
+
 Jitter estimate
 ---------------
 
