@@ -86,15 +86,21 @@ def settling_s(times, errors):
     return measure.settling_time(times, errors, 0.0, band)
 
 
-def notes_block(fit_origin, record_origin, results, errors):
-    """The comparison as a paragraph of the design notes, between its two markers."""
+def paragraph(fit_origin, record_origin, results, errors):
+    """One comparison as a sentence group of the design notes."""
     (record_overshoot, record_settling), (model_overshoot, model_settling) = results["record"], results["model"]
-    text = (f"The model ran the recorded whole transistor loop's phase step ({record_origin}) with the fit "
+    return (f"The model ran the recorded whole transistor loop's phase step ({record_origin}) with the fit "
             f"whose origin reads: {fit_origin.rstrip('.')}. It overshot by {model_overshoot:.1f}% against the "
             f"record's {record_overshoot:.1f}%, {errors['overshoot']:.1f}% apart, and settled to 2% in "
             f"{model_settling * 1e9:.1f} ns against {record_settling * 1e9:.1f} ns, {errors['settling']:.1f}% "
-            f"apart. ``make model`` rewrites this paragraph.")
-    body = textwrap.fill(text, width=100, initial_indent="   ", subsequent_indent="   ")
+            f"apart.")
+
+
+def notes_block(paragraphs):
+    """The comparisons as design notes between their two markers, a paragraph each."""
+    paragraphs = list(paragraphs) + ["``make model`` rewrites these paragraphs."]
+    body = "\n\n".join(textwrap.fill(text, width=100, initial_indent="   ", subsequent_indent="   ")
+                        for text in paragraphs)
     return "\n".join([NOTES_BEGIN, "", "Model against the recorded whole loop", body, "", NOTES_END]) + "\n"
 
 
@@ -111,58 +117,74 @@ def write_notes(path, block):
     Path(path).write_text(text)
 
 
+def compare(fit_path, record_path, divide=30, code=None, vctrl=None):
+    """Overshoot (%) and settling (s) of the record and the model, and their errors in %."""
+    params = Parameters.from_json(fit_path)
+    times, errors = read_record(record_path)
+    header = record_header(record_path)
+    divide = int(header.get("divide", divide))
+    code = code if code is not None else header.get("code")
+    code = int(code) if code is not None else loop.stored_code(params, divide)
+    # Start the model in its own lock, as the record starts in the transistor loop's. The
+    # record's VCTRL lies where the transistor oscillator is on frequency, which is a few
+    # hundred ppm off the model's curve, so starting the model there adds a ramp to its step.
+    vctrl = vctrl if vctrl is not None else loop.lock_vctrl(params, code, divide)
+    print(f"compare: {record_path} at {params.corner}: {len(times)} edges, step {errors[0] * 1e9:.3f} ns, "
+          f"code {code}, model from VCTRL {vctrl:.4f} V, record from {header.get('vctrl', 'an unstated VCTRL')}",
+          file=sys.stderr)
+    model = loop.step_response(params, code, divide, vctrl, vctrl, errors[0], len(times))
+    results = {}
+    for name, (t, e) in (("record", (times, errors)), ("model", (model.times, model.errors))):
+        results[name] = (overshoot_pct(e), settling_s(t, e))
+    (record_overshoot, record_settling), (model_overshoot, model_settling) = results["record"], results["model"]
+    apart = {}
+    if record_overshoot > 0:
+        apart["overshoot"] = 100 * abs(model_overshoot - record_overshoot) / record_overshoot
+    if record_settling > 0:
+        apart["settling"] = 100 * abs(model_settling - record_settling) / record_settling
+    return params.origin, header.get("run", str(record_path)), results, apart
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("fit", help="the corner's fit, for example tests/cases/fit_typ.json")
-    parser.add_argument("record", help="CSV of reference-edge time (s) and FB - REF (s)")
+    parser.add_argument("pairs", nargs="+", metavar="FIT RECORD",
+                        help="a corner's fit, such as tests/cases/fit_typ.json, then a CSV of reference-edge time (s) "
+                             "and FB - REF (s); more pairs may follow")
     parser.add_argument("--divide", type=int, default=30)
     parser.add_argument("--code", type=int, help="bank code (default: nearest the channel at VHOLD)")
     parser.add_argument("--vctrl", type=float, help="the model's VCTRL and C1 at the start (default: its lock point)")
-    parser.add_argument("--notes", help="design notes to write the comparison into, for example doc/design_notes.rst")
+    parser.add_argument("--notes", help="design notes to write the comparisons into, for example doc/design_notes.rst")
     args = parser.parse_args(argv)
-
-    try:
-        params = Parameters.from_json(args.fit)
-        times, errors = read_record(args.record)
-        header = record_header(args.record)
-        divide = int(header.get("divide", args.divide))
-        code = args.code if args.code is not None else header.get("code")
-        code = int(code) if code is not None else loop.stored_code(params, divide)
-        # Start the model in its own lock, as the record starts in the transistor loop's. The
-        # record's VCTRL lies where the transistor oscillator is on frequency, which is a few
-        # hundred ppm off the model's curve, so starting the model there adds a ramp to its step.
-        vctrl = args.vctrl if args.vctrl is not None else loop.lock_vctrl(params, code, divide)
-        print(f"compare: {len(times)} edges, step {errors[0] * 1e9:.3f} ns, code {code}, model from "
-              f"VCTRL {vctrl:.4f} V, record from {header.get('vctrl', 'an unstated VCTRL')}", file=sys.stderr)
-        model = loop.step_response(params, code, divide, vctrl, vctrl, errors[0], len(times))
-        results = {}
-        for name, (t, e) in (("record", (times, errors)), ("model", (model.times, model.errors))):
-            results[name] = (overshoot_pct(e), settling_s(t, e))
-    except (OSError, ValueError, measure.MeasureError) as error:
-        print(f"compare: FAILED: {error}", file=sys.stderr)
+    if len(args.pairs) % 2:
+        print("compare: FAILED: give the fits and records in pairs, each fit followed by its record", file=sys.stderr)
         return 1
 
-    for name, (overshoot, settling) in results.items():
-        print(f"{name}_overshoot_pct = {overshoot:.4g}")
-        print(f"{name}_settling_ns = {settling * 1e9:.4g}")
-    (record_overshoot, record_settling), (model_overshoot, model_settling) = results["record"], results["model"]
-    errors = {}
-    if record_overshoot > 0:
-        errors["overshoot"] = 100 * abs(model_overshoot - record_overshoot) / record_overshoot
-        print(f"overshoot_error_pct = {errors['overshoot']:.4g}")
-    if record_settling > 0:
-        errors["settling"] = 100 * abs(model_settling - record_settling) / record_settling
-        print(f"settling_error_pct = {errors['settling']:.4g}")
-    if args.notes:
-        if len(errors) != 2:
-            print("compare: FAILED: the record has no overshoot or settling to compare with", file=sys.stderr)
-            return 1
+    # every pair must compare before the notes change
+    paragraphs = []
+    for fit_path, record_path in zip(args.pairs[::2], args.pairs[1::2]):
         try:
-            write_notes(args.notes, notes_block(params.origin, header.get("run", args.record), results, errors))
+            fit_origin, record_origin, results, errors = compare(fit_path, record_path, args.divide, args.code,
+                                                                 args.vctrl)
+        except (OSError, ValueError, measure.MeasureError) as error:
+            print(f"compare: FAILED on {fit_path} and {record_path}: {error}", file=sys.stderr)
+            return 1
+        for name, (overshoot, settling) in results.items():
+            print(f"{name}_overshoot_pct = {overshoot:.4g}")
+            print(f"{name}_settling_ns = {settling * 1e9:.4g}")
+        for name, value in errors.items():
+            print(f"{name}_error_pct = {value:.4g}")
+        if len(errors) != 2:
+            print(f"compare: FAILED: {record_path} has no overshoot or settling to compare with", file=sys.stderr)
+            return 1
+        paragraphs.append(paragraph(fit_origin, record_origin, results, errors))
+
+    if args.notes:
+        try:
+            write_notes(args.notes, notes_block(paragraphs))
         except (OSError, ValueError) as error:
             print(f"compare: FAILED: {error}", file=sys.stderr)
             return 1
-        print(f"compare: wrote the comparison into {args.notes}", file=sys.stderr)
+        print(f"compare: wrote {len(paragraphs)} comparisons into {args.notes}", file=sys.stderr)
     return 0
 
 

@@ -3,11 +3,11 @@
 import math
 
 import numpy as np
-from scipy.optimize import brentq
+from scipy.optimize import brentq, minimize_scalar
 
 
 def _terms(params, code, divide, vctrl):
-    current = 0.5 * (params.pump_up(vctrl) + params.pump_down(vctrl))
+    current = 0.5 * (params.pump_up_gain(vctrl) + params.pump_down_gain(vctrl))
     kvco = params.kvco_hz_per_v(code, vctrl)
     if not kvco > 0:
         raise ValueError(f"Kvco of code {code} at {vctrl:.3f} V is {kvco:.3g} Hz/V")
@@ -62,3 +62,39 @@ def loop_gain(params, code, divide, vctrl, sampling=True, delay=True):
     crossover = math.exp(crossover)
     margin = 180.0 + float(phase(params, crossover, sampling, delay))
     return crossover, margin
+
+
+def closed_loop_db(params, code, divide, vctrl, hertz, sampling=True, delay=True):
+    """|L / (1 + L)| in dB, the output phase against N times the reference phase."""
+    gain = magnitude(params, code, divide, vctrl, hertz, sampling)
+    gain = gain * np.exp(1j * np.radians(phase(params, hertz, sampling, delay)))
+    return 20 * np.log10(np.abs(gain / (1 + gain)))
+
+
+def closed_loop(params, code, divide, vctrl, sampling=True, delay=True, points=2001):
+    """Closed-loop -3 dB frequency (Hz) and peaking (dB) of the transfer to the output phase."""
+    low, high = 1e3, 0.5 / params.ref_period_s
+
+    def response(log_hertz):
+        return float(closed_loop_db(params, code, divide, vctrl, math.exp(log_hertz), sampling, delay))
+
+    # locate the peak on a grid, then refine it between its neighbours
+    grid = np.linspace(math.log(low), math.log(high), points)
+    values = closed_loop_db(params, code, divide, vctrl, np.exp(grid), sampling, delay)
+    if not np.all(np.isfinite(values)):
+        raise ValueError("the closed-loop response is not finite")
+    top = int(np.argmax(values))
+    peaking = float(values[top])
+    if 0 < top < points - 1:
+        refined = minimize_scalar(lambda x: -response(x), bounds=(grid[top - 1], grid[top + 1]), method="bounded",
+                                  options={"xatol": 1e-9})
+        peaking = max(peaking, -float(refined.fun))
+
+    # the first fall through -3 dB above the peak
+    limit = -10 * math.log10(2)
+    below = np.nonzero(values[top:] < limit)[0]
+    if values[0] < limit or below.size == 0:
+        raise ValueError("the closed-loop response does not fall through -3 dB below half the reference")
+    index = top + int(below[0])
+    corner = brentq(lambda x: response(x) - limit, grid[index - 1], grid[index], xtol=1e-12)
+    return math.exp(corner), peaking

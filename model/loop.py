@@ -186,12 +186,15 @@ class Loop:
     def _current(self):
         if self.hold or not self.pump_enable:
             return 0.0
-        current = 0.0
+        # While both halves conduct, the overlap delivers the difference of their DC currents, and a
+        # half alone delivers its small-signal gain times its current.
+        if self.up and self.dn:
+            return self.params.pump_up(self.v) - self.params.pump_down(self.v)
         if self.up:
-            current += self.params.pump_up(self.v)
+            return self.params.pump_up_gain(self.v)
         if self.dn:
-            current -= self.params.pump_down(self.v)
-        return current
+            return -self.params.pump_down_gain(self.v)
+        return 0.0
 
     def _run(self, until, edges):
         while True:

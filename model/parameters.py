@@ -11,8 +11,10 @@ from scipy.interpolate import PchipInterpolator
 
 CODES = 32
 FIELDS = ("corner", "vdd", "ref_period_s", "r_ohm", "c1_f", "c2_f", "pump_volts", "pump_up_a",
-          "pump_down_a", "overlap_s", "feedback_delay_s", "tuning", "codes_vhold_ghz",
-          "tuning_pole_hz", "tuning_zero_hz", "phase_ok_window_s")
+          "pump_down_a", "pump_gain_up", "pump_gain_down", "overlap_s", "feedback_delay_s", "tuning",
+          "codes_vhold_ghz", "tuning_pole_hz", "tuning_zero_hz", "phase_ok_window_s")
+# A pump half's small-signal gain is a fraction of its DC current, and none credible lies outside this.
+PUMP_GAIN_RANGE = (0.2, 1.5)
 
 
 def _number(name, value, low=None, positive=False):
@@ -81,6 +83,8 @@ class Parameters:
     tuning_pole_hz: float = None
     tuning_zero_hz: float = None
     phase_ok_window_s: list = None
+    pump_gain_up: float = None
+    pump_gain_down: float = None
     origin: str = ""
     _curves: dict = field(default_factory=dict, init=False, repr=False, compare=False)
 
@@ -105,6 +109,16 @@ class Parameters:
         count = len(self.pump_volts)
         self.pump_up_a = _numbers("pump_up_a", self.pump_up_a, count, positive=True)
         self.pump_down_a = _numbers("pump_down_a", self.pump_down_a, count, positive=True)
+
+        # pump gain of each half
+        low, high = PUMP_GAIN_RANGE
+        for name in ("pump_gain_up", "pump_gain_down"):
+            if getattr(self, name) is None:
+                raise ValueError(f"{name} is missing")
+            value = _number(name, getattr(self, name))
+            if not low <= value <= high:
+                raise ValueError(f"{name} of {value} lies outside {low} to {high}")
+            setattr(self, name, value)
 
         # tuning curves
         if not isinstance(self.tuning, dict) or not self.tuning:
@@ -217,3 +231,10 @@ class Parameters:
 
     def pump_down(self, vctrl):
         return float(np.interp(vctrl, self.pump_volts, self.pump_down_a))
+
+    def pump_up_gain(self, vctrl):
+        """Current that the up half delivers per unit of pulse while it conducts alone."""
+        return self.pump_gain_up * self.pump_up(vctrl)
+
+    def pump_down_gain(self, vctrl):
+        return self.pump_gain_down * self.pump_down(vctrl)

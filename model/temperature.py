@@ -19,7 +19,7 @@ class Drift:
     pump table included, follows the temperature that was last set.
     """
 
-    SCALARS = ("r_ohm", "c1_f", "c2_f", "overlap_s", "feedback_delay_s")
+    SCALARS = ("r_ohm", "c1_f", "c2_f", "overlap_s", "feedback_delay_s", "pump_gain_up", "pump_gain_down")
 
     def __init__(self, fits):
         if len(fits) < 2:
@@ -88,6 +88,12 @@ class Drift:
 
     def pump_down(self, vctrl):
         return self._blend(lambda fit: fit.pump_down(vctrl))
+
+    def pump_up_gain(self, vctrl):
+        return self._blend(lambda fit: fit.pump_up_gain(vctrl))
+
+    def pump_down_gain(self, vctrl):
+        return self._blend(lambda fit: fit.pump_down_gain(vctrl))
 
 
 def needed_vctrl(drift, code, divide, temperature):

@@ -139,7 +139,8 @@ def linear_fit():
     volts = [0.3, 0.45, 0.6, 0.75, 0.9]
     tuning = {code: [volts, [2.60 - 0.013 * code + 0.1 * (v - 0.6) for v in volts]] for code in range(32)}
     return Parameters(corner="typ", vdd=1.2, ref_period_s=12.5e-9, r_ohm=7.2e3, c1_f=33e-12, c2_f=1.2e-12,
-                      pump_volts=[0.3, 0.9], pump_up_a=[1e-3] * 2, pump_down_a=[1e-3] * 2, overlap_s=0.4e-9,
+                      pump_volts=[0.3, 0.9], pump_up_a=[1e-3] * 2, pump_down_a=[1e-3] * 2, pump_gain_up=1.0,
+                      pump_gain_down=1.0, overlap_s=0.4e-9,
                       feedback_delay_s=1e-9, tuning=tuning, codes_vhold_ghz=None, tuning_pole_hz=None,
                       tuning_zero_hz=None, phase_ok_window_s=[-0.5e-9, 0.5e-9]).validate()
 

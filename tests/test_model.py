@@ -25,7 +25,8 @@ def linear_tuning(codes, kvco_hz=100e6, top_ghz=2.46, step_ghz=0.015):
 def parameters(**changes):
     values = dict(corner="typ", vdd=1.2, ref_period_s=12.5e-9, r_ohm=7.2e3, c1_f=33e-12, c2_f=1.24e-12,
                   pump_volts=[0.3, 0.6, 0.9], pump_up_a=[1e-3] * 3, pump_down_a=[1e-3] * 3,
-                  overlap_s=0.4e-9, feedback_delay_s=1e-9, tuning=linear_tuning((3, 4, 5)),
+                  pump_gain_up=1.0, pump_gain_down=1.0, overlap_s=0.4e-9, feedback_delay_s=1e-9,
+                  tuning=linear_tuning((3, 4, 5)),
                   codes_vhold_ghz=[2.46 - 0.015 * code for code in range(32)],
                   tuning_pole_hz=None, tuning_zero_hz=None, phase_ok_window_s=[-0.8e-9, 0.8e-9])
     values.update(changes)
@@ -89,6 +90,53 @@ def test_sampling_delay_and_tuning_port_each_cost_their_phase():
     assert plain - port_margin == pytest.approx(cost, abs=0.2)
 
 
+def test_pump_gain_scales_each_half_of_the_loop_gain():
+    full = parameters(pump_up_a=[1e-3] * 3, pump_down_a=[0.8e-3] * 3)
+    reduced = parameters(pump_up_a=[1e-3] * 3, pump_down_a=[0.8e-3] * 3, pump_gain_up=0.9, pump_gain_down=0.6)
+    hertz = [1e6, 3e6, 10e6]
+    ratio = linear.magnitude(reduced, 4, 30, 0.6, hertz) / linear.magnitude(full, 4, 30, 0.6, hertz)
+    # (0.9 x 1.0 + 0.6 x 0.8) / (1.0 + 0.8)
+    assert ratio == pytest.approx([0.69 / 0.9] * 3, rel=1e-12)
+
+
+def test_closed_loop_of_a_second_order_loop_matches_its_closed_form():
+    # With C2 a million times under C1 the loop is K (1 + s / wz) / s^2, so the closed loop has
+    # wn^2 = K and 2 zeta wn = K / wz, whose -3 dB point and peak are known.
+    icp, kvco, divide, r, c1 = 1e-3, 100e6, 30, 7.2e3, 33e-12
+    params = parameters(c2_f=c1 * 1e-6)
+    gain = icp * kvco / (divide * c1 * (1 + 1e-6))
+    natural = math.sqrt(gain)
+    damping = r * c1 * natural / 2
+    spread = 1 + 2 * damping ** 2
+    corner = natural * math.sqrt(spread + math.sqrt(spread ** 2 + 1)) / (2 * math.pi)
+    x = (math.sqrt(1 + 8 * damping ** 2) - 1) / (4 * damping ** 2)
+    peak = 10 * math.log10((1 + 4 * damping ** 2 * x) / ((1 - x) ** 2 + 4 * damping ** 2 * x))
+    print(f"closed loop: wn {natural / 2 / math.pi / 1e6:.3f} MHz, zeta {damping:.3f}, "
+          f"-3 dB at {corner / 1e6:.3f} MHz, {peak:.3f} dB of peaking")
+
+    bandwidth, peaking = linear.closed_loop(params, 4, divide, 0.6, sampling=False, delay=False)
+    assert bandwidth == pytest.approx(corner, rel=1e-4)
+    assert peaking == pytest.approx(peak, abs=1e-4)
+
+    # the crossover lies below the closed-loop corner, and sampling and delay raise the peak
+    crossover, _ = linear.loop_gain(params, 4, divide, 0.6, sampling=False, delay=False)
+    assert crossover < bandwidth
+    _, delayed = linear.closed_loop(params, 4, divide, 0.6)
+    assert delayed > peaking + 0.1
+
+
+def test_closed_loop_with_more_damping_peaks_less():
+    light = linear.closed_loop(parameters(r_ohm=4e3), 4, 30, 0.6, sampling=False, delay=False)
+    heavy = linear.closed_loop(parameters(r_ohm=12e3), 4, 30, 0.6, sampling=False, delay=False)
+    assert light[1] > heavy[1] > 0
+
+
+def test_closed_loop_that_never_falls_3_db_fails():
+    params = parameters(pump_up_a=[1.0] * 3, pump_down_a=[1.0] * 3)
+    with pytest.raises(ValueError, match="-3 dB"):
+        linear.closed_loop(params, 4, 30, 0.6, sampling=False, delay=False)
+
+
 # Step response
 
 def second_order_error(step, natural, damping, times):
@@ -120,6 +168,21 @@ def test_small_step_follows_the_second_order_response(step):
     # overshoot of the second-order error, exp(-pi zeta / sqrt(1 - zeta^2)) scaled by its phase
     assert np.sign(response.errors[60]) == -np.sign(step)
     assert abs(response.errors[-1]) < 0.01 * abs(step)
+
+
+@pytest.mark.parametrize("error_s,expected_fc", [(0.2e-9, 260.0), (-0.2e-9, -16.0)])
+def test_pump_gain_applies_to_the_one_sided_part_of_a_pulse(error_s, expected_fc):
+    # Up 1.0 mA at a gain of 0.9 and down 0.8 mA at 0.6: FB 0.2 ns late gives 0.9 x 1.0 mA x 0.2 ns
+    # plus the overlap's (1.0 - 0.8) mA x 0.4 ns, and 0.2 ns early gives -0.6 x 0.8 mA x 0.2 ns plus
+    # the same overlap charge.
+    params = parameters(pump_up_a=[1e-3] * 3, pump_down_a=[0.8e-3] * 3, pump_gain_up=0.9, pump_gain_down=0.6)
+    vctrl = loop.lock_vctrl(params, 4, 30)
+
+    # Count 60 cycles, so that the next FB edge falls after the period.
+    pumped = loop.Loop(params, 60, 4, vctrl, vctrl, start_phase_s=error_s)
+    pumped.advance(4, 60)
+    charge = params.c2_f * (pumped.vctrl - vctrl) + params.c1_f * (pumped.vc1 - vctrl)
+    assert charge * 1e15 == pytest.approx(expected_fc, rel=1e-6)
 
 
 def test_late_feedback_raises_vctrl_and_early_lowers_it():
@@ -273,6 +336,12 @@ GARBLED = [
     ("codes_vhold_ghz", [2.4] * 31),
     ("phase_ok_window_s", [0.5e-9, -0.5e-9]),
     ("tuning_pole_hz", 18e6),
+    ("pump_gain_up", None),
+    ("pump_gain_down", "0.8"),
+    ("pump_gain_up", float("nan")),
+    ("pump_gain_down", -0.8),
+    ("pump_gain_up", 86.0),
+    ("pump_gain_down", [0.8]),
 ]
 
 
@@ -298,6 +367,18 @@ def test_missing_or_unreadable_fit_is_refused(tmp_path):
         Parameters.from_json(path)
     with pytest.raises(FileNotFoundError):
         Parameters.from_json(tmp_path / "absent.json")
+
+
+@pytest.mark.parametrize("name", ["pump_gain_up", "pump_gain_down"])
+def test_fit_without_a_pump_gain_is_refused(tmp_path, name):
+    data = parameters().to_dict()
+    del data[name]
+    path = tmp_path / "fit.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError, match=name):
+        Parameters.from_json(path)
+    with pytest.raises(ValueError, match=name):
+        parameters(**{name: None})
 
 
 # Comparison with a recorded loop
@@ -371,6 +452,21 @@ def test_compare_script_runs_on_a_model_record_and_fails_on_a_missing_one(tmp_pa
     assert float(printed["overshoot_error_pct"]) < 1e-6
     assert float(printed["settling_error_pct"]) < 1e-6
     assert compare.main([str(fit), str(tmp_path / "absent.csv")]) == 1
+
+
+def test_compare_of_two_corners_fails_on_a_missing_record_and_leaves_the_notes(tmp_path, capsys):
+    fit, _, response = model_fit_and_step(tmp_path)
+    record = tmp_path / "record.csv"
+    write_record(record, response.times, response.errors)
+    notes = tmp_path / "notes.rst"
+    notes.write_text("Notes\n")
+    absent = tmp_path / "whole_loop_slow.csv"
+    assert compare.main([str(fit), str(record), str(fit), str(absent), "--notes", str(notes)]) == 1
+    assert "whole_loop_slow.csv" in capsys.readouterr().err
+    assert notes.read_text() == "Notes\n"
+    assert compare.main([str(fit), str(record), str(fit)]) == 1
+    assert compare.main([str(fit), str(record), str(fit), str(record), "--notes", str(notes)]) == 0
+    assert notes.read_text().count("The model ran the recorded") == 2
 
 
 def test_compare_starts_the_model_in_its_own_lock_whatever_the_record_header_says(tmp_path, capsys):
@@ -514,7 +610,7 @@ def test_model_bank_refuses_a_gap_over_half_a_step():
 def block_figures(**changes):
     figures = dict(r_ohm=7.2e3, c1_f=33e-12, c2_drawn_f=0.5e-12, pump_volts=[0.3, 0.6, 0.9],
                    pump_up_a=[1e-3] * 3, pump_down_a=[1e-3] * 3, overlap_s=0.4e-9,
-                   phase_ok_window_s=[-0.8e-9, 0.8e-9])
+                   phase_ok_window_s=[-0.8e-9, 0.8e-9], pump_gain_up=0.78, pump_gain_down=0.76)
     figures.update(changes)
     return figures
 
@@ -529,6 +625,32 @@ def test_fit_from_block_figures_and_its_refusals():
         fitting.parameters(Corner(), block_figures(pump_up_a=[1e-3, float("nan"), 1e-3]), tuning, 1e-9, 1.24e-12)
     with pytest.raises(SimulationError):
         fitting.parameters(Corner(), block_figures(), tuning, -1e-9, 1.24e-12)
+    assert (params.pump_gain_up, params.pump_gain_down) == (0.78, 0.76)
+    for name in ("pump_gain_up", "pump_gain_down"):
+        figures = block_figures()
+        del figures[name]
+        with pytest.raises(SimulationError, match=name):
+            fitting.parameters(Corner(), figures, tuning, 1e-9, 1.24e-12)
+    with pytest.raises(SimulationError):
+        fitting.parameters(Corner(), block_figures(pump_gain_down=float("nan")), tuning, 1e-9, 1.24e-12)
+
+
+@pytest.mark.parametrize("up,down", [((1.0, 0.99, 0.9), (1.1, 0.98, 0.8)), ((1.1, 0.98, 0.8), (1.0, 0.99, 0.9))])
+def test_gain_fractions_divide_each_half_by_its_own_current_at_vhold(up, down):
+    fractions = fitting.gain_fractions(1.2, [0.3, 0.6, 0.9], [1e-3 * a for a in up], [1e-3 * a for a in down],
+                                       (0.78e-3, 0.76e-3))
+    assert fractions["pump_gain_up"] == pytest.approx(0.78 / up[1], rel=1e-12)
+    assert fractions["pump_gain_down"] == pytest.approx(0.76 / down[1], rel=1e-12)
+
+
+def test_pump_gain_deck_without_a_figure_fails(monkeypatch, tmp_path):
+    env = type("Env", (), {"vdd": 1.2, "folder": tmp_path})()
+    monkeypatch.setattr(fitting, "_run", lambda env, folder, deck, params: ({"up_gain_ma": 0.78}, 20.0))
+    with pytest.raises(SimulationError, match="down_gain_ma"):
+        fitting.pump_gain(env)
+    monkeypatch.setattr(fitting, "_run", lambda env, folder, deck, params: (
+        {"up_gain_ma": 0.78, "down_gain_ma": 0.76}, 20.0))
+    assert fitting.pump_gain(env) == pytest.approx((0.78e-3, 0.76e-3))
 
 
 def test_missing_figure_of_a_deck_fails(tmp_path):

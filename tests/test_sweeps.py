@@ -25,7 +25,7 @@ def fit(shift_hz=0.0, corner="typ", **changes):
               for code in (3, 4, 5)}
     values = dict(corner=corner, vdd=1.2, ref_period_s=12.5e-9, r_ohm=7.2e3, c1_f=33e-12, c2_f=1.24e-12,
                   pump_volts=[0.3, 0.6, 0.9], pump_up_a=[1e-3] * 3, pump_down_a=[1e-3] * 3,
-                  overlap_s=0.4e-9, feedback_delay_s=1e-9, tuning=tuning,
+                  pump_gain_up=1.0, pump_gain_down=1.0, overlap_s=0.4e-9, feedback_delay_s=1e-9, tuning=tuning,
                   codes_vhold_ghz=[(2.46e9 - 15e6 * code + shift_hz) / 1e9 for code in range(32)],
                   tuning_pole_hz=None, tuning_zero_hz=None, phase_ok_window_s=[-0.5e-9, 0.5e-9])
     values.update(changes)

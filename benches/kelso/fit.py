@@ -66,6 +66,23 @@ def pump_table(env, points=PUMP_POINTS):
     return volts, [c[0] for c in currents], [c[1] for c in currents]
 
 
+def pump_gain(env):
+    """Up and down currents (A) that the pump delivers per unit of one-sided pulse in a step's
+    first cycle at VHOLD, from one transient of three copies with FB late, on time and early."""
+    folder = env.folder / "pump_gain"
+    figures, _ = _run(env, folder, "pump_gain.sp", {"vlock": f"{env.vdd / 2:.4f}"})
+    up = _figure(figures, "up_gain_ma", "pump_gain.sp", folder)
+    down = _figure(figures, "down_gain_ma", "pump_gain.sp", folder)
+    return 1e-3 * up, 1e-3 * down
+
+
+def gain_fractions(vdd, volts, up, down, gains):
+    """Each half's small-signal gain as a fraction of its DC current at VHOLD."""
+    vhold = vdd / 2
+    return {"pump_gain_up": gains[0] / float(np.interp(vhold, volts, up)),
+            "pump_gain_down": gains[1] / float(np.interp(vhold, volts, down))}
+
+
 def detector_run(env, error_ns):
     folder = env.folder / "pfd" / f"e{error_ns:+.3f}"
     figures, _ = _run(env, folder, "pfd.sp", {"error_ns": f"{error_ns:.4f}"})
@@ -104,17 +121,19 @@ def detector(env):
 
 
 def block_figures(env):
-    """Pump table, overlap, PHASE_OK window and filter values at the corner."""
-    with ThreadPoolExecutor(2) as pool:
+    """Pump table and gain, overlap, PHASE_OK window and filter values at the corner."""
+    with ThreadPoolExecutor(3) as pool:
         pump = pool.submit(pump_table, env)
         detected = pool.submit(detector, env)
+        gain = pool.submit(pump_gain, env)
         with ngspice_slot():
             drawn = blocks.drawn_filter(env)
         volts, up, down = pump.result()
         overlap, window = detected.result()
+        gains = gain.result()
     return {"r_ohm": drawn["r_ohm"], "c1_f": drawn["c1_f"], "c2_drawn_f": drawn["c2_f"],
             "pump_volts": volts, "pump_up_a": up, "pump_down_a": down, "overlap_s": overlap,
-            "phase_ok_window_s": window}
+            "phase_ok_window_s": window, **gain_fractions(env.vdd, volts, up, down, gains)}
 
 
 def parameters(env, figures, tuning, feedback_delay_s, node_f, codes_vhold_ghz=None, pole_zero=None,
@@ -125,6 +144,9 @@ def parameters(env, figures, tuning, feedback_delay_s, node_f, codes_vhold_ghz=N
     pole_zero is (pole_hz, zero_hz) of the tuning port, or None for a static port.
     """
     pole, zero = pole_zero if pole_zero else (None, None)
+    missing = [name for name in ("pump_gain_up", "pump_gain_down") if name not in figures]
+    if missing:
+        raise SimulationError(f"the fit at {env.corner} has no {' or '.join(missing)}")
     if node_f < figures["c2_drawn_f"]:
         raise SimulationError(f"VCTRL node of {node_f * 1e12:.3f} pF is below the drawn C2 "
                               f"of {figures['c2_drawn_f'] * 1e12:.3f} pF")
@@ -133,6 +155,7 @@ def parameters(env, figures, tuning, feedback_delay_s, node_f, codes_vhold_ghz=N
             corner=env.corner, vdd=env.vdd, ref_period_s=REF_PERIOD, r_ohm=figures["r_ohm"],
             c1_f=figures["c1_f"], c2_f=node_f, pump_volts=figures["pump_volts"],
             pump_up_a=figures["pump_up_a"], pump_down_a=figures["pump_down_a"],
+            pump_gain_up=figures["pump_gain_up"], pump_gain_down=figures["pump_gain_down"],
             overlap_s=figures["overlap_s"], feedback_delay_s=feedback_delay_s, tuning=tuning,
             codes_vhold_ghz=codes_vhold_ghz, tuning_pole_hz=pole, tuning_zero_hz=zero,
             phase_ok_window_s=figures["phase_ok_window_s"], origin=origin).validate()

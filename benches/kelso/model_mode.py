@@ -121,6 +121,8 @@ def print_fit(params):
     figure("c2_pf", params.c2_f * 1e12)
     figure("icp_up_ma", params.pump_up(vhold) * 1e3)
     figure("icp_down_ma", params.pump_down(vhold) * 1e3)
+    figure("pump_gain_up", params.pump_gain_up)
+    figure("pump_gain_down", params.pump_gain_down)
     figure("overlap_ns", params.overlap_s * 1e9)
     figure("fb_delay_ns", params.feedback_delay_s * 1e9)
     if params.tuning_pole_hz is not None:
@@ -161,14 +163,21 @@ def run_mode(env):
         except ValueError as error:
             raise SimulationError(f"channel {name}: {error}") from error
         lock[name] = (code, divide)
-        bandwidth, margin = linear.loop_gain(params, code, divide, vctrl)
+        try:
+            bandwidth, margin = linear.loop_gain(params, code, divide, vctrl)
+            closed, peaking = linear.closed_loop(params, code, divide, vctrl)
+        except ValueError as error:
+            raise SimulationError(f"channel {name}: {error}") from error
         label = name.replace(".", "")
-        progress(f"model: {name} GHz on code {code} at {vctrl:.3f} V: {bandwidth / 1e6:.2f} MHz, {margin:.1f} deg")
+        progress(f"model: {name} GHz on code {code} at {vctrl:.3f} V: {bandwidth / 1e6:.2f} MHz, {margin:.1f} deg, "
+                 f"closed loop {closed / 1e6:.2f} MHz with {peaking:.2f} dB of peaking")
         figure(f"code_{label}", code)
         figure(f"vctrl_{label}_v", vctrl)
         figure(f"kvco_{label}_mhz_per_v", params.kvco_hz_per_v(code, vctrl) / 1e6)
         figure("bandwidth_mhz", bandwidth / 1e6)
         figure("phase_margin_deg", margin)
+        figure("closed_loop_bandwidth_mhz", closed / 1e6)
+        figure("peaking_db", peaking)
 
     # hop both ways with the stored codes
     for first, second in (("2.40", "2.48"), ("2.48", "2.40")):

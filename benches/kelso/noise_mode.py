@@ -280,9 +280,10 @@ def summed(spectrum):
 def loop_parameters(env, code, tuning):
     """The loop model fitted at the corner from the block decks that it needs."""
     target, divide = CHANNELS[CHANNEL]
-    progress("noise: loop model from the filter, pump, detector, divider and tuning decks")
-    with ThreadPoolExecutor(2) as pool:
+    progress("noise: loop model from the filter, pump, pump gain, detector, divider and tuning decks")
+    with ThreadPoolExecutor(3) as pool:
         pump = pool.submit(fit.pump_table, env)
+        gain = pool.submit(fit.pump_gain, env)
         overlap = pool.submit(lambda: fit.detector_run(env, DETECTOR_ERROR_NS)[0].get("overlap_ns", math.nan))
         with fit.ngspice_slot():
             drawn = blocks.drawn_filter(env)
@@ -295,7 +296,8 @@ def loop_parameters(env, code, tuning):
     if not 0 < overlap_s < 5e-9:
         raise SimulationError(f"pfd.sp gave an overlap of {overlap_s * 1e9} ns (see {env.folder}/pfd)")
     figures = {"r_ohm": drawn["r_ohm"], "c1_f": drawn["c1_f"], "c2_drawn_f": drawn["c2_f"], "pump_volts": volts,
-               "pump_up_a": up, "pump_down_a": down, "overlap_s": overlap_s, "phase_ok_window_s": None}
+               "pump_up_a": up, "pump_down_a": down, "overlap_s": overlap_s, "phase_ok_window_s": None,
+               **fit.gain_fractions(env.vdd, volts, up, down, gain.result())}
     params = fit.parameters(env, figures, tuning, delay, port["vctrl_cap_f"],
                             pole_zero=(port["pole_hz"], port["zero_hz"]),
                             origin=f"benches/kelso_bench.py noise at {env.corner} on {revision()}, "
