@@ -114,6 +114,10 @@ REGISTERS = [
      "read; write 1 to bit 1 to clear it"),
 ]
 
+# loop dynamics that the model bench prints, and how many times
+DYNAMICS = {"pump_gain_up": 1, "pump_gain_down": 1, "bandwidth_mhz": 2, "closed_loop_bandwidth_mhz": 2,
+            "peaking_db": 2}
+
 PLOTS = {
     "tuning": "tuning_corners.png",
     "settle": "lock_settle_typ.png",
@@ -436,6 +440,47 @@ def power_section(path, run_entries, allow_missing, name=""):
     return lines
 
 
+def model_figures(path):
+    """The loop dynamics that one corner's model bench printed, or None where it did not run."""
+    if not path.is_file():
+        return None
+    printed = {}
+    for line in read_text(path).splitlines():
+        found = re.fullmatch(r"([a-z_0-9]+) = (\S+)", line.strip())
+        if found and found[1] in DYNAMICS:
+            try:
+                value = float(found[2])
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise DatasheetError(f"{path} prints {found[1]} = {found[2]}")
+            printed.setdefault(found[1], []).append(value)
+    for name, count in DYNAMICS.items():
+        if len(printed.get(name, [])) != count:
+            raise DatasheetError(f"{path} prints {name} {len(printed.get(name, []))} times, not {count}")
+    return printed
+
+
+def dynamics_section(folder):
+    """Pump gain, crossover, closed-loop bandwidth and peaking at each corner, from the model bench."""
+    lines = ["These figures come from the loop model of the same run, fitted at each corner with each pump "
+             "half's small-signal gain, as a fraction of its DC current at VHOLD. The crossover is the open-loop "
+             "unity-gain frequency that the `bandwidth` row judges. The closed-loop bandwidth is the -3 dB "
+             "frequency of the transfer from the reference phase to the output phase, and the peaking is that "
+             "transfer's largest gain above its DC value. Each cell gives 2.40 and 2.48 GHz in that order.", "",
+             "| Corner | Pump gain, up and down | Crossover (MHz) | Closed-loop bandwidth (MHz) | Peaking (dB) |",
+             "|---|---|---|---|---|"]
+    for corner in CORNERS:
+        printed = model_figures(folder / "spec" / "model" / corner / "command.log")
+        if printed is None:
+            lines.append(f"| {corner} | not measured | not measured | not measured | not measured |")
+            continue
+        pair = {name: ", ".join(f"{value:.2f}" for value in printed[name]) for name in DYNAMICS}
+        lines.append(f"| {corner} | {printed['pump_gain_up'][0]:.3f}, {printed['pump_gain_down'][0]:.3f} | "
+                     f"{pair['bandwidth_mhz']} | {pair['closed_loop_bandwidth_mhz']} | {pair['peaking_db']} |")
+    return lines
+
+
 def held_codes(table):
     """Whether every held code of the ramp table stays inside the control window and in lock, or None."""
     rows = [split_cells(line) for line in table.splitlines() if line.strip()]
@@ -615,7 +660,8 @@ def write(folder, name, bank_folder, power, allow_missing_power, output):
                  "| Row | Reason |", "|---|---|"]
         text += [f"| `{entry['row']['name']}` | {entry['reason']} |" for entry in open_rows]
         text.append("")
-    text += ["## Power by block", "", *power_section(power, entries, allow_missing_power, name), "",
+    text += ["## Loop dynamics", "", *dynamics_section(folder), "",
+             "## Power by block", "", *power_section(power, entries, allow_missing_power, name), "",
              "## Temperature drift of a stored code", "", *sweeps_section(Path(output).parent), "",
              "## Plots", "", *plots_section(Path(output).parent, name), ""]
     Path(output).write_text("\n".join(text))

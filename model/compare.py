@@ -184,7 +184,7 @@ def main(argv=None):
         except (OSError, ValueError) as error:
             print(f"compare: FAILED: {error}", file=sys.stderr)
             return 1
-        print(f"compare: wrote {len(paragraphs)} comparisons into {args.notes}", file=sys.stderr)
+        print(f"compare: wrote the comparisons into {args.notes}", file=sys.stderr)
     return 0
 
 

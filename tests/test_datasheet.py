@@ -325,3 +325,40 @@ def test_drift_section_takes_the_result_and_the_ramp_table(tmp_path):
     assert "tolerates the whole temperature range" in lines[-1]
     summary.write_text(text.replace("| ff, 1.26 V | 105 | stays inside |", "| ff, 1.26 V | 105 | leaves at 80 C |"))
     assert "leaves the control window" in datasheet.sweeps_section(tmp_path)[-1]
+
+
+MODEL_LOG = """[04:01:00] model: typ
+pump_gain_up = 0.785
+pump_gain_down = 0.764
+bandwidth_mhz = 2.902
+phase_margin_deg = 59.95
+closed_loop_bandwidth_mhz = 4.78
+peaking_db = 1.545
+bandwidth_mhz = 2.884
+phase_margin_deg = 59.98
+closed_loop_bandwidth_mhz = 4.744
+peaking_db = 1.551
+"""
+
+
+def test_dynamics_section_reads_each_corner_and_says_where_none_ran(tmp_path):
+    for corner, text in (("typ", MODEL_LOG), ("slow", MODEL_LOG.replace("4.744", "5.201"))):
+        folder = tmp_path / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(text)
+    lines = datasheet.dynamics_section(tmp_path)
+    assert "| typ | 0.785, 0.764 | 2.90, 2.88 | 4.78, 4.74 | 1.54, 1.55 |" in lines
+    assert "| slow | 0.785, 0.764 | 2.90, 2.88 | 4.78, 5.20 | 1.54, 1.55 |" in lines
+    assert "| fast | not measured | not measured | not measured | not measured |" in lines
+
+
+@pytest.mark.parametrize("garbled", [MODEL_LOG.replace("peaking_db = 1.551\n", ""),
+                                     MODEL_LOG.replace("= 0.764", "= nan"),
+                                     MODEL_LOG.replace("= 4.78", "= 4.78 MHz"),
+                                     MODEL_LOG + "pump_gain_up = 0.8\n"])
+def test_dynamics_section_refuses_a_garbled_model_log(tmp_path, garbled):
+    folder = tmp_path / "spec" / "model" / "typ"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(garbled)
+    with pytest.raises(DatasheetError):
+        datasheet.dynamics_section(tmp_path)
