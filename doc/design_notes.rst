@@ -193,9 +193,11 @@ Whole loop at typ for the model comparison
 Model against the recorded whole loop
    The model ran the recorded whole transistor loop's phase step (benches/kelso_bench.py whole at
    typ on commit 3f1a98a) with the fit whose origin reads: Copied by model/write_fit.py from the fit
-   of benches/kelso_bench.py model at typ on commit 4ba84d2, from the schematic with the extracted
-   bank. It overshot by 13.4% against the record's 17.9%, 25.4% apart, and settled to 2% in 537.5 ns
-   against 512.5 ns, 4.9% apart. ``make model`` rewrites this paragraph.
+   of benches/kelso_bench.py model at typ on commit 582f277 with local changes, from the schematic
+   with the extracted bank. It overshot by 15.4% against the record's 17.9%, 13.9% apart, and
+   settled to 2% in 600.0 ns against 512.5 ns, 17.1% apart.
+
+   ``make model`` rewrites these paragraphs.
 
 .. end of the model comparison
 
@@ -317,6 +319,10 @@ Model against the settling run's overshoot
       a weak down half does not explain the undershoot. In the model, the same gain on the part of
       a pulse where only one half conducts (0.85 of the settled current) gives 14.5% at typ against
       the run's 15.9% and the model's 13.4%.
+   5. The pump gain in the model. With each half's gain of a step's first cycle fitted at every
+      corner (Pump gain in the model), the loop bench at slow on commit 582f277 gives 24.7 and
+      25.0% against 33.3 and 33.1% before, the model overshooting by 13.0 and 13.1% against the
+      settling runs' 17.2 and 17.4%, and ``agree_settling`` falls to 17.5 and 0.0%.
 
    With the extracted bank (``signoff run`` of commit 16e55f1 in a clean worktree) the lock points
    at slow moved to 0.547 and 0.527 V, and the slow settling runs took 775 and 812 ns to settle
@@ -335,6 +341,107 @@ Loop model
    than the detector's. The model takes the oscillator's frequency from VCTRL before VCTRL is
    clipped at the rails, so a loop railed at 0 V on code 0 gives 1.063 FB edges a cycle where 1.075
    are due. The model mode took 21 to 24 CPU-minutes a corner on a loaded machine, against 10.
+
+Pump gain in the model
+   The transistor pump delivers less than its DC current times the pulse width in a step's first
+   cycles, so the model takes the small-signal gain of each half from ``benches/pump_gain.sp`` at
+   every corner. The deck holds three copies of the bias, detector, pump and filter, each preset
+   at VHOLD, that meet one reference edge with FB 100 ps late, on time and 100 ps early, and it
+   integrates each copy's pump current for a reference period. The up gain is the late copy's
+   charge less the on-time copy's, over the difference of their errors at the pins, and the down
+   gain the same with the early copy. The fit (``benches/kelso/fit.py``) divides each by its half's
+   DC current at VHOLD from ``benches/pump.sp`` and stores ``pump_gain_up`` and
+   ``pump_gain_down``, which a fit must hold and which must lie between 0.2 and 1.5. The model
+   bench prints both.
+
+   In the edge-by-edge model a half that conducts alone delivers its gain times its current, and
+   while both halves conduct the overlap delivers the difference of their DC currents, because
+   the gain deck's on-time copy cancels that part. The linear loop gain takes the mean of the two
+   halves' gain currents, so ``bandwidth``, ``phase_margin``, ``hop`` and ``cold_lock`` are judged
+   with it, as are the loop bench's agreement rows and the noise bench's loop shaping.
+
+   The gain rises over a train of equal cycles on the present pump, because its floating dummy
+   node rings after each pulse (RV-12). The deck therefore takes the first cycle from rest, which
+   stands for the cycles that set a step's overshoot, and the model leaves out the rise. The table
+   gives the decks tried at typ with ``benches/deck.py`` at VCTRL 0.593 V on the tree of commit
+   a040745, on a machine loaded to 5 to 10 of its 8 cores, with the CPU time of each run. The
+   trial decks were variants of ``benches/pump_gain.sp`` and are not kept.
+
+   ========================================= ========== ========== =======
+   deck                                      up (mA)    down (mA)  CPU (s)
+   ========================================= ========== ========== =======
+   three runs, fifth of five equal cycles    0.859      0.852      68
+   one run, trains of 2 on, late, early      0.746      0.658      21
+   one run, trains of 3                      0.778      0.633      39
+   one run, trains of 5                      0.859      0.746      64
+   two copies, first cycle after one on time 0.776      0.758      35
+   two copies, second cycle                  0.734      0.757      35
+   three copies, first cycle from rest       0.777      0.757      20
+   ========================================= ========== ========== =======
+
+   The first row is the deck of commit a040745 (design notes, Model against the settling run's
+   overshoot, attempt 4). With trains of 5 in one run, the fifth early cycle gives 0.746 mA against
+   0.852 mA for the fifth of five early cycles from rest, because the ring left by the late cycles
+   carries into the early ones, so each copy of the deck starts from rest instead. A step limit over
+   20 ps was not taken: in the run with trains of 5 at 50, 100 and 200 ps the on-time cycle's charge
+   moved from -2.2 fC to -11.6, +8.3 and +11.8 fC, the up gain to 0.902, 0.822 and 0.718 mA, and the
+   CPU time fell only to 32 or 33 s. The deck's on-time copy reads 0.4 fC at typ, and the charge
+   that arrives between 6 and 11 ns after the edge is about 1.7% of a late copy's, so each copy is
+   integrated for 12 ns after its edge.
+
+   ======= ============================= ============================= ===============
+   corner  gain, up and down (fraction)  gain, up and down (mA)        deck CPU (s)
+   ======= ============================= ============================= ===============
+   typ     0.785, 0.765                  0.777, 0.757                  16.3
+   slow    0.847, 0.807                  0.698, 0.665                  16.8
+   fast    0.740, 0.704                  0.883, 0.840                  17.7
+   ======= ============================= ============================= ===============
+
+   These are the model bench's figures at VHOLD (``signoff sim signoff/kelso.toml model`` at typ
+   and slow on commit 582f277 and at fast on commit 95e1aef, whose local changes touched only the
+   datasheet and these notes, schematic with the extracted bank). The deck's CPU time is that of
+   its ngspice run in the bench, on a machine loaded as above. In the loop bench at slow it took
+   19.9 s.
+
+   The rows moved as below, model figures with both channels, 2.40 GHz first, before on commit
+   a040745 and after on the commits above, each from ``signoff sim`` at its corner on this
+   machine. The fast figures before come from the 2-core ``.ci/run`` of commit ff56a14 in the
+   README, since the model bench was not rerun at fast before the change. The closed-loop
+   figures before are the same model on the fits of commit a040745 with a gain of 1, computed
+   from their ``fit.json`` with ``model.linear.closed_loop``.
+
+   ======================== ========================= =========================
+   figure                   typ, before / after       slow, before / after
+   ======================== ========================= =========================
+   ``bandwidth_mhz``        3.66, 3.64 / 2.90, 2.88   3.70, 3.72 / 3.10, 3.12
+   ``phase_margin_deg``     58.3, 58.4 / 60.0, 60.0   59.1, 59.1 / 61.0, 61.0
+   closed-loop bandwidth    6.38, 6.33 / 4.78, 4.74   6.52, 6.56 / 5.21, 5.25
+   ``peaking_db``           1.34, 1.35 / 1.55, 1.55   1.12, 1.12 / 1.24, 1.23
+   ``hop_us``               0.94, 0.95 / 0.96, 0.97   1.18, 1.16 / 1.20, 1.19
+   ``cold_lock_us``         73.0 / 73.0               73.3 / 73.3
+   ``model_cpu_s``          174.5 / 157.3             165.8 / 162.3
+   ======================== ========================= =========================
+
+   At fast the rows went from 3.65 and 3.84 MHz, 56.6 and 56.2°, 0.54 and 0.63 µs and 72.6 µs
+   to 2.73 and 2.87 MHz, 57.5 and 57.5°, 0.66 and 0.71 µs and 72.7 µs, with a closed-loop
+   bandwidth of 4.47 and 4.74 MHz and 1.95 and 1.89 dB of peaking. The 2.40 GHz crossover at
+   fast lies 0.23 MHz above the row's 2.5 MHz, the least margin of any row that the gain moved.
+   The bench's CPU time moves by more with the machine's load than by the deck's 16 to 18 s.
+
+   The loop bench at slow (``signoff sim signoff/kelso.toml loop --corner slow``, before on
+   commit a040745, after on commit 582f277, schematic with the extracted bank) ran the same
+   settling runs and ten transistor cycles, whose figures did not move. The model's overshoot
+   rose from 11.5 and 11.7% to 13.0 and 13.1% against the settling runs' 17.2 and 17.4%, and its
+   settling time from 588 and 600 ns to 650 and 662 ns against 787.5 and 662.5 ns.
+   ``agree_overshoot`` went from 33.3 and 33.1% to 24.7 and 25.0%, still over its 20%, and
+   ``agree_settling`` from 25.4 and 9.4% to 17.5 and 0.0%, within it. The bench printed 1,459 s
+   of CPU before and 1,289 s after. What is left of the overshoot gap is the undershoot that the
+   dummy node's ring adds (RV-12), which a constant gain cannot give.
+
+   With the typ fit that ``make model`` writes, ``model/compare.py`` against the whole transistor
+   loop's record at typ gives 15.4% of overshoot against the record's 17.9% (13.9% apart, 25.4%
+   before) and 600 against 512.5 ns of settling (17.1% apart, 4.9% before). The slow record is
+   not there yet, so ``make model`` stops at the comparison until it is.
 
 Model bench within its budget
    The model bench ran every code at VHOLD, 68 oscillator runs a corner, and took 1,921 s of CPU at
