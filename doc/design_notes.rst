@@ -432,16 +432,45 @@ Pump gain in the model
    commit a040745, after on commit 582f277, schematic with the extracted bank) ran the same
    settling runs and ten transistor cycles, whose figures did not move. The model's overshoot
    rose from 11.5 and 11.7% to 13.0 and 13.1% against the settling runs' 17.2 and 17.4%, and its
-   settling time from 588 and 600 ns to 650 and 662 ns against 787.5 and 662.5 ns.
-   ``agree_overshoot`` went from 33.3 and 33.1% to 24.7 and 25.0%, still over its 20%, and
-   ``agree_settling`` from 25.4 and 9.4% to 17.5 and 0.0%, within it. The bench printed 1,459 s
-   of CPU before and 1,289 s after. What is left of the overshoot gap is the undershoot that the
-   dummy node's ring adds (RV-12), which a constant gain cannot give.
+   settling time from 588 and 600 ns to 650 and 662 ns against 787.5 and 662.5 ns. The bench
+   printed 1,459 s of CPU before and 1,289 s after. What is left of the overshoot gap at slow is
+   the undershoot that the dummy node's ring adds (RV-12), which a constant gain cannot give. The
+   loop bench at typ and fast ran after the change only, on commit 87f476e, and its transistor
+   figures equal those of the README's 2-core ``.ci/run`` of commit ff56a14, from which the
+   figures before are taken.
+
+   ==================== ============================ ============================
+   corner               ``agree_overshoot`` (%)      ``agree_settling`` (%)
+   ==================== ============================ ============================
+   typ, before / after  15.3, 13.7 / 2.5, 1.3        2.3, 2.3 / 9.1, 14.0
+   slow, before / after 33.3, 33.1 / 24.7, 25.0      25.4, 9.4 / 17.5, 0.0
+   fast, before / after 13.3, 13.3 / 3.4, 3.4        4.9, 9.5 / 4.9, 0.0
+   ==================== ============================ ============================
+
+   At typ the model overshoots by 15.4 and 15.9% against the settling runs' 15.8 and 16.1%, and
+   at fast by 19.3 and 18.8% against 18.7 and 18.2%. The model now settles later than the
+   settling run at typ (600 and 612 ns against 550 and 538 ns). The loop bench printed 1,483 s of
+   CPU at typ and 1,609 s at fast, and the gain deck took 16.1, 19.9 and 17.1 s of them at typ,
+   slow and fast.
 
    With the typ fit that ``make model`` writes, ``model/compare.py`` against the whole transistor
    loop's record at typ gives 15.4% of overshoot against the record's 17.9% (13.9% apart, 25.4%
    before) and 600 against 512.5 ns of settling (17.1% apart, 4.9% before). The slow record is
    not there yet, so ``make model`` stops at the comparison until it is.
+
+   The whole-loop records that ``make sweeps`` keeps in ``doc/sweeps/`` (commit 42ac7c3, one run a
+   corner and channel) compare as below with the same fits, the fast one from the model bench's
+   run folder. They are not the records that ``make model`` reads. Both records at typ overshoot
+   less than the record in ``tests/cases/whole_loop_typ.csv`` (17.9%), which came from commit
+   3f1a98a.
+
+   ======= ============================================ ============================================
+   corner  overshoot (%), record / model, 2.40, 2.48     settling (ns), record / model, 2.40, 2.48
+   ======= ============================================ ============================================
+   typ     12.5 / 15.4, 11.6 / 15.3                     450 / 600, 412.5 / 587.5
+   slow    20.2 / 12.7, 17.4 / 12.7                     675 / 650, 575 / 650
+   fast    14.3 / 19.4, 11.7 / 18.8                     450 / 537.5, 412.5 / 525
+   ======= ============================================ ============================================
 
 Model bench within its budget
    The model bench ran every code at VHOLD, 68 oscillator runs a corner, and took 1,921 s of CPU at
