@@ -453,6 +453,12 @@ Pump gain in the model
    CPU at typ and 1,609 s at fast, and the gain deck took 16.1, 19.9 and 17.1 s of them at typ,
    slow and fast.
 
+   The noise bench at slow (``signoff sim signoff/kelso.toml noise --corner slow`` on commit
+   fb24bb9, schematic with the extracted bank) runs the gain deck too (18.4 s) and gives 0.507 ps
+   of jitter with a 3.03 MHz crossover, against 0.54 ps in the README's run, and printed 405 s of
+   CPU. Note that it still refers the pump's noise to the reference phase through the DC current,
+   not the gain current that its loop gain now holds.
+
    With the typ fit that ``make model`` writes, ``model/compare.py`` against the whole transistor
    loop's record at typ gives 15.4% of overshoot against the record's 17.9% (13.9% apart, 25.4%
    before) and 600 against 512.5 ns of settling (17.1% apart, 4.9% before). The slow record is
