@@ -456,8 +456,8 @@ Pump gain in the model
    The noise bench at slow (``signoff sim signoff/kelso.toml noise --corner slow`` on commit
    fb24bb9, schematic with the extracted bank) runs the gain deck too (18.4 s) and gives 0.507 ps
    of jitter with a 3.03 MHz crossover, against 0.54 ps in the README's run, and printed 405 s of
-   CPU. Note that it still refers the pump's noise to the reference phase through the DC current,
-   not the gain current that its loop gain now holds.
+   CPU. That run still referred the pump's noise to the reference phase through the DC current.
+   The bench now refers it through the gain current, as its loop gain does.
 
    With the typ fit that ``make model`` writes, ``model/compare.py`` against the whole transistor
    loop's record at typ gives 15.4% of overshoot against the record's 17.9% (13.9% apart, 25.4%
@@ -477,6 +477,32 @@ Pump gain in the model
    slow    20.2 / 12.7, 17.4 / 12.7                     675 / 650, 575 / 650
    fast    14.3 / 19.4, 11.7 / 18.8                     450 / 537.5, 412.5 / 525
    ======= ============================================ ============================================
+
+Rows on the redrawn pump
+   On the pump with a dummy follower and a replica at VHOLD (commit 977cb15, schematic with the
+   extracted bank, ``signoff sim signoff/kelso.toml model --corner C`` run beside other benches),
+   the fitted gain is 0.725 and 0.782 at typ, 0.749 and 0.809 at slow and 0.697 and 0.753 at fast,
+   up and down. The model rows, both channels with 2.40 GHz first, are as below.
+
+   ======================== ================== ================== ==================
+   figure                   typ                slow               fast
+   ======================== ================== ================== ==================
+   ``bandwidth_mhz``        2.94, 2.94         3.08, 3.13         2.83, 2.97
+   ``phase_margin_deg``     59.8, 59.8         60.8, 61.0         57.4, 57.4
+   closed-loop bandwidth    4.87, 4.87         5.16, 5.27         4.67, 4.93
+   ``peaking_db``           1.53, 1.53         1.25, 1.24         1.86, 1.91
+   ``hop_us``               0.96, 0.97         1.20, 1.21         0.66, 0.71
+   ``cold_lock_us``         73.0               73.3               72.7
+   ======================== ================== ================== ==================
+
+   The pump's DC current rose by 3 to 6% with the cascoded reference, which makes up for part of
+   the lower gain, and the 2.40 GHz crossover at fast now lies 0.33 MHz above the row's 2.5 MHz.
+   The loop bench at slow (``signoff sim signoff/kelso.toml loop --corner slow`` on commit
+   977cb15) puts ``agree_overshoot`` at 12.3 and 14.4% and ``agree_settling`` at 1.9 and 18.2%,
+   where it read 24.7 and 25.0% and 17.5 and 0.0% on the former pump with the gain in the model.
+   The undershoot that the dummy node's ring added is gone, and the model now meets both rows at
+   slow. The settling run's lock figure rose from under 1.3 ppm to 0.82 and 5.52 ppm, and its final
+   phase is -11.5 and -8.6 ps.
 
 Model bench within its budget
    The model bench ran every code at VHOLD, 68 oscillator runs a corner, and took 1,921 s of CPU at
@@ -929,6 +955,105 @@ Pump bench stalled at the top of the window
 C1 precharge in the bias bench
    ``.ic`` with ``uic`` did not place C1 at 0.3 V, so the hold test timed nothing. The bench now
    holds C1 through a bench switch until 100 ns before HOLD and runs from the operating point.
+
+Pump with a dummy follower and a replica at VHOLD
+   The pump was redrawn for the dummy node's ring (design review, RV-12). A two-stage follower now
+   holds the dummy node at VCTRL and takes either half's whole current. A replica branch, a tenth
+   of each half with its switches held on, is matched at VHOLD by the trim amplifier, which sees no
+   pulse and no move of VCTRL. Both halves are cascoded, so that the match made at VHOLD holds at
+   every lock point. The failures below were met on the way, each in ``benches/deck.py`` runs of
+   ``pump.sp``, ``pump_lock.sp`` or ``pump_memory.sp`` on the schematic, with local copies of the
+   pump that were never committed. The figures of the pump as committed (commit 7e14160) follow
+   them.
+
+Follower starved at the top of the window
+   The first follower's output PMOS was 80 µm wide. At slow and 0.75 V its gate had to sit 0.43 V
+   above vss, below the input pair's tail, so the input device on that side left saturation and
+   the dummy node sat 25 mV off VCTRL. The output device is now 240 µm wide, and the load mirror is
+   sized so that its gate sits near the output gate, which leaves the dummy node within 3 mV of
+   VCTRL from 0.45 to 0.75 V.
+
+Follower sink on the down mirror
+   The follower's class-A sink first hung on the down diode's gate. Its drain-gate capacitance
+   carried the dummy node's steps onto the down sinks, and a lone down pulse read 1% more than the
+   down current of a pulse pair. The follower now has a bias diode of its own.
+
+Replica in other fingers than the halves
+   A replica whose sinks had 4 µm fingers against the halves' 5 µm left the halves 3.6% apart at
+   typ. Every down unit now has 4 µm fingers.
+
+Trim out of range after the up sources were cascoded
+   The down diode's copy ran at 0.7 V across it while the cascoded up sources ran at 0.14 V, so the
+   fixed down units alone carried more than the up current and the trim gate fell to zero. The
+   reference and the down copy now run through cascodes on the same gate as the up sources.
+
+Cascode gates from plain diodes
+   Diodes at the units' current density set the cascode gates about a cascode's extra gate voltage
+   too low, and the down sinks sat at 10 mV in the linear region. Each gate is now 20 µA times about
+   10 kΩ beyond a diode at its cascode's density, which leaves 0.18 to 0.22 V across the sinks and
+   0.18 to 0.22 V across the sources at typ, slow and fast.
+
+Up current falling with VCTRL
+   With the trim held, the up current fell by 156 µA/V from 0.6 to 0.71 V at typ, because the
+   40 µm up switch dropped 0.19 V and left the up cascode and sources too little headroom. The up
+   switches are now 80 µm (80 mV at slow), the source units 240 µm and the up cascode 0.5 µm long.
+   The drift then fell to about 60 µA/V at slow, where the supply is 1.14 V.
+
+Memory from a replica that followed VCTRL
+   Matched at VCTRL, the replica moved the trim gate's operating point with every move of VCTRL,
+   and the slow trim loop then lagged each step of VCTRL. The memory bench read 3.13 fC at slow and
+   1.24 fC at typ with the first cascodes, 2.4 to 2.6 fC at slow with wider sources or 0.22 V across
+   them, and 1.88 fC at slow with 0.5 µm up cascodes. A 20 kΩ replica load, which divides the trim
+   amplifier's offset by four, read 2.65 fC at slow, so the offset was not the cause. With the trim
+   gate held fixed in both runs the figure fell to 0.49 fC at slow. The replica also left the halves
+   13 fC a cycle apart at 0.7 V at slow. The replica now sits at VHOLD, where the bank search leaves
+   VCTRL, through a 5 kΩ load, and the memory bench reads 0.14 to 0.31 fC (below).
+
+Static phase after the up switches doubled
+   Doubling the up switches and driving them with an inv_16 moved the static phase error at 0.6 V
+   to -13.3 to -15.4 ps at typ, slow and fast, and at fast and hot the up edges came about 15 ps
+   after the down edges, each putting 20 to 25 fC on VCTRL. The up chains now start from a NAND2_2
+   (NOR2_2 for the dummy) and an inv_8, and the edges line up within about 15 ps at typ, slow_cold
+   and fast_hot_low, with under 8 fC at any edge.
+
+Pump figures
+   The table gives the pump as committed at each corner and crossing, schematic, from
+   ``benches/deck.py pump_lock.sp --corner C --param vlock=V`` (static phase error at the detector
+   pins, no mismatch) at 0.53 and 0.67 V, which bracket the lock points of both channels at every
+   corner and crossing (Pump and spur benches), and ``benches/deck.py pump.sp`` at 0.6 V.
+
+   ============ ============================ ===================== ===================
+   corner       static phase, 0.53 / 0.67 V up, down at 0.6 V      mismatch at 0.6 V
+   ============ ============================ ===================== ===================
+   typ          -3.12 / +0.26 ps             1.0335, 1.0348 mA     -0.12%
+   slow         -2.36 / +5.00 ps             0.8698, 0.8712 mA     -0.16%
+   fast         -3.75 / +7.62 ps             1.2333, 1.2351 mA     -0.15%
+   slow_cold    +2.13 / +6.43 ps             0.8770, 0.8785 mA     -0.18%
+   fast_hot_low -6.02 / -4.75 ps             1.0940, 1.0975 mA     -0.32%
+   slow_bcs     -2.20 / +7.05 ps             not run               not run
+   fast_wcs     -3.27 / +4.17 ps             not run               not run
+   ============ ============================ ===================== ===================
+
+   At typ and 0.67 V the deck stopped on its slope check: the net charge read -0.23 fC at 0 ps and
+   -1.36 fC at 0.26 ps, within the 1 fC of numerical noise of one cycle (Static phase error under
+   mismatch). The figure given is the zero of the line through the runs at -40 and 0 ps
+   (0.88 fC/ps). Every figure lies within the 10 ps that the pump's own balance must meet. The
+   dummy node sits within 4 mV of VCTRL from 0.45 to 0.75 V at typ, slow, fast, slow_cold and
+   fast_hot_low, and the replica within 3 mV of VHOLD. A 10 mV step of VCTRL reaches the dummy node within 5 ns at slow, and a
+   0.5 µA step injected into the replica settles on the trim gate in about 10 µs, so the trim loop
+   crosses over near 100 kHz. The follower and replica add about 1.9 mW at typ. The oscillator
+   decks still load the bias block's pump port with the former reference diode, whose gate sits
+   about 70 mV from the new cascoded reference's; the port's voltage does not reach the oscillator's
+   bias.
+
+Pump gain
+   The cascodes did not mend the gain loss of RV-13. The up switch node still rides each VCTRL
+   spike, and its capacitance is now mostly the 80 µm switches' own. The model bench fits a step's
+   first cycle at 0.725 (up) and 0.782 (down) of the DC current at typ, 0.749 and 0.809 at slow and
+   0.697 and 0.753 at fast (``signoff sim signoff/kelso.toml model`` on commit 977cb15). The former
+   three-run deck, which takes the fifth cycle of a train, gives 0.694 and 0.770 at typ and 0.737
+   and 0.837 at slow on the same pump, so the gain no longer moves over a train of equal cycles,
+   as it did while the dummy node rang. The model uses the fitted gain (Pump gain in the model).
 
 Drawn bank
 ----------
@@ -1434,6 +1559,27 @@ Trim gate left at its operating point
    the trim gate also held at a fixed voltage the figure at typ fell to 0.05 fC. A pump whose
    replica loop follows VCTRL slowly can therefore keep most of a femtocoulomb of memory even
    with the dummy node held.
+
+Memory of the redrawn pump
+   With the dummy node held by the follower and the replica at VHOLD (Pump with a dummy follower
+   and a replica at VHOLD), the bench reads 0.31 fC at typ, 0.14 fC at slow and 0.28 fC at fast,
+   against 16.46, 17.06 and 14.33 fC before. The table comes from ``signoff sim
+   signoff/kelso.toml memory --corner C`` on commit 977cb15, schematic, run beside other benches.
+   The late cycles carry 128 to 137 fC each at typ, 112 to 118 fC at slow and 146 to 157 fC at
+   fast, 0.61 to 0.66 of the DC current times 0.2 ns, since a late FB leaves the up half alone.
+
+   ====== =============== ======================================= ======================================= ============= ================
+   corner VCTRL, C1 (V)   on-time cycles after the late ones (fC) same cycles from the carried state (fC) ``charge_fc``  ``memory_cpu_s``
+   ====== =============== ======================================= ======================================= ============= ================
+   typ    0.7067, 0.6375  5.01, -1.35, -2.36, -2.41, -2.40        5.32, -1.26, -2.23, -2.36, -2.35        0.31          60.2
+   slow   0.6697, 0.5992  7.48, 0.80, -0.69, -0.88, -0.99         7.56, 0.73, -0.60, -0.92, -1.13         0.14          50.3
+   fast   0.7442, 0.6782  4.25, -1.50, -2.13, -2.04, -2.06        4.53, -1.56, -2.13, -2.24, -2.10        0.28          52.3
+   ====== =============== ======================================= ======================================= ============= ================
+
+   The first on-time cycle of both runs still carries 4 to 8 fC. In that cycle VCTRL falls about
+   70 mV towards C1 through the zero resistor, and the capacitance on the pump's side of the sense
+   source gives up its charge. The last cycles show the pump's static balance at the carried
+   VCTRL, -1 to -2.4 fC.
 
 
 Jitter estimate

@@ -292,21 +292,32 @@ hold. A finding marked pending is taken up by the part named in its last column.
      - serious
      - Hold the dummy node at VCTRL with a fast unity-gain buffer, and match the halves on a replica
        branch with a slow loop of its own.
-     - Pending: the pump memory bench (row ``pump_memory``, listed in ``signoff/pending`` as not
-       built) and the agreement rows at slow come with the pump repair.
+     - Covered: a two-stage follower holds the dummy node within 4 mV of VCTRL and takes either
+       half's whole current, and a replica branch at VHOLD with a trim loop near 100 kHz matches
+       the halves (design notes, Pump with a dummy follower and a replica at VHOLD). The memory
+       bench (row ``pump_memory``) reads 0.31, 0.14 and 0.28 fC at typ, slow and fast against
+       16.46, 17.06 and 14.33 fC before (design notes, Pump memory), and the loop bench at slow
+       puts ``agree_overshoot`` at 12.3 and 14.4% and ``agree_settling`` at 1.9 and 18.2%
+       (``signoff sim signoff/kelso.toml loop --corner slow`` on commit 977cb15).
    * - RV-13
      - With its dummy forced to VCTRL the pump still delivers only 0.77 to 0.83 of Icp times the
        pulse width in a step's first cycles, so the model's loop rows rest on a pump with more gain
        than the transistors have.
      - serious
      - Mend the switches' source nodes, or fit the pump's small-signal gain in the model mode.
-     - Pending: the model mode's fitted pump gain comes with the pump repair.
+     - Covered: the cascodes did not mend the loss, so the model mode fits each half's gain in a
+       step's first cycle (``pump_gain_up`` and ``pump_gain_down``, 0.725 and 0.782 at typ, 0.749
+       and 0.809 at slow, 0.697 and 0.753 at fast on the redrawn pump), and the edge-by-edge model,
+       the loop gain and the noise bench's detector gain use it (design notes, Pump gain in the
+       model, and Pump gain).
    * - RV-14
      - The ``bandwidth`` row judges the open-loop crossover, while the closed-loop -3 dB bandwidth
        (6.3 to 6.6 MHz, 1.35 dB of peaking) is stated nowhere.
      - minor
      - The model mode prints the closed-loop bandwidth and peaking, and the datasheet gives both.
-     - Pending: comes with the pump repair and its model.
+     - Covered: the model mode prints ``closed_loop_bandwidth_mhz`` and ``peaking_db`` for each
+       channel (4.87 MHz and 1.53 dB at typ on the redrawn pump), and the datasheet's loop
+       dynamics section gives both at every corner.
    * - RV-15
      - The bank search never counts code 0, so a target just above code 0 ends in ``cal_fail``.
      - serious

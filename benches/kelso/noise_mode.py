@@ -363,7 +363,8 @@ def closed_loop(params, code, locked, free, pump, sigma_edge, kelvin, offsets):
     closed = {name: density * np.abs(high) ** 2 for name, density in free.items()}
 
     # pump noise in its window of both halves on, referred to the reference phase
-    current = 0.5 * (params.pump_up(locked) + params.pump_down(locked))
+    # The detector's gain is the pump's small-signal current, the one that the loop gain uses.
+    current = 0.5 * (params.pump_up_gain(locked) + params.pump_down_gain(locked))
     frequency, power = summed(pump)
     windowed = phase_noise.windowed_density(frequency, power["thermal"] + power["flicker"], offsets,
                                             params.ref_period_s, params.overlap_s)

@@ -7,10 +7,13 @@ import numpy as np
 
 from . import fit, lock, measure
 from .common import CHANNELS, REF_PERIOD, Oscillator, figure, progress, workers
-from .pump_mode import DECK, MEASURE_CYCLES, SETTLE_CYCLES, SHIFT_LIMIT_PS, TOLERANCE, balance, balance_figures
+from .pump_mode import DECK, SETTLE_CYCLES, SHIFT_LIMIT_PS, TOLERANCE, balance, balance_figures
 from .spice import SimulationError, read_raw, run
 
 HOLD_CYCLES = 20
+# The hold's balance averages three cycles a run. One cycle carries about 1 fC of numerical noise,
+# and at slow on the redrawn pump a one-cycle balance left the hold 0.56 ps off its zero.
+HOLD_MEASURE_CYCLES = 3
 HARMONICS = 5
 # The hold must sit on the zero of the two points, and its own net charge must agree.
 HOLD_AGREEMENT_PS = 0.01
@@ -49,7 +52,7 @@ def hold_figures(figures, waves, kvco_mhz_per_v, where):
 def hold(env, name, point):
     folder = env.folder / f"hold_{name.replace('.', '_')}"
     params = {"vlock": f"{point.vctrl:.4f}", "tolerance": f"{TOLERANCE:g}", "settle_cycles": SETTLE_CYCLES,
-              "measure_cycles": MEASURE_CYCLES, "hold_cycles": HOLD_CYCLES}
+              "measure_cycles": HOLD_MEASURE_CYCLES, "hold_cycles": HOLD_CYCLES}
     with fit.ngspice_slot():
         figures, seconds = run(env, folder, DECK, params)
     try:
