@@ -115,6 +115,8 @@ Note that a lock rule of 64 cycles of PHASE_OK accepts a loop whose phase drifts
 PHASE_OK window in 64 cycles. With the window of the typ fit (±0.5 ns) that is a free-running error
 below about 1,250 ppm. A loop with a disabled pump, or one railed that close to its target, is then
 declared locked while its phase passes through the window, and it loses lock when the phase leaves
-it. On the typ fit of commit 4ba84d2 the stored code for 2.40 GHz runs 204 ppm from its target at
-VHOLD, so the `pump_disabled` case declares lock and fails. It stays in as a listed miss, which the
-bench reports on every run and does not count.
+it. On the typ fit of commit 4ba84d2 the stored code for 2.40 GHz ran 204 ppm from its target at
+VHOLD, and the `pump_disabled` case declared lock and failed. On the fit of commit 977cb15 it runs
+292 ppm away and the case passes, because the free-running phase meets the window elsewhere. The
+case stays in as a listed miss, which the bench reports on every run and does not count, until the
+lock rule is lengthened.
