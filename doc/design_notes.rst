@@ -188,14 +188,55 @@ Whole loop at typ for the model comparison
    -14, -18, -20, -21. Started from the record's own VCTRL, 4.8 mV below its lock point on the
    model's curve, the model gave 9.5%, so the comparison now starts the model in its own lock.
 
+Whole loops on the redrawn pump
+   ``make loop`` at typ and at slow (``signoff sim benches/whole_loop.toml whole --corner C`` with
+   KELSO_CHANNEL=2.40, one thread each, started on commit 977cb15 beside the other benches of this
+   work) replaced both records in ``tests/cases/``. The runs ended after commit 1238c60, whose
+   circuits and whole-loop bench equal those of 977cb15, and each record's header names the commit
+   at its end. The typ run took 3,776 s of CPU and the slow run 3,288 s.
+
+   ====== ========== ================ ============ ============= ========== ========
+   corner code, VCTRL preset error   settling (2%) final phase   lock       power
+   ====== ========== ================ ============ ============= ========== ========
+   typ    18, 0.5931 144 ppm          441 ns       -3.0 ps       0.14 ppm   11.26 mW
+   slow   11, 0.5392 4 ppm            704 ns       -13.6 ps      1.45 ppm   8.95 mW
+   ====== ========== ================ ============ ============= ========== ========
+
+   The model and both records compare as ``make model`` writes below. At slow, where the preset lay
+   4 ppm from lock, the model overshoots 12.4% against 15.1% and settles in 675 against 700 ns. At
+   typ the whole loop started 144 ppm off its lock, as the kicked oscillator runs near VHOLD read
+   high (``signoff/pending``, oscillator-start-vhold), so its record holds the correction of that
+   frequency error as well as the step, and it overshoots 7.9% against the model's 14.5%. The
+   frequency error alone moves FB by 1.8 ps a cycle until the loop corrects it, which is about the
+   size of that gap, but no run separated the two.
+
+Settled phase against the pump balance (RV-20)
+   The balance deck at each record's VCTRL (``benches/deck.py pump_lock.sp --corner C --param
+   vlock=V`` on commit 977cb15, no mismatch) gives -0.95 ps at typ (0.5931 V) and -2.32 ps at slow
+   (0.5392 V). The typ record settles to -3.0 ps, within 2.1 ps of it. The slow record falls to
+   -34.7 ps at 170 ns and creeps back to -25.1 ps at 400 ns, -18.1 ps at 600 ns, -14.1 ps at 1 µs
+   and -13.4 ps at 1.4 µs, 11 ps from the balance. The trim loop no longer follows VCTRL, yet the
+   creep has the shape that RV-20 found on the former pump, so it is the loop's own tail through
+   the filter's zero (R C1 is 290 ns at slow), not the trim loop. The offset that remains at slow
+   is not explained. A kicked oscillator run that averaged the current from VCTRL's source over its
+   cycles read 195 nA at slow and 565 nA at typ, which does not follow the gap and most likely
+   holds the varactor's charging after the kick. Finding the offset needs whole-loop runs at slow
+   with parts of the loop replaced, which were not run.
+
 .. model comparison, written by model/compare.py
 
 Model against the recorded whole loop
    The model ran the recorded whole transistor loop's phase step (benches/kelso_bench.py whole at
-   typ on commit 3f1a98a) with the fit whose origin reads: Copied by model/write_fit.py from the fit
-   of benches/kelso_bench.py model at typ on commit 582f277 with local changes, from the schematic
-   with the extracted bank. It overshot by 15.4% against the record's 17.9%, 13.9% apart, and
-   settled to 2% in 600.0 ns against 512.5 ns, 17.1% apart.
+   typ on commit 1238c60 with local changes) with the fit whose origin reads: Copied by
+   model/write_fit.py from the fit of benches/kelso_bench.py model at typ on commit 977cb15, from
+   the schematic with the extracted bank. It overshot by 14.5% against the record's 7.9%, 83.6%
+   apart, and settled to 2% in 600.0 ns against 437.5 ns, 37.1% apart.
+
+   The model ran the recorded whole transistor loop's phase step (benches/kelso_bench.py whole at
+   slow on commit 1238c60 with local changes) with the fit whose origin reads: Copied by
+   model/write_fit.py from the fit of benches/kelso_bench.py model at slow on commit 977cb15, from
+   the schematic with the extracted bank. It overshot by 12.4% against the record's 15.1%, 17.7%
+   apart, and settled to 2% in 675.0 ns against 700.0 ns, 3.6% apart.
 
    ``make model`` rewrites these paragraphs.
 

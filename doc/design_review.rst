@@ -354,8 +354,11 @@ hold. A finding marked pending is taken up by the part named in its last column.
        from the pump balance, a state of the trim loop rather than the pump's error.
      - minor
      - Find the cause once RV-12 is mended.
-     - Pending: the ten transistor cycles' static phase against the pump bench, after the pump
-       repair.
+     - Partly covered: on the redrawn pump the whole loop settles to -3.0 ps at typ against
+       -0.95 ps from the balance deck at its VCTRL, and to -13.6 ps at slow against -2.32 ps. The
+       creep at slow keeps its shape with a trim loop that no longer follows VCTRL, so it is the
+       loop's tail through the filter's zero. The 11 ps left at slow is not explained and stays in
+       ``signoff/pending`` (design notes, Settled phase against the pump balance).
    * - RV-21
      - ``.ci/run`` took 72 minutes and 455 CPU-minutes on another 8-core machine and ended in
        SIGNOFF FAIL, with the oscillator bench at nice 5 past its time-out at fast. A 2-core

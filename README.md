@@ -17,6 +17,11 @@ BIAS (beta multiplier with start-up, ratiometric pump and core references, VHOLD
 kelso_ctrl (80 MHz): start-up, bank search for both channels, lock and loss of lock, APB registers.
 ```
 
+The pump steers each half's current between VCTRL and a dummy node, which a two-stage follower
+holds at VCTRL. A replica branch, a tenth of each half, is matched at VHOLD by a slow trim loop
+that no phase error and no move of VCTRL reaches, and cascodes on both halves keep that match at
+every lock point.
+
 After reset, `kelso_ctrl` enables the bias, starts the oscillator with the class-B pair, hands it
 over to the class-C core, and searches the bank code of each channel with HOLD on and the pump off.
 It stores both codes, releases the loop on the selected channel and sets the lock flag once
@@ -202,13 +207,21 @@ specification's two runs in its place, for both channels at every corner (`loop`
 - The loop model, fitted from the bench's own decks, runs from the settling run's start, and its
   overshoot and settling are compared with the settling run's.
 
-The `model` mode fits the model at the corner from the pump, detector, divider, filter and tuning
-decks and from 21 or 22 oscillator runs: code 0 and the five codes with one bit on at VHOLD, from
+The `model` mode fits the model at the corner from the pump, pump gain, detector, divider, filter
+and tuning decks and from 21 or 22 oscillator runs: code 0 and the five codes with one bit on at VHOLD, from
 which every other code is built (each bit adds its own capacitance to the tank), the two stored
 codes at seven VCTRL points, and at VHOLD the neighbour that brackets each target with its stored
 code. A measured code replaces its built value. It gives
-the bandwidth and phase margin of both channels, the hop time in each direction, and the cold lock
-time from the logic testbench closed around that corner's fit.
+the bandwidth and phase margin of both channels, their closed-loop bandwidth and peaking, the hop
+time in each direction, and the cold lock time from the logic testbench closed around that corner's
+fit. The pump delivers only 0.70 to 0.81 of its DC current while one half conducts alone, because
+its switch node rides each VCTRL spike, so the gain deck (`benches/pump_gain.sp`) fits each half's
+small-signal gain from a step's first cycle, and the model and its loop gain use it.
+
+The `memory` mode holds the bias block, detector, pump and filter at VHOLD with REF and FB from
+sources. It runs ten cycles with FB 0.2 ns late and then five on time, and again five on-time
+cycles from the VCTRL and C1 that the late cycles left, and prints the largest difference of the
+net charge of corresponding on-time cycles as `charge_fc`.
 
 Both hold the bias block, detector, pump and filter on transistors at a fixed VCTRL with REF and
 FB from sources, and find the FB offset at which the pump's net charge over a reference cycle is
@@ -250,7 +263,7 @@ for the phase noise plot. Every figure it prints is an estimate.
 | `make loop CORNER=typ` | the whole transistor loop at one corner until settled, outside CI, on the 2.40 GHz channel (`CHANNEL=2.48` for the other) | over an hour a corner |
 | `make corners` | the whole transistor loop at slow and fast | over two hours |
 | `make oscillator CORNER=typ` | the bank sweep at one corner | about 7 CPU-minutes |
-| `make model` | the model mode at every corner, the typ fit into `tests/cases/fit_typ.json`, and the comparison with the recorded whole loop | about 12 CPU-minutes |
+| `make model` | the model mode at every corner, the typ and slow fits into `tests/cases/`, and the comparison with the recorded whole loops at typ and slow, written into the design notes | about 12 CPU-minutes |
 | `make logic` | the cocotb testbench, the reset test, and the OpenROAD flow of `kelso_ctrl` (`flow/run.py`) | about 5 minutes |
 | `make layout` | draws the bank into `build/layout/bank.gds`, signs it off with `signoff/bank.toml` (DRC, LVS, capacitance extraction, the bank bench at every corner and the layout fault), and redraws `doc/layout_bank.png` with `layout/plot.py` under `$PYTHON_EXE`; `signoff/kelso.toml` takes the bank from that GDS, so every loop run simulates its extraction | about 1 minute |
 | `make pump-seeds` | the pump bench on 50 fixed mismatch seeds at typ and slow, with the mean, sigma and \|mean\| + 3σ of the static phase error of each channel, into `build/pump_seeds/` (`SEED_CORES` samples at once, 4 by default) | about 1.4 CPU-hours |
