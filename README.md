@@ -169,7 +169,7 @@ and [the sweep summary](doc/sweeps.md) gives every run that made a record.
 
 | Sweep | Result | Source |
 |---|---|---|
-| pump bench, 50 fixed mismatch seeds at typ and slow, balanced at VCTRL 0.45 and 0.75 V | every sample balanced; \|mean\| + 3σ of the signed static phase error 27.7 and 27.8 ps at typ and 37.1 and 41.8 ps at slow against 50 ps | schematic with the extracted bank, tree of commit 80b410e |
+| pump bench, 50 fixed mismatch seeds at typ and slow, balanced at VCTRL 0.45 and 0.75 V | every sample balanced; \|mean\| + 3σ of the signed static phase error 31.4 ps at typ, and 45.1 and 59.0 ps at slow at 0.45 and 0.75 V against 50 ps, so the sweep fails at slow and 0.75 V (pending) | schematic with the extracted bank, redrawn pump, tree of commit 1238c60 |
 | cold lock over 20 fixed seeds at each corner | 60 of 60 locked, the worst in 73.7 µs (slow) against 100 µs | logic around the model |
 | temperature ramp of codes stored at -40 and 105 °C, at the slow and fast process | every stored code stays inside the control window and in lock from -40 to 105 °C | model |
 | whole transistor loop at every corner on both channels | all six runs locked, to 0.04 to 1.35 ppm over their last 40 cycles, and settled a 0.15 ns step to 2% in 422 to 679 ns, with 4,370 to 5,470 s of CPU a run | transistors, schematic with the extracted bank, tree of commit 42ac7c3 |
@@ -180,13 +180,12 @@ These stand in `signoff/pending`, each with its figure and reason, and CI prints
 
 | Item | State |
 |---|---|
-| `agree_overshoot`, `agree_settling` | missed at slow (33.3% and 25.4% against 20%) after four recorded attempts; typ and fast agree; the pump's dummy node is the cause found in review |
 | budgets of the loop and spur benches | over their planned CPU a corner (Time, above), with four recorded attempts on the loop bench |
 | kicked oscillator start near VHOLD | the kicked runs read 0.8 to 1.4 MHz above the start from rest at code 16 and VHOLD |
-| lock rule | 64 cycles of PHASE_OK accept a free-running loop within about 1,250 ppm, so the logic case `pump_disabled` is a listed miss on the current typ fit |
-| pump dummy node | not held at VCTRL by a buffer; a lone down pulse carries 5% less than up |
+| lock rule | 64 cycles of PHASE_OK accept a free-running loop within about 1,250 ppm, so the logic case `pump_disabled` stays a listed miss |
 | bank switching at code 0 at fast | not run; typ, slow, fast and slow_cold ran clean |
-| `pump_memory`, `crossing_band`, `crossing_amplitude`, `crossing_duty` | rows of the specification whose benches are not built yet |
+| static phase at slow | the whole transistor loop settles 11 ps from the pump balance at slow, and the 50-seed sweep exceeds 50 ps at slow and VCTRL 0.75 V, above the slow lock points |
+| `crossing_band`, `crossing_amplitude`, `crossing_duty` | rows of the specification whose bench is not built yet |
 | drawn core and varactor | their configurations and rows (`core_amplitude`, `varactor_span`) are not built yet |
 
 ## How the loop is judged
