@@ -1077,15 +1077,16 @@ Pump figures
 
    At typ and 0.67 V the deck stopped on its slope check: the net charge read -0.23 fC at 0 ps and
    -1.36 fC at 0.26 ps, within the 1 fC of numerical noise of one cycle (Static phase error under
-   mismatch). The figure given is the zero of the line through the runs at -40 and 0 ps
-   (0.88 fC/ps). Every figure lies within the 10 ps that the pump's own balance must meet. The
-   dummy node sits within 4 mV of VCTRL from 0.45 to 0.75 V at typ, slow, fast, slow_cold and
-   fast_hot_low, and the replica within 3 mV of VHOLD. A 10 mV step of VCTRL reaches the dummy node within 5 ns at slow, and a
-   0.5 µA step injected into the replica settles on the trim gate in about 10 µs, so the trim loop
-   crosses over near 100 kHz. The follower and replica add about 1.9 mW at typ. The oscillator
-   decks still load the bias block's pump port with the former reference diode, whose gate sits
-   about 70 mV from the new cascoded reference's; the port's voltage does not reach the oscillator's
-   bias.
+   mismatch). The figure given is the zero of the line through the runs at -40 and 0 ps (0.88
+   fC/ps). Every figure lies within the 10 ps that the pump's own balance must meet. The dummy node
+   sits within 4 mV of VCTRL from 0.45 to 0.75 V at typ, slow, fast, slow_cold and fast_hot_low, and
+   the replica within 3 mV of VHOLD. A 10 mV step of VCTRL is 90% through on the dummy node within 5
+   ns at slow, and a 0.5 µA step injected into the replica settles on the trim gate in about 10 µs,
+   so the trim loop crosses over near 100 kHz. The follower, replica and cascode biases add about 2
+   mW at typ, and the ten transistor cycles read 11.26 to 11.38 mW against 8.88 to 8.96 mW before.
+   The oscillator decks still load the bias block's pump port with the former reference diode, whose
+   gate sits about 70 mV from the new cascoded reference's; the port's voltage does not reach the
+   oscillator's bias.
 
 Pump gain
    The cascodes did not mend the gain loss of RV-13. The up switch node still rides each VCTRL

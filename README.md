@@ -34,7 +34,7 @@ The bank is drawn, and every oscillator, model and loop run simulates its extrac
 (capacitance only). Every other block is simulated from its schematic (transistors and kit
 devices), and the loop rows come from the loop model fitted to those block decks or from the
 two runs that stand in for the whole transistor loop. Unless a line says otherwise, the figures
-come from the `.ci/run` of commit ff56a14 on a clean clone with an empty `HOME`, pinned to two
+come from the `.ci/run` of commit 45cbbf0 on a clean clone with an empty `HOME`, pinned to two
 cores, which ended in `SIGNOFF PASS` for `signoff/bank.toml` and `SIGNOFF OPEN` for
 `signoff/kelso.toml`: every row that failed is in `signoff/pending`. The 8-core run of commit
 05c4ad1 gave the same figures for every row that both measured.
@@ -44,53 +44,55 @@ cores, which ended in `SIGNOFF PASS` for `signoff/bank.toml` and `SIGNOFF OPEN` 
 | `bank_bottom`: code 31 at VCTRL 0.3 V | at most 2.40 GHz | oscillator bench, extracted bank | 2.262 | 2.187 | 2.332 |
 | `bank_top`: code 0 at vdd - 0.3 V | at least 2.48 GHz | oscillator bench, extracted bank | 2.631 | 2.563 | 2.701 |
 | `bank_overlap` | at least 30% | oscillator bench, extracted bank | 261% | 208% | 322% |
-| `bandwidth` (2.40, 2.48 GHz) | 2.5 to 5.5 MHz | model | 3.66, 3.64 | 3.70, 3.72 | 3.65, 3.84 |
-| `phase_margin` (2.40, 2.48 GHz) | at least 55° | model | 58.3, 58.4 | 59.1, 59.1 | 56.6, 56.2 |
-| `hop` (there, back) | at most 4 µs | model | 0.94, 0.95 | 1.18, 1.16 | 0.54, 0.63 |
-| `cold_lock` | at most 100 µs | logic around the model | 73.0 | 73.3 | 72.6 |
-| `lock_typ`, `lock` (2.40, 2.48 GHz) | at most 10 ppm | settling run | 0.34, 0.48 | 1.26, 0.41 | 0.065, 0.023 |
+| `bandwidth` (2.40, 2.48 GHz) | 2.5 to 5.5 MHz | model, with the fitted pump gain | 2.94, 2.94 | 3.08, 3.13 | 2.83, 2.97 |
+| `phase_margin` (2.40, 2.48 GHz) | at least 55° | model, with the fitted pump gain | 59.8, 59.8 | 61.0, 60.8 | 57.4, 57.4 |
+| `hop` (there, back) | at most 4 µs | model | 0.96, 0.97 | 1.21, 1.20 | 0.66, 0.71 |
+| `cold_lock` | at most 100 µs | logic around the model | 73.0 | 73.3 | 72.7 |
+| `lock_typ`, `lock` (2.40, 2.48 GHz) | at most 10 ppm | settling run | 0.54, 0.82 | 5.52, 0.82 | 0.005, 0.020 |
 | `loop_count` (2.40, 2.48 GHz) | 0 | ten transistor cycles | 0, 0 | 0, 0 | 0, 0 |
 | `loop_correction` (2.40, 2.48 GHz) | +1 | ten transistor cycles | +1, +1 | +1, +1 | +1, +1 |
-| `power` (2.40, 2.48 GHz) | at most 35 mW at typ | ten transistor cycles | 8.88, 8.96 mW | 7.10, 7.19 mW | 10.96, 11.08 mW |
-| `agree_overshoot` (2.40, 2.48 GHz) | at most 20% | model against settling run | 15.3, 13.7 | 33.3, 33.1 (missed) | 13.3, 13.3 |
-| `agree_settling` (2.40, 2.48 GHz) | at most 20% | model against settling run | 2.3, 2.3 | 25.4 (missed), 9.4 | 4.9, 9.5 |
-| `spur` (2.40, 2.48 GHz) | at most -42 dBc | spur bench | -77.5, -77.2 dBc | -69.9, -69.9 dBc | -88.5, -85.3 dBc |
-| `static_phase` | at most 50 ps | pump bench, ten mismatch samples at typ, worse of VCTRL 0.45 and 0.75 V | 1.47 to 14.4 ps | | |
+| `power` (2.40, 2.48 GHz) | at most 35 mW at typ | ten transistor cycles | 11.26, 11.38 mW | 8.95, 9.10 mW | 14.07, 14.15 mW |
+| `agree_overshoot` (2.40, 2.48 GHz) | at most 20% | model against settling run | 9.4, 3.2 | 12.3, 14.4 | 5.9, 1.0 |
+| `agree_settling` (2.40, 2.48 GHz) | at most 20% | model against settling run | 11.6, 14.0 | 18.2, 1.9 | 4.9, 5.0 |
+| `spur` (2.40, 2.48 GHz) | at most -42 dBc | spur bench | -71.7, -71.2 dBc | -78.1, -78.0 dBc | -69.0, -68.4 dBc |
+| `static_phase` | at most 50 ps | pump bench, ten mismatch samples at typ, worse of VCTRL 0.45 and 0.75 V | 3.2 to 18.6 ps | | |
+| `pump_memory` | at most 1 fC | memory bench, detector, pump, filter and bias | 0.31 fC | 0.14 fC | 0.28 fC |
 | `logic_bench`, `logic_reset` | 0, 0 | cocotb and Icarus | 0, 0 | | |
 | `flow_routing`, `flow_setup`, `flow_hold`, `flow_derate` | 0, at least 0, at least 0, at least 5% | OpenROAD flow, routed and extracted | 0, 2.127 ns, 0.099 ns, 5% | | |
-| `jitter` (estimate) | at most 1.5 ps at slow | noise bench, impulse sensitivity and `.noise` | | 0.54 ps | |
+| `jitter` (estimate) | at most 1.5 ps at slow | noise bench, impulse sensitivity and `.noise` | | 0.53 ps | |
 
 The `jitter` figure is an estimate from the noise bench at slow: it comes from the impulse
 sensitivity of one kicked transient, `.noise` at 12 points of the cycle, and the loop model's
-shaping, with 39% of its power from the divider and detector, 26% from the pump and 22% from the
--150 dBc/Hz reference floor (design notes, Jitter estimate). It also meets the 1.2 ps stretch row.
-The `static_phase` figures span the ten mismatch samples, each the worse of its balances at VCTRL
-0.45 and 0.75 V, and the row judges the largest, 14.4 ps in sample 8. `agree_overshoot` and
-`agree_settling` are missed at slow and stay in `signoff/pending`, with their recorded attempts in
-the design notes. The settling run settled a 0.16 ns step to 2% in 512 to 550 ns at typ and fast
-and in 788 and 663 ns at slow, with no PHASE_OK miss over its last 40 cycles. The `hop` times
-rose from 0.46 to 0.80 µs to 0.54 to 1.18 µs when the oscillator runs began near steady
-oscillation, because the kicked runs read about 1 MHz high near VHOLD and the model now stores
-code 11 at typ and code 5 at slow for 2.48 GHz (codes 10 and 4 before), so each hop moves VCTRL
-further.
+shaping, with 33% of its power from the divider and detector, 31% from the pump, 19% from the
+-150 dBc/Hz reference floor and 12% from the varactor's bias (design notes, Jitter estimate). It
+also meets the 1.2 ps stretch row. The `static_phase` figures span the ten mismatch samples, each
+the worse of its balances at VCTRL 0.45 and 0.75 V, and the row judges the largest, 18.6 ps in
+sample 1. `pump_memory` and both agreement rows are met at every corner on the redrawn pump. The
+settling run settled a 0.16 ns step to 2% in 500 to 538 ns at typ and fast and in 825 and 663 ns at
+slow, with no PHASE_OK miss over its last 40 cycles. The model's loop gain and edges use the pump
+gain of a step's first cycle, 0.70 to 0.81 of the DC current, which lowered every crossover by
+by 17 to 22% against the former model (design notes, Pump gain in the model).
 
 | Loop figure | typ | slow | fast |
 |---|---|---|---|
 | lock code and VCTRL, 2.40 GHz (model) | 18, 0.593 V | 11, 0.539 V | 26, 0.657 V |
 | lock code and VCTRL, 2.48 GHz (model) | 11, 0.641 V | 5, 0.614 V | 17, 0.606 V |
 | Kvco at the lock point (model) | 102, 105 MHz/V | 111, 117 MHz/V | 94, 102 MHz/V |
-| VCTRL node at loop frequencies | 1.02 pF | 0.99 pF | 1.06 pF |
+| VCTRL node at loop frequencies | 1.04 pF | 1.00 pF | 1.08 pF |
 | tuning port pole, zero | 7.2, 8.0 MHz | 6.8, 7.5 MHz | 7.5, 8.5 MHz |
-| pump current at VHOLD | 0.990 mA | 0.824 mA | 1.193 mA |
-| overlap of both pump halves | 0.402 ns | 0.560 ns | 0.296 ns |
+| pump current at VHOLD | 1.034 mA | 0.870 mA | 1.234 mA |
+| pump gain of a step's first cycle, up and down | 0.725, 0.782 | 0.749, 0.809 | 0.697, 0.753 |
+| closed-loop bandwidth, 2.40 and 2.48 GHz (model) | 4.87, 4.87 MHz | 5.16, 5.27 MHz | 4.67, 4.93 MHz |
+| peaking, 2.40 and 2.48 GHz (model) | 1.53, 1.53 dB | 1.25, 1.24 dB | 1.91, 1.86 dB |
+| overlap of both pump halves | 0.404 ns | 0.561 ns | 0.297 ns |
 | FB delay | 0.97 ns | 1.34 ns | 0.72 ns |
 
-The spur bench holds the detector, pump, filter and bias in lock for 20 cycles with 14.2 and
-14.4 mV of VCTRL ripple peak to peak at typ, 14.3 mV at slow and 12.1 to 12.7 mV at fast, and the
-balance moves by 0.003 to 0.41 ps when the tolerance is halved. The ripple is a short spike up and
-down, whose tone at 80 MHz is under 0.5 mV at typ. The ten transistor cycles read -18 to +8 ps
-over their last five cycles and 49 to 106 mV of ripple, because the 0.1 ns step has not settled
-within ten cycles.
+The spur bench holds the detector, pump, filter and bias in lock for 20 cycles with 26.0 and
+26.7 mV of VCTRL ripple peak to peak at typ, 21.6 and 22.3 mV at slow and 29.5 to 30.9 mV at fast,
+about twice the former pump's, and the balance moves by 0.003 to 0.40 ps when the tolerance is
+halved. The ripple is a short spike up and down at each reference edge. The ten transistor cycles
+read -11 to +18 ps over their last five cycles and 48 to 111 mV of ripple, because the 0.1 ns step
+has not settled within ten cycles.
 
 ### Drawn bank
 
@@ -120,32 +122,28 @@ slow and 0.099 ns of hold slack at fast. The constraints and settings are in `fl
 bench one ngspice run at a time, and each bench's time-out in `signoff/kelso.toml` is at least
 1.5 times its wall time on two cores. The table gives the CPU time in seconds that each bench
 printed (its ngspice runs and its own process) in clean-clone runs of `.ci/run` with an empty
-`HOME`: commit b9a8f49 on 8 cores before this work, and commit ff56a14 pinned to two cores
-(`taskset -c 0,1 bash .ci/run`) with nothing else running. A time holds only for the machine
-that made it, and these two runs need not come from the same machine. The design notes (Time in
-CI on two cores) add the review's run on another machine and an 8-core run of this work.
+`HOME`, each pinned to two cores (`taskset -c 0,1 bash .ci/run`) with nothing else running:
+commit ff56a14 on the former pump, and commit 45cbbf0 on the redrawn pump with the memory bench
+and the pump gain deck. A time holds only for the machine that made it. The oscillator, flow and
+logic benches did not change between the two, yet the oscillator bench printed 20% more in the
+second run, so the machine ran slower that day.
 
-| Bench | b9a8f49, 8 cores (typ, slow, fast) | ff56a14, 2 cores (typ, slow, fast) |
+| Bench | ff56a14, 2 cores (typ, slow, fast) | 45cbbf0, 2 cores (typ, slow, fast) |
 |---|---|---|
-| loop | 2,165, 1,997, 2,458 | 1,477, 1,396, 1,583 |
-| oscillator | 1,088, 1,045, 1,194 | 295, 294, 327 |
-| model | 294, 274, 304 | 138, 135, 142 |
-| spur | 297, 271, 317 | 206, 208, 225 |
-| pump, each of ten samples at typ | 117 to 165 | 44 to 54 |
-| noise, slow | 544 | 343 |
-| flow | 257 | 256 |
-| logic | not printed | 42 |
+| loop | 1,477, 1,396, 1,583 | 1,596, 1,444, 1,647 |
+| oscillator | 295, 294, 327 | 379, 364, 361 |
+| model | 138, 135, 142 | 175, 165, 182 |
+| spur | 206, 208, 225 | 263, 282, 310 |
+| memory | not built | 53, 52, 58 |
+| pump, each of ten samples at typ | 44 to 54 | 55 to 76 |
+| noise, slow | 343 | 387 |
+| flow | 256 | 269 |
+| logic | 42 | 39 |
 
-The 2-core run took 75 minutes of wall time, within the 110 minutes that CI allows it, and
-its benches printed 127 CPU-minutes with the rerun of the logic fault. The final 8-core run of
-commit 8bc4307 (clean clone, same figures for every row) took 41 minutes, but its benches printed
-156 CPU-minutes, over the 150 planned, because the same runs take 23% more CPU in all when eight
-run at once (13% for the loop bench, 40 to 47% for the others). There the loop bench printed
-1,649, 1,507 and 1,888 s, the oscillator 439, 432 and 463 s, the model 189, 186 and 206 s, the
-spur 309, 295 and 334 s, the pump 52 to 73 s a sample, the noise bench 492 s and the flow 271 s.
-That budget stays open in `signoff/pending`. The loop bench's settling runs
-and ten transistor cycles take about 80% of its CPU, and the loop bench stays over its planned
-15 CPU-minutes a corner in `signoff/pending`, as does the spur bench over its 4.
+The run of commit 45cbbf0 took 84 minutes of wall time, and its benches printed 144 CPU-minutes
+without the rerun of the faults, against 127 in the run of commit ff56a14. The memory bench adds
+2.7 CPU-minutes and the pump gain deck about 2, and the rest of the growth comes with the
+oscillator bench's 20% on unchanged code. The CI budget stays open in `signoff/pending`.
 
 ### Plots and datasheet
 
