@@ -70,7 +70,7 @@ the worse of its balances at VCTRL 0.45 and 0.75 V, and the row judges the large
 sample 1. `pump_memory` and both agreement rows are met at every corner on the redrawn pump. The
 settling run settled a 0.16 ns step to 2% in 500 to 538 ns at typ and fast and in 825 and 663 ns at
 slow, with no PHASE_OK miss over its last 40 cycles. The model's loop gain and edges use the pump
-gain of a step's first cycle, 0.70 to 0.81 of the DC current, which lowered every crossover by
+gain of a step's first cycle, 0.70 to 0.81 of the DC current, which lowered every crossover
 by 17 to 22% against the former model (design notes, Pump gain in the model).
 
 | Loop figure | typ | slow | fast |
