@@ -95,13 +95,7 @@ def fit_path(requested):
 
 # Cases that fail and stay in, each with its reason. They are reported on every run and listed
 # in signoff/pending, and they do not count as failures.
-LISTED_MISSES = {
-    "pump_disabled": "with the pump disabled the loop runs free at VHOLD, and the lock rule accepts a "
-                     "free-running loop within about 1,250 ppm; on the typ fit of commit 4ba84d2 code 18 lay "
-                     "204 ppm from 2.40 GHz there and the case failed, on the fit of commit 977cb15 it lies "
-                     "292 ppm away and the case passes, so its outcome rests on where the free-running phase "
-                     "meets the PHASE_OK window",
-}
+LISTED_MISSES = {}
 
 
 def read_results(xml_path, names, misses=None):

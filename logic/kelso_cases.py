@@ -7,10 +7,11 @@ import numpy as np
 import cocotb
 from cocotb.triggers import Timer
 
-from measures import last_rise, settle_time, visited_codes
+from measures import last_rise, longest_run, settle_time, visited_codes
 from plant import (AUTO_RECALIBRATE, BANK, CAL_DONE, CAL_FAIL, CHANNEL, CODE0, CODE1, CTRL, ENABLE, LOCK,
                    LOSS_OF_LOCK, N0, N1, OVERRIDE, RECALIBRATE, REF_PERIOD_PS, SEARCH_STATES, STATES, STATUS,
-                   Adjusted, Plant, apb, load_parameters, nearest_code, read, record, start, write)
+                   Adjusted, Plant, apb, load_parameters, nearest_code, read, record, shifted_to_code_zero, start,
+                   write)
 
 COLD_LOCK_LIMIT_US = 100.0
 HOP_LIMIT_US = 4.0
@@ -72,7 +73,8 @@ def check_search(params, plant, divide, code, since=0):
     differ by less than two counts can read alike or in either order.
     """
     visited = visited_codes(plant.state[since:], plant.bank[since:], plant.ratio[since:], divide - 16, COUNT)
-    assert len(visited) == 5, f"N {divide}: {len(visited)} codes visited, not 5"
+    assert len(visited) == 5 or (len(visited) == 6 and visited[-2:] == [1, 0]), (
+        f"N {divide}: codes {visited} visited, not five bits and code 0 only after code 1")
     target = divide / params.ref_period_s
     miss = {v: abs(params.frequency_hz(v, params.vhold) - target) for v in visited}
     nearest = min(miss, key=miss.get)
@@ -144,9 +146,17 @@ async def hop(dut, plant, channel):
 
 @cocotb.test()
 async def registers(dut):
-    """Reset values, writes and reads, and refused writes."""
-    await start(dut)
-    expected = {CTRL: ENABLE | AUTO_RECALIBRATE, N0: 30, N1: 31, BANK: 16, CODE0: 16, CODE1: 16}
+    """Reset values, transfers during reset release, writes and reads, and refused writes."""
+    await start(dut, settle=False)
+
+    # Read at once: the transfer waits for the reset synchroniser
+    value, error, waits = await apb(dut, CTRL)
+    log(dut, f"CTRL read in the first REF cycle after reset: {value:#04x} after {waits} wait states")
+    assert waits >= 1, "a transfer during the reset synchroniser got no wait state"
+    assert value == ENABLE | AUTO_RECALIBRATE and not error, f"CTRL reads {value:#04x}, PSLVERR {error}"
+
+    # The sequencer leaves off on the first edge, so STATUS shows bias
+    expected = {N0: 30, N1: 31, BANK: 16, CODE0: 16, CODE1: 16, STATUS: 0x10}
     for address, value in expected.items():
         got = await read(dut, address)
         assert got == value, f"address {address} reads {got:#04x} after reset, not {value:#04x}"
@@ -155,7 +165,7 @@ async def registers(dut):
     assert await write(dut, CTRL, 0) == 0
     assert await read(dut, CTRL) == 0
     status = await read(dut, STATUS)
-    assert status >> 4 == 0, f"state {status >> 4} while disabled"
+    assert status == 0, f"STATUS {status:#04x} while disabled"
 
     # Write and read back every field
     for address, value in ((N0, 16), (N1, 25), (BANK, 31), (BANK, 5), (N0, 31)):
@@ -165,15 +175,18 @@ async def registers(dut):
     assert await read(dut, CTRL) == CHANNEL | OVERRIDE | AUTO_RECALIBRATE
     assert await write(dut, CTRL, RECALIBRATE) == 0
     assert await read(dut, CTRL) == 0, "recalibrate did not clear itself"
+    assert await write(dut, CTRL, 0xE0) == 0, "a write of the reserved CTRL bits gave PSLVERR"
+    assert await read(dut, CTRL) == 0, "the reserved CTRL bits do not read 0"
     log(dut, "fields read back as written")
 
-    # Refuse ratios outside 16 to 31 and writes to read-only addresses
-    for address, value in ((N0, 15), (N0, 32), (N1, 0), (N1, 0xFF), (CODE0, 3), (CODE1, 3), (7, 1)):
+    # Refuse ratios outside 16 to 31, codes above 31 and writes to read-only addresses
+    refused = ((N0, 15), (N0, 32), (N1, 0), (N1, 0xFF), (BANK, 32), (BANK, 0xE5), (CODE0, 3), (CODE1, 3), (7, 1))
+    for address, value in refused:
         held = await read(dut, address) if address != 7 else 0
         assert await write(dut, address, value) == 1, f"write of {value} to {address} gave no PSLVERR"
         if address != 7:
             assert await read(dut, address) == held, f"refused write changed address {address}"
-    value, error = await apb(dut, 7)
+    value, error, _ = await apb(dut, 7)
     assert error == 1 and value == 0, "address 7 must read 0 with PSLVERR"
     log(dut, "refused writes left every register unchanged")
 
@@ -202,6 +215,34 @@ async def cold_lock_channel1(dut):
     microseconds = await cold_lock(dut, plant, 1, released)
     record("cold_lock_channel1_us", microseconds)
     assert microseconds <= COLD_LOCK_LIMIT_US
+
+
+async def lock_on_code_zero(dut, steps):
+    """Cold lock on 2.48 GHz with the fit shifted so that code 0 is the nearest code."""
+    released = await start(dut)
+    params, step = shifted_to_code_zero(load_parameters(), 31, steps)
+    assert nearest_code(params, 31) == 0, "the shifted fit does not make code 0 the nearest"
+    plant = Plant(dut, params)
+    plant.start()
+    log(dut, f"code 0 at VHOLD lies {steps:+.1f} of a {step / 1e6:.1f} MHz step from 2.48 GHz, "
+             f"{steps * step / count_hz(params, 31):+.2f} counts")
+    await cold_lock(dut, plant, 1, released)
+    code = await read(dut, CODE1)
+    status = await read(dut, STATUS)
+    assert code == 0, f"code {code} stored for 2.48 GHz, not code 0"
+    assert status & (LOCK | CAL_DONE) == LOCK | CAL_DONE and not status & CAL_FAIL, f"status {status:#04x}"
+
+
+@cocotb.test()
+async def target_above_code_zero(dut):
+    """2.48 GHz 0.3 of a step above code 0: the search counts code 0 and locks there."""
+    await lock_on_code_zero(dut, -0.3)
+
+
+@cocotb.test()
+async def target_below_code_zero(dut):
+    """2.48 GHz 0.3 of a step below code 0, nearer it than code 1: code 0 is stored."""
+    await lock_on_code_zero(dut, 0.3)
 
 
 @cocotb.test()
@@ -341,6 +382,80 @@ async def oscillator_stops_in_search(dut):
     assert starts == 2, f"the class-B start ran {starts} times"
 
 
+async def stop_in_lock(dut, plant, revive):
+    """Stop FB once the loop is locked; with revive it runs again at the class-B start.
+
+    Returns the cycle at which FB stopped.
+    """
+    locked = await run_until(dut, plant, lambda p: p.state[-1] == LOCKED, 12000)
+    assert locked, f"no lock before the stop, state {STATES[plant.state[-1]]}"
+    await cycles(100)
+
+    def stall(p):
+        if not p.stopped:
+            p.oscillates = False
+            p.stopped = len(p.state)
+        elif revive and not p.oscillates and p.state[-1] == START:
+            p.oscillates = True
+
+    plant.stopped = 0
+    plant.on_cycle = stall
+    await cycles(10)
+    log(dut, f"FB stopped at cycle {plant.stopped} in state {STATES[plant.state[plant.stopped]]}")
+    return plant.stopped
+
+
+def class_b_starts(states, since):
+    return sum(1 for a, b in zip(states[since:], states[since + 1:]) if b == START and a != START)
+
+
+@cocotb.test()
+async def oscillator_stops_in_lock_auto_off(dut):
+    """FB stops in lock with automatic re-search off: one class-B restart, then cal_fail."""
+    await start(dut)
+    params = load_parameters()
+    plant = Plant(dut, params)
+    plant.start()
+    await write(dut, CTRL, ENABLE)
+    stopped = await stop_in_lock(dut, plant, revive=False)
+    failed = await run_until(dut, plant, lambda p: p.state[-1] == FAIL, 4000)
+    assert failed, f"no failure after the stop, state {STATES[plant.state[-1]]}"
+    entered = len(plant.state)
+    await cycles(1500)
+    starts = class_b_starts(plant.state, stopped)
+    status = await read(dut, STATUS)
+    log(dut, f"fail state {(entered - stopped) * params.ref_period_s * 1e6:.1f} us after the stop, class-B "
+             f"start run {starts} times, status {status:#04x}")
+    assert starts == 1, f"the class-B start ran {starts} times after the stop"
+    assert all(state == FAIL for state in plant.state[entered:]), "the sequencer left its failed state"
+    assert status & (CAL_FAIL | LOSS_OF_LOCK) == CAL_FAIL | LOSS_OF_LOCK and not status & LOCK, f"status {status:#04x}"
+    assert not dut.pump_enable.value and dut.hold.value, "pump on or HOLD off after the failure"
+
+
+@cocotb.test()
+async def oscillator_stops_in_lock_override(dut):
+    """FB stops in lock on the override code: a class-B restart, then lock again on that code."""
+    await start(dut)
+    params = load_parameters()
+    code = nearest_code(params, 30)
+    plant = Plant(dut, params)
+    plant.start()
+    await write(dut, BANK, code)
+    await write(dut, CTRL, ENABLE | AUTO_RECALIBRATE | OVERRIDE)
+    stopped = await stop_in_lock(dut, plant, revive=True)
+    relocked = await run_until(dut, plant, lambda p: p.state[-1] == LOCKED and START in p.state[stopped:], 5000)
+    assert relocked, f"no lock again after the stop, state {STATES[plant.state[-1]]}"
+    starts = class_b_starts(plant.state, stopped)
+    searched = [k for k in range(stopped, len(plant.state)) if plant.state[k] in SEARCH_STATES]
+    status = await read(dut, STATUS)
+    log(dut, f"lock again {(len(plant.state) - stopped) * params.ref_period_s * 1e6:.1f} us after the stop, "
+             f"class-B start run {starts} times, bank {int(dut.bank.value)}, status {status:#04x}")
+    assert starts == 1, f"the class-B start ran {starts} times after the stop"
+    assert not searched, "a search ran with the override set"
+    assert int(dut.bank.value) == code, f"bank {int(dut.bank.value)} after the restart, not the override {code}"
+    assert status & (LOCK | LOSS_OF_LOCK) == LOCK | LOSS_OF_LOCK and not status & CAL_FAIL, f"status {status:#04x}"
+
+
 @cocotb.test()
 async def pump_disabled(dut):
     """A pump that gives no current: lock is never declared and loss of lock is raised."""
@@ -351,7 +466,7 @@ async def pump_disabled(dut):
     searched = await run_until(dut, plant, lambda p: p.state[-1] == LOCKING, 8000)
     assert searched, f"the search did not end, state {STATES[plant.state[-1]]}"
     released = len(plant.state)
-    await cycles(2000)
+    await cycles(2400)
     code = await read(dut, CODE0)
     offset = (params.frequency_hz(code, params.vhold) * params.ref_period_s / 30 - 1) * 1e6
     status = await read(dut, STATUS)
@@ -363,6 +478,41 @@ async def pump_disabled(dut):
         log(dut, f"lock declared {first} cycles after HOLD was released and held for {held} cycles")
     assert not any(flags), "lock declared with the pump disabled"
     assert status & LOSS_OF_LOCK, "loss of lock was not raised"
+
+
+@cocotb.test()
+async def pump_disabled_near_target(dut):
+    """The pump disabled on an override code 100 ppm above, then below, 2.40 GHz: lock never declared.
+
+    The free-running phase crosses the whole PHASE_OK window in 800 cycles, so only a lock count
+    above that rejects it wherever the phase enters.
+    """
+    base = load_parameters()
+    code = nearest_code(base, 30)
+    target = 30 / base.ref_period_s
+    window = base.phase_ok_window_s
+    # Start the slow loop later, so that its phase too drifts into the window after the release
+    for ppm, fraction in ((100.0, 0.0), (-100.0, 0.18)):
+        await start(dut, clock=ppm > 0)
+        params = Adjusted(base.base)
+        params.offset_hz = target * (1 + ppm * 1e-6) - params.frequency_hz(code, params.vhold)
+        plant = Plant(dut, params, start_fraction=fraction, pump_works=False)
+        plant.start()
+        await write(dut, BANK, code)
+        await write(dut, CTRL, ENABLE | OVERRIDE)
+        assert await run_until(dut, plant, lambda p: LOCKING in p.state, 1000), "HOLD was never released"
+        released = plant.state.index(LOCKING)
+        await cycles(2200)
+        plant.stop()
+        errors = np.array(plant.errors[released:])
+        inside = np.isfinite(errors) & (errors >= window[0]) & (errors <= window[1])
+        status = await read(dut, STATUS)
+        log(dut, f"code {code} at {ppm:+.0f} ppm: FB - REF from {np.nanmin(errors) * 1e9:.2f} to "
+                 f"{np.nanmax(errors) * 1e9:.2f} ns, longest run inside the PHASE_OK window {longest_run(inside)} "
+                 f"cycles, status {status:#04x}")
+        assert longest_run(inside) >= 200, f"at {ppm:+.0f} ppm the phase never crossed the window, so the case tests nothing"
+        assert not any(plant.lock[released:]), f"lock declared at {ppm:+.0f} ppm with the pump disabled"
+        assert status & LOSS_OF_LOCK, f"loss of lock was not raised at {ppm:+.0f} ppm"
 
 
 @cocotb.test()

@@ -36,9 +36,13 @@ module kelso_ctrl (
     // synchroniser, so the state lasts 19 cycles to give the oscillator 16 before the window.
     localparam int SETTLE_CYCLES = 19;
     localparam int WINDOW = 512;
-    localparam int LOCK_CYCLES = 64;
+    // A free-running loop crosses the 1 ns PHASE_OK window in 1 ns / (12.5 ns x error) cycles,
+    // so 1,024 cycles reject one more than 78 ppm off wherever its phase enters the window.
+    // After a hop the loop was locked a moment before, so the short count applies there.
+    localparam int LOCK_CYCLES = 1024;
+    localparam int HOP_LOCK_CYCLES = 64;
     localparam int PHASE_FAIL_CYCLES = 4;
-    localparam int LOCK_TIMEOUT = 1024;
+    localparam int LOCK_TIMEOUT = 2048;
 
     // A count may miss W by half of the largest bank step (20 MHz, about 2.1 counts at
     // N = 30) plus one count before the search fails.
@@ -128,16 +132,17 @@ module kelso_ctrl (
     logic       lock_flag, loss_of_lock, cal_done, cal_fail;
     state_t     state;
 
-    logic apb_write, apb_setup;
+    logic apb_write;
     logic loss_event;
-    assign apb_write = psel && penable && pwrite;
-    assign apb_setup = psel && !penable;
+    assign apb_write = psel && penable && pwrite && pready;
 
-    // Ratios below 16 or above 31 cannot be divided, so such a write is dropped and
-    // answered with PSLVERR. Writes to CODE0, CODE1 and address 7 are answered the same way.
+    // Ratios below 16 or above 31 cannot be divided and codes above 31 do not exist, so such a
+    // write is dropped and answered with PSLVERR. Writes to CODE0, CODE1 and address 7 are
+    // answered the same way.
     function automatic logic write_refused(input logic [2:0] address, input logic [7:0] data);
         case (address)
             ADDRESS_N0, ADDRESS_N1: return data < 8'd16 || data > 8'd31;
+            ADDRESS_BANK: return data > 8'd31;
             ADDRESS_CODE0, ADDRESS_CODE1, 3'd7: return 1'b1;
             default: return 1'b0;
         endcase
@@ -188,16 +193,21 @@ module kelso_ctrl (
             default: read_value = 8'h00;
         endcase
 
+    // Hold PREADY low while the registers are in reset, so a transfer that starts then
+    // waits for them instead of reading zero. The data follow the address in every cycle of a
+    // transfer, so they are valid in the cycle in which PREADY is high.
     always_ff @(posedge ref_clock or posedge reset_ref)
         if (reset_ref) begin
             prdata <= '0;
             pslverr <= 1'b0;
-        end else if (apb_setup) begin
-            prdata <= pwrite ? 8'h00 : read_value;
-            pslverr <= pwrite ? write_refused(paddr, pwdata) : paddr == 3'd7;
+            pready <= 1'b0;
+        end else begin
+            pready <= 1'b1;
+            if (psel) begin
+                prdata <= pwrite ? 8'h00 : read_value;
+                pslverr <= pwrite ? write_refused(paddr, pwdata) : paddr == 3'd7;
+            end
         end
-
-    assign pready = 1'b1;
 
     // Sequencer
     logic [10:0] timer;
@@ -209,7 +219,9 @@ module kelso_ctrl (
     logic [3:0]  ratio_code;
     logic [10:0] best_miss;
     logic [11:0] window_start;
-    logic [6:0]  ok_run;
+    logic [10:0] ok_run;
+    logic        after_hop;
+    logic        fb_seen;
     logic [2:0]  fail_run;
     logic signed [4:0] slip;
 
@@ -233,6 +245,13 @@ module kelso_ctrl (
         if (window_count <= 12'(WINDOW)) next_trial[search_bit] = 1'b0;
         if (search_bit != 3'd0) next_trial[search_bit - 3'd1] = 1'b1;
     end
+
+    // Code 0 has no bit to try, so it gets a window of its own when code 1 ran slow
+    logic count_code_zero;
+    assign count_code_zero = search_bit == 3'd0 && trial_code != 5'd0 && next_trial == 5'd0;
+
+    logic [10:0] lock_run;
+    assign lock_run = after_hop ? 11'(HOP_LOCK_CYCLES - 1) : 11'(LOCK_CYCLES - 1);
 
     // Slip of the FB count against REF since lock
     logic [3:0] fb_delta;
@@ -269,13 +288,15 @@ module kelso_ctrl (
         end
     endtask
 
-    task automatic start_locking(input logic channel, input logic [4:0] code);
+    task automatic start_locking(input logic channel, input logic [4:0] code, input logic hop);
         timer <= '0;
         active_channel <= channel;
         lock_code <= code;
         ratio_code <= 4'((channel ? n1 : n0) - 5'd16);
         lock_flag <= 1'b0;
         ok_run <= '0;
+        after_hop <= hop;
+        fb_seen <= 1'b0;
         state <= STATE_LOCKING;
     endtask
 
@@ -295,6 +316,8 @@ module kelso_ctrl (
             code1 <= 5'd16;
             window_start <= '0;
             ok_run <= '0;
+            after_hop <= 1'b0;
+            fb_seen <= 1'b0;
             fail_run <= '0;
             slip <= '0;
             lock_flag <= 1'b0;
@@ -344,7 +367,7 @@ module kelso_ctrl (
                     STATE_RELEASE:
                         if (timer == 11'(RELEASE_CYCLES - 1)) begin
                             if (window_count == '0) restart_or_fail();
-                            else if (ctrl_override) start_locking(ctrl_channel, lock_code);
+                            else if (ctrl_override) start_locking(ctrl_channel, lock_code, 1'b0);
                             else start_search(1'b0);
                         end
 
@@ -367,6 +390,9 @@ module kelso_ctrl (
                                 trial_code <= next_trial;
                                 search_bit <= search_bit - 3'd1;
                                 state <= STATE_SETTLE;
+                            end else if (count_code_zero) begin
+                                trial_code <= 5'd0;
+                                state <= STATE_SETTLE;
                             end else if (nearest_miss > 11'(MISS_LIMIT)) begin
                                 cal_fail <= 1'b1;
                                 state <= STATE_FAIL;
@@ -377,7 +403,7 @@ module kelso_ctrl (
                                 code1 <= nearest_code;
                                 cal_done <= 1'b1;
                                 restarted <= 1'b0;
-                                start_locking(ctrl_channel, ctrl_channel ? nearest_code : code0);
+                                start_locking(ctrl_channel, ctrl_channel ? nearest_code : code0, 1'b0);
                             end
                         end
 
@@ -385,29 +411,34 @@ module kelso_ctrl (
                         // Count PHASE_OK runs and the slip
                         if (phase_ok_sync) begin
                             fail_run <= '0;
-                            if (ok_run != 7'(LOCK_CYCLES)) ok_run <= ok_run + 7'd1;
+                            if (ok_run != 11'(LOCK_CYCLES)) ok_run <= ok_run + 11'd1;
                         end else begin
                             ok_run <= '0;
                             if (fail_run != 3'(PHASE_FAIL_CYCLES)) fail_run <= fail_run + 3'd1;
                         end
                         slip <= slip_next;
+                        if (fb_delta != '0) fb_seen <= 1'b1;
 
                         // Hop with the stored code; the loss detectors rest until lock is declared again
                         if (channel_hop)
-                            start_locking(ctrl_channel, ctrl_channel ? code1 : code0);
+                            start_locking(ctrl_channel, ctrl_channel ? code1 : code0, 1'b1);
                         else if (recalibrate_request && !ctrl_override) begin
                             lock_flag <= 1'b0;
                             start_search(1'b0);
                         end else if (state == STATE_LOCKING) begin
-                            if (phase_ok_sync && ok_run == 7'(LOCK_CYCLES - 1)) begin
+                            if (phase_ok_sync && ok_run == lock_run) begin
                                 lock_flag <= 1'b1;
+                                restarted <= 1'b0;
                                 slip <= '0;
                                 state <= STATE_LOCKED;
                             end else if (timer == 11'(LOCK_TIMEOUT - 1)) begin
-                                // Raise loss of lock when PHASE_OK never holds, after a hop or a search alike
+                                // Raise loss of lock when PHASE_OK never holds, after a hop or a search alike.
+                                // With no FB edge in the attempt the oscillator has stopped, so restart it
+                                // in every mode, since a new attempt on the same code would never end.
                                 loss_of_lock <= 1'b1;
-                                if (ctrl_auto_recalibrate && !ctrl_override) start_search(1'b0);
-                                else start_locking(active_channel, lock_code);
+                                if (!fb_seen) restart_or_fail();
+                                else if (ctrl_auto_recalibrate && !ctrl_override) start_search(1'b0);
+                                else start_locking(active_channel, lock_code, 1'b0);
                             end
                         end else if (loss_event) begin
                             loss_of_lock <= 1'b1;
@@ -415,7 +446,7 @@ module kelso_ctrl (
                                 lock_flag <= 1'b0;
                                 start_search(1'b0);
                             end else
-                                start_locking(active_channel, lock_code);
+                                start_locking(active_channel, lock_code, 1'b0);
                         end
                     end
 

@@ -45,3 +45,15 @@ def visited_codes(states, banks, ratios, ratio, count_state):
         if state == count_state and value == ratio and (not codes or codes[-1] != bank):
             codes.append(bank)
     return codes
+
+
+def longest_run(flags):
+    """Length of the longest run of true flags."""
+    flags = np.asarray(flags)
+    if flags.ndim != 1 or (flags.size and flags.dtype != bool):
+        raise ValueError("flags must be a list of true or false values")
+    longest = run = 0
+    for flag in flags:
+        run = run + 1 if flag else 0
+        longest = max(longest, run)
+    return longest

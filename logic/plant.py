@@ -81,6 +81,19 @@ def nearest_code(params, divide):
     return int(np.argmin([abs(params.frequency_hz(code, params.vhold) - target) for code in range(32)]))
 
 
+def shifted_to_code_zero(params, divide, steps):
+    """A copy of the fit moved so that code 0 at VHOLD lies steps of its own step above N / T.
+
+    Returns the moved fit and the step between codes 0 and 1 at VHOLD in Hz.
+    """
+    moved = Adjusted(params.base, params.scale)
+    step = moved.frequency_hz(0, moved.vhold) - moved.frequency_hz(1, moved.vhold)
+    if step <= 0:
+        raise ValueError("code 0 does not run faster than code 1 at VHOLD")
+    moved.offset_hz = divide / moved.ref_period_s + steps * step - moved.frequency_hz(0, moved.vhold)
+    return moved, step
+
+
 class Plant:
     """Steps the loop model once a REF cycle and drives FB and PHASE_OK."""
 
@@ -188,8 +201,12 @@ ENABLE, CHANNEL, RECALIBRATE, OVERRIDE, AUTO_RECALIBRATE = (1 << bit for bit in 
 LOCK, LOSS_OF_LOCK, CAL_DONE, CAL_FAIL = (1 << bit for bit in range(4))
 
 
-async def apb(dut, address, data=None):
-    """One APB transfer; returns (read data, PSLVERR)."""
+async def apb(dut, address, data=None, wait_limit=8):
+    """One APB transfer; returns (read data, PSLVERR, wait states).
+
+    The signals are driven and sampled on falling edges of REF, half a cycle from the rising
+    edges that the logic samples.
+    """
     await FallingEdge(dut.ref_clock)
     dut.psel.value = 1
     dut.penable.value = 0
@@ -198,28 +215,39 @@ async def apb(dut, address, data=None):
     dut.pwdata.value = 0 if data is None else data
     await FallingEdge(dut.ref_clock)
     dut.penable.value = 1
-    await FallingEdge(dut.ref_clock)
+
+    # Wait while PREADY is low
+    waits = 0
+    while not int(dut.pready.value):
+        waits += 1
+        if waits > wait_limit:
+            raise AssertionError(f"PREADY stayed low for {wait_limit} cycles of a transfer to address {address}")
+        await FallingEdge(dut.ref_clock)
     value, error = int(dut.prdata.value), int(dut.pslverr.value)
+    await FallingEdge(dut.ref_clock)
     dut.psel.value = 0
     dut.penable.value = 0
     dut.pwrite.value = 0
-    return value, error
+    return value, error, waits
 
 
 async def write(dut, address, data):
-    _, error = await apb(dut, address, data)
+    _, error, _ = await apb(dut, address, data)
     return error
 
 
 async def read(dut, address):
-    value, error = await apb(dut, address)
+    value, error, _ = await apb(dut, address)
     if error:
         raise AssertionError(f"read of address {address} answered with PSLVERR")
     return value
 
 
-async def start(dut, cycles=4, clock=True):
-    """Start REF and hold reset for a few cycles."""
+async def start(dut, cycles=4, clock=True, settle=True):
+    """Start REF and hold reset for a few cycles; returns the release time in ps.
+
+    With settle, it waits out the reset synchroniser, which holds PREADY low.
+    """
     for name in ("fb", "phase_ok", "psel", "penable", "pwrite", "paddr", "pwdata"):
         getattr(dut, name).value = 0
     dut.reset.value = 1
@@ -230,8 +258,7 @@ async def start(dut, cycles=4, clock=True):
     await FallingEdge(dut.ref_clock)
     dut.reset.value = 0
     released = int(get_sim_time("ps"))
-
-    # Wait out the reset synchroniser, which drops APB transfers
-    for _ in range(3):
-        await RisingEdge(dut.ref_clock)
+    if settle:
+        for _ in range(3):
+            await RisingEdge(dut.ref_clock)
     return released

@@ -9,7 +9,7 @@ from model.loop import Loop, lock_vctrl
 
 SLIP_COUNTS = 2
 PHASE_OK_MISSES = 4
-LOCK_CYCLES = 64
+LOCK_CYCLES = 1024
 
 
 class Drift:

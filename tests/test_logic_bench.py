@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "logic"))
 import bench  # noqa: E402
-from measures import last_rise, settle_time, visited_codes  # noqa: E402
+from measures import last_rise, longest_run, settle_time, visited_codes  # noqa: E402
 
 PERIOD = 12.5e-9
 
@@ -55,6 +55,19 @@ def test_last_rise():
     assert last_rise([True, True]) == 0
     assert last_rise([True, False]) is None
     assert last_rise([]) is None
+
+
+@pytest.mark.parametrize("flags, expected", [([True, True, False, True, True, True, False], 3),
+                                              ([True, True, True, False, True, True], 3),
+                                              ([False, False], 0), ([], 0)])
+def test_longest_run(flags, expected):
+    assert longest_run(flags) == expected
+
+
+@pytest.mark.parametrize("flags", [[1, 0, 1], [[True, False]], ["yes"]])
+def test_longest_run_refuses_garbled_flags(flags):
+    with pytest.raises(ValueError):
+        longest_run(flags)
 
 
 def test_visited_codes_follow_the_counting_state_and_ratio():
@@ -169,6 +182,29 @@ def test_nearest_code_at_vhold(offset_hz, divide, expected):
     params.offset_hz = offset_hz
     print(f"offset {offset_hz / 1e6:+.0f} MHz, N {divide}: code {nearest_code(params, divide)}")
     assert nearest_code(params, divide) == expected
+
+
+@pytest.mark.parametrize("steps", [0.3, -0.3])
+def test_fit_shifted_to_code_zero(steps):
+    from plant import Adjusted, nearest_code, shifted_to_code_zero
+
+    # Code 0 runs at 2.60 GHz and code 1 at 2.587 GHz at VHOLD
+    base = Adjusted(linear_fit())
+    moved, step = shifted_to_code_zero(base, 31, steps)
+    print(f"{steps:+.1f} of a step: code 0 at {moved.frequency_hz(0, 0.6) / 1e9:.6f} GHz")
+    assert step == pytest.approx(13e6)
+    assert moved.frequency_hz(0, 0.6) == pytest.approx(2.48e9 + steps * 13e6)
+    assert moved.frequency_hz(1, 0.6) == pytest.approx(2.48e9 + (steps - 1) * 13e6)
+    assert nearest_code(moved, 31) == 0
+    assert base.offset_hz == 0.0
+
+
+def test_fit_shifted_to_code_zero_refuses_a_reversed_bank():
+    from plant import Adjusted, shifted_to_code_zero
+
+    reversed_bank = Adjusted(linear_fit(), [1.0] + [1.1] * 31)
+    with pytest.raises(ValueError):
+        shifted_to_code_zero(reversed_bank, 31, 0.3)
 
 
 def test_listed_miss_is_reported_but_not_counted(tmp_path):
