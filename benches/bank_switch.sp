@@ -3,20 +3,22 @@
 .include cells.spice
 .include stdcells.spice
 
-.param ratio=14 first_ns=30 step_ns=40 edge_ps=80 kick=0.01 tank_cm=0.55
+.param ratio=14 first_ns=30 step_ns=40 edge_ps=80 kick=0.01 tank_cm=0.55 sequence=0
 .param tclassb=0.2n tclassc=2n tclassboff=3.5n
 .param t1={first_ns*1n} t2={t1+step_ns*1n} t3={t2+step_ns*1n} t4={t3+step_ns*1n}
 .param t5={t4+step_ns*1n} t6={t5+step_ns*1n} tstop={t6+step_ns*1n} edge={edge_ps*1p}
 .param r3={floor(ratio/8)} r2={floor(ratio/4)-2*floor(ratio/8)} r1={floor(ratio/2)-2*floor(ratio/4)}
 .param r0={ratio-2*floor(ratio/2)}
 .csparam tstop={tstop} first={t1} step={step_ns*1n} divide={ratio+16} supply={vdd}
+.csparam sequence={sequence}
 
 * supplies
 vsupply vdd 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
-* Step the code 15, 16, 24, 16, 15, 31, 15: the 15 to 16 transition and back,
-* then bit 3 alone on and off, then bit 4 alone on and off.
+* Step the code 15, 16, 24, 16, 15, 31, 15 (sequence 0): the 15 to 16 transition and
+* back, then bit 3 alone on and off, then bit 4 alone on and off.
+.if (sequence == 0)
 vbit4 in4 0 pwl(0 0 {t1} 0 {t1+edge} {vdd} {t4} {vdd} {t4+edge} 0 {t5} 0 {t5+edge} {vdd}
 + {t6} {vdd} {t6+edge} 0)
 vbit3 in3 0 pwl(0 {vdd} {t1} {vdd} {t1+edge} 0 {t2} 0 {t2+edge} {vdd} {t3} {vdd} {t3+edge} 0
@@ -24,6 +26,23 @@ vbit3 in3 0 pwl(0 {vdd} {t1} {vdd} {t1+edge} 0 {t2} 0 {t2+edge} {vdd} {t3} {vdd}
 vbit2 in2 0 pwl(0 {vdd} {t1} {vdd} {t1+edge} 0 {t4} 0 {t4+edge} {vdd})
 vbit1 in1 0 pwl(0 {vdd} {t1} {vdd} {t1+edge} 0 {t4} 0 {t4+edge} {vdd})
 vbit0 in0 0 pwl(0 {vdd} {t1} {vdd} {t1+edge} 0 {t4} 0 {t4+edge} {vdd})
+
+* Step the code 0, 16, 0, 31, 0, 1, 0 (sequence 1): from and to code 0, where the off
+* switches see the largest swing.
+.elseif (sequence == 1)
+vbit4 in4 0 pwl(0 0 {t1} 0 {t1+edge} {vdd} {t2} {vdd} {t2+edge} 0 {t3} 0 {t3+edge} {vdd}
++ {t4} {vdd} {t4+edge} 0)
+vbit3 in3 0 pwl(0 0 {t3} 0 {t3+edge} {vdd} {t4} {vdd} {t4+edge} 0)
+vbit2 in2 0 pwl(0 0 {t3} 0 {t3+edge} {vdd} {t4} {vdd} {t4+edge} 0)
+vbit1 in1 0 pwl(0 0 {t3} 0 {t3+edge} {vdd} {t4} {vdd} {t4+edge} 0)
+vbit0 in0 0 pwl(0 0 {t3} 0 {t3+edge} {vdd} {t4} {vdd} {t4+edge} 0 {t5} 0 {t5+edge} {vdd}
++ {t6} {vdd} {t6+edge} 0)
+
+* Stop on any other sequence with a source that has no value, because no step would be measured.
+.else
+vunknown_sequence in4 0 unknown_sequence
+.endif
+
 xdrive4 bank4 in4 vdd_bench 0 sg13g2_buf_1
 xdrive3 bank3 in3 vdd_bench 0 sg13g2_buf_1
 xdrive2 bank2 in2 vdd_bench 0 sg13g2_buf_1
@@ -165,8 +184,15 @@ let f1 = fbv[1,last]-supply/2
 let fb_rise = (f0 lt 0) and (f1 ge 0)
 let fb_time = t0-f0*(t1-t0)/(f1-f0+1e-12*(1-fb_rise))
 
-compose code_from values 15 16 24 16 15 31
-compose code_to values 16 24 16 15 31 15
+* codes of each step
+if sequence = 0
+  compose code_from values 15 16 24 16 15 31
+  compose code_to values 16 24 16 15 31 15
+end
+if sequence = 1
+  compose code_from values 0 16 0 31 0 1
+  compose code_to values 16 0 31 0 1 0
+end
 let least_all = 10
 let recovery_all = 0
 let missed_all = 0
