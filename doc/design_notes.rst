@@ -1317,6 +1317,48 @@ Bank bits switched with the core running
    examined. It stays below the 1.65 V rating. Code 0 at fast, where the off switches see the largest
    swing by calculation, was not run.
 
+Bank steps from and to code 0
+   Code 0 leaves every switch off, so its nodes see the tank's whole swing, and the fast corner
+   gives the largest swing. The switching deck was run with ``sequence=1``, which steps the code
+   0, 16, 0, 31, 0, 1 and 0, 40 ns apart, at fast and at fast_hot_low on the tree of commit 4306f35
+   with the extracted bank and every other block from the schematic. The bank was
+   ``build/layout/bank.gds`` as copied into the worktree (not redrawn from the tree), extracted
+   for capacitance by ``signoff sim signoff/bank.toml bank --corner fast``. The same extraction at
+   typ gave the same netlist. The runs were made with this command::
+
+      benches/deck.py bank_switch.sp --corner C --param sequence=1 --folder F \
+         --cells build/bank_extract/netlists/bank.spice
+
+   Every step stayed clean and FB missed no edge. The first column repeats the fast run of the
+   earlier sequence above (tree of commit 102b14e) for comparison.
+
+   ==================== ================ ================ ================
+   figure               fast, sequence 0 fast             fast_hot_low
+   ==================== ================ ================ ================
+   least amplitude      0.660 V          0.671 V          0.502 V
+   worst step           not recorded     0 to 31          31 to 0
+   recovery             1.4 ns           1.5 ns           3.2 ns
+   FB edges missed      0                0                0
+   switch drain-gate    1.05 V           1.05 V           0.86 V
+   switch drain-source  not recorded     0.98 V           0.87 V
+   switch gate-source   1.39 V           1.40 V           1.26 V
+   CPU time             763 s            440 s            364 s
+   ==================== ================ ================ ================
+
+   The largest recovery in both new runs belongs to the step from 31 back to 0, where the settled
+   amplitude rises from 0.74 to 0.89 V at fast and from 0.54 to 0.71 V at fast_hot_low. The steps
+   to and from code 1 move the amplitude by less than 1%. FB slips at most 0.30 tank cycles at
+   fast and 0.37 at fast_hot_low, both on the step from 0 to 31. The tank runs at 2.667 and
+   2.673 GHz at code 0 and 2.355 and 2.359 GHz at code 31 with VCTRL held at VHOLD.
+
+   Code 0 does not raise the switch voltages above those of the earlier sequence at fast. The
+   largest drain-gate voltage (1.05 V, bit 0) is that of the earlier fast run, and every figure
+   stays below the 1.65 V that the kit's process specification (section 2.1) allows for its
+   thin-oxide NMOS. The gate-source voltage again exceeds the supply, by 0.14 V at fast and 0.12 V
+   at fast_hot_low, and its cause was not examined. Both run logs carry vmax warnings of the kit's
+   resistor model from the bias block, core, varactor, pump and filter, none from the bank, and
+   these were not examined either.
+
 VVAR without headroom
    VVAR sat at 1.13 V at typ, and at 1.117 V on a 1.14 V supply at slow_cold, where the replica's
    source ran in triode and the comparator boost regulated VVAR in a second loop. The boost stayed
