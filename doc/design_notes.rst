@@ -1315,7 +1315,7 @@ Bank bits switched with the core running
 
    The largest gate-source voltage exceeds the supply by up to 0.13 V, and its cause was not
    examined. It stays below the 1.65 V rating. Code 0 at fast, where the off switches see the largest
-   swing by calculation, was not run.
+   swing by calculation, was run later (Bank steps from and to code 0).
 
 Bank steps from and to code 0
    Code 0 leaves every switch off, so its nodes see the tank's whole swing, and the fast corner

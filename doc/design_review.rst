@@ -257,7 +257,8 @@ findings (RV-7 and RV-9) were confirmed by one run each before any fix.
      - The off nodes sit at vdd/2.
      - ``benches/bank_switch.sp`` prints the largest drain-gate, drain-source and gate-source voltage
        of every switch: 0.83, 0.83 and 1.19 V at most, against 1.65 V in the kit's process
-       specification (section 2.1). Code 0 at fast, the worst case by calculation, was not run.
+       specification (section 2.1). Steps from and to code 0 at fast and fast_hot_low read at most
+       1.05, 0.98 and 1.40 V (design notes, Bank steps from and to code 0).
    * - RV-11
      - A loop whose static error lay outside the detector's window, or whose waveform stopped short,
        could still pass the lock row.
