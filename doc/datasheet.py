@@ -620,15 +620,16 @@ def write(folder, name, bank_folder, power, allow_missing_power, output):
         "The bit is kept while the count exceeds 512, because a higher code runs slower. The visited code "
         "whose count lies nearest 512 is stored in CODE0 or CODE1. Both searches take 5,310 cycles.",
         "5. HOLD is released and the pump turned on at the selected channel's code. Lock is set once "
-        "PHASE_OK has held for 64 cycles in a row.",
+        "PHASE_OK has held for 1,024 cycles in a row.",
         "",
         "A channel whose nearest count misses 512 by more than 3 sets `cal_fail`, as does a second search "
         "window with no FB edge. Once locked, loss of lock is raised when the FB count since lock differs from "
         "the REF count by two, when PHASE_OK fails for four cycles in a row, or when PHASE_OK does not hold "
-        "within 1,024 cycles of the start of locking. With CTRL.auto_recalibrate set, loss of lock starts a "
+        "within 2,048 cycles of the start of locking. With CTRL.auto_recalibrate set, loss of lock starts a "
         "new search of both channels. A write of CTRL.channel is a hop: the other stored code and N are "
-        "loaded on one edge and the loop locks again without a search. Note that 64 cycles of PHASE_OK accept "
-        "a free-running loop within about 1,250 ppm before the count raises loss of lock.",
+        "loaded on one edge and the loop locks again without a search, with lock set once PHASE_OK has held for "
+        "64 cycles. The count of 1,024 rejects a free-running loop more than 78 ppm off, since its phase crosses "
+        "the 1 ns PHASE_OK window in fewer cycles.",
         "",
         "## Results",
         "",

@@ -1711,3 +1711,55 @@ Open items of the first cut
 - The CLKOUT buffer draws about 2.4 mW at typ against its 2 mW budget, most of it into the 300 fF
   load.
 - The divider's margin above the highest oscillator frequency at slow is about 6%.
+
+Control logic after the review
+------------------------------
+
+The figures below come from the logic testbench (``logic/bench.py``) closed around the loop model
+on the committed fits of commit 977cb15 at typ and slow, on a fit written by the model bench at
+fast on commit 92372f3, and on older typ fits taken from the history of ``tests/cases``. They are
+model figures with the RTL, not transistor runs. The RTL is that of commit 5a18f0b.
+
+Code 0 never counted (design review, RV-15)
+   The search ended after the bit-0 window, and code 0 is the only code with no bit set, so it was
+   never counted. With the fit moved so that 2.48 GHz lay 0.3 of an 11.5 MHz step above or below
+   code 0 at VHOLD, the old search visited 16, 8, 4, 2 and 1 and stored code 1 in both cases. The
+   search now counts code 0 in a window of its own when code 1 counted W or less, which costs 531
+   cycles only then. Both shifted fits now store code 0 and lock, in 91.6 and 91.4 µs at typ
+   (cases ``target_above_code_zero`` and ``target_below_code_zero``).
+
+Stopped oscillator retried forever (design review, RV-16)
+   With CTRL.auto_recalibrate clear or CTRL.override set, loss of lock went back to locking on the
+   same code, and a lock attempt never looked at FB. An oscillator that stopped in lock was retried
+   every 1,024 cycles with the pump on and no failure flagged. A lock attempt now notes whether any
+   FB edge came, and at its time-out with none it takes the restart path in every mode. A second
+   stop sets ``cal_fail`` and leaves the pump off. At typ the stop in lock with automatic re-search
+   off reached the fail state 28.9 µs after FB stopped, and the stop with the override, revived by
+   the class-B start, locked again on the BANK code with no search (cases
+   ``oscillator_stops_in_lock_auto_off`` and ``oscillator_stops_in_lock_override``).
+
+Lock rule of 64 cycles (design review, RV-18)
+   Sixty-four cycles of PHASE_OK accepted a free-running loop within about 1,250 ppm. A
+   free-running phase enters the PHASE_OK window at one edge and crosses all of it (1 ns), so a
+   count of N cycles rejects only a loop more than 1 ns / (12.5 ns × N) off. That is 156 ppm for
+   512 cycles, not 78 ppm, which holds only for a phase that starts at the window's centre. Lock is
+   now declared after 1,024 cycles, and a hop keeps 64. The lock time-out grew from 1,024 to 2,048
+   cycles, so that a loop has 1,024 cycles to bring its phase into the window. On the old typ fit
+   of commit 4ba84d2, code 18 runs 204 ppm off, and
+   the old rule declared lock 958 cycles after the release and held it for 331 cycles. With the new
+   rule the ``pump_disabled`` case passes on that fit, on the typ fits of commits 582f277, fc2738b
+   and 8282c52 (pump gains of 1 added to the three fits that lacked them), on both slow fits and on
+   the fast fit. The ``pump_disabled_near_target`` case sets
+   the override code 100 ppm above and below 2.40 GHz, and its phase stays in the window for 800
+   cycles, so it fails with 64 and with 512 cycles and passes with 1,024. Cold lock grows by 12 µs
+   to 84.88 µs at typ, 84.89 µs at slow and 84.73 µs at fast, and is now set by the lock flag, not
+   by the 10 ppm settling (72.9 to 73.3 µs).
+
+Register map against the logic (design review, RV-17)
+   STATUS read 0x10 at the first transfer, not the 0x00 of the map, because the sequencer leaves
+   the off state on the first REF edge after reset. The map now gives 0x10. A transfer in the first
+   two REF cycles after reset read zero with no error, because the registers were still held by
+   the reset synchroniser. PREADY is now low while they are held, so such a transfer waits one or
+   two cycles and reads the register. A BANK write with any of bits 7 to 5 set dropped them with no
+   error, and it is now refused with PSLVERR. The APB port is sampled on REF, which the logic README
+   now states. The ``registers`` case checks each.

@@ -4,7 +4,8 @@
 of lock, and holds the registers. It is one SystemVerilog module clocked by REF at 80 MHz. The
 reset is asynchronous and active high, and its release is synchronised to REF. FB has a clock domain
 of its own that holds only a 12-bit counter and its Gray register. REF reads the Gray count through
-two flip-flops, and PHASE_OK through two more.
+two flip-flops, and PHASE_OK through two more. The APB port is sampled on REF, so the bus must be
+synchronous to REF (PCLK is REF).
 
 ## Ports
 
@@ -15,7 +16,7 @@ two flip-flops, and PHASE_OK through two more.
 | `fb` | in | 1 | divided clock from the divider, up to 190 MHz at N = 16 |
 | `phase_ok` | in | 1 | the detector's phase flag, asynchronous to REF |
 | `psel`, `penable`, `pwrite`, `paddr`, `pwdata` | in | 1, 1, 1, 3, 8 | APB |
-| `prdata`, `pready`, `pslverr` | out | 8, 1, 1 | APB, no wait states |
+| `prdata`, `pready`, `pslverr` | out | 8, 1, 1 | APB, wait states only while the reset is released |
 | `bias_enable`, `classb_enable`, `classc_enable` | out | 1 each | oscillator and bias enables |
 | `pump_enable`, `hold` | out | 1 each | pump on, and VCTRL and C1 tied to VHOLD |
 | `bank` | out | 5 | bank code |
@@ -32,29 +33,59 @@ Every output comes from a flip-flop, and `bank` and `ratio` always change on the
 | 1 bias | bias | 160 | start |
 | 2 start | bias, class-B | 80 | handover |
 | 3 handover | bias, class-B, class-C | 80 | release |
-| 4 release | bias, class-C | 80, FB counted | search, or start once more when no FB edge came |
-| 5 settle, 6 count | HOLD on, pump off, trial code | 19 + 512 a bit, five bits a channel | next bit, next channel, or lock |
-| 7 locking | HOLD off, pump on, stored code | until PHASE_OK holds 64 cycles, at most 1024 | locked |
-| 8 locked | as locking | until loss of lock or a hop | locking or search |
+| 4 release | bias, class-C | 80, FB counted | search (locking with CTRL.override), or the restart when no FB edge came |
+| 5 settle, 6 count | HOLD on, pump off, trial code | 19 + 512 a window, five or six windows a channel | next bit, code 0, next channel, or locking |
+| 7 locking | HOLD off, pump on, stored code | until PHASE_OK holds 1,024 cycles (64 after a hop), at most 2,048 | locked |
+| 8 locked | as locking | until loss of lock or a hop | locking, search or the restart |
 | 9 fail | pump off, HOLD on, nearest code found | until recalibrate or disable | start |
 
 The search starts with channel 0 (N0) and then channel 1 (N1). For each bit from the MSB, the code
 settles for 16 cycles and the FB edges are counted over a window of W = 512 REF cycles. The bit is
-kept while the count exceeds W, because a higher code runs slower. The visited code whose count lies
-nearest W is stored. A channel whose nearest count misses W by more than 3 counts (half of a 20 MHz
-step plus one count) sets `cal_fail`. When the release check or a search window counts no FB edge,
-the class-B start runs again, once for each calibration, and a second such count sets `cal_fail`.
-The search of both channels takes 5,310 cycles.
+kept while the count exceeds W, because a higher code runs slower. Code 0 has no bit of its own, so
+when the search has cleared every bit (code 1 counted W or less) it counts code 0 in a sixth window.
+The visited code whose count lies nearest W is stored. A channel whose nearest count misses W by
+more than 3 counts (half of a 20 MHz step plus one count) sets `cal_fail`. The search of both
+channels takes 5,310 cycles, and 531 more for each channel that counts code 0.
 
-Lock is declared when PHASE_OK has held for 64 cycles in a row. Once locked, loss of lock is raised
-when the FB count since lock differs from the REF count by two, or when PHASE_OK fails for four
-cycles in a row. Loss of lock is also raised when PHASE_OK does not hold within 1,024 cycles of
-the start of locking. With CTRL.auto_recalibrate set and no override, loss of lock starts a new
-search of both channels. Otherwise the logic goes back to locking on the same code.
+Lock is declared when PHASE_OK has held for 1,024 cycles in a row. A free-running loop crosses the
+PHASE_OK window (±0.5 ns on every fit so far) in 1 ns / (12.5 ns × error) cycles, so this count
+rejects a loop more than 78 ppm off, wherever its phase enters the window. A hop declares lock
+after 64 cycles, because the loop was locked a moment before on the other channel and the hop
+should report lock within its 4 µs. Once locked, loss of lock is raised when the FB count since
+lock differs from the REF count by two, or when PHASE_OK fails for four cycles in a row. Loss of
+lock is also raised when PHASE_OK does not hold within 2,048 cycles of the start of locking. With
+CTRL.auto_recalibrate set and no override, loss of lock starts a new search of both channels.
+Otherwise the logic goes back to locking on the same code.
+
+| Count | REF cycles | Applies to |
+|---|---|---|
+| lock | 1,024 | locking after a search, after the release with CTRL.override, and after loss of lock |
+| hop lock | 64 | locking after a write of CTRL.channel |
+| lock timeout | 2,048 | every lock attempt |
+| PHASE_OK failures | 4 | loss of lock while locked |
+| FB slip | 2 | loss of lock while locked, counted from lock |
 
 A write of CTRL.channel that changes the channel is a hop. It loads the other stored code and ratio
 on one edge, clears the lock flag and goes to locking, so the loss detectors rest until PHASE_OK
 has held for 64 cycles again.
+
+## Failures
+
+A stopped oscillator is met in three places, and each leads to the same restart. When the release
+check, a search window or a whole lock attempt counts no FB edge, the class-B start runs again and
+the sequence continues from the release check. The restart is allowed once. A second stop before
+the next search completes or the next lock is declared sets `cal_fail` and enters the fail state,
+where the pump is off and HOLD is on. The lock attempt counts FB edges in every mode, so a stop in
+lock is caught with CTRL.auto_recalibrate clear and with CTRL.override set alike.
+
+| Failure | STATUS | Left by |
+|---|---|---|
+| nearest count misses W by more than 3 | `cal_fail`, state 9 | CTRL.recalibrate, or CTRL.enable cleared and set |
+| no FB edge twice in a calibration or lock | `cal_fail`, state 9, and `loss_of_lock` when it stopped in a lock attempt | as above |
+| PHASE_OK does not hold within 2,048 cycles | `loss_of_lock`, state 5 or 7 | the new search or attempt |
+| FB slip of two or four PHASE_OK failures | `loss_of_lock`, state 5 or 7 | the new search or attempt |
+
+`loss_of_lock` is sticky until a write of 1 to STATUS bit 1.
 
 ## Registers
 
@@ -66,13 +97,24 @@ has held for 64 cycles again.
 | 3 | BANK | 4:0 override code | 16 | read and write |
 | 4 | CODE0 | 4:0 stored code of channel 0 | 16 | read only |
 | 5 | CODE1 | 4:0 stored code of channel 1 | 16 | read only |
-| 6 | STATUS | 0 lock, 1 loss_of_lock, 2 cal_done, 3 cal_fail, 7:4 state | 0x00 | read; write 1 to bit 1 to clear it |
+| 6 | STATUS | 0 lock, 1 loss_of_lock, 2 cal_done, 3 cal_fail, 7:4 state | 0x10 | read; write 1 to bit 1 to clear it |
 
 The loop starts after reset with no register write, because CTRL.enable and CTRL.auto_recalibrate
-reset to 1. A write of N0 or N1 outside 16 to 31 is dropped and answered with PSLVERR. So are
-writes to CODE0, CODE1 and address 7, and a read of address 7 returns 0 with PSLVERR. A new N
-takes effect at the next search or hop. With CTRL.override set, the BANK code drives the bank
-outside the search, and the search is skipped at start-up and after loss of lock.
+reset to 1. The sequencer leaves the off state on the first REF edge after reset, so STATUS reads
+0x10 (bias) at the first transfer and 0x00 only while CTRL.enable is clear. A transfer that starts
+in the first two REF cycles after reset is held with PREADY low until the registers leave reset,
+and it then completes as usual. Each write that the logic cannot serve is dropped and answered with
+PSLVERR, as the table below lists. Reserved bits of CTRL and STATUS are ignored on a write and read
+0. A new N takes effect at the next search or hop. With CTRL.override set, the BANK code drives the
+bank outside the search, and the search is skipped at start-up, after loss of lock and after a
+restart.
+
+| Transfer | Answer |
+|---|---|
+| write of N0 or N1 outside 16 to 31 | PSLVERR, register unchanged |
+| write of BANK above 31 (any of bits 7 to 5 set) | PSLVERR, register unchanged |
+| write of CODE0, CODE1 or address 7 | PSLVERR |
+| read of address 7 | 0 with PSLVERR |
 
 ## Bench
 
@@ -98,25 +140,19 @@ changes 1.5 ns after each REF edge as the fit's PHASE_OK window gives it.
 
 | Case | Checks |
 |---|---|
-| `registers` | reset values, writes and reads, refused writes |
+| `registers` | a transfer in the first REF cycle after reset waits and reads CTRL, reset values with STATUS 0x10, writes and reads, refused writes |
 | `cold_lock_channel0`, `cold_lock_channel1` | reset to within 10 ppm with lock set, at most 100 µs; the stored code is the visited code nearest the target, to within two counts |
+| `target_above_code_zero`, `target_below_code_zero` | the fit shifted so that 2.48 GHz lies 0.3 of a step above or below code 0 at VHOLD: code 0 stored for channel 1, lock |
 | `hops` | 2.40 to 2.48 GHz and back with auto-recalibrate on: no loss of lock, no search, within 10 ppm in 4 µs |
 | `recalibrate_when_locked` | recalibrate from lock: ten search windows, the same codes, lock again, no loss of lock |
 | `target_outside_bank` | N0 = 27: `cal_fail`, the fail state held for 800 cycles, recalibrate leaves it |
 | `no_oscillation` | no FB at all: the class-B start runs twice, then `cal_fail` |
 | `early_feedback_runaway` | override code 0 at N = 30, FB early and running away: lock never declared, loss of lock raised |
 | `oscillator_stops_in_search` | FB stops in the first window: one class-B restart, then lock |
+| `oscillator_stops_in_lock_auto_off` | FB stops in lock with CTRL.auto_recalibrate clear and never restarts: one class-B start, `cal_fail`, the fail state held with the pump off |
+| `oscillator_stops_in_lock_override` | FB stops in lock on the override code and restarts with the class-B start: lock again on that code, no search |
 | `pump_disabled` | a pump that gives no current: lock never declared, loss of lock raised |
+| `pump_disabled_near_target` | the pump disabled on the override code moved 100 ppm above and then below 2.40 GHz, its phase crossing the PHASE_OK window: lock never declared, loss of lock raised |
 | `phase_ok_stuck` | PHASE_OK stuck ok and the pump disabled: lock declared, then loss of lock from the FB count after a slip of two |
 | `drift_to_rail` | a locked loop drifting 2 MHz a microsecond: loss of lock at the rail, then a new search |
 | `search_spread` | six fixed seeds of start phase and bank spread (15% a step): no code more than one off, each stored code within two counts of the visited one nearest the target |
-
-Note that a lock rule of 64 cycles of PHASE_OK accepts a loop whose phase drifts by less than the
-PHASE_OK window in 64 cycles. With the window of the typ fit (±0.5 ns) that is a free-running error
-below about 1,250 ppm. A loop with a disabled pump, or one railed that close to its target, is then
-declared locked while its phase passes through the window, and it loses lock when the phase leaves
-it. On the typ fit of commit 4ba84d2 the stored code for 2.40 GHz ran 204 ppm from its target at
-VHOLD, and the `pump_disabled` case declared lock and failed. On the fit of commit 977cb15 it runs
-292 ppm away and the case passes, because the free-running phase meets the window elsewhere. The
-case stays in as a listed miss, which the bench reports on every run and does not count, until the
-lock rule is lengthened.
