@@ -110,7 +110,7 @@ REGISTERS = [
     ("3", "BANK", "4:0 override code", "16", "read and write"),
     ("4", "CODE0", "4:0 stored code of channel 0", "16", "read only"),
     ("5", "CODE1", "4:0 stored code of channel 1", "16", "read only"),
-    ("6", "STATUS", "0 lock, 1 loss_of_lock, 2 cal_done, 3 cal_fail, 7:4 state", "0x00",
+    ("6", "STATUS", "0 lock, 1 loss_of_lock, 2 cal_done, 3 cal_fail, 7:4 state", "0x10",
      "read; write 1 to bit 1 to clear it"),
 ]
 

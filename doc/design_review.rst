@@ -323,26 +323,38 @@ hold. A finding marked pending is taken up by the part named in its last column.
      - The bank search never counts code 0, so a target just above code 0 ends in ``cal_fail``.
      - serious
      - Count code 0 when the search has cleared every bit.
-     - Pending: logic cases with the target just above and just below code 0 come with the logic
-       repairs.
+     - Covered: the logic cases ``target_above_code_zero`` and ``target_below_code_zero`` shift the
+       fit so that 2.48 GHz lies 0.3 of a step above or below code 0 at VHOLD, and both store code 0
+       and lock, in 91.6 and 91.4 µs on the typ fit (``logic/bench.py all`` on the RTL of commit
+       5a18f0b, model with the RTL; design notes, Code 0 never counted).
    * - RV-16
      - With automatic re-search off or the bank override on, a stopped oscillator is retried every
        1,024 cycles forever, with no failure flagged.
      - serious
      - A lock attempt that sees no FB edges goes to the class-B restart in every mode.
-     - Pending: logic cases that stop FB in lock come with the logic repairs.
+     - Covered: ``oscillator_stops_in_lock_auto_off`` stops FB in lock with CTRL.auto_recalibrate
+       clear and reaches ``cal_fail`` with the pump off 28.9 µs after FB stopped, and
+       ``oscillator_stops_in_lock_override`` revives the oscillator with the class-B start and locks
+       again on the BANK code with no search (``logic/bench.py all`` on commit 5a18f0b, model with
+       the RTL).
    * - RV-17
      - The register map disagrees with the logic in STATUS after reset, early transfers, BANK's
        upper bits and the APB clock.
      - minor
      - Document each, or change the logic to match the map.
-     - Pending: the register case comes with the logic repairs.
+     - Covered: the map gives STATUS 0x10 after reset, PREADY is held low while the reset
+       synchroniser holds the registers, a BANK write with any of bits 7 to 5 set is refused with
+       PSLVERR, and the logic README states that the APB port is synchronous to REF. The
+       ``registers`` case checks the first three (``logic/bench.py all`` on commit 5a18f0b).
    * - RV-18
      - Sixty-four cycles of PHASE_OK accept a free-running loop within about 1,250 ppm.
      - serious
      - Declare lock after 512 cycles, with cold lock still under 100 µs.
-     - Pending: the ``pump_disabled`` case, listed as a miss, and ``cold_lock`` come with the logic
-       repairs (``signoff/pending``, lock-rule).
+     - Covered: lock is declared after 1,024 cycles of PHASE_OK, and a hop keeps 64. The
+       ``pump_disabled`` case and ``pump_disabled_near_target`` (the override code 100 ppm above
+       and below 2.40 GHz) pass and are off the list of misses. ``cold_lock`` is judged by the model
+       bench at every corner (design notes, Lock rule of 64 cycles). The detector's measured
+       PHASE_OK window is wider than the 1 ns that this count was sized for (RV-23).
    * - RV-19
      - The free-running oscillator reads -107.9 dBc/Hz at 1 MHz at slow against -117.6 dBc/Hz for
        the core and tank alone, because VVAR carries the bias block's noise into the varactor.
