@@ -60,6 +60,10 @@ SOURCES = {
     "memory": "schematic (pump memory bench)",
     "crossings": f"{EXTRACTED_BANK} (crossings bench, four crossings)",
     "crossings.duty_pct": "schematic (crossings bench, output buffer at four crossings)",
+    "start": "schematic (start bench, bias block, pump and filter from off)",
+    "bankcheck": "schematic (bank alone)",
+    "loopgain": "model with the schematic filter",
+    "divider": "schematic (divider on transistors)",
 }
 
 PLL_PINS = [
