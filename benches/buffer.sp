@@ -2,11 +2,11 @@
 .include header.spice
 .include cells.spice
 .include stdcells.spice
-.param freq_ghz=2.44 amp=0.5 source_ohm=50 sweep=1 ramp_ns=1
+.param freq_ghz=2.44 amp=0.5 source_ohm=50 sweep=1 ramp_ns=1 wave=0
 
 .param period={1e-9/freq_ghz}
 .option method=trap klu
-.csparam per={period} half={vdd/2} amp={amp} sweep={sweep} rsource={source_ohm}
+.csparam per={period} half={vdd/2} amp={amp} sweep={sweep} rsource={source_ohm} wave={wave}
 
 * supplies, one per buffer, ramped from zero
 * Start from power-up, because the operating point cannot always resolve the divider's TSPC loops with its clock
@@ -46,6 +46,12 @@ let first = 1
 let count = 10
 let settle = 60*per
 tran $&tstep $&tstop
+
+* with wave > 0, keep CLKOUT for the crossings bench, which measures its duty itself
+if wave > 0
+  set filetype=binary
+  write clkout.raw v(clkout)
+end
 
 * average duty of clkout over ten cycles, after 60 cycles of power-up
 let hightime = 0

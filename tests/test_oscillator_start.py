@@ -53,7 +53,8 @@ def test_steady_amplitude_follows_code_vctrl_and_corner():
     assert common.steady_amplitude("typ", 1.2, 0, 0.6) == pytest.approx(0.78)
     assert common.steady_amplitude("slow", 1.14, 31, 0.57) == pytest.approx(0.34)
     assert common.steady_amplitude("fast", 1.26, 0, 0.93) == pytest.approx(0.88 + 0.05 * 0.3)
-    assert common.steady_amplitude("slow_cold", 1.14, 0, 0.57) == pytest.approx(0.78)
+    assert common.steady_amplitude("slow_cold", 1.14, 31, 0.57) == pytest.approx(0.39)
+    assert common.steady_amplitude("unlisted", 1.14, 0, 0.57) == pytest.approx(0.78)
 
 
 # start from rest against the kicked deck

@@ -25,7 +25,12 @@ RATIO_OFFSET = 16
 # (V/V), which set the oscillator deck's kick. They are the from-rest deck's amplitudes at commit
 # d50b8b6 on the extracted bank, rounded. At typ, code 31 and VCTRL 0.3 V an 80 ns run agrees within 3 mV.
 # A corner that is not listed takes typ's, and only the settling suffers.
-STEADY_AMPLITUDE = {"typ": (0.78, 0.57), "slow": (0.64, 0.34), "fast": (0.88, 0.73)}
+# The crossings' entries are the amplitudes at 30 ns of kicked runs at VHOLD (tsettle=26n,
+# tstop=30n) on the extracted bank at commit 06317fb, rounded; there the from-rest deck's 9.5 ns
+# have not settled (design notes, Crossings bench).
+STEADY_AMPLITUDE = {"typ": (0.78, 0.57), "slow": (0.64, 0.34), "fast": (0.88, 0.73),
+                    "slow_cold": (0.65, 0.39), "fast_hot_low": (0.71, 0.54),
+                    "slow_bcs": (0.72, 0.50), "fast_wcs": (0.80, 0.61)}
 AMPLITUDE_SLOPE = 0.05
 
 
@@ -55,10 +60,11 @@ class Oscillator:
     """Runs of the oscillator deck, one folder each. A point asked for twice, from any thread,
     is run once: the second caller waits for the first one's result."""
 
-    def __init__(self, env, deck="vco.sp", kick=True):
+    def __init__(self, env, deck="vco.sp", kick=True, params=None):
         self.env = env
         self.deck = deck
         self.kick = kick
+        self.params = dict(params or {})
         self.seconds = 0.0
         self.runs = 0
         self.cpu = []
@@ -85,7 +91,7 @@ class Oscillator:
     def figures(self, code, vctrl, name=None):
         """Every figure of one run of the deck, checked for an oscillation."""
         folder = self.env.folder / "oscillator" / (name or f"code{code:02d}_v{vctrl:.3f}")
-        params = {"code": code, "vctrl_set": f"{vctrl:.4f}"}
+        params = {"code": code, "vctrl_set": f"{vctrl:.4f}", **self.params}
         if self.kick:
             params["kick_v"] = f"{steady_amplitude(self.env.corner, self.env.vdd, code, vctrl):.4f}"
         figures, seconds = run(self.env, folder, self.deck, params)

@@ -359,3 +359,32 @@ def largest_difference(first, second):
     if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
         raise MeasureError("cycle charges must be finite")
     return float(np.max(np.abs(first - second)))
+
+
+def duty_pct(time, values, level, start, cycles, spread=0.1):
+    """Share of time that values spend at or above level, in percent, over cycles whole periods.
+
+    The periods run between the rising crossings of level from the first one at or after start.
+    Each must hold exactly one falling crossing and lie within spread of the median period, so that
+    a glitch or a missed edge fails rather than reads as a duty cycle.
+    """
+    if int(cycles) != cycles or cycles < 1:
+        raise MeasureError(f"need a whole number of periods, not {cycles}")
+    cycles = int(cycles)
+    rises = crossings(time, values, level, "rise")
+    falls = crossings(time, values, level, "fall")
+    rises = rises[rises >= start]
+    if rises.size < cycles + 1:
+        raise MeasureError(f"{cycles} periods asked after {start:.4g} s, {rises.size} rising crossings found")
+    rises = rises[:cycles + 1]
+    periods = np.diff(rises)
+    median = float(np.median(periods))
+    if np.any(np.abs(periods - median) > spread * median):
+        raise MeasureError(f"uneven periods from {periods.min():.4g} to {periods.max():.4g} s")
+    high = 0.0
+    for rise, following in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > rise) & (falls < following)]
+        if inside.size != 1:
+            raise MeasureError(f"the period from {rise:.4g} s holds {inside.size} falling crossings, not one")
+        high += inside[0] - rise
+    return 100.0 * high / (rises[-1] - rises[0])
