@@ -1740,8 +1740,67 @@ The static phase error at slow_cold and fast_hot_low was taken at 0.55 and 0.67 
 at 0.6 V. The bank switching deck ran at slow_cold only, before the fixed capacitor shrank, and
 kept every step clean (least amplitude 0.345 V, no FB edge missed). The pump's current at
 slow_cold lies 4% under a scaling by vdd and the sheet resistance alone, which is not explained.
-No block stopped working at a crossing. Two missed their budget there and were mended: the buffer's
-duty cycle at slow_cold and the band's centre at fast_wcs. Neither has a row of its own.
+No block stopped working at a crossing. The crossings bench (``crossings`` mode, below) now judges
+the band's ends, the least amplitude and the CLKOUT duty cycle there, under the rows
+``crossing_band``, ``crossing_amplitude`` and ``crossing_duty``. Its figures below come from
+``KELSO_WORKERS=3 signoff sim signoff/kelso.toml crossings --corner typ`` on the tree of commit
+fab0a43, from the schematic with the extracted bank (``build/layout/bank.gds``), with VCTRL at the
+bias block's VHOLD. The ends are in GHz from the 30 ns runs, the margins in steps of the bank at
+each end, and the duty cycle is CLKOUT's with both buffers driven at 2.48 GHz and 0.388 V, the
+least amplitude of the four crossings.
+
+================== ================== ================== ================== ==================
+figure             slow_cold          fast_hot_low       slow_bcs           fast_wcs
+================== ================== ================== ================== ==================
+VHOLD              0.5826 V           0.5813 V           0.5850 V           0.6358 V
+code 0, code 31    2.54146, 2.20263   2.67258, 2.35851   2.71195, 2.38370   2.50173, 2.18613
+margin, 0 and 31   5.20, 23.64        17.48, 5.39        20.42, 2.02        1.90, 27.70
+amplitude, code 31 0.388 V            0.538 V            0.500 V            0.609 V
+CLKOUT duty        52.01%             51.70%             52.83%             51.28%
+================== ================== ================== ================== ==================
+
+The bench prints ``band_margin_steps = 1.90114`` (fast_wcs, code 0), ``amplitude_v = 0.387696``
+(slow_cold) and ``duty_pct = 52.8337`` (slow_bcs), which meet all three rows. It printed 253 s of
+CPU in 93 s of wall time on three workers beside other helpers' runs, and 236 s of CPU in 238 s on
+one worker pinned to two cores, with the same figures.
+
+Crossings bench
+   The ``crossings`` mode of ``benches/kelso_bench.py`` runs once (``no_corners``) and makes each
+   crossing's model header with ``benches/deck.py``, after checking that the same code gives
+   signoff's header for signoff's own corner. Every run takes the netlist that signoff hands it.
+   At each crossing an operating point of the bias block (``benches/vhold.sp``) gives VHOLD, which
+   lies 6 to 15 mV above vdd/2; each oscillator run checks that its own bias block agrees within
+   2 mV. Codes 0, 1, 30 and 31 run as the kicked 3.4 ns deck, which gives the steps, and codes 0
+   and 31 again for 30 ns from the kick, which give the ends and the amplitude. The buffer deck
+   (``benches/buffer.sp`` with ``wave=1``) writes CLKOUT, whose duty cycle over ten periods after
+   sixty the bench takes itself and checks against the deck's own within 0.05 points.
+
+Kicked amplitude at the crossings
+   A first run kicked the crossings with typ's amplitudes, since ``STEADY_AMPLITUDE`` listed
+   none of them. At slow_cold, code 31 and VHOLD the kicked deck then read 0.489 V, and from kicks
+   of 0.34, 0.387, 0.42 and 0.45 V it read 0.351, 0.378, 0.400 and 0.419 V: its 3.4 ns follow the
+   kick. A run from rest reads 0.309 V at 9.5 ns, 0.386 V at 48 ns and 0.388 V at 100 ns. Even
+   kicked at 0.387 V the amplitude dips to 0.365 V at 6 ns and recovers over about 20 ns, as the
+   core's reference recovers from the class-B release (Kicked deck reads high near VHOLD). The
+   crossings now have their own entries in ``STEADY_AMPLITUDE``, from 30 ns runs, and the bench
+   takes the amplitude from 30 ns runs, which end within 0.6 mV of each other for kicks from 0.34
+   to 0.58 V and fail the bench when their kick lies more than 50 mV away. The least amplitude of
+   0.308 V at slow_cold in the table above comes from the 9.5 ns deck from rest, which had not
+   settled.
+
+Band ends read high at fast_wcs
+   With the ends from the 3.4 ns runs, as in the oscillator bench, the bench printed 2.04 steps at
+   slow_bcs, code 31. At fast_wcs, VHOLD, the 3.4 ns run reads code 0 at 2.50439 GHz against
+   2.50173 GHz at 30 ns and 2.50111 GHz over the last 10 ns of an 80 ns kicked run, which still
+   falls by about 0.1 MHz every 10 ns; code 1 moves alike (2.49296, 2.49033 and 2.48971 GHz), so
+   the step stays at 11.4 MHz. The ends now come from the 30 ns runs and the steps from the 3.4 ns
+   runs, and the least margin is 1.90 steps at fast_wcs, code 0; the 80 ns runs would give 1.85.
+   At slow_bcs, code 31 moves by 0.2 MHz only (2.38354, 2.38370 and 2.38376 GHz).
+
+Buffer at the least amplitude of the four crossings
+   The buffer runs at each crossing with the least amplitude of all four, 0.388 V from slow_cold,
+   at 2.48 GHz, the highest CLKOUT frequency. Driven instead at slow_bcs's own 0.500 V it gave
+   52.64%, and at 0.388 V and 2.44 GHz 52.79%.
 
 Open items of the first cut
 ---------------------------

@@ -27,7 +27,7 @@ RATIO_OFFSET = 16
 # A corner that is not listed takes typ's, and only the settling suffers.
 # The crossings' entries are the amplitudes at 30 ns of kicked runs at VHOLD (tsettle=26n,
 # tstop=30n) on the extracted bank at commit 06317fb, rounded; there the from-rest deck's 9.5 ns
-# have not settled (design notes, Crossings bench).
+# have not settled (design notes, Kicked amplitude at the crossings).
 STEADY_AMPLITUDE = {"typ": (0.78, 0.57), "slow": (0.64, 0.34), "fast": (0.88, 0.73),
                     "slow_cold": (0.65, 0.39), "fast_hot_low": (0.71, 0.54),
                     "slow_bcs": (0.72, 0.50), "fast_wcs": (0.80, 0.61)}

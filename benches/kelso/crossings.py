@@ -29,16 +29,17 @@ BAND_CODES = (TOP, TOP + 1, BOTTOM - 1, BOTTOM)
 # (pending oscillator-start-vhold), alike at neighbouring codes, so the steps come from the short
 # runs and the ends from the settled ones. Its amplitude reads up to 9 mV low even from a kick at
 # the steady amplitude, because the core's reference recovers from the class-B release over about
-# 20 ns; at slow_cold kicks of 0.34, 0.387 and 0.58 V all end within 0.5 mV of each other and of an
-# 80 ns run from rest (design notes, Crossings bench).
+# 20 ns; at slow_cold kicks of 0.34, 0.387 and 0.58 V all end within 0.6 mV of each other and of a
+# 100 ns run from rest (design notes, Kicked amplitude at the crossings; Band ends read high at fast_wcs).
 SETTLED_PARAMS = {"tsettle": "26n", "tstop": "30n"}
 # the kick table (STEADY_AMPLITUDE) is refreshed when a crossing's amplitude moves this far from it
 KICK_TOLERANCE_V = 0.05
 # the oscillator deck's own VHOLD must agree with the operating point that set VCTRL
 VHOLD_TOLERANCE_V = 0.002
 
-# The buffer runs at the highest CLKOUT frequency, where a given edge skew costs the most duty,
-# and measures ten cycles after 60 of power-up, as benches/buffer.sp does.
+# The buffers run at every crossing with the least amplitude of the four, at the highest CLKOUT
+# frequency, where a given edge skew costs the most duty, and CLKOUT's duty is taken over ten
+# cycles after 60 of power-up, as benches/buffer.sp takes its own.
 BUFFER_GHZ = HIGH_GHZ
 DUTY_SETTLE_PERIODS = 60
 DUTY_CYCLES = 10

@@ -182,7 +182,6 @@ These stand in `signoff/pending`, each with its figure and reason, and CI prints
 | kicked oscillator start near VHOLD | the kicked runs read 0.8 to 1.4 MHz above the start from rest at code 16 and VHOLD |
 | bank switching at code 0 at fast | not run; typ, slow, fast and slow_cold ran clean |
 | static phase at slow | the whole transistor loop settles 11 ps from the pump balance at slow, and the 50-seed sweep exceeds 50 ps at slow and VCTRL 0.75 V, above the slow lock points |
-| `crossing_band`, `crossing_amplitude`, `crossing_duty` | rows of the specification whose bench is not built yet |
 | drawn core and varactor | their configurations and rows (`core_amplitude`, `varactor_span`) are not built yet |
 
 ## How the loop is judged
@@ -218,6 +217,16 @@ The `memory` mode holds the bias block, detector, pump and filter at VHOLD with 
 sources. It runs ten cycles with FB 0.2 ns late and then five on time, and again five on-time
 cycles from the VCTRL and C1 that the late cycles left, and prints the largest difference of the
 net charge of corresponding on-time cycles as `charge_fc`.
+
+The `crossings` mode runs once, at the four crossings of the specification's ranges (slow_cold,
+fast_hot_low, slow_bcs and fast_wcs), each with the model header that `benches/deck.py` builds and
+the netlist that signoff hands it. With VCTRL at the bias block's VHOLD it runs codes 0, 1, 30 and
+31 as the kicked deck for the steps, and codes 0 and 31 for 30 ns for the ends and the amplitude.
+It prints the least margin of the band's ends in steps of the bank (`band_margin_steps`), the least
+amplitude at code 31 (`amplitude_v`) and the CLKOUT duty cycle farthest from 50% with both buffers
+driven at 2.48 GHz and that least amplitude (`duty_pct`), and names the crossing where each fell.
+At commit fab0a43 it gives 1.90 steps at fast_wcs, 0.388 V at slow_cold and 52.83% at slow_bcs,
+with 236 s of CPU (design notes, Crossings).
 
 Both hold the bias block, detector, pump and filter on transistors at a fixed VCTRL with REF and
 FB from sources, and find the FB offset at which the pump's net charge over a reference cycle is
