@@ -1761,7 +1761,7 @@ CLKOUT duty        52.01%             51.70%             52.83%             51.2
 
 The bench prints ``band_margin_steps = 1.90114`` (fast_wcs, code 0), ``amplitude_v = 0.387696``
 (slow_cold) and ``duty_pct = 52.8337`` (slow_bcs), which meet all three rows. It printed 253 s of
-CPU in 93 s of wall time on three workers beside other helpers' runs, and 236 s of CPU in 238 s on
+CPU in 93 s of wall time on three workers beside other simulations, and 236 s of CPU in 238 s on
 one worker pinned to two cores, with the same figures.
 
 Crossings bench

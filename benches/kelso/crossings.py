@@ -1,10 +1,4 @@
-"""Crossings mode: both ends of the band, the least amplitude and the CLKOUT duty cycle at the four
-crossings of the specification's ranges, which no sign-off corner names.
-
-signoff runs this mode once (no_corners). Each crossing gets a model header of its own from
-benches/deck.py (process, passive corners, temperature and supply), and every run takes signoff's
-netlist, so the bank is the extracted one.
-"""
+"""Crossings mode."""
 
 import math
 import re

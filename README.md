@@ -180,7 +180,6 @@ These stand in `signoff/pending`, each with its figure and reason, and CI prints
 |---|---|
 | budgets of the loop and spur benches | over their planned CPU a corner (Time, above), with four recorded attempts on the loop bench |
 | kicked oscillator start near VHOLD | the kicked runs read 0.8 to 1.4 MHz above the start from rest at code 16 and VHOLD |
-| bank switching at code 0 at fast | not run; typ, slow, fast and slow_cold ran clean |
 | static phase at slow | the whole transistor loop settles 11 ps from the pump balance at slow, and the 50-seed sweep exceeds 50 ps at slow and VCTRL 0.75 V, above the slow lock points |
 | drawn core and varactor | their configurations and rows (`core_amplitude`, `varactor_span`) are not built yet |
 
