@@ -263,6 +263,37 @@ def test_largest_share_in_either_order():
         phase_noise.largest({"pump": math.nan})
 
 
+def test_shares_and_levels_at_one_offset_in_either_order():
+    offsets = np.geomspace(1e3, 1e8, 41)
+    falling, flat = 1e-10 / offsets ** 2, np.full(offsets.size, 3e-22)
+    for densities in ({"tank": falling, "varactor_bias": flat}, {"varactor_bias": flat, "tank": falling}):
+        assert phase_noise.shares_at(offsets, densities, 1e6) == pytest.approx({"tank": 25.0, "varactor_bias": 75.0})
+        total, rest = phase_noise.level_without(offsets, densities, 1e6, "varactor_bias")
+        assert total == pytest.approx(10 * math.log10(2e-22), abs=1e-6)
+        assert rest == pytest.approx(total - 10 * math.log10(4), abs=1e-6)
+    total, rest = phase_noise.level_without(offsets, {"tank": falling, "varactor_bias": flat}, 1e6, "tank")
+    assert rest == pytest.approx(total - 10 * math.log10(4 / 3), abs=1e-6)
+
+
+def test_shares_and_levels_refuse_bad_densities():
+    offsets = np.geomspace(1e3, 1e8, 41)
+    good = np.full(offsets.size, 1e-22)
+    with pytest.raises(MeasureError):
+        phase_noise.level_without(offsets, {"tank": good, "core_pmos": good}, 1e6, "varactor_bias")
+    with pytest.raises(MeasureError):
+        phase_noise.level_without(offsets, {"varactor_bias": good}, 1e6, "varactor_bias")
+    with pytest.raises(MeasureError):
+        phase_noise.shares_at(offsets, {"tank": good, "tail": np.full(offsets.size, math.nan)}, 1e6)
+    with pytest.raises(MeasureError):
+        phase_noise.shares_at(offsets, {"tank": good, "tail": -good}, 1e6)
+    with pytest.raises(MeasureError):
+        phase_noise.shares_at(offsets, {"tank": good[:-1]}, 1e6)
+    with pytest.raises(MeasureError):
+        phase_noise.shares_at(offsets, {"tank": good}, 1e9)
+    with pytest.raises(MeasureError):
+        phase_noise.shares_at(offsets, {}, 1e6)
+
+
 def test_shares_refuse_bad_integrals():
     with pytest.raises(MeasureError):
         phase_noise.shares({"pump": -1.0, "tank": 2.0})

@@ -452,10 +452,15 @@ def run_mode(env):
     charge_swing = capacitance * isf["amplitude"]
 
     name, value = phase_noise.largest(shares)
-    at_1mhz = at(offsets, oscillator_total, 1e6)
+    at_1mhz, alone_1mhz = phase_noise.level_without(offsets, free, 1e6, "varactor_bias")
+    free_shares = phase_noise.shares_at(offsets, free, 1e6)
     progress(f"noise: estimate at {env.corner}: {1e12 * jitter:.3f} ps rms from {LOW_HZ / 1e3:g} kHz to "
              f"{HIGH_HZ / 1e6:g} MHz, free-running oscillator {at_1mhz:.1f} dBc/Hz at 1 MHz, largest share "
              f"{name} at {value:.1f}%")
+    progress(f"noise: at 1 MHz the free-running oscillator reads {at_1mhz:.1f} dBc/Hz and its core and tank "
+             f"alone {alone_1mhz:.1f} dBc/Hz, {at_1mhz - alone_1mhz:.2f} dB apart; shares there: "
+             + ", ".join(f"{source} {share:.1f}%" for source, share in
+                         sorted(free_shares.items(), key=lambda item: -item[1])))
     progress(f"noise: Leeson's formula with the tank's Q of {quality:.2f} and {1e3 * power:.3f} mW in its loss "
              f"gives {leeson:.1f} dBc/Hz at 1 MHz for that loss alone, the kicks and .noise {passive:.1f} dBc/Hz "
              f"for the same loss (estimate)")
@@ -464,6 +469,10 @@ def run_mode(env):
                  f"{offsets[-1] / 1e6:g} MHz")
     figure("jitter_ps", 1e12 * jitter)
     figure("osc_pn_1mhz_dbc", at_1mhz)
+    figure("osc_core_tank_1mhz_dbc", alone_1mhz)
+    figure("osc_varactor_bias_excess_db", at_1mhz - alone_1mhz)
+    for source in OSCILLATOR_GROUPS:
+        figure(f"osc_share_{source}_pct", free_shares[source])
     for source in OSCILLATOR_GROUPS + LOOP_SOURCES:
         figure(f"share_{source}_pct", shares[source])
     figure("osc_freq_ghz", f0 / 1e9)
@@ -486,7 +495,8 @@ def run_mode(env):
         "about": "phase noise estimate from the impulse sensitivity function and .noise at points of the cycle",
         "origin": params.origin, "corner": env.corner, "carrier_hz": target * 1e9, "oscillator_hz": f0,
         "code": code, "vctrl_v": locked, "bandwidth_hz": bandwidth, "phase_margin_deg": margin,
-        "jitter_ps": 1e12 * jitter, "osc_pn_1mhz_dbc": at_1mhz, "shares_pct": shares,
+        "jitter_ps": 1e12 * jitter, "osc_pn_1mhz_dbc": at_1mhz, "osc_core_tank_1mhz_dbc": alone_1mhz,
+        "shares_pct": shares, "osc_shares_1mhz_pct": free_shares,
         "offsets_hz": offsets.tolist(),
         "closed_dbc": {key: phase_noise.ssb_dbc(np.maximum(value, 1e-300)).tolist() for key, value in closed.items()},
         "total_dbc": phase_noise.ssb_dbc(total).tolist(),

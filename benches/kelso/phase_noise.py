@@ -400,6 +400,35 @@ def shares(integrals):
     return {name: 100.0 * value / total for name, value in values.items()}
 
 
+def shares_at(offsets, densities, hertz):
+    """Each source's share in percent of the summed phase density at one offset (Hz)."""
+    return shares({name: value[0] for name, value in _levels(offsets, densities, hertz).items()})
+
+
+def level_without(offsets, densities, hertz, left_out):
+    """Single-sideband phase noise in dBc/Hz at one offset (Hz) of every source together, and of
+    every source but left_out."""
+    levels = _levels(offsets, densities, hertz)
+    if left_out not in levels or len(levels) < 2:
+        raise MeasureError(f"no source {left_out!r} to leave out of {sorted(levels)}")
+    total = sum(levels.values())
+    rest = sum(value for name, value in levels.items() if name != left_out)
+    return float(ssb_dbc(total)[0]), float(ssb_dbc(rest)[0])
+
+
+def _levels(offsets, densities, hertz):
+    offsets = np.asarray(offsets, dtype=float)
+    if not densities:
+        raise MeasureError("no sources")
+    levels = {}
+    for name, density in densities.items():
+        density = np.asarray(density, dtype=float)
+        if density.shape != offsets.shape or np.any(density < 0) or not np.all(np.isfinite(density)):
+            raise MeasureError(f"{name}: the density must be finite and non-negative, one value an offset")
+        levels[name] = log_interpolate(offsets, density, np.array([hertz]))
+    return levels
+
+
 def largest(values):
     """The name and value of the largest entry, refusing an empty or non-finite set."""
     if not values or not all(np.isfinite(v) for v in values.values()):
