@@ -97,12 +97,27 @@ xvar_sink1 var_mirror beta_n vss vss sg13_lv_nmos w=4u l=2u
 xvar_sink2 var_mirror beta_n vss vss sg13_lv_nmos w=4u l=2u
 * wide for weak inversion, so the source still gives about 8 uA with 60 mV across it
 xvar_mirror var_mirror var_mirror vdd vdd sg13_lv_pmos w=40u l=1u ng=16
-xvar_source vvar var_mirror vdd vdd sg13_lv_pmos w=40u l=1u ng=16
+xvar_source var_replica var_mirror vdd vdd sg13_lv_pmos w=40u l=1u ng=16
 xoff_var_mirror var_mirror enable vdd vdd sg13_lv_pmos w=1u l=0.13u
 * The replica sits in an isolated p-well on vhold, as the varactor sits on vctrl. Without the
 * body effect vvar is about 60 mV lower, which keeps it clear of the supply at ss and -40 C.
-xvar_replica vvar vvar vhold vhold sg13_lv_nmos w=2u l=0.25u rfmode=1
+xvar_replica var_replica var_replica vhold vhold sg13_lv_nmos w=2u l=0.25u rfmode=1
 xreplica_well vhold vdd vss isolbox w=12u l=8u
+
+* filter vvar
+* 330 kOhm before the varactor's 7.4 pF puts the corner near 65 kHz, far below the loop's 3 MHz,
+* because the hold buffer's and beta multiplier's noise rides on vhold into the replica. A larger
+* resistor turns the varactor gates' leakage into millivolts of offset that follow vctrl.
+xvar_filter var_replica vvar vss rhigh w=0.5u l=112u
+* about 200 Ohm, so the boost's milliamp reaches the 7.4 pF rather than the replica
+xvar_bypass vvar bypass_gate var_replica vdd sg13_lv_pmos w=10u l=0.13u
+
+* bypass the filter while the bias settles
+* Kick the bypass gate low at enable and let it return to vdd through about 1 us of RC, so the
+* switch opens once the replica has settled and the filter only has millivolts left to take.
+xbypass_kick enable_b bypass_gate cap_cmim w=26u l=26u
+xbypass_res bypass_gate vdd vss rhigh w=0.5u l=338u
+xoff_bypass_gate bypass_gate enable vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * start-up boost for vvar
 * Kick the boost gate low at enable and let it return to vdd through 75 ns of RC. The replica
@@ -110,7 +125,7 @@ xreplica_well vhold vdd vss isolbox w=12u l=8u
 xboost_kick enable_b boost_gate cap_cmim w=26u l=26u
 xboost_res boost_gate vdd vss rppd w=0.5u l=140u
 * about 1 mA at the start of the kick
-xboost_pull vvar boost_gate vdd vdd sg13_lv_pmos w=20u l=0.5u ng=8
+xboost_pull var_replica boost_gate vdd vdd sg13_lv_pmos w=20u l=0.5u ng=8
 * hold the boost gate at vdd while disabled, so the rising enable_b cannot lift it
 xoff_boost_gate boost_gate enable vdd vdd sg13_lv_pmos w=1u l=0.13u
 
