@@ -105,18 +105,21 @@ xvar_replica var_replica var_replica vhold vhold sg13_lv_nmos w=2u l=0.25u rfmod
 xreplica_well vhold vdd vss isolbox w=12u l=8u
 
 * filter vvar
-* 330 kOhm before the varactor's 7.4 pF puts the corner near 65 kHz, far below the loop's 3 MHz,
-* because the hold buffer's and beta multiplier's noise rides on vhold into the replica. A larger
-* resistor turns the varactor gates' leakage into millivolts of offset that follow vctrl.
+* 330 kOhm into the 12.8 pF on vvar (the varactor's 7.4 pF filter and its gates' coupling
+* capacitors) puts the corner near 38 kHz, far below the loop's 3 MHz, because the hold buffer's
+* and beta multiplier's noise rides on vhold into the replica. A larger resistor turns the
+* varactor gates' leakage into millivolts of offset that follow vctrl.
 xvar_filter var_replica vvar vss rhigh w=0.5u l=112u
 * about 200 Ohm, so the boost's milliamp reaches the 7.4 pF rather than the replica
 xvar_bypass vvar bypass_gate var_replica vdd sg13_lv_pmos w=10u l=0.13u
 
 * bypass the filter while the bias settles
-* Kick the bypass gate low at enable and let it return to vdd through about 1 us of RC, so the
-* switch opens once the replica has settled and the filter only has millivolts left to take.
+* Kick the bypass gate low at enable and let it return to vdd through 1 MOhm and 1 pF, so the
+* switch opens about 1 us later, once the replica has settled and the filter has only
+* millivolts left to take.
 xbypass_kick enable_b bypass_gate cap_cmim w=26u l=26u
 xbypass_res bypass_gate vdd vss rhigh w=0.5u l=338u
+* hold the bypass gate at vdd while disabled
 xoff_bypass_gate bypass_gate enable vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * start-up boost for vvar

@@ -12,7 +12,8 @@ xbiasp gatep vvar vss rppd w=0.5u l=10u
 xbiasn gaten vvar vss rppd w=0.5u l=10u
 * Hold vvar with 7.4 pF. The replica node is high impedance, so the gates' second harmonic
 * is rectified there (45 mV low with 0.9 pF), and the gates carry part of every VCTRL step
-* into it, which adds lag to the tuning near the loop's crossover.
+* into it, which adds lag to the tuning near the loop's crossover. The bias block's 330 kOhm
+* filter works into this capacitor.
 xfilter vvar vss cap_cmim w=70u l=70u
 
 * Group the units in four instances of fifteen 2u fingers per half. The RF model
