@@ -1097,6 +1097,99 @@ Pump gain
    and 0.837 at slow on the same pump, so the gain no longer moves over a train of equal cycles,
    as it did while the dummy node rang. The model uses the fitted gain (Pump gain in the model).
 
+VVAR filter
+   The replica's VVAR reaches the varactor through a 330 kΩ rhigh resistor (``xvar_filter``) into
+   the 12.8 pF on VVAR, which is the varactor's 7.4 pF and the gates' coupling capacitors behind
+   their bias resistors. By hand calculation the corner lies near 38 kHz at typ. In the noise
+   bench at slow, the noise of the bias block's devices on the gates falls to half its power at
+   about 30 kHz. A 10 µm PMOS
+   (``xvar_bypass``) shorts the resistor from the bias enable until a one-shot of 1 MΩ and 1 pF lets
+   its gate rise, about 1 µs later. The start-up boost still pulls the replica node, and through
+   the bypass it charges the 7.4 pF.
+
+   ``benches/bias.sp`` starts from the operating point with the block disabled, enables it at
+   100 ns, and compares VVAR with the operating point of the enabled block. HOLD closes at 2.5 µs,
+   after the sequencer's 2 µs bias state. The table gives ``benches/deck.py bias.sp --corner C`` on
+   commit b47a5f2 (schematic). A settling time is the time from the enable's edge after which
+   VVAR stays within 10 mV of its settled level up to the end of the bias state. The offset is
+   VVAR less the replica node with the block enabled.
+
+   ============ ======== ======== ============= ================= ========
+   corner       VVAR     headroom settled within left after 2 µs   offset
+   ============ ======== ======== ============= ================= ========
+   typ          1.029 V  171 mV   222 ns        0.29 mV           -0.61 mV
+   slow         1.014 V  126 mV   76 ns         3.67 mV           -0.19 mV
+   fast         1.038 V  222 mV   227 ns        0.58 mV           -1.46 mV
+   slow_cold    1.062 V  78 mV    252 ns        0.05 mV           -0.17 mV
+   fast_hot_low 0.934 V  206 mV   325 ns        5.92 mV           -1.20 mV
+   slow_bcs     1.029 V  111 mV   327 ns        0.03 mV           -0.13 mV
+   fast_wcs     1.025 V  234 mV   334 ns        0.88 mV           -2.23 mV
+   ============ ======== ======== ============= ================= ========
+
+   What is left at slow and fast_hot_low comes from the bias block itself. VHOLD comes within
+   10 mV of its operating point only 1.05 µs after the enable at slow and slow_bcs. The same deck
+   with the bias block of commit 54b554d swapped in through ``--cells`` left 4.4 mV on VVAR at slow
+   and 4.2 mV at fast_hot_low after 2 µs.
+
+Filter bypass too weak for the boost
+   With a 2 µm bypass switch (about 1 kΩ), the boost's milliamp went into the replica, whose node
+   rose to 1.07 V within 20 ns while VVAR reached only 0.54 V. VVAR then followed on the replica's
+   10 µA and took 441 ns to settle at typ. The switch is now 10 µm (about 200 Ω), and VVAR settles
+   in 222 ns there.
+
+Varactor gate leakage through the filter
+   The first filter resistor was 1 MΩ. The varactor gates leak into their channel on VCTRL, and
+   through 1 MΩ that put VVAR 6.5 mV below the replica at fast_wcs with VCTRL at 0.3 V, 0.44 mV
+   below at 0.6 V and on it at 0.9 V. With a time constant of about 13 µs the offset was still
+   building at the end of the bias state, where fast_hot_low had 8.4 mV left against the 10 mV
+   bar. 330 kΩ takes the offset to 2.2 mV at fast_wcs and leaves 5.9 mV at fast_hot_low, while
+   the noise bench still reads 0.40 dB above the core and tank at 1 MHz.
+
+Bias bench read the settled level too early
+   The bench took VVAR's settled level as its mean from 0.8 to 0.95 µs and closed HOLD at 1 µs,
+   inside the bias state, so a tail that lasted past 0.8 µs (VHOLD's at slow, or the filter's)
+   read as settled. The settled levels now come from an operating point of the enabled block,
+   which the enable's dc value gives, and the transient starts from the disabled block, which its
+   pwl gives. With HOLD at 2.5 µs the C1 hold figure (``hold_settle_ns``) reads 532 ns at typ
+   against 59 ns and 222 ns at slow_cold. VHOLD moves by about 20 mV near 3 µs at typ. That
+   matches in time the pump's recovery from its dead bias state (RV-22), but it was not traced.
+
+VVAR after a VCTRL step
+   The gates carry about 5% of a VCTRL step into VVAR, which the filter now lets go with about
+   5 µs instead of the replica's 25 ns. When HOLD takes VCTRL from 0.3 V to 0.61 V at typ, VVAR
+   rises by 17.5 mV, is 13 mV high 1.5 µs later and 3.7 mV high after 7.5 µs (``benches/bias.sp``
+   at typ on commit b47a5f2, run to 22.5 µs by hand). A VCTRL step of 0.6 V, as from a discharged
+   C1 when the search closes HOLD, would therefore start about 3.7 MHz off and average about
+   1.9 MHz over the first bit's 6.4 µs window, 0.4 of a count. That is arithmetic on these figures,
+   not a run of the search.
+
+Tuning port with the filtered VVAR
+   Seen through the tuning, the step above lowers the oscillator's gain from VCTRL by 4 to 6%
+   from about 40 kHz up, and the former lag pair near the crossover shrinks. The tuning deck
+   normalizes its AC at 10 kHz, where the filter has barely acted (0.996 of the 10 Hz value), and
+   fits its pole and zero from 1 to 30 MHz, so the loop model keeps the static gain in the loop's
+   band. The table gives ``benches/deck.py tuning.sp --corner C --param code=N`` at VCTRL 0.6 V on
+   the lock codes, with the bias block of commit 54b554d swapped in for the former figures and
+   commit b47a5f2 for the new. The last two columns compare the fitted pole and zero with the
+   deck's AC swept from 10 Hz by hand and normalized there.
+
+   ========= ================= ================= ======================= =======================
+   corner,   pole / zero (MHz) phase 3 to 4.5    fit over AC at 1 MHz    fit over AC at 3 MHz
+   code      former, new       MHz, former, new  former, new             former, new
+   ========= ================= ================= ======================= =======================
+   slow, 11  6.84 / 7.51,      -1.67°, -0.06°    +1.4%, +4.3%            +2.9%, +3.3%
+             6.57 / 7.11
+   typ, 18   7.23 / 8.07,      -2.06°, -0.01°    +1.3%, +5.3%            +3.4%, +4.3%
+             7.20 / 7.90
+   fast, 26  7.54 / 8.58,      -2.66°, -0.03°    +1.1%, +6.6%            +3.6%, +5.5%
+             7.72 / 8.61
+   ========= ================= ================= ======================= =======================
+
+   The model therefore overstates the tuning gain at the crossover by 0.4 to 1.9 points more than
+   before. The noise bench's own loop model at slow reads 3.00 MHz and 61.4° against 3.00 MHz and
+   61.2°. The model, loop and settling benches were not run on this change, so the bandwidth,
+   margin, hop and agreement rows were not rechecked.
+
 Drawn bank
 ----------
 
@@ -1670,41 +1763,74 @@ Jitter estimate
 ---------------
 
 ngspice has no periodic noise analysis, so the noise bench (``noise`` mode, slow corner only)
-estimates the jitter. Its figures are estimates from the schematic with the extracted bank, from
-``signoff sim`` of the noise bench at slow on the tree of commit 15c60d7 with the bench's own
-files added, which took 651 and 697 s of CPU in two runs with identical figures.
+estimates the jitter. The figures in this section are estimates from the schematic with the
+extracted bank, from ``signoff sim signoff/kelso.toml noise --corner slow`` on commit b47a5f2
+(VVAR filtered) and on commit 54b554d (the same bench before the filter). The run on b47a5f2 took
+373 s of CPU and the one on 54b554d 376 s, and one on 06317fb, before the bench printed the core
+and tank alone, took 394 s with the same jitter as 54b554d.
 
 Jitter estimate at slow
    One transient of the oscillator at 200 trap steps a cycle carries 30 charge kicks of 20 fC
    (12 positive and 12 negative at the same phases, and 6 common-mode). A fit of every zero
-   crossing gives the phase step that each kick leaves after its 2.1 ns amplitude tail. The
-   positive and negative kicks agree within 2.3% rms, and kicks of 10 and 40 fC give impulse
-   sensitivities within 1.1% and 0.7% rms of the 20 fC one, so the kicks are linear. ``.noise``
-   at 12 points of the cycle gives each device's noise current into the held tank. The two
-   combine in the linear time-variant view of phase noise (Design of Complementary Class-C
+   crossing gives the phase step that each kick leaves after its 3.0 ns amplitude tail. The
+   positive and negative kicks agree within 4.8% rms. In an earlier run, kicks of 10 and 40 fC
+   gave impulse sensitivities within 1.1% and 0.7% rms of the 20 fC one, so the kicks are linear.
+   ``.noise`` at 12 points of the cycle gives each device's noise current into the held tank. The
+   two combine in the linear time-variant view of phase noise (Design of Complementary Class-C
    Oscillator with Tail Current Source Feedback and Noise Suppression for Wireless Applications,
-   section 2.2). The loop model's open-loop gain then shapes the oscillator, the pump,
-   the zero resistor, the divider and detector, and a -150 dBc/Hz reference floor. At slow this
-   gives 0.536 ps rms from 10 kHz to 40 MHz, and -107.9 dBc/Hz at 1 MHz for the free-running
-   oscillator, whose flicker corner lies at 196 kHz.
+   section 2.2). The loop model's open-loop gain then shapes the oscillator, the pump, the zero
+   resistor, the divider and detector, and a -150 dBc/Hz reference floor. At slow this gives
+   0.500 ps rms from 10 kHz to 40 MHz, and -117.0 dBc/Hz at 1 MHz for the free-running
+   oscillator, whose flicker corner lies at 56 kHz.
+
+Free-running oscillator against its core and tank
+   The bench prints the free-running phase noise at 1 MHz (``osc_pn_1mhz_dbc``), the same without
+   the noise that reaches the varactor gates through VVAR (``osc_core_tank_1mhz_dbc``), and each
+   group's share of the free-running density at 1 MHz (``osc_share_*_pct``). Before the filter,
+   VVAR carried the bias block's noise into the varactor gates, which tune the tank at about
+   107 MHz/V, and it set 89% of the density at 1 MHz. The filter (VVAR filter) takes the bias
+   block's share of the gates' noise at 1 MHz below 10%. What is left on the gates is mostly the
+   thermal noise of the varactor's own 5.2 kΩ bias resistors (67%) and of the 330 kΩ filter
+   resistor (23%).
+
+   ================================ ================ ================
+   figure                           54b554d          b47a5f2
+   ================================ ================ ================
+   ``osc_pn_1mhz_dbc``              -107.66          -116.95
+   ``osc_core_tank_1mhz_dbc``       -117.40          -117.35
+   ``osc_varactor_bias_excess_db``  9.74             0.40
+   ``osc_share_varactor_bias_pct``  89.37            8.73
+   ``osc_share_core_pmos_pct``      2.92             24.72
+   ``osc_share_tank_pct``           2.20             19.08
+   ``osc_share_core_bias_pct``      1.96             17.07
+   ``osc_share_core_nmos_pct``      1.88             15.98
+   ``osc_share_tail_pct``           1.35             11.72
+   ``osc_flicker_corner_khz``       186.6            56.2
+   ``jitter_ps``                    0.5301           0.4995
+   ``share_divider_detector_pct``   32.62            36.71
+   ``share_pump_pct``               31.48            35.45
+   ``share_reference_pct``          18.64            20.98
+   ``share_varactor_bias_pct``      11.50            0.34
+   ``share_resistor_pct``           1.85             2.08
+   ``bandwidth_mhz``                3.001            3.003
+   ``noise_cpu_s``                  376              373
+   ================================ ================ ================
+
+   The bank, varactor, buffer and other shares of the density at 1 MHz stay under 1.4%.
 
 Leeson check of the oscillator part
-   The tank without its core (``benches/noise_tank.sp``) has 3.85 mS of loss at 2.403 GHz and a
-   Q of 8.43. With the kicked run's 0.522 V differential amplitude, that is 0.523 mW in the loss.
-   Leeson's formula with F = 1 gives -123.9 dBc/Hz at 1 MHz, and the kicks with ``.noise`` give
-   -124.0 dBc/Hz for the same loss, 0.1 dB apart. The core alone would read -117.6 dBc/Hz (core
-   PMOS -122.9, coil -124.6). The rest of the -107.9 dBc/Hz comes through VVAR: the replica's
-   well on VHOLD couples the noise of the bias block's hold buffer and beta multiplier into the
-   varactor gates, which tune the tank at 107 MHz/V. The loop suppresses it inside 3.6 MHz, so
-   it is 7.8% of the jitter.
+   The tank without its core (``benches/noise_tank.sp``) has a Q of 8.42 at 2.403 GHz. With the
+   kicked run's 0.506 V differential amplitude, that is 0.493 mW in its loss. Leeson's formula with
+   F = 1 gives -123.7 dBc/Hz at 1 MHz, and the kicks with ``.noise`` give -123.6 dBc/Hz for the
+   same loss, 0.1 dB apart.
 
 Largest shares
-   The divider and detector give 39% of the jitter's power, the pump 26% and the reference floor
-   22%. The divider and detector are the crudest part of the estimate: 29 gate stages, each taken
+   The divider and detector give 37% of the jitter's power, the pump 35% and the reference floor
+   21%. The divider and detector are the crudest part of the estimate: 29 gate stages, each taken
    as a kit inverter with 138 fs of noise from its devices at mid-rail
    (``benches/noise_edge.sp``), not a simulation of their edges. The pump's noise is taken from a
    static both-on ``.noise`` and weighted by the 0.56 ns overlap out of each 12.5 ns. The estimate
-   leaves out common-mode injection into the tank, which acts at 29% of a differential kick, and
+   leaves out common-mode injection into the tank, which acts at 32% of a differential kick, and
    the degeneration capacitors' memory over the cycle, since each point of the cycle is frozen.
 
 Crossings

@@ -247,9 +247,10 @@ The `noise` mode runs at slow only, because the `jitter` rows name no other corn
 oscillator's impulse sensitivity from 30 small charge kicks in one transient, runs `.noise` at 12
 points of the cycle with the sparse solver, adds the pump, the zero resistor, the varactor's bias,
 the divider and detector and a -150 dBc/Hz reference floor, shapes each by the loop gain of the
-model that it fits at slow, and integrates from 10 kHz to 40 MHz. It prints `jitter_ps`, the
-free-running oscillator's phase noise at 1 MHz and each source's share, and writes `noise.json`
-for the phase noise plot. Every figure it prints is an estimate.
+model that it fits at slow, and integrates from 10 kHz to 40 MHz. It prints `jitter_ps` with
+each source's share, the free-running oscillator's phase noise at 1 MHz beside that of its core
+and tank alone with each group's share there, and writes `noise.json` for the phase noise plot.
+Every figure it prints is an estimate.
 
 ## Make targets
 
