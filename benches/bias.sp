@@ -61,8 +61,6 @@ setplot tran1
 let bias_from = tbias_end - 0.1u
 meas tran m.ibias_pump_ua avg i(vsense_pump) from=$&bias_from to=$&tbias_end
 meas tran m.ibias_vco_ua avg i(vsense_vco) from=$&bias_from to=$&tbias_end
-meas tran m.vhold_v avg v(vhold) from=$&bias_from to=$&tbias_end
-meas tran m.vvar_v avg v(vvar) from=$&bias_from to=$&tbias_end
 meas tran m.boost_gate_v avg v(xbias.boost_gate) from=$&bias_from to=$&tbias_end
 meas tran m.bypass_gate_v avg v(xbias.bypass_gate) from=$&bias_from to=$&tbias_end
 let supply_power = -v(vdd_bias)*i(vsupply_bias)
@@ -104,5 +102,10 @@ echo "vvar_end_error_mv = $&vvar_end_error_mv"
 echo "vhold_settle_ns = $&vhold_settle_ns"
 echo "hold_settle_ns = $&hold_settle_ns"
 echo "bias_mw = $&bias_mw"
+
+* fail the run if vvar is still off at the end of the bias state
+if m.vvar_end_error ge 0.01
+  echo "error: vvar is $&vvar_end_error_mv mV off its settled level at the end of the bias state"
+end
 .endc
 .end
