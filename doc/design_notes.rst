@@ -1110,7 +1110,7 @@ VVAR filter
    ``benches/bias.sp`` starts from the operating point with the block disabled, enables it at
    100 ns, and compares VVAR with the operating point of the enabled block. HOLD closes at 2.5 µs,
    after the sequencer's 2 µs bias state. The table gives ``benches/deck.py bias.sp --corner C`` on
-   commit b47a5f2 (schematic). A settling time is the time from the enable's edge after which
+   commit b47a5f2 (schematic), and commit 0dbbf48 gave the same figures. A settling time is the time from the enable's edge after which
    VVAR stays within 10 mV of its settled level up to the end of the bias state. The offset is
    VVAR less the replica node with the block enabled.
 
@@ -1187,8 +1187,10 @@ Tuning port with the filtered VVAR
 
    The model therefore overstates the tuning gain at the crossover by 0.4 to 1.9 points more than
    before. The noise bench's own loop model at slow reads 3.00 MHz and 61.4° against 3.00 MHz and
-   61.2°. The model, loop and settling benches were not run on this change, so the bandwidth,
-   margin, hop and agreement rows were not rechecked.
+   61.2°. ``signoff sim signoff/kelso.toml model --corner fast`` on commit 846669a (schematic with
+   the extracted bank) reads 2.83 and 2.98 MHz, 57.76° and 57.79°, hops of 0.66 and 0.71 µs and
+   84.8 µs of cold lock, all met. The model bench at typ and slow and the loop bench were not run
+   on this change, so the agreement rows were not rechecked.
 
 Drawn bank
 ----------
