@@ -1100,19 +1100,18 @@ Pump gain
 VVAR filter
    The replica's VVAR reaches the varactor through a 330 kΩ rhigh resistor (``xvar_filter``) into
    the 12.8 pF on VVAR, which is the varactor's 7.4 pF and the gates' coupling capacitors behind
-   their bias resistors. By hand calculation the corner lies near 38 kHz at typ. In the noise
-   bench at slow, the noise of the bias block's devices on the gates falls to half its power at
-   about 30 kHz. A 10 µm PMOS
-   (``xvar_bypass``) shorts the resistor from the bias enable until a one-shot of 1 MΩ and 1 pF lets
-   its gate rise, about 1 µs later. The start-up boost still pulls the replica node, and through
-   the bypass it charges the 7.4 pF.
+   their bias resistors. By hand calculation the corner lies near 38 kHz at typ. In the noise bench
+   at slow, the noise of the bias block's devices on the gates falls to half its power at about 30
+   kHz. A 10 µm PMOS (``xvar_bypass``) shorts the resistor from the bias enable until a one-shot of
+   1 MΩ and 1 pF lets its gate rise, about 1 µs later. The start-up boost still pulls the replica
+   node, and through the bypass it charges the 7.4 pF.
 
-   ``benches/bias.sp`` starts from the operating point with the block disabled, enables it at
-   100 ns, and compares VVAR with the operating point of the enabled block. HOLD closes at 2.5 µs,
-   after the sequencer's 2 µs bias state. The table gives ``benches/deck.py bias.sp --corner C`` on
-   commit b47a5f2 (schematic), and commit 0dbbf48 gave the same figures. A settling time is the time from the enable's edge after which
-   VVAR stays within 10 mV of its settled level up to the end of the bias state. The offset is
-   VVAR less the replica node with the block enabled.
+   ``benches/bias.sp`` starts from the operating point with the block disabled, enables it at 100
+   ns, and compares VVAR with the operating point of the enabled block. HOLD closes at 2.5 µs, after
+   the sequencer's 2 µs bias state. The table gives ``benches/deck.py bias.sp --corner C`` on commit
+   b47a5f2 (schematic), and commit 0dbbf48 gave the same figures. A settling time is the time from
+   the enable's edge after which VVAR stays within 10 mV of its settled level up to the end of the
+   bias state. The offset is VVAR less the replica node with the block enabled.
 
    ============ ======== ======== ============= ================= ========
    corner       VVAR     headroom settled within left after 2 µs   offset
@@ -1126,10 +1125,10 @@ VVAR filter
    fast_wcs     1.025 V  234 mV   334 ns        0.88 mV           -2.23 mV
    ============ ======== ======== ============= ================= ========
 
-   What is left at slow and fast_hot_low comes from the bias block itself. VHOLD comes within
-   10 mV of its operating point only 1.05 µs after the enable at slow and slow_bcs. The same deck
-   with the bias block of commit 54b554d swapped in through ``--cells`` left 4.4 mV on VVAR at slow
-   and 4.2 mV at fast_hot_low after 2 µs.
+   What is left at slow and fast_hot_low comes from the bias block itself. VHOLD comes within 10 mV
+   of its operating point only 1.05 µs after the enable at slow and slow_bcs. A copy of the deck
+   without the bypass and replica probes, with the bias block of commit 54b554d swapped in through
+   ``--cells``, left 4.4 mV on VVAR at slow and 4.2 mV at fast_hot_low after 2 µs.
 
 Filter bypass too weak for the boost
    With a 2 µm bypass switch (about 1 kΩ), the boost's milliamp went into the replica, whose node
