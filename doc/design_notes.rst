@@ -1157,7 +1157,7 @@ VVAR after a VCTRL step
    The gates carry about 5% of a VCTRL step into VVAR, which the filter now lets go with about
    5 µs instead of the replica's 25 ns. When HOLD takes VCTRL from 0.3 V to 0.61 V at typ, VVAR
    rises by 17.5 mV, is 13 mV high 1.5 µs later and 3.7 mV high after 7.5 µs (``benches/bias.sp``
-   at typ on commit b47a5f2, run to 22.5 µs by hand). A VCTRL step of 0.6 V, as from a discharged
+   at typ on commit b47a5f2, its stop time raised to 22.5 µs). A VCTRL step of 0.6 V, as from a discharged
    C1 when the search closes HOLD, would therefore start about 3.7 MHz off and average about
    1.9 MHz over the first bit's 6.4 µs window, 0.4 of a count. That is arithmetic on these figures,
    not a run of the search.
@@ -1170,7 +1170,7 @@ Tuning port with the filtered VVAR
    band. The table gives ``benches/deck.py tuning.sp --corner C --param code=N`` at VCTRL 0.6 V on
    the lock codes, with the bias block of commit 54b554d swapped in for the former figures and
    commit b47a5f2 for the new. The last two columns compare the fitted pole and zero with the
-   deck's AC swept from 10 Hz by hand and normalized there.
+   deck's AC swept from 10 Hz in a copy of the deck and normalized there.
 
    ========= ================= ================= ======================= =======================
    corner,   pole / zero (MHz) phase 3 to 4.5    fit over AC at 1 MHz    fit over AC at 3 MHz

@@ -360,8 +360,13 @@ hold. A finding marked pending is taken up by the part named in its last column.
        the core and tank alone, because VVAR carries the bias block's noise into the varactor.
      - minor
      - Filter VVAR well below the loop bandwidth.
-     - Pending: the noise bench's free-running phase noise and its share by source, after the
-       VVAR filter.
+     - Covered: 330 kΩ between the replica and VVAR works into the 12.8 pF there, a corner near
+       38 kHz, and a PMOS switch bypasses it for about 1 µs after the bias enable. The noise bench
+       prints the free-running phase noise at 1 MHz and the core and tank alone, with each source's
+       share: -116.95 against -117.35 dBc/Hz at slow, 0.40 dB apart, with the varactor's bias at
+       8.7% (``signoff sim signoff/kelso.toml noise --corner slow`` on commit b47a5f2, schematic with
+       the extracted bank). ``benches/bias.sp`` starts the bias block from off, and VVAR comes
+       within 10 mV in 76 to 334 ns at every corner and crossing (design notes, VVAR filter).
    * - RV-20
      - The whole transistor loop settles to -12.6 ps of static phase at slow against about ±3 ps
        from the pump balance, a state of the trim loop rather than the pump's error.
