@@ -1889,7 +1889,9 @@ CLKOUT duty        52.01%             51.70%             52.83%             51.2
 The bench prints ``band_margin_steps = 1.90114`` (fast_wcs, code 0), ``amplitude_v = 0.387696``
 (slow_cold) and ``duty_pct = 52.8337`` (slow_bcs), which meet all three rows. It printed 253 s of
 CPU in 93 s of wall time on three workers beside other simulations, and 236 s of CPU in 238 s on
-one worker pinned to two cores, with the same figures.
+one worker pinned to two cores, with the same figures. In the 2-core ``.ci/run`` of commit
+aae3479, with the VVAR filter in the bias block, it printed 1.92294 steps (fast_wcs, code 0), 0.387793 V (slow_cold) and
+52.8336% (slow_bcs), with 270 s of CPU.
 
 Crossings bench
    The ``crossings`` mode of ``benches/kelso_bench.py`` runs once (``no_corners``) and makes each

@@ -34,40 +34,44 @@ The bank is drawn, and every oscillator, model and loop run simulates its extrac
 (capacitance only). Every other block is simulated from its schematic (transistors and kit
 devices), and the loop rows come from the loop model fitted to those block decks or from the
 two runs that stand in for the whole transistor loop. Unless a line says otherwise, the figures
-come from the `.ci/run` of commit 45cbbf0 on a clean clone with an empty `HOME`, pinned to two
-cores, which ended in `SIGNOFF PASS` for `signoff/bank.toml` and `SIGNOFF OPEN` for
-`signoff/kelso.toml`: every row that failed is in `signoff/pending`. The 8-core run of commit
-05c4ad1 gave the same figures for every row that both measured.
+come from the `.ci/run` of commit aae3479 on a clean clone with an empty `HOME`, pinned to two
+cores. It ended in `SIGNOFF PASS` for `signoff/bank.toml` and in `SIGNOFF FAIL` for
+`signoff/kelso.toml`, because `static_phase_slow` missed its limit and was not yet listed in
+`signoff/pending`. Every other row that failed there was listed, and `static_phase_slow` now is.
 
 | Row | Limit | Source | typ | slow | fast |
 |---|---|---|---|---|---|
 | `bank_bottom`: code 31 at VCTRL 0.3 V | at most 2.40 GHz | oscillator bench, extracted bank | 2.262 | 2.187 | 2.332 |
 | `bank_top`: code 0 at vdd - 0.3 V | at least 2.48 GHz | oscillator bench, extracted bank | 2.631 | 2.563 | 2.701 |
-| `bank_overlap` | at least 30% | oscillator bench, extracted bank | 261% | 208% | 322% |
-| `bandwidth` (2.40, 2.48 GHz) | 2.5 to 5.5 MHz | model, with the fitted pump gain | 2.94, 2.94 | 3.08, 3.13 | 2.83, 2.97 |
-| `phase_margin` (2.40, 2.48 GHz) | at least 55° | model, with the fitted pump gain | 59.8, 59.8 | 61.0, 60.8 | 57.4, 57.4 |
+| `bank_overlap` | at least 30% | oscillator bench, extracted bank | 261% | 208% | 319% |
+| `bandwidth` (2.40, 2.48 GHz) | 2.5 to 5.5 MHz | model, with the fitted pump gain | 2.94, 2.95 | 3.08, 3.13 | 2.83, 2.98 |
+| `phase_margin` (2.40, 2.48 GHz) | at least 55° | model, with the fitted pump gain | 60.1, 60.1 | 61.2, 61.0 | 57.8, 57.8 |
 | `hop` (there, back) | at most 4 µs | model | 0.96, 0.97 | 1.21, 1.20 | 0.66, 0.71 |
-| `cold_lock` | at most 100 µs | logic around the model | 73.0 | 73.3 | 72.7 |
+| `cold_lock` | at most 100 µs | logic around the model | 84.9 | 84.9 | 84.8 |
 | `lock_typ`, `lock` (2.40, 2.48 GHz) | at most 10 ppm | settling run | 0.54, 0.82 | 5.52, 0.82 | 0.005, 0.020 |
 | `loop_count` (2.40, 2.48 GHz) | 0 | ten transistor cycles | 0, 0 | 0, 0 | 0, 0 |
 | `loop_correction` (2.40, 2.48 GHz) | +1 | ten transistor cycles | +1, +1 | +1, +1 | +1, +1 |
 | `power` (2.40, 2.48 GHz) | at most 35 mW at typ | ten transistor cycles | 11.26, 11.38 mW | 8.95, 9.10 mW | 14.07, 14.15 mW |
-| `agree_overshoot` (2.40, 2.48 GHz) | at most 20% | model against settling run | 9.4, 3.2 | 12.3, 14.4 | 5.9, 1.0 |
-| `agree_settling` (2.40, 2.48 GHz) | at most 20% | model against settling run | 11.6, 14.0 | 18.2, 1.9 | 4.9, 5.0 |
+| `agree_overshoot` (2.40, 2.48 GHz) | at most 20% | model against settling run | 10.1, 2.7 | 13.4, 14.4 | 5.2, 0.7 |
+| `agree_settling` (2.40, 2.48 GHz) | at most 20% | model against settling run | 11.6, 14.0 | 16.7, 1.9 | 4.9, 5.0 |
 | `spur` (2.40, 2.48 GHz) | at most -42 dBc | spur bench | -71.7, -71.2 dBc | -78.1, -78.0 dBc | -69.0, -68.4 dBc |
-| `static_phase` | at most 50 ps | pump bench, ten mismatch samples at typ, worse of VCTRL 0.45 and 0.75 V | 3.2 to 18.6 ps | | |
-| `pump_memory` | at most 1 fC | memory bench, detector, pump, filter and bias | 0.31 fC | 0.14 fC | 0.28 fC |
+| `static_phase` | at most 50 ps | pump bench, ten mismatch samples at typ, worse of VCTRL 0.45 and 0.75 V | 6.7 to 32.9 ps | | |
+| `static_phase_slow` | at most 50 ps | pump bench, ten mismatch samples at slow, worse of VCTRL 0.45 and 0.75 V | | 9.3 to 52.4 ps, missed (pending) | |
+| `pump_memory` | at most 1 fC | memory bench, detector, pump, filter and bias | 0.30 fC | 0.14 fC | 0.28 fC |
 | `logic_bench`, `logic_reset` | 0, 0 | cocotb and Icarus | 0, 0 | | |
-| `flow_routing`, `flow_setup`, `flow_hold`, `flow_derate` | 0, at least 0, at least 0, at least 5% | OpenROAD flow, routed and extracted | 0, 2.127 ns, 0.099 ns, 5% | | |
-| `jitter` (estimate) | at most 1.5 ps at slow | noise bench, impulse sensitivity and `.noise` | | 0.53 ps | |
+| `flow_routing`, `flow_setup`, `flow_hold`, `flow_derate` | 0, at least 0, at least 0, at least 5% | OpenROAD flow, routed and extracted | 0, 2.146 ns, 0.100 ns, 5% | | |
+| `jitter` (estimate) | at most 1.5 ps at slow | noise bench, impulse sensitivity and `.noise` | | 0.50 ps | |
+| `crossing_band`, `crossing_amplitude`, `crossing_duty` | at least 0.5 steps, at least 0.25 V, 45 to 55% | crossings bench, four crossings, extracted bank | 1.92 steps (fast_wcs, code 0), 0.388 V (slow_cold), 52.83% (slow_bcs) | | |
 
 The `jitter` figure is an estimate from the noise bench at slow: it comes from the impulse
 sensitivity of one kicked transient, `.noise` at 12 points of the cycle, and the loop model's
-shaping, with 33% of its power from the divider and detector, 31% from the pump, 19% from the
--150 dBc/Hz reference floor and 12% from the varactor's bias (design notes, Jitter estimate). It
-also meets the 1.2 ps stretch row. The `static_phase` figures span the ten mismatch samples, each
-the worse of its balances at VCTRL 0.45 and 0.75 V, and the row judges the largest, 18.6 ps in
-sample 1. `pump_memory` and both agreement rows are met at every corner on the redrawn pump. The
+shaping, with 37% of its power from the divider and detector, 35% from the pump, 21% from the
+-150 dBc/Hz reference floor and 0.3% from the varactor's bias (design notes, Jitter estimate). It
+also meets the 1.2 ps stretch row. The free-running oscillator reads -116.95 dBc/Hz at 1 MHz
+against -117.35 dBc/Hz for its core and tank alone, since VVAR is filtered at about 38 kHz. The
+`static_phase` figures span the ten mismatch samples, each the worse of its balances at VCTRL 0.45
+and 0.75 V, and the row judges the largest, 32.9 ps in sample 2. The VVAR filter added devices to
+the bias block, which moved every sample's draws: the same samples gave 3.2 to 18.6 ps before. `pump_memory` and both agreement rows are met at every corner on the redrawn pump. The
 settling run settled a 0.16 ns step to 2% in 500 to 538 ns at typ and fast and in 825 and 663 ns at
 slow, with no PHASE_OK miss over its last 40 cycles. The model's loop gain and edges use the pump
 gain of a step's first cycle, 0.70 to 0.81 of the DC current, which lowered every crossover
@@ -122,34 +126,41 @@ slow and 0.099 ns of hold slack at fast. The constraints and settings are in `fl
 bench one ngspice run at a time, and each bench's time-out in `signoff/kelso.toml` is at least
 1.5 times its wall time on two cores. The table gives the CPU time in seconds that each bench
 printed (its ngspice runs and its own process) in clean-clone runs of `.ci/run` with an empty
-`HOME`, each pinned to two cores (`taskset -c 0,1 bash .ci/run`) with nothing else running:
-commit ff56a14 on the former pump, and commit 45cbbf0 on the redrawn pump with the memory bench
-and the pump gain deck. A time holds only for the machine that made it. The oscillator, flow and
+`HOME`, each pinned to two cores (`taskset -c 0,1 bash .ci/run`): commit ff56a14 on the former
+pump, commit 45cbbf0 on the redrawn pump with the memory bench and the pump gain deck, and commit
+aae3479 with the crossings bench, the VVAR filter and the slow corner's ten pump samples of
+`static_phase_slow`. The run of commit aae3479 had light documentation work on the machine's
+other cores. A time holds only for the machine that made it. The oscillator, flow and
 logic benches did not change between the two, yet the oscillator bench printed 20% more in the
 second run, so the machine ran slower that day.
 
-| Bench | ff56a14, 2 cores (typ, slow, fast) | 45cbbf0, 2 cores (typ, slow, fast) |
-|---|---|---|
-| loop | 1,477, 1,396, 1,583 | 1,596, 1,444, 1,647 |
-| oscillator | 295, 294, 327 | 379, 364, 361 |
-| model | 138, 135, 142 | 175, 165, 182 |
-| spur | 206, 208, 225 | 263, 282, 310 |
-| memory | not built | 53, 52, 58 |
-| pump, each of ten samples at typ | 44 to 54 | 55 to 76 |
-| noise, slow | 343 | 387 |
-| flow | 256 | 269 |
-| logic | 42 | 39 |
+| Bench | ff56a14 (typ, slow, fast) | 45cbbf0 (typ, slow, fast) | aae3479 (typ, slow, fast) |
+|---|---|---|---|
+| loop | 1,477, 1,396, 1,583 | 1,596, 1,444, 1,647 | 1,305, 1,158, 1,633 |
+| oscillator | 295, 294, 327 | 379, 364, 361 | 312, 306, 342 |
+| model | 138, 135, 142 | 175, 165, 182 | 167, 166, 172 |
+| spur | 206, 208, 225 | 263, 282, 310 | 262, 257, 260 |
+| memory | not built | 53, 52, 58 | 51, 44, 50 |
+| pump, each of ten samples at typ | 44 to 54 | 55 to 76 | 46 to 57 |
+| pump, each of ten samples at slow | not run | not run | 45 to 51 |
+| noise, slow | 343 | 387 | 378 |
+| crossings | not built | not built | 270 |
+| flow | 256 | 269 | 320 |
+| logic | 42 | 39 | 58 |
 
-The run of commit 45cbbf0 took 84 minutes of wall time, and its benches printed 144 CPU-minutes
-without the rerun of the faults, against 127 in the run of commit ff56a14. The memory bench adds
-2.7 CPU-minutes and the pump gain deck about 2, and the rest of the growth comes with the
-oscillator bench's 20% on unchanged code. The CI budget stays open in `signoff/pending`.
+The run of commit aae3479 took 80 minutes of wall time, and its benches printed 141.2 CPU-minutes
+without the rerun of the faults, within the 150 that a 2-core machine allows, against 144 in the
+run of commit 45cbbf0 and 127 in that of commit ff56a14. The crossings bench adds 4.5
+CPU-minutes, the longer lock count 0.3 in the logic bench, and the slow pump samples of
+`static_phase_slow` 7.7. The unchanged oscillator bench printed 13% less than in the run of commit
+45cbbf0, so the machine ran faster that day. Every bench's wall time stayed under a third of its
+time-out.
 
 ### Plots and datasheet
 
 `make datasheet` writes [the datasheet](doc/datasheet.md) and these plots from the last sign-off
 run in `build/signoff/kelso`, with the power split by block from one extra run of
-`benches/power_split.sp`. The plots below come from the 2-core `.ci/run` of commit ff56a14, and each
+`benches/power_split.sp`. The plots below come from the 2-core `.ci/run` of commit aae3479, and each
 one names its source in its caption.
 
 ![Phase noise by source at slow, estimate](doc/phase_noise_slow.png)
@@ -180,7 +191,9 @@ These stand in `signoff/pending`, each with its figure and reason, and CI prints
 |---|---|
 | budgets of the loop and spur benches | over their planned CPU a corner (Time, above), with four recorded attempts on the loop bench |
 | kicked oscillator start near VHOLD | the kicked runs read 0.8 to 1.4 MHz above the start from rest at code 16 and VHOLD |
-| static phase at slow | the whole transistor loop settles 11 ps from the pump balance at slow, and the 50-seed sweep exceeds 50 ps at slow and VCTRL 0.75 V, above the slow lock points |
+| static phase at slow | `static_phase_slow` reads 52.4 ps in one of its ten samples against 50 ps, the 50-seed sweep exceeds 50 ps at slow and VCTRL 0.75 V, and the whole transistor loop settles 11 ps from the pump balance at slow |
+| pump start, schematic bank and filter checks | the rows `pump_start`, `bank_dnl_schematic`, `filter_bandwidth` and `filter_margin` have no bench yet |
+| fractional divider | the row `divider_ratio_errors` belongs to the fractional mode, which is not built |
 | drawn core and varactor | their configurations and rows (`core_amplitude`, `varactor_span`) are not built yet |
 
 ## How the loop is judged

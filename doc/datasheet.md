@@ -1,6 +1,6 @@
 # KELSO datasheet
 
-Written by `doc/datasheet.py` (`make datasheet`) from the run folders `build/signoff/kelso` and `build/signoff/bank` of the sign-off run of commit ff56a14.
+Written by `doc/datasheet.py` (`make datasheet`) from the run folders `build/signoff/kelso` and `build/signoff/bank` of the sign-off run of commit aae3479.
 
 ## The design
 
@@ -78,48 +78,54 @@ CTRL.enable and CTRL.auto_recalibrate reset to 1, so the loop starts after reset
 2. Class-B start for 80 cycles, then class-B and class-C together for 80 cycles.
 3. Class-C alone for 80 cycles while FB is counted. With no FB edge the class-B start runs once more.
 4. With HOLD on and the pump off, the bank code of channel 0 and then channel 1 is searched bit by bit from the MSB. Each trial code settles for 19 cycles and FB is counted over a window of 512 cycles. The bit is kept while the count exceeds 512, because a higher code runs slower. The visited code whose count lies nearest 512 is stored in CODE0 or CODE1. Both searches take 5,310 cycles.
-5. HOLD is released and the pump turned on at the selected channel's code. Lock is set once PHASE_OK has held for 64 cycles in a row.
+5. HOLD is released and the pump turned on at the selected channel's code. Lock is set once PHASE_OK has held for 1,024 cycles in a row.
 
-A channel whose nearest count misses 512 by more than 3 sets `cal_fail`, as does a second search window with no FB edge. Once locked, loss of lock is raised when the FB count since lock differs from the REF count by two, when PHASE_OK fails for four cycles in a row, or when PHASE_OK does not hold within 1,024 cycles of the start of locking. With CTRL.auto_recalibrate set, loss of lock starts a new search of both channels. A write of CTRL.channel is a hop: the other stored code and N are loaded on one edge and the loop locks again without a search. Note that 64 cycles of PHASE_OK accept a free-running loop within about 1,250 ppm before the count raises loss of lock.
+A channel whose nearest count misses 512 by more than 3 sets `cal_fail`, as does a second search window with no FB edge. Once locked, loss of lock is raised when the FB count since lock differs from the REF count by two, when PHASE_OK fails for four cycles in a row, or when PHASE_OK does not hold within 2,048 cycles of the start of locking. With CTRL.auto_recalibrate set, loss of lock starts a new search of both channels. A write of CTRL.channel is a hop: the other stored code and N are loaded on one edge and the loop locks again without a search, with lock set once PHASE_OK has held for 64 cycles. The count of 1,024 rejects a free-running loop more than 78 ppm off, since its phase crosses the 1 ns PHASE_OK window in fewer cycles.
 
 ## Results
 
-The sign-off run of commit ff56a14 ended in SIGNOFF OPEN for `signoff/kelso.toml` and in SIGNOFF PASS for `signoff/bank.toml`. The bank is drawn and extracted (capacitance only), and every oscillator, model, loop, spur and pump run simulates that extraction with every other block from its schematic. The loop rows come from the specification's two runs that stand in for the whole transistor loop: the settling run, with transistor bias, detector, pump and filter and an oscillator and divider fitted at that corner, and ten reference cycles of the whole transistor deck from the settled state.
+The sign-off run of commit aae3479 ended in SIGNOFF FAIL for `signoff/kelso.toml` and in SIGNOFF PASS for `signoff/bank.toml`. The bank is drawn and extracted (capacitance only), and every oscillator, model, loop, spur and pump run simulates that extraction with every other block from its schematic. The loop rows come from the specification's two runs that stand in for the whole transistor loop: the settling run, with transistor bias, detector, pump and filter and an oscillator and divider fitted at that corner, and ten reference cycles of the whole transistor deck from the settled state.
 
 Where a cell holds two figures, they are for 2.40 and 2.48 GHz, in that order (for `hop`, 2.40 to 2.48 GHz and back), and "both" marks a figure that both channels gave. The margin is the limit minus the worst figure, in the row's unit, and is positive where the limit is met. A stretch row gates nothing.
 
 | Row | Limit | typ | slow | fast | Margin | Status | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| `bank_bottom` | at most 2.4 GHz | 2.262 | 2.187 | 2.332 | +0.068 GHz | met | schematic with the extracted bank (oscillator bench) | kelso, commit ff56a14 |
-| `bank_top` | at least 2.48 GHz | 2.631 | 2.563 | 2.701 | +0.08308 GHz | met | schematic with the extracted bank (oscillator bench) | kelso, commit ff56a14 |
-| `bank_overlap` | at least 30% | 261.1 | 208.4 | 321.8 | +178.4% | met | schematic with the extracted bank (oscillator bench) | kelso, commit ff56a14 |
-| `bandwidth` | 2.5 to 5.5 MHz | 3.664, 3.641 | 3.699, 3.717 | 3.651, 3.841 | +1.141 MHz | met | model | kelso, commit ff56a14 |
-| `phase_margin` | at least 55° | 58.33, 58.39 | 59.14, 59.08 | 56.62, 56.22 | +1.219° | met | model | kelso, commit ff56a14 |
-| `cold_lock` | at most 100 µs | 72.99 | 73.26 | 72.64 | +26.74 µs | met | model, with the RTL closed around it | kelso, commit ff56a14 |
-| `hop` | at most 4 µs | 0.9375, 0.95 | 1.175, 1.163 | 0.5375, 0.625 | +2.825 µs | met | model | kelso, commit ff56a14 |
-| `jitter` | at most 1.5 ps, slow only |  | 0.5362 |  | +0.9638 ps | met | estimate | kelso, commit ff56a14 |
-| `jitter_stretch` | at most 1.2 ps, slow only |  | 0.5362 |  | +0.6638 ps | met (stretch) | estimate | kelso, commit ff56a14 |
-| `spur` | at most -42 dBc | -77.49, -77.24 | -69.92, -69.86 | -88.49, -85.3 | +27.86 dBc | met | schematic with the extracted bank (spur bench) | kelso, commit ff56a14 |
-| `spur_stretch` | at most -45 dBc | -77.49, -77.24 | -69.92, -69.86 | -88.49, -85.3 | +24.86 dBc | met (stretch) | schematic with the extracted bank (spur bench) | kelso, commit ff56a14 |
-| `static_phase` | at most 50 ps, typ only | 1.474 to 14.4 (10 samples) |  |  | +35.6 ps | met | schematic with the extracted bank (pump bench, mismatch samples) | kelso, commit ff56a14 |
-| `pump_memory` | at most 1 fC | not measured | not measured | not measured |  | open | schematic (pump memory bench) | kelso, commit ff56a14 |
-| `power` | at most 35 mW, typ only | 8.875, 8.959 |  |  | +26.04 mW | met | schematic with the extracted bank (ten transistor cycles) | kelso, commit ff56a14 |
-| `lock_typ` | at most 10 ppm, typ only | 0.3375, 0.4769 |  |  | +9.523 ppm | met | schematic with the extracted bank (settling run, fitted oscillator and divider) | kelso, commit ff56a14 |
-| `lock` | at most 10 ppm | 0.3375, 0.4769 | 1.26, 0.4142 | 0.06459, 0.02273 | +8.74 ppm | met | schematic with the extracted bank (settling run, fitted oscillator and divider) | kelso, commit ff56a14 |
-| `loop_count` | at most 0 | 0 (both) | 0 (both) | 0 (both) | +0 | met | schematic with the extracted bank (ten transistor cycles) | kelso, commit ff56a14 |
-| `loop_correction` | at least 1 | 1 (both) | 1 (both) | 1 (both) | +0 | met | schematic with the extracted bank (ten transistor cycles) | kelso, commit ff56a14 |
-| `agree_overshoot` | at most 20% | 15.33, 13.66 | 33.35, 33.06 | 13.32, 13.29 | -13.35% | open, missed | model against the settling run | kelso, commit ff56a14 |
-| `agree_settling` | at most 20% | 2.273, 2.326 | 25.4, 9.434 | 4.878, 9.524 | -5.397% | open, missed | model against the settling run | kelso, commit ff56a14 |
-| `logic_bench` | at most 0, judged once | 0 |  |  | +0 | met | RTL (cocotb and Icarus) | kelso, commit ff56a14 |
-| `logic_reset` | at most 0, judged once | 0 |  |  | +0 | met | RTL (cocotb and Icarus) | kelso, commit ff56a14 |
-| `flow_routing` | at most 0, judged once | 0 |  |  | +0 | met | OpenROAD flow | kelso, commit ff56a14 |
-| `flow_setup` | at least 0 ns, judged once | 2.127 |  |  | +2.127 ns | met | OpenROAD flow | kelso, commit ff56a14 |
-| `flow_hold` | at least 0 ns, judged once | 0.0992 |  |  | +0.0992 ns | met | OpenROAD flow | kelso, commit ff56a14 |
-| `flow_derate` | at least 5%, judged once | 5 |  |  | +0% | met | OpenROAD flow | kelso, commit ff56a14 |
-| `crossing_band` | at least 0.5 steps, judged once | not measured |  |  |  | open | schematic with the extracted bank (crossings bench, four crossings) | kelso, commit ff56a14 |
-| `crossing_amplitude` | at least 0.25 V, judged once | not measured |  |  |  | open | schematic with the extracted bank (crossings bench, four crossings) | kelso, commit ff56a14 |
-| `crossing_duty` | 45 to 55%, judged once | not measured |  |  |  | open | schematic (crossings bench, output buffer at four crossings) | kelso, commit ff56a14 |
-| `bank_dnl` | at most 0.5 LSB | 0.3492 | 0.3343 | 0.3698 | +0.1302 LSB | met | extracted layout (bank bench) | bank, commit ff56a14 |
+| `bank_bottom` | at most 2.4 GHz | 2.262 | 2.187 | 2.332 | +0.06796 GHz | met | schematic with the extracted bank (oscillator bench) | kelso, commit aae3479 |
+| `bank_top` | at least 2.48 GHz | 2.631 | 2.563 | 2.701 | +0.08308 GHz | met | schematic with the extracted bank (oscillator bench) | kelso, commit aae3479 |
+| `bank_overlap` | at least 30% | 260.8 | 208.4 | 319.5 | +178.4% | met | schematic with the extracted bank (oscillator bench) | kelso, commit aae3479 |
+| `bandwidth` | 2.5 to 5.5 MHz | 2.945, 2.945 | 3.077, 3.128 | 2.833, 2.977 | +0.3333 MHz | met | model | kelso, commit aae3479 |
+| `phase_margin` | at least 55° | 60.07, 60.07 | 61.17, 61.04 | 57.79, 57.76 | +2.761° | met | model | kelso, commit aae3479 |
+| `cold_lock` | at most 100 µs | 84.88 | 84.89 | 84.79 | +15.11 µs | met | model, with the RTL closed around it | kelso, commit aae3479 |
+| `hop` | at most 4 µs | 0.9625, 0.975 | 1.213, 1.2 | 0.6625, 0.7125 | +2.787 µs | met | model | kelso, commit aae3479 |
+| `jitter` | at most 1.5 ps, slow only |  | 0.4995 |  | +1 ps | met | estimate | kelso, commit aae3479 |
+| `jitter_stretch` | at most 1.2 ps, slow only |  | 0.4995 |  | +0.7005 ps | met (stretch) | estimate | kelso, commit aae3479 |
+| `spur` | at most -42 dBc | -71.71, -71.23 | -78.13, -78 | -69, -68.47 | +26.47 dBc | met | schematic with the extracted bank (spur bench) | kelso, commit aae3479 |
+| `spur_stretch` | at most -45 dBc | -71.71, -71.23 | -78.13, -78 | -69, -68.47 | +23.47 dBc | met (stretch) | schematic with the extracted bank (spur bench) | kelso, commit aae3479 |
+| `static_phase` | at most 50 ps, typ only | 6.653 to 32.85 (10 samples) |  |  | +17.15 ps | met | schematic with the extracted bank (pump bench, mismatch samples) | kelso, commit aae3479 |
+| `static_phase_slow` | at most 50 ps, slow only |  | 9.284 to 52.45 (10 samples) |  | -2.447 ps | missed | schematic with the extracted bank (pump bench, mismatch samples) | kelso, commit aae3479 |
+| `pump_memory` | at most 1 fC | 0.3033 | 0.1369 | 0.2816 | +0.6967 fC | met | schematic (pump memory bench) | kelso, commit aae3479 |
+| `pump_start` | at most 2 µs | not measured | not measured | not measured |  | open | schematic (start bench, bias block, pump and filter from off) | kelso, commit aae3479 |
+| `bank_dnl_schematic` | at most 0.5 LSB, typ only | not measured |  |  |  | open | schematic (bank alone) | kelso, commit aae3479 |
+| `filter_bandwidth` | 2.5 to 5.5 MHz, typ only | not measured |  |  |  | open | model with the schematic filter | kelso, commit aae3479 |
+| `filter_margin` | at least 55°, typ only | not measured |  |  |  | open | model with the schematic filter | kelso, commit aae3479 |
+| `divider_ratio_errors` | at most 0 | not measured | not measured | not measured |  | open | schematic (divider on transistors) | kelso, commit aae3479 |
+| `power` | at most 35 mW, typ only | 11.26, 11.38 |  |  | +23.62 mW | met | schematic with the extracted bank (ten transistor cycles) | kelso, commit aae3479 |
+| `lock_typ` | at most 10 ppm, typ only | 0.5537, 0.8292 |  |  | +9.171 ppm | met | schematic with the extracted bank (settling run, fitted oscillator and divider) | kelso, commit aae3479 |
+| `lock` | at most 10 ppm | 0.5537, 0.8292 | 5.52, 0.8099 | 0.0135, 0.01613 | +4.48 ppm | met | schematic with the extracted bank (settling run, fitted oscillator and divider) | kelso, commit aae3479 |
+| `loop_count` | at most 0 | 0 (both) | 0 (both) | 0 (both) | +0 | met | schematic with the extracted bank (ten transistor cycles) | kelso, commit aae3479 |
+| `loop_correction` | at least 1 | 1 (both) | 1 (both) | 1 (both) | +0 | met | schematic with the extracted bank (ten transistor cycles) | kelso, commit aae3479 |
+| `agree_overshoot` | at most 20% | 10.13, 2.737 | 13.43, 14.38 | 5.201, 0.7025 | +5.622% | met | model against the settling run | kelso, commit aae3479 |
+| `agree_settling` | at most 20% | 11.63, 13.95 | 16.67, 1.887 | 4.878, 5 | +3.333% | met | model against the settling run | kelso, commit aae3479 |
+| `logic_bench` | at most 0, judged once | 0 |  |  | +0 | met | RTL (cocotb and Icarus) | kelso, commit aae3479 |
+| `logic_reset` | at most 0, judged once | 0 |  |  | +0 | met | RTL (cocotb and Icarus) | kelso, commit aae3479 |
+| `flow_routing` | at most 0, judged once | 0 |  |  | +0 | met | OpenROAD flow | kelso, commit aae3479 |
+| `flow_setup` | at least 0 ns, judged once | 2.146 |  |  | +2.146 ns | met | OpenROAD flow | kelso, commit aae3479 |
+| `flow_hold` | at least 0 ns, judged once | 0.1001 |  |  | +0.1001 ns | met | OpenROAD flow | kelso, commit aae3479 |
+| `flow_derate` | at least 5%, judged once | 5 |  |  | +0% | met | OpenROAD flow | kelso, commit aae3479 |
+| `crossing_band` | at least 0.5 steps, judged once | 1.923 |  |  | +1.423 steps | met | schematic with the extracted bank (crossings bench, four crossings) | kelso, commit aae3479 |
+| `crossing_amplitude` | at least 0.25 V, judged once | 0.3878 |  |  | +0.1378 V | met | schematic with the extracted bank (crossings bench, four crossings) | kelso, commit aae3479 |
+| `crossing_duty` | 45 to 55%, judged once | 52.83 |  |  | +2.166% | met | schematic (crossings bench, output buffer at four crossings) | kelso, commit aae3479 |
+| `bank_dnl` | at most 0.5 LSB | 0.3492 | 0.3343 | 0.3698 | +0.1302 LSB | met | extracted layout (bank bench) | bank, commit aae3479 |
 
 | Row | What it measures |
 |---|---|
@@ -135,7 +141,13 @@ Where a cell holds two figures, they are for 2.40 and 2.48 GHz, in that order (f
 | `spur` | reference spur from the detector and pump bench with the oscillator's measured gain |
 | `spur_stretch` | reference spur (stretch) |
 | `static_phase` | magnitude of the static phase error at the detector inputs, under mismatch and with no trim (pump bench) |
+| `static_phase_slow` | magnitude of the static phase error at the detector inputs, under mismatch and with no trim, at the slow corner (pump bench) |
 | `pump_memory` | largest difference of the pump's net charge per reference cycle, over the five on-time cycles that follow ten cycles with FB 0.2 ns late, from a run of on-time cycles started with VCTRL and C1 at the values those ten cycles leave (detector, pump, filter and bias, starting at VHOLD, schematic) |
+| `pump_start` | time from the bias enable's edge, with the supply up and the bias block off, until the pump's reference current is within 2% of its settled value (bias block, pump and filter, schematic); 2 us is the sequencer's bias state |
+| `bank_dnl_schematic` | largest difference between one code step of the schematic bank's differential capacitance at 2.44 GHz and the mean step, over the 31 steps, as a share of the mean step (schematic bank alone) |
+| `filter_bandwidth` | open-loop unity-gain frequency of each channel with the filter deck's R and C1 put into the typical fit recorded in the project (model with the schematic filter) |
+| `filter_margin` | phase margin of each channel with the filter deck's R and C1 put into the typical fit recorded in the project (model with the schematic filter) |
+| `divider_ratio_errors` | FB periods that differ from the ratio programmed for them, with the ratio bits from flip-flops clocked by FB, over 31/32 alternation and 300 periods of the fractional modulator's sequence at N = 31 and F = 1/2, with the clock at 2.6 GHz and at 3.0 GHz (divider on transistors, schematic) |
 | `power` | supply power of the whole transistor loop in lock, output buffer and its load included (the ten cycles on transistors alone) |
 | `lock_typ` | frequency error of the divided clock over the last 40 reference cycles of the settled loop (the settling run of the specification's two runs) |
 | `lock` | frequency error of the divided clock over the last 40 reference cycles of the settled loop (the settling run of the specification's two runs) |
@@ -160,31 +172,40 @@ These rows stood in the project's pending list at the run, so the run ends open 
 
 | Row | Reason |
 |---|---|
-| `pump_memory` | not built: the pump memory bench (detector, pump, filter and bias from VHOLD through ten cycles with FB 0.2 ns late and five on time, against a run started in the state they leave) comes with the pump whose dummy node follows VCTRL |
-| `agree_overshoot` | in the .ci/runs of commits b9a8f49 and 4ba84d2 and the sign-off run of commit 16e55f1, on the extracted bank, the model's overshoot lies 31.4 and 31.1% from the settling run's at slow (11.5 against 16.7% on both channels) and 14.0 to 18.7% at typ and fast; four recorded attempts (design notes, Model against the settling run's overshoot) ruled out the run's tolerance and an unequal gain of the pump's halves, and found a pump gain 12 to 16% below its settled current, which explains the run's slower start but not its undershoot, half as deep again as the model's |
-| `agree_settling` | in the .ci/runs of commits b9a8f49 and 4ba84d2 and the sign-off run of commit 16e55f1, on the extracted bank, the settling runs at slow took 775 and 812 ns against the model's 600 ns (22.6 and 26.2%), while typ and fast agree within 9.5%; the slow tail of the same undershoot sets the time to enter the 2% band (design notes, Model against the settling run's overshoot) |
-| `crossing_band` | not built: the crossings bench will run the oscillator at code 0 and code 31 at VHOLD at slow and cold, fast and hot at low supply, slow_bcs and fast_wcs; the band's centre at fast_wcs was mended by hand so far (design notes, Crossings) |
-| `crossing_amplitude` | not built: the crossings bench will take the oscillator's amplitude at code 31 and VHOLD at the same four crossings |
-| `crossing_duty` | not built: the crossings bench will drive the output buffer at the least amplitude of the four crossings; the duty cycle at slow_cold was mended by hand so far (design notes, Crossings) |
+| `pump_start` | not built: the start bench, which enables the bias block from off with the pump and filter, comes with the pump's start-up in the issue on the pump's start and the lock count |
+| `bank_dnl_schematic` | not built: the bank linearity deck becomes the command bench bankcheck, which prints dnl_lsb, in the issue on the pump's start and the lock count |
+| `filter_bandwidth` | not built: the loop gain check becomes the command bench loopgain, which prints each channel's bandwidth_mhz, in the issue on the pump's start and the lock count |
+| `filter_margin` | not built: the loop gain check becomes the command bench loopgain, which prints each channel's phase_margin_deg, in the issue on the pump's start and the lock count |
+| `divider_ratio_errors` | not built: the divider bench of the fractional mode, whose ratio comes from flip-flops clocked by FB, comes with the fractional mode's divider |
+
+## Loop dynamics
+
+These figures come from the loop model of the same run, fitted at each corner with each pump half's small-signal gain, as a fraction of its DC current at VHOLD. The crossover is the open-loop unity-gain frequency that the `bandwidth` row judges. The closed-loop bandwidth is the -3 dB frequency of the transfer from the reference phase to the output phase, and the peaking is that transfer's largest gain above its DC value. Each cell gives 2.40 and 2.48 GHz in that order.
+
+| Corner | Pump gain, up and down | Crossover (MHz) | Closed-loop bandwidth (MHz) | Peaking (dB) |
+|---|---|---|---|---|
+| typ | 0.726, 0.782 | 2.94, 2.95 | 4.86, 4.86 | 1.53, 1.53 |
+| slow | 0.749, 0.809 | 3.08, 3.13 | 5.15, 5.26 | 1.24, 1.23 |
+| fast | 0.697, 0.755 | 2.83, 2.98 | 4.66, 4.94 | 1.90, 1.84 |
 
 ## Power by block
 
-The supply power splits by block as below, at typ (tt, 1.2 V, 27 °C) at the 2.40 GHz lock point (code 18, VCTRL 0.594 V). It comes from one ngspice run of `benches/power_split.sp` by `benches/power_split.py` on the tree of commit ff56a14, with the extracted bank of the sign-off run of commit ff56a14, and is a schematic figure with the extracted bank. Every block has its own supply source, and the power is the mean over two reference cycles (14 to 39 ns), which differ by 0.20%. The detector sees the reference on both inputs, as in lock, and the divider's output drives only its wire. The oscillator ran at 2.4004 GHz.
+The supply power splits by block as below, at typ (tt, 1.2 V, 27 °C) at the 2.40 GHz lock point (code 18, VCTRL 0.591 V). It comes from one ngspice run of `benches/power_split.sp` by `benches/power_split.py` on the tree of commit aae3479, with the extracted bank of the sign-off run of commit aae3479, and is a schematic figure with the extracted bank. Every block has its own supply source, and the power is the mean over two reference cycles (14 to 39 ns), which differ by 0.14%. The detector sees the reference on both inputs, as in lock, and the divider's output drives only its wire. The oscillator ran at 2.4003 GHz.
 
 | Block | Power (mW) | Share |
 |---|---|---|
-| oscillator core | 2.869 | 32.4% |
-| output buffer | 2.408 | 27.2% |
-| ADC clock input (load) | 0.141 | 1.6% |
-| divider buffer | 1.370 | 15.5% |
-| divider | 0.233 | 2.6% |
-| charge pump | 1.486 | 16.8% |
-| phase detector | 0.066 | 0.7% |
-| bias | 0.240 | 2.7% |
-| bank drivers | 0.052 | 0.6% |
-| total | 8.865 | 100% |
+| oscillator core | 2.868 | 25.5% |
+| output buffer | 2.408 | 21.4% |
+| ADC clock input (load) | 0.141 | 1.3% |
+| divider buffer | 1.371 | 12.2% |
+| divider | 0.233 | 2.1% |
+| charge pump | 3.867 | 34.4% |
+| phase detector | 0.067 | 0.6% |
+| bias | 0.239 | 2.1% |
+| bank drivers | 0.052 | 0.5% |
+| total | 11.246 | 100% |
 
-The loop bench's ten transistor cycles of the same sign-off run give 8.875, 8.959 mW for the whole loop at typ (2.40, 2.48 GHz). The filter, varactor and coil draw no supply.
+The loop bench's ten transistor cycles of the same sign-off run give 11.26, 11.38 mW for the whole loop at typ (2.40, 2.48 GHz). The filter, varactor and coil draw no supply.
 
 ## Temperature drift of a stored code
 
@@ -207,7 +228,7 @@ Every code in the table, stored at either end of the range, stays inside the con
 
 ## Plots
 
-The plots below are drawn by `doc/plots.py` from the bench folders of the sign-off run of commit ff56a14. Each one names its source and run in its own caption.
+The plots below are drawn by `doc/plots.py` from the bench folders of the sign-off run of commit aae3479. Each one names its source and run in its own caption.
 
 ![Tuning curves at typ, slow and fast, schematic with the extracted bank](tuning_corners.png)
 
