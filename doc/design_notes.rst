@@ -1678,6 +1678,16 @@ VCTRL ripple under mismatch
    by 0.06 ps, so it is the sample's steady state and not a start-up transient. Its cause is not
    found yet. The spur row is judged at each corner's own point, not under mismatch.
 
+Static phase at slow after the VVAR filter
+   The locked row ``static_phase_slow`` runs the pump bench's ten mismatch samples at slow. Before
+   the VVAR filter was merged, ``signoff sim signoff/kelso.toml pump --corner slow --samples 10``
+   gave 6.5 to 30.9 ps. The filter added devices to the bias block, which moves every sample's
+   mismatch draws, and in the 2-core ``.ci/run`` of commit aae3479 the same seeds gave 9.3 to
+   52.4 ps, with sample 2 over the specification's 50 ps (schematic with the extracted bank). The
+   typ samples moved from 3.2 to 18.6 ps to 6.7 to 32.9 ps in that run. The cause is the up half's
+   cascode headroom at 1.14 V, which the 50-seed sweep shows as well. It is not mended yet, and the
+   row stands in ``signoff/pending`` with this figure.
+
 
 Pump memory
 -----------
