@@ -392,5 +392,69 @@ hold. A finding marked pending is taken up by the part named in its last column.
        0.3 V and fails at a shift of 0.5 MHz or more (+0.13, -0.01 and -0.32 MHz). Near VHOLD the
        kicked runs read 0.8 to 1.4 MHz above the start from rest, which stays open in
        ``signoff/pending``, as do the loop and spur benches over their planned CPU. The final
-       8-core run of commit 8bc4307 took 41 minutes but printed 156 CPU-minutes, over the 150,
-       and that budget stays open too.
+       8-core run of commit 8bc4307 took 41 minutes but printed 156 CPU-minutes, over the 150.
+       The 2-core ``.ci/run`` of commit aae3479 took 80 minutes and its benches printed 141.2
+       CPU-minutes, every wall time under a third of its time-out, so that budget is closed.
+
+Findings of the review of the redrawn pump
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-22
+     - The pump's cascode bias has a stable state with no current, so after the bias enable the
+       pump stays dead for microseconds at typ and fast and over 100 µs at slow and cold, while
+       the uncascoded copies draw 28 to 45 mA.
+     - serious
+     - A start-up that cannot rest at zero current, with no copy running away while the reference
+       is down.
+     - Pending: the ``start`` bench (row ``pump_start``) that enables the bias block from off,
+       and its planted fault, come with the pump's start-up. The from-off bias deck
+       (``benches/bias.sp``) shows the dead state as well (design notes, Bias bench read the
+       settled level too early).
+   * - RV-23
+     - The lock count of 1,024 cycles was sized for a 1 ns PHASE_OK window, while the detector's
+       window is 1.4 to 2.1 ns wide, so a loop with a dead pump can still be declared locked.
+     - serious
+     - The fit probes the window outward until PHASE_OK fails, and the window or the count is
+       sized from the widest window measured.
+     - Pending: the fit's outward probe, the windows at the crossings and a pump-disabled case
+       just beyond the rejected error come with the lock count's revision.
+   * - RV-24
+     - A write of CTRL.channel during the first lock attempt or after loss of lock also gets the
+       64-cycle hop count.
+     - minor
+     - Use the short count only for a hop that leaves the locked state.
+     - Pending: a logic case that hops during the first lock attempt with the pump disabled.
+   * - RV-25
+     - The logic cases hold the cold-lock and hop limits, and the bank and loop-gain checks hold
+       their limits and decide their faults themselves.
+     - minor
+     - The benches print figures and the sign-off command judges them.
+     - Pending: the command benches ``bankcheck`` and ``loopgain`` (rows ``bank_dnl_schematic``,
+       ``filter_bandwidth`` and ``filter_margin``, listed in ``signoff/pending``), and logic
+       cases that fail only on behaviour.
+   * - RV-26
+     - The README gave cold lock from a run before the 1,024-cycle count and said lock follows 64
+       cycles.
+     - minor
+     - Restate the figures from a run of the landed logic, with the code-0 path.
+     - Partly covered: the README, datasheet and logic README give 1,024 cycles (64 after a hop)
+       and cold lock of 84.8 to 84.9 µs from the 2-core ``.ci/run`` of commit aae3479 (model with
+       the RTL). A ``cold_lock`` case whose search counts code 0 is pending with the lock count's
+       revision.
+
+Findings on the fractional mode
+-------------------------------
+
+FR-1 to FR-7 (loop pole and margin, PHASE_OK under the modulator, the ratio boundary at 32, the
+fractional band at the crossings, folding of the modulator's noise, ``lock_ppm`` on a fractional
+loop, and the ratio range with F set) are all pending. They come with the fractional mode, of which
+only the locked row ``divider_ratio_errors`` exists, listed in ``signoff/pending``.
