@@ -6,7 +6,6 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from bank_check import capacitances  # noqa: E402
 from kelso import measure  # noqa: E402
 from kelso.spice import Environment, SimulationError, run  # noqa: E402
 
@@ -30,7 +29,7 @@ def main():
         folder = env.folder / "bank"
         print(f"bank_bench: AC deck over 32 codes at {env.corner} in {folder}", file=sys.stderr)
         figures, seconds = run(env, folder, "bank.sp")
-        dnl = measure.bank_dnl(capacitances((folder / "run.log").read_text()))
+        dnl = measure.bank_dnl(measure.bank_capacitances((folder / "run.log").read_text()))
         ends = end_figures(figures)
     except (SimulationError, measure.MeasureError) as error:
         print(f"bank_bench: FAILED: {error}", file=sys.stderr)

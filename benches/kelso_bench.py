@@ -21,6 +21,8 @@ MODES = {
     "noise": "noise_mode",
     "memory": "memory_mode",
     "crossings": "crossings",
+    "bankcheck": "bankcheck_mode",
+    "loopgain": "loopgain_mode",
 }
 
 

@@ -1,6 +1,10 @@
 """Edge, frequency, phase and power measurements on simulated waveforms."""
 
+import re
+
 import numpy as np
+
+BANK_CAPACITANCE = re.compile(r"^cbank\.(\d+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 class MeasureError(ValueError):
@@ -260,6 +264,19 @@ def buffer_delay(inputs, outputs):
         raise MeasureError("no output edge follows an input edge")
     delays = outputs[index[keep]] - inputs[keep]
     return float(np.median(delays))
+
+
+def bank_capacitances(log_text, codes=32):
+    """Bank capacitance of every code from the bank deck's log, in code order."""
+    found = {}
+    for line in log_text.splitlines():
+        match = BANK_CAPACITANCE.match(line.strip())
+        if match:
+            found[int(match.group(1))] = float(match.group(2))
+    missing = [code for code in range(codes) if code not in found]
+    if missing:
+        raise MeasureError(f"bank deck gave no capacitance for codes {missing}")
+    return [found[code] for code in range(codes)]
 
 
 def bank_dnl(capacitances):

@@ -1,4 +1,4 @@
-"""Tests of the bank linearity check."""
+"""Tests of the bank linearity measurement."""
 
 import sys
 from pathlib import Path
@@ -6,9 +6,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import bank_check  # noqa: E402
 from kelso import measure  # noqa: E402
-from kelso.spice import SimulationError  # noqa: E402
 
 
 def test_even_bank_has_no_dnl():
@@ -36,10 +34,16 @@ def test_falling_or_short_bank_fails():
 
 def test_capacitances_read_every_code_in_order():
     log = "\n".join(f"cbank.{code} = {100 + code}" for code in reversed(range(32)))
-    assert bank_check.capacitances(log) == [100.0 + code for code in range(32)]
+    assert measure.bank_capacitances(log) == [100.0 + code for code in range(32)]
 
 
 def test_capacitances_refuse_a_missing_code():
     log = "\n".join(f"cbank.{code} = 1.0" for code in range(31))
-    with pytest.raises(SimulationError, match="31"):
-        bank_check.capacitances(log)
+    with pytest.raises(measure.MeasureError, match="31"):
+        measure.bank_capacitances(log)
+
+
+def test_capacitances_refuse_a_garbled_value():
+    log = "\n".join(f"cbank.{code} = {'x1' if code == 7 else '1.0'}" for code in range(32))
+    with pytest.raises(measure.MeasureError, match="7"):
+        measure.bank_capacitances(log)
