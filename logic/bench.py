@@ -23,7 +23,7 @@ FIT = ROOT / "tests" / "cases" / "fit_typ.json"
 DESIGN = LOGIC / "kelso_ctrl.sv"
 CASES = LOGIC / "kelso_cases.py"
 RESET_TEST = LOGIC / "reset_test.sv"
-COLD_LOCK_CASES = ("cold_lock_channel0", "cold_lock_channel1")
+COLD_LOCK_CASES = ("cold_lock_channel0", "cold_lock_channel1", "target_above_code_zero")
 
 sys.path.insert(0, str(LOGIC))
 sys.path.insert(0, str(ROOT))

@@ -419,9 +419,11 @@ module kelso_ctrl (
                         slip <= slip_next;
                         if (fb_delta != '0) fb_seen <= 1'b1;
 
-                        // Hop with the stored code; the loss detectors rest until lock is declared again
+                        // Hop with the stored code; the loss detectors rest until lock is declared again.
+                        // Only a hop out of lock gets the short count, since a loop that never locked
+                        // on the old channel is no nearer its new one.
                         if (channel_hop)
-                            start_locking(ctrl_channel, ctrl_channel ? code1 : code0, 1'b1);
+                            start_locking(ctrl_channel, ctrl_channel ? code1 : code0, state == STATE_LOCKED);
                         else if (recalibrate_request && !ctrl_override) begin
                             lock_flag <= 1'b0;
                             start_search(1'b0);

@@ -2,6 +2,7 @@
 
 import json
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -17,6 +18,7 @@ from cocotb.clock import Clock  # noqa: E402
 from cocotb.simtime import get_sim_time  # noqa: E402
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer  # noqa: E402
 
+DESIGN = ROOT / "logic" / "kelso_ctrl.sv"
 REF_PERIOD_PS = 12500
 RATIO_OFFSET = 16
 # The detector samples UP and DN about 1.4 ns after the edges, so PHASE_OK changes then.
@@ -36,6 +38,14 @@ def load_parameters():
     if params.phase_ok_window_s is None:
         raise RuntimeError(f"{path} holds no PHASE_OK window, which the lock detector needs")
     return Adjusted(params)
+
+
+def lock_cycles(design=DESIGN):
+    """LOCK_CYCLES as kelso_ctrl.sv declares it."""
+    found = re.findall(r"^\s*localparam\s+int\s+LOCK_CYCLES\s*=\s*(\d+)\s*;", Path(design).read_text(), re.M)
+    if len(found) != 1:
+        raise RuntimeError(f"{design} declares LOCK_CYCLES {len(found)} times, not once")
+    return int(found[0])
 
 
 def record(name, value):

@@ -7,6 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "logic"))
 import bench  # noqa: E402
+import plant  # noqa: E402
 from measures import last_rise, longest_run, settle_time, visited_codes  # noqa: E402
 
 PERIOD = 12.5e-9
@@ -212,3 +213,21 @@ def test_listed_miss_is_reported_but_not_counted(tmp_path):
                                   '<testcase name="c"/>')
     assert bench.read_results(path, ["a", "b", "c"], {"b": "a known miss"}) == 1
     assert bench.read_results(path, ["a", "b", "c"], {"c": "a miss that passes"}) == 2
+
+
+# Lock count
+
+def test_lock_count_is_read_from_the_design(tmp_path):
+    design = tmp_path / "ctrl.sv"
+    design.write_text("    localparam int HOP_LOCK_CYCLES = 64;\n    localparam int LOCK_CYCLES = 700;\n")
+    assert plant.lock_cycles(design) == 700
+    assert plant.lock_cycles() > 64
+
+
+@pytest.mark.parametrize("text", ["localparam int LOCK_CYCLES = ;\n",
+                                  "localparam int LOCK_CYCLES = 5;\nlocalparam int LOCK_CYCLES = 6;\n", ""])
+def test_lock_count_missing_or_twice_fails(tmp_path, text):
+    design = tmp_path / "ctrl.sv"
+    design.write_text(text)
+    with pytest.raises(RuntimeError):
+        plant.lock_cycles(design)

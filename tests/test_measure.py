@@ -146,3 +146,60 @@ def test_lock_ppm_is_not_ruled_by_one_late_end_edge():
 def test_lock_ppm_refuses_too_few_edges():
     with pytest.raises(MeasureError):
         measure.lock_ppm(np.arange(10) * 12.5e-9, 12.5e-9, 40)
+
+
+# PHASE_OK window
+
+def window_waves(errors, ok_if, period=12.5e-9, step=5e-12):
+    """REF, FB and PHASE_OK for cycles with the given FB - REF errors; PHASE_OK reads ok_if(error)
+    from 3 ns after each REF edge to the next one."""
+    time = np.arange(0.0, (len(errors) + 1) * period, step)
+    ref = np.zeros(time.size)
+    fb = np.zeros(time.size)
+    phase_ok = np.zeros(time.size)
+    for k, error in enumerate(errors):
+        start = (k + 0.5) * period
+        ref[(time >= start) & (time < start + period / 2)] = 1.2
+        fb[(time >= start + error) & (time < start + error + period / 2)] = 1.2
+        phase_ok[(time >= start + 3e-9) & (time < start + period + 3e-9)] = 1.2 if ok_if(error) else 0.0
+    return time, ref, fb, phase_ok
+
+
+def test_phase_ok_cycles_read_each_error_and_its_verdict():
+    errors = [0.2e-9, 0.4e-9, 0.6e-9, -0.7e-9, -0.3e-9]
+    time, ref, fb, phase_ok = window_waves(errors, lambda e: -0.5e-9 <= e <= 0.5e-9)
+    read, ok = measure.phase_ok_cycles(time, ref, fb, phase_ok, 0.6, 10e-9)
+    assert read == pytest.approx(errors, abs=6e-12)
+    assert list(ok) == [True, True, False, False, True]
+
+
+def test_phase_ok_cycles_refuse_a_garbled_reading():
+    time, ref, fb, phase_ok = window_waves([0.1e-9, 0.2e-9], lambda e: True)
+    with pytest.raises(MeasureError):
+        measure.phase_ok_cycles(time, ref, fb, phase_ok[:-3], 0.6, 10e-9)
+    with pytest.raises(MeasureError):
+        measure.phase_ok_cycles(time, ref, fb, phase_ok, 0.6, 40e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_window_end_is_the_outermost_ok_and_the_next_error(sign):
+    errors = sign * np.array([0.1, 0.2, 0.3, 0.4, 0.5]) * 1e-9
+    assert measure.window_end(errors, [True, True, True, False, False]) == pytest.approx(
+        (sign * 0.3e-9, sign * 0.4e-9))
+    # a late ok past a failing step widens the end
+    assert measure.window_end(errors, [True, True, False, True, False]) == pytest.approx(
+        (sign * 0.4e-9, sign * 0.5e-9))
+
+
+def test_window_end_refuses_an_unbounded_or_garbled_sweep():
+    errors = np.array([0.1, 0.2, 0.3]) * 1e-9
+    with pytest.raises(MeasureError, match="still reads ok"):
+        measure.window_end(errors, [True, True, True])
+    with pytest.raises(MeasureError, match="not ok"):
+        measure.window_end(errors, [False, False, False])
+    with pytest.raises(MeasureError, match="one way"):
+        measure.window_end(np.array([0.1, 0.3, 0.2]) * 1e-9, [True, True, False])
+    with pytest.raises(MeasureError):
+        measure.window_end(errors, [True, False])
+    with pytest.raises(MeasureError):
+        measure.window_end([0.1e-9, np.nan], [True, False])

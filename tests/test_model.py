@@ -497,27 +497,39 @@ class Corner:
     folder = Path("/nonexistent")
 
 
-@pytest.mark.parametrize("late_end,early_end,expected", [
-    (0.8, 0.6, (-0.5, 0.5)),
-    (0.4, 0.6, (-0.5, 0.35)),
-    (0.6, 0.3, (-0.2, 0.5)),
-])
-def test_window_is_the_largest_probe_that_reads_ok_on_each_side(monkeypatch, late_end, early_end, expected):
+def detector_with_window(early_ns, late_ns, asked):
+    """A stand-in for pfd_window.sp whose PHASE_OK reads ok from early_ns to late_ns."""
+    def sweep(env, sign, start_ns, step_ps, cycles, name):
+        asked.append((name, cycles))
+        errors = 1e-9 * sign * (start_ns + 1e-3 * step_ps * np.arange(cycles))
+        return errors, (errors >= early_ns * 1e-9) & (errors <= late_ns * 1e-9)
+    return sweep
+
+
+@pytest.mark.parametrize("early_end,late_end", [(-0.63, 0.91), (-0.91, 0.63), (-1.27, 0.27)])
+def test_window_ends_lie_within_half_a_fine_step(monkeypatch, early_end, late_end):
     asked = []
-
-    def fake_run(env, error_ns):
-        asked.append(error_ns)
-        return {"overlap_ns": 0.39 if error_ns > 0 else 0.0}, -early_end <= error_ns <= late_end
-
-    monkeypatch.setattr(fitting, "detector_run", fake_run)
+    monkeypatch.setattr(fitting, "window_sweep", detector_with_window(early_end, late_end, asked))
+    monkeypatch.setattr(fitting, "detector_run", lambda env, error_ns: ({"overlap_ns": 0.39}, True))
     overlap, window = fitting.detector(Corner())
-    assert window == pytest.approx([1e-9 * e for e in expected])
+    half_step = 0.5 * fitting.WINDOW_FINE_PS * 1e-12
+    assert window[0] == pytest.approx(early_end * 1e-9, abs=half_step + 1e-15)
+    assert window[1] == pytest.approx(late_end * 1e-9, abs=half_step + 1e-15)
     assert overlap == pytest.approx(0.39e-9)
-    assert len(asked) == len(set(asked))
+    assert sorted(name for name, _ in asked) == ["early_coarse", "early_fine", "late_coarse", "late_fine"]
+    assert sum(cycles for _, cycles in asked) <= 2 * (fitting.WINDOW_COARSE_CYCLES + 8)
+
+
+def test_window_still_ok_at_the_widest_step_fails(monkeypatch):
+    monkeypatch.setattr(fitting, "window_sweep", detector_with_window(-0.5, 1.8, []))
+    monkeypatch.setattr(fitting, "detector_run", lambda env, error_ns: ({"overlap_ns": 0.4}, True))
+    with pytest.raises(SimulationError, match="still reads ok"):
+        fitting.detector(Corner())
 
 
 def test_window_that_never_reads_ok_fails(monkeypatch):
-    monkeypatch.setattr(fitting, "detector_run", lambda env, error_ns: ({"overlap_ns": 0.4}, error_ns > 0))
+    monkeypatch.setattr(fitting, "window_sweep", detector_with_window(0.3, 0.5, []))
+    monkeypatch.setattr(fitting, "detector_run", lambda env, error_ns: ({"overlap_ns": 0.4}, True))
     with pytest.raises(SimulationError, match="not ok"):
         fitting.detector(Corner())
 

@@ -6,18 +6,26 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import blocks
+from . import blocks, measure
 from .common import REF_PERIOD, WINDOW_MARGIN, cpu_seconds, progress, workers
-from .spice import ROOT, SimulationError, run
+from .spice import ROOT, SimulationError, read_raw, run
 
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 from model.parameters import Parameters  # noqa: E402
 
 PUMP_POINTS = 3
-# Each pfd.sp run costs about half a minute of CPU, so the PHASE_OK window is only probed at these
-# errors (ns) on each side, and its ends are taken at the largest one that reads ok.
-WINDOW_PROBES_NS = (0.5, 0.35, 0.2)
+# PHASE_OK window sweeps on each side (ns, ps): a coarse one outward from the centre to 1.5 ns, then
+# a fine one across the coarse step where PHASE_OK fails. A cycle of pfd_window.sp costs about 1.5 s
+# of CPU, so the two passes take 21 cycles a side, against 70 at the fine step alone.
+WINDOW_START_NS = 0.1
+WINDOW_COARSE_PS = 140
+WINDOW_COARSE_CYCLES = 11
+WINDOW_FINE_PS = 20
+# a measured error may lie this far from the one the deck programs (crossings read between time points)
+WINDOW_ERROR_TOLERANCE_S = 8e-12
+# overlap is read with FB this late, as the noise mode reads it
+OVERLAP_ERROR_NS = 0.2
 
 _slots = {}
 _lock = threading.Lock()
@@ -92,32 +100,56 @@ def detector_run(env, error_ns):
     return figures, ok == 1.0
 
 
-def window_end(env, sign):
-    """Largest probed error on one side that reads ok, and the figures of the first probe.
+def window_sweep(env, sign, start_ns, step_ps, cycles, name):
+    """Phase errors (s) and PHASE_OK readings of a sweep outward from sign * start_ns in steps of
+    step_ps, one a cycle. The deck runs one more cycle ahead of the sweep, whose reading is dropped
+    because it follows the operating point."""
+    folder = env.folder / "pfd_window" / name
+    step_ns = sign * step_ps * 1e-3
+    params = {"start_ns": f"{sign * start_ns - step_ns:.4f}", "step_ps": f"{sign * step_ps:g}", "cycles": cycles + 1}
+    _run(env, folder, "pfd_window.sp", params)
+    waves = read_raw(folder / "window.raw")
+    try:
+        vdd = float(np.median(waves["v(vdd)"]))
+        errors, ok = measure.phase_ok_cycles(waves["time"], waves["v(ref)"], waves["v(fb)"], waves["v(phase_ok)"],
+                                             0.5 * vdd, 0.8 * REF_PERIOD)
+    except (KeyError, measure.MeasureError) as error:
+        raise SimulationError(f"pfd_window.sp: {error} (see {folder})") from error
+    programmed = 1e-9 * (sign * start_ns + step_ns * np.arange(-1, cycles))
+    if errors.size != programmed.size or np.max(np.abs(errors - programmed)) > WINDOW_ERROR_TOLERANCE_S:
+        raise SimulationError(f"pfd_window.sp read {errors.size} cycles that do not follow the {programmed.size} "
+                              f"it programs (see {folder})")
+    return programmed[1:], ok[1:]
 
-    Probes run from the outside in. The window's true end lies between the probe
-    returned and the next larger one, so the window taken is never too wide.
-    """
-    first = None
-    for probe in WINDOW_PROBES_NS:
-        figures, ok = detector_run(env, sign * probe)
-        first = first or figures
-        if ok:
-            return sign * probe * 1e-9, first
-    raise SimulationError(f"PHASE_OK reads not ok at {sign * WINDOW_PROBES_NS[-1]:+.2f} ns of error")
+
+def window_end(env, sign):
+    """One end of the PHASE_OK window (s), halfway between the outermost fine step that reads ok
+    and the next one."""
+    side = "late" if sign > 0 else "early"
+    try:
+        coarse = window_sweep(env, sign, WINDOW_START_NS, WINDOW_COARSE_PS, WINDOW_COARSE_CYCLES, f"{side}_coarse")
+        inside, outside = measure.window_end(*coarse)
+        cycles = int(round(abs(outside - inside) / (WINDOW_FINE_PS * 1e-12))) + 1
+        fine = window_sweep(env, sign, abs(inside) * 1e9, WINDOW_FINE_PS, cycles, f"{side}_fine")
+        inside, outside = measure.window_end(*fine)
+    except measure.MeasureError as error:
+        raise SimulationError(f"PHASE_OK window, {side} side: {error} (see {env.folder}/pfd_window)") from error
+    return 0.5 * (inside + outside)
 
 
 def detector(env):
     """Overlap of both pump halves and the PHASE_OK window [early, late] in s."""
-    progress(f"fit: detector and PHASE_OK at +-{WINDOW_PROBES_NS[0]:g} ns")
-    with ThreadPoolExecutor(2) as pool:
+    reach = WINDOW_START_NS + 1e-3 * WINDOW_COARSE_PS * (WINDOW_COARSE_CYCLES - 1)
+    progress(f"fit: detector overlap, and PHASE_OK swept out to +-{reach:g} ns")
+    with ThreadPoolExecutor(3) as pool:
         late = pool.submit(window_end, env, +1)
         early = pool.submit(window_end, env, -1)
-        (late_end, figures), (early_end, _) = late.result(), early.result()
+        figures, _ = detector_run(env, OVERLAP_ERROR_NS)
+        window = [early.result(), late.result()]
     overlap = _figure(figures, "overlap_ns", "pfd.sp", env.folder / "pfd")
     if not 0 <= overlap < 5:
         raise SimulationError(f"pfd.sp overlap of {overlap} ns is not credible")
-    return 1e-9 * overlap, [early_end, late_end]
+    return 1e-9 * overlap, window
 
 
 def block_figures(env):

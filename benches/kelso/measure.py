@@ -388,3 +388,37 @@ def duty_pct(time, values, level, start, cycles, spread=0.1):
             raise MeasureError(f"the period from {rise:.4g} s holds {inside.size} falling crossings, not one")
         high += inside[0] - rise
     return 100.0 * high / (rises[-1] - rises[0])
+
+
+def phase_ok_cycles(time, ref, fb, phase_ok, level, read_after):
+    """Each reference cycle's phase error (FB's edge minus REF's) and whether PHASE_OK reads ok
+    read_after REF's edge. Cycles whose reading falls past the waveform's end are dropped."""
+    time, phase_ok = _checked(time, phase_ok)
+    edges, errors = phase_errors(crossings(time, ref, level), crossings(time, fb, level))
+    keep = edges + read_after <= time[-1]
+    if not np.any(keep):
+        raise MeasureError("no reference cycle has a PHASE_OK reading")
+    return errors[keep], np.interp(edges[keep] + read_after, time, phase_ok) >= level
+
+
+def window_end(errors, ok):
+    """One end of the PHASE_OK window from a sweep that steps outward from inside it.
+
+    Returns the outermost error that reads ok and the error swept next, which reads not ok.
+    The sweep must start ok and end not ok, so that the end lies inside it.
+    """
+    errors = np.asarray(errors, dtype=float)
+    ok = np.asarray(ok, dtype=bool)
+    if errors.ndim != 1 or errors.size < 2 or ok.shape != errors.shape:
+        raise MeasureError("a window sweep needs at least two cycles, each with one reading")
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError("a window sweep holds a non-finite error")
+    steps = np.diff(errors)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise MeasureError("a window sweep must step its error one way")
+    if not ok[0]:
+        raise MeasureError(f"PHASE_OK reads not ok at {errors[0] * 1e9:+.3f} ns, where the sweep starts")
+    if ok[-1]:
+        raise MeasureError(f"PHASE_OK still reads ok at {errors[-1] * 1e9:+.3f} ns, where the sweep ends")
+    last = int(np.nonzero(ok)[0][-1])
+    return float(errors[last]), float(errors[last + 1])
