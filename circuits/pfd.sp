@@ -20,15 +20,15 @@ xdn_drive2 dn dn_int vdd vss sg13g2_inv_4
 xdnb_drive1 dnb_int down_qn vdd vss sg13g2_inv_1
 xdnb_drive2 dnb dnb_int vdd vss sg13g2_inv_4
 
-* delay both clocks past the overlap, four gates of about 0.35 ns at typ
+* delay both clocks past the overlap, three gates of about 0.35 ns at typ
+* A fourth gate widened PHASE_OK to 2.0 ns at slow, which a loop 80 ppm off crosses in 1,600 cycles,
+* longer than the lock count. Three give 1.04 ns at slow and 0.54 ns at fast.
 xref_delay1 ref_d1 ref vdd vss sg13g2_dlygate4sd3_1
 xref_delay2 ref_d2 ref_d1 vdd vss sg13g2_dlygate4sd3_1
-xref_delay3 ref_d3 ref_d2 vdd vss sg13g2_dlygate4sd3_1
-xref_delay4 ref_late ref_d3 vdd vss sg13g2_dlygate4sd3_1
+xref_delay3 ref_late ref_d2 vdd vss sg13g2_dlygate4sd3_1
 xfb_delay1 fb_d1 fb vdd vss sg13g2_dlygate4sd3_1
 xfb_delay2 fb_d2 fb_d1 vdd vss sg13g2_dlygate4sd3_1
-xfb_delay3 fb_d3 fb_d2 vdd vss sg13g2_dlygate4sd3_1
-xfb_delay4 fb_late fb_d3 vdd vss sg13g2_dlygate4sd3_1
+xfb_delay3 fb_late fb_d2 vdd vss sg13g2_dlygate4sd3_1
 
 * sample each half on its own delayed clock
 xup_sample up_seen up_seen_n ref_late up_q vdd vdd vss sg13g2_dfrbp_1

@@ -21,8 +21,8 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer  # noqa: E4
 DESIGN = ROOT / "logic" / "kelso_ctrl.sv"
 REF_PERIOD_PS = 12500
 RATIO_OFFSET = 16
-# The detector samples UP and DN about 1.4 ns after the edges, so PHASE_OK changes then.
-PHASE_OK_DELAY_PS = 1500
+# The detector samples UP and DN about 1.05 ns after the edges at typ, so PHASE_OK changes then.
+PHASE_OK_DELAY_PS = 1100
 FB_DUTY = 0.45
 
 STATES = {0: "off", 1: "bias", 2: "start", 3: "handover", 4: "release", 5: "settle", 6: "count",

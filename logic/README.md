@@ -35,7 +35,7 @@ Every output comes from a flip-flop, and `bank` and `ratio` always change on the
 | 3 handover | bias, class-B, class-C | 80 | release |
 | 4 release | bias, class-C | 80, FB counted | search (locking with CTRL.override), or the restart when no FB edge came |
 | 5 settle, 6 count | HOLD on, pump off, trial code | 19 + 512 a window, five or six windows a channel | next bit, code 0, next channel, or locking |
-| 7 locking | HOLD off, pump on, stored code | until PHASE_OK holds 1,024 cycles (64 after a hop), at most 2,048 | locked |
+| 7 locking | HOLD off, pump on, stored code | until PHASE_OK holds 1,024 cycles (64 after a hop out of lock), at most 2,048 | locked |
 | 8 locked | as locking | until loss of lock or a hop | locking, search or the restart |
 | 9 fail | pump off, HOLD on, nearest code found | until recalibrate or disable | start |
 
@@ -48,10 +48,12 @@ more than 3 counts (half of a 20 MHz step plus one count) sets `cal_fail`. The s
 channels takes 5,310 cycles, and 531 more for each channel that counts code 0.
 
 Lock is declared when PHASE_OK has held for 1,024 cycles in a row. A free-running loop crosses the
-PHASE_OK window (±0.5 ns on every fit so far) in 1 ns / (12.5 ns × error) cycles, so this count
-rejects a loop more than 78 ppm off, wherever its phase enters the window. A hop declares lock
-after 64 cycles, because the loop was locked a moment before on the other channel and the hop
-should report lock within its 4 µs. Once locked, loss of lock is raised when the FB count since
+PHASE_OK window in its width / (12.5 ns × error) cycles. The logic assumes a window no wider than
+1.04 ns, the widest that the detector gives at any corner or crossing (see the table below), so this
+count rejects a loop more than 81 ppm off, wherever its phase enters the window. A hop out of the
+locked state declares lock after 64 cycles, because the loop was locked a moment before on the
+other channel. A hop during a lock attempt, after a search or after loss of lock, gets the full
+count, since that loop was never shown to be locked. Once locked, loss of lock is raised when the FB count since
 lock differs from the REF count by two, or when PHASE_OK fails for four cycles in a row. Loss of
 lock is also raised when PHASE_OK does not hold within 2,048 cycles of the start of locking. With
 CTRL.auto_recalibrate set and no override, loss of lock starts a new search of both channels.
@@ -60,14 +62,14 @@ Otherwise the logic goes back to locking on the same code.
 | Count | REF cycles | Applies to |
 |---|---|---|
 | lock | 1,024 | locking after a search, after the release with CTRL.override, and after loss of lock |
-| hop lock | 64 | locking after a write of CTRL.channel |
+| hop lock | 64 | locking after a write of CTRL.channel in the locked state |
 | lock timeout | 2,048 | every lock attempt |
 | PHASE_OK failures | 4 | loss of lock while locked |
 | FB slip | 2 | loss of lock while locked, counted from lock |
 
 A write of CTRL.channel that changes the channel is a hop. It loads the other stored code and ratio
 on one edge, clears the lock flag and goes to locking, so the loss detectors rest until PHASE_OK
-has held for 64 cycles again.
+has held for the hop count again (64 cycles from the locked state, 1,024 otherwise).
 
 ## Failures
 
@@ -128,7 +130,7 @@ Run the testbench and the reset test from the repository root:
 `all` closes the loop around the typ fit in `tests/cases/fit_typ.json`. It prints `failures`
 (failed cocotb cases) and `reset_unknown` (output bits that are x or z with reset held before the
 first REF edge and four cycles after its release). `cold-lock` runs the two
-cold-lock cases on the fit you name and prints the longer `cold_lock_us`. With `--seed N` it
+cold-lock cases and `target_above_code_zero` on the fit you name and prints the longest `cold_lock_us`. With `--seed N` it
 spreads the bank and the start phase as the `search_spread` case does for that seed, which the
 cold-lock sweep of `benches/sweeps.py` uses. Progress goes to stderr,
 and the bench exits with an error, printing no figure, when Icarus is missing, a simulation crashes
@@ -136,14 +138,15 @@ or a case does not run. Everything is built in `build/logic/`.
 
 The cocotb cases run on Icarus and close the logic around the loop model (`model.loop.Loop`), one
 REF cycle at a time. The FB pin is driven at the edge times that the model returns, and PHASE_OK
-changes 1.5 ns after each REF edge as the fit's PHASE_OK window gives it.
+changes 1.1 ns after each REF edge as the fit's PHASE_OK window gives it. The model bench closes
+the cold-lock cases around each corner's own fit, whose window it has just measured.
 
 | Case | Checks |
 |---|---|
 | `registers` | a transfer in the first REF cycle after reset waits and reads CTRL, reset values with STATUS 0x10, writes and reads, refused writes |
-| `cold_lock_channel0`, `cold_lock_channel1` | reset to within 10 ppm with lock set, at most 100 µs; the stored code is the visited code nearest the target, to within two counts |
-| `target_above_code_zero`, `target_below_code_zero` | the fit shifted so that 2.48 GHz lies 0.3 of a step above or below code 0 at VHOLD: code 0 stored for channel 1, lock |
-| `hops` | 2.40 to 2.48 GHz and back with auto-recalibrate on: no loss of lock, no search, within 10 ppm in 4 µs |
+| `cold_lock_channel0`, `cold_lock_channel1` | reset to within 10 ppm with lock set, time printed; the stored code is the visited code nearest the target, to within two counts |
+| `target_above_code_zero`, `target_below_code_zero` | the fit shifted so that 2.48 GHz lies 0.3 of a step above or below code 0 at VHOLD: code 0 stored for channel 1, lock; the first one's cold lock, whose search counts code 0, is one of the times that `cold-lock` prints |
+| `hops` | 2.40 to 2.48 GHz and back with auto-recalibrate on: no loss of lock, no search, lock declared again; the time to 10 ppm is printed |
 | `recalibrate_when_locked` | recalibrate from lock: ten search windows, the same codes, lock again, no loss of lock |
 | `target_outside_bank` | N0 = 27: `cal_fail`, the fail state held for 800 cycles, recalibrate leaves it |
 | `no_oscillation` | no FB at all: the class-B start runs twice, then `cal_fail` |
@@ -152,7 +155,9 @@ changes 1.5 ns after each REF edge as the fit's PHASE_OK window gives it.
 | `oscillator_stops_in_lock_auto_off` | FB stops in lock with CTRL.auto_recalibrate clear and never restarts: one class-B start, `cal_fail`, the fail state held with the pump off |
 | `oscillator_stops_in_lock_override` | FB stops in lock on the override code and restarts with the class-B start: lock again on that code, no search |
 | `pump_disabled` | a pump that gives no current: lock never declared, loss of lock raised |
-| `pump_disabled_near_target` | the pump disabled on the override code moved 100 ppm above and then below 2.40 GHz, its phase crossing the PHASE_OK window: lock never declared, loss of lock raised |
+| `pump_disabled_near_target` | the pump disabled on the override code moved 100 ppm above and then below 2.40 GHz, its phase placed to cross the whole PHASE_OK window in the first attempt: lock never declared, loss of lock raised |
+| `pump_disabled_beyond_count` | as above, 5% beyond the error that the lock count rejects for the fit's window (width / (12.5 ns × 1,024)), both ways |
+| `hop_in_first_attempt` | a hop to 2.48 GHz 100 cycles into the first lock attempt with the pump disabled, the oscillator free-running so that PHASE_OK holds 1.5 times the hop count: lock never declared |
 | `phase_ok_stuck` | PHASE_OK stuck ok and the pump disabled: lock declared, then loss of lock from the FB count after a slip of two |
 | `drift_to_rail` | a locked loop drifting 2 MHz a microsecond: loss of lock at the rail, then a new search |
 | `search_spread` | six fixed seeds of start phase and bank spread (15% a step): no code more than one off, each stored code within two counts of the visited one nearest the target |
