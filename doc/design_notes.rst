@@ -2003,3 +2003,72 @@ Register map against the logic (design review, RV-17)
    two cycles and reads the register. A BANK write with any of bits 7 to 5 set dropped them with no
    error, and it is now refused with PSLVERR. The APB port is sampled on REF, which the logic README
    now states. The ``registers`` case checks each.
+
+PHASE_OK window and lock count
+------------------------------
+
+The detector reads PHASE_OK on two clocks that lag REF and FB by a chain of delay gates, and its
+window is as wide as that lag leaves beyond the flip-flops' clock-to-output time and the reset.
+The window therefore follows the corner, and the lock count of 1,024 cycles has to reject a
+free-running loop at the widest one. The model bench measures both ends at each corner with
+``benches/pfd_window.sp``, a deck of the detector alone loaded by the pump's own input gates, in
+which FB slips against REF by a fixed step each cycle, so that one transient reads PHASE_OK over
+a range of errors, one cycle each. A coarse sweep of 140 ps steps runs outward from 0.1 ns to
+1.5 ns on each side, and a fine one of 20 ps steps runs across the coarse step where PHASE_OK
+fails. Each end is taken halfway between the last fine step that reads ok and the next, so it lies
+within 10 ps. The fit fails when PHASE_OK still reads ok at 1.5 ns or not ok at 0.1 ns. At typ the
+sweep reads ok at ±0.70 ns and not at ±0.72 ns, as ``benches/pfd.sp`` with the pump, bias and
+filter does at both static errors. A maximum step of 300 ps instead of 30 ps moved the early end
+by 30 ps, so the sweep keeps the 30 ps of ``benches/pfd.sp``. The sweeps cost 58 to 76 s of CPU a
+corner and replace two of the three ``pfd.sp`` runs of the former probes. The model bench printed
+``model_cpu_s`` of 214.6 at typ on commit d136555, on a machine shared with two other sessions.
+
+PHASE_OK window wider than the lock count allows (design review, RV-23)
+   The fit probed ±0.5, ±0.35 and ±0.2 ns and kept the widest that read ok, so every fit stored
+   ±0.5 ns, while four ``dlygate4sd3`` gates a clock made the window 1.04 to 2.0 ns wide. A loop
+   100 ppm off drifts 1.25 ps a cycle and stayed inside for 1,136 cycles at typ and 1,600 at slow,
+   longer than the count. With the typ fit of commit d136555 given the old typ window of ±0.71 ns,
+   the ``pump_disabled_near_target`` case declares lock at +100 ppm after its phase held the window
+   for 1,137 cycles. The third gate of each clock now drives the sampling flip-flop and the fourth
+   is gone. The first gate on REF and FB is unchanged, so the detector's main path and the load on
+   REF and FB stay as they were (overlap 0.403 ns at typ, 0.393 to 0.404 ns before). The widest
+   window is now 1.04 ns (slow and slow_bcs), which 1,024 cycles cross at 81 ppm, and the
+   narrowest is ±0.23 ns at slow_cold, over four times the static phase error allowed by the
+   specification. The count stays at 1,024 cycles.
+
+   The ends below (ns) come from the sweep of ``benches/kelso/fit.py`` on the schematic, which
+   ``.venv/bin/python benches/pfd_window.py CORNER`` runs at a corner or crossing. Before is the
+   detector of commit 6a08052, after that of commit d136555. The crossings were run once with this
+   script and are not in the crossings bench, because the four of them cost about 4 CPU-minutes.
+
+   ============  ===============  ===============  ==============
+   corner        before           after            width after
+   ============  ===============  ===============  ==============
+   typ           -0.71 / +0.71    -0.37 / +0.37    0.74
+   slow          -1.01 / +0.99    -0.53 / +0.51    1.04
+   fast          -0.53 / +0.51    -0.27 / +0.27    0.54
+   slow_cold     -0.63 / +0.61    -0.23 / +0.23    0.46
+   fast_hot_low  -0.89 / +0.89    -0.51 / +0.51    1.02
+   slow_bcs      -1.01 / +0.99    -0.53 / +0.51    1.04
+   fast_wcs      -0.53 / +0.51    -0.27 / +0.27    0.54
+   ============  ===============  ===============  ==============
+
+   The model bench on commit d136555 at typ (``signoff sim signoff/kelso.toml model --corner typ``)
+   gives cold lock in 84.93 µs on 2.40 GHz, 84.88 µs on 2.48 GHz and 91.71 µs on 2.48 GHz with
+   the search counting code 0 (case ``target_above_code_zero``, now one of the times that
+   ``cold_lock_us`` takes the largest of), and hops that settle in 0.963 to 0.975 µs. At slow
+   (``--corner slow``) they are 84.87, 84.88 and 91.47 µs, and 1.200 to 1.213 µs, with
+   ``model_cpu_s`` of 199.3. These are model figures with the RTL, and the fits written from both
+   runs are the committed ``tests/cases/fit_typ.json`` and ``fit_slow.json``. The cases ``pump_disabled_near_target`` (±100 ppm) and
+   ``pump_disabled_beyond_count`` (±60.7 ppm at typ, 5% beyond the 57.8 ppm that the count
+   rejects for that fit's window) place the free-running phase to cross the whole window in the
+   first attempt, and pass on the typ and slow fits.
+
+Short count after a hop out of any state (design review, RV-24)
+   A write of CTRL.channel during a lock attempt started the next attempt with the 64-cycle hop
+   count, whether or not the loop had been locked. A loop that was never locked, after a search
+   or after loss of lock, then needed PHASE_OK for only 64 cycles, which a free-running loop
+   within about 1,750 ppm held at typ with the former window (925 ppm with the present one). The hop now gets the short count only from the locked
+   state. The case ``hop_in_first_attempt`` hops to 2.48 GHz 100 cycles into the first attempt
+   with the pump disabled and moves the oscillator 617 ppm off at typ, so that PHASE_OK holds for
+   96 cycles. It fails on the RTL of commit f64b773 and passes on that of commit d136555.

@@ -20,6 +20,9 @@ LOGIC = Path(__file__).resolve().parent
 ROOT = LOGIC.parent
 BUILD = ROOT / "build" / "logic"
 FIT = ROOT / "tests" / "cases" / "fit_typ.json"
+# the free-running cases run on the slow fit too, whose PHASE_OK window is the widest
+SLOW_FIT = ROOT / "tests" / "cases" / "fit_slow.json"
+WINDOW_CASES = ("pump_disabled_near_target", "pump_disabled_beyond_count")
 DESIGN = LOGIC / "kelso_ctrl.sv"
 CASES = LOGIC / "kelso_cases.py"
 RESET_TEST = LOGIC / "reset_test.sv"
@@ -223,6 +226,11 @@ def main(argv=None):
                     raise BenchError("no such case: " + ", ".join(unknown))
                 names = [name for name in names if name in args.case]
             failures, _ = run_cases(names, fit, "cases")
+
+            # Run the window cases again on the slow fit unless another fit was named
+            slow_names = [name for name in WINDOW_CASES if name in names]
+            if args.fit is None and slow_names:
+                failures += run_cases(slow_names, fit_path(SLOW_FIT), "slow_fit")[0]
             unknown_bits = run_reset_test()
             figure("failures", failures)
             figure("reset_unknown", unknown_bits)

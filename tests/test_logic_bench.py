@@ -231,3 +231,9 @@ def test_lock_count_missing_or_twice_fails(tmp_path, text):
     design.write_text(text)
     with pytest.raises(RuntimeError):
         plant.lock_cycles(design)
+
+
+def test_window_cases_on_the_slow_fit_exist():
+    names = bench.case_names()
+    assert set(bench.WINDOW_CASES) <= set(names)
+    assert bench.SLOW_FIT.is_file()
