@@ -379,7 +379,8 @@ Loop model
    and 56.0° with it. Each detector run costs 70 to 90 s, so the PHASE_OK window is probed at
    ±0.5, ±0.35 and ±0.2 ns only and the widest probe that reads ok is kept. It was ±0.5 ns at every
    corner, while the window's ends lie between 0.5 and 0.8 ns, so the model's window is narrower
-   than the detector's. The model takes the oscillator's frequency from VCTRL before VCTRL is
+   than the detector's. The fit now sweeps the window to both ends (PHASE_OK window and lock
+   count, below). The model takes the oscillator's frequency from VCTRL before VCTRL is
    clipped at the rails, so a loop railed at 0 V on code 0 gives 1.063 FB edges a cycle where 1.075
    are due. The model mode took 21 to 24 CPU-minutes a corner on a loaded machine, against 10.
 
@@ -2058,7 +2059,8 @@ PHASE_OK window wider than the lock count allows (design review, RV-23)
    the search counting code 0 (case ``target_above_code_zero``, now one of the times that
    ``cold_lock_us`` takes the largest of), and hops that settle in 0.963 to 0.975 µs. At slow
    (``--corner slow``) they are 84.87, 84.88 and 91.47 µs, and 1.200 to 1.213 µs, with
-   ``model_cpu_s`` of 199.3. These are model figures with the RTL, and the fits written from both
+   ``model_cpu_s`` of 199.3, and at fast 84.88, 84.87 and 91.58 µs, and 0.663 to 0.713 µs, with
+   220.2. These are model figures with the RTL, and the fits written from both
    runs are the committed ``tests/cases/fit_typ.json`` and ``fit_slow.json``. The cases ``pump_disabled_near_target`` (±100 ppm) and
    ``pump_disabled_beyond_count`` (±60.7 ppm at typ, 5% beyond the 57.8 ppm that the count
    rejects for that fit's window) place the free-running phase to cross the whole window in the
@@ -2071,4 +2073,6 @@ Short count after a hop out of any state (design review, RV-24)
    within about 1,750 ppm held at typ with the former window (925 ppm with the present one). The hop now gets the short count only from the locked
    state. The case ``hop_in_first_attempt`` hops to 2.48 GHz 100 cycles into the first attempt
    with the pump disabled and moves the oscillator 617 ppm off at typ, so that PHASE_OK holds for
-   96 cycles. It fails on the RTL of commit f64b773 and passes on that of commit d136555.
+   96 cycles. It fails on the RTL of commit f64b773 and passes on that of commit d136555. The flow
+   (``.venv/bin/python flow/run.py``) on that RTL gives 2.174 ns of setup slack, 0.104 ns of hold
+   slack and no routing violations.
