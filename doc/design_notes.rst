@@ -2037,10 +2037,12 @@ PHASE_OK window wider than the lock count allows (design review, RV-23)
    narrowest is ±0.23 ns at slow_cold, over four times the static phase error allowed by the
    specification. The count stays at 1,024 cycles.
 
-   The ends below (ns) come from the sweep of ``benches/kelso/fit.py`` on the schematic, which
-   ``.venv/bin/python benches/pfd_window.py CORNER`` runs at a corner or crossing. Before is the
-   detector of commit 6a08052, after that of commit d136555. The crossings were run once with this
-   script and are not in the crossings bench, because the four of them cost about 4 CPU-minutes.
+   The ends below (ns) come from the sweep of ``benches/kelso/fit.py`` on the schematic. Before is
+   the detector of commit 6a08052, swept by a hand script that called the same ``window_end`` of
+   that commit. After is the detector of commit d136555: typ, slow and fast from the model bench
+   runs given below, and the crossings from ``.venv/bin/python benches/pfd_window.py slow_cold
+   fast_hot_low slow_bcs fast_wcs``, which printed 55 to 61 s of CPU a crossing. The crossings are
+   not in the crossings bench, because the four of them cost about 4 CPU-minutes.
 
    ============  ===============  ===============  ==============
    corner        before           after            width after
