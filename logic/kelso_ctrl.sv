@@ -36,9 +36,10 @@ module kelso_ctrl (
     // synchroniser, so the state lasts 19 cycles to give the oscillator 16 before the window.
     localparam int SETTLE_CYCLES = 19;
     localparam int WINDOW = 512;
-    // A free-running loop crosses the 1 ns PHASE_OK window in 1 ns / (12.5 ns x error) cycles,
-    // so 1,024 cycles reject one more than 78 ppm off wherever its phase enters the window.
-    // After a hop the loop was locked a moment before, so the short count applies there.
+    // A free-running loop crosses the PHASE_OK window, at most 1.04 ns wide (slow), in
+    // 1.04 ns / (12.5 ns x error) cycles, so 1,024 cycles reject one more than 81 ppm off
+    // wherever its phase enters the window. A hop out of lock gets the short count, because
+    // the loop was locked a moment before.
     localparam int LOCK_CYCLES = 1024;
     localparam int HOP_LOCK_CYCLES = 64;
     localparam int PHASE_FAIL_CYCLES = 4;
@@ -419,9 +420,11 @@ module kelso_ctrl (
                         slip <= slip_next;
                         if (fb_delta != '0) fb_seen <= 1'b1;
 
-                        // Hop with the stored code; the loss detectors rest until lock is declared again
+                        // Hop with the stored code; the loss detectors rest until lock is declared again.
+                        // Only a hop out of lock gets the short count, since a loop that never locked
+                        // on the old channel is no nearer its new one.
                         if (channel_hop)
-                            start_locking(ctrl_channel, ctrl_channel ? code1 : code0, 1'b1);
+                            start_locking(ctrl_channel, ctrl_channel ? code1 : code0, state == STATE_LOCKED);
                         else if (recalibrate_request && !ctrl_override) begin
                             lock_flag <= 1'b0;
                             start_search(1'b0);
