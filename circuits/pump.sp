@@ -90,6 +90,18 @@ xcascode_n_source cascode_n ibias vdd vdd sg13_lv_pmos w=48u l=1u ng=6
 xcascode_n_res cascode_n cascode_n_bottom vss rppd w=1u l=38u
 xcascode_n_diode cascode_n_bottom cascode_n_bottom vss vss sg13_lv_nmos w=0.8u l=0.25u
 
+* start the cascode bias
+* The cascode bias has a second rest state with no current, cascode_p high and bias_n at 0 V. While
+* the bias block pulls on ibias and bias_n is still low, the start node is high and pulls cascode_p
+* down, and the sense device lets it go once bias_n rises. The copy is off while the bias block is
+* off, so the pull draws no current from the cascode_p diode then.
+* w=2.4u l=1u copies 1 uA at rest
+xstart_copy start ibias vdd vdd sg13_lv_pmos w=2.4u l=1u
+* w=4u l=1u sinks 10 uA at the settled bias_n, ten times the copy
+xstart_sense start bias_n vss vss sg13_lv_nmos w=4u l=1u
+* w=2u l=0.5u outpulls the cascode_p diode by tens of microamperes with the start node high
+xstart_pull cascode_p start vss vss sg13_lv_nmos w=2u l=0.5u
+
 * steering switches, l=0.13u for speed
 * w=80u keeps the up switch drop near 80 mV at slow, which the cascode needs for its headroom
 xup_out out up_off source_p vdd sg13_lv_pmos w=80u l=0.13u ng=16
@@ -102,7 +114,11 @@ xdown_dummy dummy dn_off source_n vss sg13_lv_nmos w=20u l=0.13u ng=4
 * the same drain voltage. Its class-A output sinks 1.4 mA at rest, so it takes either half's whole
 * current through the one-sided part of a pulse. The 1 pF reservoir covers the first nanosecond.
 * The follower has a bias diode of its own, so that the dummy node's steps stay off the down sinks.
-xfollow_bias_copy follow_bias ibias vdd vdd sg13_lv_pmos w=48u l=1u ng=6
+* The copy is cascoded as the reference is, so that it stays off while cascode_p is high and the
+* class-A sink cannot draw tens of milliamperes while the reference is down.
+xfollow_bias_copy follow_copy_drain ibias vdd vdd sg13_lv_pmos w=48u l=1u ng=6
+* w=6.4u l=0.5u, the reference cascode's density at 20 uA
+xfollow_bias_cascode follow_bias cascode_p follow_copy_drain vdd sg13_lv_pmos w=6.4u l=0.5u
 xfollow_bias_diode follow_bias follow_bias vss vss sg13_lv_nmos w=4u l=1u
 * 40 uA tail and 0.4 pF Miller capacitor, about 200 MHz of unity gain
 xfollow_tail follow_tail follow_bias vss vss sg13_lv_nmos w=8u l=1u ng=2
@@ -160,7 +176,21 @@ xamp_mirror_in mirror mirror vss vss sg13_lv_nmos w=1u l=2u
 xamp_mirror_out trim mirror vss vss sg13_lv_nmos w=1u l=2u
 
 * trim gate, 10 pF sets the trim loop's crossover near 100 kHz
-xtrim_cap trim vss cap_cmim w=81.6u l=81.6u
+* The capacitor returns to bias_n, so the trim gate rises with bias_n at start-up and the amplifier
+* only trims the mismatch. Returned to vss, the gate slewed up from 0 V on the amplifier's half
+* microampere and settled 8 to 10 us after the bias enable, after the loop's earliest release.
+xtrim_cap trim bias_n cap_cmim w=81.6u l=81.6u
+
+* equalize the trim gate while bias_n is off
+* Leakage holds bias_n 20 to 60 mV above the trim gate while the bias is off, and the capacitor
+* would carry that step into the start.
+* w=0.15u l=10u, a few hundred nanoamperes once bias_n is up and none while it is off
+xpreset_load preset vss vdd vdd sg13_lv_pmos w=0.15u l=10u
+* w=1u l=1u sinks microamperes at the settled bias_n, so the preset node sits near 0 V
+xpreset_sense preset bias_n vss vss sg13_lv_nmos w=1u l=1u
+* w=0.3u l=0.5u equalizes within nanoseconds, and its gate sits 0.25 V or more below both sides once
+* the bias has started
+xtrim_preset trim preset bias_n vss sg13_lv_nmos w=0.3u l=0.5u
 
 * hold switches to the hold voltage
 * NMOS 20u carries the settling of C1, the PMOS has little overdrive at mid supply
