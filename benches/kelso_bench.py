@@ -20,6 +20,7 @@ MODES = {
     "spur": "spur_mode",
     "noise": "noise_mode",
     "memory": "memory_mode",
+    "start": "start_mode",
     "crossings": "crossings",
 }
 
