@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 GDS := build/layout/bank.gds
 SEED_CORES ?= 4
 
-.PHONY: all venv unit test loop corners oscillator model logic layout pump-seeds datasheet sweeps clean
+.PHONY: all venv unit test loop corners oscillator model logic layout pump-seeds powerup datasheet sweeps clean
 
 all: test
 
@@ -72,6 +72,12 @@ layout: venv $(GDS)
 # Fifty fixed mismatch seeds of the pump bench at typ and slow, outside CI
 pump-seeds: venv $(GDS)
 	$(PYTHON) benches/pump_seeds.py --corners typ,slow --samples 50 --cores $(SEED_CORES)
+
+# The whole power-up on transistors at two crossings, outside CI, about an hour of CPU each
+powerup: venv
+	$(PYTHON) benches/deck.py powerup.sp --corner slow_cold --folder build/powerup/slow_cold & \
+	$(PYTHON) benches/deck.py powerup.sp --corner fast_hot_low --folder build/powerup/fast_hot_low & \
+	wait
 
 build/signoff/kelso/report.json:
 	@echo "make datasheet: no sign-off run in build/signoff/kelso (make test writes one)" >&2; exit 1
