@@ -2,13 +2,16 @@
 .include header.spice
 .include cells.spice
 .include stdcells.spice
-.param enable_us=0.2 stop_us=30 step_ns=10
+.param ramp_us=0.5 enable_us=1.5 stop_us=20 step_ns=10
 .csparam enable_us={enable_us} stop_us={stop_us} step_ns={step_ns}
 
-* supplies, the pump on its own source
-vsupply vdd 0 {vdd}
-vsupply_pump vdd_pump 0 {vdd}
-vlogic vdd_logic 0 {vdd}
+* supplies from zero, the pump on its own source
+* The supplies ramp up with the bias block off, and the enable comes a microsecond after they are
+* up. An operating point with the block off failed to converge at some corners, because leakage
+* alone sets several of the pump's nodes there.
+vsupply vdd 0 pwl(0 0 {ramp_us*1u} {vdd})
+vsupply_pump vdd_pump 0 pwl(0 0 {ramp_us*1u} {vdd})
+vlogic vdd_logic 0 pwl(0 0 {ramp_us*1u} {vdd})
 
 * bias enable from off through a kit buffer, as the logic drives it
 venable enable_source 0 pwl(0 0 {enable_us*1u} 0 {enable_us*1u+100p} {vdd})
@@ -16,11 +19,11 @@ xenable_buf bias_enable enable_source vdd_logic 0 sg13g2_buf_1
 
 * pump off and HOLD on, as in the bank search, with the detector idle
 vpump_enable pump_enable_source 0 0
-vhold hold_source 0 {vdd}
+vhold hold_source 0 pwl(0 0 {ramp_us*1u} {vdd})
 vup up_source 0 0
-vupb upb_source 0 {vdd}
+vupb upb_source 0 pwl(0 0 {ramp_us*1u} {vdd})
 vdn dn_source 0 0
-vdnb dnb_source 0 {vdd}
+vdnb dnb_source 0 pwl(0 0 {ramp_us*1u} {vdd})
 xpump_enable_buf pump_enable pump_enable_source vdd_logic 0 sg13g2_buf_1
 xhold_buf hold hold_source vdd_logic 0 sg13g2_buf_1
 xup_buf up up_source vdd_logic 0 sg13g2_buf_1
@@ -39,12 +42,11 @@ xfilter vctrl vc1 0 filter
 xwire_vctrl vctrl 0 cparasitic c=5f
 xvaractor_channel vctrl 0 cap_cmim w=19.8u l=19.8u
 
-* The operating point is solved with the bias block off, which is the supply already up.
-.option method=trap klu rshunt=1e12
+.option method=trap klu
 .control
 let stop = stop_us*1e-6
 let step = step_ns*1e-9
-tran $&step $&stop 0 $&step
+tran $&step $&stop 0 $&step uic
 let reference_ua = i(vreference)*1e6
 let replica_mv = (v(xpump.replica) - v(vhold))*1e3
 let pump_ma = -i(vsupply_pump)*1e3

@@ -11,8 +11,8 @@ from kelso import start_mode  # noqa: E402
 from kelso.measure import MeasureError  # noqa: E402
 from kelso.spice import SimulationError  # noqa: E402
 
-ENABLE = 0.2e-6
-STOP = 20e-6
+ENABLE = start_mode.ENABLE_US * 1e-6
+STOP = start_mode.STOP_US * 1e-6
 
 
 def start_waves(ready_s=0.6e-6, settled_ua=100.0, trim_s=3.0e-6, offset_mv=2.5, peak_ma=3.0, points=4001):
@@ -75,6 +75,12 @@ def test_start_figures_give_the_known_ready_and_trim_times():
     assert result["replica_offset_mv"] == pytest.approx(2.5)
     assert result["pump_peak_ma"] == pytest.approx(3.0, abs=1e-3)
     assert result["notes"] == []
+
+
+def test_the_peak_leaves_out_the_supply_ramp_before_the_enable():
+    waves = start_waves(peak_ma=3.0)
+    waves["pump_ma"] = np.where(waves["time"] < 0.5 * ENABLE, 50.0, waves["pump_ma"])
+    assert start_mode.start_figures(waves, ENABLE)["pump_peak_ma"] == pytest.approx(3.0, abs=1e-3)
 
 
 def test_start_figures_tell_a_fast_start_from_a_slow_one():

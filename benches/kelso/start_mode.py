@@ -11,7 +11,7 @@ from .spice import SimulationError, run, views
 
 DECK = "start.sp"
 DATA = "start.data"
-ENABLE_US = 0.2
+ENABLE_US = 1.5
 STOP_US = 20
 STEP_NS = 10
 COLUMNS = ("time", "reference_ua", "replica_mv", "pump_ma")
@@ -144,7 +144,8 @@ def start_figures(waves, enable_s):
     trim_us = time_in_band(time, waves["replica_mv"], offset, unsettled, TRIM_MV, enable_s,
                            "trim never settled", notes)
 
-    peak = float(np.max(waves["pump_ma"]))
+    # The supplies' ramp charges the pump's capacitors before the enable, so that is left out.
+    peak = float(np.max(waves["pump_ma"][time >= enable_s]))
     return {"pump_ready_us": ready_us, "trim_settle_us": trim_us, "reference_ua": settled,
             "replica_offset_mv": offset, "pump_peak_ma": peak, "notes": notes}
 
@@ -182,7 +183,7 @@ def run_mode(env):
     # report
     for note in result["notes"]:
         progress(f"start: {note}")
-    progress(f"start: reference settles at {result['reference_ua']:.2f} uA, ready {result['pump_ready_us']:.3f} us "
+    progress(f"start: reference ends at {result['reference_ua']:.2f} uA, ready {result['pump_ready_us']:.3f} us "
              f"after the enable; trim within {TRIM_MV:g} mV of its {result['replica_offset_mv']:+.2f} mV offset "
              f"after {result['trim_settle_us']:.3f} us; "
              f"pump supply peaks at {result['pump_peak_ma']:.3f} mA")
