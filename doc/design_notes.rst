@@ -2003,3 +2003,104 @@ Register map against the logic (design review, RV-17)
    two cycles and reads the register. A BANK write with any of bits 7 to 5 set dropped them with no
    error, and it is now refused with PSLVERR. The APB port is sampled on REF, which the logic README
    now states. The ``registers`` case checks each.
+
+Pump start-up
+-------------
+
+Dead cascode bias after the bias enable (design review, RV-22)
+   The pump's cascode bias had a second rest state with no current. The sink that sets
+   ``cascode_p`` took its gate from ``bias_n``, ``bias_n`` was fed through a cascode gated by
+   ``cascode_p``, and the reference branch was cascoded by ``cascode_p`` as well. When the bias
+   block was enabled from off, its sink pulled ``ibias`` down before ``cascode_p`` had fallen, the
+   reference's cascode stayed off, and ``ibias`` came to rest near 0 V. Both halves were then off,
+   and every uncascoded copy of ``ibias`` ran fully on, the follower's class-A sink most of all. No
+   bench saw it, because every pump deck started from an operating point with the bias enabled.
+
+   The start bench (``start`` mode, ``benches/start.sp``) ramps the supplies with the bias block
+   off, enables the block through a kit buffer 1 µs after they are up, and holds the pump disabled
+   with HOLD asserted, as in the bank search. On the old pump (the deck of commit f1a9c3c run with
+   ``benches/deck.py start.sp --corner C --cells`` on the pump of commit f64b773, schematic), the
+   reference was still at 0.05 µA 18.5 µs after the enable at slow_cold with 28.4 mA in the pump. At
+   typ it recovered after about 3.5 µs with a peak of 32.3 mA, and at fast_hot_low it was ready
+   after 0.31 µs with a peak of 21.9 mA.
+
+   The pump now has a start node. A weak copy of ``ibias`` (1 µA at rest) lifts it while the bias
+   block pulls on ``ibias`` and ``bias_n`` is still low, and the node then pulls ``cascode_p`` down,
+   so the reference branch conducts. Once ``bias_n`` rises, a sense device on ``bias_n`` holds the
+   node within 10 mV of ground and the pull lets go. The copy is off while the bias block is off,
+   so the pull draws nothing from the ``cascode_p`` diode then. The follower's bias copy is
+   cascoded on ``cascode_p`` like the reference, so it stays off while ``cascode_p`` is high and the
+   class-A sink cannot run away while the reference is down.
+
+   The table comes from ``KELSO_WORKERS=1 signoff sim signoff/kelso.toml start --corner C --at
+   temp=T --at vdd=V`` on commit f1a9c3c (the pump of commit 09e2675), schematic. The row's limit is
+   the specification's 2 µs, the sequencer's bias state.
+
+   ====== ====== ======= ================= ================== =================== ================== ================
+   corner T (°C) vdd (V) ``pump_ready_us`` ``trim_settle_us`` reference (µA)      ``pump_peak_ma``   ``start_cpu_s``
+   ====== ====== ======= ================= ================== =================== ================== ================
+   typ    -40    1.14    0.107             1.15               97.5                2.93               4.9
+   typ    -40    1.26    0.093             0.87               109.6               3.31               7.7
+   typ    105    1.14    0.112             0.89               96.6                3.61               5.3
+   typ    105    1.26    0.104             1.65               108.3               4.06               4.9
+   slow   -40    1.14    0.139             1.61               87.6                2.62               5.1
+   slow   -40    1.26    0.085             1.32               98.8                2.97               6.7
+   slow   105    1.14    0.120             1.76               86.7                2.77               5.3
+   slow   105    1.26    0.119             0.15               97.4                2.99               6.3
+   fast   -40    1.14    0.089             0.76               109.7               3.32               4.8
+   fast   -40    1.26    0.081             0.54               123.0               3.80               5.3
+   fast   105    1.14    0.099             2.85               108.5               5.60               5.1
+   fast   105    1.26    0.093             2.51               121.5               6.40               5.0
+   ====== ====== ======= ================= ================== =================== ================== ================
+
+   At fast_hot_low the pump settles at 3.25 mA with its own enable off (operating-point deck below),
+   so the start's peak of 5.60 mA there lies 2.35 mA above it. Pinned to two cores (``taskset -c 0,1``), the run at
+   slow, -40 °C and 1.14 V took 5.4 s of CPU and 6.3 s of wall time.
+
+   The settled levels are those of the old pump. An operating-point deck with the bias enabled,
+   run outside the project on the pump of commit 09e2675 and on that of commit f64b773, gives the
+   same ``cascode_p``, ``bias_n``, trim gate, ``ibias`` and replica offset within 0.5 mV at typ,
+   slow, fast, slow_cold and fast_hot_low. Only the follower's bias is 5 to 6 mV lower, because its
+   cascoded copy no longer gains from channel-length modulation, and the pump draws 64 to 138 µA
+   less (3.09 instead of 3.18 mA at typ).
+
+   The planted fault (``tests/faults/pump_no_start.patch``) removes the start node and returns the
+   trim capacitor to vss. It fails ``pump_start`` at slow and at typ at -40 °C and 1.14 V, where the
+   reference ends at 0.05 and 0.15 µA and the bench prints the run's 18.5 µs as a lower bound. Hot,
+   leakage restarts the faulty pump within 0.5 µs, with 12.6 to 17.0 mA at the peak.
+
+Trim settling from the bias enable
+   With the trim capacitor returned to vss, the trim gate started from 0 V and slewed up on the
+   replica amplifier's half microampere. With the start node in place, the replica came within
+   2 mV of its settled offset 8.23 µs after the enable at typ, 10.49 µs at slow_cold and 8.43 µs at
+   fast_hot_low (the start deck of commit f1a9c3c through ``benches/deck.py --cells``, schematic).
+   The loop's earliest release comes 5.0 µs after the enable, 400 cycles of 12.5 ns through the
+   bias, class-B start, handover and release states with CTRL.override, so the first lock attempt
+   would have met a trim still moving. After the search the release comes at about 71 µs.
+
+   The capacitor now returns to ``bias_n``, so the trim gate rises with ``bias_n`` at start-up and
+   the amplifier only trims the mismatch. While ``bias_n`` is off, a small switch holds the trim
+   gate at ``bias_n``, because leakage holds ``bias_n`` 20 to 60 mV above the trim gate then and the
+   capacitor would carry that step into the start. The trim now settles 0.15 to 2.85 µs after the
+   enable at every corner and both ends of temperature and supply (table above), before the
+   override's release.
+
+   The replica settles 1.2 to 2.7 mV above VHOLD, the amplifier's offset, on the old pump too. The
+   bench therefore takes the trim's band about the run's own settled offset, printed as
+   ``replica_offset_mv``.
+
+Start bench from a supply ramp
+   With the bias block off, leakage alone sets several of the pump's nodes. The operating point
+   failed to converge at slow and cold, and with other solver options the transient stopped just
+   after the enable at slow and hot. The bench therefore ramps the supplies from zero over 0.5 µs
+   with the block off and enables it 1 µs after they are up.
+
+Pump and memory benches after the start-up
+   The pump bench's ten mismatch samples at typ give a static phase error of 4.44 to 31.55 ps
+   (sample 9), against 6.7 to 32.9 ps in the sign-off run of commit aae3479, and took 53 to 64 s of CPU each (``KELSO_WORKERS=3
+   signoff sim signoff/kelso.toml pump --corner typ`` on commit e3a97e2, whose pump is that of
+   commit 09e2675, schematic). The added devices shift every sample's
+   mismatch draws, so the samples do not compare one by one. The memory bench reads 0.41 fC at typ
+   against 0.30 fC in that sign-off run, in 58.9 s of CPU (``signoff sim signoff/kelso.toml memory --corner typ``
+   on commit 966ee2f, schematic). Its first on-time cycle differs by 0.41 fC and the others by
+   0.14 fC or less.
