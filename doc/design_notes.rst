@@ -2078,6 +2078,7 @@ Short count after a hop out of any state (design review, RV-24)
    96 cycles. It fails on the RTL of commit f64b773 and passes on that of commit d136555. The flow
    (``.venv/bin/python flow/run.py``) on that RTL gives 2.174 ns of setup slack, 0.104 ns of hold
    slack and no routing violations.
+
 Pump start-up
 -------------
 

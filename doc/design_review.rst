@@ -425,22 +425,31 @@ Findings of the review of the redrawn pump
      - serious
      - The fit probes the window outward until PHASE_OK fails, and the window or the count is
        sized from the widest window measured.
-     - Pending: the fit's outward probe, the windows at the crossings and a pump-disabled case
-       just beyond the rejected error come with the lock count's revision.
+     - Covered. The fit sweeps PHASE_OK outward with ``benches/pfd_window.sp`` and fails when
+       its widest step still reads ok, and the model bench prints both ends at every corner. The
+       detector's sampling clocks lost their fourth delay gate, so the window is at most 1.04 ns
+       wide at every corner and crossing and 1,024 cycles reject a loop more than 81 ppm off
+       (design notes, PHASE_OK window and lock count). The cases ``pump_disabled_near_target``
+       and ``pump_disabled_beyond_count`` run on the typ and slow fits with their measured
+       windows in the logic bench.
    * - RV-24
      - A write of CTRL.channel during the first lock attempt or after loss of lock also gets the
        64-cycle hop count.
      - minor
      - Use the short count only for a hop that leaves the locked state.
-     - Pending: a logic case that hops during the first lock attempt with the pump disabled.
+     - Covered. Only a hop out of the locked state gets the short count, and the case
+       ``hop_in_first_attempt`` hops during the first attempt with the pump disabled. It fails on
+       the logic of commit f64b773 and passes now (design notes, Short count after a hop out of
+       any state).
    * - RV-25
      - The logic cases hold the cold-lock and hop limits, and the bank and loop-gain checks hold
        their limits and decide their faults themselves.
      - minor
      - The benches print figures and the sign-off command judges them.
-     - Pending: the command benches ``bankcheck`` and ``loopgain`` (rows ``bank_dnl_schematic``,
-       ``filter_bandwidth`` and ``filter_margin``, listed in ``signoff/pending``), and logic
-       cases that fail only on behaviour.
+     - Covered. The command benches ``bankcheck`` and ``loopgain`` print ``dnl_lsb`` and each
+       channel's ``bandwidth_mhz`` and ``phase_margin_deg`` for the rows ``bank_dnl_schematic``,
+       ``filter_bandwidth`` and ``filter_margin``, and the bank and filter faults are judged on
+       the first two. The logic cases record cold-lock and hop times and fail only on behaviour.
    * - RV-26
      - The README gave cold lock from a run before the 1,024-cycle count and said lock follows 64
        cycles.
