@@ -631,9 +631,10 @@ def write(folder, name, bank_folder, power, allow_missing_power, output):
         "the REF count by two, when PHASE_OK fails for four cycles in a row, or when PHASE_OK does not hold "
         "within 2,048 cycles of the start of locking. With CTRL.auto_recalibrate set, loss of lock starts a "
         "new search of both channels. A write of CTRL.channel is a hop: the other stored code and N are "
-        "loaded on one edge and the loop locks again without a search, with lock set once PHASE_OK has held for "
-        "64 cycles. The count of 1,024 rejects a free-running loop more than 78 ppm off, since its phase crosses "
-        "the 1 ns PHASE_OK window in fewer cycles.",
+        "loaded on one edge and the loop locks again without a search. A hop out of the locked state sets lock "
+        "once PHASE_OK has held for 64 cycles, and any other hop waits the full 1,024. The PHASE_OK window is "
+        "0.46 to 1.04 ns wide over the corners and crossings, so the count of 1,024 rejects a free-running loop "
+        "more than 81 ppm off, since its phase crosses the window in fewer cycles.",
         "",
         "## Results",
         "",

@@ -25,8 +25,8 @@ every lock point.
 After reset, `kelso_ctrl` enables the bias, starts the oscillator with the class-B pair, hands it
 over to the class-C core, and searches the bank code of each channel with HOLD on and the pump off.
 It stores both codes, releases the loop on the selected channel and sets the lock flag once
-PHASE_OK has held for 1,024 reference cycles, or 64 after a channel hop. A channel hop loads the
-other stored code and N in the same cycle. The registers, ports and sequence are in `logic/README.md`.
+PHASE_OK has held for 1,024 reference cycles, or 64 after a hop out of the locked state. A channel
+hop loads the other stored code and N in the same cycle. The registers, ports and sequence are in `logic/README.md`.
 
 ## Results
 
