@@ -2104,3 +2104,53 @@ Pump and memory benches after the start-up
    against 0.30 fC in that sign-off run, in 58.9 s of CPU (``signoff sim signoff/kelso.toml memory --corner typ``
    on commit 966ee2f, schematic). Its first on-time cycle differs by 0.41 fC and the others by
    0.14 fC or less.
+
+Whole power-up at two crossings
+   ``make powerup`` runs the power-up on transistors at slow_cold and fast_hot_low
+   (``benches/powerup.sp`` through ``benches/deck.py``), outside CI. The deck holds the bias block,
+   core, bank, varactor, coil, pump and filter from the schematic, with no buffers, divider or
+   detector. The supplies are up with everything off. The bias block is enabled through a kit
+   buffer, and the class-B start, handover and release follow at the sequencer's times with
+   CTRL.override (160, 80, 80 and 80 cycles of 12.5 ns). Then the pump is enabled and HOLD released
+   with the detector idle. A 0.1 pC seed across the tank at the class-B edge stands in for noise.
+   The figures come from the two ``benches/deck.py powerup.sp`` commands of the target, run side by
+   side on commit 9332b80 (the circuits of commit 09e2675), schematic. They took 2,786 s of wall
+   time at slow_cold and 2,642 s at fast_hot_low, with each ngspice run using 98% of a core when
+   sampled.
+
+   Each time is counted from the bias enable, and every point after the first falls at the end of
+   a state. The amplitude is half the peak-to-peak tank voltage over the 5 ns before the point. VVAR,
+   the reference (the current at the pump's ``ibias`` port) and the trim gate are read at the point.
+
+   At slow_cold:
+
+   ===== ================== =============== ========== ============== ============
+   µs    state              amplitude (V)   VVAR (V)   reference (µA) trim (V)
+   ===== ================== =============== ========== ============== ============
+   0.5   bias               0               1.067      87.60          0.4172
+   2.0   bias               0               1.063      87.60          0.4224
+   3.0   class-B start      0.508           0.894      87.60          0.4230
+   4.0   handover           0.611           0.875      87.60          0.4232
+   5.0   release            0.541           0.933      87.60          0.4232
+   5.5   loop               0.540           0.942      87.60          0.4232
+   ===== ================== =============== ========== ============== ============
+
+   At fast_hot_low:
+
+   ===== ================== =============== ========== ============== ============
+   µs    state              amplitude (V)   VVAR (V)   reference (µA) trim (V)
+   ===== ================== =============== ========== ============== ============
+   0.5   bias               0               0.935      108.53         0.2833
+   2.0   bias               0               0.935      108.53         0.2731
+   3.0   class-B start      0.558           0.795      108.54         0.2705
+   4.0   handover           0.681           0.791      108.50         0.2691
+   5.0   release            0.643           0.853      108.53         0.2685
+   5.5   loop               0.642           0.867      108.53         0.2683
+   ===== ================== =============== ========== ============== ============
+
+   The pump's reference is live 0.5 µs after the enable and holds within 0.06 µA through the
+   oscillator's start. The trim gate keeps moving the way it moved in the bias state, by 0.8 mV
+   from 2.0 to 5.5 µs at slow_cold and by 4.8 mV at fast_hot_low. The class-B start pulls VVAR
+   0.17 to 0.18 V below its level in the bias state, and VVAR has recovered only part of that at the
+   release, since its filter's corner lies near 38 kHz. The pump's supply peaked at 2.94 mA at
+   slow_cold and 5.29 mA at fast_hot_low.
