@@ -2068,6 +2068,8 @@ Dead cascode bias after the bias enable (design review, RV-22)
    trim capacitor to vss. It fails ``pump_start`` at slow and at typ at -40 °C and 1.14 V, where the
    reference ends at 0.05 and 0.15 µA and the bench prints the run's 18.5 µs as a lower bound. Hot,
    leakage restarts the faulty pump within 0.5 µs, with 12.6 to 17.0 mA at the peak.
+   Dead at slow and cold, the faulty pump draws at most 0.17 mA, since the follower's cascoded bias
+   copy stays off (the same command in a copy of commit 31f80c5 with the patch applied).
 
 Trim settling from the bias enable
    With the trim capacitor returned to vss, the trim gate started from 0 V and slewed up on the
