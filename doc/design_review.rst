@@ -415,10 +415,12 @@ Findings of the review of the redrawn pump
      - serious
      - A start-up that cannot rest at zero current, with no copy running away while the reference
        is down.
-     - Pending: the ``start`` bench (row ``pump_start``) that enables the bias block from off,
-       and its planted fault, come with the pump's start-up. The from-off bias deck
-       (``benches/bias.sp``) shows the dead state as well (design notes, Bias bench read the
-       settled level too early).
+     - Covered. A start-up pull on ``cascode_p`` lets go once ``bias_n`` rises, the follower's
+       bias copy is cascoded, and the trim capacitor returns to ``bias_n``. The ``start`` bench
+       enables the bias block from off at every corner and both ends of temperature and supply
+       (row ``pump_start``), and the planted fault ``pump_no_start`` that removes the start-up is
+       judged on that row. The whole power-up on transistors at slow_cold and fast_hot_low is
+       recorded in the design notes (Pump start-up).
    * - RV-23
      - The lock count of 1,024 cycles was sized for a 1 ns PHASE_OK window, while the detector's
        window is 1.4 to 2.1 ns wide, so a loop with a dead pump can still be declared locked.
