@@ -52,9 +52,8 @@ xup_source10 up_drain ibias vdd vdd sg13_lv_pmos w=240u l=1u ng=24
 * up cascode
 * The cascodes hold each half's current as VCTRL moves. With the trim fixed at VHOLD, that is what
 * keeps the halves matched at every lock point.
-* w=640u l=0.5u keeps gain at the 0.13 V left to it at slow and 0.75 V. At 320u it sat 0.11 V
-* inside its saturation voltage, and the up current fell 0.6% from VHOLD to 0.75 V.
-xup_cascode source_p cascode_p up_drain vdd sg13_lv_pmos w=640u l=0.5u ng=64
+* l=0.5u for gain at the 0.15 V left to it at slow and 0.7 V, w=320u for that saturation voltage
+xup_cascode source_p cascode_p up_drain vdd sg13_lv_pmos w=320u l=0.5u ng=32
 
 * copy the reference into the down diode, both through cascodes as the halves
 xdown_copy down_copy_drain ibias vdd vdd sg13_lv_pmos w=240u l=1u ng=24
@@ -77,30 +76,26 @@ xdown_trim1 down_drain trim vss vss sg13_lv_nmos w=40u l=1u ng=10
 xdown_trim2 down_drain trim vss vss sg13_lv_nmos w=40u l=1u ng=10
 
 * down cascode
-* w=80u l=0.25u lowers its saturation voltage to 0.21 V at slow, so the cascode and the sinks
-* both stay near saturation at 0.45 V
-xdown_cascode source_n cascode_n down_drain vss sg13_lv_nmos w=80u l=0.25u ng=16
+* l=0.25u, the NMOS keeps enough gain there with less capacitance on the switch node
+xdown_cascode source_n cascode_n down_drain vss sg13_lv_nmos w=40u l=0.25u ng=8
 
 * cascode gates
 * Each gate sits 20 uA times about 10 kOhm beyond a diode at its cascode's current density, so the
 * sources keep about 0.22 V and the sinks 0.2 V at every corner. The bias current scales inversely
 * with the rppd sheet, so these drops hold over the resistor corners too.
 xcascode_p_diode cascode_p_top cascode_p_top vdd vdd sg13_lv_pmos w=6.4u l=0.5u
-* l=28u for the wider up cascode's lower gate voltage
-xcascode_p_res cascode_p_top cascode_p vss rppd w=1u l=28u
+xcascode_p_res cascode_p_top cascode_p vss rppd w=1u l=44u
 xcascode_p_sink cascode_p bias_n vss vss sg13_lv_nmos w=8u l=1u ng=2
 xcascode_n_source cascode_n ibias vdd vdd sg13_lv_pmos w=48u l=1u ng=6
-* l=26u for the wider down cascode's lower gate voltage
-xcascode_n_res cascode_n cascode_n_bottom vss rppd w=1u l=26u
+xcascode_n_res cascode_n cascode_n_bottom vss rppd w=1u l=38u
 xcascode_n_diode cascode_n_bottom cascode_n_bottom vss vss sg13_lv_nmos w=0.8u l=0.25u
 
 * steering switches, l=0.13u for speed
-* w=120u keeps the up switch drop near 50 mV at slow and 0.75 V, which the cascode needs
-xup_out out up_off source_p vdd sg13_lv_pmos w=120u l=0.13u ng=24
-xup_dummy dummy up_on source_p vdd sg13_lv_pmos w=120u l=0.13u ng=24
-* w=40u keeps the down switch drop near 70 mV at slow and 0.45 V, where 20u dropped 0.12 V
-xdown_out out dn_on source_n vss sg13_lv_nmos w=40u l=0.13u ng=8
-xdown_dummy dummy dn_off source_n vss sg13_lv_nmos w=40u l=0.13u ng=8
+* w=80u keeps the up switch drop near 80 mV at slow, which the cascode needs for its headroom
+xup_out out up_off source_p vdd sg13_lv_pmos w=80u l=0.13u ng=16
+xup_dummy dummy up_on source_p vdd sg13_lv_pmos w=80u l=0.13u ng=16
+xdown_out out dn_on source_n vss sg13_lv_nmos w=20u l=0.13u ng=4
+xdown_dummy dummy dn_off source_n vss sg13_lv_nmos w=20u l=0.13u ng=4
 
 * dummy node follower
 * A two-stage follower holds the dummy node at out, so a half that is steered away from out keeps
@@ -127,10 +122,10 @@ xdummy_cap dummy vss cap_cmim w=25.8u l=25.8u
 
 * replica branch, a tenth of each half with its switches held on
 xreplica_source replica_up_drain ibias vdd vdd sg13_lv_pmos w=240u l=1u ng=24
-xreplica_up_cascode replica_p cascode_p replica_up_drain vdd sg13_lv_pmos w=64u l=0.5u ng=8
-xreplica_up replica vss replica_p vdd sg13_lv_pmos w=12u l=0.13u ng=3
-xreplica_down replica vdd replica_n vss sg13_lv_nmos w=4u l=0.13u
-xreplica_down_cascode replica_n cascode_n replica_down_drain vss sg13_lv_nmos w=8u l=0.25u ng=2
+xreplica_up_cascode replica_p cascode_p replica_up_drain vdd sg13_lv_pmos w=32u l=0.5u ng=4
+xreplica_up replica vss replica_p vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xreplica_down replica vdd replica_n vss sg13_lv_nmos w=2u l=0.13u
+xreplica_down_cascode replica_n cascode_n replica_down_drain vss sg13_lv_nmos w=4u l=0.25u
 xreplica_sink replica_down_drain bias_n vss vss sg13_lv_nmos w=32u l=1u ng=8
 xreplica_trim replica_down_drain trim vss vss sg13_lv_nmos w=8u l=1u ng=2
 
