@@ -13,9 +13,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+from kelso.common import spec_limit  # noqa: E402
 from kelso.pump_mode import BRACKET_V  # noqa: E402
 
-BOUND_LIMIT_PS = 50.0
+LIMIT_ROW = "static_phase"
 FIGURES = {name: re.compile(rf"^{name}\s*=\s*(\S+)\s*$", re.M)
            for name in ("static_phase_ps", "static_phase_signed_ps", "pump_cpu_s")}
 
@@ -69,6 +70,7 @@ def main(argv=None):
                         help="read the samples already in the output folder instead of running them again")
     args = parser.parse_args(argv)
     out = ROOT / args.out
+    limit = spec_limit(LIMIT_ROW)
     points = [f"{volts:.2f}" for volts in BRACKET_V]
     rows = []
     summary = []
@@ -119,7 +121,7 @@ def main(argv=None):
             bound = abs(signed_mean) + 3 * signed_sigma
             summary.append([corner, group, len(values), misses, signed_mean, signed_sigma, bound, mean, sigma])
             print(f"{corner} {group}: signed mean {signed_mean:+.2f} ps, sigma {signed_sigma:.2f} ps, "
-                  f"|mean| + 3 sigma {bound:.2f} ps (limit {BOUND_LIMIT_PS:g} ps); magnitude mean {mean:.2f} ps, "
+                  f"|mean| + 3 sigma {bound:.2f} ps (the {LIMIT_ROW} row's limit is {limit:g} ps); magnitude mean {mean:.2f} ps, "
                   f"sigma {sigma:.2f} ps ({len(values)} values)", flush=True)
         print(f"{corner}: {np.mean(cpu):.0f} s of CPU a sample, {np.sum(cpu) / 3600:.2f} CPU-hours", flush=True)
 

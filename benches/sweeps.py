@@ -21,7 +21,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
-from kelso.common import CHANNELS, WINDOW_MARGIN, revision  # noqa: E402
+from kelso.common import CHANNELS, WINDOW_MARGIN, revision, spec_limit  # noqa: E402
 from model.loop import stored_code  # noqa: E402
 from model.parameters import Parameters  # noqa: E402
 from model.temperature import Drift, needed_vctrl, ramp, window_exit  # noqa: E402
@@ -42,10 +42,10 @@ PUMP_COLUMNS = ["corner", "vctrl_v", "values", "failed_samples", "signed_mean_ps
 PUMP_SAMPLE_COLUMNS = ["corner", "sample", "vctrl_v", "static_phase_signed_ps", "static_phase_ps"]
 PUMP_FAILED_COLUMNS = ["corner", "sample", "reason"]
 
-# the specification's limits that the sweeps are read against
-LOCK_LIMIT_PPM = 10.0
-STATIC_PHASE_LIMIT_PS = 50.0
-COLD_LOCK_LIMIT_US = 100.0
+# rows of the locked limits that the sweeps are read against
+LOCK_ROW = "lock"
+STATIC_PHASE_ROW = "static_phase"
+COLD_LOCK_ROW = "cold_lock"
 
 COLD_LOCK_SEEDS = 20
 TEMPERATURE_STEP_C = 5.0
@@ -172,13 +172,14 @@ def load_fit(facts):
 
 # Measurements
 
-def cold_lock_summary(times, limit_us=COLD_LOCK_LIMIT_US):
+def cold_lock_summary(times, limit_us=None):
     """Seeds locked and within the limit, and the median and worst cold-lock time in us.
 
     A time of None is a seed that did not lock. Median and worst are None when none locked.
     """
     if not times:
         raise ValueError("no seeds to summarise")
+    limit_us = spec_limit(COLD_LOCK_ROW) if limit_us is None else limit_us
     for value in times:
         if value is not None and (isinstance(value, bool) or not isinstance(value, (int, float))
                                   or not math.isfinite(value) or value <= 0):
@@ -273,11 +274,12 @@ def sweep_whole(args, record):
     for facts, row in done:
         record["runs"].append(facts)
         record["results"].append(row)
-    failed = [row for row in record["results"] if "failure" in row or row.get("lock_ppm", 0) > LOCK_LIMIT_PPM]
+    limit = spec_limit(LOCK_ROW)
+    failed = [row for row in record["results"] if "failure" in row or row.get("lock_ppm", 0) > limit]
     record["status"] = "failed" if failed else "passed"
     record["summary"] = (f"{len(failed)} of {len(pairs)} runs failed or missed the specification's "
-                         f"{LOCK_LIMIT_PPM:g} ppm" if failed else
-                         f"every corner and channel held lock within the specification's {LOCK_LIMIT_PPM:g} ppm")
+                         f"{limit:g} ppm" if failed else
+                         f"every corner and channel held lock within the specification's {limit:g} ppm")
 
 
 def whole_result(corner, facts, channel="2.40", source=None):
@@ -355,10 +357,11 @@ def sweep_pump_seeds(args, record):
     record["samples"], record["failed"] = read_pump_samples(summary.parent)
     bound = worst["abs_mean_plus_3sigma_ps"]
     misses = {row["corner"]: row["failed_samples"] for row in table if row["failed_samples"]}
-    record["status"] = "passed" if bound <= STATIC_PHASE_LIMIT_PS and not misses else "failed"
+    limit = spec_limit(STATIC_PHASE_ROW)
+    record["status"] = "passed" if bound <= limit and not misses else "failed"
     record["summary"] = (f"the worst |mean| + 3 sigma of the signed static phase error is {bound:.2f} ps "
                          f"({worst['corner']}, VCTRL {worst['vctrl_v']} V) against the specification's "
-                         f"{STATIC_PHASE_LIMIT_PS:g} ps")
+                         f"{limit:g} ps")
     if misses:
         record["summary"] += ", over the samples that gave a figure; " + ", ".join(
             f"{count} sample{'s' if count > 1 else ''} at {corner}" for corner, count in misses.items()) + \
@@ -414,11 +417,11 @@ def sweep_cold_lock(args, record):
         if row["within_limit"] < row["seeds"]:
             failed.append(corner)
         progress(f"{corner}: {row['locked']} of {row['seeds']} seeds locked, {row['within_limit']} within "
-                 f"{COLD_LOCK_LIMIT_US:g} us, median {row['median_us']}, worst {row['worst_us']} us")
+                 f"{spec_limit(COLD_LOCK_ROW):g} us, median {row['median_us']}, worst {row['worst_us']} us")
     record["status"] = "failed" if failed else "passed"
     record["summary"] = (f"at {', '.join(failed)} a fit failed or a seed did not lock within the specification's "
-                         f"{COLD_LOCK_LIMIT_US:g} us" if failed else
-                         f"every seed at every corner locked within the specification's {COLD_LOCK_LIMIT_US:g} us")
+                         f"{spec_limit(COLD_LOCK_ROW):g} us" if failed else
+                         f"every seed at every corner locked within the specification's {spec_limit(COLD_LOCK_ROW):g} us")
 
 
 # Temperature ramp
@@ -622,6 +625,7 @@ def runs_table(record):
 
 
 def whole_lines(record):
+    limit = spec_limit(LOCK_ROW)
     rows = []
     for row in record["results"]:
         if "not_run" in row:
@@ -629,11 +633,11 @@ def whole_lines(record):
         elif "failure" in row:
             rows.append([row["corner"], row["channel_ghz"]] + [""] * 6 + [f"failed: {row['failure']}"])
         else:
-            locked = row["lock_ppm"] <= LOCK_LIMIT_PPM
+            locked = row["lock_ppm"] <= limit
             rows.append([row["corner"], row["channel_ghz"], f"{int(row['preset_code'])}, {row['start_vctrl_v']:.3f}",
                          number(row["applied_step_ns"], 3), number(row["settling_ns"], 0),
                          number(row["final_phase_ps"], 1), number(row["lock_ppm"], 3), number(row["power_mw"], 2),
-                         "locked" if locked else f"over {LOCK_LIMIT_PPM:g} ppm"])
+                         "locked" if locked else f"over {limit:g} ppm"])
     return table(["Corner", "Channel (GHz)", "Code, start VCTRL (V)", "Step (ns)", "Settling (ns)",
                   "Final phase (ps)", "Lock (ppm)", "Power (mW)", "Result"], rows)
 
@@ -672,10 +676,11 @@ def cold_lock_lines(record):
         rows.append([row["corner"], f"{row['locked']} of {row['seeds']}", row["within_limit"],
                      number(row["median_us"]), number(row["worst_us"]), number(row.get("unseeded_us")),
                      row["fit_origin"]])
-    lines = table(["Corner", "Seeds locked", f"Within {COLD_LOCK_LIMIT_US:g} us", "Median (us)", "Worst (us)",
+    limit = spec_limit(COLD_LOCK_ROW)
+    lines = table(["Corner", "Seeds locked", f"Within {limit:g} us", "Median (us)", "Worst (us)",
                    "Without a seed (us)", "Fit"], rows)
     failures = [(row["corner"], entry) for row in record["results"] for entry in row.get("seed_results", [])
-                if "failure" in entry or entry.get("cold_lock_us", 0) > COLD_LOCK_LIMIT_US]
+                if "failure" in entry or entry.get("cold_lock_us", 0) > limit]
     if failures:
         lines += ["", "These seeds failed or missed the limit:", ""]
         lines += table(["Corner", "Seed", "Result"], [

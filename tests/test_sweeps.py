@@ -71,6 +71,54 @@ def test_search_codes_from_a_cold_lock_log():
 
 # Cold-lock summary
 
+# Limits read from the locked file
+
+LIMITS = """
+[[spec]]
+name = "static_phase"
+max = 37.5
+unit = "ps"
+
+[[spec]]
+name = "bandwidth"
+min = 2.5
+max = 5.5
+"""
+
+
+def test_spec_limit_reads_the_named_row_and_bound(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS)
+    assert sweeps.spec_limit("static_phase", limits=limits) == 37.5
+    assert sweeps.spec_limit("bandwidth", "min", limits=limits) == 2.5
+    assert sweeps.spec_limit("bandwidth", "max", limits=limits) == 5.5
+
+
+@pytest.mark.parametrize("text, name, bound", [
+    (LIMITS, "cold_lock", "max"),
+    (LIMITS, "static_phase", "min"),
+    (LIMITS + '\n[[spec]]\nname = "static_phase"\nmax = 40\n', "static_phase", "max"),
+    (LIMITS.replace("max = 37.5", 'max = "37.5"'), "static_phase", "max"),
+    (LIMITS.replace("max = 37.5", "max = true"), "static_phase", "max"),
+    ("[[spec]\nname = ", "static_phase", "max"),
+])
+def test_spec_limit_refuses_a_missing_doubled_or_garbled_row(tmp_path, text, name, bound):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text)
+    with pytest.raises(ValueError):
+        sweeps.spec_limit(name, bound, limits=limits)
+
+
+def test_spec_limit_refuses_a_missing_file(tmp_path):
+    with pytest.raises(ValueError):
+        sweeps.spec_limit("static_phase", limits=tmp_path / "none.toml")
+
+
+def test_sweeps_read_each_bound_from_the_locked_limits():
+    for row in (sweeps.STATIC_PHASE_ROW, sweeps.COLD_LOCK_ROW, sweeps.LOCK_ROW):
+        assert sweeps.spec_limit(row) > 0
+
+
 def test_cold_lock_summary_known_answer():
     summary = sweeps.cold_lock_summary([72.0, 75.0, None, 101.5, 73.0])
     assert summary == {"seeds": 5, "locked": 4, "within_limit": 3, "median_us": 74.0, "worst_us": 101.5}

@@ -7,6 +7,7 @@ import subprocess
 import sys
 import threading
 import time as clock
+import tomllib
 from concurrent.futures import Future, ThreadPoolExecutor
 
 import numpy as np
@@ -149,6 +150,20 @@ def preset(env, oscillator, target_ghz):
         raise SimulationError(f"{target_ghz} GHz lies in no code's window near codes {low} and {high}")
     _, code, vctrl, kvco = min(candidates)
     return code, vctrl, kvco
+
+
+def spec_limit(name, bound="max", limits=None):
+    """A row's bound as the locked limits give it, so that no bench holds a copy."""
+    path = ROOT / "signoff" / "kelso.limits.toml" if limits is None else limits
+    try:
+        rows = tomllib.loads(path.read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ValueError(f"cannot read {path}: {error}") from error
+    found = [row for row in rows if isinstance(row, dict) and row.get("name") == name]
+    value = found[0].get(bound) if len(found) == 1 else None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"{path} gives no single {bound} for the row {name}")
+    return float(value)
 
 
 def revision():

@@ -1,0 +1,93 @@
+#!/usr/bin/env python3
+"""Pump static phase by mismatch source."""
+
+import argparse
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+from deck import DeckEnvironment, corners  # noqa: E402
+from kelso.pump_mode import BRACKET_V, balance_figures  # noqa: E402
+from kelso.spice import STDCELLS, SimulationError, run  # noqa: E402
+from pump_seeds import statistics  # noqa: E402
+
+DEVICE = re.compile(r"^(x\S+ .* sg13_lv_[np]mos .*)$", re.M | re.I)
+HELD = ("none", "pump", "cells")
+
+
+def progress(message):
+    print(f"pump_split: {message}", file=sys.stderr, flush=True)
+
+
+def mismatch_header(text, seed):
+    """A corner header that draws the kit's mismatch with an ngspice seed of its own."""
+    libraries = re.findall(r"^\.lib \S+cornerMOS[lh]v\.lib mos_(\w+)$", text, re.M)
+    if len(libraries) != 2 or ".option seed=1\n" not in text:
+        raise SimulationError("the corner header has no pair of MOS libraries or no seed line")
+    text = re.sub(r"^(\.lib \S+cornerMOS[lh]v\.lib mos_\w+)$", r"\1_mismatch", text, flags=re.M)
+    return text.replace(".option seed=1\n", f".option seed={seed}\n")
+
+
+def held_at_nominal(text):
+    """Every kit transistor of a netlist with its mismatch draw switched off."""
+    held, count = DEVICE.subn(r"\1 mm_ok=0", text)
+    if count == 0:
+        raise SimulationError("no kit transistor to hold at nominal")
+    return held
+
+
+def balance(corner, seed, volts, held, out):
+    # lay out the run with the chosen devices held at nominal
+    folder = out / f"{corner}_{held}_seed{seed}_{volts:.2f}V"
+    env = DeckEnvironment(corner, corners()[corner], folder, os.environ.get("PDK_ROOT", "/opt/pdk"))
+    env.header.write_text(mismatch_header(env.header.read_text(), seed))
+    if held == "pump":
+        text = env.netlist.read_text()
+        pump = re.search(r"^\.subckt pump .*?^\.ends pump$", text, re.M | re.S)
+        if pump is None:
+            raise SimulationError("the netlist has no pump")
+        env.netlist.write_text(text.replace(pump.group(0), held_at_nominal(pump.group(0))))
+    if held == "cells":
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "stdcells.spice").write_text(held_at_nominal(STDCELLS.read_text()))
+
+    # balance at this control voltage
+    params = {"vlock": f"{volts:.4f}", "tolerance": "0.001", "settle_cycles": 2, "measure_cycles": 1,
+              "hold_cycles": 0}
+    figures, seconds = run(env, folder, "pump_balance.sp", params)
+    static = balance_figures(figures, folder / "run.log")["static_ps"]
+    progress(f"{corner}, {held} held, seed {seed}, {volts:.2f} V: {static:+.2f} ps in {seconds:.0f} s")
+    return static
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="slow")
+    parser.add_argument("--seeds", type=int, default=10, help="ngspice seeds 1 to SEEDS")
+    parser.add_argument("--held", default="none", choices=HELD,
+                        help="devices held at nominal: none, the pump's transistors or the kit's cells")
+    parser.add_argument("--cores", type=int, default=1)
+    parser.add_argument("--out", default="build/pump_split")
+    args = parser.parse_args(argv)
+    jobs = [(seed, volts) for seed in range(1, args.seeds + 1) for volts in BRACKET_V]
+
+    # balance every seed at both ends of the bracket
+    with ThreadPoolExecutor(args.cores) as pool:
+        results = list(pool.map(lambda job: balance(args.corner, *job, args.held, ROOT / args.out), jobs))
+    found = dict(zip(jobs, results))
+
+    # summarise each end
+    for volts in BRACKET_V:
+        values = [found[(seed, volts)] for seed in range(1, args.seeds + 1)]
+        mean, sigma, _ = statistics(values)
+        print(f"{args.corner} {volts:.2f} V, {args.held} held: signed mean {mean:+.2f} ps, sigma {sigma:.2f} ps, "
+              f"|mean| + 3 sigma {abs(mean) + 3 * sigma:.2f} ps ({len(values)} seeds)", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
