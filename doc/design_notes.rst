@@ -1684,9 +1684,74 @@ Static phase at slow after the VVAR filter
    gave 6.5 to 30.9 ps. The filter added devices to the bias block, which moves every sample's
    mismatch draws, and in the 2-core ``.ci/run`` of commit aae3479 the same seeds gave 9.3 to
    52.4 ps, with sample 2 over the specification's 50 ps (schematic with the extracted bank). The
-   typ samples moved from 3.2 to 18.6 ps to 6.7 to 32.9 ps in that run. The cause is the up half's
-   cascode headroom at 1.14 V, which the 50-seed sweep shows as well. It is not mended yet, and the
-   row stands in ``signoff/pending`` with this figure.
+   typ samples moved from 3.2 to 18.6 ps to 6.7 to 32.9 ps in that run. The miss was first put down
+   to the up half's cascode headroom at 1.14 V, but most of the spread comes from the detector
+   (below), and the row stands in ``signoff/pending`` with this figure.
+
+Headroom of the pump at slow
+   The halves do run short of headroom at slow. A DC deck of the bias block and pump with VCTRL
+   forced and the trim closed (hand-run on the tree of commit f64b773, schematic, not kept in the
+   project) gives these operating points with no mismatch:
+
+   ============================ ================ ================ ================
+   half, VCTRL                  current source   cascode          switch
+   ============================ ================ ================ ================
+   up, 0.75 V                   0.19 V (0.16 V)  0.13 V (0.24 V)  0.07 V
+   down, 0.45 V                 0.17 V (0.19 V)  0.16 V (0.26 V)  0.12 V
+   ============================ ================ ================ ================
+
+   Each figure is the drain-source voltage, with the model's saturation voltage in parentheses.
+   With the trim matched at VHOLD, the down current lies 0.78% below the up current at 0.45 V and
+   1.19% above it at 0.75 V, most of it from the down half's slope. The pump bench's balance deck
+   with no mismatch (hand-run through the corner header of ``benches/deck.py``) reads -7.9 ps at
+   0.45 V and +6.8 ps at 0.75 V at slow for the landed pump.
+
+   Three attempts were made, all on the schematic with the extracted bank. None met the target of
+   the sweep, so the landed sizes were kept (commit fea895e returns them).
+
+   1. The up cascode went from 320 to 640 µm, the down cascode from 40 to 80 µm, the up switches
+      from 80 to 120 µm and the down switches from 20 to 40 µm, with the replica scaled alike and
+      the cascode gates' resistors shortened from 44 and 38 µm to 28 and 26 µm (commit 748720e).
+      The DC mismatch fell to -0.52% at 0.45 V and +0.36% at 0.75 V, and every device came within
+      70 mV of its saturation voltage. But the balance with no mismatch moved to -11.5 and
+      -7.9 ps, because the wider switches carry more charge. ``benches/pump_seeds.py --corners slow
+      --samples 50 --cores 3`` with KELSO_WORKERS=1 gave |mean| + 3σ of 55.6 ps at 0.45 V (mean
+      -13.4 ps, σ 14.1 ps) and 66.3 ps at 0.75 V (mean -8.5 ps, σ 19.3 ps), 0.68 CPU-hours. The
+      row's own ten samples (``signoff sim signoff/kelso.toml pump --corner slow --samples 10``)
+      read 5.4 to 35.8 ps on these sizes, within the row only because ten seeds are few.
+   2. The cascodes and resistors of attempt 1 with the landed switches. Over seeds 1 to 10 at
+      slow, run as ``benches/pump_split.py`` runs them with this pump in place, the bound was
+      52.0 ps at 0.45 V and 60.2 ps at 0.75 V, against 43.5 and 43.2 ps for the landed pump on the
+      same seeds (below).
+   3. With the cascodes of attempt 1, the switches and their last inverters were varied with no
+      mismatch at slow: up switches of 80 to 120 µm, down switches of 20 to 120 µm, the last down
+      inverters inv_4 to inv_16, and the up drive doubled. The switches trade the slope against
+      the centre. No variant put both ends within ±8 ps, and the four that cut the landed slope of
+      14.7 ps between the ends by half or more moved the centre by -9 to -15 ps, so none was swept.
+
+   The spread itself does not come from the pump. ``benches/pump_split.py --corner slow --seeds
+   10 --held H`` balances the landed pump (commit fea895e) at both ends over ngspice seeds 1 to 10
+   with every transistor's mismatch drawn (H none), with the pump's transistors held at nominal
+   (H pump), or with the kit's cells held at nominal (H cells):
+
+   ============ ============================= =============================
+   held         0.45 V: mean, σ, bound (ps)   0.75 V: mean, σ, bound (ps)
+   ============ ============================= =============================
+   none         -12.0, 10.5, 43.5             +2.1, 13.7, 43.2
+   pump         -12.2, 9.2, 39.7              +1.2, 13.4, 41.4
+   cells        -7.7, 3.9, 19.3               +8.3, 5.2, 23.9
+   ============ ============================= =============================
+
+   The kit's cells carry about 85% of the variance at both ends, and the pump's own transistors
+   the rest. On the tree of attempt 1, holding only the pump's own drivers at nominal left σ at
+   12.6 and 16.5 ps against 12.0 and 15.1 ps with every draw, so the cells that matter are the
+   detector's flip-flops and gates. Their skews reach the pins with more weight at 0.75 V than at
+   0.45 V, which is why the upper end fails. A repair belongs in the detector, for example larger
+   or matched flip-flops, and the pump's headroom should be revisited only after that. The row
+   stays pending. On commit fea895e, ``signoff sim signoff/kelso.toml pump --samples 10`` with
+   KELSO_WORKERS=1 reads 9.3 to 52.4 ps at slow (sample 2 over) and 6.7 to 32.9 ps at typ, and
+   ``signoff sim signoff/kelso.toml memory`` reads 0.137 fC at slow and 0.303 fC at typ, all on
+   the schematic with the extracted bank.
 
 
 Pump memory
