@@ -16,7 +16,8 @@ from kelso.spice import STDCELLS, SimulationError, run  # noqa: E402
 from pump_seeds import statistics  # noqa: E402
 
 DEVICE = re.compile(r"^(x\S+ .* sg13_lv_[np]mos .*)$", re.M | re.I)
-HELD = ("none", "pump", "cells")
+HELD = ("none", "pump", "detector", "cells")
+CELL = re.compile(r"\b(sg13g2_\w+)$", re.M)
 
 
 def progress(message):
@@ -40,6 +41,22 @@ def held_at_nominal(text):
     return held
 
 
+def detector_held(netlist, cells):
+    """The netlist with the detector's kit cells swapped for copies held at nominal."""
+    detector = re.search(r"^\.subckt pfd .*?^\.ends pfd$", netlist, re.M | re.S)
+    if detector is None:
+        raise SimulationError("the netlist has no detector")
+    names = sorted(set(CELL.findall(detector.group(0))))
+    copies = []
+    for name in names:
+        body = re.search(rf"^\.subckt {name} .*?^\.ends\b[^\n]*", cells, re.M | re.S | re.I)
+        if body is None:
+            raise SimulationError(f"the kit has no cell {name}")
+        copies.append(held_at_nominal(body.group(0)).replace(f".subckt {name} ", f".subckt {name}_held ", 1))
+    swapped = CELL.sub(r"\1_held", detector.group(0))
+    return netlist.replace(detector.group(0), swapped) + "\n" + "\n".join(copies) + "\n"
+
+
 def balance(corner, seed, volts, held, out):
     # lay out the run with the chosen devices held at nominal
     folder = out / f"{corner}_{held}_seed{seed}_{volts:.2f}V"
@@ -51,6 +68,8 @@ def balance(corner, seed, volts, held, out):
         if pump is None:
             raise SimulationError("the netlist has no pump")
         env.netlist.write_text(text.replace(pump.group(0), held_at_nominal(pump.group(0))))
+    if held == "detector":
+        env.netlist.write_text(detector_held(env.netlist.read_text(), STDCELLS.read_text()))
     if held == "cells":
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "stdcells.spice").write_text(held_at_nominal(STDCELLS.read_text()))
@@ -69,7 +88,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="slow")
     parser.add_argument("--seeds", type=int, default=10, help="ngspice seeds 1 to SEEDS")
     parser.add_argument("--held", default="none", choices=HELD,
-                        help="devices held at nominal: none, the pump's transistors or the kit's cells")
+                        help="devices held at nominal: none, the pump's transistors, the detector's cells or every kit cell")
     parser.add_argument("--cores", type=int, default=1)
     parser.add_argument("--out", default="build/pump_split")
     args = parser.parse_args(argv)

@@ -51,3 +51,36 @@ def test_held_at_nominal_marks_every_kit_transistor_and_nothing_else():
 def test_held_at_nominal_refuses_a_netlist_without_transistors():
     with pytest.raises(SimulationError):
         pump_split.held_at_nominal(".subckt empty a\nrload a 0 1k\n.ends empty\n")
+
+
+DETECTOR = """.subckt pfd ref fb up vdd vss
+xup_flop up_q up_qn ref vdd reset_b vdd vss sg13g2_dfrbp_1
+xreset_delay reset_b both vdd vss sg13g2_inv_1
+.ends pfd
+.subckt pump up vdd vss
+xup_gate a up vdd vss sg13g2_inv_1
+.ends pump
+"""
+
+CELLS = """.subckt sg13g2_inv_1 Y A VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+.ends
+.subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS
+XP0 Q net1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+.ends
+"""
+
+
+def test_detector_held_swaps_only_the_detector_cells():
+    text = pump_split.detector_held(DETECTOR, CELLS)
+    assert "vss sg13g2_dfrbp_1_held\n" in text and "both vdd vss sg13g2_inv_1_held\n" in text
+    assert "xup_gate a up vdd vss sg13g2_inv_1\n" in text
+    assert ".subckt sg13g2_inv_1_held Y A VDD VSS" in text and ".subckt sg13g2_dfrbp_1_held Q" in text
+    assert text.count("mm_ok=0") == 2
+
+
+@pytest.mark.parametrize("netlist, cells", [(DETECTOR.replace("pfd", "other"), CELLS),
+                                            (DETECTOR, CELLS.split(".subckt sg13g2_dfrbp_1")[0])])
+def test_detector_held_refuses_a_missing_detector_or_cell(netlist, cells):
+    with pytest.raises(SimulationError):
+        pump_split.detector_held(netlist, cells)
