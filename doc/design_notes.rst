@@ -1730,25 +1730,27 @@ Headroom of the pump at slow
       14.7 ps between the ends by half or more moved the centre by -9 to -15 ps, so none was swept.
 
    The spread itself does not come from the pump. ``benches/pump_split.py --corner slow --seeds
-   10 --held H`` balances the landed pump (commit fea895e) at both ends over ngspice seeds 1 to 10
-   with every transistor's mismatch drawn (H none), with the pump's transistors held at nominal
-   (H pump), or with the kit's cells held at nominal (H cells):
+   10 --held H`` (commit 348ebcf, whose circuits are those of fea895e) balances the landed pump at
+   both ends over ngspice seeds 1 to 10 with every transistor's mismatch drawn (H none), or with
+   the pump's transistors (H pump), the detector's kit cells (H detector) or every kit cell
+   (H cells) held at nominal:
 
    ============ ============================= =============================
    held         0.45 V: mean, σ, bound (ps)   0.75 V: mean, σ, bound (ps)
    ============ ============================= =============================
    none         -12.0, 10.5, 43.5             +2.1, 13.7, 43.2
    pump         -12.2, 9.2, 39.7              +1.2, 13.4, 41.4
+   detector     -10.2, 6.4, 29.6              +5.3, 7.4, 27.5
    cells        -7.7, 3.9, 19.3               +8.3, 5.2, 23.9
    ============ ============================= =============================
 
-   The kit's cells carry about 85% of the variance at both ends, and the pump's own transistors
-   the rest. On the tree of attempt 1, holding only the pump's own drivers at nominal left σ at
-   12.6 and 16.5 ps against 12.0 and 15.1 ps with every draw, so the cells that matter are the
-   detector's flip-flops and gates. Their skews reach the pins with more weight at 0.75 V than at
-   0.45 V, which is why the upper end fails. A repair belongs in the detector, for example larger
-   or matched flip-flops, and the pump's headroom should be revisited only after that. The row
-   stays pending. On commit fea895e, ``signoff sim signoff/kelso.toml pump --samples 10`` with
+   The kit's cells carry about 85% of the variance at both ends and the pump's own transistors
+   the rest. The detector's cells alone carry 62% at 0.45 V and 71% at 0.75 V, and the other
+   cells of the deck (the pump's drivers and the testbench's clock buffers) the remainder. The
+   detector's skews reach the pins with more weight at 0.75 V than at 0.45 V, which is why the
+   upper end fails. A repair belongs in the detector first, for example larger or matched
+   flip-flops, and the pump's headroom should be revisited only after that. The row stays
+   pending. On commit fea895e, ``signoff sim signoff/kelso.toml pump --samples 10`` with
    KELSO_WORKERS=1 reads 9.3 to 52.4 ps at slow (sample 2 over) and 6.7 to 32.9 ps at typ, and
    ``signoff sim signoff/kelso.toml memory`` reads 0.137 fC at slow and 0.303 fC at typ, all on
    the schematic with the extracted bank.
