@@ -29,7 +29,9 @@ rvco_load ibias_vco vdd 10k
 * A 30 ps step limit moves the overlap by about 6 ps against 10 ps, at a third of the CPU time.
 * The shunt of 1 TOhm on every node lets the operating point solve at ss between 0 and 32 C,
 * where a flip-flop's internal node left the matrix singular; the edges move by under 0.01 ps.
-.option method=trap klu rshunt=1e12
+* KLU is left out, because with the pump's start-up in place its operating point failed at typ
+* in the bias block's VVAR filter, where the default solver converges.
+.option method=trap rshunt=1e12
 .control
 tran 10p 51n 0 30p
 

@@ -31,7 +31,7 @@ xdnb_drive2 dnb dnb_int vdd vss sg13g2_inv_4
 
 * delay both clocks past the overlap, three gates of about 0.35 ns at typ
 * A fourth gate widened PHASE_OK to 2.0 ns at slow, which a loop 80 ppm off crosses in 1,600 cycles,
-* longer than the lock count. Three give 1.04 ns at slow and 0.54 ns at fast.
+* longer than the lock count. Three give 1.10 ns at slow and 0.58 ns at fast.
 xref_delay1 ref_d1 ref vdd vss sg13g2_dlygate4sd3_1
 xref_delay2 ref_d2 ref_d1 vdd vss sg13g2_dlygate4sd3_1
 xref_delay3 ref_late ref_d2 vdd vss sg13g2_dlygate4sd3_1
