@@ -2,21 +2,12 @@
 .subckt pfd ref fb up upb dn dnb phase_ok vdd vss
 
 * detector flip-flops
-* Four kit flip-flops in parallel on each side average their clock-to-output skews. The single
-* flip-flops' mismatch put about 60% of the static phase spread at slow into the detector.
-xup_flop1 up_q up_qn ref vdd reset_b vdd vss sg13g2_dfrbp_1
-xup_flop2 up_q up_qn ref vdd reset_b vdd vss sg13g2_dfrbp_1
-xup_flop3 up_q up_qn ref vdd reset_b vdd vss sg13g2_dfrbp_1
-xup_flop4 up_q up_qn ref vdd reset_b vdd vss sg13g2_dfrbp_1
-xdown_flop1 down_q down_qn fb vdd reset_b vdd vss sg13g2_dfrbp_1
-xdown_flop2 down_q down_qn fb vdd reset_b vdd vss sg13g2_dfrbp_1
-xdown_flop3 down_q down_qn fb vdd reset_b vdd vss sg13g2_dfrbp_1
-xdown_flop4 down_q down_qn fb vdd reset_b vdd vss sg13g2_dfrbp_1
+xup_flop up_q up_qn ref vdd reset_b vdd vss sg13g2_dfrbp_1
+xdown_flop down_q down_qn fb vdd reset_b vdd vss sg13g2_dfrbp_1
 
 * clear both once both are set, through one inverter of delay
-* inv_4 drives the eight reset pins as inv_1 drove two
 xreset_and both up_q down_q vdd vss sg13g2_and2_1
-xreset_delay reset_b both vdd vss sg13g2_inv_4
+xreset_delay reset_b both vdd vss sg13g2_inv_1
 
 * drive the pump switches from both flip-flop outputs
 * Q_N switches about 35 ps ahead of Q, so its chain starts with the weaker inverter.
@@ -31,7 +22,7 @@ xdnb_drive2 dnb dnb_int vdd vss sg13g2_inv_4
 
 * delay both clocks past the overlap, three gates of about 0.35 ns at typ
 * A fourth gate widened PHASE_OK to 2.0 ns at slow, which a loop 80 ppm off crosses in 1,600 cycles,
-* longer than the lock count. Three give 1.10 ns at slow and 0.58 ns at fast.
+* longer than the lock count. Three give 1.04 ns at slow and 0.54 ns at fast.
 xref_delay1 ref_d1 ref vdd vss sg13g2_dlygate4sd3_1
 xref_delay2 ref_d2 ref_d1 vdd vss sg13g2_dlygate4sd3_1
 xref_delay3 ref_late ref_d2 vdd vss sg13g2_dlygate4sd3_1

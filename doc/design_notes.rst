@@ -1756,37 +1756,38 @@ Headroom of the pump at slow
    ``signoff sim signoff/kelso.toml memory`` reads 0.137 fC at slow and 0.303 fC at typ, all on
    the schematic with the extracted bank.
 
-Detector flip-flops in parallel
+Detector flip-flops in parallel (fourth attempt, not kept)
    With the pump start-up and the three-gate PHASE_OK clocks in place (commit 32e9467), the same
    split over seeds 1 to 10 at slow read σ of 16.0 and 19.6 ps with nothing held and 3.9 and
    4.3 ps with the detector's cells held at nominal, so the detector carried over 90% of the
    variance. Holding only its two flip-flops left 8.8 and 10.9 ps, and holding only its inverters
    and reset gate left 10.2 and 15.3 ps. Both groups matter, and the kit's ``dfrbp_2`` differs
-   from ``dfrbp_1`` only in its output stage. Each side now has four ``dfrbp_1`` in parallel with
-   their outputs joined, so their clock-to-output skews average, and an inv_4 drives the eight
-   reset pins. Because no flip-flop's output feeds back into its own state, the joined outputs
-   fight only for the few picoseconds in which the four switch apart. If the four power up in
-   different states, the first edge on their clock sets all of them. A second variant with eight
+   from ``dfrbp_1`` only in its output stage. Four ``dfrbp_1`` in parallel on each side, their
+   outputs joined so that their clock-to-output skews average, with an inv_4 on the eight reset
+   pins (commit 7b5bace), met the target. ``benches/pump_seeds.py --corners slow --samples 50
+   --cores 7`` with KELSO_WORKERS=1 gave |mean| + 3σ of 40.3 ps at 0.45 V (mean -11.0 ps, σ
+   9.8 ps) and 40.3 ps at 0.75 V (mean -0.6 ps, σ 13.3 ps) in 1.09 CPU-hours, and its samples 1
+   to 10, those of the row, read 6.8 to 35.5 ps. On the same commit the pump bench at typ read
+   3.0 to 23.1 ps, the memory bench 0.196 fC at slow and 0.661 fC at typ, and the spur bench at
+   typ -68.4 to -69.1 dBc, all on the schematic with the extracted bank. A variant with eight
    flip-flops a side, the first driver stages doubled, an and2_2 and an inv_8 on the reset read
-   bounds of 43.9 and 49.3 ps over seeds 1 to 26 against 34.7 and 31.8 ps for four a side over
-   seeds 1 to 35, so it was not kept.
+   bounds of 43.9 and 49.3 ps over seeds 1 to 26, against 34.7 and 31.8 ps for four a side over
+   seeds 1 to 35.
 
-   ``benches/pump_seeds.py --corners slow --samples 50 --cores 7`` with KELSO_WORKERS=1 on the
-   four-a-side detector (commit 7b5bace, schematic with the extracted bank) gives |mean| + 3σ of
-   40.3 ps at 0.45 V (mean -11.0 ps, σ 9.8 ps) and 40.3 ps at 0.75 V (mean -0.6 ps, σ 13.3 ps),
-   both within 50 ps, in 1.09 CPU-hours. No typ sweep was run on this detector, so the
-   sweep record (``make sweeps``) still holds the typ and slow sweep of commit 1238c60. Its samples 1 to 10, those of the row, read 6.8 to
-   35.5 ps at slow. On the same commit ``signoff sim signoff/kelso.toml pump --corner typ
-   --samples 10`` reads 3.0 to 23.1 ps, ``memory`` reads 0.196 fC at slow and 0.661 fC at typ,
-   and ``spur`` at typ reads -68.4 to -69.1 dBc. With four flip-flops loading each clock, the
-   PHASE_OK window widened by about 0.03 ns a side at the crossings
-   (``benches/pfd_window.py``): ±0.27 ns at slow_cold, ±0.53 ns at fast_hot_low, ±0.55 ns at
-   slow_bcs and ±0.29 ns at fast_wcs. The widest, 1.10 ns, is crossed in 1,024 cycles by a loop
-   86 ppm off. The operating point of ``benches/pfd.sp`` failed at typ once the pump's start-up
-   was in (singular matrix in the bias block's VVAR filter, on commit 32e9467 as well), and the
-   deck now runs on the default solver instead of KLU, which converges at typ, slow and fast at
-   ±0.2 ns.
+   The extra flip-flops were too dear for the CI budget. In a 2-core ``.ci/run`` of commit
+   0deb954, stopped after 32 minutes, each pump sample printed 77 to 88 s of CPU against 46 to
+   57 s, the spur bench 368 to 404 s against 257 to 262 s, and the model bench 303 to 315 s
+   against 166 to 172 s, because every detector deck now switches eight flip-flops a cycle and
+   the model bench sweeps the window. The loop bench, which was not reached, holds the same
+   detector. Together they would have taken the benches well past 150 CPU-minutes, so the single
+   flip-flops were restored and ``static_phase_slow`` stays pending. A detector flip-flop of the
+   project's own, with wider devices in one cell, should give the same averaging for far fewer
+   nodes.
 
+Operating point of the detector deck
+   The operating point of ``benches/pfd.sp`` failed at typ once the pump's start-up was in, with a
+   singular matrix in the bias block's VVAR filter (commit 32e9467). The deck now runs on the
+   default solver instead of KLU, which converges at typ, slow and fast at ±0.2 ns.
 
 Pump memory
 -----------

@@ -429,8 +429,8 @@ Findings of the review of the redrawn pump
        sized from the widest window measured.
      - Covered. The fit sweeps PHASE_OK outward with ``benches/pfd_window.sp`` and fails when
        its widest step still reads ok, and the model bench prints both ends at every corner. The
-       detector's sampling clocks lost their fourth delay gate, so the window is at most 1.10 ns
-       wide at every corner and crossing and 1,024 cycles reject a loop more than 86 ppm off
+       detector's sampling clocks lost their fourth delay gate, so the window is at most 1.04 ns
+       wide at every corner and crossing and 1,024 cycles reject a loop more than 81 ppm off
        (design notes, PHASE_OK window and lock count). The cases ``pump_disabled_near_target``
        and ``pump_disabled_beyond_count`` run on the typ and slow fits with their measured
        windows in the logic bench.

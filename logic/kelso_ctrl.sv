@@ -36,8 +36,8 @@ module kelso_ctrl (
     // synchroniser, so the state lasts 19 cycles to give the oscillator 16 before the window.
     localparam int SETTLE_CYCLES = 19;
     localparam int WINDOW = 512;
-    // A free-running loop crosses the PHASE_OK window, at most 1.10 ns wide (slow), in
-    // 1.10 ns / (12.5 ns x error) cycles, so 1,024 cycles reject one more than 86 ppm off
+    // A free-running loop crosses the PHASE_OK window, at most 1.04 ns wide (slow), in
+    // 1.04 ns / (12.5 ns x error) cycles, so 1,024 cycles reject one more than 81 ppm off
     // wherever its phase enters the window. A hop out of lock gets the short count, because
     // the loop was locked a moment before.
     localparam int LOCK_CYCLES = 1024;

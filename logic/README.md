@@ -49,8 +49,8 @@ channels takes 5,310 cycles, and 531 more for each channel that counts code 0.
 
 Lock is declared when PHASE_OK has held for 1,024 cycles in a row. A free-running loop crosses the
 PHASE_OK window in its width / (12.5 ns × error) cycles. The logic assumes a window no wider than
-1.10 ns, the widest that the detector gives at any corner or crossing (table below), so this
-count rejects a loop more than 86 ppm off, wherever its phase enters the window. A hop out of the
+1.04 ns, the widest that the detector gives at any corner or crossing (table below), so this
+count rejects a loop more than 81 ppm off, wherever its phase enters the window. A hop out of the
 locked state declares lock after 64 cycles, because the loop was locked a moment before on the
 other channel. A hop during a lock attempt, after a search or after loss of lock, gets the full
 count, since that loop was never shown to be locked. Once locked, loss of lock is raised when the FB count since
@@ -67,18 +67,18 @@ Otherwise the logic goes back to locking on the same code.
 | PHASE_OK failures | 4 | loss of lock while locked |
 | FB slip | 2 | loss of lock while locked, counted from lock |
 
-The PHASE_OK window below was measured on the detector's schematic at commit 7b5bace with
-`benches/pfd_window.py` and the model bench, each end within 10 ps. The lock count holds while no corner or crossing
+The PHASE_OK window below was measured on the detector's schematic at commit d136555 with
+`benches/pfd_window.py`, each end within 10 ps. The lock count holds while no corner or crossing
 is wider than 1.28 ns (1,024 × 1.25 ps, the drift of a loop 100 ppm off), and the narrowest window
 must still hold the locked loop's static phase error.
 
 | Corner or crossing | Early end (ns) | Late end (ns) | Width (ns) | Rejected beyond (ppm) |
 |---|---|---|---|---|
-| typ | -0.39 | +0.39 | 0.78 | 61 |
-| slow, slow_bcs | -0.55 | +0.55 | 1.10 | 86 |
-| fast, fast_wcs | -0.29 | +0.29 | 0.58 | 45 |
-| slow_cold | -0.27 | +0.27 | 0.54 | 42 |
-| fast_hot_low | -0.53 | +0.53 | 1.06 | 83 |
+| typ | -0.37 | +0.37 | 0.74 | 58 |
+| slow, slow_bcs | -0.53 | +0.51 | 1.04 | 81 |
+| fast, fast_wcs | -0.27 | +0.27 | 0.54 | 42 |
+| slow_cold | -0.23 | +0.23 | 0.46 | 36 |
+| fast_hot_low | -0.51 | +0.51 | 1.02 | 80 |
 
 A write of CTRL.channel that changes the channel is a hop. It loads the other stored code and ratio
 on one edge, clears the lock flag and goes to locking, so the loss detectors rest until PHASE_OK
