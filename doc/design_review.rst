@@ -457,10 +457,11 @@ Findings of the review of the redrawn pump
        cycles.
      - minor
      - Restate the figures from a run of the landed logic, with the code-0 path.
-     - Partly covered: the README, datasheet and logic README give 1,024 cycles (64 after a hop)
-       and cold lock of 84.8 to 84.9 µs from the 2-core ``.ci/run`` of commit aae3479 (model with
-       the RTL). A ``cold_lock`` case whose search counts code 0 is pending with the lock count's
-       revision.
+     - Covered. The case ``target_above_code_zero``, whose search counts code 0, is one of the
+       cold-lock times that ``cold_lock_us`` takes the largest of. The 2-core ``.ci/run`` of
+       commit c51f1b5 gives 91.7, 91.5 and 91.6 µs at typ, slow and fast (model with the RTL),
+       and the README, datasheet and logic README give the lock counts of 1,024 cycles, and 64
+       for a hop out of the locked state.
 
 Findings on the fractional mode
 -------------------------------

@@ -34,30 +34,33 @@ The bank is drawn, and every oscillator, model and loop run simulates its extrac
 (capacitance only). Every other block is simulated from its schematic (transistors and kit
 devices), and the loop rows come from the loop model fitted to those block decks or from the
 two runs that stand in for the whole transistor loop. Unless a line says otherwise, the figures
-come from the `.ci/run` of commit aae3479 on a clean clone with an empty `HOME`, pinned to two
-cores. It ended in `SIGNOFF PASS` for `signoff/bank.toml` and in `SIGNOFF FAIL` for
-`signoff/kelso.toml`, because `static_phase_slow` missed its limit and was not yet listed in
-`signoff/pending`. Every other row that failed there was listed, and `static_phase_slow` now is.
+come from the `.ci/run` of commit c51f1b5 on a clean clone with an empty `HOME`, pinned to two
+cores. It ended in `SIGNOFF PASS` for `signoff/bank.toml`. For `signoff/kelso.toml` two rows
+missed their limits: `static_phase_slow` (listed in `signoff/pending`) and `agree_overshoot` at
+slow, which that commit did not yet list and the next one does.
 
 | Row | Limit | Source | typ | slow | fast |
 |---|---|---|---|---|---|
 | `bank_bottom`: code 31 at VCTRL 0.3 V | at most 2.40 GHz | oscillator bench, extracted bank | 2.262 | 2.187 | 2.332 |
 | `bank_top`: code 0 at vdd - 0.3 V | at least 2.48 GHz | oscillator bench, extracted bank | 2.631 | 2.563 | 2.701 |
 | `bank_overlap` | at least 30% | oscillator bench, extracted bank | 261% | 208% | 319% |
-| `bandwidth` (2.40, 2.48 GHz) | 2.5 to 5.5 MHz | model, with the fitted pump gain | 2.94, 2.95 | 3.08, 3.13 | 2.83, 2.98 |
+| `bandwidth` (2.40, 2.48 GHz) | 2.5 to 5.5 MHz | model, with the fitted pump gain | 2.93, 2.93 | 3.07, 3.12 | 2.83, 2.97 |
 | `phase_margin` (2.40, 2.48 GHz) | at least 55° | model, with the fitted pump gain | 60.1, 60.1 | 61.2, 61.0 | 57.8, 57.8 |
-| `hop` (there, back) | at most 4 µs | model | 0.96, 0.97 | 1.21, 1.20 | 0.66, 0.71 |
-| `cold_lock` | at most 100 µs | logic around the model | 84.9 | 84.9 | 84.8 |
-| `lock_typ`, `lock` (2.40, 2.48 GHz) | at most 10 ppm | settling run | 0.54, 0.82 | 5.52, 0.82 | 0.005, 0.020 |
+| `filter_bandwidth`, `filter_margin` (2.40, 2.48 GHz) | 2.5 to 5.5 MHz, at least 55° | filter deck in the recorded typ fit | 2.94, 2.95 MHz; 60.1, 60.1° | | |
+| `hop` (there, back) | at most 4 µs | model | 0.96, 0.97 | 1.21, 1.20 | 0.66, 0.73 |
+| `cold_lock` (worst case, a search that counts code 0) | at most 100 µs | logic around the model | 91.7 | 91.5 | 91.6 |
+| `lock_typ`, `lock` (2.40, 2.48 GHz) | at most 10 ppm | settling run | 0.47, 0.73 | 6.23, 1.13 | FAST_LOCK |
 | `loop_count` (2.40, 2.48 GHz) | 0 | ten transistor cycles | 0, 0 | 0, 0 | 0, 0 |
 | `loop_correction` (2.40, 2.48 GHz) | +1 | ten transistor cycles | +1, +1 | +1, +1 | +1, +1 |
-| `power` (2.40, 2.48 GHz) | at most 35 mW at typ | ten transistor cycles | 11.26, 11.38 mW | 8.95, 9.10 mW | 14.07, 14.15 mW |
-| `agree_overshoot` (2.40, 2.48 GHz) | at most 20% | model against settling run | 10.1, 2.7 | 13.4, 14.4 | 5.2, 0.7 |
-| `agree_settling` (2.40, 2.48 GHz) | at most 20% | model against settling run | 11.6, 14.0 | 16.7, 1.9 | 4.9, 5.0 |
-| `spur` (2.40, 2.48 GHz) | at most -42 dBc | spur bench | -71.7, -71.2 dBc | -78.1, -78.0 dBc | -69.0, -68.4 dBc |
-| `static_phase` | at most 50 ps | pump bench, ten mismatch samples at typ, worse of VCTRL 0.45 and 0.75 V | 6.7 to 32.9 ps | | |
-| `static_phase_slow` | at most 50 ps | pump bench, ten mismatch samples at slow, worse of VCTRL 0.45 and 0.75 V | | 9.3 to 52.4 ps, missed (pending) | |
-| `pump_memory` | at most 1 fC | memory bench, detector, pump, filter and bias | 0.30 fC | 0.14 fC | 0.28 fC |
+| `power` (2.40, 2.48 GHz) | at most 35 mW at typ | ten transistor cycles | 11.14, 11.26 mW | 8.88, 9.02 mW | FAST_POWER |
+| `agree_overshoot` (2.40, 2.48 GHz) | at most 20% | model against settling run | 11.5, 8.1 | 22.6 (missed, pending), 18.3 | FAST_OVER |
+| `agree_settling` (2.40, 2.48 GHz) | at most 20% | model against settling run | 11.6, 11.4 | 9.8, 1.8 | FAST_SETTLE |
+| `spur` (2.40, 2.48 GHz) | at most -42 dBc | spur bench | -71.5, -71.1 dBc | -78.0, -77.4 dBc | -69.0, -68.4 dBc |
+| `static_phase` | at most 50 ps | pump bench, ten mismatch samples at typ, worse of VCTRL 0.45 and 0.75 V | 5.6 to 30.1 ps | | |
+| `static_phase_slow` | at most 50 ps | pump bench, ten mismatch samples at slow, worse of VCTRL 0.45 and 0.75 V | | 8.9 to 51.5 ps, missed (pending) | |
+| `pump_memory` | at most 1 fC | memory bench, detector, pump, filter and bias | 0.41 fC | 0.18 fC | 0.53 fC |
+| `pump_start` (-40 and 105 °C, 1.14 and 1.26 V) | at most 2 µs | start bench, bias block enabled from off with the pump and filter | 0.093 to 0.112 µs | 0.085 to 0.139 µs | 0.081 to 0.099 µs |
+| `bank_dnl_schematic` | at most 0.5 LSB | bank linearity deck, schematic bank | 0.356 LSB | | |
 | `logic_bench`, `logic_reset` | 0, 0 | cocotb and Icarus | 0, 0 | | |
 | `flow_routing`, `flow_setup`, `flow_hold`, `flow_derate` | 0, at least 0, at least 0, at least 5% | OpenROAD flow, routed and extracted | 0, 2.146 ns, 0.100 ns, 5% | | |
 | `jitter` (estimate) | at most 1.5 ps at slow | noise bench, impulse sensitivity and `.noise` | | 0.50 ps | |
@@ -70,10 +73,11 @@ shaping, with 37% of its power from the divider and detector, 35% from the pump,
 also meets the 1.2 ps stretch row. The free-running oscillator reads -116.95 dBc/Hz at 1 MHz
 against -117.35 dBc/Hz for its core and tank alone, since VVAR is filtered at about 38 kHz. The
 `static_phase` figures span the ten mismatch samples, each the worse of its balances at VCTRL 0.45
-and 0.75 V, and the row judges the largest, 32.9 ps in sample 2. The VVAR filter added devices to
-the bias block, which moved every sample's draws: the same samples gave 3.2 to 18.6 ps before. `pump_memory` and both agreement rows are met at every corner on the redrawn pump. The
-settling run settled a 0.16 ns step to 2% in 500 to 538 ns at typ and fast and in 825 and 663 ns at
-slow, with no PHASE_OK miss over its last 40 cycles. The model's loop gain and edges use the pump
+and 0.75 V, and the row judges the largest, 30.1 ps in sample 2. The pump's start-up added devices
+to the pump, which moved every sample's draws: the same samples gave 6.7 to 32.9 ps on commit
+aae3479. `pump_memory` is met at every corner. `agree_overshoot` misses at slow and 2.40 GHz, where
+the model's overshoot lies 22.6% from the settling run's, and is pending. The settling run settled a
+0.16 ns step to 2% in 538 and 550 ns at typ and in 763 and 688 ns at slow, with no PHASE_OK miss over its last 40 cycles. The model's loop gain and edges use the pump
 gain of a step's first cycle, 0.70 to 0.81 of the DC current, which lowered every crossover
 by 17 to 22% against the former model (design notes, Pump gain in the model).
 
