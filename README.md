@@ -49,12 +49,12 @@ slow, which that commit did not yet list and the next one does.
 | `filter_bandwidth`, `filter_margin` (2.40, 2.48 GHz) | 2.5 to 5.5 MHz, at least 55° | filter deck in the recorded typ fit | 2.94, 2.95 MHz; 60.1, 60.1° | | |
 | `hop` (there, back) | at most 4 µs | model | 0.96, 0.97 | 1.21, 1.20 | 0.66, 0.73 |
 | `cold_lock` (worst case, a search that counts code 0) | at most 100 µs | logic around the model | 91.7 | 91.5 | 91.6 |
-| `lock_typ`, `lock` (2.40, 2.48 GHz) | at most 10 ppm | settling run | 0.47, 0.73 | 6.23, 1.13 | FAST_LOCK |
+| `lock_typ`, `lock` (2.40, 2.48 GHz) | at most 10 ppm | settling run | 0.47, 0.73 | 6.23, 1.13 | 0.083, 0.012 |
 | `loop_count` (2.40, 2.48 GHz) | 0 | ten transistor cycles | 0, 0 | 0, 0 | 0, 0 |
 | `loop_correction` (2.40, 2.48 GHz) | +1 | ten transistor cycles | +1, +1 | +1, +1 | +1, +1 |
-| `power` (2.40, 2.48 GHz) | at most 35 mW at typ | ten transistor cycles | 11.14, 11.26 mW | 8.88, 9.02 mW | FAST_POWER |
-| `agree_overshoot` (2.40, 2.48 GHz) | at most 20% | model against settling run | 11.5, 8.1 | 22.6 (missed, pending), 18.3 | FAST_OVER |
-| `agree_settling` (2.40, 2.48 GHz) | at most 20% | model against settling run | 11.6, 11.4 | 9.8, 1.8 | FAST_SETTLE |
+| `power` (2.40, 2.48 GHz) | at most 35 mW at typ | ten transistor cycles | 11.14, 11.26 mW | 8.88, 9.02 mW | 13.88, 13.97 mW |
+| `agree_overshoot` (2.40, 2.48 GHz) | at most 20% | model against settling run | 11.5, 8.1 | 22.6 (missed, pending), 18.3 | 5.6, 3.3 |
+| `agree_settling` (2.40, 2.48 GHz) | at most 20% | model against settling run | 11.6, 11.4 | 9.8, 1.8 | 4.9, 5.0 |
 | `spur` (2.40, 2.48 GHz) | at most -42 dBc | spur bench | -71.5, -71.1 dBc | -78.0, -77.4 dBc | -69.0, -68.4 dBc |
 | `static_phase` | at most 50 ps | pump bench, ten mismatch samples at typ, worse of VCTRL 0.45 and 0.75 V | 5.6 to 30.1 ps | | |
 | `static_phase_slow` | at most 50 ps | pump bench, ten mismatch samples at slow, worse of VCTRL 0.45 and 0.75 V | | 8.9 to 51.5 ps, missed (pending) | |
