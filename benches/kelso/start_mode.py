@@ -82,18 +82,22 @@ def entry_time(time, values, target, band, start):
     return float(time[last] + fraction * (time[last + 1] - time[last]) - start)
 
 
-def settled_reference(time, current, start):
-    """The reference's settled value in uA and, when it cannot serve, the reason."""
-    time, current = measure._checked(time, current)
-    after = time >= start
-    tail = after & (time >= time[-1] - TAIL_SHARE * (time[-1] - start))
+def tail_level(time, values, start):
+    """Mean of the run's last fifth after start, and the largest departure from it there."""
+    time, values = measure._checked(time, values)
+    tail = (time >= start) & (time >= time[-1] - TAIL_SHARE * (time[-1] - start))
     if np.count_nonzero(tail) < 2:
         raise measure.MeasureError("the run's last fifth holds fewer than two points")
-    settled = float(current[tail].mean())
+    level = float(values[tail].mean())
+    return level, float(np.max(np.abs(values[tail] - level)))
+
+
+def settled_reference(time, current, start):
+    """The reference's settled value in uA and, when it cannot serve, the reason."""
+    settled, spread = tail_level(time, current, start)
     low, high = (share * DESIGN_UA for share in LIVE_RANGE)
     if not low <= settled <= high:
         return settled, f"the reference ends at {settled:.3g} uA, outside the live range {low:g} to {high:g} uA"
-    spread = float(np.max(np.abs(current[tail] - settled)))
     if spread > FLAT_PCT / 100 * settled:
         return settled, f"the reference still moves by {spread:.3g} uA over the run's last fifth"
     return settled, None
@@ -101,14 +105,9 @@ def settled_reference(time, current, start):
 
 def settled_replica(time, replica, start):
     """The replica's settled offset from VHOLD in mV and, when it cannot serve, the reason."""
-    time, replica = measure._checked(time, replica)
-    tail = (time >= start) & (time >= time[-1] - TAIL_SHARE * (time[-1] - start))
-    if np.count_nonzero(tail) < 2:
-        raise measure.MeasureError("the run's last fifth holds fewer than two points")
-    offset = float(replica[tail].mean())
+    offset, spread = tail_level(time, replica, start)
     if abs(offset) > TRIM_OFFSET_MV:
         return offset, f"the replica ends {offset:+.3g} mV from VHOLD, beyond the trim's {TRIM_OFFSET_MV:g} mV"
-    spread = float(np.max(np.abs(replica[tail] - offset)))
     if spread > TRIM_FLAT_MV:
         return offset, f"the replica still moves by {spread:.3g} mV over the run's last fifth"
     return offset, None
