@@ -49,6 +49,7 @@ xoscillator vctrl fb vdd 0 fitted_oscillator fb_start={fb_start}
 * wire loads as in the loop
 xwvctrl vctrl 0 cparasitic c=5f
 xwfb fb 0 cparasitic c=6f
+xwref ref 0 cparasitic c=6f
 xwup up 0 cparasitic c=3f
 xwupb upb 0 cparasitic c=3f
 xwdn dn 0 cparasitic c=3f
@@ -56,10 +57,15 @@ xwdnb dnb 0 cparasitic c=3f
 
 .ic v(vctrl)={vctrl_preset} v(vc1)={vc1_preset}
 
-* Picosecond figures come from this run, so reltol stays at 1e-3. The time step follows the
-* detector and pump, up to max_step_ps between edges. The 1 TOhm shunts give the transistors'
-* internal noise nodes a DC path, as in the loop bench.
-.option method=trap klu reltol=1e-3 rshunt=1e12
+* Picosecond figures come from this run. At reltol 1e-3 the pump's net charge carried errors of
+* several femtocoulombs a cycle: the tail stood still at slow for ten to twenty cycles at a time,
+* 3 ps from where it settled, and the settling time read 875 ns against 650 ns at 1e-4. At 5e-4
+* the stalls are shorter: overshoot 11.1% against 11.4%, settling 588 ns against 650 ns and final
+* phase -2.9 ps against -2.8 ps at 1e-4, and an 800 ns run takes the CPU of a 1 us run at 1e-3.
+* Setting trtol or abstol changed nothing, and method=gear and chgtol=1e-16 cost 1.4 and 2.4 times
+* as much. The time step follows the detector and pump, up to max_step_ps between edges. The
+* 1 TOhm shunts give the transistors' internal noise nodes a DC path, as in the loop bench.
+.option method=trap klu reltol=5e-4 rshunt=1e12
 .tran {max_step_ps*1p} {stop} 0 {max_step_ps*1p}
 
 .control

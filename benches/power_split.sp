@@ -82,6 +82,7 @@ xwoutn outn 0 cparasitic c=8f
 xwvctrl vctrl 0 cparasitic c=5f
 xwdivclk divclk 0 cparasitic c=4f
 xwfb fb 0 cparasitic c=6f
+xwref ref 0 cparasitic c=6f
 xwup up 0 cparasitic c=3f
 xwupb upb 0 cparasitic c=3f
 xwdn dn 0 cparasitic c=3f

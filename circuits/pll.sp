@@ -27,6 +27,9 @@ xwoutn outn vss cparasitic c=8f
 xwvctrl vctrl vss cparasitic c=5f
 xwdivclk divclk vss cparasitic c=4f
 xwfb fb vss cparasitic c=6f
+* REF's wire to the detector carries the same load as FB's, so that both detector inputs see
+* the same edge. With FB loaded and REF not, the loop settled 10 ps early at slow.
+xwref ref vss cparasitic c=6f
 xwup up vss cparasitic c=3f
 xwupb upb vss cparasitic c=3f
 xwdn dn vss cparasitic c=3f

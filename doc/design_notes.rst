@@ -221,7 +221,8 @@ Settled phase against the pump balance (RV-20)
    is not explained. A kicked oscillator run that averaged the current from VCTRL's source over its
    cycles read 195 nA at slow and 565 nA at typ, which does not follow the gap and most likely
    holds the varactor's charging after the kick. Finding the offset needs whole-loop runs at slow
-   with parts of the loop replaced, which were not run.
+   with parts of the loop replaced, which were not run. The offset was later traced to unequal
+   loads on the detector's inputs (Detector inputs and the settled phase at slow).
 
 .. model comparison, written by model/compare.py
 
@@ -2330,3 +2331,83 @@ Whole power-up at two crossings
    0.17 to 0.18 V below its level in the bias state, and VVAR has recovered only part of that at the
    release, since its filter's corner lies near 38 kHz. The pump's supply peaked at 2.94 mA at
    slow_cold and 5.29 mA at fast_hot_low.
+
+Detector inputs and the settled phase at slow
+---------------------------------------------
+
+Overshoot at slow against the model (agreement rows)
+   In the 2-core ``.ci/run`` of commit c51f1b5 the model overshot by 12.3% at slow against 10.0%
+   and 10.4% in the settling runs at 2.40 and 2.48 GHz, 22.6% and 18.3% apart, where the commit
+   aae3479 run had read 13.4%. The pump start-up had come in between, so the slow 2.40 GHz
+   settling deck of that run was rerun by hand with the pump's nodes saved (``ngspice -b run.sp``
+   in a copy of its folder, schematic). The trim gate moved by under 0.1 mV through the step, and
+   with the trim capacitor returned to vss the run overshot by 10.7% instead of 10.0%, so the
+   start-up parts were not the cause.
+
+   The run settled to -12.2 ps, still creeping, and its charge into C1 a cycle against the phase
+   error put the zero of the pump's net charge near -10.5 ps. The model settled to -5.8 ps. The
+   pump balance deck at the same VCTRL (``benches/deck.py pump_balance.sp --corner slow --param
+   vlock=0.5392``, commit adb60e0, schematic) put it at -2.1 ps, after 3 and after 40 settling
+   cycles alike. Overshoot is taken from the final value, so these offsets carried into it.
+
+Unequal loads on the detector's inputs (cause, RV-20)
+   The loop's FB net carried its 6 fF wire and REF none. With the same 6 fF added to FB alone in
+   the balance deck, its zero moved from -2.1 ps to -12.7 ps at the pins at slow. With 6 fF on
+   both inputs it returned to -2.2 ps. The kit buffer's edge is slower into the larger load, and
+   the detector's flip-flop and delay gate switch at a different point of it than the 50%
+   crossing that the benches time, so the unequal loads shifted the static phase by about 10 ps at
+   slow. This is the offset that RV-20 left unexplained: the whole transistor loop settled to
+   -13.6 ps at slow against -2.32 ps from the balance deck, and it ran on the same unequal loads.
+
+   Fix: REF's wire to the detector carries the same estimated load as FB's, in the ``pll`` and in
+   the settling and power split decks. Rerun with that wire, the slow 2.40 GHz settling deck
+   settled to -2.2 ps.
+
+Straight lines across the pump's knee (model)
+   The fit measured the pump at three points, 0.30 V, mid supply and vdd - 0.30 V, and the model
+   interpolates between them. At slow the down half's current falls from 870.5 µA at 0.57 V to
+   813.4 µA at 0.30 V, but the fall lies below 0.45 V: the pump deck at 0.539 V
+   (``benches/deck.py pump.sp --corner slow --param vout=0.539``, schematic) reads 870.6 µA up
+   and 869.8 µA down, 0.8 µA apart, where the straight line read 6.1 µA. That mismatch put the
+   model's settled phase at -5.8 ps. The fit now measures five points, which put every lock point
+   between measured ones; with the slow table extended by the deck's points at 0.435 V and 0.705 V
+   the model settles to -1.8 ps.
+
+Stalls of the settling run's tail (bench)
+   With the wire in place, the rerun settling deck at reltol 1e-3 stood still at -5.5 ps for
+   twenty cycles before it moved on to -2.2 ps, so its settling time read 875 ns. At reltol 1e-4
+   the tail was smooth: overshoot 11.4%, settling 650 ns, final phase -2.8 ps. Stalls of the same
+   kind held the tail of the c51f1b5 run near -18.5 ps for fifteen cycles. They come from the
+   simulator's tolerance on the pump's net charge, several femtocoulombs a cycle at 1e-3. Setting
+   trtol=1 or abstol=1e-14 left the run unchanged to the last time point, and method=gear and
+   chgtol=1e-16 took 1.4 and 2.4 times the CPU. The settling deck now runs at reltol 5e-4 for 800 ns
+   before its 40 measured cycles: overshoot 11.1%, settling 588 ns and final phase -2.9 ps at slow
+   and 2.40 GHz, where the model with the extended table gives 12.2% and 637 ns, 9.4% and 8.5%
+   apart. The slowest settling in the runs below, 688 ns, leaves 112 ns before the measured
+   cycles, and the run costs about what a 1 µs run cost at 1e-3 (214 s against 206 s of wall time, run side by
+   side on this machine).
+
+   The loop bench no longer sweeps the PHASE_OK window, which its model does not use (63 s of CPU
+   a corner in the 2-core run of commit c51f1b5). That pays for the fit's two extra pump points,
+   about 7 s of CPU a corner in each of the model and loop benches and once in the noise bench.
+
+   With the wire, the five-point fit and the settling deck's new tolerance, ``KELSO_WORKERS=2
+   signoff sim signoff/kelso.toml loop --corner C`` (schematic with the extracted bank, three
+   corners run side by side on this machine) gave:
+
+   ========================= =============== =============== ===============
+   figure (2.40, 2.48 GHz)   typ             slow            fast
+   ========================= =============== =============== ===============
+   model overshoot (%)       14.6, 15.0      12.2, 12.1      17.7, 17.2
+   run overshoot (%)         14.8, 15.4      11.1, 12.0      19.3, 18.1
+   ``overshoot_error_pct``   1.07, 2.82      9.67, 0.74      8.25, 4.94
+   ``settling_ns``           600, 612.5      587.5, 687.5    512.5, 500
+   ``settling_error_pct``    0, 2.04         10.64, 7.27     2.44, 5.00
+   ``final_phase_ps``        0.99, 2.81      -3.22, 1.23     2.30, 0.19
+   ``lock_ppm``              1.07, 1.42      4.13, 3.20      0.006, 0.25
+   ``loop_cpu_s``            1347            1249            1547
+   ========================= =============== =============== ===============
+
+   The settling runs' final phase lies between -3.2 and 2.8 ps, against -12.2 to 2.3 ps in the
+   2-core run of commit c51f1b5, and no run missed PHASE_OK over its last 40 cycles. The whole
+   transistor loop (``make loop``, outside CI) was not rerun with the wire.

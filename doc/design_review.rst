@@ -372,11 +372,12 @@ hold. A finding marked pending is taken up by the part named in its last column.
        from the pump balance, a state of the trim loop rather than the pump's error.
      - minor
      - Find the cause once RV-12 is mended.
-     - Partly covered: on the redrawn pump the whole loop settles to -3.0 ps at typ against
-       -0.95 ps from the balance deck at its VCTRL, and to -13.6 ps at slow against -2.32 ps. The
-       creep at slow keeps its shape with a trim loop that no longer follows VCTRL, so it is the
-       loop's tail through the filter's zero. The 11 ps left at slow is not explained and stays in
-       ``signoff/pending`` (design notes, Settled phase against the pump balance).
+     - Covered by the loop bench's settling runs: the offset came from unequal loads on the
+       detector's inputs, FB's 6 fF wire against none on REF. The balance deck at slow moved from
+       -2.1 ps to -12.7 ps with the wire on FB alone and back to -2.2 ps with it on both. REF now
+       carries the same wire, and the settling runs' final phase lies between -3.2 and 2.8 ps at
+       typ, slow and fast (``signoff sim signoff/kelso.toml loop --corner C``, design notes,
+       Detector inputs and the settled phase at slow). The whole transistor loop was not rerun.
    * - RV-21
      - ``.ci/run`` took 72 minutes and 455 CPU-minutes on another 8-core machine and ended in
        SIGNOFF FAIL, with the oscillator bench at nice 5 past its time-out at fast. A 2-core

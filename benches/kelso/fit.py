@@ -14,7 +14,12 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 from model.parameters import Parameters  # noqa: E402
 
-PUMP_POINTS = 3
+# The down half's current falls off below about 0.45 V at slow, and three points (0.30 V, mid
+# supply, vdd - 0.30 V) put a straight line across that knee: at slow and 0.54 V the table read
+# 6 uA of mismatch against 0.8 uA from the pump deck there, and the model settled 5.8 ps early
+# against about 2 ps in the settling run. Five points put the lock points between measured
+# ones, at 3.4 s of CPU a run.
+PUMP_POINTS = 5
 # PHASE_OK window sweeps on each side (ns, ps): a coarse one outward from the centre to 1.5 ns, then
 # a fine one across the coarse step where PHASE_OK fails. A cycle of pfd_window.sp costs about 1.5 s
 # of CPU, so the two passes take 21 cycles a side, against 70 at the fine step alone.
@@ -137,26 +142,33 @@ def window_end(env, sign):
     return 0.5 * (inside + outside)
 
 
-def detector(env):
-    """Overlap of both pump halves and the PHASE_OK window [early, late] in s."""
-    reach = WINDOW_START_NS + 1e-3 * WINDOW_COARSE_PS * (WINDOW_COARSE_CYCLES - 1)
-    progress(f"fit: detector overlap, and PHASE_OK swept out to +-{reach:g} ns")
-    with ThreadPoolExecutor(3) as pool:
-        late = pool.submit(window_end, env, +1)
-        early = pool.submit(window_end, env, -1)
+def detector(env, window=True):
+    """Overlap of both pump halves and the PHASE_OK window [early, late] in s, or None for the
+    window when the caller does not ask for it."""
+    if not window:
+        progress("fit: detector overlap")
         figures, _ = detector_run(env, OVERLAP_ERROR_NS)
-        window = [early.result(), late.result()]
+    else:
+        reach = WINDOW_START_NS + 1e-3 * WINDOW_COARSE_PS * (WINDOW_COARSE_CYCLES - 1)
+        progress(f"fit: detector overlap, and PHASE_OK swept out to +-{reach:g} ns")
+        with ThreadPoolExecutor(3) as pool:
+            late = pool.submit(window_end, env, +1)
+            early = pool.submit(window_end, env, -1)
+            figures, _ = detector_run(env, OVERLAP_ERROR_NS)
+            window = [early.result(), late.result()]
     overlap = _figure(figures, "overlap_ns", "pfd.sp", env.folder / "pfd")
     if not 0 <= overlap < 5:
         raise SimulationError(f"pfd.sp overlap of {overlap} ns is not credible")
-    return 1e-9 * overlap, window
+    return 1e-9 * overlap, window if window else None
 
 
-def block_figures(env):
-    """Pump table and gain, overlap, PHASE_OK window and filter values at the corner."""
+def block_figures(env, window=True):
+    """Pump table and gain, overlap, PHASE_OK window and filter values at the corner. Without
+    window the PHASE_OK sweeps are left out and the window is None, for a bench whose model
+    runs no PHASE_OK."""
     with ThreadPoolExecutor(3) as pool:
         pump = pool.submit(pump_table, env)
-        detected = pool.submit(detector, env)
+        detected = pool.submit(detector, env, window)
         gain = pool.submit(pump_gain, env)
         with ngspice_slot():
             drawn = blocks.drawn_filter(env)

@@ -18,7 +18,9 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 from model import loop as model_loop  # noqa: E402
 
-SETTLE_NS = 1000
+# The slowest settling to 2% of the step, 688 ns at slow and 2.48 GHz, leaves 112 ns to the 40
+# cycles that follow. At reltol 5e-4 an 800 ns run costs what a 1 us run did at 1e-3.
+SETTLE_NS = 800
 MEASURE_CYCLES = 40
 SETTLE_STEP_PS = 150
 SETTLE_STEP_LIMITS_NS = (0.1, 0.3)
@@ -300,7 +302,7 @@ def run_mode(env):
     # VCTRL while the channels search their codes. Every run waits for one of the same slots.
     with ThreadPoolExecutor(3 + len(CHANNELS)) as pool:
         # Both channels share one oscillator table, so a point that both visit runs once.
-        shared = {"blocks": pool.submit(model_fit.block_figures, env), "oscillator": GatedOscillator(env, gate)}
+        shared = {"blocks": pool.submit(model_fit.block_figures, env, False), "oscillator": GatedOscillator(env, gate)}
         shared["buffer"] = pool.submit(gated, gate, blocks.feedback_buffer_delay, env)
         shared["pump_side"] = pool.submit(gated, gate, blocks.pump_side_capacitance, env)
         futures = [pool.submit(channel, env, gate, name, shared) for name in CHANNELS]
