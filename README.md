@@ -37,10 +37,14 @@ two runs that stand in for the whole transistor loop. Unless a line says otherwi
 come from the `.ci/run` of commit c51f1b5 on a clean clone with an empty `HOME`, pinned to two
 cores. It ended in `SIGNOFF PASS` for `signoff/bank.toml`. For `signoff/kelso.toml` two rows
 missed their limits: `static_phase_slow` (listed in `signoff/pending`) and `agree_overshoot` at
-slow, which that commit did not yet list and the next one does.
+slow. Commit ff4ac8c then loaded REF's detector input with FB's wire, fitted the pump at five
+points and ran the settling deck at a tighter tolerance (design notes, Detector inputs and the
+settled phase at slow). The rows of the settling run and the ten transistor cycles (`lock_typ`,
+`lock`, `loop_count`, `loop_correction`, `power`, `agree_overshoot`, `agree_settling`) come from
+`KELSO_WORKERS=2 signoff sim signoff/kelso.toml loop --corner C` on that commit, on this machine.
 
 | Row | Limit | Source | typ | slow | fast |
-|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|
 | `bank_bottom`: code 31 at VCTRL 0.3 V | at most 2.40 GHz | oscillator bench, extracted bank | 2.262 | 2.187 | 2.332 |
 | `bank_top`: code 0 at vdd - 0.3 V | at least 2.48 GHz | oscillator bench, extracted bank | 2.631 | 2.563 | 2.701 |
 | `bank_overlap` | at least 30% | oscillator bench, extracted bank | 261% | 208% | 319% |
@@ -49,12 +53,12 @@ slow, which that commit did not yet list and the next one does.
 | `filter_bandwidth`, `filter_margin` (2.40, 2.48 GHz) | 2.5 to 5.5 MHz, at least 55° | filter deck in the recorded typ fit | 2.94, 2.95 MHz; 60.1, 60.1° | | |
 | `hop` (there, back) | at most 4 µs | model | 0.96, 0.97 | 1.21, 1.20 | 0.66, 0.73 |
 | `cold_lock` (worst case, a search that counts code 0) | at most 100 µs | logic around the model | 91.7 | 91.5 | 91.6 |
-| `lock_typ`, `lock` (2.40, 2.48 GHz) | at most 10 ppm | settling run | 0.47, 0.73 | 6.23, 1.13 | 0.083, 0.012 |
+| `lock_typ`, `lock` (2.40, 2.48 GHz) | at most 10 ppm | settling run | 1.07, 1.42 | 4.13, 3.20 | 0.006, 0.25 |
 | `loop_count` (2.40, 2.48 GHz) | 0 | ten transistor cycles | 0, 0 | 0, 0 | 0, 0 |
 | `loop_correction` (2.40, 2.48 GHz) | +1 | ten transistor cycles | +1, +1 | +1, +1 | +1, +1 |
 | `power` (2.40, 2.48 GHz) | at most 35 mW at typ | ten transistor cycles | 11.14, 11.26 mW | 8.88, 9.02 mW | 13.88, 13.97 mW |
-| `agree_overshoot` (2.40, 2.48 GHz) | at most 20% | model against settling run | 11.5, 8.1 | 22.6 (missed, pending), 18.3 | 5.6, 3.3 |
-| `agree_settling` (2.40, 2.48 GHz) | at most 20% | model against settling run | 11.6, 11.4 | 9.8, 1.8 | 4.9, 5.0 |
+| `agree_overshoot` (2.40, 2.48 GHz) | at most 20% | model against settling run | 1.1, 2.8 | 9.7, 0.7 | 8.2, 4.9 |
+| `agree_settling` (2.40, 2.48 GHz) | at most 20% | model against settling run | 0.0, 2.0 | 10.6, 7.3 | 2.4, 5.0 |
 | `spur` (2.40, 2.48 GHz) | at most -42 dBc | spur bench | -71.5, -71.1 dBc | -78.0, -77.4 dBc | -69.0, -68.4 dBc |
 | `static_phase` | at most 50 ps | pump bench, ten mismatch samples at typ, worse of VCTRL 0.45 and 0.75 V | 5.6 to 30.1 ps | | |
 | `static_phase_slow` | at most 50 ps | pump bench, ten mismatch samples at slow, worse of VCTRL 0.45 and 0.75 V | | 8.9 to 51.5 ps, missed (pending) | |
@@ -75,14 +79,17 @@ against -117.35 dBc/Hz for its core and tank alone, since VVAR is filtered at ab
 `static_phase` figures span the ten mismatch samples, each the worse of its balances at VCTRL 0.45
 and 0.75 V, and the row judges the largest, 30.1 ps in sample 2. The pump's start-up added devices
 to the pump, which moved every sample's draws: the same samples gave 6.7 to 32.9 ps on commit
-aae3479. `pump_memory` is met at every corner. `agree_overshoot` misses at slow and 2.40 GHz, where
-the model's overshoot lies 22.6% from the settling run's, and is pending. The settling run settled a
-0.16 ns step to 2% in 538 and 550 ns at typ and in 763 and 688 ns at slow, with no PHASE_OK miss over its last 40 cycles. The model's loop gain and edges use the pump
+aae3479. `pump_memory` is met at every corner. In the run of commit c51f1b5 `agree_overshoot`
+missed at slow and 2.40 GHz, where the model's overshoot lay 22.6% from the settling run's: the
+run settled 10 ps early, because FB's detector input carried a wire and REF's none, and the model
+settled 5.8 ps early from a three-point pump table. On commit ff4ac8c the settling run settled a
+0.15 ns step to 2% in 600 and 613 ns at typ, 588 and 688 ns at slow and 513 and 500 ns at fast,
+to a final phase of -3.2 to 2.8 ps, with no PHASE_OK miss over its last 40 cycles. The model's loop gain and edges use the pump
 gain of a step's first cycle, 0.70 to 0.81 of the DC current, which lowered every crossover
 by 17 to 22% against the former model (design notes, Pump gain in the model).
 
 | Loop figure | typ | slow | fast |
-|---|---|---|---|
+|---|---|---|---|---|
 | lock code and VCTRL, 2.40 GHz (model) | 18, 0.593 V | 11, 0.539 V | 26, 0.657 V |
 | lock code and VCTRL, 2.48 GHz (model) | 11, 0.641 V | 5, 0.614 V | 17, 0.606 V |
 | Kvco at the lock point (model) | 102, 105 MHz/V | 111, 117 MHz/V | 94, 102 MHz/V |
@@ -131,26 +138,27 @@ bench one ngspice run at a time, and each bench's time-out in `signoff/kelso.tom
 1.5 times its wall time on two cores. The table gives the CPU time in seconds that each bench
 printed (its ngspice runs and its own process) in clean-clone runs of `.ci/run` with an empty
 `HOME`, each pinned to two cores (`taskset -c 0,1 bash .ci/run`): commit ff56a14 on the former
-pump, commit 45cbbf0 on the redrawn pump with the memory bench and the pump gain deck, and commit
+pump, commit 45cbbf0 on the redrawn pump with the memory bench and the pump gain deck, commit
 aae3479 with the crossings bench, the VVAR filter and the slow corner's ten pump samples of
-`static_phase_slow`. The run of commit aae3479 had light documentation work on the machine's
+`static_phase_slow`, and commit c51f1b5 with the pump's start-up and the start bench. The run of commit aae3479 had light documentation work on the machine's
 other cores. A time holds only for the machine that made it. The oscillator, flow and
 logic benches did not change between the two, yet the oscillator bench printed 20% more in the
 second run, so the machine ran slower that day.
 
-| Bench | ff56a14 (typ, slow, fast) | 45cbbf0 (typ, slow, fast) | aae3479 (typ, slow, fast) |
-|---|---|---|---|
-| loop | 1,477, 1,396, 1,583 | 1,596, 1,444, 1,647 | 1,305, 1,158, 1,633 |
-| oscillator | 295, 294, 327 | 379, 364, 361 | 312, 306, 342 |
-| model | 138, 135, 142 | 175, 165, 182 | 167, 166, 172 |
-| spur | 206, 208, 225 | 263, 282, 310 | 262, 257, 260 |
-| memory | not built | 53, 52, 58 | 51, 44, 50 |
-| pump, each of ten samples at typ | 44 to 54 | 55 to 76 | 46 to 57 |
-| pump, each of ten samples at slow | not run | not run | 45 to 51 |
-| noise, slow | 343 | 387 | 378 |
-| crossings | not built | not built | 270 |
-| flow | 256 | 269 | 320 |
-| logic | 42 | 39 | 58 |
+| Bench | ff56a14 (typ, slow, fast) | 45cbbf0 (typ, slow, fast) | aae3479 (typ, slow, fast) | c51f1b5 (typ, slow, fast) |
+|---|---|---|---|---|
+| loop | 1,477, 1,396, 1,583 | 1,596, 1,444, 1,647 | 1,305, 1,158, 1,633 | 1,405, 1,287, 1,761 |
+| oscillator | 295, 294, 327 | 379, 364, 361 | 312, 306, 342 | 297, 298, 336 |
+| model | 138, 135, 142 | 175, 165, 182 | 167, 166, 172 | 214, 203, 218 |
+| spur | 206, 208, 225 | 263, 282, 310 | 262, 257, 260 | 227, 223, 232 |
+| memory | not built | 53, 52, 58 | 51, 44, 50 | 64, 50, 48 |
+| pump, each of ten samples at typ | 44 to 54 | 55 to 76 | 46 to 57 | 42 to 51 |
+| pump, each of ten samples at slow | not run | not run | 45 to 51 | 41 to 67 |
+| noise, slow | 343 | 387 | 378 | 360 |
+| crossings | not built | not built | 270 | 304 |
+| flow | 256 | 269 | 320 | 335 |
+| logic | 42 | 39 | 58 | 68 |
+| start, each of twelve runs | not built | not built | not built | 4.7 to 8.9 |
 
 The run of commit aae3479 took 80 minutes of wall time, and its benches printed 141.2 CPU-minutes
 without the rerun of the faults, within the 150 that a 2-core machine allows, against 144 in the
@@ -158,7 +166,10 @@ run of commit 45cbbf0 and 127 in that of commit ff56a14. The crossings bench add
 CPU-minutes, the longer lock count 0.3 in the logic bench, and the slow pump samples of
 `static_phase_slow` 7.7. The unchanged oscillator bench printed 13% less than in the run of commit
 45cbbf0, so the machine ran faster that day. Every bench's wall time stayed under a third of its
-time-out.
+time-out. The run of commit c51f1b5, with the pump's start-up, the start bench and the wider
+PHASE_OK sweeps of the model bench, took 88 minutes of wall time and its benches printed 149.6
+CPU-minutes without the rerun of the faults. Commit ff4ac8c leaves the PHASE_OK sweeps out of the
+loop bench (63 s of CPU a corner in that run) and adds two pump points to each fit (about 7 s).
 
 ### Plots and datasheet
 
@@ -195,8 +206,7 @@ These stand in `signoff/pending`, each with its figure and reason, and CI prints
 |---|---|
 | budgets of the loop and spur benches | over their planned CPU a corner (Time, above), with four recorded attempts on the loop bench |
 | kicked oscillator start near VHOLD | the kicked runs read 0.8 to 1.4 MHz above the start from rest at code 16 and VHOLD |
-| static phase at slow | `static_phase_slow` reads 52.4 ps in one of its ten samples against 50 ps, the 50-seed sweep exceeds 50 ps at slow and VCTRL 0.75 V, and the whole transistor loop settles 11 ps from the pump balance at slow |
-| pump start, schematic bank and filter checks | the rows `pump_start`, `bank_dnl_schematic`, `filter_bandwidth` and `filter_margin` have no bench yet |
+| static phase at slow | `static_phase_slow` reads 52.4 ps in one of its ten samples against 50 ps, the 50-seed sweep exceeds 50 ps at slow and VCTRL 0.75 V |
 | fractional divider | the row `divider_ratio_errors` belongs to the fractional mode, which is not built |
 | drawn core and varactor | their configurations and rows (`core_amplitude`, `varactor_span`) are not built yet |
 
