@@ -1,5 +1,6 @@
 """Edge, frequency, phase and power measurements on simulated waveforms."""
 
+import math
 import re
 
 import numpy as np
@@ -289,6 +290,34 @@ def bank_dnl(capacitances):
     if mean <= 0:
         raise MeasureError("bank capacitance does not rise with the code")
     return float(np.max(np.abs(steps - mean)) / mean)
+
+
+def capacitance_q(admittance, frequency):
+    """Capacitance (F) and Q of an admittance G + jB at one frequency, taken as C in parallel with
+    a conductance: C = B / (2 pi f), Q = B / G. Both parts must be finite and positive."""
+    try:
+        conductance, susceptance = float(admittance.real), float(admittance.imag)
+        frequency = float(frequency)
+    except (AttributeError, TypeError, ValueError) as error:
+        raise MeasureError(f"an admittance must be a complex number, not {admittance!r}") from error
+    if not (math.isfinite(conductance) and math.isfinite(susceptance) and math.isfinite(frequency)):
+        raise MeasureError("the admittance or frequency is not finite")
+    if frequency <= 0:
+        raise MeasureError("the frequency must be positive")
+    if susceptance <= 0:
+        raise MeasureError(f"the admittance is not capacitive (B = {susceptance:g} S)")
+    if conductance <= 0:
+        raise MeasureError(f"the admittance has no loss to give a Q (G = {conductance:g} S)")
+    return susceptance / (2 * math.pi * frequency), susceptance / conductance
+
+
+def printed_admittance(figures, point):
+    """The complex admittance that a deck printed as yre_POINT and yim_POINT."""
+    names = (f"yre_{point}", f"yim_{point}")
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MeasureError("the deck printed no " + " or ".join(missing))
+    return complex(figures[names[0]], figures[names[1]])
 
 
 def harmonic_amplitudes(time, values, period, start, cycles, harmonics=5, points_per_cycle=2048):
