@@ -48,14 +48,15 @@ ROW_B = BAR_HIGH + 0.18
 UPPER_TAP = ROW_B + FINGER + 0.61
 # vctrl straps on Metal2 at both ends of the hole, over the ring's contacts. vctrl carries only
 # the charging of the channels and the well, so 2.2 um of Metal2 is ample.
-# Coupling capacitor above the well, 40 um square, its bottom plate on the gates
+# Coupling capacitor above the well, 40 um square, its bottom plate on the gates. 2.5 um between
+# the ring and the capacitor hold the riser's via stack clear of both.
 COUPLE = 40.0
 COUPLE_X = CENTRE - COUPLE / 2
 COUPLE_LOW = WELL_L / 2 + 2.5
 # The gate riser is 3 um of Metal2 (about 0.3 ohm, against the 10 ohm or so of series loss that
 # a varactor half of Q 20 has at 2.44 GHz), stacked to Metal5 under the bottom plate's edge.
 RISER = 3.0
-# Bias resistor beside the coupling capacitor, its far head on vvar
+# Bias resistor beside the coupling capacitor, 1.4 um clear of its bottom plate, its far head on vvar
 RESISTOR_X = COUPLE_X + COUPLE + 2.0
 RESISTOR_LENGTH = 10.0
 RESISTOR_LOW = COUPLE_LOW + 0.5
@@ -65,12 +66,13 @@ VVAR_X = RESISTOR_X + 1.0
 # half's 10 ohm, and far inside what either thick metal carries.
 TANK_GAP = 1.5
 TANK_WIDTH = 8.0
-# Filter capacitor, 70 um square, right of the resistors and centred on the axis
+# Filter capacitor, 70 um square, right of the resistors and centred on the axis. Its bottom plate
+# keeps 1.4 um from the vvar stack.
 FILTER = 70.0
 FILTER_X = VVAR_X + 4.0
 # Substrate tie between the well and the resistors, joined to the filter's bottom plate by two
 # Metal5 tabs that clear the vvar stack on the axis by 2 um
-SUB_X = WELL_X + WELL_W + 1.0
+SUB_X = WELL_X + WELL_W + 1.0  # 1 um from the ring's n-well
 SUB_TAB = (4.0, 7.0)
 
 # The axis of symmetry is y = 0, with outp above and outn below.
@@ -173,7 +175,8 @@ for x in UNIT_X:
 # the upper tap, on vctrl with the diffusions of row B
 tap(half, TAP_LEFT, UPPER_TAP, TAP_RIGHT, UPPER_TAP + TAP_HEIGHT)
 
-# Gate bar on Metal2 over both units, and the riser up to the coupling capacitor
+# Gate bar on Metal2 over both units, 1.2 um wide over the 0.26 um Metal1 bar so that the far
+# fingers see little resistance, and the riser up to the coupling capacitor
 gate_middle = (BAR_LOW + BAR_HIGH) / 2
 box(half, "Metal2", UNIT_X[0], gate_middle - 0.6, UNIT_X[1] + UNIT_SPAN, gate_middle + 0.6)
 box(half, "Metal2", CENTRE - RISER / 2, gate_middle, CENTRE + RISER / 2, COUPLE_LOW)
@@ -194,7 +197,7 @@ far = RESISTOR_LOW - 0.43
 box(half, "Metal2", RESISTOR_X + 0.02, far, VVAR_X + 0.5, far + 0.36)
 box(half, "Via1", RESISTOR_X + 0.155, far + 0.085, RESISTOR_X + 0.345, far + 0.275)
 
-# tank wire above the coupling capacitor
+# tank wire above the coupling capacitor, its TopVia2 0.9 um on a 1.96 um pitch, 0.6 um inside
 TANK_LOW = COUPLE_LOW + COUPLE + TANK_GAP
 box(half, "TopMetal1", COUPLE_X + plate.left, COUPLE_LOW + plate.top - 0.5, COUPLE_X + plate.right, TANK_LOW + TANK_WIDTH)
 box(half, "TopMetal2", COUPLE_X + plate.left, TANK_LOW, COUPLE_X + plate.right, TANK_LOW + TANK_WIDTH)
