@@ -1286,6 +1286,118 @@ Fixed capacitor's strap off its plate
    the plate's edge no longer met it. The strap now takes its edges from the PCell's own
    TopMetal1.
 
+Drawn varactor
+--------------
+
+``layout/varactor.py`` draws the varactor alone into ``build/layout/varactor.gds`` from the kit's
+nmos, isolbox, cmim, rppd and ptap1 PCells. The eight units of w=30u l=0.25u ng=15 sit in two rows
+of two units on each side of the axis, inside one isolbox of w=30u l=20u with its contact ring,
+and one poly bar with a contact on every finger joins the gates of both rows of a half. The well
+has its own p-taps along the axis and above each half's upper row, each 0.61 µm from a row of
+diffusions, and Metal2 straps join them and the ring to ``vctrl``. Each half's 40 µm coupling
+capacitor sits beyond the well, its bottom plate on a 3 µm Metal2 riser from the gates, its top
+plate running on into an 8 µm TopMetal1 bar under TopMetal2 where the tank connects (``outp``,
+``outn``). The 10 µm rppd of each half sits beside its capacitor, and the 70 µm filter capacitor
+sits on the axis beside them, its top plate on ``vvar`` and its bottom plate on a p-tap to
+``vss``. The outn half is the outp half's mirror image about the axis. The block is 118.2 by
+124 µm, mostly the filter capacitor. ``gatep`` and ``gaten`` are labelled as well, because the
+tuning and noise decks probe ``xvaractor.gatep``.
+
+signoff hands a cell with an isolbox to the kit's KLayout deck for LVS, and simulates the
+project's own netlist of it (``extracted``), because Magic has no isolbox device.
+``layout/varactor_extract.py`` (a KLayout script) flattens the GDS as signoff does, runs Magic's
+capacitance extraction with signoff's commands, finds each nBuLay tub that the kit's deck takes
+for an isolbox (under Recog/diode with an ``isolbox`` text), and asks Magic for the net of the
+p-well in its hole, the net of its n-well ring and the substrate. It writes
+``build/layout/varactor.spice`` with Magic's 120 fingers (``rfmode=1``, as signoff sets on the
+schematic's RF gates), its 25 capacitors and the isolbox. The pex check matches that netlist
+against the schematic with netgen ("Circuits match uniquely", 13 devices after merging, 7 nets)
+and finds 120.1 fF of wiring. Its two resistors are the 1 PΩ DC paths that signoff also gives
+the floating pieces of the rppd bodies.
+
+``signoff run signoff/varactor.toml`` on commit 15611ee in the varactor worktree (whose only local
+change was one line in ``README.md`` that no check reads) ended in
+``SIGNOFF FAIL``, with lvs the only failing check (below). DRC has no error in the kit's deck,
+pex passes, ``varactor_span`` is met at every corner, and the planted fault is caught. The
+extracted figures come from that run, and the schematic ones from ``signoff sim
+signoff/varactor.toml varactor --corner C --schematic`` on the same commit. C is the differential
+capacitance at 2.44 GHz for 1 V between the tank nodes, at VCTRL 0.3 V, VHOLD and vdd - 0.3 V.
+
+====== ========= ========= ============== ============== ==============
+corner netlist   span (fF) C (fF) / Q,    C (fF) / Q,    C (fF) / Q,
+                           0.3 V          VHOLD          vdd - 0.3 V
+====== ========= ========= ============== ============== ==============
+typ    drawn     109.0     191.4 / 30.6   155.7 / 20.4   82.4 / 13.6
+typ    schematic 100.3     174.8 / 11.6   142.1 / 10.4   74.5 / 6.5
+slow   drawn     102.3     184.4 / 30.0   151.0 / 20.5   82.2 / 14.6
+slow   schematic 94.1      167.6 / 11.8   137.0 / 10.6   73.5 / 6.8
+fast   drawn     113.9     197.6 / 30.7   163.6 / 20.3   83.8 / 12.7
+fast   schematic 104.9     181.5 / 11.4   150.2 / 10.2   76.6 / 6.3
+====== ========= ========= ============== ============== ==============
+
+VHOLD and VVAR from the bias block are 0.612 and 1.030 V at typ, 0.585 and 1.014 V at slow, and
+0.638 and 1.039 V at fast.
+
+The bench (``benches/varactor_bench.py`` with ``benches/varactor_ac.sp``) runs one ngspice deck a
+corner: the extracted varactor, the bias block's schematic for VVAR and VHOLD as the loop decks
+wire it, and one AC point at each control voltage. It printed 2.30, 2.55 and 2.32 s of CPU
+(``varactor_cpu_s``) at typ, slow and fast in that run, and the whole run took 13 s of wall time.
+Extraction is capacitance only, so every Q holds no wire resistance.
+
+Drawn Q and span against the schematic
+   The drawn varactor reads a Q 1.9 to 2.7 times the schematic's and a span 8.5 to 8.7% larger.
+   Magic writes each 2 µm finger as its own RF transistor, and the kit's RF model gives one
+   finger far more Q than an instance of 15 (RF varactor model loses Q with instance width,
+   above). The schematic rewritten with 120 single-finger instances (a scratch copy, at typ) gives
+   the drawn Q within 2% (30.6, 20.0 and 13.8) and a span of 118.5 fF, so the fingers add about 18% of span, and
+   the wiring on the gate nodes, mostly 18.4 fF of bottom plate to ground and 15.6 fF from the
+   gate bars to the diffusion straps on ``vctrl``, takes about 8% back. The 120 RF instances also
+   cost 2.3 s of CPU for the three AC points against 0.7 s for the schematic's eight, which the
+   transient benches will feel once the loop takes the drawn varactor.
+
+signoff's LVS reads no isolbox
+   The lvs check fails before it compares anything: "in the schematic, xwell uses isolbox, which
+   is neither a defined subcircuit nor a device of the kit". signoff 1.6c sends a cell with an
+   isolbox to the kit's deck, but the reader that flattens the schematic for that comparison has
+   no isolbox among its device kinds, though its own netlist comparison (used by pex) has. The
+   schematic's device and its body connection stay as they are.
+
+The kit's deck cannot name the isolbox's ring
+   Run by hand on the GDS (``klayout -b -r sg13g2.lvs`` with signoff's options), the installed
+   deck extracts all 120 fingers with gate, diffusions and body as drawn, the four capacitors and
+   resistors, and ``D$121 vctrl $6 $1 isolbox a=600p p=100u``: the size and the p-well (on
+   ``vctrl``) and substrate terminals are right, but the nBuLay terminal sits on the unnamed net
+   ``$6``, against ``vctrl`` in the schematic. The deck connects nBuLay to nothing but the isolbox
+   (``diode_connections.lvs``), and forms no n-tap under Recog/diode (``ntap`` in
+   ``general_derivations.lvs``), which the isolbox PCell draws over its whole ring, so no wire can
+   reach the tub. IHP-Open-PDK issues #788 and #875 report it, and pull request #1059, still open,
+   ties the contacted ring to the tub. Magic joins the nBuLay to the n-well ring, so the project's
+   extraction carries the tub on ``vctrl``. The pex check's match of that extraction against the
+   schematic stands in for LVS until either tool is mended, and ``signoff/pending`` needs a
+   ``tool:`` row for ``varactor:lvs:varactor``.
+
+Magic put every tap on the substrate
+   The first extraction had every node on ``vss``. The kit's ptap1 PCell carries a ``sub!`` text,
+   which Magic takes for the substrate, so the well's taps joined ``vctrl`` to ``vss``. The well's
+   taps are now drawn from Activ, pSD, contacts and Metal1, and only the substrate tie is a ptap1.
+   The script also drops the labels of the cells below the top, as signoff does.
+
+Poly bar too short for its end contacts
+   The first layout failed Cnt.d (0.07 µm of poly around a contact) at the outer fingers, because
+   the gate bar stopped at their edges. It now runs 0.1 µm beyond them.
+
+Bias block as a cell of its own
+   With the bias block listed as a ``[[cell]]`` without layout, the spec check failed the row with
+   "bias has no layout yet". The bench now copies ``circuits/bias.sp`` into its run folder, as the
+   loop decks take ``pll.sp``, and lists only the varactor.
+
+Fault caught by the extraction's match
+   The planted fault (``tests/faults/varactor_well_taps.patch``) draws the well's taps without
+   pSD, so the units' bodies float; DRC finds nothing. lvs fails without it, and signoff counts a
+   pex mismatch as an error rather than a failure, so the fault names ``signoff extract
+   signoff/varactor.toml varactor`` as its command, which prints "is not an extraction of this
+   cell" on the faulty copy and passes on a clean one.
+
 Block figures
 -------------
 
