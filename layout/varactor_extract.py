@@ -113,7 +113,7 @@ def netlist(spice, ext, wells, nets):
     if not substrate:
         fail("Magic gave no substrate node")
     body = [line for line in re.sub(r"\n\+", " ", spice).splitlines() if line[:1] in ("X", "C")]
-    lines = []
+    lines, capacitors = [], []
     for line in body:
         words = line.split()
         if line.startswith("X"):
@@ -124,7 +124,9 @@ def netlist(spice, ext, wells, nets):
                 values += ["pre_layout=0", "rfmode=1"]
             lines.append(" ".join([words[0], *map(node, nodes), model, *values]))
         else:
-            lines.append(" ".join([words[0], node(words[1]), node(words[2]), words[3]]))
+            capacitors.append((*sorted((node(words[1]), node(words[2]))), words[3]))
+    # Magic's order of capacitors varies from run to run
+    lines += [f"C{number} {a} {b} {farads}" for number, (a, b, farads) in enumerate(sorted(capacitors))]
     for number, ((width, length), _, _) in enumerate(wells):
         # The isolbox model is symmetric in w and l; they are the ring's extents along x and y.
         well, ring = nets[2 * number], nets[2 * number + 1]
