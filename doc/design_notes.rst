@@ -1315,7 +1315,7 @@ against the schematic with netgen ("Circuits match uniquely", 13 devices after m
 and finds 120.1 fF of wiring. Its two resistors are the 1 PΩ DC paths that signoff also gives
 the floating pieces of the rppd bodies.
 
-``signoff run signoff/varactor.toml`` on commit 15611ee in the varactor worktree (whose only local
+``signoff run signoff/varactor.toml`` on commit 6b480ce in the varactor worktree (whose only local
 change was one line in ``README.md`` that no check reads) ended in
 ``SIGNOFF FAIL``, with lvs the only failing check (below). DRC has no error in the kit's deck,
 pex passes, ``varactor_span`` is met at every corner, and the planted fault is caught. The
@@ -1340,8 +1340,9 @@ VHOLD and VVAR from the bias block are 0.612 and 1.030 V at typ, 0.585 and 1.014
 
 The bench (``benches/varactor_bench.py`` with ``benches/varactor_ac.sp``) runs one ngspice deck a
 corner: the extracted varactor, the bias block's schematic for VVAR and VHOLD as the loop decks
-wire it, and one AC point at each control voltage. It printed 2.30, 2.55 and 2.32 s of CPU
-(``varactor_cpu_s``) at typ, slow and fast in that run, and the whole run took 13 s of wall time.
+wire it, and one AC point at each control voltage. It printed 2.66, 2.83 and 2.70 s of CPU
+(``varactor_cpu_s``) at typ, slow and fast in that run (2.30, 2.55 and 2.32 s in the same run on
+commit 15611ee, with equal figures), and the whole run took 14 s of wall time.
 Extraction is capacitance only, so every Q holds no wire resistance.
 
 Drawn Q and span against the schematic
