@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
-GDS := build/layout/bank.gds
+GDS := build/layout/bank.gds build/layout/varactor.gds build/layout/varactor.spice
 SEED_CORES ?= 4
 
 .PHONY: all venv unit test loop corners oscillator model logic layout pump-seeds powerup datasheet sweeps clean
@@ -61,12 +61,20 @@ model: venv $(GDS)
 	$(PYTHON) model/compare.py tests/cases/fit_typ.json tests/cases/whole_loop_typ.csv \
 	  tests/cases/fit_slow.json tests/cases/whole_loop_slow.csv --notes doc/design_notes.rst
 
-# The bank's PCells need the kit's KLayout set-up on KLAYOUT_PATH.
-$(GDS): layout/bank.py
+# The bank's and the varactor's PCells need the kit's KLayout set-up on KLAYOUT_PATH.
+build/layout/bank.gds: layout/bank.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bank.py
+
+build/layout/varactor.gds: layout/varactor.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/varactor.py
+
+# Magic has no isolbox, so signoff simulates the project's own extraction of the varactor.
+build/layout/varactor.spice: build/layout/varactor.gds layout/varactor_extract.py
+	PDK_ROOT=$(PDK_ROOT) klayout -zz -r layout/varactor_extract.py
 
 layout: venv $(GDS)
 	signoff run signoff/bank.toml
+	signoff run signoff/varactor.toml
 	$(PYTHON_EXE) layout/plot.py
 
 # Fifty fixed mismatch seeds of the pump bench at typ and slow, outside CI

@@ -208,7 +208,8 @@ These stand in `signoff/pending`, each with its figure and reason, and CI prints
 | kicked oscillator start near VHOLD | the kicked runs read 0.8 to 1.4 MHz above the start from rest at code 16 and VHOLD |
 | static phase at slow | `static_phase_slow` reads 52.4 ps in one of its ten samples against 50 ps, the 50-seed sweep exceeds 50 ps at slow and VCTRL 0.75 V |
 | fractional divider | the row `divider_ratio_errors` belongs to the fractional mode, which is not built |
-| drawn core and varactor | their configurations and rows (`core_amplitude`, `varactor_span`) are not built yet |
+| drawn core and varactor | the core's configuration and row (`core_amplitude`) are not built yet, and the loop does not yet simulate the drawn varactor |
+| varactor LVS | signoff's LVS reads no isolbox in the schematic and the kit's deck leaves the isolated well's n-type layer unconnected, so the varactor's LVS stays open with a `tool:` reason, and the pex check's match of the project's extraction stands in |
 
 ## How the loop is judged
 
@@ -297,7 +298,7 @@ Every figure it prints is an estimate.
 | `make oscillator CORNER=typ` | the bank sweep at one corner | about 7 CPU-minutes |
 | `make model` | the model mode at every corner, the typ and slow fits into `tests/cases/`, and the comparison with the recorded whole loops at typ and slow, written into the design notes | about 12 CPU-minutes |
 | `make logic` | the cocotb testbench, the reset test, and the OpenROAD flow of `kelso_ctrl` (`flow/run.py`) | about 5 minutes |
-| `make layout` | draws the bank into `build/layout/bank.gds`, signs it off with `signoff/bank.toml` (DRC, LVS, capacitance extraction, the bank bench at every corner and the layout fault), and redraws `doc/layout_bank.png` with `layout/plot.py` under `$PYTHON_EXE`; `signoff/kelso.toml` takes the bank from that GDS, so every loop run simulates its extraction | about 1 minute |
+| `make layout` | draws the bank into `build/layout/bank.gds` and the varactor into `build/layout/varactor.gds` with its own extraction `build/layout/varactor.spice`, signs each off with `signoff/bank.toml` and `signoff/varactor.toml` (DRC, LVS, capacitance extraction, the bank and varactor benches at every corner and each layout fault), and redraws `doc/layout_bank.png` with `layout/plot.py` under `$PYTHON_EXE`; `signoff/kelso.toml` takes the bank from that GDS, so every loop run simulates its extraction | about 1 minute |
 | `make pump-seeds` | the pump bench on 50 fixed mismatch seeds at typ and slow, with the mean, sigma and \|mean\| + 3σ of the static phase error of each channel, into `build/pump_seeds/` (`SEED_CORES` samples at once, 4 by default) | about 1.4 CPU-hours |
 | `make datasheet` | the power split at typ, the plots and `doc/datasheet.md` from the last `signoff run` in `build/signoff/kelso` | about 3 minutes |
 | `make sweeps` | the long sweeps of `benches/sweeps.py` (the whole transistor loop at every corner, the 50 pump seeds, cold lock over 20 seeds at every corner, and the temperature ramp in the model), each recorded in `doc/sweeps/` and summed up in [the sweep summary](doc/sweeps.md), failures too | over ten CPU-hours |
