@@ -33,7 +33,7 @@ def main():
 
         # add the schematic blocks to the core that signoff hands over
         core = env.netlist.read_text()
-        print(f"core_bench: the core {views(core)}, {', '.join(BLOCKS)} from the schematic, "
+        print(f"core_bench: cells {views(core)}, with {', '.join(BLOCKS)} added from their schematics, "
               f"at {env.corner} in {folder}", file=sys.stderr, flush=True)
         cells = folder / "blocks.spice"
         cells.write_text(core + "".join((ROOT / "circuits" / f"{name}.sp").read_text() for name in BLOCKS))
