@@ -222,7 +222,9 @@ switchb = Device(half, "nmos", 20, 0.13, 4, X_START + 10.24, tailb.above)
 start = Device(half, "nmos", 96, 0.13, 24, X_START, switchb.above)
 # class-C column: switch and NMOS pair
 switchc = Device(half, "nmos", 40, 0.13, 8, X_CLASSC, ROW)
-pairn = Device(half, "nmos", 64, 0.13, 16, X_CLASSC, switchc.above)
+# The pair sits level with the start pair, so the tall joint to its switch is on commonc, a
+# common-mode node, and its drains meet the tank wire as directly as the others.
+pairn = Device(half, "nmos", 64, 0.13, 16, X_CLASSC, start.y)
 # PMOS column: tail and pair
 tailp = Device(half, "pmos", 200, 0.25, 20, X_PMOS, ROW)
 pairp = Device(half, "pmos", 120, 0.13, 24, X_PMOS, tailp.above)
@@ -286,7 +288,9 @@ box(half, "Metal1", tailbias_low[0] - 0.23, tailleg.top, tailleg.even[1], tailbi
 box(half, "Metal4", 47.5, 9.4, 48.8, 10.0)
 via_array(half, "Via4", 47.5, 9.4, 48.8, 10.0)
 gate_stack(half, pairn, 4)
-line(half, "Metal4", 47.6, pairn.gate[1], *pairn.gate)
+GATENP_Y = 9.7
+line(half, "Metal4", 47.6, GATENP_Y, pairn.gate[0], GATENP_Y)
+line(half, "Metal4", pairn.gate[0], GATENP_Y, *pairn.gate)
 # gatepp on Metal3 over the tank wire, tailgatep on Metal4, down the PMOS column's left side
 box(half, "Metal5", 20.0, 26.0, 21.0, GATEPP_Y + 0.45)
 stack(half, 3, 5, 20.0, GATEPP_Y - 0.45, 21.0, GATEPP_Y + 0.45)
