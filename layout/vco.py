@@ -24,6 +24,7 @@ VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
 # Columns from the left: coupling capacitors, start column (class-B tail, its switch, start
 # pair), class-C column (switch, NMOS pair), PMOS column (tail, pair), references, and the
 # degeneration capacitor. Each column rises from the supply rails on the axis to the tank wire.
+# devices start 1.5 um off the axis, clear of the 0.6 um ties on the rails
 ROW = 1.5
 X_START = 53.5
 X_CLASSC = 69.3
@@ -141,7 +142,9 @@ class Device:
         box(cell, "Metal2", gx - 0.15, gy - 0.25, gx + 0.15, gy + 0.25)
         self.top = top + 0.30          # the top bar spans top .. top + 0.32
         self.right = strips[-1] + 0.16
-        self.above = top + 1.2         # origin of a device stacked on this one
+        # A device stacked 1.2 um above keeps its poly ring 0.24 um from this one's (Gat.b),
+        # and the two bars overlap.
+        self.above = top + 1.2
 
 
 def join(cell, low, high):
@@ -169,7 +172,8 @@ def tap(cell, device, x):
 
 
 def drain_stack(cell, device):
-    """Take the top bar straight up into the tank wire through every level."""
+    """Take the top bar straight up into the tank wire through every level. The stack spans the
+    whole bar, because the 0.32 um bar alone holds only 0.32 mA (1 mA/um)."""
     stack(cell, 1, 5, device.even[0], device.top, device.even[1], TANK_HIGH)
     via_array(cell, "TopVia1", device.even[0], TANK_LOW, device.even[1], TANK_HIGH, size=0.42, space=0.42, margin=0.42)
 
@@ -196,8 +200,10 @@ half = layout.create_cell("half")
 
 # Coupling capacitors from the axis up, their top plates joined into one plate on outn
 capacitor(half, 24.5, 0.6, ROW)        # couplepp, bottom plate gatepp
+# 1.8 um between the capacitors leaves 0.6 um between their bottom plates (MIM.c)
 capacitor(half, 21.5, 26.9, ROW)       # couplenp, bottom plate gatenp
 capacitor(half, 6.0, 42.4, 25.0)       # tailfeedp, bottom plate tailgatep
+# plate joins, well over the 1.64 um TopMetal1 minimum
 box(half, "TopMetal1", 23.5, 10.0, 28.5, 14.0)
 box(half, "TopMetal1", 43.5, 21.5, 46.5, 26.5)
 
@@ -251,6 +257,7 @@ for left, right in ((51.0, 79.5), (X_REF + 8.0, X_REF + 13.6)):
     box(half, "Metal1", left, 0, right, 0.7)
 place(half, pcell("ntap1", {"w": "23u", "l": "0.6u"}), X_PMOS + 0.1, 0)
 box(half, "Metal1", X_PMOS - 0.3, 0, X_REF + 5.4, 0.7)
+# the well encloses the PMOS diffusions by 0.31 um (NW.c)
 box(half, "NWell", X_PMOS - 0.31, 0, X_REF + 5.64, 18.01)
 for device in (tailb, switchc, tailp, copy, reference, taildiode, tailleg, ndiode):
     to_rail(half, device)
@@ -258,10 +265,15 @@ for device in (tailb, switchc, tailp, copy, reference, taildiode, tailleg, ndiod
 place(half, pcell("ptap1", {"w": "1.2u", "l": "2.5u"}), 51.2, 16.5)
 box(half, "Metal1", 51.4, 0, 52.2, 17.0)
 
-# vss spine on Metal4 along the axis, from the divider's foot to the degeneration capacitor
+# vss spine on Metal4 along the axis, from the divider's foot to the degeneration capacitor.
+# Its 1 um (2 mA/um) carries the capacitors' return, 1.8 mA peak a side at fast, in antiphase.
 box(half, "Metal4", 0, 0, X_DEGEN + 25.6, 0.5)
 for left, right in ((51.6, 53.2), (X_REF + 12.8, X_REF + 13.6)):
     stack(half, 1, 4, left, 0.3, right, 0.9)
+# The class-C switches return up to 2.8 mA at fast, more than the rail's 1.4 um of Metal1
+# holds, so the vss pin sits on their bars with a stack to the spine, 0.4 um off the axis to
+# keep 0.21 um from the nreference line (M3.b).
+stack(half, 1, 4, switchc.odd[0], 0.4, switchc.odd[1], 0.9)
 
 # Shared nets down to the axis on Metal2: the enables, tailb, commonb, commonc and the references
 to_axis = []
@@ -310,7 +322,8 @@ gate_stack(half, tailp, 4)
 stack(half, 1, 4, tailbias_high[0] - 0.4, tailbias_high[1] - 0.4, tailbias_high[0] + 0.4, tailbias_high[1] + 0.4)
 line(half, "Metal4", tailbias_high[0], tailbias_high[1], TAILGATE_X, tailbias_high[1])
 
-# outn from the coupling capacitors' plate to the start pair's gate
+# outn from the coupling capacitors' plate to the start pair's gate, 2 um under the tank wire
+# (TM1.b, 1.64 um)
 box(half, "TopMetal1", 47.0, 19.6, X_START - 0.5, 22.2)
 stack(half, 2, 6, X_START - 2.6, 19.6, X_START - 0.5, 22.2)
 
@@ -327,6 +340,7 @@ stack(half, 2, 6, TANK_LEFT, TANK_LOW, TANK_LEFT + 2.1, TANK_HIGH)
 capacitor(half, 25.0, X_DEGEN, ROW)
 box(half, "Metal5", X_DEGEN - 0.6, 0, X_DEGEN + 25.6, ROW)
 via_array(half, "Via4", X_DEGEN - 0.5, 0.05, X_DEGEN + 25.5, 0.45)
+# sourcep carries the PMOS pair's pulses, 4.1 mA peak at fast: 2.2 um of TopMetal1 holds 33 mA
 box(half, "Metal1", tailp.even[1] - 0.2, tailp.top, X_PMOS + 15.4, tailp.top + 0.32)
 stack(half, 1, 6, X_PMOS + 13.1, 11.0, X_PMOS + 15.4, 13.2)
 box(half, "TopMetal1", X_PMOS + 13.1, 11.0, X_DEGEN + 1.0, 13.2)
@@ -357,8 +371,9 @@ label(top, "TopMetal2", "outn", 72.0, -TANK_LOW - TANK_WIDTH / 2, width=1.0)
 label(top, "Metal2", "classb_enable", switchb.gate[0], 0)
 label(top, "Metal2", "classc_enable", switchc.gate[0], 0)
 label(top, "Metal2", "ibias", reference.gate[0], 0)
+# the vdd pin sits at the middle of the PMOS tails' bars, which take the current straight off the rail
 label(top, "Metal1", "vdd", X_PMOS + 6.0, 0)
-label(top, "Metal1", "vss", 60.0, 0)
+label(top, "Metal1", "vss", (switchc.odd[0] + switchc.odd[1]) / 2, 0)
 
 OUTPUT.parent.mkdir(parents=True, exist_ok=True)
 layout.write(str(OUTPUT))
