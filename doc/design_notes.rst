@@ -1286,6 +1286,82 @@ Fixed capacitor's strap off its plate
    the plate's edge no longer met it. The strap now takes its edges from the PCell's own
    TopMetal1.
 
+Drawn oscillator core
+---------------------
+
+The core is drawn by ``layout/vco.py`` from the kit's sg13_lv_nmos, sg13_lv_pmos, cmim, rppd,
+ptap1 and ntap1 PCells into ``build/layout/vco.gds``. The axis between outp and outn is y = 0.
+One half cell holds the outp side and one half of every device that both sides share (the
+references, the class-B tail and both switches, each as two devices in parallel that LVS merges
+into the schematic's one), and the outn side is its mirror image. The two divider resistors lie
+on the axis itself. A shared net crosses the axis where a wire meets its own mirror image, so
+only the two TopMetal2 straps that take each output to the other side's coupling capacitors
+differ from the mirror image of the layout, and every other layer equals it. Each column rises
+from the vdd and vss rails on the axis through the tails and switches to the pairs, whose drains
+stack into the tank wire, 5 µm of TopMetal1 under TopMetal2 and 44 µm long. The coupling
+capacitors stand beside the columns with their top plates joined into one plate on the other
+output. The coil stays a pi model outside the block, and outp and outn are labelled on the tank
+wires' TopMetal2, where it connects. The block is 140 by 67 µm.
+
+``signoff run signoff/vco.toml`` on commit 0f68f4d ended in ``SIGNOFF PASS``. DRC has no error in
+the kit's deck, LVS matches 34 devices and 7 ports, extraction (capacitance only) gives 476.5 fF
+of wiring, and the planted fault, which leaves the NMOS pair's drains off the tank wire, is
+caught by LVS. The core bench (``benches/core.sp``, run by ``benches/core_bench.py``) starts the
+extracted core from rest, enables the class-C pair at 2 ns, releases the class-B pair at 3.5 ns
+and measures from 7.5 to 10 ns. The bank is at code 16, the varactor's VCTRL is on the bias
+block's VHOLD, and the bias block, bank, varactor, coil and buffers come from their schematics.
+The schematic figures come from ``signoff sim --schematic`` of the same bench on commit 3c573f3,
+whose bench files are unchanged since. CPU is the bench's own figure ``core_cpu_s`` in the
+sign-off run, one transient a corner.
+
+====== ========================= ========================= ======================= ===========
+corner amplitude, drawn (schem.) frequency, drawn (schem.) supply, drawn (schem.) CPU, drawn
+====== ========================= ========================= ======================= ===========
+typ    0.6505 V (0.6723 V)       2.4156 GHz (2.4542 GHz)   2.319 mA (2.371 mA)     13.2 s
+slow   0.4578 V (0.4893 V)       2.3363 GHz (2.3772 GHz)   1.809 mA (1.855 mA)     11.7 s
+fast   0.8021 V (0.8096 V)       2.4910 GHz (2.5273 GHz)   2.916 mA (2.968 mA)     17.2 s
+====== ========================= ========================= ======================= ===========
+
+``core_amplitude`` (at least 0.4 V) is met at every corner, with 0.058 V to spare at slow. The
+bench's CPU ranged from 9.6 to 17.2 s a corner over the five sign-off runs of commits 7a03651
+to 0f68f4d on this machine under varying load, against 5.0 to 6.2 s for the schematic core on
+commit 3c573f3, because Magic extracts every finger as its own device (222 MOSFETs against 16).
+
+Wiring on the tank nodes
+   Each tank node carries 98 fF of extracted wiring, 38 fF of it to vss, 14 fF to the other
+   output and 13 and 12 fF to the PMOS pair's and the start pair's sources, mostly between the
+   finger strips of each pair. The schematic decks give each tank node 8 fF for the wiring
+   between blocks, which the core bench keeps. At code 16 the drawn core runs 36 to 41 MHz
+   below the schematic core, more than the 15.2 and 15.8 MHz by which the band's ends cleared
+   half a step at the slow_bcs and fast_wcs crossings (Band centred on the drawn bank). The
+   band must be centred again once the drawn core goes into the loop.
+
+First DRC
+   The first layout matched in LVS but failed four DRC rules. Two Metal2 lines ended at the
+   centre of their Via1 (M2.c1), the 0.3 by 0.4 µm gate pads under a via stack held 0.12 µm² of
+   Metal2 and Metal3 against 0.144 (M2.d, M3.d), and the PMOS pair's gate line ran 0.57 µm from
+   the pair's drain stack, whose Metal3 is over 5 µm wide for more than 10 µm (M3.f, 0.6 µm). The
+   lines now run past their vias, the pads are 0.3 by 0.5 µm, and the gate line moved 0.15 µm
+   away.
+
+NMOS pair's drain stack
+   The NMOS pair first sat on its switch, so its drains reached the tank wire through a 17 µm
+   stack of Metal1 to Metal5, and each tank node carried 103.8 fF of wiring. The pair now sits
+   level with the start pair, the tall joint to its switch is on commonc, which is a common-mode
+   node, and each tank node carries 98.3 fF. The amplitudes moved by under 1 mV.
+
+vss pin on the class-C switches
+   The class-C switches return up to 2.8 mA at fast, and the 1.4 µm of Metal1 rail on the axis
+   holds 1.4 mA (1 mA/µm). The vss pin now sits on the switches' own bars, with a via stack to
+   the 1 µm Metal4 spine that joins every vss part of the block along the axis.
+
+Bench window
+   In 20 ns runs of the schematic core with VCTRL on VHOLD, the amplitude over 2 ns windows read
+   0.702, 0.682 and 0.672 V from 4, 6 and 8 ns at typ, and stayed within 0.669 to 0.675 V up to
+   20 ns. Slow held 0.488 to 0.492 V throughout, and fast read 0.835 V from 4 ns and 0.810 to
+   0.818 V from 8 ns. A window from 5.5 ns, as in the start bench, would read high, so the core
+   bench measures from 7.5 to 10 ns, which holds five cycles or more.
+
 Block figures
 -------------
 
