@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
-GDS := build/layout/bank.gds build/layout/varactor.gds build/layout/varactor.spice
+GDS := build/layout/bank.gds build/layout/vco.gds build/layout/varactor.gds build/layout/varactor.spice
 SEED_CORES ?= 4
 
 .PHONY: all venv unit test loop corners oscillator model logic layout pump-seeds powerup datasheet sweeps clean
@@ -61,9 +61,12 @@ model: venv $(GDS)
 	$(PYTHON) model/compare.py tests/cases/fit_typ.json tests/cases/whole_loop_typ.csv \
 	  tests/cases/fit_slow.json tests/cases/whole_loop_slow.csv --notes doc/design_notes.rst
 
-# The bank's and the varactor's PCells need the kit's KLayout set-up on KLAYOUT_PATH.
+# The layouts' PCells need the kit's KLayout set-up on KLAYOUT_PATH.
 build/layout/bank.gds: layout/bank.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bank.py
+
+build/layout/vco.gds: layout/vco.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vco.py
 
 build/layout/varactor.gds: layout/varactor.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/varactor.py
@@ -74,6 +77,7 @@ build/layout/varactor.spice: build/layout/varactor.gds layout/varactor_extract.p
 
 layout: venv $(GDS)
 	signoff run signoff/bank.toml
+	signoff run signoff/vco.toml
 	signoff run signoff/varactor.toml
 	$(PYTHON_EXE) layout/plot.py
 
