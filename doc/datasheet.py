@@ -18,7 +18,8 @@ from kelso.common import revision  # noqa: E402
 CORNERS = ("typ", "slow", "fast")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
-WHERE = re.compile(r"(?P<corner>[A-Za-z_]\w*)(?: sample (?P<sample>\d+))?")
+# a corner, then a mismatch sample or the settings of a row's at key (typ temp=-40 vdd=1.14)
+WHERE = re.compile(r"(?P<corner>[A-Za-z_]\w*)(?: sample (?P<sample>\d+)|(?P<at>(?: \w+=[^\s,=]+)+))?")
 STATUS = re.compile(r"(?P<word>met|missed|measured|not measured)(?: on the schematic)?(?P<stretch> \(stretch\))?")
 CHANNELS = ("2.40 GHz", "2.48 GHz")
 # benches that no corner bears on, whose rows are judged once
@@ -38,6 +39,8 @@ TWICE = {
     "loop.power_mw": CHANNELS,
     "loop.overshoot_error_pct": CHANNELS,
     "loop.settling_error_pct": CHANNELS,
+    "loopgain.bandwidth_mhz": CHANNELS,
+    "loopgain.phase_margin_deg": CHANNELS,
 }
 
 EXTRACTED_BANK = "schematic with the extracted bank"
@@ -140,6 +143,7 @@ class Value:
     corner: str
     sample: int
     value: float
+    at: str = ""
 
 
 def progress(message):
@@ -171,7 +175,8 @@ def read_values(path):
         if not row or not place or not math.isfinite(value):
             raise DatasheetError(f"{path} line {number} cannot be read: {','.join(fields)}")
         sample = int(place["sample"]) if place["sample"] else 0
-        values.setdefault(row, []).append(Value(place["corner"], sample, value))
+        at = place["at"].strip() if place["at"] else ""
+        values.setdefault(row, []).append(Value(place["corner"], sample, value, at))
     return values
 
 
@@ -246,17 +251,22 @@ def by_corner(row, values):
     allowed = len(TWICE.get(row["figure"], ("once",)))
     corners = corners_of(row)
     found = {}
+    runs = {}
     for value in values:
         if value.corner not in corners:
             raise DatasheetError(f"row {row['name']} has a value at {value.corner}, outside its corners")
+        if value.at and not row.get("at"):
+            raise DatasheetError(f"row {row['name']} has a value at {value.corner} {value.at}, but no at key")
         found.setdefault(value.corner, {}).setdefault(value.sample, []).append(value.value)
+        runs.setdefault((value.corner, value.sample, value.at), []).append(value.value)
     for corner, samples in found.items():
         if row.get("samples") and 0 in samples or not row.get("samples") and set(samples) != {0}:
             raise DatasheetError(f"row {row['name']} mixes plain runs and mismatch samples at {corner}")
-        for sample, numbers in samples.items():
-            if len(numbers) > allowed:
-                raise DatasheetError(f"row {row['name']} has {len(numbers)} values in one run at {corner}, "
-                                     f"and its bench prints {allowed}")
+    # A row with an at key runs once for each of its settings at a corner.
+    for (corner, _, _), numbers in runs.items():
+        if len(numbers) > allowed:
+            raise DatasheetError(f"row {row['name']} has {len(numbers)} values in one run at {corner}, "
+                                 f"and its bench prints {allowed}")
     return found
 
 

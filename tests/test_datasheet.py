@@ -362,3 +362,21 @@ def test_dynamics_section_refuses_a_garbled_model_log(tmp_path, garbled):
     (folder / "command.log").write_text(garbled)
     with pytest.raises(DatasheetError):
         datasheet.dynamics_section(tmp_path)
+
+
+def test_values_of_a_row_with_settings_keep_them(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "pump_start,slow temp=-40 vdd=1.14,0.139,us,schematic\n"
+                    "pump_start,typ temp=105 vdd=1.26,0.104,us,schematic\n")
+    values = datasheet.read_values(path)["pump_start"]
+    assert [(v.corner, v.sample, v.value, v.at) for v in values] == [
+        ("slow", 0, 0.139, "temp=-40 vdd=1.14"), ("typ", 0, 0.104, "temp=105 vdd=1.26")]
+
+
+@pytest.mark.parametrize("where", ["slow temp=", "slow temp=-40 sample 2", "slow  vdd=1.14"])
+def test_garbled_settings_fail(tmp_path, where):
+    path = tmp_path / "values.csv"
+    path.write_text(f"row,where,value,unit,netlist\npump_start,{where},0.1,us,schematic\n")
+    with pytest.raises(DatasheetError, match="cannot be read"):
+        datasheet.read_values(path)

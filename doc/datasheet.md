@@ -1,6 +1,6 @@
 # KELSO datasheet
 
-Written by `doc/datasheet.py` (`make datasheet`) from the run folders `build/signoff/kelso` and `build/signoff/bank` of the sign-off run of commit aae3479.
+Written by `doc/datasheet.py` (`make datasheet`) from the run folders `build/signoff/kelso` (in another checkout) and `build/signoff/bank` (in another checkout) of the sign-off run of commit 34448f6.
 
 ## The design
 
@@ -80,52 +80,52 @@ CTRL.enable and CTRL.auto_recalibrate reset to 1, so the loop starts after reset
 4. With HOLD on and the pump off, the bank code of channel 0 and then channel 1 is searched bit by bit from the MSB. Each trial code settles for 19 cycles and FB is counted over a window of 512 cycles. The bit is kept while the count exceeds 512, because a higher code runs slower. The visited code whose count lies nearest 512 is stored in CODE0 or CODE1. Both searches take 5,310 cycles.
 5. HOLD is released and the pump turned on at the selected channel's code. Lock is set once PHASE_OK has held for 1,024 cycles in a row.
 
-A channel whose nearest count misses 512 by more than 3 sets `cal_fail`, as does a second search window with no FB edge. Once locked, loss of lock is raised when the FB count since lock differs from the REF count by two, when PHASE_OK fails for four cycles in a row, or when PHASE_OK does not hold within 2,048 cycles of the start of locking. With CTRL.auto_recalibrate set, loss of lock starts a new search of both channels. A write of CTRL.channel is a hop: the other stored code and N are loaded on one edge and the loop locks again without a search, with lock set once PHASE_OK has held for 64 cycles. The count of 1,024 rejects a free-running loop more than 78 ppm off, since its phase crosses the 1 ns PHASE_OK window in fewer cycles.
+A channel whose nearest count misses 512 by more than 3 sets `cal_fail`, as does a second search window with no FB edge. Once locked, loss of lock is raised when the FB count since lock differs from the REF count by two, when PHASE_OK fails for four cycles in a row, or when PHASE_OK does not hold within 2,048 cycles of the start of locking. With CTRL.auto_recalibrate set, loss of lock starts a new search of both channels. A write of CTRL.channel is a hop: the other stored code and N are loaded on one edge and the loop locks again without a search. A hop out of the locked state sets lock once PHASE_OK has held for 64 cycles, and any other hop waits the full 1,024. The PHASE_OK window is 0.46 to 1.04 ns wide over the corners and crossings, so the count of 1,024 rejects a free-running loop more than 81 ppm off, since its phase crosses the window in fewer cycles.
 
 ## Results
 
-The sign-off run of commit aae3479 ended in SIGNOFF FAIL for `signoff/kelso.toml` and in SIGNOFF PASS for `signoff/bank.toml`. The bank is drawn and extracted (capacitance only), and every oscillator, model, loop, spur and pump run simulates that extraction with every other block from its schematic. The loop rows come from the specification's two runs that stand in for the whole transistor loop: the settling run, with transistor bias, detector, pump and filter and an oscillator and divider fitted at that corner, and ten reference cycles of the whole transistor deck from the settled state.
+The sign-off run of commit 34448f6 ended in SIGNOFF OPEN for `signoff/kelso.toml` and in SIGNOFF PASS for `signoff/bank.toml`. The bank is drawn and extracted (capacitance only), and every oscillator, model, loop, spur and pump run simulates that extraction with every other block from its schematic. The loop rows come from the specification's two runs that stand in for the whole transistor loop: the settling run, with transistor bias, detector, pump and filter and an oscillator and divider fitted at that corner, and ten reference cycles of the whole transistor deck from the settled state.
 
 Where a cell holds two figures, they are for 2.40 and 2.48 GHz, in that order (for `hop`, 2.40 to 2.48 GHz and back), and "both" marks a figure that both channels gave. The margin is the limit minus the worst figure, in the row's unit, and is positive where the limit is met. A stretch row gates nothing.
 
 | Row | Limit | typ | slow | fast | Margin | Status | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| `bank_bottom` | at most 2.4 GHz | 2.262 | 2.187 | 2.332 | +0.06796 GHz | met | schematic with the extracted bank (oscillator bench) | kelso, commit aae3479 |
-| `bank_top` | at least 2.48 GHz | 2.631 | 2.563 | 2.701 | +0.08308 GHz | met | schematic with the extracted bank (oscillator bench) | kelso, commit aae3479 |
-| `bank_overlap` | at least 30% | 260.8 | 208.4 | 319.5 | +178.4% | met | schematic with the extracted bank (oscillator bench) | kelso, commit aae3479 |
-| `bandwidth` | 2.5 to 5.5 MHz | 2.945, 2.945 | 3.077, 3.128 | 2.833, 2.977 | +0.3333 MHz | met | model | kelso, commit aae3479 |
-| `phase_margin` | at least 55° | 60.07, 60.07 | 61.17, 61.04 | 57.79, 57.76 | +2.761° | met | model | kelso, commit aae3479 |
-| `cold_lock` | at most 100 µs | 84.88 | 84.89 | 84.79 | +15.11 µs | met | model, with the RTL closed around it | kelso, commit aae3479 |
-| `hop` | at most 4 µs | 0.9625, 0.975 | 1.213, 1.2 | 0.6625, 0.7125 | +2.787 µs | met | model | kelso, commit aae3479 |
-| `jitter` | at most 1.5 ps, slow only |  | 0.4995 |  | +1 ps | met | estimate | kelso, commit aae3479 |
-| `jitter_stretch` | at most 1.2 ps, slow only |  | 0.4995 |  | +0.7005 ps | met (stretch) | estimate | kelso, commit aae3479 |
-| `spur` | at most -42 dBc | -71.71, -71.23 | -78.13, -78 | -69, -68.47 | +26.47 dBc | met | schematic with the extracted bank (spur bench) | kelso, commit aae3479 |
-| `spur_stretch` | at most -45 dBc | -71.71, -71.23 | -78.13, -78 | -69, -68.47 | +23.47 dBc | met (stretch) | schematic with the extracted bank (spur bench) | kelso, commit aae3479 |
-| `static_phase` | at most 50 ps, typ only | 6.653 to 32.85 (10 samples) |  |  | +17.15 ps | met | schematic with the extracted bank (pump bench, mismatch samples) | kelso, commit aae3479 |
-| `static_phase_slow` | at most 50 ps, slow only |  | 9.284 to 52.45 (10 samples) |  | -2.447 ps | missed | schematic with the extracted bank (pump bench, mismatch samples) | kelso, commit aae3479 |
-| `pump_memory` | at most 1 fC | 0.3033 | 0.1369 | 0.2816 | +0.6967 fC | met | schematic (pump memory bench) | kelso, commit aae3479 |
-| `pump_start` | at most 2 µs | not measured | not measured | not measured |  | open | schematic (start bench, bias block, pump and filter from off) | kelso, commit aae3479 |
-| `bank_dnl_schematic` | at most 0.5 LSB, typ only | not measured |  |  |  | open | schematic (bank alone) | kelso, commit aae3479 |
-| `filter_bandwidth` | 2.5 to 5.5 MHz, typ only | not measured |  |  |  | open | model with the schematic filter | kelso, commit aae3479 |
-| `filter_margin` | at least 55°, typ only | not measured |  |  |  | open | model with the schematic filter | kelso, commit aae3479 |
-| `divider_ratio_errors` | at most 0 | not measured | not measured | not measured |  | open | schematic (divider on transistors) | kelso, commit aae3479 |
-| `power` | at most 35 mW, typ only | 11.26, 11.38 |  |  | +23.62 mW | met | schematic with the extracted bank (ten transistor cycles) | kelso, commit aae3479 |
-| `lock_typ` | at most 10 ppm, typ only | 0.5537, 0.8292 |  |  | +9.171 ppm | met | schematic with the extracted bank (settling run, fitted oscillator and divider) | kelso, commit aae3479 |
-| `lock` | at most 10 ppm | 0.5537, 0.8292 | 5.52, 0.8099 | 0.0135, 0.01613 | +4.48 ppm | met | schematic with the extracted bank (settling run, fitted oscillator and divider) | kelso, commit aae3479 |
-| `loop_count` | at most 0 | 0 (both) | 0 (both) | 0 (both) | +0 | met | schematic with the extracted bank (ten transistor cycles) | kelso, commit aae3479 |
-| `loop_correction` | at least 1 | 1 (both) | 1 (both) | 1 (both) | +0 | met | schematic with the extracted bank (ten transistor cycles) | kelso, commit aae3479 |
-| `agree_overshoot` | at most 20% | 10.13, 2.737 | 13.43, 14.38 | 5.201, 0.7025 | +5.622% | met | model against the settling run | kelso, commit aae3479 |
-| `agree_settling` | at most 20% | 11.63, 13.95 | 16.67, 1.887 | 4.878, 5 | +3.333% | met | model against the settling run | kelso, commit aae3479 |
-| `logic_bench` | at most 0, judged once | 0 |  |  | +0 | met | RTL (cocotb and Icarus) | kelso, commit aae3479 |
-| `logic_reset` | at most 0, judged once | 0 |  |  | +0 | met | RTL (cocotb and Icarus) | kelso, commit aae3479 |
-| `flow_routing` | at most 0, judged once | 0 |  |  | +0 | met | OpenROAD flow | kelso, commit aae3479 |
-| `flow_setup` | at least 0 ns, judged once | 2.146 |  |  | +2.146 ns | met | OpenROAD flow | kelso, commit aae3479 |
-| `flow_hold` | at least 0 ns, judged once | 0.1001 |  |  | +0.1001 ns | met | OpenROAD flow | kelso, commit aae3479 |
-| `flow_derate` | at least 5%, judged once | 5 |  |  | +0% | met | OpenROAD flow | kelso, commit aae3479 |
-| `crossing_band` | at least 0.5 steps, judged once | 1.923 |  |  | +1.423 steps | met | schematic with the extracted bank (crossings bench, four crossings) | kelso, commit aae3479 |
-| `crossing_amplitude` | at least 0.25 V, judged once | 0.3878 |  |  | +0.1378 V | met | schematic with the extracted bank (crossings bench, four crossings) | kelso, commit aae3479 |
-| `crossing_duty` | 45 to 55%, judged once | 52.83 |  |  | +2.166% | met | schematic (crossings bench, output buffer at four crossings) | kelso, commit aae3479 |
-| `bank_dnl` | at most 0.5 LSB | 0.3492 | 0.3343 | 0.3698 | +0.1302 LSB | met | extracted layout (bank bench) | bank, commit aae3479 |
+| `bank_bottom` | at most 2.4 GHz | 2.262 | 2.187 | 2.332 | +0.06796 GHz | met | schematic with the extracted bank (oscillator bench) | kelso, commit 34448f6 |
+| `bank_top` | at least 2.48 GHz | 2.631 | 2.563 | 2.701 | +0.08308 GHz | met | schematic with the extracted bank (oscillator bench) | kelso, commit 34448f6 |
+| `bank_overlap` | at least 30% | 260.8 | 208.4 | 319.5 | +178.4% | met | schematic with the extracted bank (oscillator bench) | kelso, commit 34448f6 |
+| `bandwidth` | 2.5 to 5.5 MHz | 2.935, 2.937 | 3.08, 3.13 | 2.828, 2.973 | +0.3282 MHz | met | model | kelso, commit 34448f6 |
+| `phase_margin` | at least 55° | 60.09, 60.09 | 61.17, 61.03 | 57.79, 57.76 | +2.764° | met | model | kelso, commit 34448f6 |
+| `cold_lock` | at most 100 µs | 91.72 | 91.48 | 91.58 | +8.281 µs | met | model, with the RTL closed around it | kelso, commit 34448f6 |
+| `hop` | at most 4 µs | 0.9625, 0.975 | 1.212, 1.188 | 0.6625, 0.7125 | +2.788 µs | met | model | kelso, commit 34448f6 |
+| `jitter` | at most 1.5 ps, slow only |  | 0.5076 |  | +0.9924 ps | met | estimate | kelso, commit 34448f6 |
+| `jitter_stretch` | at most 1.2 ps, slow only |  | 0.5076 |  | +0.6924 ps | met (stretch) | estimate | kelso, commit 34448f6 |
+| `spur` | at most -42 dBc | -71.5, -71.12 | -78.01, -77.37 | -68.97, -68.37 | +26.37 dBc | met | schematic with the extracted bank (spur bench) | kelso, commit 34448f6 |
+| `spur_stretch` | at most -45 dBc | -71.5, -71.12 | -78.01, -77.37 | -68.97, -68.37 | +23.37 dBc | met (stretch) | schematic with the extracted bank (spur bench) | kelso, commit 34448f6 |
+| `static_phase` | at most 50 ps, typ only | 5.586 to 30.08 (10 samples) |  |  | +19.92 ps | met | schematic with the extracted bank (pump bench, mismatch samples) | kelso, commit 34448f6 |
+| `static_phase_slow` | at most 50 ps, slow only |  | 8.897 to 51.45 (10 samples) |  | -1.455 ps | open, missed | schematic with the extracted bank (pump bench, mismatch samples) | kelso, commit 34448f6 |
+| `pump_memory` | at most 1 fC | 0.4131 | 0.1812 | 0.5266 | +0.4734 fC | met | schematic (pump memory bench) | kelso, commit 34448f6 |
+| `pump_start` | at most 2 µs | 0.1073, 0.09346, 0.1121, 0.1042 | 0.1386, 0.08503, 0.1203, 0.1193 | 0.0887, 0.08053, 0.09919, 0.09254 | +1.861 µs | met | schematic (start bench, bias block, pump and filter from off) | kelso, commit 34448f6 |
+| `bank_dnl_schematic` | at most 0.5 LSB, typ only | 0.3561 |  |  | +0.1439 LSB | met | schematic (bank alone) | kelso, commit 34448f6 |
+| `filter_bandwidth` | 2.5 to 5.5 MHz, typ only | 2.945, 2.946 |  |  | +0.4449 MHz | met | model with the schematic filter | kelso, commit 34448f6 |
+| `filter_margin` | at least 55°, typ only | 60.07, 60.07 |  |  | +5.074° | met | model with the schematic filter | kelso, commit 34448f6 |
+| `divider_ratio_errors` | at most 0 | not measured | not measured | not measured |  | open | schematic (divider on transistors) | kelso, commit 34448f6 |
+| `power` | at most 35 mW, typ only | 11.14, 11.26 |  |  | +23.74 mW | met | schematic with the extracted bank (ten transistor cycles) | kelso, commit 34448f6 |
+| `lock_typ` | at most 10 ppm, typ only | 1.066, 1.419 |  |  | +8.581 ppm | met | schematic with the extracted bank (settling run, fitted oscillator and divider) | kelso, commit 34448f6 |
+| `lock` | at most 10 ppm | 1.066, 1.419 | 4.133, 3.197 | 0.006257, 0.247 | +5.867 ppm | met | schematic with the extracted bank (settling run, fitted oscillator and divider) | kelso, commit 34448f6 |
+| `loop_count` | at most 0 | 0 (both) | 0 (both) | 0 (both) | +0 | met | schematic with the extracted bank (ten transistor cycles) | kelso, commit 34448f6 |
+| `loop_correction` | at least 1 | 1 (both) | 1 (both) | 1 (both) | +0 | met | schematic with the extracted bank (ten transistor cycles) | kelso, commit 34448f6 |
+| `agree_overshoot` | at most 20% | 1.073, 2.82 | 9.667, 0.7377 | 8.25, 4.941 | +10.33% | met | model against the settling run | kelso, commit 34448f6 |
+| `agree_settling` | at most 20% | 0, 2.041 | 10.64, 7.273 | 2.439, 5 | +9.362% | met | model against the settling run | kelso, commit 34448f6 |
+| `logic_bench` | at most 0, judged once | 0 |  |  | +0 | met | RTL (cocotb and Icarus) | kelso, commit 34448f6 |
+| `logic_reset` | at most 0, judged once | 0 |  |  | +0 | met | RTL (cocotb and Icarus) | kelso, commit 34448f6 |
+| `flow_routing` | at most 0, judged once | 0 |  |  | +0 | met | OpenROAD flow | kelso, commit 34448f6 |
+| `flow_setup` | at least 0 ns, judged once | 2.174 |  |  | +2.174 ns | met | OpenROAD flow | kelso, commit 34448f6 |
+| `flow_hold` | at least 0 ns, judged once | 0.1041 |  |  | +0.1041 ns | met | OpenROAD flow | kelso, commit 34448f6 |
+| `flow_derate` | at least 5%, judged once | 5 |  |  | +0% | met | OpenROAD flow | kelso, commit 34448f6 |
+| `crossing_band` | at least 0.5 steps, judged once | 1.923 |  |  | +1.423 steps | met | schematic with the extracted bank (crossings bench, four crossings) | kelso, commit 34448f6 |
+| `crossing_amplitude` | at least 0.25 V, judged once | 0.3878 |  |  | +0.1378 V | met | schematic with the extracted bank (crossings bench, four crossings) | kelso, commit 34448f6 |
+| `crossing_duty` | 45 to 55%, judged once | 52.83 |  |  | +2.166% | met | schematic (crossings bench, output buffer at four crossings) | kelso, commit 34448f6 |
+| `bank_dnl` | at most 0.5 LSB | 0.3492 | 0.3343 | 0.3698 | +0.1302 LSB | met | extracted layout (bank bench) | bank, commit 34448f6 |
 
 | Row | What it measures |
 |---|---|
@@ -172,10 +172,7 @@ These rows stood in the project's pending list at the run, so the run ends open 
 
 | Row | Reason |
 |---|---|
-| `pump_start` | not built: the start bench, which enables the bias block from off with the pump and filter, comes with the pump's start-up in the issue on the pump's start and the lock count |
-| `bank_dnl_schematic` | not built: the bank linearity deck becomes the command bench bankcheck, which prints dnl_lsb, in the issue on the pump's start and the lock count |
-| `filter_bandwidth` | not built: the loop gain check becomes the command bench loopgain, which prints each channel's bandwidth_mhz, in the issue on the pump's start and the lock count |
-| `filter_margin` | not built: the loop gain check becomes the command bench loopgain, which prints each channel's phase_margin_deg, in the issue on the pump's start and the lock count |
+| `static_phase_slow` | the pump bench's ten mismatch samples at slow give 9.3 to 52.4 ps, with sample 2 at 52.4 ps against 50 ps, on commit fea895e as in the 2-core .ci/run of commit aae3479; the four-flip-flop detector of commit 7b5bace read 6.8 to 35.5 ps on these samples but costs too much CPU for CI; most of the spread comes from the detector's kit cells (pump-seeds-slow) |
 | `divider_ratio_errors` | not built: the divider bench of the fractional mode, whose ratio comes from flip-flops clocked by FB, comes with the fractional mode's divider |
 
 ## Loop dynamics
@@ -184,28 +181,28 @@ These figures come from the loop model of the same run, fitted at each corner wi
 
 | Corner | Pump gain, up and down | Crossover (MHz) | Closed-loop bandwidth (MHz) | Peaking (dB) |
 |---|---|---|---|---|
-| typ | 0.726, 0.782 | 2.94, 2.95 | 4.86, 4.86 | 1.53, 1.53 |
-| slow | 0.749, 0.809 | 3.08, 3.13 | 5.15, 5.26 | 1.24, 1.23 |
-| fast | 0.697, 0.755 | 2.83, 2.98 | 4.66, 4.94 | 1.90, 1.84 |
+| typ | 0.734, 0.767 | 2.93, 2.94 | 4.84, 4.85 | 1.53, 1.53 |
+| slow | 0.756, 0.799 | 3.08, 3.13 | 5.16, 5.27 | 1.24, 1.23 |
+| fast | 0.698, 0.750 | 2.83, 2.97 | 4.65, 4.93 | 1.90, 1.84 |
 
 ## Power by block
 
-The supply power splits by block as below, at typ (tt, 1.2 V, 27 °C) at the 2.40 GHz lock point (code 18, VCTRL 0.591 V). It comes from one ngspice run of `benches/power_split.sp` by `benches/power_split.py` on the tree of commit aae3479, with the extracted bank of the sign-off run of commit aae3479, and is a schematic figure with the extracted bank. Every block has its own supply source, and the power is the mean over two reference cycles (14 to 39 ns), which differ by 0.14%. The detector sees the reference on both inputs, as in lock, and the divider's output drives only its wire. The oscillator ran at 2.4003 GHz.
+The supply power splits by block as below, at typ (tt, 1.2 V, 27 °C) at the 2.40 GHz lock point (code 18, VCTRL 0.591 V). It comes from one ngspice run of `benches/power_split.sp` by `benches/power_split.py` on the tree of commit 34448f6, with the extracted bank of the sign-off run of commit 34448f6, and is a schematic figure with the extracted bank. Every block has its own supply source, and the power is the mean over two reference cycles (14 to 39 ns), which differ by 0.16%. The detector sees the reference on both inputs, as in lock, and the divider's output drives only its wire. The oscillator ran at 2.3995 GHz.
 
 | Block | Power (mW) | Share |
 |---|---|---|
-| oscillator core | 2.868 | 25.5% |
-| output buffer | 2.408 | 21.4% |
+| oscillator core | 2.868 | 25.8% |
+| output buffer | 2.409 | 21.7% |
 | ADC clock input (load) | 0.141 | 1.3% |
-| divider buffer | 1.371 | 12.2% |
+| divider buffer | 1.371 | 12.3% |
 | divider | 0.233 | 2.1% |
-| charge pump | 3.867 | 34.4% |
-| phase detector | 0.067 | 0.6% |
-| bias | 0.239 | 2.1% |
+| charge pump | 3.748 | 33.7% |
+| phase detector | 0.060 | 0.5% |
+| bias | 0.239 | 2.2% |
 | bank drivers | 0.052 | 0.5% |
-| total | 11.246 | 100% |
+| total | 11.120 | 100% |
 
-The loop bench's ten transistor cycles of the same sign-off run give 11.26, 11.38 mW for the whole loop at typ (2.40, 2.48 GHz). The filter, varactor and coil draw no supply.
+The loop bench's ten transistor cycles of the same sign-off run give 11.14, 11.26 mW for the whole loop at typ (2.40, 2.48 GHz). The filter, varactor and coil draw no supply.
 
 ## Temperature drift of a stored code
 
@@ -228,7 +225,7 @@ Every code in the table, stored at either end of the range, stays inside the con
 
 ## Plots
 
-The plots below are drawn by `doc/plots.py` from the bench folders of the sign-off run of commit aae3479. Each one names its source and run in its own caption.
+The plots below are drawn by `doc/plots.py` from the bench folders of the sign-off run of commit 34448f6. Each one names its source and run in its own caption.
 
 ![Tuning curves at typ, slow and fast, schematic with the extracted bank](tuning_corners.png)
 
