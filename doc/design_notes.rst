@@ -2599,4 +2599,6 @@ Stalls of the settling run's tail (bench)
 
    The settling runs' final phase lies between -3.2 and 2.8 ps, against -12.2 to 2.3 ps in the
    2-core run of commit c51f1b5, and no run missed PHASE_OK over its last 40 cycles. The whole
-   transistor loop (``make loop``, outside CI) was not rerun with the wire.
+   transistor loop with the wire (``make loop CORNER=slow CHANNEL=2.40`` on commit ff4ac8c,
+   outside CI, 2,592 s of CPU) settled the 0.15 ns step to 2% in 641 ns, to a final phase of
+   -4.6 ps against -13.6 ps before, and locked to 1.02 ppm over its last 40 cycles.

@@ -377,7 +377,8 @@ hold. A finding marked pending is taken up by the part named in its last column.
        -2.1 ps to -12.7 ps with the wire on FB alone and back to -2.2 ps with it on both. REF now
        carries the same wire, and the settling runs' final phase lies between -3.2 and 2.8 ps at
        typ, slow and fast (``signoff sim signoff/kelso.toml loop --corner C``, design notes,
-       Detector inputs and the settled phase at slow). The whole transistor loop was not rerun.
+       Detector inputs and the settled phase at slow). The whole transistor loop at slow and
+       2.40 GHz now settles to -4.6 ps against -13.6 ps before (``make loop`` on commit ff4ac8c).
    * - RV-21
      - ``.ci/run`` took 72 minutes and 455 CPU-minutes on another 8-core machine and ended in
        SIGNOFF FAIL, with the oscillator bench at nice 5 past its time-out at fast. A 2-core
