@@ -142,10 +142,11 @@ def window_end(env, sign):
     return 0.5 * (inside + outside)
 
 
-def detector(env, window=True):
+def detector(env, sweep=True):
     """Overlap of both pump halves and the PHASE_OK window [early, late] in s, or None for the
-    window when the caller does not ask for it."""
-    if not window:
+    window without the sweep."""
+    window = None
+    if not sweep:
         progress("fit: detector overlap")
         figures, _ = detector_run(env, OVERLAP_ERROR_NS)
     else:
@@ -159,7 +160,7 @@ def detector(env, window=True):
     overlap = _figure(figures, "overlap_ns", "pfd.sp", env.folder / "pfd")
     if not 0 <= overlap < 5:
         raise SimulationError(f"pfd.sp overlap of {overlap} ns is not credible")
-    return 1e-9 * overlap, window if window else None
+    return 1e-9 * overlap, window
 
 
 def block_figures(env, window=True):
