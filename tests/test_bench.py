@@ -16,10 +16,10 @@ VDD = 1.2
 
 
 def linear_table(step_ghz=0.015, kvco_ghz=0.1, top=2.6, narrow=None):
-    """f = top - code * step + kvco * (v - vhold); one code may tune over a narrower range."""
+    """f = top - code * step + kvco * (v - vhold); one code may tune over three quarters of the range."""
     table = {}
     for code in range(common.CODES):
-        gain = kvco_ghz * (0.25 if code == narrow else 1.0)
+        gain = kvco_ghz * (0.75 if code == narrow else 1.0)
         for v in common.window(VDD):
             table[(code, v)] = top - code * step_ghz + gain * (v - VDD / 2)
     return table
@@ -37,14 +37,44 @@ def test_bank_figures_of_a_linear_bank():
 @pytest.mark.parametrize("narrow", [3, 27])
 def test_bank_overlap_finds_the_worst_code_anywhere(narrow):
     figures = oscillator.bank_figures(linear_table(narrow=narrow), VDD)
-    # a code tuning 15 MHz: its pair with the code above overlaps by (30 + 7.5 - 15) / 15
-    assert figures["overlap_pct"] == pytest.approx(100 * (0.03 + 0.0075 - 0.015) / 0.015)
+    # a code tuning 45 MHz: each pair with it spans 37.5 MHz against an end step of 15 + 7.5 MHz
+    assert figures["overlap_pct"] == pytest.approx(100 * 0.0375 / 0.0225)
 
 
 def test_bank_figures_refuse_codes_out_of_order():
     table = linear_table(step_ghz=-0.015)
     with pytest.raises(SimulationError):
         oscillator.bank_figures(table, VDD)
+
+
+def reduced(table):
+    """The points that the oscillator bench runs."""
+    return {point: table[point] for point in oscillator.oscillator_points(VDD)}
+
+
+def test_bank_figures_need_only_the_ends_and_the_centre_codes():
+    figures = oscillator.bank_figures(reduced(linear_table()), VDD)
+    assert figures["overlap_pct"] == pytest.approx(300.0)
+    assert figures["code0_margin_steps"] == pytest.approx((2.6 - 2.48) / 0.015)
+    assert figures["code31_margin_steps"] == pytest.approx((2.40 - (2.6 - 31 * 0.015)) / 0.015)
+
+
+def test_bank_figures_refuse_a_missing_end():
+    table = reduced(linear_table())
+    del table[(12, VDD - 0.3)]
+    with pytest.raises(KeyError):
+        oscillator.bank_figures(table, VDD)
+
+
+@pytest.mark.parametrize("end", [0.3, VDD - 0.3])
+def test_bank_overlap_takes_the_larger_end_step(end):
+    table = reduced(linear_table())
+    # code 9 sits 5 MHz lower at one end only, so its step from code 8 is 20 MHz there
+    table[(9, end)] -= 0.005
+    figures = oscillator.bank_figures(table, VDD)
+    overlap = (table[(9, VDD - 0.3)] - table[(8, 0.3)]) / 0.020
+    assert figures["overlap_pct"] == pytest.approx(100 * overlap)
+    assert figures["largest_step_mhz"] == pytest.approx(20.0)
 
 
 def test_half_window_slopes_split_at_the_centre():

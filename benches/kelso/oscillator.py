@@ -13,19 +13,32 @@ from .spice import SimulationError
 START_LIMIT_MHZ = 0.5
 
 
+# Codes run at VHOLD as well as at the window's ends: the band's ends give its margins there, in
+# steps of the bank at each end.
+CENTRE_CODES = (0, 1, CODES - 2, CODES - 1)
+
+
 def bank_figures(table, vdd):
-    """Bank range, overlap and centre frequencies from a table f[(code, vctrl)] in GHz."""
+    """Bank range, overlap and centre frequencies from a table f[(code, vctrl)] in GHz.
+
+    The table holds every code at both ends of the window and CENTRE_CODES at VHOLD. A code's step
+    grows with VCTRL, so each overlap is taken against the larger of its two end steps, which is
+    never smaller than the step at VHOLD.
+    """
     low, vhold, high = window(vdd)
-    lowest = {code: min(f for (c, _), f in table.items() if c == code) for code in range(CODES)}
-    highest = {code: max(f for (c, _), f in table.items() if c == code) for code in range(CODES)}
     overlaps = []
     steps = []
     for code in range(CODES - 1):
-        step = table[(code, vhold)] - table[(code + 1, vhold)]
-        if step <= 0:
-            raise SimulationError(f"codes {code} and {code + 1} are not in order at VHOLD")
+        ends = [table[(code, v)] - table[(code + 1, v)] for v in (low, high)]
+        if min(ends) <= 0:
+            raise SimulationError(f"codes {code} and {code + 1} are not in order at a window end")
+        step = max(ends)
         steps.append(step)
-        overlaps.append(100.0 * (highest[code + 1] - lowest[code]) / step)
+        overlaps.append(100.0 * (table[(code + 1, high)] - table[(code, low)]) / step)
+    top_step = table[(0, vhold)] - table[(1, vhold)]
+    bottom_step = table[(CODES - 2, vhold)] - table[(CODES - 1, vhold)]
+    if min(top_step, bottom_step) <= 0:
+        raise SimulationError("the band's end codes are not in order at VHOLD")
     return {
         "bottom_ghz": table[(CODES - 1, low)],
         "top_ghz": table[(0, high)],
@@ -33,9 +46,16 @@ def bank_figures(table, vdd):
         "largest_step_mhz": 1e3 * measure.worst(steps, max),
         "code0_vhold_ghz": table[(0, vhold)],
         "code31_vhold_ghz": table[(CODES - 1, vhold)],
-        "code0_margin_steps": (table[(0, vhold)] - 2.48) / steps[0],
-        "code31_margin_steps": (2.40 - table[(CODES - 1, vhold)]) / steps[-1],
+        "code0_margin_steps": (table[(0, vhold)] - 2.48) / top_step,
+        "code31_margin_steps": (2.40 - table[(CODES - 1, vhold)]) / bottom_step,
     }
+
+
+def oscillator_points(vdd):
+    """Every code at both window ends, and CENTRE_CODES at VHOLD."""
+    low, vhold, high = window(vdd)
+    points = [(code, vctrl) for code in range(CODES) for vctrl in (low, high)]
+    return points + [(code, vhold) for code in CENTRE_CODES]
 
 
 def half_window_slopes(table, vdd, code):
@@ -68,7 +88,7 @@ def check_start(shift):
 
 def run_mode(env):
     started = clock.monotonic()
-    points = [(code, vctrl) for code in range(CODES) for vctrl in window(env.vdd)]
+    points = oscillator_points(env.vdd)
     code, vctrl = start_point(env.vdd)
     progress(f"oscillator: {len(points)} runs at {env.corner} and one start from rest at code {code}, "
              f"VCTRL {vctrl:.2f} V, on {workers()} workers")
@@ -83,7 +103,7 @@ def run_mode(env):
     for name, value in results.items():
         figure(name, value)
     # A code whose steep tuning has left the centre shows a flat half window.
-    slopes = [slope for code in range(CODES) for slope in half_window_slopes(table, env.vdd, code)]
+    slopes = [slope for code in CENTRE_CODES for slope in half_window_slopes(table, env.vdd, code)]
     figure("half_slope_min_mhz_per_v", measure.worst(slopes, min))
     figure("half_slope_max_mhz_per_v", measure.worst(slopes, max))
 
