@@ -26,7 +26,7 @@ CHANNELS = ("2.40 GHz", "2.48 GHz")
 ONCE = ("logic", "flow", "crossings")
 UNITS = {"deg": "°", "us": "µs", "": ""}
 
-# figures that the benches print once for each channel, in this order
+# figures that the benches print once for each channel, in this order, or for one channel only
 TWICE = {
     "model.bandwidth_mhz": CHANNELS,
     "model.phase_margin_deg": CHANNELS,
@@ -34,21 +34,22 @@ TWICE = {
     "spur.spur_dbc": CHANNELS,
     "pump.static_phase_ps": CHANNELS,
     "loop.lock_ppm": CHANNELS,
-    "loop.miscounted_cycles": CHANNELS,
-    "loop.correction_sign": CHANNELS,
-    "loop.power_mw": CHANNELS,
+    "loop.miscounted_cycles": ("2.48 GHz",),
+    "loop.correction_sign": ("2.48 GHz",),
+    "loop.power_mw": ("2.48 GHz",),
     "loop.overshoot_error_pct": CHANNELS,
     "loop.settling_error_pct": CHANNELS,
     "loopgain.bandwidth_mhz": CHANNELS,
     "loopgain.phase_margin_deg": CHANNELS,
 }
 
-EXTRACTED_BANK = "schematic with the extracted bank"
+EXTRACTED_BANK = "schematic with the extracted core, varactor and bank"
 SOURCES = {
     "oscillator": f"{EXTRACTED_BANK} (oscillator bench)",
     "model": "model",
     "model.cold_lock_us": "model, with the RTL closed around it",
     "noise": "estimate",
+    "charge": "schematic (charge bench)",
     "spur": f"{EXTRACTED_BANK} (spur bench)",
     "pump": f"{EXTRACTED_BANK} (pump bench, mismatch samples)",
     "loop.lock_ppm": f"{EXTRACTED_BANK} (settling run, fitted oscillator and divider)",
@@ -285,7 +286,10 @@ def corner_cell(row, samples):
         numbers = [value for values in samples.values() for value in values]
         return f"{number(min(numbers))} to {number(max(numbers))} ({len(samples)} samples)"
     numbers = samples[0]
-    if len(numbers) == 1 and row["figure"] in TWICE:
+    channels = TWICE.get(row["figure"], ())
+    if len(numbers) == 1 and len(channels) == 1:
+        return f"{number(numbers[0])} ({channels[0]})"
+    if len(numbers) == 1 and channels:
         return f"{number(numbers[0])} (both)"
     return ", ".join(number(value) for value in numbers)
 

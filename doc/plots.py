@@ -101,7 +101,7 @@ def settling(spec, corner, name, output):
 def cycles(spec, corner, name, output):
     vdd = float(corners()[corner]["vdd"])
     figure, (upper, middle, lower) = plt.subplots(3, 1, figsize=(6.5, 6.5), sharex=True)
-    for channel in CHANNELS:
+    for channel in (loop.CYCLES_CHANNEL,):
         folder = spec / "loop" / corner / f"cycles_{channel.replace('.', '_')}"
         log = (folder / "run.log").read_text() if (folder / "run.log").is_file() else ""
         lead = {key: float(value) for key, value in loop.LEAD.findall(log)}

@@ -37,7 +37,6 @@ bandwidth,slow,3.62,MHz,schematic
 bandwidth,slow,3.64,MHz,schematic
 bandwidth,fast,3.78,MHz,schematic
 bandwidth,fast,3.68,MHz,schematic
-power,typ,8.88,mW,schematic
 power,typ,8.98,mW,schematic
 static_phase,typ sample 1,2.5,ps,schematic
 static_phase,typ sample 1,6.0,ps,schematic
@@ -53,7 +52,7 @@ loop_correction,fast,1,,schematic
 TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | open-loop unity-gain frequency | at least 2.5, at most 5.5 | 3.62 | MHz | slow | 3.62 | 3.78 | met on the schematic |
-| supply power \\| whole loop | at most 35 | 8.98 | mW | typ | 8.88 | 8.98 | met on the schematic |
+| supply power \\| whole loop | at most 35 | 8.98 | mW | typ | 8.98 | 8.98 | met on the schematic |
 | static phase error | at most 50 | 6 | ps | typ sample 1 | 2.5 | 6 | met on the schematic |
 | highest frequency | at least 2.48 | 2.562 | GHz | slow | 2.562 | 2.699 | met on the schematic |
 | sign of the correction | at least 1 | 1 | | typ | 1 | 1 | met |
@@ -102,10 +101,11 @@ def test_known_table(tmp_path):
     assert entries["static_phase"]["margin"] == pytest.approx(44.0)
     assert entries["bank_top"]["worst"] == 2.562
     assert entries["bank_top"]["margin"] == pytest.approx(0.082)
-    assert entries["loop_correction"]["cells"]["typ"] == "1 (both)"
+    assert entries["power"]["cells"]["typ"] == "8.98 (2.48 GHz)"
+    assert entries["loop_correction"]["cells"]["typ"] == "1 (2.48 GHz)"
     assert entries["loop_correction"]["margin"] == 0
     assert entries["loop_correction"]["status"] == "met"
-    assert entries["bank_top"]["source"] == "schematic with the extracted bank (oscillator bench)"
+    assert entries["bank_top"]["source"] == "schematic with the extracted core, varactor and bank (oscillator bench)"
     assert entries["bandwidth"]["source"] == "model"
     assert entries["jitter"]["source"] == "estimate"
 
@@ -122,8 +122,8 @@ def test_pending_row_is_open_with_its_reason(tmp_path):
 
 def test_missed_row_has_negative_margin(tmp_path):
     values = VALUES.replace("power,typ,8.98", "power,typ,36.5")
-    table = TABLE.replace("| 8.98 | mW | typ | 8.88 | 8.98 | met on the schematic |",
-                          "| 36.5 | mW | typ | 8.88 | 36.5 | missed on the schematic |")
+    table = TABLE.replace("| 8.98 | mW | typ | 8.98 | 8.98 | met on the schematic |",
+                          "| 36.5 | mW | typ | 36.5 | 36.5 | missed on the schematic |")
     power = judged(tmp_path, values, table)[1]
     assert power["status"] == "missed"
     assert power["margin"] == pytest.approx(-1.5)

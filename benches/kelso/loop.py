@@ -29,6 +29,11 @@ REF_START_NS = 2
 EDGE_PS = 60
 TABLE_POINTS = 49
 CYCLES = 10
+# The ten transistor cycles run on the 2.48 GHz channel alone. Its ratio of 31 puts every divider
+# cell in its divide-by-3 mode and its supply power is the higher, and the divider deck of each
+# channel's fit counts N = 30 on transistors. A second channel would cost about 7 CPU-minutes a
+# corner on the extracted core and varactor.
+CYCLES_CHANNEL = "2.48"
 CYCLES_STEP_PS = 100
 CYCLES_STEP_LIMITS_NS = (0.05, 0.15)
 CYCLES_LEAD_NS = 4
@@ -288,7 +293,7 @@ def channel(env, gate, name, shared):
     model, errors = agreement(params, fit, settled)
     progress(f"loop {name}: model overshoot {model['overshoot']:.1f}% against {settled['overshoot']:.1f}%, "
              f"settling {model['settling'] * 1e9:.0f} ns against {settled['settling'] * 1e9:.0f} ns")
-    transistors = cycles(env, gate, fit, settled)
+    transistors = cycles(env, gate, fit, settled) if name == CYCLES_CHANNEL else None
     return fit, settled, errors, transistors
 
 
@@ -325,6 +330,9 @@ def run_mode(env):
         progress(f"loop {fit['name']}: model against the settling run")
         figure("overshoot_error_pct", errors["overshoot"])
         figure("settling_error_pct", errors["settling"])
+        if transistors is None:
+            progress(f"loop {fit['name']}: no ten transistor cycles, which run on the {CYCLES_CHANNEL} GHz channel")
+            continue
         progress(f"loop {fit['name']}: ten cycles of the whole transistor deck, FB {transistors['step'] * 1e9:.3f} ns "
                  f"late at the first, C1 moved {transistors['c1_change'] * 1e3:+.2f} mV")
         figure("miscounted_cycles", transistors["miscounted"])
