@@ -17,7 +17,7 @@ from kelso.spice import SimulationError, read_raw, run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNER = "typ"
-CHANNEL = "2.40"
+CHANNEL = "2.48"
 STOP_NS = 40
 # Two reference cycles, each ending half a nanosecond before a reference edge
 WINDOW_NS = (14.0, 39.0)

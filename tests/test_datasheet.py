@@ -293,9 +293,9 @@ def test_power_split_lock_point():
            "[13:28:18] loop 2.40: code 18, VCTRL 0.6048 V, 12 oscillator runs\n"
            "[13:50:00] loop 2.48: ten transistor cycles from VCTRL 0.5611 V, C1 0.5608 V\n"
            "[13:51:00] loop 2.40: ten transistor cycles from VCTRL 0.6052 V, C1 0.6049 V\n")
-    assert power_split.lock_point(log) == (18, 0.6052, 0.6049)
+    assert power_split.lock_point(log) == (10, 0.5611, 0.5608)
     with pytest.raises(SimulationError):
-        power_split.lock_point(log.replace("loop 2.40: ten", "loop 2.48: ten"))
+        power_split.lock_point(log.replace("loop 2.48: ten", "loop 2.40: ten"))
     with pytest.raises(SimulationError):
         power_split.lock_point("")
 

@@ -321,7 +321,7 @@ def test_lock_point_finds_the_code_and_voltage(target, code):
     expected = 0.6 + (target - (2.64 - 0.015 * found)) / 0.1
     assert found == code
     assert vctrl == pytest.approx(expected, abs=1e-6)
-    assert len(volts) == 7 and volts[0] == pytest.approx(0.3) and volts[-1] == pytest.approx(0.9)
+    assert len(volts) == 5 and volts[0] == pytest.approx(0.3) and volts[-1] == pytest.approx(0.9)
     # VHOLD of the chosen code is measured once
     assert oscillator.runs.count((found, 0.6)) == 1
 

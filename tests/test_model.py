@@ -588,7 +588,7 @@ def test_model_bank_measures_bits_stored_curves_and_neighbours():
     # six bit codes at VHOLD, seven points for each stored code, and the bracketing neighbours
     # at VHOLD: 2.40 GHz lies below code 19 and 2.48 GHz above code 11
     assert lc_bank(19) > 2.40 and lc_bank(11) < 2.48
-    assert len(oscillator.asked) == len(set(oscillator.asked)) == 6 + 2 * 7 + 2
+    assert len(oscillator.asked) == len(set(oscillator.asked)) == 6 + 2 * 5 + 2
     assert {(20, 0.6), (10, 0.6)} <= set(oscillator.asked)
     assert codes_vhold == pytest.approx([lc_bank(code) for code in range(32)], rel=1e-12)
 

@@ -3,10 +3,13 @@
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
+from . import lock
 from .common import CODES, WINDOW_MARGIN
 from .spice import SimulationError, run
 
-TUNING_POINTS = 7
+# The settling run's oscillator is a spline through these points. Five put 0.15 V between them,
+# about the settling run's largest VCTRL excursion.
+TUNING_POINTS = 5
 DIVIDER_PERIODS = 1
 # the codes with one bit on, and code 0, from which bank_from_bits builds every code
 BIT_CODES = tuple([0] + [1 << bit for bit in range(5)])
@@ -37,30 +40,24 @@ def tuning_curve(env, oscillator, code, volts, known=None):
 def lock_point(env, oscillator, target_ghz, count=TUNING_POINTS):
     """Bank code nearest the target at VHOLD, its tuning curve and the VCTRL on target."""
     vhold = env.vdd / 2
-    at_hold = {}
 
-    # search the bank at VHOLD
-    low, high = 0, CODES - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        at_hold[middle] = oscillator.frequency(middle, vhold)
-        if at_hold[middle] > target_ghz:
-            low = middle
-        else:
-            high = middle
-    for code in (low, high):
-        if code not in at_hold:
-            at_hold[code] = oscillator.frequency(code, vhold)
+    # place the code between both ends of the bank, then walk to the nearest one at VHOLD
+    table = oscillator.table([(0, vhold), (CODES - 1, vhold)])
+    first, last = table[(0, vhold)], table[(CODES - 1, vhold)]
+    accept = lock.ACCEPT_STEPS * (first - last) / (CODES - 1)
+    start = lock.predicted_code(first, last, target_ghz)
+    code, at_hold = lock.nearest_code(oscillator, vhold, start, target_ghz, accept)
 
-    # take the nearer code first, the other if the target lies outside its window
-    order = sorted((low, high), key=lambda code: abs(at_hold[code] - target_ghz))
+    # take the nearest code, or its neighbour on the target's side if the target lies outside its window
+    neighbour = code + (1 if at_hold > target_ghz else -1)
     volts = window_points(env.vdd, count)
-    for code in order:
-        frequencies = tuning_curve(env, oscillator, code, volts, {vhold: at_hold[code]})
+    for candidate in [code] + ([neighbour] if 0 <= neighbour < CODES else []):
+        known = {vhold: at_hold} if candidate == code else {}
+        frequencies = tuning_curve(env, oscillator, candidate, volts, known)
         if frequencies[0] <= target_ghz <= frequencies[-1]:
             vctrl = float(PchipInterpolator(frequencies, volts)(target_ghz))
-            return code, vctrl, volts, frequencies
-    raise SimulationError(f"{target_ghz} GHz lies in neither window of codes {low} and {high}")
+            return candidate, vctrl, volts, frequencies
+    raise SimulationError(f"{target_ghz} GHz lies in neither window of codes {code} and {neighbour}")
 
 
 def bank_from_bits(measured_ghz, codes=CODES):

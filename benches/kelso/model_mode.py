@@ -14,7 +14,7 @@ from .spice import ROOT, SimulationError, views
 
 from model import linear, loop  # noqa: E402  (fit puts the root on the path)
 
-TUNING_POINTS = 7
+TUNING_POINTS = blocks.TUNING_POINTS
 HOP_BAND_PPM = 10.0
 LOGIC_BENCH = ROOT / "logic" / "bench.py"
 
