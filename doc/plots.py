@@ -79,7 +79,7 @@ def settling(spec, corner, name, output):
     vdd = float(corners()[corner]["vdd"])
     first = (loop.REF_START_NS + 2 * REF_PERIOD * 1e9) * 1e-9
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.5, 5), sharex=True)
-    for channel in CHANNELS:
+    for channel in (loop.LOOP_CHANNEL,):
         waves = read_raw(spec / "loop" / corner / f"settle_{channel.replace('.', '_')}" / "settle.raw")
         found = loop.settle_figures(waves, float(waves["v(vctrl)"][0]), vdd, first, waves["time"][-1],
                                     loop.MEASURE_CYCLES)
@@ -101,7 +101,7 @@ def settling(spec, corner, name, output):
 def cycles(spec, corner, name, output):
     vdd = float(corners()[corner]["vdd"])
     figure, (upper, middle, lower) = plt.subplots(3, 1, figsize=(6.5, 6.5), sharex=True)
-    for channel in (loop.CYCLES_CHANNEL,):
+    for channel in (loop.LOOP_CHANNEL,):
         folder = spec / "loop" / corner / f"cycles_{channel.replace('.', '_')}"
         log = (folder / "run.log").read_text() if (folder / "run.log").is_file() else ""
         lead = {key: float(value) for key, value in loop.LEAD.findall(log)}

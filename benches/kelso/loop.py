@@ -29,11 +29,11 @@ REF_START_NS = 2
 EDGE_PS = 60
 TABLE_POINTS = 49
 CYCLES = 10
-# The ten transistor cycles run on the 2.48 GHz channel alone. Its ratio of 31 puts every divider
-# cell in its divide-by-3 mode and its supply power is the higher, and the divider deck of each
-# channel's fit counts N = 30 on transistors. A second channel would cost about 7 CPU-minutes a
-# corner on the extracted core and varactor.
-CYCLES_CHANNEL = "2.48"
+# The settling run and the ten transistor cycles run on the 2.48 GHz channel, one of each a
+# corner. Its ratio of 31 puts every divider cell in its divide-by-3 mode and its supply power is
+# the higher. The model, spur and pump benches judge both channels. On the extracted core and
+# varactor the second channel's fit, settling run and ten cycles cost about 17 CPU-minutes a corner.
+LOOP_CHANNEL = "2.48"
 CYCLES_STEP_PS = 100
 CYCLES_STEP_LIMITS_NS = (0.05, 0.15)
 CYCLES_LEAD_NS = 4
@@ -293,7 +293,7 @@ def channel(env, gate, name, shared):
     model, errors = agreement(params, fit, settled)
     progress(f"loop {name}: model overshoot {model['overshoot']:.1f}% against {settled['overshoot']:.1f}%, "
              f"settling {model['settling'] * 1e9:.0f} ns against {settled['settling'] * 1e9:.0f} ns")
-    transistors = cycles(env, gate, fit, settled) if name == CYCLES_CHANNEL else None
+    transistors = cycles(env, gate, fit, settled)
     return fit, settled, errors, transistors
 
 
@@ -301,16 +301,15 @@ def run_mode(env):
     started = clock.monotonic()
     cpu_before = model_fit.bench_cpu_seconds()
     gate = model_fit.ngspice_slot()
-    progress(f"loop: {env.corner}, both channels, at most {workers()} ngspice runs at once")
+    progress(f"loop: {env.corner}, the {LOOP_CHANNEL} GHz channel, at most {workers()} ngspice runs at once")
 
     # Run the pump, detector and filter decks, time the FB buffer and probe the pump side of
     # VCTRL while the channels search their codes. Every run waits for one of the same slots.
-    with ThreadPoolExecutor(3 + len(CHANNELS)) as pool:
-        # Both channels share one oscillator table, so a point that both visit runs once.
+    with ThreadPoolExecutor(4) as pool:
         shared = {"blocks": pool.submit(model_fit.block_figures, env, False), "oscillator": GatedOscillator(env, gate)}
         shared["buffer"] = pool.submit(gated, gate, blocks.feedback_buffer_delay, env)
         shared["pump_side"] = pool.submit(gated, gate, blocks.pump_side_capacitance, env)
-        futures = [pool.submit(channel, env, gate, name, shared) for name in CHANNELS]
+        futures = [pool.submit(channel, env, gate, LOOP_CHANNEL, shared)]
         results = [future.result() for future in futures]
     figures = shared["blocks"].result()
     progress(f"loop: R {figures['r_ohm']:.0f} ohm, C1 {figures['c1_f'] * 1e12:.2f} pF, drawn C2 "
@@ -330,9 +329,6 @@ def run_mode(env):
         progress(f"loop {fit['name']}: model against the settling run")
         figure("overshoot_error_pct", errors["overshoot"])
         figure("settling_error_pct", errors["settling"])
-        if transistors is None:
-            progress(f"loop {fit['name']}: no ten transistor cycles, which run on the {CYCLES_CHANNEL} GHz channel")
-            continue
         progress(f"loop {fit['name']}: ten cycles of the whole transistor deck, FB {transistors['step'] * 1e9:.3f} ns "
                  f"late at the first, C1 moved {transistors['c1_change'] * 1e3:+.2f} mV")
         figure("miscounted_cycles", transistors["miscounted"])
