@@ -3,7 +3,7 @@
 .include cells.spice
 .include stdcells.spice
 .param code=16 vctrl_set=0.6 freq_ghz=2.40
-.param charge_fc=20 phases=12 cycles=10 tsettle=6n kick_v=0.35
+.param charge_fc=20 phases=8 cycles=6 tsettle=6n kick_v=0.35
 .param bit4={floor(code/16)} bit3={floor(code/8)-2*floor(code/16)} bit2={floor(code/4)-2*floor(code/8)}
 .param bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
 

@@ -57,6 +57,19 @@ def test_kicks_give_back_a_known_sensitivity():
     assert residual < 1e-15
 
 
+def test_kicks_closer_than_their_tails_give_back_the_same_sensitivity():
+    def isf(phase):
+        return 8e11 * np.sin(2 * math.pi * phase) + 1.5e11 * np.cos(4 * math.pi * phase) + 0.5e11
+    kicks = schedule(16, cycles=4)
+    charges = np.where(np.arange(16) % 2 == 0, 20e-15, -20e-15)
+    rises, falls = kicked_oscillator(isf, kicks, charges, tau=3e-9, drift=0.0)
+    steps, tau, residual = phase_noise.fit_kicks(rises, falls, kicks, PERIOD)
+    values = phase_noise.isf_values(steps, PERIOD, charges)
+    assert values == pytest.approx(isf(kicks / PERIOD % 1.0), rel=0.02, abs=0.1e11)
+    assert tau == pytest.approx(3e-9, rel=0.3)
+    assert residual < 1e-15
+
+
 def test_a_delaying_kick_is_a_phase_lag():
     assert phase_noise.isf_values([1e-15], PERIOD, [10e-15])[0] < 0
     assert phase_noise.isf_values([1e-15], PERIOD, [-10e-15])[0] > 0
@@ -85,6 +98,23 @@ def test_kick_fit_counts_past_a_lost_crossing_and_refuses_a_glitch():
         phase_noise.fit_kicks(rises, falls, kicks[0] + np.array([0, 1.2 * PERIOD]), PERIOD)
     with pytest.raises(MeasureError):
         phase_noise.fit_kicks(rises[:3], falls[:3], kicks[:1], PERIOD)
+
+
+def test_kick_fit_leaves_out_a_crossing_under_the_kick():
+    def isf(phase):
+        return 5e11 * np.sin(2 * math.pi * phase)
+    kicks = schedule(6)
+    rises = kicked_oscillator(isf, kicks, np.full(6, 20e-15))[0]
+    index = np.searchsorted(rises, kicks[2]) - 1
+    kicks[2] = rises[index] + 0.01 * PERIOD
+    rises, falls = kicked_oscillator(isf, kicks, np.full(6, 20e-15))
+    steps = phase_noise.fit_kicks(rises, falls, kicks, PERIOD)[0]
+
+    # move the rise under the third kick by part of its step
+    moved = rises.copy()
+    moved[index] += 0.3e-12
+    assert phase_noise.fit_kicks(moved, falls, kicks, PERIOD)[0] == pytest.approx(steps, abs=1e-16)
+    assert phase_noise.fit_kicks(moved, falls, kicks, PERIOD, lead=0.0)[0] != pytest.approx(steps, abs=1e-15)
 
 
 def test_fourier_fit_needs_enough_points():

@@ -27,15 +27,18 @@ DETECTOR_ERROR_NS = 0.2
 # 20 fC is 1.8% of the tank's charge swing at slow. The negative train repeats the positive
 # one's phases, so the two agree where the kicks are linear.
 # The transient starts near its steady oscillation (kicked, as vco.sp), so the kicks begin after 6 ns.
-KICKS = {"charge_fc": 20, "phases": 12, "cycles": 10, "tsettle": 6e-9}
+# Kicks 6 cycles apart land inside the 3 ns amplitude tail of the one before, which the fit carries
+# into the later crossings. Eight phases resolve three harmonics, and the sensitivity has under 2%
+# of its first harmonic in the second and third.
+KICKS = {"charge_fc": 20, "phases": 8, "cycles": 6, "tsettle": 6e-9}
 KICK_RISE, KICK_WIDTH = 1e-12, 2e-12
-ISF_HARMONICS = 5
+ISF_HARMONICS = (KICKS["phases"] - 1) // 2
 SKIP_CYCLES = 1.0
 DRIFT_DEGREE = 3
 FIT_RESIDUAL_SHARE = 0.05
 
 # points of the cycle
-POINTS = 12
+POINTS = 8
 FOLDED_HARMONICS = POINTS // 2 - 1
 HOLD_HENRY = "1e6"
 # The coil's inner node stays free, since its inductor to the held tank would close a loop of sources.

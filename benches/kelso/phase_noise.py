@@ -160,13 +160,14 @@ def crossing_counts(rises, falls, period):
     return times, kinds, counts
 
 
-def fit_kicks(rises, falls, kicks, period, skip=1.0, degree=3, taus=None):
+def fit_kicks(rises, falls, kicks, period, skip=1.0, degree=3, taus=None, lead=0.05):
     """Eventual delay of the crossings that each kick leaves, from one transient.
 
     Each crossing is a smooth drift in its count, a constant offset of the falls, and for each
     earlier kick a step plus a tail that decays with one time constant common to all kicks. The
-    step is the delay that the kick leaves once the amplitude has recovered. Crossings within
-    skip periods after a kick are left out. The time constant is taken from the grid taus (s)
+    step is the delay that the kick leaves once the amplitude has recovered. Crossings from lead
+    periods before a kick to skip periods after it are left out, since a crossing that the kick's
+    pulse overlaps moves only in part. The time constant is taken from the grid taus (s)
     that gives the least residual. Returns the steps (s, positive for later crossings), the
     time constant and the rms residual (s).
     """
@@ -180,7 +181,7 @@ def fit_kicks(rises, falls, kicks, period, skip=1.0, degree=3, taus=None):
         raise MeasureError("every kick must lie between crossings")
     keep = np.ones(times.size, dtype=bool)
     for kick in kicks:
-        keep &= ~((times >= kick) & (times < kick + skip * period))
+        keep &= ~((times >= kick - lead * period) & (times < kick + skip * period))
     times, kinds, counts = times[keep], kinds[keep], counts[keep]
     after = times[:, None] > kicks[None, :]
     later = np.concatenate([after.sum(axis=0), [0]])
