@@ -170,7 +170,7 @@ def impulse_sensitivity(env, code, vctrl, nodes):
     kicks, charges, common, charge = kick_schedule(target)
     progress(f"noise: {kicks.size + common.size} kicks of {KICKS['charge_fc']} fC in one transient at "
              f"200 steps a cycle ({folder})")
-    _, seconds = slotted(env, folder, "noise_isf.sp", params)
+    ran, seconds = slotted(env, folder, "noise_isf.sp", params)
     waves = read_raw(folder / "isf.raw")
     missing = [name for name in saved if name not in waves]
     if missing:
@@ -215,7 +215,7 @@ def impulse_sensitivity(env, code, vctrl, nodes):
     progress(f"noise: the oscillator runs at {1e-9 / period:.5f} GHz with {amplitude:.3f} V of differential "
              f"amplitude; the kick fit leaves {residual * 1e15:.2f} fs rms with tails of {tau * 1e9:.2f} ns; "
              f"positive and negative kicks differ by {asymmetry:.1f}%, common-mode kicks act at "
-             f"{common_ratio:.1f}% of differential ones ({seconds:.0f} s)")
+             f"{common_ratio:.1f}% of differential ones ({seconds:.0f} s, {ran.cpu_seconds:.0f} s of CPU)")
     return {"period": period, "coefficients": coefficients, "phases": phases, "values": values,
             "asymmetry_pct": asymmetry, "common_ratio_pct": common_ratio,
             "point_phases": phase_noise.kick_phases(rises, times), "points": points, "mean": mean,
