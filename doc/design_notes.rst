@@ -2071,12 +2071,14 @@ extracted bank, from ``signoff sim signoff/kelso.toml noise --corner slow`` on c
 and tank alone, took 394 s with the same jitter as 54b554d.
 
 Jitter estimate at slow
-   One transient of the oscillator at 200 trap steps a cycle carries 30 charge kicks of 20 fC
-   (12 positive and 12 negative at the same phases, and 6 common-mode). A fit of every zero
-   crossing gives the phase step that each kick leaves after its 3.0 ns amplitude tail. The
-   positive and negative kicks agree within 4.8% rms. In an earlier run, kicks of 10 and 40 fC
-   gave impulse sensitivities within 1.1% and 0.7% rms of the 20 fC one, so the kicks are linear.
-   ``.noise`` at 12 points of the cycle gives each device's noise current into the held tank. The
+   One transient of the oscillator at 200 trap steps a cycle carries 20 charge kicks of 20 fC
+   (8 positive and 8 negative at the same phases, 6 cycles apart, and 4 common-mode). A fit of
+   every zero crossing gives the phase step that each kick leaves after its 3.0 ns amplitude tail,
+   which runs on under the next kicks. The positive and negative kicks agree within 4.8% rms. In
+   an earlier run, kicks of 10 and 40 fC gave impulse sensitivities within 1.1% and 0.7% rms of
+   the 20 fC one, so the kicks are linear. ``.noise`` at 8 points of the cycle gives each device's
+   noise current into the held tank. The figures of this paragraph and the next two come from the
+   earlier schedule of 30 kicks 10 cycles apart and 12 points (Cost of the kick transient). The
    two combine in the linear time-variant view of phase noise (Design of Complementary Class-C
    Oscillator with Tail Current Source Feedback and Noise Suppression for Wireless Applications,
    section 2.2). The loop model's open-loop gain then shapes the oscillator, the pump, the zero
@@ -2131,8 +2133,82 @@ Largest shares
    as a kit inverter with 138 fs of noise from its devices at mid-rail
    (``benches/noise_edge.sp``), not a simulation of their edges. The pump's noise is taken from a
    static both-on ``.noise`` and weighted by the 0.56 ns overlap out of each 12.5 ns. The estimate
-   leaves out common-mode injection into the tank, which acts at 32% of a differential kick, and
-   the degeneration capacitors' memory over the cycle, since each point of the cycle is frozen.
+   leaves out common-mode injection into the tank, which acts at 27 to 32% of a differential kick
+   (Cost of the kick transient), and the degeneration capacitors' memory over the cycle, since
+   each point of the cycle is frozen.
+
+Cost of the kick transient
+   With the drawn core, varactor and bank extracted, the bench printed 1,102 s of CPU, and the
+   transient of 30 kicks 10 cycles apart took about three quarters of it. The bench now kicks at
+   8 phases, 6 cycles apart (20 kicks), and runs ``.noise`` at 8 points of the cycle. Each of
+   harmonics 2 to 5 of the sensitivity stays under 1.5% of its first harmonic, so 8 phases and
+   3 harmonics resolve it. With the 12 points of a run of commit e03592c, 3 folded harmonics
+   instead of 5 move the phase noise at 1 MHz by 0.01 dB. The fit carries each kick's tail into
+   the later crossings, so a kick may land inside the tail of the one before.
+
+   A kick that lands on a zero crossing moves that crossing only in part. At 8 phases 4 cycles
+   apart, one such crossing left 28 fs rms of residual and a sensitivity 1.7 times too large, so
+   the fit now also leaves out the crossings from 0.05 periods before each kick. On the 30-kick
+   transient this moves the asymmetry from 3.36% to 3.34% and no other figure.
+
+   Each schedule in the table ran as the kick deck alone (``ngspice -b run.sp`` in a copy of the
+   ``isf`` folder of a run of commit e03592c, with only ``phases`` and ``cycles`` changed). It
+   was fitted with the bench's functions against that run's 12 ``.noise`` points, with Kvco held
+   at 125.0 MHz/V. The CPU is ngspice's user time beside 7 to 12 other runs on 8 cores, so it
+   compares only roughly. The transient's length sets the cost.
+
+   ============================ ====== ========== ======== ============ ========== =========== ========
+   schedule                     kicks  transient  CPU      PN at 1 MHz  asymmetry  common mode residual
+   ============================ ====== ========== ======== ============ ========== =========== ========
+   12 phases, 10 cycles apart   30     133.1 ns   in bench -117.42 dBc  3.3%       31.7%       1.10 fs
+   12 phases, 4 cycles apart    30     58.1 ns    378 s    -117.49 dBc  6.7%       27.0%       0.38 fs
+   8 phases, 6 cycles apart     20     58.1 ns    357 s    -117.44 dBc  4.8%       27.4%       0.61 fs
+   8 phases, 5 cycles apart     20     49.8 ns    358 s    -117.47 dBc  5.4%       27.0%       0.49 fs
+   8 phases, 4 cycles apart     20     41.4 ns    264 s    -117.42 dBc  8.7%       26.4%       0.37 fs
+   ============================ ====== ========== ======== ============ ========== =========== ========
+
+   Every schedule leaves the phase noise at 1 MHz within 0.07 dB. At 4 and 5 cycles apart each
+   kick's step rests on fewer crossings, and the positive and negative kicks differ by 8.7% and
+   5.4%. The bench takes 6 cycles, where they differ by 4.8%, close to the 30-kick run. Every
+   shorter spacing reads the common-mode kicks 4 to 5 points lower. Their recovery is likely
+   slower than the differential tail that the fit shares among all kicks, which no run has tested.
+   That figure only sizes a part that the estimate leaves out.
+
+   The bench figures come from ``KELSO_WORKERS=2 signoff sim signoff/kelso.toml noise --corner
+   slow`` (schematic with the drawn core, varactor and bank extracted), before at commit e03592c
+   and after at commit be9f9cb, beside other simulations on 8 cores. A run of commit f1fd050,
+   which differs only in the printed CPU of the kick transient, gave the same figures with 637 s.
+
+   ================================ ================ ================
+   figure                           before           after
+   ================================ ================ ================
+   ``jitter_ps``                    0.5439           0.5438
+   ``osc_pn_1mhz_dbc``              -117.40          -117.45
+   ``osc_core_tank_1mhz_dbc``       -118.02          -118.07
+   ``osc_share_core_bias_pct``      67.25            66.96
+   ``osc_share_tank_pct``           17.74            17.87
+   ``osc_share_varactor_bias_pct``  13.13            13.27
+   ``share_pump_pct``               37.93            37.94
+   ``share_divider_detector_pct``   36.14            36.15
+   ``share_reference_pct``          20.65            20.66
+   ``share_core_bias_pct``          2.17             2.14
+   ``share_resistor_pct``           2.09             2.09
+   ``share_tank_pct``               0.62             0.62
+   ``share_varactor_bias_pct``      0.33             0.33
+   ``isf_gamma_rms``                0.6783           0.6814
+   ``isf_gamma_dc``                 -0.0126          0.0101
+   ``isf_kick_asymmetry_pct``       3.36             4.78
+   ``isf_common_mode_pct``          31.7             27.4
+   kick fit residual                1.10 fs          0.61 fs
+   kick tail                        3.02 ns          3.02 ns
+   ``noise_cpu_s``                  1,102            652
+   ================================ ================ ================
+
+   The other shares stay under 1% and move by less than 0.02 points. The sensitivity's mean
+   (``isf_gamma_dc``) changes sign, but it is under 2% of its rms in both runs, and the flicker
+   corner stays at 56.2 kHz. Of the 652 s, the kick transient took 402 s
+   and the 9 oscillator runs that find the code and Kvco 94 s. Those runs stay, because the bank
+   needs its 6 bit codes and the loop model's tuning curve its 3 points.
 
 Crossings
 ---------

@@ -71,7 +71,7 @@ settled phase at slow). The rows of the settling run and the ten transistor cycl
 | `crossing_band`, `crossing_amplitude`, `crossing_duty` | at least 0.5 steps, at least 0.25 V, 45 to 55% | crossings bench, four crossings, extracted bank | 1.92 steps (fast_wcs, code 0), 0.388 V (slow_cold), 52.83% (slow_bcs) | | |
 
 The `jitter` figure is an estimate from the noise bench at slow: it comes from the impulse
-sensitivity of one kicked transient, `.noise` at 12 points of the cycle, and the loop model's
+sensitivity of one kicked transient, `.noise` at 8 points of the cycle, and the loop model's
 shaping, with 37% of its power from the divider and detector, 35% from the pump, 21% from the
 -150 dBc/Hz reference floor and 0.3% from the varactor's bias (design notes, Jitter estimate). It
 also meets the 1.2 ps stretch row. The free-running oscillator reads -116.95 dBc/Hz at 1 MHz
@@ -280,7 +280,7 @@ reads 0.8 to 1.4 MHz above the start from rest, which stays open in `signoff/pen
 transistor cycles start the same way, with VCTRL held at its preset for the first 6 ns.
 
 The `noise` mode runs at slow only, because the `jitter` rows name no other corner. It takes the
-oscillator's impulse sensitivity from 30 small charge kicks in one transient, runs `.noise` at 12
+oscillator's impulse sensitivity from 20 small charge kicks in one transient, runs `.noise` at 8
 points of the cycle with the sparse solver, adds the pump, the zero resistor, the varactor's bias,
 the divider and detector and a -150 dBc/Hz reference floor, shapes each by the loop gain of the
 model that it fits at slow, and integrates from 10 kHz to 40 MHz. It prints `jitter_ps` with
