@@ -27,15 +27,18 @@ DETECTOR_ERROR_NS = 0.2
 # 20 fC is 1.8% of the tank's charge swing at slow. The negative train repeats the positive
 # one's phases, so the two agree where the kicks are linear.
 # The transient starts near its steady oscillation (kicked, as vco.sp), so the kicks begin after 6 ns.
-KICKS = {"charge_fc": 20, "phases": 12, "cycles": 10, "tsettle": 6e-9}
+# Kicks 6 cycles apart land inside the 3 ns amplitude tail of the one before, which the fit carries
+# into the later crossings. Eight phases resolve three harmonics, and the sensitivity has under 2%
+# of its first harmonic in the second and third.
+KICKS = {"charge_fc": 20, "phases": 8, "cycles": 6, "tsettle": 6e-9}
 KICK_RISE, KICK_WIDTH = 1e-12, 2e-12
-ISF_HARMONICS = 5
+ISF_HARMONICS = (KICKS["phases"] - 1) // 2
 SKIP_CYCLES = 1.0
 DRIFT_DEGREE = 3
 FIT_RESIDUAL_SHARE = 0.05
 
 # points of the cycle
-POINTS = 12
+POINTS = 8
 FOLDED_HARMONICS = POINTS // 2 - 1
 HOLD_HENRY = "1e6"
 # The coil's inner node stays free, since its inductor to the held tank would close a loop of sources.
@@ -167,7 +170,7 @@ def impulse_sensitivity(env, code, vctrl, nodes):
     kicks, charges, common, charge = kick_schedule(target)
     progress(f"noise: {kicks.size + common.size} kicks of {KICKS['charge_fc']} fC in one transient at "
              f"200 steps a cycle ({folder})")
-    _, seconds = slotted(env, folder, "noise_isf.sp", params)
+    ran, seconds = slotted(env, folder, "noise_isf.sp", params)
     waves = read_raw(folder / "isf.raw")
     missing = [name for name in saved if name not in waves]
     if missing:
@@ -212,7 +215,7 @@ def impulse_sensitivity(env, code, vctrl, nodes):
     progress(f"noise: the oscillator runs at {1e-9 / period:.5f} GHz with {amplitude:.3f} V of differential "
              f"amplitude; the kick fit leaves {residual * 1e15:.2f} fs rms with tails of {tau * 1e9:.2f} ns; "
              f"positive and negative kicks differ by {asymmetry:.1f}%, common-mode kicks act at "
-             f"{common_ratio:.1f}% of differential ones ({seconds:.0f} s)")
+             f"{common_ratio:.1f}% of differential ones ({seconds:.0f} s, {ran.cpu_seconds:.0f} s of CPU)")
     return {"period": period, "coefficients": coefficients, "phases": phases, "values": values,
             "asymmetry_pct": asymmetry, "common_ratio_pct": common_ratio,
             "point_phases": phase_noise.kick_phases(rises, times), "points": points, "mean": mean,
