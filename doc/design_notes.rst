@@ -2678,3 +2678,68 @@ Stalls of the settling run's tail (bench)
    transistor loop with the wire (``make loop CORNER=slow CHANNEL=2.40`` on commit ff4ac8c,
    outside CI, 2,592 s of CPU) settled the 0.15 ns step to 2% in 641 ns, to a final phase of
    -4.6 ps against -13.6 ps before, and locked to 1.02 ppm over its last 40 cycles.
+
+Cost of the drawn core and varactor
+-----------------------------------
+
+Every oscillator, model, loop, spur, noise and crossings run now simulates the drawn core, varactor
+and bank extracted (capacitance only). Magic extracts every finger as its own device, so the core
+holds 222 MOSFETs against the schematic's 16, and the project's own extraction of the varactor
+holds 120 RF fingers against 8 instances. One kicked run of ``benches/vco.sp`` at typ, code 16
+and VHOLD (3.4 ns, run by hand with ``ngspice -b`` in a copy of the oscillator bench's run folder
+of commit e03592c, on a machine loaded by other runs) took:
+
+================================ =========== ============= ==========
+netlist                          CPU         frequency     amplitude
+================================ =========== ============= ==========
+schematic core and varactor      3.83 s      2.42016 GHz   0.671 V
+drawn core, schematic varactor   5.61 s      2.38279 GHz   0.652 V
+schematic core, drawn varactor   5.81 s      2.41210 GHz   0.676 V
+drawn core and varactor          9.28 s      2.37519 GHz   0.658 V
+================================ =========== ============= ==========
+
+Of a drawn run, reading the netlist and expanding the subcircuits took about 1.3 s and the
+operating point, found only by gmin stepping, about 1.5 s. The transient took 463 time points and
+1,637 Newton iterations, fixed by the 8 ps step limit, and 85% of its time was spent evaluating
+the devices. The run's cost therefore follows the device count and the simulated time.
+
+Bench CPU on the drawn blocks
+   With only the layout keys added (commit e03592c), ``signoff sim signoff/kelso.toml BENCH
+   --corner C`` on a machine loaded by three other helpers' simulations printed 1,078 s for the
+   oscillator bench at typ (10.9 s a run), 458 s for the model bench at typ, 356 s for the spur
+   bench at typ, 758 s for the crossings bench, 1,119 s for the noise bench at slow and 2,306 s for
+   the loop bench at typ, whose settling runs took 281 and 282 s and whose ten transistor cycles
+   took 650 and 689 s. A clean-clone ``.ci/run`` of commit 49c4f37 pinned to two cores, with the
+   helpers' simulations held on the other six cores, printed 658, 625 and 765 s for the
+   oscillator bench (68 runs, 8.9 to 10.9 s each), 391, 340 and 403 s for the model bench and
+   333 s for the spur bench at typ before it was stopped. Added up, the benches would print about
+   185 CPU-minutes, against the 150 that a 2-core machine allows.
+
+Attempts that were not taken
+   1. The ten transistor cycles at reltol 2e-3 instead of 1e-3 took 628 s against 666 s of CPU
+      (2.48 GHz at typ, the same folder run twice side by side), 6% less, and were left at 1e-3.
+   2. Three oscillator runs of one code in one ngspice session (``alter`` of VCTRL between
+      transients) read the same frequency, 2.37519 GHz at VHOLD, but each transient solved its
+      operating point by gmin stepping again, and the three took 30.3 s against about 28 s for
+      three runs apart, so only the netlist reading is shared.
+   3. ``itl1``, ``gminsteps``, ``noopiter``, ``rshunt`` and ``gmin`` left the operating point on
+      gmin stepping. ``bypass``, ``trtol``, ``chgtol``, ``abstol`` and ``vntol`` changed the
+      transient's 1,637 iterations by under 2%.
+
+Savings taken
+   Each saving leaves out runs that repeated work, and no row's limit or method of judgement was
+   eased.
+
+   - The oscillator bench runs every code at both ends of the control window, and only codes 0,
+     1, 30 and 31 at VHOLD (68 runs against 96). Each overlap is now taken against the larger of
+     the two end steps of its pair, which is never smaller than the step at VHOLD, because the
+     step grows with VCTRL. At typ on commit e03592c the step at VHOLD lay between the two end
+     steps for all 31 pairs.
+   - The loop bench runs the specification's two runs, one settling run and one set of ten
+     transistor cycles a corner, on the 2.48 GHz channel, where every divider cell divides by
+     three and the supply power is the higher. The model, spur and pump benches still judge both
+     channels, and ``make loop CHANNEL=2.40`` runs the other channel outside CI.
+   - The loop bench places its lock code between the bank's ends as the spur bench does, instead
+     of a binary search, and the loop and model benches fit each stored code at five VCTRL points
+     instead of seven (0.15 V apart, about the settling run's largest excursion of 0.13 V).
+   - The noise bench kicks 20 times instead of 30 (Jitter estimate, Cost of the kick transient).
