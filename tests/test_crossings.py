@@ -63,6 +63,33 @@ def test_band_margins_refuse_missing_or_garbled_ends(ends):
         crossings.band_margins(KNOWN, ends)
 
 
+# margins to the fractional band
+
+def test_frac_band_margins_from_known_frequencies():
+    # code 0 is 20 MHz above 2.49 GHz, code 31 is 6 MHz below 2.39 GHz
+    margins = crossings.frac_band_margins(KNOWN)
+    assert margins[0] == pytest.approx(20 / 12)
+    assert margins[31] == pytest.approx(0.75)
+
+
+def test_frac_band_margins_take_the_ends_from_the_settled_runs():
+    margins = crossings.frac_band_margins(KNOWN, {0: 2.494, 31: 2.394})
+    assert margins[0] == pytest.approx(1 / 3)
+    assert margins[31] == pytest.approx(-0.5)
+
+
+@pytest.mark.parametrize("frequencies, ends", [
+    ({0: 2.510, 1: 2.498, 31: 2.384}, None),           # code 30 missing
+    ({**KNOWN, 0: math.nan}, None),                    # not a number
+    ({**KNOWN, 30: 2.380}, None),                      # code 30 below code 31
+    (KNOWN, {31: 2.388}),                              # settled code 0 missing
+    (KNOWN, {0: 0.0, 31: 2.388}),                      # zero
+])
+def test_frac_band_margins_refuse_missing_or_garbled_input(frequencies, ends):
+    with pytest.raises(MeasureError):
+        crossings.frac_band_margins(frequencies, ends)
+
+
 # the worst over the crossings
 
 @pytest.mark.parametrize("values, expected", [
@@ -78,6 +105,31 @@ def test_worst_margin_names_its_crossing_and_end():
     assert crossings.worst_place(margins, crossings.least) == (("fast_wcs", 0), 1.9)
     margins = dict(reversed(list(margins.items())))
     assert crossings.worst_place(margins, crossings.least) == (("fast_wcs", 0), 1.9)
+
+
+@pytest.mark.parametrize("margins, expected", [
+    ({"fast_wcs": {0: 0.8, 31: 3.1}, "slow_bcs": {0: 2.6, 31: 0.6}}, (("slow_bcs", 31), 0.6)),
+    ({"slow_bcs": {31: 0.6, 0: 2.6}, "fast_wcs": {31: 3.1, 0: 0.8}}, (("slow_bcs", 31), 0.6)),
+    ({"fast_wcs": {0: -0.4, 31: 3.1}, "slow_bcs": {0: 2.6, 31: 0.6}}, (("fast_wcs", 0), -0.4)),
+    ({"slow_bcs": {31: 0.6, 0: 2.6}, "fast_wcs": {31: 3.1, 0: -0.4}}, (("fast_wcs", 0), -0.4)),
+])
+def test_least_margin_names_its_crossing_and_end_in_either_order(margins, expected):
+    assert crossings.least_margin(margins) == expected
+
+
+def test_least_margin_of_the_fractional_band_from_known_frequencies():
+    # the integer band is worst at fast_wcs, code 0; the fractional band at slow_bcs, code 31
+    fast_wcs = crossings.frac_band_margins({0: 2.500, 1: 2.490, 30: 2.300, 31: 2.290})
+    slow_bcs = crossings.frac_band_margins({0: 2.600, 1: 2.588, 30: 2.392, 31: 2.386})
+    place, margin = crossings.least_margin({"fast_wcs": fast_wcs, "slow_bcs": slow_bcs})
+    assert place == ("slow_bcs", 31)
+    assert margin == pytest.approx(4 / 6)
+
+
+@pytest.mark.parametrize("margins", [{}, {"fast_wcs": {}}, {"fast_wcs": {0: math.nan, 31: 2.0}}])
+def test_least_margin_refuses_an_empty_or_non_finite_set(margins):
+    with pytest.raises(MeasureError):
+        crossings.least_margin(margins)
 
 
 @pytest.mark.parametrize("values, expected", [

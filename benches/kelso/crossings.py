@@ -15,6 +15,10 @@ from .spice import PDK_ROOT, SimulationError, read_raw, run, views
 # band ends: code 0 must lie above the top channel and code 31 below the bottom one, at VHOLD
 LOW_GHZ = min(target for target, _ in CHANNELS.values())
 HIGH_GHZ = max(target for target, _ in CHANNELS.values())
+# A fractional channel may be set anywhere from 2.39 to 2.49 GHz, so the bank must hold that
+# band with the same half step to spare as the integer channels (crossing_frac_band).
+FRAC_LOW_GHZ = 2.39
+FRAC_HIGH_GHZ = 2.49
 TOP, BOTTOM = 0, CODES - 1
 BAND_CODES = (TOP, TOP + 1, BOTTOM - 1, BOTTOM)
 
@@ -94,6 +98,16 @@ def band_margins(frequencies_ghz, ends_ghz=None, low_ghz=LOW_GHZ, high_ghz=HIGH_
     if top_step <= 0 or bottom_step <= 0:
         raise measure.MeasureError(f"codes do not lower the frequency at the band ends: {f}")
     return {TOP: (ends[TOP] - high_ghz) / top_step, BOTTOM: (low_ghz - ends[BOTTOM]) / bottom_step}
+
+
+def frac_band_margins(frequencies_ghz, ends_ghz=None):
+    """Margin of each band end to the fractional band, as band_margins gives it."""
+    return band_margins(frequencies_ghz, ends_ghz, FRAC_LOW_GHZ, FRAC_HIGH_GHZ)
+
+
+def least_margin(margins):
+    """The crossing, end and margin of the least margin, from each crossing's margins by code."""
+    return worst_place({(name, code): value for name, ends in margins.items() for code, value in ends.items()}, least)
 
 
 def checked_frequencies(frequencies_ghz, codes):
@@ -238,6 +252,7 @@ def run_mode(env):
         short = {code: points[(name, code)]["freq_ghz"] for code in BAND_CODES}
         end = {code: ends[(name, code)][0]["freq_ghz"] for code in (TOP, BOTTOM)}
         results[name] = {"short": short, "ends": end, "margins": band_margins(short, end),
+                         "frac_margins": frac_band_margins(short, end),
                          "kicks": {code: ends[(name, code)][1] for code in (TOP, BOTTOM)},
                          "amplitudes": {code: ends[(name, code)][0]["amplitude_v"] for code in (TOP, BOTTOM)},
                          "duty": duties[name][0],
@@ -253,18 +268,22 @@ def run_mode(env):
         print(f"crossing {name} ({crossings[name].description}): VHOLD {vhold[name]:.4f} V; "
               f"code 0 at {end[TOP]:.5f} GHz settled ({short[TOP]:.5f} at 3.4 ns), code 1 at {short[1]:.5f}, "
               f"code 30 at {short[30]:.5f}, code 31 at {end[BOTTOM]:.5f} settled ({short[BOTTOM]:.5f} at 3.4 ns); "
-              f"margin {result['margins'][TOP]:.3f} steps at code 0 and {result['margins'][BOTTOM]:.3f} at code 31; "
+              f"margin {result['margins'][TOP]:.3f} steps at code 0 and {result['margins'][BOTTOM]:.3f} at code 31, "
+              f"{result['frac_margins'][TOP]:.3f} and {result['frac_margins'][BOTTOM]:.3f} to the fractional band; "
               f"amplitude {amp[TOP]:.4f} V at code 0 and {amp[BOTTOM]:.4f} V at code 31 (kicked at "
               f"{result['kicks'][TOP]:.3f} and {result['kicks'][BOTTOM]:.3f}); CLKOUT duty {result['duty']:.3f}%; "
               f"{result['cpu']:.0f} s of CPU", flush=True)
 
-    margins = {(name, code): result["margins"][code] for name, result in results.items() for code in (TOP, BOTTOM)}
-    (margin_at, margin_code), margin = worst_place(margins, least)
+    (margin_at, margin_code), margin = least_margin({name: result["margins"] for name, result in results.items()})
+    (frac_at, frac_code), frac_margin = least_margin({name: result["frac_margins"] for name, result in results.items()})
     duty_at, duty = worst_place({name: result["duty"] for name, result in results.items()}, off_half)
     figure("band_margin_steps", margin)
+    figure("frac_band_margin_steps", frac_margin)
     figure("amplitude_v", amplitude)
     figure("duty_pct", duty)
-    print(f"crossings: the least band margin falls at {margin_at}, code {margin_code}; the least amplitude at "
-          f"{amplitude_at}; the duty cycle farthest from 50% at {duty_at}", flush=True)
+    print(f"crossings: the least band margin falls at {margin_at}, code {margin_code}; the least margin to the "
+          f"fractional band ({FRAC_LOW_GHZ:.2f} to {FRAC_HIGH_GHZ:.2f} GHz) at {frac_at}, code {frac_code}; the least "
+          f"amplitude at {amplitude_at}; the duty cycle farthest from 50% at {duty_at}", flush=True)
+    progress(f"crossings: fractional band margin {frac_margin:.3f} steps at {frac_at}, code {frac_code}")
     figure("crossings_cpu_s", cpu_seconds() - cpu_start)
     progress(f"crossings: done in {clock.monotonic() - started:.0f} s")
