@@ -17,8 +17,9 @@ xinvert1 bankb1 bank1 vdd vss sg13g2_inv_1
 xinvert0 bankb0 bank0 vdd vss sg13g2_inv_1
 
 * fixed part of the tank
-* 1.20 pF centres the drawn band at VHOLD between fast_wcs and slow_bcs, where it sits lowest and highest
-xfixed outp outn cap_cmim w=28.25u l=28.25u
+* 1.12 pF centres the band of the drawn core, varactor and bank at VHOLD between fast_wcs and
+* slow_bcs, where it sits lowest and highest, with equal margins to the fractional band's ends
+xfixed outp outn cap_cmim w=27.25u l=27.25u
 
 * Off nodes sit at vdd/2 from a divider of two equal rppd between the inverted bit and vss,
 * fed to each node through 41 kOhm. With about 0.9 of the tank swing on them they stay within

@@ -28,7 +28,7 @@ BITS = {
 }
 
 UNIT = 5.4
-FIXED = 28.25
+FIXED = 27.25
 # 1.8 um between MIMs leaves 0.6 um between the Metal5 plates for their links
 PITCH = UNIT + 1.8
 FINGER_PITCH = 0.51
