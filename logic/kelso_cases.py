@@ -20,6 +20,10 @@ LOCKING = 7
 LOCKED = 8
 FAIL = 9
 HOP_LOCK_CYCLES = 64
+# Code 0 and the steps at the top and bottom of the band at VHOLD at the fast_wcs crossing, from
+# the crossings bench on the drawn core, varactor and bank (design notes, Band centred on the drawn
+# core and varactor)
+FAST_WCS_BAND_HZ = (2.50890e9, 11.56e6, 7.78e6)
 
 
 def log(dut, message):
@@ -214,10 +218,11 @@ async def cold_lock_channel1(dut):
     record("cold_lock_channel1_us", microseconds)
 
 
-async def lock_on_code_zero(dut, steps):
-    """Cold lock on 2.48 GHz with the fit shifted so that code 0 is the nearest code."""
+async def lock_on_code_zero(dut, steps, params=None, codes=(0,)):
+    """Cold lock on 2.48 GHz with the fit shifted so that code 0 is the nearest code; one of codes
+    must be stored."""
     released = await start(dut)
-    params, step = shifted_to_code_zero(load_parameters(), 31, steps)
+    params, step = shifted_to_code_zero(params or load_parameters(), 31, steps)
     assert nearest_code(params, 31) == 0, "the shifted fit does not make code 0 the nearest"
     plant = Plant(dut, params)
     plant.start()
@@ -226,7 +231,7 @@ async def lock_on_code_zero(dut, steps):
     microseconds = await cold_lock(dut, plant, 1, released)
     code = await read(dut, CODE1)
     status = await read(dut, STATUS)
-    assert code == 0, f"code {code} stored for 2.48 GHz, not code 0"
+    assert code in codes, f"code {code} stored for 2.48 GHz, not code {' or '.join(map(str, codes))}"
     assert status & (LOCK | CAL_DONE) == LOCK | CAL_DONE and not status & CAL_FAIL, f"status {status:#04x}"
     return microseconds
 
@@ -241,6 +246,35 @@ async def target_above_code_zero(dut):
 async def target_below_code_zero(dut):
     """2.48 GHz 0.3 of a step below code 0, nearer it than code 1: code 0 is stored."""
     await lock_on_code_zero(dut, 0.3)
+
+
+def banded(base, code0_hz, top_step_hz, bottom_step_hz):
+    """The fit moved onto a band with the given code 0 and end steps at VHOLD.
+
+    The fit's own steps are scaled by a factor running linearly from the top step's to the bottom
+    step's, which keeps their pattern of differences.
+    """
+    vhold = np.array([base.frequency_hz(code, base.vhold) for code in range(32)])
+    steps = -np.diff(vhold)
+    factor = np.linspace(top_step_hz / steps[0], bottom_step_hz / steps[-1], steps.size)
+    band = code0_hz - np.concatenate(([0.0], np.cumsum(steps * factor)))
+    return Adjusted(base.base, band / vhold)
+
+
+@cocotb.test()
+async def fast_wcs_band(dut):
+    """The drawn band of the fast_wcs crossing with 2.48 GHz half a step below code 0, the least that
+    crossing_band allows: code 0 or 1 stored with no cal_fail.
+
+    2.48 GHz then lies midway between codes 0 and 1, and the search keeps the code it visited
+    first on a tie of counts, so code 1 is as right as code 0.
+    """
+    params = banded(load_parameters(), *FAST_WCS_BAND_HZ)
+    code0 = params.frequency_hz(0, params.vhold)
+    code31 = params.frequency_hz(31, params.vhold)
+    log(dut, f"fast_wcs band at VHOLD: code 0 at {code0 / 1e9:.5f} GHz, code 31 at {code31 / 1e9:.5f} GHz, "
+             f"end steps {FAST_WCS_BAND_HZ[1] / 1e6:.2f} and {FAST_WCS_BAND_HZ[2] / 1e6:.2f} MHz")
+    await lock_on_code_zero(dut, 0.5, params, codes=(0, 1))
 
 
 @cocotb.test()

@@ -164,6 +164,7 @@ the cold-lock cases around each corner's own fit, whose window it has just measu
 | `registers` | a transfer in the first REF cycle after reset waits and reads CTRL, reset values with STATUS 0x10, writes and reads, refused writes |
 | `cold_lock_channel0`, `cold_lock_channel1` | reset to within 10 ppm with lock set, time printed; the stored code is the visited code nearest the target, to within two counts |
 | `target_above_code_zero`, `target_below_code_zero` | the fit shifted so that 2.48 GHz lies 0.3 of a step above or below code 0 at VHOLD: code 0 stored for channel 1, lock; the first one's cold lock, whose search counts code 0, is one of the times that `cold-lock` prints |
+| `fast_wcs_band` | the fit moved onto the drawn band of the fast_wcs crossing (code 0 and both end steps at VHOLD) and shifted so that 2.48 GHz lies half a step below code 0, midway to code 1: code 0 or 1 stored for channel 1 with no `cal_fail`, lock |
 | `hops` | 2.40 to 2.48 GHz and back with auto-recalibrate on: no loss of lock, no search, lock declared again; the time to 10 ppm is printed |
 | `recalibrate_when_locked` | recalibrate from lock: ten search windows, the same codes, lock again, no loss of lock |
 | `target_outside_bank` | N0 = 27: `cal_fail`, the fail state held for 800 cycles, recalibrate leaves it |
