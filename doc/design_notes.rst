@@ -2602,3 +2602,118 @@ Stalls of the settling run's tail (bench)
    transistor loop with the wire (``make loop CORNER=slow CHANNEL=2.40`` on commit ff4ac8c,
    outside CI, 2,592 s of CPU) settled the 0.15 ns step to 2% in 641 ns, to a final phase of
    -4.6 ps against -13.6 ps before, and locked to 1.02 ppm over its last 40 cycles.
+
+Band centred on the drawn core and varactor
+-------------------------------------------
+
+The layout keys of the core and the varactor in ``signoff/kelso.toml`` put all three drawn blocks
+(core, varactor and bank) into every oscillator, model, loop and crossings run. Their wiring moved
+the band down, and its top end more than its bottom, as the crossings bench shows. The schematic
+figures are those of the crossings bench on commit fab0a43 (Crossings, with the extracted bank
+only), the drawn ones come from ``KELSO_WORKERS=3 signoff sim signoff/kelso.toml crossings
+--corner typ`` on commit e03592c, both with the fixed capacitor at 28.25 µm square. Frequencies are
+at VHOLD, from the 30 ns runs, in GHz.
+
+================== ================== ================== ================== ==================
+figure             slow_cold          fast_hot_low       slow_bcs           fast_wcs
+================== ================== ================== ================== ==================
+code 0, schematic  2.54146            2.67258            2.71195            2.50173
+code 0, drawn      2.48592 (-55.5)    2.61643 (-56.2)    2.64603 (-65.9)    2.45622 (-45.5)
+code 31, schematic 2.20263            2.35851            2.38370            2.18613
+code 31, drawn     2.16458 (-38.1)    2.31932 (-39.2)    2.33659 (-47.1)    2.15507 (-31.1)
+================== ================== ================== ================== ==================
+
+The changes in brackets are in MHz. Code 0 at fast_wcs lay 2.19 steps below 2.48 GHz, and at
+slow_cold it lay only 0.52 step above 2.48 GHz and 0.36 step below 2.49 GHz. Code 31 at slow_bcs
+kept 8.28 steps below 2.40 GHz, so the band had room to move up. At the slow corner the
+oscillator bench put code 0 at VHOLD 0.04 step above 2.48 GHz (table below).
+
+Fixed capacitor
+   The fixed capacitor is now 27.25 µm square, 1.118 pF at typ against 1.202 pF, which is 83 fF
+   less. The previous change (29 to 28.25 µm, 64 fF) raised code 0 at fast_wcs by 41 MHz and code
+   31 at slow_bcs by 30.5 MHz (Band centred on the drawn bank). Scaled from it, 83 fF raises code
+   0 at fast_wcs by about 53 MHz and code 31 at slow_bcs by about 40 MHz, which leaves both ends
+   about 1.7 steps clear of the fractional band's ends (2.49 and 2.39 GHz). This is more than the
+   30 to 45 MHz that the design review suggested (RV-27). At 39 MHz code 0 at fast_wcs would clear
+   2.49 GHz by only half a step, and at 45 MHz the margins would be about 1.0 step at the top and
+   2.5 at the bottom.
+
+   ``signoff run signoff/bank.toml`` on the tree of commit 960be61 ended in ``SIGNOFF PASS`` with
+   no DRC error, LVS matched and the planted fault caught by LVS. The bank is 151.8 by 170.9 µm.
+
+   ====== ============== ================ ================= ===========
+   corner DNL            code 0 (fF)      code 31 (fF)      Q, code 31
+   ====== ============== ================ ================= ===========
+   typ    0.349 LSB      1254.7           1851.9            70.4
+   slow   0.334 LSB      1369.3           2030.3            49.4
+   fast   0.370 LSB      1140.3           1672.8            91.4
+   ====== ============== ================ ================= ===========
+
+   Against the 28.25 µm capacitor in the bank's sign-off run of commit 16e55f1, code 0 lost 84 fF
+   at typ (1339 fF before) and the Q at code 31 fell from 73 to 70, because the fixed capacitor,
+   whose loss is small, is a smaller share of the bank.
+
+Crossings after the change
+   ``KELSO_WORKERS=3 signoff sim signoff/kelso.toml crossings --corner typ`` on the tree of commit
+   960be61 (all three blocks drawn) gives the figures below, with those of commit e03592c in
+   brackets. The ends come from the 30 ns runs, the steps from the 3.4 ns runs, and the margins
+   are in steps of the bank at each end, to the integer channels (2.48 and 2.40 GHz) and to the
+   fractional band (2.49 and 2.39 GHz).
+
+   ==================== ================== ================== ================== ==================
+   figure               slow_cold          fast_hot_low       slow_bcs           fast_wcs
+   ==================== ================== ================== ================== ==================
+   code 0 (GHz)         2.54219 (2.48592)  2.66905 (2.61643)  2.70077 (2.64603)  2.50890 (2.45622)
+   code 31 (GHz)        2.20256 (2.16458)  2.35620 (2.31932)  2.37530 (2.33659)  2.19084 (2.15507)
+   code 0 step (MHz)    11.95 (11.30)      10.98 (10.34)      11.21 (10.60)      11.56 (10.88)
+   code 31 step (MHz)   8.34 (7.94)        7.67 (7.34)        8.00 (7.66)        7.78 (7.43)
+   integer margins      5.20, 23.67        17.22, 5.71        19.69, 3.09        2.50, 26.88
+   fractional margins   4.37, 22.47        16.31, 4.41        18.80, 1.84        1.63, 25.60
+   amplitude, code 31   0.393 V (0.368)    0.553 V (0.536)    0.507 V (0.486)    0.623 V (0.603)
+   ==================== ================== ================== ================== ==================
+
+   The bench runs codes 0, 1, 30 and 31 only, so it gives no largest step over the bank. At the
+   three corners below, the largest step lies 3.1 to 3.4 MHz above the step at code 0. The bench
+   prints ``band_margin_steps = 2.5`` and ``frac_band_margin_steps = 1.63495``, both at fast_wcs
+   and code 0, against -2.18566 before (and -3.10 to the fractional band), with ``amplitude_v =
+   0.393167`` at slow_cold and ``duty_pct = 52.8285`` at slow_bcs. ``crossing_band``,
+   ``crossing_frac_band``, ``crossing_amplitude`` and ``crossing_duty`` are met. The bench took
+   821 s of CPU (871 s before) in 285 s of wall time on three workers beside other simulations.
+   Code 0 at fast_wcs and code 31 at slow_bcs came within 1 MHz of the estimate (2.5092 and
+   2.3762 GHz).
+
+Corners after the change
+   ``KELSO_WORKERS=3 signoff sim signoff/kelso.toml oscillator --corner C`` on the tree of commit
+   960be61 gives the figures below, with those of a copy of the configuration whose bank is the
+   28.25 µm one of commit e03592c in brackets. VHOLD is the bench's own, vdd / 2, and the
+   amplitude is that of the 3.4 ns kicked run at code 31 and VHOLD. The margins to the fractional
+   band are in steps of the bank at each end.
+
+   ======================== ====================== ====================== ======================
+   figure                   typ                    slow                   fast
+   ======================== ====================== ====================== ======================
+   code 0 at VHOLD (GHz)    2.60272 (2.54873)      2.53638 (2.48041)      2.66835 (2.61641)
+   code 31 at VHOLD (GHz)   2.27916 (2.24186)      2.19662 (2.15881)      2.35463 (2.31847)
+   largest step (MHz)       14.61 (13.78)          15.29 (14.49)          14.24 (13.49)
+   amplitude, code 31 (V)   0.582 (0.561)          0.328 (0.310)          0.760 (0.742)
+   ``bank_top`` (GHz)       2.63238 (2.57700)      2.56523 (2.50851)      2.70146 (2.64818)
+   ``bank_bottom`` (GHz)    2.25916 (2.22314)      2.18490 (2.14799)      2.32893 (2.29393)
+   ``bank_overlap`` (%)     294.2 (296.9)          234.7 (236.5)          360.8 (363.8)
+   code 0 over 2.49 GHz     9.81 (5.44)            3.91 (-0.86)           16.13 (12.11)
+   code 31 under 2.39 GHz   14.05 (19.60)          23.50 (29.60)          4.64 (9.81)
+   ``oscillator_cpu_s``     1042 (999)             894 (965)              1124 (1120)
+   ======================== ====================== ====================== ======================
+
+   ``bank_top``, ``bank_bottom`` and ``bank_overlap`` are met at every corner, and both ends hold
+   the fractional band by half a step or more at every corner and crossing.
+
+Search at the top of the fast_wcs band
+   The logic case ``fast_wcs_band`` moves the typ fit onto the drawn fast_wcs band (code 0 at
+   2.5089 GHz, steps of 11.56 MHz at code 0 and 7.78 MHz at code 31) and shifts it so that 2.48 GHz
+   lies half a step below code 0, the least that ``crossing_band`` allows. Its first run asked for
+   code 0 and failed, because code 1 was stored. 2.48 GHz then lies midway between codes 0 and 1,
+   1.19 counts from each, and the search keeps the code that it visited first when two counts tie,
+   so code 1 is as near as code 0. The case now takes code 0 or 1, and it stores code 1 with lock
+   and no ``cal_fail``, the miss being 1.19 counts against the limit of 3. Before the change code
+   0 at fast_wcs lay 2.2 steps below 2.48 GHz, a miss of 4 to 5 counts, and ``cal_fail`` was set
+   at every start.

@@ -465,6 +465,35 @@ Findings of the review of the redrawn pump
        and the README, datasheet and logic README give the lock counts of 1,024 cycles, and 64
        for a hop out of the locked state.
 
+Findings of the review of the drawn core and varactor
+-----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-27
+     - The drawn core and varactor push the band's top below 2.48 GHz at fast_wcs. With all three
+       blocks drawn, code 0 at VHOLD runs at 2.4562 GHz, 2.2 steps below 2.48 GHz, and the
+       search's miss at code 0 is 4 to 5 counts against a limit of 3, so ``cal_fail`` is set.
+     - serious
+     - Take fixed capacitance out of the tank, so that both ends clear the fractional band's
+       ends, 2.49 and 2.39 GHz, by half a step at every corner and crossing, and give the core and
+       the varactor their layout keys in ``signoff/kelso.toml``.
+     - Covered. The fixed capacitor is 27.25 µm square (1.12 pF at typ, 83 fF less), which raises
+       code 0 at fast_wcs to 2.5089 GHz (design notes, Band centred on the drawn core and
+       varactor). The crossings bench prints ``band_margin_steps`` and
+       ``frac_band_margin_steps`` on all three drawn blocks, 2.50 and 1.63 steps at fast_wcs and
+       code 0 (rows ``crossing_band`` and ``crossing_frac_band``), and the oscillator bench holds
+       ``bank_top``, ``bank_bottom`` and ``bank_overlap`` on them. The logic case
+       ``fast_wcs_band`` runs the search on the drawn fast_wcs band with 2.48 GHz half a step
+       below code 0 and stores code 0 or 1 with no ``cal_fail``.
+
 Findings on the fractional mode
 -------------------------------
 

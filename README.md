@@ -113,12 +113,13 @@ has not settled within ten cycles.
 
 ![Bank layout](doc/layout_bank.png)
 
-`signoff run signoff/bank.toml` on the tree of commit 16e55f1 ended in `SIGNOFF PASS`: no DRC error, LVS
+`signoff run signoff/bank.toml` on the tree of commit 960be61 ended in `SIGNOFF PASS`: no DRC error, LVS
 matched, and the planted layout fault was caught by LVS. On the extracted bank `bank_dnl` is
 0.349, 0.334 and 0.370 LSB at typ, slow and fast (at most 0.5), and the differential capacitance
-is 1339 fF at code 0 and 1936 fF at code 31 at typ, with a Q of 73 at code 31 (no wire resistance,
-since extraction is capacitance only). The fixed capacitor is 28.25 µm square, which centres the
-drawn band between the fast_wcs and slow_bcs crossings. The design notes (Extracted bank in the
+is 1255 fF at code 0 and 1852 fF at code 31 at typ, with a Q of 70 at code 31 (no wire resistance,
+since extraction is capacitance only). The fixed capacitor is 27.25 µm square, which centres the
+band of the drawn core, varactor and bank between the fast_wcs and slow_bcs crossings (design
+notes, Band centred on the drawn core and varactor). The design notes (Extracted bank in the
 loop) give how far the drawn bank moves each oscillator and lock figure from the schematic. The
 picture is drawn from the GDS by `layout/plot.py`.
 
@@ -249,11 +250,14 @@ The `crossings` mode runs once, at the four crossings of the specification's ran
 fast_hot_low, slow_bcs and fast_wcs), each with the model header that `benches/deck.py` builds and
 the netlist that signoff hands it. With VCTRL at the bias block's VHOLD it runs codes 0, 1, 30 and
 31 as the kicked deck for the steps, and codes 0 and 31 for 30 ns for the ends and the amplitude.
-It prints the least margin of the band's ends in steps of the bank (`band_margin_steps`), the least
-amplitude at code 31 (`amplitude_v`) and the CLKOUT duty cycle farthest from 50% with both buffers
-driven at 2.48 GHz and that least amplitude (`duty_pct`), and names the crossing where each fell.
-At commit fab0a43 it gives 1.90 steps at fast_wcs, 0.388 V at slow_cold and 52.83% at slow_bcs,
-with 236 s of CPU (design notes, Crossings).
+It prints the least margin of the band's ends in steps of the bank to the integer channels
+(`band_margin_steps`, code 0 above 2.48 GHz and code 31 below 2.40 GHz) and to the fractional band
+(`frac_band_margin_steps`, 2.49 and 2.39 GHz), the least amplitude at code 31 (`amplitude_v`) and
+the CLKOUT duty cycle farthest from 50% with both buffers driven at 2.48 GHz and that least
+amplitude (`duty_pct`), and names the crossing where each fell. On the drawn core, varactor and
+bank of commit 960be61 it gives 2.50 and 1.63 steps, both at fast_wcs and code 0, 0.393 V at
+slow_cold and 52.83% at slow_bcs, with 821 s of CPU on three workers (design notes, Band centred
+on the drawn core and varactor).
 
 Both hold the bias block, detector, pump and filter on transistors at a fixed VCTRL with REF and
 FB from sources, and find the FB offset at which the pump's net charge over a reference cycle is
