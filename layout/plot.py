@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Picture of the bank layout."""
+"""Pictures of the drawn blocks."""
 
 import os
 import sys
@@ -8,24 +8,18 @@ from pathlib import Path
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parents[1]
-GDS = ROOT / "build/layout/bank.gds"
-PICTURE = ROOT / "doc/layout_bank.png"
+BLOCKS = ("bank", "vco", "varactor")
 PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 SIZE = 480
 
 
-def main():
-    for path in (GDS, PROPERTIES):
-        if not path.is_file():
-            print(f"plot: missing {path}", file=sys.stderr)
-            return 1
-
-    # load the bank with the kit's colours, every level shown
+def picture(gds, output):
+    """Draw one GDS into a PNG with the kit's colours, every level shown."""
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    view.load_layout(str(GDS), True)
+    view.load_layout(str(gds), True)
     view.load_layer_props(str(PROPERTIES))
     view.max_hier()
     view.zoom_fit()
@@ -33,9 +27,19 @@ def main():
     # keep the picture's sides in the layout's proportion
     box = view.active_cellview().cell.dbbox()
     height = round(SIZE * box.height() / box.width())
-    PICTURE.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(PICTURE), SIZE, height)
-    print(f"plot: wrote {PICTURE} ({SIZE} x {height} pixels)")
+    output.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(output), SIZE, height)
+    print(f"plot: wrote {output} ({SIZE} x {height} pixels)")
+
+
+def main():
+    sources = [ROOT / f"build/layout/{block}.gds" for block in BLOCKS]
+    missing = [path for path in sources + [PROPERTIES] if not path.is_file()]
+    if missing:
+        print(f"plot: missing {', '.join(map(str, missing))}", file=sys.stderr)
+        return 1
+    for block, gds in zip(BLOCKS, sources):
+        picture(gds, ROOT / f"doc/layout_{block}.png")
     return 0
 
 
