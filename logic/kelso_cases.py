@@ -10,7 +10,7 @@ from cocotb.triggers import Timer
 from measures import last_rise, longest_run, settle_time, visited_codes
 from plant import (AUTO_RECALIBRATE, BANK, CAL_DONE, CAL_FAIL, CHANNEL, CODE0, CODE1, CTRL, ENABLE, LOCK,
                    LOSS_OF_LOCK, N0, N1, OVERRIDE, RECALIBRATE, REF_PERIOD_PS, SEARCH_STATES, STATES, STATUS,
-                   Adjusted, Plant, apb, load_parameters, lock_cycles, nearest_code, read, record,
+                   Adjusted, Plant, VvarRecovery, apb, load_parameters, lock_cycles, nearest_code, read, record,
                    shifted_to_code_zero, start, write)
 
 WINDOW = 512
@@ -22,8 +22,25 @@ FAIL = 9
 HOP_LOCK_CYCLES = 64
 
 
+# VVAR below its settled value when the first window opens, with the bypass held through the start
+# (the oscillator bench's start run, worst corner) and without it (the whole power-up deck at
+# slow_cold). VVAR low by 0.13 V ran the drawn-bank oscillator 17.2 MHz fast at slow_cold and
+# code 16, and the filter's 330 kOhm into VVAR's 12.8 pF returns it with 4.2 us.
+VVAR_LOW_V = 0.002
+VVAR_UNHELD_V = 0.13
+VVAR_HZ_PER_V = 17.2e6 / 0.13
+VVAR_TIME_CONSTANT_S = 4.2e-6
+
+
 def log(dut, message):
     dut._log.info(message)
+
+
+def check_bypass(plant):
+    """VVAR_BYPASS must follow the bias, start, handover and release states, one cycle late."""
+    assert not plant.bypass_errors, (
+        f"VVAR_BYPASS wrong in {len(plant.bypass_errors)} cycles, first (cycle, state before, level) "
+        f"{plant.bypass_errors[0]}")
 
 
 def spread(base, seed):
@@ -112,6 +129,7 @@ async def cold_lock(dut, plant, channel, released_ps, since_restart=False):
              f"{rise * period * 1e6:.2f} us, within 10 ppm at {settled * 1e6:.2f} us, "
              f"cold lock {microseconds:.2f} us, VCTRL {plant.vctrl[-1]:.3f} V")
     assert abs(code - best) <= 1, f"stored code {code} is more than one code from {best}"
+    check_bypass(plant)
     return microseconds
 
 
@@ -279,6 +297,7 @@ async def recalibrate_when_locked(dut):
     log(dut, f"recalibrate: {searched} windows, codes {codes} then {again}, status {status:#04x}")
     assert searched == 10, f"{searched} search windows after recalibrate, not 10"
     assert again == codes
+    check_bypass(plant)
     assert status & (LOCK | CAL_DONE) == LOCK | CAL_DONE and not status & LOSS_OF_LOCK
 
 
@@ -450,6 +469,7 @@ async def oscillator_stops_in_lock_override(dut):
     assert starts == 1, f"the class-B start ran {starts} times after the stop"
     assert not searched, "a search ran with the override set"
     assert int(dut.bank.value) == code, f"bank {int(dut.bank.value)} after the restart, not the override {code}"
+    check_bypass(plant)
     assert status & (LOCK | LOSS_OF_LOCK) == LOCK | LOSS_OF_LOCK and not status & CAL_FAIL, f"status {status:#04x}"
 
 
@@ -692,3 +712,45 @@ async def search_spread(dut):
     log(dut, f"{len(misses)} of {searches} searches ended more than one code off, {len(farther)} kept a "
              f"code over two counts farther than a visited one")
     assert not misses and not farther
+
+
+async def search_channel0(dut, params, recovery, clock):
+    """One search from reset on a fresh copy of params; returns the plant and the stored CODE0."""
+    await start(dut, clock=clock)
+    plant = Plant(dut, Adjusted(params.base, params.scale))
+    plant.params.offset_hz = params.offset_hz
+    if recovery is not None:
+        plant.carry_recovery(recovery)
+    plant.start()
+    done = await run_until(dut, plant, lambda p: p.state[-1] in (LOCKING, FAIL), 8000)
+    plant.stop()
+    assert done, f"the search did not end, state {STATES[plant.state[-1]]}"
+    return plant, await read(dut, CODE0)
+
+
+@cocotb.test()
+async def vvar_recovery_at_search(dut):
+    """VVAR still returning through its filter in the first window: the code stored with VVAR settled."""
+    params = load_parameters()
+    period = params.ref_period_s
+
+    # 2.40 GHz half a step above code 16, midway to code 15, where the first decision is closest
+    fast, slow = params.frequency_hz(15, params.vhold), params.frequency_hz(16, params.vhold)
+    params.offset_hz = 30 / period - (fast + slow) / 2
+    step_counts = (fast - slow) / count_hz(params, 30)
+
+    # Search settled, with the held design's recovery and with the unheld design's
+    _, settled = await search_channel0(dut, params, None, clock=True)
+    held = VvarRecovery(VVAR_LOW_V, VVAR_UNHELD_V, VVAR_HZ_PER_V, VVAR_TIME_CONSTANT_S)
+    plant, code = await search_channel0(dut, params, held, clock=False)
+    unheld = VvarRecovery(VVAR_UNHELD_V, VVAR_UNHELD_V, VVAR_HZ_PER_V, VVAR_TIME_CONSTANT_S)
+    _, unheld_code = await search_channel0(dut, params, unheld, clock=False)
+
+    first = VVAR_HZ_PER_V * VVAR_LOW_V / count_hz(params, 30)
+    log(dut, f"step of {step_counts:.2f} counts; code {settled} settled, {code} with VVAR {VVAR_LOW_V * 1e3:.1f} mV "
+             f"low ({first:+.2f} counts at the first window), {unheld_code} with VVAR {VVAR_UNHELD_V:.2f} V low "
+             f"as without the held bypass")
+    check_bypass(plant)
+    assert held.held and held.opened is not None, "the recovery did not see the bypass held through the start"
+    assert code == settled, f"code {code} stored with VVAR recovering, {settled} with VVAR settled"
+

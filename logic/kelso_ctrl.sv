@@ -22,6 +22,7 @@ module kelso_ctrl (
     output logic       classc_enable,
     output logic       pump_enable,
     output logic       hold,
+    output logic       vvar_bypass,
     output logic [4:0] bank,
     output logic [3:0] ratio,
     output logic       lock
@@ -468,7 +469,10 @@ module kelso_ctrl (
 
     // Analog controls
     logic searching;
+    logic starting;
     assign searching = state == STATE_SETTLE || state == STATE_COUNT;
+    assign starting = state == STATE_BIAS || state == STATE_START || state == STATE_HANDOVER
+        || state == STATE_RELEASE;
 
     always_ff @(posedge ref_clock or posedge reset_ref)
         if (reset_ref) begin
@@ -477,6 +481,7 @@ module kelso_ctrl (
             classc_enable <= 1'b0;
             pump_enable <= 1'b0;
             hold <= 1'b1;
+            vvar_bypass <= 1'b0;
             bank <= 5'd16;
             ratio <= 4'(5'd30 - 5'd16);
             lock <= 1'b0;
@@ -486,6 +491,9 @@ module kelso_ctrl (
             classc_enable <= state != STATE_OFF && state != STATE_BIAS && state != STATE_START;
             pump_enable <= state == STATE_LOCKING || state == STATE_LOCKED;
             hold <= !(state == STATE_LOCKING || state == STATE_LOCKED);
+            // Keep VVAR on its fast path until the search, since the class-B start pulls
+            // about 0.17 V out of it and the 330 kOhm filter alone takes 4 us to return it.
+            vvar_bypass <= starting;
             if (searching) bank <= trial_code;
             else if (state == STATE_FAIL) bank <= best_code;
             else bank <= ctrl_override ? bank_override : lock_code;

@@ -28,6 +28,7 @@ FB_DUTY = 0.45
 STATES = {0: "off", 1: "bias", 2: "start", 3: "handover", 4: "release", 5: "settle", 6: "count",
           7: "locking", 8: "locked", 9: "fail"}
 SEARCH_STATES = (5, 6)
+BYPASS_STATES = (1, 2, 3, 4)
 
 
 def load_parameters():
@@ -104,6 +105,40 @@ def shifted_to_code_zero(params, divide, steps):
     return moved, step
 
 
+class VvarRecovery:
+    """VVAR's recovery after the class-B start, as a frequency offset from the first window on.
+
+    VVAR lies low_v below its settled value when the search's first window opens, or unheld_v
+    when the bypass was not held through the start, and returns through its filter with
+    time_constant_s. VVAR low by a volt makes the oscillator hz_per_v faster.
+    """
+
+    def __init__(self, low_v, unheld_v, hz_per_v, time_constant_s):
+        if hz_per_v <= 0 or time_constant_s <= 0:
+            raise ValueError("the gain and the time constant must be positive")
+        self.low_v = low_v
+        self.unheld_v = unheld_v
+        self.hz_per_v = hz_per_v
+        self.time_constant_s = time_constant_s
+        self.held = True
+        self.departure_v = None
+        self.opened = None
+
+    def offset_hz(self, previous, state, bypass, cycle, period):
+        """Frequency offset for one REF cycle, from the states of this cycle and the one before
+        and the port, which follows the state before."""
+        if state in BYPASS_STATES and self.opened is not None:
+            self.held, self.departure_v, self.opened = True, None, None
+        if previous in BYPASS_STATES and not bypass:
+            self.held = False
+        if state == 6 and self.opened is None:
+            self.opened = cycle
+            self.departure_v = self.low_v if self.held else self.unheld_v
+        if self.opened is None:
+            return 0.0
+        return self.hz_per_v * self.departure_v * np.exp(-(cycle - self.opened) * period / self.time_constant_s)
+
+
 class Plant:
     """Steps the loop model once a REF cycle and drives FB and PHASE_OK."""
 
@@ -127,10 +162,18 @@ class Plant:
         self.vctrl = []
         self.ratio = []
         self.bank = []
+        self.bypass = []
+        self.bypass_errors = []
+        self.recovery = None
         self.errors = []
         self.task = None
         self.first_edge_ps = None
         self.phase_ok = 0
+
+    def carry_recovery(self, recovery):
+        """Add VVAR's recovery to the fit's own offset from the next cycle on."""
+        self.recovery = recovery
+        self.base_offset_hz = self.params.offset_hz
 
     def start(self):
         self.task = cocotb.start_soon(self._run())
@@ -157,6 +200,12 @@ class Plant:
             running = running and self.oscillates
             pump = bool(dut.pump_enable.value) and self.pump_works
             hold = bool(dut.hold.value)
+            bypass = bool(dut.vvar_bypass.value)
+
+            # The port follows the state of the cycle before, like every output
+            if self.state and bypass != (self.state[-1] in BYPASS_STATES):
+                self.bypass_errors.append((self.cycle, STATES.get(self.state[-1], "unknown"), bypass))
+            self.bypass.append(bypass)
             self.lock.append(bool(dut.lock.value))
             self.state.append(int(dut.state.value))
             self.bank.append(bank)
@@ -172,6 +221,10 @@ class Plant:
             # Step the model one period
             if self.on_cycle is not None:
                 self.on_cycle(self)
+            if self.recovery is not None:
+                previous = self.state[-2] if len(self.state) > 1 else 0
+                self.params.offset_hz = self.base_offset_hz + self.recovery.offset_hz(
+                    previous, self.state[-1], bypass, self.cycle, period)
             result = self.loop.advance(bank, divide, running=running, pump_enable=pump, hold=hold)
             self.vctrl.append(result.vctrl)
             self.errors.append(result.error_s)

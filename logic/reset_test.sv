@@ -16,7 +16,7 @@ module reset_test;
 
     logic [7:0] prdata;
     logic       pready, pslverr;
-    logic       bias_enable, classb_enable, classc_enable, pump_enable, hold, lock;
+    logic       bias_enable, classb_enable, classc_enable, pump_enable, hold, vvar_bypass, lock;
     logic [4:0] bank;
     logic [3:0] ratio;
 
@@ -44,6 +44,7 @@ module reset_test;
         check("classc_enable", {7'd0, classc_enable}, 1);
         check("pump_enable", {7'd0, pump_enable}, 1);
         check("hold", {7'd0, hold}, 1);
+        check("vvar_bypass", {7'd0, vvar_bypass}, 1);
         check("bank", {3'd0, bank}, 5);
         check("ratio", {4'd0, ratio}, 4);
         check("lock", {7'd0, lock}, 1);

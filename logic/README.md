@@ -19,6 +19,7 @@ synchronous to REF (PCLK is REF).
 | `prdata`, `pready`, `pslverr` | out | 8, 1, 1 | APB, wait states only while the reset is released |
 | `bias_enable`, `classb_enable`, `classc_enable` | out | 1 each | oscillator and bias enables |
 | `pump_enable`, `hold` | out | 1 each | pump on, and VCTRL and C1 tied to VHOLD |
+| `vvar_bypass` | out | 1 | bypass of VVAR's filter closed, from the bias state to the search |
 | `bank` | out | 5 | bank code |
 | `ratio` | out | 4 | N - 16 |
 | `lock` | out | 1 | lock flag |
@@ -30,14 +31,20 @@ Every output comes from a flip-flop, and `bank` and `ratio` always change on the
 | State (STATUS[7:4]) | Outputs | Length in REF cycles | Next |
 |---|---|---|---|
 | 0 off | all off, HOLD on | while CTRL.enable is 0 | bias |
-| 1 bias | bias | 160 | start |
-| 2 start | bias, class-B | 80 | handover |
-| 3 handover | bias, class-B, class-C | 80 | release |
-| 4 release | bias, class-C | 80, FB counted | search (locking with CTRL.override), or the restart when no FB edge came |
+| 1 bias | bias, VVAR bypass | 160 | start |
+| 2 start | bias, VVAR bypass, class-B | 80 | handover |
+| 3 handover | bias, VVAR bypass, class-B, class-C | 80 | release |
+| 4 release | bias, VVAR bypass, class-C | 80, FB counted | search (locking with CTRL.override), or the restart when no FB edge came |
 | 5 settle, 6 count | HOLD on, pump off, trial code | 19 + 512 a window, five or six windows a channel | next bit, code 0, next channel, or locking |
 | 7 locking | HOLD off, pump on, stored code | until PHASE_OK holds 1,024 cycles (64 after a hop out of lock), at most 2,048 | locked |
 | 8 locked | as locking | until loss of lock or a hop | locking, search or the restart |
 | 9 fail | pump off, HOLD on, nearest code found | until recalibrate or disable | start |
+
+VVAR_BYPASS holds the bypass of VVAR's 330 kΩ filter closed from the bias state to the end of the
+release, in every pass through the start, handover and release. The class-B start pulls VVAR about
+0.2 V down through the varactor's coupling capacitors, and through the closed bypass the replica
+returns it within about 0.5 µs, where the filter alone would take about 4 µs. The search's first
+window then sees the oscillator within a few hundredths of a step of its settled frequency.
 
 The search starts with channel 0 (N0) and then channel 1 (N1). For each bit from the MSB, the code
 settles for 16 cycles and the FB edges are counted over a window of W = 512 REF cycles. The bit is
@@ -178,4 +185,5 @@ the cold-lock cases around each corner's own fit, whose window it has just measu
 | `hop_in_first_attempt` | a hop to 2.48 GHz 100 cycles into the first lock attempt with the pump disabled, the oscillator free-running so that PHASE_OK holds 1.5 times the hop count: lock never declared |
 | `phase_ok_stuck` | PHASE_OK stuck ok and the pump disabled: lock declared, then loss of lock from the FB count after a slip of two |
 | `drift_to_rail` | a locked loop drifting 2 MHz a microsecond: loss of lock at the rail, then a new search |
+| `vvar_recovery_at_search` | 2.40 GHz half a step above code 16 (midway to code 15) on the typ fit, searched with VVAR settled and again with VVAR's measured departure at the first window returning through its filter (4.2 µs): the same code stored; VVAR_BYPASS asserted exactly from the bias state to the release, which `cold_lock` and the restart cases also check |
 | `search_spread` | six fixed seeds of start phase and bank spread (15% a step): no code more than one off, each stored code within two counts of the visited one nearest the target |
