@@ -75,7 +75,7 @@ xdriveb classb_enable inb vdd_bench 0 sg13g2_buf_1
 xdrivec classc_enable inc vdd_bench 0 sg13g2_buf_1
 
 * bias, and VCTRL held at VHOLD by the pump as during the bank search
-xbias vdd 0 bias_enable ibias_pump ibias_vco vhold vvar bias
+xbias vdd 0 bias_enable 0 ibias_pump ibias_vco vhold vvar bias
 xpump up upb dn dnb pump_enable hold vhold ibias_pump vctrl vc1 vdd 0 pump
 xfilter vctrl vc1 0 filter
 

@@ -16,7 +16,7 @@ vhold_drive hold_source 0 pwl(0 0 {thold} 0 {thold+80p} {vdd})
 xenable_buf enable enable_source vdd 0 sg13g2_buf_2
 xhold_buf hold hold_source vdd 0 sg13g2_buf_2
 
-xbias vdd_bias 0 enable ibias_pump ibias_vco vhold vvar bias
+xbias vdd_bias 0 enable 0 ibias_pump ibias_vco vhold vvar bias
 
 * pump as the load of the pump reference and the hold voltage, idle and disabled
 vsense_pump ibias_pump pump_port 0

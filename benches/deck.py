@@ -8,7 +8,7 @@ import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from kelso.spice import SimulationError, run  # noqa: E402
+from kelso.spice import SimulationError, prepare, run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 MODELS = "/ihp-sg13g2/libs.tech/ngspice/models"
@@ -79,6 +79,8 @@ def main(argv=None):
                         + ", ".join(CROSSINGS))
     parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE")
     parser.add_argument("--folder", help="run folder (default build/decks/DECK.CORNER)")
+    parser.add_argument("--prepare", action="store_true",
+                        help="write the run folder and stop, for a deck run by hand with ngspice -b run.sp")
     parser.add_argument("--cells", metavar="FILE",
                         help="subcircuits that replace the schematic's own, such as an extracted bank")
     args = parser.parse_args(argv)
@@ -94,6 +96,10 @@ def main(argv=None):
         if not env.replacements:
             print(f"deck: no subcircuit in {args.cells}", file=sys.stderr)
             return 2
+    if args.prepare:
+        prepare(env, folder, args.deck, params)
+        print(f"deck: {args.deck} at {args.corner} ready in {folder}", file=sys.stderr)
+        return 0
     try:
         figures, seconds = run(env, folder, args.deck, params)
     except SimulationError as error:

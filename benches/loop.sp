@@ -55,7 +55,7 @@ xpumpen pump_enable pump_source vdd_bench 0 sg13g2_buf_1
 
 * loop under test
 xpll ref clkout fb vctrl bank4 bank3 bank2 bank1 bank0 ratio3 ratio2 ratio1 ratio0
-+ bias_enable classb_enable classc_enable pump_enable hold phase_ok vdd 0 pll
++ bias_enable 0 classb_enable classc_enable pump_enable hold phase_ok vdd 0 pll
 
 * ADC clock input and its wire
 xclkwire clkout 0 cparasitic c=300f

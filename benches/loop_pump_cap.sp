@@ -25,7 +25,7 @@ xpumpen pump_enable low_source vdd_bench 0 sg13g2_buf_1
 xhold hold low_source vdd_bench 0 sg13g2_buf_1
 
 * pump side of VCTRL: bias, pump, filter and the wire, without the oscillator
-xbias vdd 0 bias_enable ibias_pump ibias_vco vhold vvar bias
+xbias vdd 0 bias_enable 0 ibias_pump ibias_vco vhold vvar bias
 xpump up upb dn dnb pump_enable hold vhold ibias_pump vctrl vc1 vdd 0 pump
 xfilter vctrl vc1 0 filter
 xwvctrl vctrl 0 cparasitic c=5f

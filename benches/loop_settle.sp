@@ -33,7 +33,7 @@ vhold hold_source 0 0
 xhold hold hold_source vdd_bench 0 sg13g2_buf_1
 
 * transistor blocks
-xbias vdd 0 bias_enable ibias_pump ibias_vco vhold vvar bias
+xbias vdd 0 bias_enable 0 ibias_pump ibias_vco vhold vvar bias
 xpfd ref fb up upb dn dnb phase_ok vdd 0 pfd
 xpump up upb dn dnb pump_enable hold vhold ibias_pump vctrl vc1 vdd 0 pump
 xfilter vctrl vc1 0 filter

@@ -16,7 +16,7 @@ vcore vddcore 0 {vdd}
 * bias block as the loop wires it
 vbias_enable bias_source 0 {vdd}
 xbias_enable bias_enable bias_source vdd 0 sg13g2_buf_1
-xbias vdd 0 bias_enable ibias_pump ibias_vco vhold vvar bias
+xbias vdd 0 bias_enable 0 ibias_pump ibias_vco vhold vvar bias
 xpump_reference ibias_pump ibias_pump vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 
 * control voltage, also the analysis' input source

@@ -11,7 +11,7 @@
 vsupply vdd 0 {vdd}
 vbias_enable bias_source 0 {vdd}
 xbias_enable bias_enable bias_source vdd 0 sg13g2_buf_1
-xbias vdd 0 bias_enable ibias_pump ibias_vco vhold vvar bias
+xbias vdd 0 bias_enable 0 ibias_pump ibias_vco vhold vvar bias
 xpump_reference ibias_pump ibias_pump vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 rvco_load ibias_vco vdd 10k
 vcontrol vctrl 0 {vctrl_set}

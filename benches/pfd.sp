@@ -16,7 +16,7 @@ xfb_buf fb fb_source vdd 0 sg13g2_buf_2
 xpfd ref fb up upb dn dnb phase_ok vdd_pfd 0 pfd
 
 * pump with its bias and filter as the load
-xbias vdd 0 vdd ibias_pump ibias_vco vhold vvar bias
+xbias vdd 0 vdd 0 ibias_pump ibias_vco vhold vvar bias
 xpump up upb dn dnb vdd 0 vhold ibias_pump vctrl vc1 vdd 0 pump
 xfilter vctrl vc1 0 filter
 xwire_up up 0 cparasitic c=3f

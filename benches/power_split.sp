@@ -64,7 +64,7 @@ xclassc classc_enable classc_source vdd_bench 0 sg13g2_buf_1
 xpumpen pump_enable pump_source vdd_bench 0 sg13g2_buf_1
 
 * the pll's blocks, each on its own supply
-xbias vdd_bias 0 bias_enable ibias_pump ibias_vco vhold vvar bias
+xbias vdd_bias 0 bias_enable 0 ibias_pump ibias_vco vhold vvar bias
 xpfd ref fb_detector up upb dn dnb phase_ok vdd_pfd 0 pfd
 xpump up upb dn dnb pump_enable hold vhold ibias_pump vctrl vc1 vdd_pump 0 pump
 xfilter vctrl vc1 0 filter

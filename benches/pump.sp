@@ -20,7 +20,7 @@ xenable_buf enable enable_source vdd 0 sg13g2_buf_1
 xhold_buf hold hold_source vdd 0 sg13g2_buf_1
 
 * bias block as the reference
-xbias vdd 0 vdd ibias_pump ibias_vco vhold vvar bias
+xbias vdd 0 vdd 0 ibias_pump ibias_vco vhold vvar bias
 rvco_load ibias_vco vdd 10k
 
 * control node held at vout, C1 node at the hold voltage through the filter resistor

@@ -19,7 +19,7 @@ xhold_buf hold hold_source vdd 0 sg13g2_buf_1
 vfb_late fb_source_late 0 pwl(0 0 {edge+error_ps*1p} 0 {edge+error_ps*1p+80p} {vdd})
 xref_buf_late ref_late ref_source vdd 0 sg13g2_buf_2
 xfb_buf_late fb_late fb_source_late vdd 0 sg13g2_buf_2
-xbias_late vdd 0 vdd ibias_pump_late ibias_vco_late vhold_late vvar_late bias
+xbias_late vdd 0 vdd 0 ibias_pump_late ibias_vco_late vhold_late vvar_late bias
 rvco_load_late ibias_vco_late vdd 10k
 xpfd_late ref_late fb_late up_late upb_late dn_late dnb_late phase_ok_late vdd 0 pfd
 xpump_late up_late upb_late dn_late dnb_late enable hold vhold_late ibias_pump_late out_late vc1_late vdd_pump 0 pump
@@ -36,7 +36,7 @@ xvaractor_channel_late vctrl_late 0 cap_cmim w=19.8u l=19.8u
 vfb_on fb_source_on 0 pwl(0 0 {edge} 0 {edge+80p} {vdd})
 xref_buf_on ref_on ref_source vdd 0 sg13g2_buf_2
 xfb_buf_on fb_on fb_source_on vdd 0 sg13g2_buf_2
-xbias_on vdd 0 vdd ibias_pump_on ibias_vco_on vhold_on vvar_on bias
+xbias_on vdd 0 vdd 0 ibias_pump_on ibias_vco_on vhold_on vvar_on bias
 rvco_load_on ibias_vco_on vdd 10k
 xpfd_on ref_on fb_on up_on upb_on dn_on dnb_on phase_ok_on vdd 0 pfd
 xpump_on up_on upb_on dn_on dnb_on enable hold vhold_on ibias_pump_on out_on vc1_on vdd_pump 0 pump
@@ -53,7 +53,7 @@ xvaractor_channel_on vctrl_on 0 cap_cmim w=19.8u l=19.8u
 vfb_early fb_source_early 0 pwl(0 0 {edge-error_ps*1p} 0 {edge-error_ps*1p+80p} {vdd})
 xref_buf_early ref_early ref_source vdd 0 sg13g2_buf_2
 xfb_buf_early fb_early fb_source_early vdd 0 sg13g2_buf_2
-xbias_early vdd 0 vdd ibias_pump_early ibias_vco_early vhold_early vvar_early bias
+xbias_early vdd 0 vdd 0 ibias_pump_early ibias_vco_early vhold_early vvar_early bias
 rvco_load_early ibias_vco_early vdd 10k
 xpfd_early ref_early fb_early up_early upb_early dn_early dnb_early phase_ok_early vdd 0 pfd
 xpump_early up_early upb_early dn_early dnb_early enable hold vhold_early ibias_pump_early out_early vc1_early vdd_pump 0 pump

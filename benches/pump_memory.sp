@@ -26,7 +26,7 @@ xenable_buf enable enable_source vdd 0 sg13g2_buf_1
 xhold_buf hold hold_source vdd 0 sg13g2_buf_1
 
 * bias, detector and pump as in the loop
-xbias vdd 0 vdd ibias_pump ibias_vco vhold vvar bias
+xbias vdd 0 vdd 0 ibias_pump ibias_vco vhold vvar bias
 rvco_load ibias_vco vdd 10k
 xpfd ref fb up upb dn dnb phase_ok vdd 0 pfd
 xpump up upb dn dnb enable hold vhold ibias_pump out vc1 vdd_pump 0 pump

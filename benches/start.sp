@@ -32,7 +32,7 @@ xdn_buf dn dn_source vdd_logic 0 sg13g2_buf_1
 xdnb_buf dnb dnb_source vdd_logic 0 sg13g2_buf_1
 
 * bias block, with the pump's reference current read at its port
-xbias vdd 0 bias_enable ibias_pump ibias_vco vhold vvar bias
+xbias vdd 0 bias_enable 0 ibias_pump ibias_vco vhold vvar bias
 rvco_load ibias_vco vdd 10k
 vreference ibias_port ibias_pump 0
 xpump up upb dn dnb pump_enable hold vhold ibias_port vctrl vc1 vdd_pump 0 pump

@@ -37,7 +37,7 @@ xdrive1 bank1 in1 vdd 0 sg13g2_buf_1
 xdrive0 bank0 in0 vdd 0 sg13g2_buf_1
 
 * bias, pump idle with hold off, and filter, as the loop wires them
-xbias vdd 0 bias_enable ibias_pump ibias_vco vhold vvar bias
+xbias vdd 0 bias_enable 0 ibias_pump ibias_vco vhold vvar bias
 xpump up upb dn dnb pump_enable hold vhold ibias_pump vctrl vc1 vdd 0 pump
 xfilter filter_out vc1 0 filter
 xwire_vctrl vctrl 0 cparasitic c=5f

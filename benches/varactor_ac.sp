@@ -8,7 +8,7 @@
 * bias block enabled, as the loop decks wire it. Its pump and core reference sinks are held at vdd,
 * where the pump's and the core's mirrors would hold them near.
 vsupply vdd 0 {vdd}
-xbias vdd 0 vdd ibias_pump ibias_vco vhold vvar bias
+xbias vdd 0 vdd 0 ibias_pump ibias_vco vhold vvar bias
 vpump_load vdd ibias_pump 0
 vcore_load vdd ibias_vco 0
 

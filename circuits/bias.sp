@@ -1,5 +1,5 @@
 * bias
-.subckt bias vdd vss enable ibias_pump ibias_vco vhold vvar
+.subckt bias vdd vss enable vvar_bypass ibias_pump ibias_vco vhold vvar
 
 xenable_inv enable_b enable vdd vss sg13g2_inv_1
 
@@ -121,6 +121,12 @@ xbypass_kick enable_b bypass_gate cap_cmim w=26u l=26u
 xbypass_res bypass_gate vdd vss rhigh w=0.5u l=338u
 * hold the bypass gate at vdd while disabled
 xoff_bypass_gate bypass_gate enable vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* hold the bypass closed on the sequencer's port
+* The class-B start pulls about 2 pC out of vvar's 12.8 pF, which the 330 kOhm filter would take
+* about 4 us to return. The series enable switch keeps a held port from fighting the off switch.
+xhold_bypass bypass_gate vvar_bypass hold_bypass_source vss sg13_lv_nmos w=1u l=0.13u
+xhold_bypass_enable hold_bypass_source enable vss vss sg13_lv_nmos w=1u l=0.13u
 
 * start-up boost for vvar
 * Kick the boost gate low at enable and let it return to vdd through 75 ns of RC. The replica

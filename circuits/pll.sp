@@ -1,9 +1,9 @@
 * pll
 .subckt pll ref clkout fb vctrl bank4 bank3 bank2 bank1 bank0 ratio3 ratio2 ratio1 ratio0
-+ bias_enable classb_enable classc_enable pump_enable hold phase_ok vdd vss
++ bias_enable vvar_bypass classb_enable classc_enable pump_enable hold phase_ok vdd vss
 
 * bias
-xbias vdd vss bias_enable ibias_pump ibias_vco vhold vvar bias
+xbias vdd vss bias_enable vvar_bypass ibias_pump ibias_vco vhold vvar bias
 
 * detector and pump
 xpfd ref fb up upb dn dnb phase_ok vdd vss pfd

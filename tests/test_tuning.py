@@ -20,7 +20,7 @@ PUMP = 0.2e-12
 DRAWN = 0.5e-12
 
 STAND_INS = f"""
-.subckt bias vdd vss enable ibias_pump ibias_vco vhold vvar
+.subckt bias vdd vss enable vvar_bypass ibias_pump ibias_vco vhold vvar
 rvar vvar vss 1m
 rhold vhold vss 1k
 rpump ibias_pump vss 1k
