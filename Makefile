@@ -85,11 +85,16 @@ layout: venv $(GDS)
 pump-seeds: venv $(GDS)
 	$(PYTHON) benches/pump_seeds.py --corners typ,slow --samples 50 --cores $(SEED_CORES)
 
-# The whole power-up on transistors at two crossings, outside CI, about an hour of CPU each
+# The whole power-up on transistors at two crossings, outside CI, about 1.5 hours of CPU each. The
+# deck pauses at each eighth of the first window to report, which the bench runner would take for a
+# failed run, so ngspice runs here on the prepared folders and writes its log as it goes.
+POWERUP_CORNERS := slow_cold fast_hot_low
 powerup: venv
-	$(PYTHON) benches/deck.py powerup.sp --corner slow_cold --folder build/powerup/slow_cold & \
-	$(PYTHON) benches/deck.py powerup.sp --corner fast_hot_low --folder build/powerup/fast_hot_low & \
-	wait
+	for corner in $(POWERUP_CORNERS); do \
+	  $(PYTHON) benches/deck.py powerup.sp --corner $$corner --folder build/powerup/$$corner --prepare || exit 1; \
+	done
+	for corner in $(POWERUP_CORNERS); do (cd build/powerup/$$corner && ngspice -b run.sp > run.log 2>&1) & done; wait
+	grep -H "^point\|^window\| = " $(POWERUP_CORNERS:%=build/powerup/%/run.log)
 
 build/signoff/kelso/report.json:
 	@echo "make datasheet: no sign-off run in build/signoff/kelso (make test writes one)" >&2; exit 1

@@ -83,3 +83,49 @@ def test_check_start_passes_a_small_shift(shift):
 def test_check_start_fails_a_shift_of_half_a_megahertz_or_more(shift):
     with pytest.raises(SimulationError):
         oscillator.check_start(shift)
+
+
+# VVAR at the search's first window
+
+def vvar_figures(**changes):
+    values = {"vvar_settled_v": 1.03, "vvar_search_mv": -3.2, "vvar_start_amplitude_v": 0.6,
+              "vvar_bypass_gate_v": 0.02}
+    values.update(changes)
+    return spice.Figures(values, cpu_seconds=40.0)
+
+
+def test_vvar_departure_keeps_size_and_sign():
+    assert oscillator.vvar_departure(vvar_figures()) == (pytest.approx(3.2), pytest.approx(-3.2))
+    assert oscillator.vvar_departure(vvar_figures(vvar_search_mv=6.4)) == (pytest.approx(6.4), pytest.approx(6.4))
+
+
+@pytest.mark.parametrize("name", ["vvar_settled_v", "vvar_search_mv", "vvar_start_amplitude_v", "vvar_bypass_gate_v"])
+def test_vvar_departure_needs_every_figure(name):
+    figures = vvar_figures()
+    del figures[name]
+    with pytest.raises(SimulationError, match=name):
+        oscillator.vvar_departure(figures)
+    with pytest.raises(SimulationError, match=name):
+        oscillator.vvar_departure(vvar_figures(**{name: float("nan")}))
+
+
+def test_vvar_departure_needs_a_running_core_and_a_closed_bypass():
+    with pytest.raises(SimulationError, match="did not start"):
+        oscillator.vvar_departure(vvar_figures(vvar_start_amplitude_v=0.05))
+    with pytest.raises(SimulationError, match="bypass gate"):
+        oscillator.vvar_departure(vvar_figures(vvar_bypass_gate_v=0.6))
+
+
+def test_vvar_start_runs_its_deck_at_the_code(tmp_path, monkeypatch):
+    calls = []
+
+    def fake_run(env, folder, deck, params):
+        calls.append((folder, deck, params))
+        return vvar_figures(), 50.0
+
+    monkeypatch.setattr(oscillator, "run", fake_run)
+    figures = oscillator.vvar_start(fake_environment(tmp_path), 16)
+    folder, deck, params = calls[0]
+    assert deck == "vvar_start.sp" and params["code"] == 16 and folder.name == "vvar_start_code16"
+    assert params["tbypass"] == oscillator.VVAR_START["tbypass"]
+    assert figures.cpu_seconds == 40.0

@@ -7,7 +7,15 @@ import numpy as np
 
 from . import measure
 from .common import CODES, Oscillator, cpu_seconds, figure, progress, window, workers
-from .spice import SimulationError
+from .spice import SimulationError, run
+
+# The start run's states, shortened (vvar_start.sp): class-B start 1.8 ns, handover 1.5 ns, the
+# release until the port falls, and the window read 10 ns later. The first window opens 16 cycles
+# after the release at 12.5 ns a cycle.
+VVAR_START = {"tbypass": "800n", "twindow": "810n"}
+# Above this the bypass would be letting go before the window, which the shortened settle state
+# does not show.
+BYPASS_GATE_LIMIT_V = 0.3
 
 # The kicked deck must agree with a start from rest within this, at the start point.
 START_LIMIT_MHZ = 0.5
@@ -66,6 +74,29 @@ def check_start(shift):
                               f"not within {START_LIMIT_MHZ} MHz")
 
 
+def vvar_departure(figures):
+    """VVAR's departure from its settled level at the first window (mV, magnitude and signed) from
+    the figures of vvar_start.sp, after checking that the core ran and the bypass was still closed."""
+    needed = ("vvar_settled_v", "vvar_search_mv", "vvar_start_amplitude_v", "vvar_bypass_gate_v")
+    missing = [name for name in needed if not np.isfinite(figures.get(name, np.nan))]
+    if missing:
+        raise SimulationError("vvar_start.sp printed no " + ", ".join(missing))
+    if not figures["vvar_start_amplitude_v"] >= 0.2:
+        raise SimulationError(f"the core did not start: {figures['vvar_start_amplitude_v']:.3f} V when the port fell")
+    if not figures["vvar_bypass_gate_v"] < BYPASS_GATE_LIMIT_V:
+        raise SimulationError(f"the bypass gate stood at {figures['vvar_bypass_gate_v']:.3f} V at the window, "
+                              f"not below {BYPASS_GATE_LIMIT_V} V")
+    signed = figures["vvar_search_mv"]
+    return abs(signed), signed
+
+
+def vvar_start(env, code):
+    """VVAR at the first window, from the bias state through the start, at code and VCTRL on VHOLD."""
+    folder = env.folder / "oscillator" / f"vvar_start_code{code:02d}"
+    figures, _ = run(env, folder, "vvar_start.sp", {"code": code, **VVAR_START})
+    return figures
+
+
 def run_mode(env):
     started = clock.monotonic()
     points = [(code, vctrl) for code in range(CODES) for vctrl in window(env.vdd)]
@@ -74,11 +105,16 @@ def run_mode(env):
              f"VCTRL {vctrl:.2f} V, on {workers()} workers")
     oscillator = Oscillator(env)
     from_rest = Oscillator(env, "vco_start.sp", kick=False)
+    progress(f"oscillator: VVAR start run at code 16 and VHOLD with shortened states, since the held bypass "
+             f"returns VVAR to the replica long before the release ends: class-B start 1.8 ns, handover 1.5 ns, "
+             f"bypass released at {VVAR_START['tbypass']}s, window read at {VVAR_START['twindow']}s")
     with ThreadPoolExecutor(workers()) as pool:
+        held = pool.submit(vvar_start, env, 16)
         start = pool.submit(from_rest.figures, code, vctrl, f"start_code{code:02d}_v{vctrl:.3f}")
         futures = {point: pool.submit(oscillator.frequency, *point) for point in points}
         table = {point: future.result() for point, future in futures.items()}
         start = start.result()
+        held = held.result()
     results = bank_figures(table, env.vdd)
     for name, value in results.items():
         figure(name, value)
@@ -97,6 +133,15 @@ def run_mode(env):
     figure("start_shift_mhz", shift)
     progress(f"oscillator: code {code} at {vctrl:.2f} V runs at {table[(code, vctrl)]:.5f} GHz kicked and "
              f"{start['freq_ghz']:.5f} GHz from rest, {shift:+.3f} MHz apart")
+
+    # VVAR at the search's first window
+    departure, signed = vvar_departure(held)
+    figure("vvar_search_mv", departure)
+    figure("vvar_search_signed_mv", signed)
+    figure("vvar_settled_v", held["vvar_settled_v"])
+    figure("vvar_start_cpu_s", held.cpu_seconds)
+    progress(f"oscillator: VVAR {signed:+.2f} mV from its settled {held['vvar_settled_v']:.4f} V at the first window, "
+             f"bypass gate {held['vvar_bypass_gate_v']:.3f} V, in {held.cpu_seconds:.0f} s of CPU")
 
     # cost
     figure("oscillator_run_s", oscillator.seconds / max(oscillator.runs, 1))

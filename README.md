@@ -24,6 +24,8 @@ every lock point.
 
 After reset, `kelso_ctrl` enables the bias, starts the oscillator with the class-B pair, hands it
 over to the class-C core, and searches the bank code of each channel with HOLD on and the pump off.
+Until the search it holds the bypass of VVAR's filter closed, so that VVAR is back on its settled
+level, within 5 mV, when the first window opens.
 It stores both codes, releases the loop on the selected channel and sets the lock flag once
 PHASE_OK has held for 1,024 reference cycles, or 64 after a hop out of the locked state. A channel
 hop loads the other stored code and N in the same cycle. The registers, ports and sequence are in `logic/README.md`.
@@ -275,7 +277,9 @@ operating point is solved with both pairs on, the class-B pair is released at on
 of charge kicks the tank to the corner's steady amplitude, and the frequency and amplitude are
 taken from 1.0 to 3.4 ns. The start from rest, with the class-B start and the handover, stays in
 `benches/vco_start.sp`, which the oscillator bench runs once a corner at code 31 and VCTRL 0.3 V
-and compares with the kicked run (`start_shift_mhz`, at most 0.5 MHz). Near VHOLD the kicked run
+and compares with the kicked run (`start_shift_mhz`, at most 0.5 MHz). A second start from rest,
+`benches/vvar_start.sp`, begins in the bias state with the tank's common mode where the idle core
+leaves it and reads VVAR when the search's first window opens (`vvar_search_mv`). Near VHOLD the kicked run
 reads 0.8 to 1.4 MHz above the start from rest, which stays open in `signoff/pending`. The ten
 transistor cycles start the same way, with VCTRL held at its preset for the first 6 ns.
 
