@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 GDS := build/layout/bank.gds build/layout/vco.gds build/layout/varactor.gds build/layout/varactor.spice
 SEED_CORES ?= 4
 
-.PHONY: all venv unit test loop corners oscillator model logic layout pump-seeds powerup datasheet sweeps clean
+.PHONY: all venv unit test loop corners oscillator vvar-start model logic layout pump-seeds powerup datasheet sweeps clean
 
 all: test
 
@@ -41,6 +41,11 @@ loop: venv check-corner $(GDS)
 
 oscillator: venv check-corner $(GDS)
 	signoff sim signoff/kelso.toml oscillator --corner $(CORNER)
+
+# The oscillator bench with the VVAR start run through the first window, outside CI, about
+# 1,400 s of CPU more a corner
+vvar-start: venv check-corner $(GDS)
+	KELSO_VVAR_START=1 signoff sim signoff/kelso.toml oscillator --corner $(CORNER)
 
 corners: venv
 	$(MAKE) loop CORNER=slow

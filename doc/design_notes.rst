@@ -2858,3 +2858,40 @@ Search at the top of the fast_wcs band
    and no ``cal_fail``, the miss being 1.19 counts against the limit of 3. Before the change code
    0 at fast_wcs lay 2.2 steps below 2.48 GHz, a miss of 4 to 5 counts, and ``cal_fail`` was set
    at every start.
+
+VVAR before the search
+----------------------
+
+The class-B start pulls VVAR down by about 0.2 V through the varactor's coupling capacitors, and
+the 330 kΩ filter alone returns it with a time constant near 4 µs, so the bank search's first
+window used to see the oscillator up to 0.9 step fast. ``kelso_ctrl`` now drives ``vvar_bypass``
+from the bias state through the release, and the bias block holds the filter's bypass switch
+closed while that port is high (``xhold_bypass`` with its enable switch). VVAR then returns to
+the replica on the replica's 10 µA source. When the port falls at the release's end, the bypass
+gate rises through the existing 1 MΩ and 1 pF, so the switch opens gently, after the first window
+has opened. In lock the port is low and the filter works as before.
+
+``benches/vvar_start.sp`` starts the drawn core from the bias state at code 16 with VCTRL on
+VHOLD: the class-B start at 0.2 ns, the class-C handover at 2 ns, the class-B release at 3.5 ns,
+the port's fall at the shortened hold's end and the window 10 ns later. It was run by hand at typ
+on the drawn core, varactor and bank (commit 2a2a807's deck with the 28.25 µm bank), on cores
+that other runs shared:
+
+============ ========================================================= ============= ========
+hold         VVAR's departure at 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5,   at the window CPU
+             0.6 and 0.7 µs (mV)
+============ ========================================================= ============= ========
+0.8 µs       -186, -200, -165, -90, -39, -15, -5.6, -2.3, -1.2         -0.81 mV      1,405 s
+0.4 µs       -186, -200, -165, -90, -39                                -13.5 mV      829 s
+============ ========================================================= ============= ========
+
+The sequencer holds the bypass for 3 µs after the class-B start, so VVAR lies well within the
+row's 5 mV when the first window opens, but the recovery is slewed by the replica's 10 µA and
+needs about 0.5 µs of the running core, which costs 1,400 s of CPU a corner on the drawn blocks.
+That does not fit the CI budget, so the oscillator bench runs the deck only with
+``KELSO_VVAR_START=1`` (``make vvar-start CORNER=C``), and ``vvar_search`` stays in
+``signoff/pending``. A replica that runs ten times its current through ten times its width while
+the port is held would keep VVAR's level and return it in about 50 ns, which a CI bench can hold.
+
+The logic case ``vvar_recovery_at_search`` searches with VVAR's recovery through the filter in
+its plant and checks that the held bypass leaves the stored code where a settled VVAR puts it.

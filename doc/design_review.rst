@@ -493,6 +493,25 @@ Findings of the review of the drawn core and varactor
        ``bank_top``, ``bank_bottom`` and ``bank_overlap`` on them. The logic case
        ``fast_wcs_band`` runs the search on the drawn fast_wcs band with 2.48 GHz half a step
        below code 0 and stores code 0 or 1 with no ``cal_fail``.
+   * - RV-28
+     - The class-B start pulls VVAR about 0.17 V down, and its 330 kΩ filter returns it in about
+       4 µs, so the first window of the bank search sees the oscillator up to 0.9 step fast.
+     - serious
+     - Hold the filter's bypass from the bias state through the release with a port of the
+       sequencer's own.
+     - Fixed, row open. ``kelso_ctrl`` drives ``vvar_bypass`` and the bias block holds the bypass
+       closed on it (design notes, VVAR before the search). The start run through the first
+       window reads -0.81 mV at typ with a 0.8 µs hold, but costs 1,405 s of CPU a corner, so
+       ``vvar_search`` stays in ``signoff/pending`` and the run is ``make vvar-start``. The logic
+       case ``vvar_recovery_at_search`` covers the search with VVAR's recovery in its plant.
+   * - RV-29
+     - The logic README and the README's long sweeps gave cold-lock times from runs before the
+       present lock count, and the datasheet gave ``pready`` as always high and no full count for
+       a hop during a lock attempt.
+     - minor
+     - Restate each figure from a run of the landed logic, naming the run.
+     - Covered by the README, the logic README and the datasheet, restated from the 2-core
+       ``.ci/run`` of this change.
 
 Findings on the fractional mode
 -------------------------------

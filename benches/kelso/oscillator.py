@@ -1,5 +1,6 @@
 """Oscillator mode: every code at both window ends and at the centre."""
 
+import os
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
 
@@ -13,6 +14,9 @@ from .spice import SimulationError, run
 # release until the port falls, and the window read 10 ns later. The first window opens 16 cycles
 # after the release at 12.5 ns a cycle.
 VVAR_START = {"tbypass": "800n", "twindow": "810n"}
+# The start run simulates 0.81 us of the running core on the drawn blocks, about 1,400 s of CPU a
+# corner, which CI's budget cannot hold, so it runs only on request (make vvar-start).
+VVAR_REQUEST = "KELSO_VVAR_START"
 # Above this the bypass would be letting go before the window, which the shortened settle state
 # does not show.
 BYPASS_GATE_LIMIT_V = 0.3
@@ -117,6 +121,17 @@ def vvar_start(env, code):
     return figures
 
 
+def report_vvar(held):
+    """Print VVAR's departure at the first window from the start run's figures."""
+    departure, signed = vvar_departure(held)
+    figure("vvar_search_mv", departure)
+    figure("vvar_search_signed_mv", signed)
+    figure("vvar_settled_v", held["vvar_settled_v"])
+    figure("vvar_start_cpu_s", held.cpu_seconds)
+    progress(f"oscillator: VVAR {signed:+.2f} mV from its settled {held['vvar_settled_v']:.4f} V at the first window, "
+             f"bypass gate {held['vvar_bypass_gate_v']:.3f} V, in {held.cpu_seconds:.0f} s of CPU")
+
+
 def run_mode(env):
     started = clock.monotonic()
     points = oscillator_points(env.vdd)
@@ -125,16 +140,21 @@ def run_mode(env):
              f"VCTRL {vctrl:.2f} V, on {workers()} workers")
     oscillator = Oscillator(env)
     from_rest = Oscillator(env, "vco_start.sp", kick=False)
-    progress(f"oscillator: VVAR start run at code 16 and VHOLD with shortened states, since the held bypass "
-             f"returns VVAR to the replica long before the release ends: class-B start 1.8 ns, handover 1.5 ns, "
-             f"bypass released at {VVAR_START['tbypass']}s, window read at {VVAR_START['twindow']}s")
+    requested = os.environ.get(VVAR_REQUEST, "") == "1"
+    if requested:
+        progress(f"oscillator: VVAR start run at code 16 and VHOLD with shortened states, since the held bypass "
+                 f"returns VVAR to the replica long before the release ends: class-B start 1.8 ns, handover 1.5 ns, "
+                 f"bypass released at {VVAR_START['tbypass']}s, window read at {VVAR_START['twindow']}s")
+    else:
+        progress(f"oscillator: no VVAR start run, which costs about 1,400 s of CPU a corner and runs only with "
+                 f"{VVAR_REQUEST}=1 (make vvar-start), so vvar_search_mv is not printed")
     with ThreadPoolExecutor(workers()) as pool:
-        held = pool.submit(vvar_start, env, 16)
+        held = pool.submit(vvar_start, env, 16) if requested else None
         start = pool.submit(from_rest.figures, code, vctrl, f"start_code{code:02d}_v{vctrl:.3f}")
         futures = {point: pool.submit(oscillator.frequency, *point) for point in points}
         table = {point: future.result() for point, future in futures.items()}
         start = start.result()
-        held = held.result()
+        held = held.result() if requested else None
     results = bank_figures(table, env.vdd)
     for name, value in results.items():
         figure(name, value)
@@ -155,13 +175,8 @@ def run_mode(env):
              f"{start['freq_ghz']:.5f} GHz from rest, {shift:+.3f} MHz apart")
 
     # VVAR at the search's first window
-    departure, signed = vvar_departure(held)
-    figure("vvar_search_mv", departure)
-    figure("vvar_search_signed_mv", signed)
-    figure("vvar_settled_v", held["vvar_settled_v"])
-    figure("vvar_start_cpu_s", held.cpu_seconds)
-    progress(f"oscillator: VVAR {signed:+.2f} mV from its settled {held['vvar_settled_v']:.4f} V at the first window, "
-             f"bypass gate {held['vvar_bypass_gate_v']:.3f} V, in {held.cpu_seconds:.0f} s of CPU")
+    if held is not None:
+        report_vvar(held)
 
     # cost
     figure("oscillator_run_s", oscillator.seconds / max(oscillator.runs, 1))
