@@ -99,7 +99,7 @@ CTRL_PINS = {
     "paddr": "APB address",
     "pwdata": "APB write data",
     "prdata": "APB read data",
-    "pready": "APB ready, always high (no wait states)",
+    "pready": "APB ready, low until the registers leave reset, then high (no wait states)",
     "pslverr": "APB error, for refused accesses",
     "bias_enable": "to the `pll`",
     "classb_enable": "to the `pll`",
@@ -648,7 +648,7 @@ def write(folder, name, bank_folder, power, allow_missing_power, output):
         "within 2,048 cycles of the start of locking. With CTRL.auto_recalibrate set, loss of lock starts a "
         "new search of both channels. A write of CTRL.channel is a hop: the other stored code and N are "
         "loaded on one edge and the loop locks again without a search. A hop out of the locked state sets lock "
-        "once PHASE_OK has held for 64 cycles, and any other hop waits the full 1,024. The PHASE_OK window is "
+        "once PHASE_OK has held for 64 cycles, and any other hop, such as one during a lock attempt, waits the full 1,024 (12.8 µs). The PHASE_OK window is "
         "0.46 to 1.04 ns wide over the corners and crossings, so the count of 1,024 rejects a free-running loop "
         "more than 81 ppm off, since its phase crosses the window in fewer cycles.",
         "",
