@@ -107,7 +107,7 @@ def main(argv=None):
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"deck: {args.deck} at {args.corner} in {seconds:.1f} s ({folder})", file=sys.stderr)
+    print(f"deck: {args.deck} at {args.corner} in {seconds:.1f} s, {figures.cpu_seconds:.1f} s of CPU ({folder})", file=sys.stderr)
     return 0
 
 

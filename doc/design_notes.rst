@@ -2602,3 +2602,102 @@ Stalls of the settling run's tail (bench)
    transistor loop with the wire (``make loop CORNER=slow CHANNEL=2.40`` on commit ff4ac8c,
    outside CI, 2,592 s of CPU) settled the 0.15 ns step to 2% in 641 ns, to a final phase of
    -4.6 ps against -13.6 ps before, and locked to 1.02 ppm over its last 40 cycles.
+
+VVAR before the search
+----------------------
+
+With the class-B and class-C pairs off, the core's PMOS tail holds the tank near vdd. The class-B
+start pulls the tank's common mode down to about 0.55 V, and the varactor's coupling capacitors
+carry that step into the gates and VVAR. Behind the 330 kΩ filter alone VVAR then returns with
+about 4.2 µs, so the search's first window, 5 µs after the bias enable, saw the oscillator up to 0.9
+step fast (design review, RV-28).
+
+The sequencer now drives ``vvar_bypass`` high in the bias, start, handover and release states, in
+every pass through them. While it is high, the bias block's ``xhold_bypass`` holds the bypass gate
+at ground, in series with ``xhold_bypass_enable``, so that a held port cannot fight the off switch of
+a disabled block. VVAR is then tied to the replica node through the 200 Ω switch, and the replica's
+10 µA source returns the start's charge at about 0.75 V/µs and then with about 0.1 µs, well inside
+the 3 µs of start, handover and release. When the port falls the gate returns to vdd through the
+existing 1 MΩ and 1 pF, so the switch lets go about 1 µs into the first window, with no step that
+the runs below can resolve. The kick at the enable is kept, because a deck or a test that enables
+the block with the port low still needs it. Every deck that solves its operating point with the
+block enabled ties the port low, so the lock, loop, pump, noise and tuning decks see the filter
+exactly as before.
+
+The oscillator bench's start run (``benches/vvar_start.sp``) begins from the operating point of the
+bias state, with the bias block enabled, the bypass held and both pairs off, at code 16 with VCTRL
+tied to VHOLD, on the drawn core, varactor and bank. Its states are shortened: class-B start 1.8
+ns, handover 1.5 ns, and the release until the port falls at 0.8 µs. The window is read 10 ns
+after that, because the bypass gate is still below 0.3 V at the real window, 200 ns on, and VVAR
+stays on the replica until then. The settled level is VVAR at the operating point with the port low
+and the core off, which is the replica less the drop of the gates' leakage across the filter. No
+DC current flows through the coupling capacitors once the oscillation is steady, so the running
+core does not move that level. ``vvar_search_mv`` is the size of the departure at the window.
+
+The figures below come from ``benches/deck.py vvar_start.sp --corner C --cells F`` on the deck of
+commit 2a2a807, where F holds the bank, varactor and core that ``signoff sim signoff/kelso.toml
+oscillator`` extracted on commit e03592c (extracted core, varactor and bank, every other block from
+the schematic). At typ only the first cut of the deck was run, which released the port at 0.5 µs
+and read the window at 0.51 µs (-4.23 mV, with VVAR still returning with about 0.1 µs). The run
+at 0.81 µs was stopped unfinished, because the machine was loaded.
+
+============================== ========== ========== ==========
+figure                         typ        slow       fast
+============================== ========== ========== ==========
+VVAR 50 ns after the start     -198 mV    -165 mV    -226 mV
+VVAR at 0.3 µs                 -37.6 mV   -35.3 mV   -35.1 mV
+VVAR at 0.4 µs                 -13.8 mV   -15.3 mV   -10.8 mV
+window at 0.51 µs (first cut)  -4.23 mV   not run    not run
+``vvar_search_mv`` at 0.81 µs  not run    0.50 mV    0.95 mV
+wall time of the run           1,148 s    1,126 s    1,826 s
+============================== ========== ========== ==========
+
+The bypass's own opening was checked on the bias block alone, in a copy of ``benches/bias.sp``
+(never committed) that raises the port with the enable and lowers it at 4 µs, with the tank
+nodes at vdd/2. Held, VVAR sits on the replica, 0.18 to 1.48 mV above its settled level (the
+filter's offset). From 0.1 µs before the port falls to 3 µs after, while the gate rises through the
+switch's threshold, VVAR moves by 0.11 to 0.18 mV at typ, slow, fast, slow_cold and fast_hot_low
+(schematic, 26 to 31 s of CPU each), so the opening needs no faster edge.
+
+Start deck hid the start's pull on VVAR
+   The from-rest deck ``benches/vco_start.sp`` sets the tank at its running common mode with
+   ``.ic``, so VVAR moved by only 4 mV in its first 60 ns at typ, against 245 mV below its settled
+   level within 80 ns in the same deck started from the bias state's operating point without the
+   hold. The start run for VVAR therefore has a deck of its own, which starts from that operating
+   point and seeds the tank with a 0.1 pC pulse. The frequency comparison stays on the older deck,
+   whose ``.ic`` it needs.
+
+Cost of the start run
+   The held bypass returns VVAR on the replica's 10 µA, so the run must last about 0.8 µs to show
+   VVAR within a millivolt at every corner, where a 2.4 GHz transient costs about 2 s of CPU a
+   nanosecond on the drawn blocks. The run took 1,126 and 1,826 s of wall time at slow and fast on
+   a loaded machine, far above a minute a corner. A replica of ten times the current (same current
+   density, so the same VVAR) would cut the return to about 60 ns and the run to about 100 ns, and
+   a shorter release in the deck is only sound once VVAR has returned.
+
+Whole power-up through the first window
+   ``make powerup`` now follows the release into the bank search, with HOLD on and the pump off,
+   and drives ``vvar_bypass`` through a kit buffer from the bias enable to the end of the release.
+   It stops at the window's opening and at each eighth of the window to report, so a run cut short
+   still gives its start. The bench runner reads ngspice's pause messages as a failed run, so the
+   target runs ngspice on folders that ``benches/deck.py --prepare`` writes. At slow_cold (commit
+   2f3c376, schematic) VVAR read, from the bias enable:
+
+   ===== ================ ==========
+   µs    state            VVAR (V)
+   ===== ================ ==========
+   2.0   bias             1.0625
+   2.5   class-B start    1.0511
+   3.0   class-B start    1.0623
+   3.5   handover         1.0617
+   4.0   handover         1.0624
+   5.0   release          1.0624
+   5.4   first window     1.06248
+   ===== ================ ==========
+
+   The held bypass keeps VVAR within 11 mV through the start and returns it within 0.5 µs, against
+   0.17 V down and 0.934 V at the window before. At the window's opening VVAR lies 0.23 mV above
+   the settled level of the bias block alone at slow_cold (1.06225 V), on the replica (1.0625 V).
+   POWERUP_WINDOW
+   The fast_hot_low run was stopped at 2.29 µs to free a core for the start runs and was not
+   repeated.

@@ -465,6 +465,36 @@ Findings of the review of the redrawn pump
        and the README, datasheet and logic README give the lock counts of 1,024 cycles, and 64
        for a hop out of the locked state.
 
+Findings of the review of the drawn core and varactor
+-----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-28
+     - The class-B start pulls VVAR 0.17 to 0.18 V down through the varactor's coupling
+       capacitors, and VVAR returns only through its 330 kΩ filter (about 4 µs), so the search's
+       first window sees the oscillator up to 0.9 step fast and its first decision is biased
+       toward the higher codes.
+     - serious
+     - The sequencer holds the bias block's bypass closed from the bias state to the end of the
+       release, so that VVAR lies within 5 mV of its settled value when the first window opens.
+     - Partly covered. ``kelso_ctrl`` drives ``vvar_bypass`` from the bias state through the
+       release, and the bias block holds its bypass gate low while it is high. The oscillator
+       bench's start run (``benches/vvar_start.sp``, row ``vvar_search``) read 0.50 and 0.95 mV at
+       slow and fast on the drawn blocks, and the whole power-up deck at slow_cold read VVAR
+       0.23 mV from its settled level at the first window (design notes, VVAR before the search).
+       The logic case ``vvar_recovery_at_search`` stores code 15 settled and with the held
+       design's recovery, and code 16 with the unheld one. The row stays pending, because the
+       start run took 19 to 30 minutes of wall time a corner on a loaded machine and has not run under the sign-off
+       command, and fast_hot_low's power-up was not run.
+
 Findings on the fractional mode
 -------------------------------
 

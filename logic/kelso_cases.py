@@ -23,10 +23,10 @@ HOP_LOCK_CYCLES = 64
 
 
 # VVAR below its settled value when the first window opens, with the bypass held through the start
-# (the oscillator bench's start run, worst corner) and without it (the whole power-up deck at
-# slow_cold). VVAR low by 0.13 V ran the drawn-bank oscillator 17.2 MHz fast at slow_cold and
-# code 16, and the filter's 330 kOhm into VVAR's 12.8 pF returns it with 4.2 us.
-VVAR_LOW_V = 0.002
+# (the start run of the oscillator bench, 0.95 mV at fast, rounded up) and without it (the whole
+# power-up deck at slow_cold). VVAR low by 0.13 V ran the drawn-bank oscillator 17.2 MHz fast at
+# slow_cold and code 16, and the filter's 330 kOhm into VVAR's 12.8 pF returns it with 4.2 us.
+VVAR_LOW_V = 0.001
 VVAR_UNHELD_V = 0.13
 VVAR_HZ_PER_V = 17.2e6 / 0.13
 VVAR_TIME_CONSTANT_S = 4.2e-6
