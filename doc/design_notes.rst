@@ -2661,9 +2661,9 @@ switch's threshold, VVAR moves by 0.11 to 0.18 mV at typ, slow, fast, slow_cold 
 
 Start deck hid the start's pull on VVAR
    The from-rest deck ``benches/vco_start.sp`` sets the tank at its running common mode with
-   ``.ic``, so VVAR moved by only 4 mV in its first 60 ns at typ, against 245 mV below its settled
-   level within 80 ns in the same deck started from the bias state's operating point without the
-   hold. The start run for VVAR therefore has a deck of its own, which starts from that operating
+   ``.ic``, so VVAR moved by only 4 mV in its first 60 ns at typ. A copy of that deck (never
+   committed, drawn blocks) started from the bias state's operating point without ``.ic`` put VVAR
+   245 mV below its settled level within 80 ns with the bypass open, and 200 mV below with it held. The start run for VVAR therefore has a deck of its own, which starts from that operating
    point and seeds the tank with a 0.1 pC pulse. The frequency comparison stays on the older deck,
    whose ``.ic`` it needs.
 
@@ -2698,6 +2698,9 @@ Whole power-up through the first window
    The held bypass keeps VVAR within 11 mV through the start and returns it within 0.5 µs, against
    0.17 V down and 0.934 V at the window before. At the window's opening VVAR lies 0.23 mV above
    the settled level of the bias block alone at slow_cold (1.06225 V), on the replica (1.0625 V).
-   POWERUP_WINDOW
+   Over the first 4.0 µs of the 6.4 µs window the oscillator ran at 2.38366, 2.38365, 2.38365,
+   2.38364 and 2.38364 GHz in successive 0.8 µs parts (code 16, schematic), and VVAR rose only from
+   1.06248 to 1.06254 V while the bypass gate rose from 0.12 to 1.03 V. The run was stopped there,
+   at 9.84 µs and 5,543 s of CPU, for want of time.
    The fast_hot_low run was stopped at 2.29 µs to free a core for the start runs and was not
    repeated.
