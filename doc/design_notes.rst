@@ -1,5 +1,5 @@
 Design notes
-=====
+============
 
 These notes keep each design failure met while the first loop was built, with its cause and its
 fix, and the figures that the block benches gave on the way. Every figure here comes from the
@@ -2743,7 +2743,6 @@ Savings taken
      of a binary search, and the loop and model benches fit each stored code at five VCTRL points
      instead of seven (0.15 V apart, about the settling run's largest excursion of 0.13 V).
    - The noise bench kicks 20 times instead of 30 (Jitter estimate, Cost of the kick transient).
-=======
 Band centred on the drawn core and varactor
 -------------------------------------------
 
@@ -2862,36 +2861,112 @@ Search at the top of the fast_wcs band
 VVAR before the search
 ----------------------
 
-The class-B start pulls VVAR down by about 0.2 V through the varactor's coupling capacitors, and
-the 330 kΩ filter alone returns it with a time constant near 4 µs, so the bank search's first
-window used to see the oscillator up to 0.9 step fast. ``kelso_ctrl`` now drives ``vvar_bypass``
-from the bias state through the release, and the bias block holds the filter's bypass switch
-closed while that port is high (``xhold_bypass`` with its enable switch). VVAR then returns to
-the replica on the replica's 10 µA source. When the port falls at the release's end, the bypass
-gate rises through the existing 1 MΩ and 1 pF, so the switch opens gently, after the first window
-has opened. In lock the port is low and the filter works as before.
+With the class-B and class-C pairs off, the core's PMOS tail holds the tank near vdd. The class-B
+start pulls the tank's common mode down to about 0.55 V, and the varactor's coupling capacitors
+carry that step into the gates and VVAR. Behind the 330 kΩ filter alone VVAR then returns with
+about 4.2 µs, so the search's first window, 5 µs after the bias enable, saw the oscillator up to 0.9
+step fast (design review, RV-28).
 
-``benches/vvar_start.sp`` starts the drawn core from the bias state at code 16 with VCTRL on
-VHOLD: the class-B start at 0.2 ns, the class-C handover at 2 ns, the class-B release at 3.5 ns,
-the port's fall at the shortened hold's end and the window 10 ns later. It was run by hand at typ
-on the drawn core, varactor and bank (commit 2a2a807's deck with the 28.25 µm bank), on cores
-that other runs shared:
+The sequencer now drives ``vvar_bypass`` high in the bias, start, handover and release states, in
+every pass through them. While it is high, the bias block's ``xhold_bypass`` holds the bypass gate
+at ground, in series with ``xhold_bypass_enable``, so that a held port cannot fight the off switch of
+a disabled block. VVAR is then tied to the replica node through the 200 Ω switch, and the replica's
+10 µA source returns the start's charge at about 0.75 V/µs and then with about 0.1 µs, well inside
+the 3 µs of start, handover and release. When the port falls the gate returns to vdd through the
+existing 1 MΩ and 1 pF, so the switch lets go about 1 µs into the first window, with no step that
+the runs below can resolve. The kick at the enable is kept, because a deck or a test that enables
+the block with the port low still needs it. Every deck that solves its operating point with the
+block enabled ties the port low, so the lock, loop, pump, noise and tuning decks see the filter
+exactly as before.
 
-============ ========================================================= ============= ========
-hold         VVAR's departure at 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5,   at the window CPU
-             0.6 and 0.7 µs (mV)
-============ ========================================================= ============= ========
-0.8 µs       -186, -200, -165, -90, -39, -15, -5.6, -2.3, -1.2         -0.81 mV      1,405 s
-0.4 µs       -186, -200, -165, -90, -39                                -13.5 mV      829 s
-============ ========================================================= ============= ========
+The oscillator bench's start run (``benches/vvar_start.sp``) begins from the operating point of the
+bias state, with the bias block enabled, the bypass held and both pairs off, at code 16 with VCTRL
+tied to VHOLD, on the drawn core, varactor and bank. Its states are shortened: class-B start 1.8
+ns, handover 1.5 ns, and the release until the port falls at 0.8 µs. The window is read 10 ns
+after that, because the bypass gate is still below 0.3 V at the real window, 200 ns on, and VVAR
+stays on the replica until then. The settled level is VVAR at the operating point with the port low
+and the core off, which is the replica less the drop of the gates' leakage across the filter. No
+DC current flows through the coupling capacitors once the oscillation is steady, so the running
+core does not move that level. ``vvar_search_mv`` is the size of the departure at the window.
 
-The sequencer holds the bypass for 3 µs after the class-B start, so VVAR lies well within the
-row's 5 mV when the first window opens, but the recovery is slewed by the replica's 10 µA and
-needs about 0.5 µs of the running core, which costs 1,400 s of CPU a corner on the drawn blocks.
-That does not fit the CI budget, so the oscillator bench runs the deck only with
-``KELSO_VVAR_START=1`` (``make vvar-start CORNER=C``), and ``vvar_search`` stays in
-``signoff/pending``. A replica that runs ten times its current through ten times its width while
-the port is held would keep VVAR's level and return it in about 50 ns, which a CI bench can hold.
+The figures below come from ``benches/deck.py vvar_start.sp --corner C --cells F`` on the deck of
+commit 2a2a807, where F holds the bank, varactor and core that ``signoff sim signoff/kelso.toml
+oscillator`` extracted on commit e03592c (extracted core, varactor and bank, every other block from
+the schematic). At typ only the first cut of the deck was run, which released the port at 0.5 µs
+and read the window at 0.51 µs (-4.23 mV, with VVAR still returning with about 0.1 µs). The run
+at 0.81 µs was stopped unfinished, because the machine was loaded.
 
-The logic case ``vvar_recovery_at_search`` searches with VVAR's recovery through the filter in
-its plant and checks that the held bypass leaves the stored code where a settled VVAR puts it.
+============================== ========== ========== ==========
+figure                         typ        slow       fast
+============================== ========== ========== ==========
+VVAR 50 ns after the start     -198 mV    -165 mV    -226 mV
+VVAR at 0.3 µs                 -37.6 mV   -35.3 mV   -35.1 mV
+VVAR at 0.4 µs                 -13.8 mV   -15.3 mV   -10.8 mV
+window at 0.51 µs (first cut)  -4.23 mV   not run    not run
+``vvar_search_mv`` at 0.81 µs  not run    0.50 mV    0.95 mV
+wall time of the run           1,148 s    1,126 s    1,826 s
+============================== ========== ========== ==========
+
+The bypass's own opening was checked on the bias block alone, in a copy of ``benches/bias.sp``
+(never committed) that raises the port with the enable and lowers it at 4 µs, with the tank
+nodes at vdd/2. Held, VVAR sits on the replica, 0.18 to 1.48 mV above its settled level (the
+filter's offset). From 0.1 µs before the port falls to 3 µs after, while the gate rises through the
+switch's threshold, VVAR moves by 0.11 to 0.18 mV at typ, slow, fast, slow_cold and fast_hot_low
+(schematic, 26 to 31 s of CPU each), so the opening needs no faster edge.
+
+Start deck hid the start's pull on VVAR
+   The from-rest deck ``benches/vco_start.sp`` sets the tank at its running common mode with
+   ``.ic``, so VVAR moved by only 4 mV in its first 60 ns at typ. A copy of that deck (never
+   committed, drawn blocks) started from the bias state's operating point without ``.ic`` put VVAR
+   245 mV below its settled level within 80 ns with the bypass open, and 200 mV below with it held. The start run for VVAR therefore has a deck of its own, which starts from that operating
+   point and seeds the tank with a 0.1 pC pulse. The frequency comparison stays on the older deck,
+   whose ``.ic`` it needs.
+
+Cost of the start run
+   The held bypass returns VVAR on the replica's 10 µA, so the run must last about 0.8 µs to show
+   VVAR within a millivolt at every corner, where a 2.4 GHz transient costs about 2 s of CPU a
+   nanosecond on the drawn blocks. The run took 1,126 and 1,826 s of wall time at slow and fast on
+   a loaded machine, far above a minute a corner. A replica of ten times the current (same current
+   density, so the same VVAR) would cut the return to about 60 ns and the run to about 100 ns, and
+   a shorter release in the deck is only sound once VVAR has returned.
+
+Whole power-up through the first window
+   ``make powerup`` now follows the release into the bank search, with HOLD on and the pump off,
+   and drives ``vvar_bypass`` through a kit buffer from the bias enable to the end of the release.
+   It stops at the window's opening and at each eighth of the window to report, so a run cut short
+   still gives its start. The bench runner reads ngspice's pause messages as a failed run, so the
+   target runs ngspice on folders that ``benches/deck.py --prepare`` writes. At slow_cold (commit
+   2f3c376, schematic) VVAR read, from the bias enable:
+
+   ===== ================ ==========
+   µs    state            VVAR (V)
+   ===== ================ ==========
+   2.0   bias             1.0625
+   2.5   class-B start    1.0511
+   3.0   class-B start    1.0623
+   3.5   handover         1.0617
+   4.0   handover         1.0624
+   5.0   release          1.0624
+   5.4   first window     1.06248
+   ===== ================ ==========
+
+   The held bypass keeps VVAR within 11 mV through the start and returns it within 0.5 µs, against
+   0.17 V down and 0.934 V at the window before. At the window's opening VVAR lies 0.23 mV above
+   the settled level of the bias block alone at slow_cold (1.06225 V), on the replica (1.0625 V).
+   Over the first 4.0 µs of the 6.4 µs window the oscillator ran at 2.38366, 2.38365, 2.38365,
+   2.38364 and 2.38364 GHz in successive 0.8 µs parts (code 16, schematic), and VVAR rose only from
+   1.06248 to 1.06254 V while the bypass gate rose from 0.12 to 1.03 V. The run was stopped there,
+   at 9.84 µs and 5,543 s of CPU, for want of time.
+   The fast_hot_low run was stopped at 2.29 µs to free a core for the start runs and was not
+   repeated.
+
+Start run outside CI
+   The same deck, run by hand with ``ngspice -b`` at typ in a copy of the oscillator bench's run
+   folder (the bias block of commit 2a2a807 in the netlist of commit e03592c, the 28.25 µm bank),
+   read VVAR 186, 200, 165, 90, 39, 15, 5.6, 2.3 and 1.2 mV low at 0.02, 0.05, 0.1, 0.2, 0.3, 0.4,
+   0.5, 0.6 and 0.7 µs, and ``vvar_search_mv`` of 0.81 mV with the port falling at 0.8 µs, in
+   1,405 s of CPU. With the port falling at 0.4 µs it read 13.5 mV in 829 s. A run of 1,100 to
+   1,800 s a corner cannot fit the CI budget, so the oscillator bench runs the start run only with
+   ``KELSO_VVAR_START=1`` (``make vvar-start CORNER=C``), says so in its output, and
+   ``vvar_search`` stays in ``signoff/pending`` until the faster replica above makes the run
+   short.

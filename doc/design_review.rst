@@ -494,16 +494,23 @@ Findings of the review of the drawn core and varactor
        ``fast_wcs_band`` runs the search on the drawn fast_wcs band with 2.48 GHz half a step
        below code 0 and stores code 0 or 1 with no ``cal_fail``.
    * - RV-28
-     - The class-B start pulls VVAR about 0.17 V down, and its 330 kΩ filter returns it in about
-       4 µs, so the first window of the bank search sees the oscillator up to 0.9 step fast.
+     - The class-B start pulls VVAR 0.17 to 0.18 V down through the varactor's coupling
+       capacitors, and VVAR returns only through its 330 kΩ filter (about 4 µs), so the search's
+       first window sees the oscillator up to 0.9 step fast and its first decision is biased
+       toward the higher codes.
      - serious
-     - Hold the filter's bypass from the bias state through the release with a port of the
-       sequencer's own.
-     - Fixed, row open. ``kelso_ctrl`` drives ``vvar_bypass`` and the bias block holds the bypass
-       closed on it (design notes, VVAR before the search). The start run through the first
-       window reads -0.81 mV at typ with a 0.8 µs hold, but costs 1,405 s of CPU a corner, so
-       ``vvar_search`` stays in ``signoff/pending`` and the run is ``make vvar-start``. The logic
-       case ``vvar_recovery_at_search`` covers the search with VVAR's recovery in its plant.
+     - The sequencer holds the bias block's bypass closed from the bias state to the end of the
+       release, so that VVAR lies within 5 mV of its settled value when the first window opens.
+     - Partly covered. ``kelso_ctrl`` drives ``vvar_bypass`` from the bias state through the
+       release, and the bias block holds its bypass gate low while it is high. The oscillator
+       bench's start run (``benches/vvar_start.sp``, row ``vvar_search``) read 0.50 and 0.95 mV at
+       slow and fast on the drawn blocks, and the whole power-up deck at slow_cold read VVAR
+       0.23 mV from its settled level at the first window (design notes, VVAR before the search).
+       The logic case ``vvar_recovery_at_search`` stores code 15 settled and with the held
+       design's recovery, and code 16 with the unheld one. A run of the same deck by hand
+       read 0.81 mV at typ in 1,405 s of CPU. The row stays pending, because a start run of 1,100
+       to 1,800 s a corner cannot fit the CI budget, so the oscillator bench runs it only with
+       ``KELSO_VVAR_START=1`` (``make vvar-start``), and fast_hot_low's power-up was not run.
    * - RV-29
      - The logic README and the README's long sweeps gave cold-lock times from runs before the
        present lock count, and the datasheet gave ``pready`` as always high and no full count for
