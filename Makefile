@@ -55,14 +55,16 @@ logic: venv
 	$(PYTHON) logic/bench.py all
 	$(PYTHON) flow/run.py
 
-# Each fit is copied before the next corner runs, because signoff sim empties its folder. The
+# Each fit is copied before the next corner runs, because signoff sim empties its folder, and
+# write_fit fails where a run wrote none. signoff sim exits 1 while a row of the model bench stays
+# in signoff/pending, so its exit is not taken. The
 # comparison fails until the slow record is there, copied from the run folder of make loop CORNER=slow.
 model: venv $(GDS)
-	signoff sim signoff/kelso.toml model --corner typ
+	-signoff sim signoff/kelso.toml model --corner typ
 	$(PYTHON) model/write_fit.py build/signoff/kelso.sim.model/spec/model/typ/fit.json tests/cases/fit_typ.json
-	signoff sim signoff/kelso.toml model --corner slow
+	-signoff sim signoff/kelso.toml model --corner slow
 	$(PYTHON) model/write_fit.py build/signoff/kelso.sim.model/spec/model/slow/fit.json tests/cases/fit_slow.json
-	signoff sim signoff/kelso.toml model --corner fast
+	-signoff sim signoff/kelso.toml model --corner fast
 	$(PYTHON) model/compare.py tests/cases/fit_typ.json tests/cases/whole_loop_typ.csv \
 	  tests/cases/fit_slow.json tests/cases/whole_loop_slow.csv --notes doc/design_notes.rst
 

@@ -466,3 +466,15 @@ def test_run_command_gives_each_child_its_own_cpu_and_exit(tmp_path, monkeypatch
         busy_facts, idle_facts = first.result(), second.result()
     assert busy_facts["exit"] == 0 and busy_facts["cpu_s"] >= 0.35
     assert idle_facts["exit"] == 3 and idle_facts["cpu_s"] < 0.2
+
+
+def test_load_fit_takes_a_written_fit_whatever_the_rows_gave(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweeps, "ROOT", tmp_path)
+    written = tmp_path / "fit.json"
+    written.write_text((ROOT / "tests/cases/fit_typ.json").read_text())
+    assert sweeps.load_fit({"fit": "fit.json", "exit": 1, "log": "fit.log"}).corner == "typ"
+    with pytest.raises(sweeps.SweepError):
+        sweeps.load_fit({"fit": "missing.json", "exit": 1, "log": "fit.log"})
+    (tmp_path / "garbled.json").write_text("{not json")
+    with pytest.raises(sweeps.SweepError):
+        sweeps.load_fit({"fit": "garbled.json", "exit": 0, "log": "fit.log"})
