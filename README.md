@@ -208,21 +208,24 @@ These stand in `signoff/pending`, each with its figure and reason, and CI prints
 | Item | State |
 |---|---|
 | budgets of the loop and spur benches | over their planned CPU a corner (Time, above), with four recorded attempts on the loop bench |
+| VVAR at the search's first window | the held bypass reads 0.81, 0.50 and 0.95 mV at typ, slow and fast, but the start run costs 1,100 to 1,800 s a corner, so `vvar_search` runs with `make vvar-start` and stays pending |
+| fractional mode's second part | `frac_bandwidth`, `frac_margin`, `frac_spur`, `frac_jitter` and `pump_gain_match` wait for the pump and filter in fractional mode |
 | kicked oscillator start near VHOLD | the kicked runs read 0.8 to 1.4 MHz above the start from rest at code 16 and VHOLD |
 | static phase at slow | `static_phase_slow` reads 52.4 ps in one of its ten samples against 50 ps, the 50-seed sweep exceeds 50 ps at slow and VCTRL 0.75 V |
 | fractional divider | the row `divider_ratio_errors` belongs to the fractional mode, which is not built |
-| drawn core and varactor in the loop | both are drawn and signed off alone, but the loop still simulates their schematics; the drawn core runs 36 to 41 MHz below its schematic at code 16, so the band is centred again when the loop takes them |
 | varactor LVS | signoff's LVS reads no isolbox in the schematic and the kit's deck leaves the isolated well's n-type layer unconnected, so the varactor's LVS stays open with a `tool:` reason, and the pex check's match of the project's extraction stands in |
 
 ## How the loop is judged
 
 The whole transistor loop takes over an hour a corner on one thread, so CI runs the
-specification's two runs in its place, for both channels at every corner (`loop` mode of
-`benches/kelso_bench.py`):
+specification's two runs in its place, one of each at every corner on the 2.48 GHz channel, whose
+ratio of 31 puts every divider cell in its divide-by-3 mode (`loop` mode of
+`benches/kelso_bench.py`). The model, spur and pump benches judge both channels, and `make loop
+CHANNEL=2.40` runs the other channel outside CI.
 
 - The settling run has the bias block, detector, pump and filter on transistors, and a behavioural
   oscillator and divider fitted at that corner: the lock code's frequency against VCTRL as a spline
-  through seven points of the oscillator deck, the tuning port's pole-zero and VCTRL load from the
+  through five points of the oscillator deck, the tuning port's pole-zero and VCTRL load from the
   tuning deck, and the divider's delay from the divider deck. It starts from the lock code and
   VCTRL with FB 0.15 ns late, settles for 1 µs and runs 40 more reference cycles. It gives
   `lock_ppm`, `settling_ns`, the final phase, the VCTRL excursion and the PHASE_OK misses.
@@ -233,9 +236,9 @@ specification's two runs in its place, for both channels at every corner (`loop`
   overshoot and settling are compared with the settling run's.
 
 The `model` mode fits the model at the corner from the pump, pump gain, detector, divider, filter
-and tuning decks and from 21 or 22 oscillator runs: code 0 and the five codes with one bit on at VHOLD, from
+and tuning decks and from 16 or 17 oscillator runs: code 0 and the five codes with one bit on at VHOLD, from
 which every other code is built (each bit adds its own capacitance to the tank), the two stored
-codes at seven VCTRL points, and at VHOLD the neighbour that brackets each target with its stored
+codes at five VCTRL points, and at VHOLD the neighbour that brackets each target with its stored
 code. A measured code replaces its built value. It gives
 the bandwidth and phase margin of both channels, their closed-loop bandwidth and peaking, the hop
 time in each direction, and the cold lock time from the logic testbench closed around that corner's
@@ -303,10 +306,11 @@ Every figure it prints is an estimate.
 | `make test` | unit tests, then `signoff run` on each configuration in `signoff/` (what `.ci/run` calls) | see Results |
 | `make loop CORNER=typ` | the whole transistor loop at one corner until settled, outside CI, on the 2.40 GHz channel (`CHANNEL=2.48` for the other) | over an hour a corner |
 | `make corners` | the whole transistor loop at slow and fast | over two hours |
-| `make oscillator CORNER=typ` | the bank sweep at one corner | about 7 CPU-minutes |
+| `make oscillator CORNER=typ` | the bank sweep at one corner | about 11 CPU-minutes |
+| `make vvar-start CORNER=typ` | the oscillator bench with the VVAR start run through the search's first window, which prints `vvar_search_mv` | about 35 CPU-minutes |
 | `make model` | the model mode at every corner, the typ and slow fits into `tests/cases/`, and the comparison with the recorded whole loops at typ and slow, written into the design notes | about 12 CPU-minutes |
 | `make logic` | the cocotb testbench, the reset test, and the OpenROAD flow of `kelso_ctrl` (`flow/run.py`) | about 5 minutes |
-| `make layout` | draws the bank, the oscillator core and the varactor into `build/layout/bank.gds`, `vco.gds` and `varactor.gds`, with the varactor's own extraction `build/layout/varactor.spice`, signs each off with `signoff/bank.toml`, `signoff/vco.toml` and `signoff/varactor.toml` (DRC, LVS, capacitance extraction, the bank, core and varactor benches at every corner and each layout fault), and redraws `doc/layout_bank.png` with `layout/plot.py` under `$PYTHON_EXE`; `signoff/kelso.toml` takes the bank from that GDS, so every loop run simulates its extraction | about 3 minutes |
+| `make layout` | draws the bank, the oscillator core and the varactor into `build/layout/bank.gds`, `vco.gds` and `varactor.gds`, with the varactor's own extraction `build/layout/varactor.spice`, signs each off with `signoff/bank.toml`, `signoff/vco.toml` and `signoff/varactor.toml` (DRC, LVS, capacitance extraction, the bank, core and varactor benches at every corner and each layout fault), and redraws `doc/layout_bank.png`, `doc/layout_vco.png` and `doc/layout_varactor.png` with `layout/plot.py` under `$PYTHON_EXE`; `signoff/kelso.toml` takes all three blocks from these files, so every oscillator, model, loop, spur, noise and crossings run simulates their extraction | about 3 minutes |
 | `make pump-seeds` | the pump bench on 50 fixed mismatch seeds at typ and slow, with the mean, sigma and \|mean\| + 3σ of the static phase error of each channel, into `build/pump_seeds/` (`SEED_CORES` samples at once, 4 by default) | about 1.4 CPU-hours |
 | `make datasheet` | the power split at typ, the plots and `doc/datasheet.md` from the last `signoff run` in `build/signoff/kelso` | about 3 minutes |
 | `make sweeps` | the long sweeps of `benches/sweeps.py` (the whole transistor loop at every corner, the 50 pump seeds, cold lock over 20 seeds at every corner, and the temperature ramp in the model), each recorded in `doc/sweeps/` and summed up in [the sweep summary](doc/sweeps.md), failures too | over ten CPU-hours |
