@@ -21,7 +21,7 @@ vcore vddcore 0 {vdd}
 * settle after an enable and would lengthen every run.
 vbias_enable bias_source 0 {vdd}
 xbias_enable bias_enable bias_source vdd 0 sg13g2_buf_1
-xbias vdd 0 bias_enable ibias_pump ibias_vco vhold vvar bias
+xbias vdd 0 bias_enable 0 ibias_pump ibias_vco vhold vvar bias
 
 * control voltage
 vcontrol vctrl 0 {vctrl_set}
