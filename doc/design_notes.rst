@@ -2970,3 +2970,12 @@ Start run outside CI
    ``KELSO_VVAR_START=1`` (``make vvar-start CORNER=C``), says so in its output, and
    ``vvar_search`` stays in ``signoff/pending`` until the faster replica above makes the run
    short.
+
+Start-from-rest deck missed the bypass port
+   The 2-core ``.ci/run`` of commit 77e530e stopped in the oscillator bench at typ and slow with
+   "incomplete or empty netlist" from ``benches/vco_start.sp``, the one deck whose ``bias``
+   instance still had the eight ports of the block before ``vvar_bypass``. No unit test runs a
+   deck, and the branch that added the port had run the oscillator bench only through its VVAR
+   start run. The deck now ties the port open, as ``benches/vco.sp`` does, and a run of it by hand
+   at typ, code 31 and VCTRL 0.3 V read 2.25879 GHz and 0.573 V. Every other deck that holds
+   ``bias`` or ``pll`` was checked for the added port by its count of nodes.
