@@ -2977,5 +2977,6 @@ Start-from-rest deck missed the bypass port
    instance still had the eight ports of the block before ``vvar_bypass``. No unit test runs a
    deck, and the branch that added the port had run the oscillator bench only through its VVAR
    start run. The deck now ties the port open, as ``benches/vco.sp`` does, and a run of it by hand
-   at typ, code 31 and VCTRL 0.3 V read 2.25879 GHz and 0.573 V. Every other deck that holds
-   ``bias`` or ``pll`` was checked for the added port by its count of nodes.
+   at typ, code 31 and VCTRL 0.3 V read 2.25879 GHz and 0.573 V. The unit test
+   ``tests/test_deck_ports.py`` now checks every instance of a block in ``benches/`` against the
+   block's count of ports.
