@@ -374,7 +374,7 @@ def sweep_pump_seeds(args, record):
 
 def sweep_cold_lock(args, record):
     record["source"] = ("the RTL of the logic closed around the loop model, which is fitted to the schematic "
-                        "blocks with the extracted bank at each corner")
+                        "blocks with the extracted core, varactor and bank at each corner")
     failed = []
     for corner in CORNERS:
         fit_run = fitted(SIGNOFF_CONFIG, corner, args.refit, args.workers)

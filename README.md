@@ -197,7 +197,7 @@ and [the sweep summary](doc/sweeps.md) gives every run that made a record.
 | Sweep | Result | Source |
 |---|---|---|
 | pump bench, 50 fixed mismatch seeds at typ and slow, balanced at VCTRL 0.45 and 0.75 V | every sample balanced; \|mean\| + 3σ of the signed static phase error 31.4 ps at typ, and 45.1 and 59.0 ps at slow at 0.45 and 0.75 V against 50 ps, so the sweep fails at slow and 0.75 V (pending) | schematic with the extracted bank, redrawn pump, tree of commit 1238c60 |
-| cold lock over 20 fixed seeds at each corner | 60 of 60 locked, the worst in 73.7 µs (slow) against 100 µs | logic around the model |
+| cold lock over 20 fixed seeds at each corner | 60 of 60 locked, the worst in 91.58 µs (typ and fast) against 100 µs, on fits of the drawn core, varactor and bank (commits 77e530e and 877f8bc) | logic around the model |
 | temperature ramp of codes stored at -40 and 105 °C, at the slow and fast process | every stored code stays inside the control window and in lock from -40 to 105 °C | model |
 | whole transistor loop at every corner on both channels | all six runs locked, to 0.04 to 1.35 ppm over their last 40 cycles, and settled a 0.15 ns step to 2% in 422 to 679 ns, with 4,370 to 5,470 s of CPU a run | transistors, schematic with the extracted bank, tree of commit 42ac7c3 |
 

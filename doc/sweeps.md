@@ -152,18 +152,18 @@ This sweep runs the cold-lock cases of the logic bench over 20 fixed seeds of ba
 
 | Command | Commit | Started | Wall (s) | CPU (s) | Exit |
 |---|---|---|---|---|---|
-| `KELSO_WORKERS=2 signoff sim signoff/kelso.toml model --corner typ -j 1 --out build/sweeps/fits/kelso/typ` | commit 4ba84d2 with local changes | 2026-12-21 13:29:10 UTC | 183 | 316 | 0 |
-| `.venv/bin/python logic/bench.py cold-lock --fit build/sweeps/fits/kelso/typ/spec/model/typ/fit.json --seed SEED, for SEED from 0 to 19, one after another` | commit e9c872d with local changes | 2026-12-21 14:40:31 UTC | 244 | 261 | 0 |
-| `KELSO_WORKERS=2 signoff sim signoff/kelso.toml model --corner slow -j 1 --out build/sweeps/fits/kelso/slow` | commit 4ba84d2 with local changes | 2026-12-21 13:32:12 UTC | 155 | 273 | 0 |
-| `.venv/bin/python logic/bench.py cold-lock --fit build/sweeps/fits/kelso/slow/spec/model/slow/fit.json --seed SEED, for SEED from 0 to 19, one after another` | commit e9c872d with local changes | 2026-12-21 14:44:35 UTC | 194 | 213 | 0 |
-| `KELSO_WORKERS=2 signoff sim signoff/kelso.toml model --corner fast -j 1 --out build/sweeps/fits/kelso/fast` | commit 4ba84d2 with local changes | 2026-12-21 13:34:47 UTC | 181 | 339 | 0 |
-| `.venv/bin/python logic/bench.py cold-lock --fit build/sweeps/fits/kelso/fast/spec/model/fast/fit.json --seed SEED, for SEED from 0 to 19, one after another` | commit e9c872d with local changes | 2026-12-21 14:47:50 UTC | 271 | 288 | 0 |
+| `KELSO_WORKERS=2 signoff sim signoff/kelso.toml model --corner typ -j 1 --out build/sweeps/fits/kelso/typ` | commit 77e530e with local changes | 2026-12-23 20:35:52 UTC | 264 | 482 | 1 |
+| `.venv/bin/python logic/bench.py cold-lock --fit build/sweeps/fits/kelso/typ/spec/model/typ/fit.json --seed SEED, for SEED from 0 to 19, one after another` | commit ddf5d72 with local changes | 2026-12-23 20:42:52 UTC | 301 | 339 | 0 |
+| `KELSO_WORKERS=2 signoff sim signoff/kelso.toml model --corner slow -j 1 --out build/sweeps/fits/kelso/slow` | commit 877f8bc | 2026-12-23 20:47:53 UTC | 227 | 418 | 1 |
+| `.venv/bin/python logic/bench.py cold-lock --fit build/sweeps/fits/kelso/slow/spec/model/slow/fit.json --seed SEED, for SEED from 0 to 19, one after another` | commit 877f8bc | 2026-12-23 20:51:40 UTC | 330 | 370 | 0 |
+| `KELSO_WORKERS=2 signoff sim signoff/kelso.toml model --corner fast -j 1 --out build/sweeps/fits/kelso/fast` | commit 877f8bc | 2026-12-23 20:57:10 UTC | 229 | 416 | 1 |
+| `.venv/bin/python logic/bench.py cold-lock --fit build/sweeps/fits/kelso/fast/spec/model/fast/fit.json --seed SEED, for SEED from 0 to 19, one after another` | commit 3e4b971 | 2026-12-23 21:00:59 UTC | 298 | 336 | 0 |
 
 | Corner | Seeds locked | Within 100 us | Median (us) | Worst (us) | Without a seed (us) | Fit |
 |---|---|---|---|---|---|---|
-| typ | 20 of 20 | 20 | 72.83 | 73.43 | 72.89 | benches/kelso_bench.py model at typ on commit 4ba84d2 with local changes, from the schematic with the extracted bank |
-| slow | 20 of 20 | 20 | 73.18 | 73.69 | 73.24 | benches/kelso_bench.py model at slow on commit 4ba84d2 with local changes, from the schematic with the extracted bank |
-| fast | 20 of 20 | 20 | 72.80 | 73.03 | 72.76 | benches/kelso_bench.py model at fast on commit 4ba84d2 with local changes, from the schematic with the extracted bank |
+| typ | 20 of 20 | 20 | 91.58 | 91.58 | 91.58 | benches/kelso_bench.py model at typ on commit 77e530e with local changes, from the schematic with the extracted vco, varactor, bank |
+| slow | 20 of 20 | 20 | 91.56 | 91.56 | 91.56 | benches/kelso_bench.py model at slow on commit 877f8bc, from the schematic with the extracted vco, varactor, bank |
+| fast | 20 of 20 | 20 | 91.58 | 91.58 | 91.58 | benches/kelso_bench.py model at fast on commit 877f8bc, from the schematic with the extracted vco, varactor, bank |
 
 ## Temperature ramp after calibration
 
