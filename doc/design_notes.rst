@@ -2980,3 +2980,27 @@ Start-from-rest deck missed the bypass port
    at typ, code 31 and VCTRL 0.3 V read 2.25879 GHz and 0.573 V. The unit test
    ``tests/test_deck_ports.py`` now checks every instance of a block in ``benches/`` against the
    block's count of ports.
+
+Earlier 2-core runs
+   The README's Time section kept these runs of ``.ci/run`` pinned to two cores until the drawn
+   core and varactor went into every run. Commit ff56a14 ran on the former pump, commit 45cbbf0
+   on the redrawn pump with the memory bench and the pump gain deck, and commit aae3479 with the
+   crossings bench, the VVAR filter and the slow corner's ten pump samples.
+
+   ==================== ==================== ==================== ====================
+   bench                ff56a14              45cbbf0              aae3479
+   ==================== ==================== ==================== ====================
+   loop                 1,477, 1,396, 1,583  1,596, 1,444, 1,647  1,305, 1,158, 1,633
+   oscillator           295, 294, 327        379, 364, 361        312, 306, 342
+   model                138, 135, 142        175, 165, 182        167, 166, 172
+   spur                 206, 208, 225        263, 282, 310        262, 257, 260
+   memory               not built            53, 52, 58           51, 44, 50
+   pump, typ samples    44 to 54             55 to 76             46 to 57
+   noise, slow          343                  387                  378
+   crossings            not built            not built            270
+   flow                 256                  269                  320
+   logic                42                   39                   58
+   ==================== ==================== ==================== ====================
+
+   The run of commit aae3479 took 80 minutes and printed 141.2 CPU-minutes, against 144 for
+   commit 45cbbf0 and 127 for commit ff56a14.

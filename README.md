@@ -32,88 +32,67 @@ hop loads the other stored code and N in the same cycle. The registers, ports an
 
 ## Results
 
-The bank is drawn, and every oscillator, model and loop run simulates its extracted netlist
-(capacitance only). Every other block is simulated from its schematic (transistors and kit
-devices), and the loop rows come from the loop model fitted to those block decks or from the
-two runs that stand in for the whole transistor loop. Unless a line says otherwise, the figures
-come from the `.ci/run` of commit c51f1b5 on a clean clone with an empty `HOME`, pinned to two
-cores. It ended in `SIGNOFF PASS` for `signoff/bank.toml`. For `signoff/kelso.toml` two rows
-missed their limits: `static_phase_slow` (listed in `signoff/pending`) and `agree_overshoot` at
-slow. Commit ff4ac8c then loaded REF's detector input with FB's wire, fitted the pump at five
-points and ran the settling deck at a tighter tolerance (design notes, Detector inputs and the
-settled phase at slow). The rows of the settling run and the ten transistor cycles (`lock_typ`,
-`lock`, `loop_count`, `loop_correction`, `power`, `agree_overshoot`, `agree_settling`) come from
-`KELSO_WORKERS=2 signoff sim signoff/kelso.toml loop --corner C` on that commit, on this machine.
+The core, the varactor and the bank are drawn, and every oscillator, model, loop, spur, noise and
+crossings run simulates all three extracted (capacitance only). Every other block is simulated from
+its schematic (transistors and kit devices), and the loop rows come from the loop model fitted to
+those block decks or from the two runs that stand in for the whole transistor loop. Unless a line
+says otherwise, the figures come from the `.ci/run` of commit 6239820 on a clean clone with an
+empty `HOME` on 8 cores, in 51 minutes. It ended in `SIGNOFF PASS` for `signoff/bank.toml`. For
+`signoff/kelso.toml` every row was met or open in `signoff/pending`, but the run ended in `SIGNOFF
+FAIL` because `static_phase_slow`, still listed as pending, was met (the row is now off the list),
+so `make` stopped before the core and the varactor. `signoff run` in the same clone afterwards
+ended in `SIGNOFF PASS` for `signoff/vco.toml` and in `SIGNOFF OPEN` for
+`signoff/varactor.toml`, with only its `tool:` LVS item open.
 
 | Row | Limit | Source | typ | slow | fast |
-|---|---|---|---|---|---|---|
-| `bank_bottom`: code 31 at VCTRL 0.3 V | at most 2.40 GHz | oscillator bench, extracted bank | 2.262 | 2.187 | 2.332 |
-| `bank_top`: code 0 at vdd - 0.3 V | at least 2.48 GHz | oscillator bench, extracted bank | 2.631 | 2.563 | 2.701 |
-| `bank_overlap` | at least 30% | oscillator bench, extracted bank | 261% | 208% | 319% |
-| `bandwidth` (2.40, 2.48 GHz) | 2.5 to 5.5 MHz | model, with the fitted pump gain | 2.93, 2.93 | 3.07, 3.12 | 2.83, 2.97 |
-| `phase_margin` (2.40, 2.48 GHz) | at least 55° | model, with the fitted pump gain | 60.1, 60.1 | 61.2, 61.0 | 57.8, 57.8 |
-| `filter_bandwidth`, `filter_margin` (2.40, 2.48 GHz) | 2.5 to 5.5 MHz, at least 55° | filter deck in the recorded typ fit | 2.94, 2.95 MHz; 60.1, 60.1° | | |
-| `hop` (there, back) | at most 4 µs | model | 0.96, 0.97 | 1.21, 1.20 | 0.66, 0.73 |
-| `cold_lock` (worst case, a search that counts code 0) | at most 100 µs | logic around the model | 91.7 | 91.5 | 91.6 |
-| `lock_typ`, `lock` (2.40, 2.48 GHz) | at most 10 ppm | settling run | 1.07, 1.42 | 4.13, 3.20 | 0.006, 0.25 |
-| `loop_count` (2.40, 2.48 GHz) | 0 | ten transistor cycles | 0, 0 | 0, 0 | 0, 0 |
-| `loop_correction` (2.40, 2.48 GHz) | +1 | ten transistor cycles | +1, +1 | +1, +1 | +1, +1 |
-| `power` (2.40, 2.48 GHz) | at most 35 mW at typ | ten transistor cycles | 11.14, 11.26 mW | 8.88, 9.02 mW | 13.88, 13.97 mW |
-| `agree_overshoot` (2.40, 2.48 GHz) | at most 20% | model against settling run | 1.1, 2.8 | 9.7, 0.7 | 8.2, 4.9 |
-| `agree_settling` (2.40, 2.48 GHz) | at most 20% | model against settling run | 0.0, 2.0 | 10.6, 7.3 | 2.4, 5.0 |
-| `spur` (2.40, 2.48 GHz) | at most -42 dBc | spur bench | -71.5, -71.1 dBc | -78.0, -77.4 dBc | -69.0, -68.4 dBc |
-| `static_phase` | at most 50 ps | pump bench, ten mismatch samples at typ, worse of VCTRL 0.45 and 0.75 V | 5.6 to 30.1 ps | | |
-| `static_phase_slow` | at most 50 ps | pump bench, ten mismatch samples at slow, worse of VCTRL 0.45 and 0.75 V | | 8.9 to 51.5 ps, missed (pending) | |
-| `pump_memory` | at most 1 fC | memory bench, detector, pump, filter and bias | 0.41 fC | 0.18 fC | 0.53 fC |
-| `pump_start` (-40 and 105 °C, 1.14 and 1.26 V) | at most 2 µs | start bench, bias block enabled from off with the pump and filter | 0.093 to 0.112 µs | 0.085 to 0.139 µs | 0.081 to 0.099 µs |
-| `bank_dnl_schematic` | at most 0.5 LSB | bank linearity deck, schematic bank | 0.356 LSB | | |
-| `logic_bench`, `logic_reset` | 0, 0 | cocotb and Icarus | 0, 0 | | |
-| `flow_routing`, `flow_setup`, `flow_hold`, `flow_derate` | 0, at least 0, at least 0, at least 5% | OpenROAD flow, routed and extracted | 0, 2.146 ns, 0.100 ns, 5% | | |
-| `jitter` (estimate) | at most 1.5 ps at slow | noise bench, impulse sensitivity and `.noise` | | 0.50 ps | |
-| `crossing_band`, `crossing_amplitude`, `crossing_duty` | at least 0.5 steps, at least 0.25 V, 45 to 55% | crossings bench, four crossings, extracted bank | 1.92 steps (fast_wcs, code 0), 0.388 V (slow_cold), 52.83% (slow_bcs) | | |
+|---|---|---|---|---|---|
+| `bank_bottom`: code 31 at VCTRL 0.3 V | at most 2.40 GHz | oscillator bench | 2.259 | 2.185 | 2.329 |
+| `bank_top`: code 0 at vdd - 0.3 V | at least 2.48 GHz | oscillator bench | 2.632 | 2.565 | 2.701 |
+| `bank_overlap` | at least 30% | oscillator bench | 290% | 236% | 355% |
+| `bandwidth` (2.40, 2.48 GHz) | 2.5 to 5.5 MHz | model, with the fitted pump gain | 3.09, 3.37 | 3.21, 3.38 | 3.09, 3.22 |
+| `phase_margin` (2.40, 2.48 GHz) | at least 55° | model, with the fitted pump gain | 59.8, 59.2 | 60.8, 60.3 | 57.6, 57.5 |
+| `hop` (there, back) | at most 4 µs | model | 0.39, 0.56 | 0.70, 0.61 | 0.60, 0.68 |
+| `cold_lock` (worst case, a search that counts code 0) | at most 100 µs | logic around the model | 91.58 | 91.56 | 91.58 |
+| `lock_typ`, `lock` (2.48 GHz) | at most 10 ppm | settling run | 1.55 | 4.63 | 0.18 |
+| `loop_count` (2.48 GHz) | 0 | ten transistor cycles | 0 | 0 | 0 |
+| `loop_correction` (2.48 GHz) | +1 | ten transistor cycles | +1 | +1 | +1 |
+| `power` (2.48 GHz) | at most 35 mW at typ | ten transistor cycles | 11.18 mW | 8.95 mW | 13.90 mW |
+| `agree_overshoot` (2.48 GHz) | at most 20% | model against settling run | 1.7 | 9.1 | 5.4 |
+| `agree_settling` (2.48 GHz) | at most 20% | model against settling run | 4.3 | 6.4 | 5.1 |
+| `spur` (2.40, 2.48 GHz) | at most -42 dBc | spur bench | -70.7, -70.2 dBc | -76.3, -76.5 dBc | -68.0, -67.5 dBc |
+| `static_phase` | at most 50 ps | pump bench, ten mismatch samples at typ | 7.3 to 18.7 ps | | |
+| `static_phase_slow` | at most 50 ps | pump bench, ten mismatch samples at slow | | 11.0 to 33.9 ps | |
+| `pump_memory` | at most 1 fC | memory bench | 0.41 fC | 0.18 fC | 0.53 fC |
+| `pump_start` (-40 and 105 °C, 1.14 and 1.26 V) | at most 2 µs | start bench | 0.080 to 0.151 µs over the twelve runs | | |
+| `jitter` (estimate) | at most 1.5 ps at slow | noise bench | | 0.54 ps | |
+| `crossing_band`, `crossing_frac_band` | at least 0.5 steps | crossings bench, four crossings | 2.50 and 1.64 steps (fast_wcs, code 0) | | |
+| `crossing_amplitude`, `crossing_duty` | at least 0.25 V, 45 to 55% | crossings bench | 0.393 V (slow_cold), 52.83% (slow_bcs) | | |
+| `flow_setup`, `flow_hold` | at least 0 | OpenROAD flow | 2.190 ns, 0.0985 ns | | |
 
-The `jitter` figure is an estimate from the noise bench at slow: it comes from the impulse
-sensitivity of one kicked transient, `.noise` at 8 points of the cycle, and the loop model's
-shaping, with 37% of its power from the divider and detector, 35% from the pump, 21% from the
--150 dBc/Hz reference floor and 0.3% from the varactor's bias (design notes, Jitter estimate). It
-also meets the 1.2 ps stretch row. The free-running oscillator reads -116.95 dBc/Hz at 1 MHz
-against -117.35 dBc/Hz for its core and tank alone, since VVAR is filtered at about 38 kHz. The
-`static_phase` figures span the ten mismatch samples, each the worse of its balances at VCTRL 0.45
-and 0.75 V, and the row judges the largest, 30.1 ps in sample 2. The pump's start-up added devices
-to the pump, which moved every sample's draws: the same samples gave 6.7 to 32.9 ps on commit
-aae3479. `pump_memory` is met at every corner. In the run of commit c51f1b5 `agree_overshoot`
-missed at slow and 2.40 GHz, where the model's overshoot lay 22.6% from the settling run's: the
-run settled 10 ps early, because FB's detector input carried a wire and REF's none, and the model
-settled 5.8 ps early from a three-point pump table. On commit ff4ac8c the settling run settled a
-0.15 ns step to 2% in 600 and 613 ns at typ, 588 and 688 ns at slow and 513 and 500 ns at fast,
-to a final phase of -3.2 to 2.8 ps, with no PHASE_OK miss over its last 40 cycles. The model's loop gain and edges use the pump
-gain of a step's first cycle, 0.70 to 0.81 of the DC current, which lowered every crossover
-by 17 to 22% against the former model (design notes, Pump gain in the model).
+The loop bench runs the settling run and the ten transistor cycles on the 2.48 GHz channel (How
+the loop is judged). The `static_phase_slow` samples moved because the bias block's two new
+devices moved every sample's draws, not because the detector changed, and the 50-seed sweep at slow
+still exceeds 50 ps (`pump-seeds-slow`). The free-running oscillator reads -115.85 dBc/Hz at
+1 MHz in the noise bench, against -116.95 dBc/Hz with the schematic core and varactor, and the
+jitter estimate moved from 0.508 to 0.539 ps. `vvar_search` is open: the start run that prints it
+costs 1,100 to 1,800 s of CPU a corner and runs with `make vvar-start` (design notes, VVAR before
+the search).
 
-| Loop figure | typ | slow | fast |
-|---|---|---|---|---|
-| lock code and VCTRL, 2.40 GHz (model) | 18, 0.593 V | 11, 0.539 V | 26, 0.657 V |
-| lock code and VCTRL, 2.48 GHz (model) | 11, 0.641 V | 5, 0.614 V | 17, 0.606 V |
-| Kvco at the lock point (model) | 102, 105 MHz/V | 111, 117 MHz/V | 94, 102 MHz/V |
-| VCTRL node at loop frequencies | 1.04 pF | 1.00 pF | 1.08 pF |
-| tuning port pole, zero | 7.2, 8.0 MHz | 6.8, 7.5 MHz | 7.5, 8.5 MHz |
-| pump current at VHOLD | 1.034 mA | 0.870 mA | 1.234 mA |
-| pump gain of a step's first cycle, up and down | 0.725, 0.782 | 0.749, 0.809 | 0.697, 0.753 |
-| closed-loop bandwidth, 2.40 and 2.48 GHz (model) | 4.87, 4.87 MHz | 5.16, 5.27 MHz | 4.67, 4.93 MHz |
-| peaking, 2.40 and 2.48 GHz (model) | 1.53, 1.53 dB | 1.25, 1.24 dB | 1.91, 1.86 dB |
-| overlap of both pump halves | 0.404 ns | 0.561 ns | 0.297 ns |
+| Loop figure (model) | typ | slow | fast |
+|---|---|---|---|
+| lock code and VCTRL, 2.40 GHz | 18, 0.604 V | 11, 0.549 V | 26, 0.663 V |
+| lock code and VCTRL, 2.48 GHz | 10, 0.562 V | 4, 0.525 V | 17, 0.617 V |
+| Kvco at the lock point | 107, 122 MHz/V | 116, 127 MHz/V | 102, 111 MHz/V |
+| VCTRL node at loop frequencies | 1.04 pF | 1.00 pF | 1.09 pF |
+| tuning port pole, zero | 7.2, 7.9 MHz | 6.5, 7.1 MHz | 7.7, 8.6 MHz |
+| closed-loop bandwidth, 2.40 and 2.48 GHz | 5.16, 5.76 MHz | 5.44, 5.81 MHz | 5.17, 5.43 MHz |
+| peaking, 2.40 and 2.48 GHz | 1.48, 1.40 dB | 1.21, 1.17 dB | 1.80, 1.75 dB |
+| overlap of both pump halves | 0.403 ns | 0.558 ns | 0.296 ns |
 | FB delay | 0.97 ns | 1.34 ns | 0.72 ns |
 
-The spur bench holds the detector, pump, filter and bias in lock for 20 cycles with 26.0 and
-26.7 mV of VCTRL ripple peak to peak at typ, 21.6 and 22.3 mV at slow and 29.5 to 30.9 mV at fast,
-about twice the former pump's, and the balance moves by 0.003 to 0.40 ps when the tolerance is
-halved. The ripple is a short spike up and down at each reference edge. The ten transistor cycles
-read -11 to +18 ps over their last five cycles and 48 to 111 mV of ripple, because the 0.1 ns step
-has not settled within ten cycles.
+### Drawn blocks
 
-### Drawn bank
-
-![Bank layout](doc/layout_bank.png)
+![Bank layout](doc/layout_bank.png) ![Core layout](doc/layout_vco.png) ![Varactor layout](doc/layout_varactor.png)
 
 `signoff run signoff/bank.toml` on the tree of commit 960be61 ended in `SIGNOFF PASS`: no DRC error, LVS
 matched, and the planted layout fault was caught by LVS. On the extracted bank `bank_dnl` is
@@ -136,43 +115,37 @@ slow and 0.099 ns of hold slack at fast. The constraints and settings are in `fl
 
 ### Time
 
-`.ci/run` fits a machine with two cores. Every bench runs at full priority, `.ci/run` gives each
-bench one ngspice run at a time, and each bench's time-out in `signoff/kelso.toml` is at least
-1.5 times its wall time on two cores. The table gives the CPU time in seconds that each bench
-printed (its ngspice runs and its own process) in clean-clone runs of `.ci/run` with an empty
-`HOME`, each pinned to two cores (`taskset -c 0,1 bash .ci/run`): commit ff56a14 on the former
-pump, commit 45cbbf0 on the redrawn pump with the memory bench and the pump gain deck, commit
-aae3479 with the crossings bench, the VVAR filter and the slow corner's ten pump samples of
-`static_phase_slow`, and commit c51f1b5 with the pump's start-up and the start bench. The run of commit aae3479 had light documentation work on the machine's
-other cores. A time holds only for the machine that made it. The oscillator, flow and
-logic benches did not change between the two, yet the oscillator bench printed 20% more in the
-second run, so the machine ran slower that day.
+`.ci/run` must fit a machine with two cores. Every bench runs at full priority, `.ci/run` gives
+each bench one ngspice run at a time, and each bench's time-out in `signoff/kelso.toml` is at
+least 1.5 times its wall time on two cores. The table gives the CPU time in seconds that each
+bench printed in clean-clone runs of `.ci/run` with an empty `HOME`: the 2-core runs (`taskset -c
+0,1`) of commits c51f1b5 and 34448f6 on the schematic core and varactor, and the 8-core run of
+commit 6239820 on all three drawn blocks. A time holds only for the machine that made it, and eight
+benches at once on 8 cores have cost about 23% more CPU than two on two cores.
 
-| Bench | ff56a14 (typ, slow, fast) | 45cbbf0 (typ, slow, fast) | aae3479 (typ, slow, fast) | c51f1b5 (typ, slow, fast) |
-|---|---|---|---|---|
-| loop | 1,477, 1,396, 1,583 | 1,596, 1,444, 1,647 | 1,305, 1,158, 1,633 | 1,405, 1,287, 1,761 |
-| oscillator | 295, 294, 327 | 379, 364, 361 | 312, 306, 342 | 297, 298, 336 |
-| model | 138, 135, 142 | 175, 165, 182 | 167, 166, 172 | 214, 203, 218 |
-| spur | 206, 208, 225 | 263, 282, 310 | 262, 257, 260 | 227, 223, 232 |
-| memory | not built | 53, 52, 58 | 51, 44, 50 | 64, 50, 48 |
-| pump, each of ten samples at typ | 44 to 54 | 55 to 76 | 46 to 57 | 42 to 51 |
-| pump, each of ten samples at slow | not run | not run | 45 to 51 | 41 to 67 |
-| noise, slow | 343 | 387 | 378 | 360 |
-| crossings | not built | not built | 270 | 304 |
-| flow | 256 | 269 | 320 | 335 |
-| logic | 42 | 39 | 58 | 68 |
-| start, each of twelve runs | not built | not built | not built | 4.7 to 8.9 |
+| Bench | c51f1b5, 2 cores | 34448f6, 2 cores | 6239820, 8 cores, drawn blocks |
+|---|---|---|---|
+| loop (typ, slow, fast) | 1,405, 1,287, 1,761 | 1,306, 1,214, 1,337 | 1,268, 1,175, 1,404 (one channel) |
+| oscillator | 297, 298, 336 | 300 to 337 | 772, 690, 842 (68 runs) |
+| model | 214, 203, 218 | 211 to 221 | 416, 423, 422 |
+| spur | 227, 223, 232 | 244 to 254 | 341, 317, 358 |
+| noise, slow | 360 | 383 | 660 (20 kicks) |
+| crossings | 304 | 238 | 838 |
+| pump, each of 20 samples | 41 to 67 | 42 to 59 | 51 to 68 |
+| memory | 64, 50, 48 | 41 to 48 | 53, 47, 52 |
+| start, each of twelve runs | 4.7 to 8.9 | 4.8 to 10.3 | 4.8 to 8.4 |
+| flow | 335 | 288 | 327 |
+| logic | 68 | 66 | 114 |
 
-The run of commit aae3479 took 80 minutes of wall time, and its benches printed 141.2 CPU-minutes
-without the rerun of the faults, within the 150 that a 2-core machine allows, against 144 in the
-run of commit 45cbbf0 and 127 in that of commit ff56a14. The crossings bench adds 4.5
-CPU-minutes, the longer lock count 0.3 in the logic bench, and the slow pump samples of
-`static_phase_slow` 7.7. The unchanged oscillator bench printed 13% less than in the run of commit
-45cbbf0, so the machine ran faster that day. Every bench's wall time stayed under a third of its
-time-out. The run of commit c51f1b5, with the pump's start-up, the start bench and the wider
-PHASE_OK sweeps of the model bench, took 88 minutes of wall time and its benches printed 149.6
-CPU-minutes without the rerun of the faults. Commit ff4ac8c leaves the PHASE_OK sweeps out of the
-loop bench (63 s of CPU a corner in that run) and adds two pump points to each fit (about 7 s).
+The run of commit 34448f6 took 77 minutes of wall time and its benches printed 139.4 CPU-minutes.
+The run of commit 6239820 printed 196.6 CPU-minutes on 8 cores in 51 minutes, about 160 on two
+cores by the usual ratio, so the 150 CPU-minutes that a 2-core machine allows are missed, and the
+item `ci-budget` in `signoff/pending` says so. The extraction costs 2.4 to 2.9 times the CPU of an
+oscillator run on the schematic core, and the savings taken so far are in the design notes (Cost of
+the drawn core and varactor). A 2-core run of commit 77e530e printed 658, 625 and 765 s for the
+oscillator bench and 391, 340 and 403 s for the model bench before it stopped on a deck that missed
+the bypass port. The history of the earlier 2-core runs is in the design notes (Time in CI on two
+cores).
 
 ### Plots and datasheet
 

@@ -66,10 +66,11 @@ lock is also raised when PHASE_OK does not hold within 2,048 cycles of the start
 CTRL.auto_recalibrate set and no override, loss of lock starts a new search of both channels.
 Otherwise the logic goes back to locking on the same code.
 
-In the 2-core `.ci/run` of commit c51f1b5, the model bench closed this logic around each corner's
-fit (model with the RTL) and gave cold lock in 91.7, 91.5 and 91.6 µs at typ, slow and fast. The
-worst case at each corner is the search that counts code 0, and without it cold lock took about
-84.9 µs (model bench on commit d136555). Hops settled in 0.66 to 1.21 µs.
+In the 8-core `.ci/run` of commit 6239820, on fits of the drawn core, varactor and bank, the model
+bench closed this logic around each corner's fit (model with the RTL) and gave cold lock in 91.58,
+91.56 and 91.58 µs at typ, slow and fast, the worst case at each corner being the search that
+counts code 0. The cold-lock sweep over 20 seeds at each corner on the same kind of fits gave the
+same worst figures. Hops settled in 0.39 to 0.70 µs in that run.
 
 | Count | REF cycles | Applies to |
 |---|---|---|
