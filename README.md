@@ -180,11 +180,12 @@ These stand in `signoff/pending`, each with its figure and reason, and CI prints
 
 | Item | State |
 |---|---|
+| CI budget | about 160 CPU-minutes on two cores against 150 (Time, above) |
 | budgets of the loop and spur benches | over their planned CPU a corner (Time, above), with four recorded attempts on the loop bench |
 | VVAR at the search's first window | the held bypass reads 0.81, 0.50 and 0.95 mV at typ, slow and fast, but the start run costs 1,100 to 1,800 s a corner, so `vvar_search` runs with `make vvar-start` and stays pending |
 | fractional mode's second part | `frac_bandwidth`, `frac_margin`, `frac_spur`, `frac_jitter` and `pump_gain_match` wait for the pump and filter in fractional mode |
 | kicked oscillator start near VHOLD | the kicked runs read 0.8 to 1.4 MHz above the start from rest at code 16 and VHOLD |
-| static phase at slow | `static_phase_slow` reads 52.4 ps in one of its ten samples against 50 ps, the 50-seed sweep exceeds 50 ps at slow and VCTRL 0.75 V |
+| static phase at slow | the ten samples of `static_phase_slow` now read 11.0 to 33.9 ps, but the 50-seed sweep exceeds 50 ps at slow and VCTRL 0.75 V (`pump-seeds-slow`) |
 | fractional divider | the row `divider_ratio_errors` belongs to the fractional mode, which is not built |
 | varactor LVS | signoff's LVS reads no isolbox in the schematic and the kit's deck leaves the isolated well's n-type layer unconnected, so the varactor's LVS stays open with a `tool:` reason, and the pex check's match of the project's extraction stands in |
 
