@@ -655,15 +655,16 @@ def write(folder, name, bank_folder, power, allow_missing_power, output):
         "## Results",
         "",
         f"The sign-off run of {name} ended in SIGNOFF {verdicts['kelso']} for `signoff/kelso.toml` and in "
-        f"SIGNOFF {verdicts['bank']} for `signoff/bank.toml`. The bank is drawn and extracted (capacitance "
-        "only), and every oscillator, model, loop, spur and pump run simulates that extraction with every "
-        "other block from its schematic. The loop rows come from the specification's two runs that stand "
-        "in for the whole transistor loop: the settling run, with transistor bias, detector, pump and filter "
-        "and an oscillator and divider fitted at that corner, and ten reference cycles of the whole "
-        "transistor deck from the settled state.",
+        f"SIGNOFF {verdicts['bank']} for `signoff/bank.toml`. The core, the varactor and the bank are drawn "
+        "and extracted (capacitance only), and every oscillator, model, loop, spur, noise and crossings run "
+        "simulates those extractions with every other block from its schematic. The loop rows come from the "
+        "specification's two runs that stand in for the whole transistor loop, on the 2.48 GHz channel: the "
+        "settling run, with transistor bias, detector, pump and filter and an oscillator and divider fitted "
+        "at that corner, and ten reference cycles of the whole transistor deck from the settled state.",
         "",
         "Where a cell holds two figures, they are for 2.40 and 2.48 GHz, in that order (for `hop`, 2.40 to "
-        "2.48 GHz and back), and \"both\" marks a figure that both channels gave. The margin is the limit "
+        "2.48 GHz and back), and \"both\" marks a figure that both channels gave, while a channel in parentheses marks a row "
+        "run on that channel alone. The margin is the limit "
         "minus the worst figure, in the row's unit, and is positive where the limit is met. A stretch row "
         "gates nothing.",
         "",

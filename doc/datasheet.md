@@ -1,6 +1,6 @@
 # KELSO datasheet
 
-Written by `doc/datasheet.py` (`make datasheet`) from the run folders `build/signoff/kelso` (in another checkout) and `build/signoff/bank` (in another checkout) of the sign-off run of commit 34448f6.
+Written by `doc/datasheet.py` (`make datasheet`) from the run folders `build/signoff/kelso` and `build/signoff/bank` of the sign-off run of commit 6239820.
 
 ## The design
 
@@ -18,6 +18,7 @@ KELSO is an integer-N charge-pump PLL on IHP SG13G2. It multiplies an 80 MHz ref
 | `bank4`, `bank3`, `bank2`, `bank1`, `bank0` | in | bank code, `bank4` the MSB; a higher code runs slower |
 | `ratio3`, `ratio2`, `ratio1`, `ratio0` | in | divide ratio N - 16, `ratio3` the MSB |
 | `bias_enable` | in | bias block on |
+| `vvar_bypass` | in | closes the bypass of VVAR's filter, from the bias enable to the bank search |
 | `classb_enable` | in | class-B start-up pair on |
 | `classc_enable` | in | class-C core on |
 | `pump_enable` | in | charge pump on |
@@ -41,13 +42,14 @@ The benches drive `ref` through a kit buffer (`sg13g2_buf_2`) and load `clkout` 
 | `paddr` | in | 3 | APB address |
 | `pwdata` | in | 8 | APB write data |
 | `prdata` | out | 8 | APB read data |
-| `pready` | out | 1 | APB ready, always high (no wait states) |
+| `pready` | out | 1 | APB ready, low until the registers leave reset, then high (no wait states) |
 | `pslverr` | out | 1 | APB error, for refused accesses |
 | `bias_enable` | out | 1 | to the `pll` |
 | `classb_enable` | out | 1 | to the `pll` |
 | `classc_enable` | out | 1 | to the `pll` |
 | `pump_enable` | out | 1 | to the `pll` |
 | `hold` | out | 1 | to the `pll` |
+| `vvar_bypass` | out | 1 | to the `pll` |
 | `bank` | out | 5 | bank code, to `bank4` to `bank0` |
 | `ratio` | out | 4 | N - 16, to `ratio3` to `ratio0` |
 | `lock` | out | 1 | lock flag |
@@ -80,52 +82,59 @@ CTRL.enable and CTRL.auto_recalibrate reset to 1, so the loop starts after reset
 4. With HOLD on and the pump off, the bank code of channel 0 and then channel 1 is searched bit by bit from the MSB. Each trial code settles for 19 cycles and FB is counted over a window of 512 cycles. The bit is kept while the count exceeds 512, because a higher code runs slower. The visited code whose count lies nearest 512 is stored in CODE0 or CODE1. Both searches take 5,310 cycles.
 5. HOLD is released and the pump turned on at the selected channel's code. Lock is set once PHASE_OK has held for 1,024 cycles in a row.
 
-A channel whose nearest count misses 512 by more than 3 sets `cal_fail`, as does a second search window with no FB edge. Once locked, loss of lock is raised when the FB count since lock differs from the REF count by two, when PHASE_OK fails for four cycles in a row, or when PHASE_OK does not hold within 2,048 cycles of the start of locking. With CTRL.auto_recalibrate set, loss of lock starts a new search of both channels. A write of CTRL.channel is a hop: the other stored code and N are loaded on one edge and the loop locks again without a search. A hop out of the locked state sets lock once PHASE_OK has held for 64 cycles, and any other hop waits the full 1,024. The PHASE_OK window is 0.46 to 1.04 ns wide over the corners and crossings, so the count of 1,024 rejects a free-running loop more than 81 ppm off, since its phase crosses the window in fewer cycles.
+A channel whose nearest count misses 512 by more than 3 sets `cal_fail`, as does a second search window with no FB edge. Once locked, loss of lock is raised when the FB count since lock differs from the REF count by two, when PHASE_OK fails for four cycles in a row, or when PHASE_OK does not hold within 2,048 cycles of the start of locking. With CTRL.auto_recalibrate set, loss of lock starts a new search of both channels. A write of CTRL.channel is a hop: the other stored code and N are loaded on one edge and the loop locks again without a search. A hop out of the locked state sets lock once PHASE_OK has held for 64 cycles, and any other hop, such as one during a lock attempt, waits the full 1,024 (12.8 µs). The PHASE_OK window is 0.46 to 1.04 ns wide over the corners and crossings, so the count of 1,024 rejects a free-running loop more than 81 ppm off, since its phase crosses the window in fewer cycles.
 
 ## Results
 
-The sign-off run of commit 34448f6 ended in SIGNOFF OPEN for `signoff/kelso.toml` and in SIGNOFF PASS for `signoff/bank.toml`. The bank is drawn and extracted (capacitance only), and every oscillator, model, loop, spur and pump run simulates that extraction with every other block from its schematic. The loop rows come from the specification's two runs that stand in for the whole transistor loop: the settling run, with transistor bias, detector, pump and filter and an oscillator and divider fitted at that corner, and ten reference cycles of the whole transistor deck from the settled state.
+The sign-off run of commit 6239820 ended in SIGNOFF FAIL for `signoff/kelso.toml` and in SIGNOFF PASS for `signoff/bank.toml`. The core, the varactor and the bank are drawn and extracted (capacitance only), and every oscillator, model, loop, spur, noise and crossings run simulates those extractions with every other block from its schematic. The loop rows come from the specification's two runs that stand in for the whole transistor loop, on the 2.48 GHz channel: the settling run, with transistor bias, detector, pump and filter and an oscillator and divider fitted at that corner, and ten reference cycles of the whole transistor deck from the settled state.
 
-Where a cell holds two figures, they are for 2.40 and 2.48 GHz, in that order (for `hop`, 2.40 to 2.48 GHz and back), and "both" marks a figure that both channels gave. The margin is the limit minus the worst figure, in the row's unit, and is positive where the limit is met. A stretch row gates nothing.
+Where a cell holds two figures, they are for 2.40 and 2.48 GHz, in that order (for `hop`, 2.40 to 2.48 GHz and back), and "both" marks a figure that both channels gave, while a channel in parentheses marks a row run on that channel alone. The margin is the limit minus the worst figure, in the row's unit, and is positive where the limit is met. A stretch row gates nothing.
 
 | Row | Limit | typ | slow | fast | Margin | Status | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| `bank_bottom` | at most 2.4 GHz | 2.262 | 2.187 | 2.332 | +0.06796 GHz | met | schematic with the extracted bank (oscillator bench) | kelso, commit 34448f6 |
-| `bank_top` | at least 2.48 GHz | 2.631 | 2.563 | 2.701 | +0.08308 GHz | met | schematic with the extracted bank (oscillator bench) | kelso, commit 34448f6 |
-| `bank_overlap` | at least 30% | 260.8 | 208.4 | 319.5 | +178.4% | met | schematic with the extracted bank (oscillator bench) | kelso, commit 34448f6 |
-| `bandwidth` | 2.5 to 5.5 MHz | 2.935, 2.937 | 3.08, 3.13 | 2.828, 2.973 | +0.3282 MHz | met | model | kelso, commit 34448f6 |
-| `phase_margin` | at least 55° | 60.09, 60.09 | 61.17, 61.03 | 57.79, 57.76 | +2.764° | met | model | kelso, commit 34448f6 |
-| `cold_lock` | at most 100 µs | 91.72 | 91.48 | 91.58 | +8.281 µs | met | model, with the RTL closed around it | kelso, commit 34448f6 |
-| `hop` | at most 4 µs | 0.9625, 0.975 | 1.212, 1.188 | 0.6625, 0.7125 | +2.788 µs | met | model | kelso, commit 34448f6 |
-| `jitter` | at most 1.5 ps, slow only |  | 0.5076 |  | +0.9924 ps | met | estimate | kelso, commit 34448f6 |
-| `jitter_stretch` | at most 1.2 ps, slow only |  | 0.5076 |  | +0.6924 ps | met (stretch) | estimate | kelso, commit 34448f6 |
-| `spur` | at most -42 dBc | -71.5, -71.12 | -78.01, -77.37 | -68.97, -68.37 | +26.37 dBc | met | schematic with the extracted bank (spur bench) | kelso, commit 34448f6 |
-| `spur_stretch` | at most -45 dBc | -71.5, -71.12 | -78.01, -77.37 | -68.97, -68.37 | +23.37 dBc | met (stretch) | schematic with the extracted bank (spur bench) | kelso, commit 34448f6 |
-| `static_phase` | at most 50 ps, typ only | 5.586 to 30.08 (10 samples) |  |  | +19.92 ps | met | schematic with the extracted bank (pump bench, mismatch samples) | kelso, commit 34448f6 |
-| `static_phase_slow` | at most 50 ps, slow only |  | 8.897 to 51.45 (10 samples) |  | -1.455 ps | open, missed | schematic with the extracted bank (pump bench, mismatch samples) | kelso, commit 34448f6 |
-| `pump_memory` | at most 1 fC | 0.4131 | 0.1812 | 0.5266 | +0.4734 fC | met | schematic (pump memory bench) | kelso, commit 34448f6 |
-| `pump_start` | at most 2 µs | 0.1073, 0.09346, 0.1121, 0.1042 | 0.1386, 0.08503, 0.1203, 0.1193 | 0.0887, 0.08053, 0.09919, 0.09254 | +1.861 µs | met | schematic (start bench, bias block, pump and filter from off) | kelso, commit 34448f6 |
-| `bank_dnl_schematic` | at most 0.5 LSB, typ only | 0.3561 |  |  | +0.1439 LSB | met | schematic (bank alone) | kelso, commit 34448f6 |
-| `filter_bandwidth` | 2.5 to 5.5 MHz, typ only | 2.945, 2.946 |  |  | +0.4449 MHz | met | model with the schematic filter | kelso, commit 34448f6 |
-| `filter_margin` | at least 55°, typ only | 60.07, 60.07 |  |  | +5.074° | met | model with the schematic filter | kelso, commit 34448f6 |
-| `divider_ratio_errors` | at most 0 | not measured | not measured | not measured |  | open | schematic (divider on transistors) | kelso, commit 34448f6 |
-| `power` | at most 35 mW, typ only | 11.14, 11.26 |  |  | +23.74 mW | met | schematic with the extracted bank (ten transistor cycles) | kelso, commit 34448f6 |
-| `lock_typ` | at most 10 ppm, typ only | 1.066, 1.419 |  |  | +8.581 ppm | met | schematic with the extracted bank (settling run, fitted oscillator and divider) | kelso, commit 34448f6 |
-| `lock` | at most 10 ppm | 1.066, 1.419 | 4.133, 3.197 | 0.006257, 0.247 | +5.867 ppm | met | schematic with the extracted bank (settling run, fitted oscillator and divider) | kelso, commit 34448f6 |
-| `loop_count` | at most 0 | 0 (both) | 0 (both) | 0 (both) | +0 | met | schematic with the extracted bank (ten transistor cycles) | kelso, commit 34448f6 |
-| `loop_correction` | at least 1 | 1 (both) | 1 (both) | 1 (both) | +0 | met | schematic with the extracted bank (ten transistor cycles) | kelso, commit 34448f6 |
-| `agree_overshoot` | at most 20% | 1.073, 2.82 | 9.667, 0.7377 | 8.25, 4.941 | +10.33% | met | model against the settling run | kelso, commit 34448f6 |
-| `agree_settling` | at most 20% | 0, 2.041 | 10.64, 7.273 | 2.439, 5 | +9.362% | met | model against the settling run | kelso, commit 34448f6 |
-| `logic_bench` | at most 0, judged once | 0 |  |  | +0 | met | RTL (cocotb and Icarus) | kelso, commit 34448f6 |
-| `logic_reset` | at most 0, judged once | 0 |  |  | +0 | met | RTL (cocotb and Icarus) | kelso, commit 34448f6 |
-| `flow_routing` | at most 0, judged once | 0 |  |  | +0 | met | OpenROAD flow | kelso, commit 34448f6 |
-| `flow_setup` | at least 0 ns, judged once | 2.174 |  |  | +2.174 ns | met | OpenROAD flow | kelso, commit 34448f6 |
-| `flow_hold` | at least 0 ns, judged once | 0.1041 |  |  | +0.1041 ns | met | OpenROAD flow | kelso, commit 34448f6 |
-| `flow_derate` | at least 5%, judged once | 5 |  |  | +0% | met | OpenROAD flow | kelso, commit 34448f6 |
-| `crossing_band` | at least 0.5 steps, judged once | 1.923 |  |  | +1.423 steps | met | schematic with the extracted bank (crossings bench, four crossings) | kelso, commit 34448f6 |
-| `crossing_amplitude` | at least 0.25 V, judged once | 0.3878 |  |  | +0.1378 V | met | schematic with the extracted bank (crossings bench, four crossings) | kelso, commit 34448f6 |
-| `crossing_duty` | 45 to 55%, judged once | 52.83 |  |  | +2.166% | met | schematic (crossings bench, output buffer at four crossings) | kelso, commit 34448f6 |
-| `bank_dnl` | at most 0.5 LSB | 0.3492 | 0.3343 | 0.3698 | +0.1302 LSB | met | extracted layout (bank bench) | bank, commit 34448f6 |
+| `bank_bottom` | at most 2.4 GHz | 2.259 | 2.185 | 2.329 | +0.07107 GHz | met | schematic with the extracted core, varactor and bank (oscillator bench) | kelso, commit 6239820 |
+| `bank_top` | at least 2.48 GHz | 2.632 | 2.565 | 2.701 | +0.08523 GHz | met | schematic with the extracted core, varactor and bank (oscillator bench) | kelso, commit 6239820 |
+| `bank_overlap` | at least 30% | 290.4 | 236.4 | 355.5 | +206.4% | met | schematic with the extracted core, varactor and bank (oscillator bench) | kelso, commit 6239820 |
+| `bandwidth` | 2.5 to 5.5 MHz | 3.09, 3.374 | 3.21, 3.378 | 3.089, 3.217 | +0.589 MHz | met | model | kelso, commit 6239820 |
+| `phase_margin` | at least 55° | 59.82, 59.24 | 60.81, 60.3 | 57.63, 57.51 | +2.515° | met | model | kelso, commit 6239820 |
+| `cold_lock` | at most 100 µs | 91.58 | 91.56 | 91.58 | +8.419 µs | met | model, with the RTL closed around it | kelso, commit 6239820 |
+| `hop` | at most 4 µs | 0.3875, 0.5625 | 0.7, 0.6125 | 0.6, 0.675 | +3.3 µs | met | model | kelso, commit 6239820 |
+| `jitter` | at most 1.5 ps, slow only |  | 0.5392 |  | +0.9608 ps | met | estimate | kelso, commit 6239820 |
+| `jitter_stretch` | at most 1.2 ps, slow only |  | 0.5392 |  | +0.6608 ps | met (stretch) | estimate | kelso, commit 6239820 |
+| `spur` | at most -42 dBc | -70.7, -70.16 | -76.26, -76.47 | -68.03, -67.49 | +25.49 dBc | met | schematic with the extracted core, varactor and bank (spur bench) | kelso, commit 6239820 |
+| `spur_stretch` | at most -45 dBc | -70.7, -70.16 | -76.26, -76.47 | -68.03, -67.49 | +22.49 dBc | met (stretch) | schematic with the extracted core, varactor and bank (spur bench) | kelso, commit 6239820 |
+| `static_phase` | at most 50 ps, typ only | 7.332 to 18.68 (10 samples) |  |  | +31.32 ps | met | schematic with the extracted core, varactor and bank (pump bench, mismatch samples) | kelso, commit 6239820 |
+| `static_phase_slow` | at most 50 ps, slow only |  | 10.96 to 33.88 (10 samples) |  | +16.12 ps | met | schematic with the extracted core, varactor and bank (pump bench, mismatch samples) | kelso, commit 6239820 |
+| `pump_memory` | at most 1 fC | 0.4127 | 0.1812 | 0.5266 | +0.4734 fC | met | schematic (pump memory bench) | kelso, commit 6239820 |
+| `pump_start` | at most 2 µs | 0.1059, 0.1506, 0.1118, 0.1045 | 0.1381, 0.08498, 0.1203, 0.119 | 0.08872, 0.0801, 0.09905, 0.09246 | +1.849 µs | met | schematic (start bench, bias block, pump and filter from off) | kelso, commit 6239820 |
+| `vvar_search` | at most 5 mV | not measured | not measured | not measured |  | open | schematic with the extracted core, varactor and bank (oscillator bench) | kelso, commit 6239820 |
+| `frac_bandwidth` | 0.6 to 1.2 MHz | not measured | not measured | not measured |  | open | model | kelso, commit 6239820 |
+| `frac_margin` | at least 55° | not measured | not measured | not measured |  | open | model | kelso, commit 6239820 |
+| `frac_spur` | at most -45 dBc | not measured | not measured | not measured |  | open | model | kelso, commit 6239820 |
+| `frac_jitter` | at most 1.5 ps, slow only |  | not measured |  |  | open | estimate | kelso, commit 6239820 |
+| `pump_gain_match` | at most 1.7% | not measured | not measured | not measured |  | open | schematic (charge bench) | kelso, commit 6239820 |
+| `bank_dnl_schematic` | at most 0.5 LSB, typ only | 0.3561 |  |  | +0.1439 LSB | met | schematic (bank alone) | kelso, commit 6239820 |
+| `filter_bandwidth` | 2.5 to 5.5 MHz, typ only | 2.945, 2.946 |  |  | +0.4449 MHz | met | model with the schematic filter | kelso, commit 6239820 |
+| `filter_margin` | at least 55°, typ only | 60.07, 60.07 |  |  | +5.074° | met | model with the schematic filter | kelso, commit 6239820 |
+| `divider_ratio_errors` | at most 0 | not measured | not measured | not measured |  | open | schematic (divider on transistors) | kelso, commit 6239820 |
+| `power` | at most 35 mW, typ only | 11.18 (2.48 GHz) |  |  | +23.82 mW | met | schematic with the extracted core, varactor and bank (ten transistor cycles) | kelso, commit 6239820 |
+| `lock_typ` | at most 10 ppm, typ only | 1.548 (2.48 GHz) |  |  | +8.452 ppm | met | schematic with the extracted core, varactor and bank (settling run, fitted oscillator and divider) | kelso, commit 6239820 |
+| `lock` | at most 10 ppm | 1.548 (2.48 GHz) | 4.631 (2.48 GHz) | 0.1769 (2.48 GHz) | +5.369 ppm | met | schematic with the extracted core, varactor and bank (settling run, fitted oscillator and divider) | kelso, commit 6239820 |
+| `loop_count` | at most 0 | 0 (2.48 GHz) | 0 (2.48 GHz) | 0 (2.48 GHz) | +0 | met | schematic with the extracted core, varactor and bank (ten transistor cycles) | kelso, commit 6239820 |
+| `loop_correction` | at least 1 | 1 (2.48 GHz) | 1 (2.48 GHz) | 1 (2.48 GHz) | +0 | met | schematic with the extracted core, varactor and bank (ten transistor cycles) | kelso, commit 6239820 |
+| `agree_overshoot` | at most 20% | 1.655 (2.48 GHz) | 9.077 (2.48 GHz) | 5.423 (2.48 GHz) | +10.92% | met | model against the settling run | kelso, commit 6239820 |
+| `agree_settling` | at most 20% | 4.255 (2.48 GHz) | 6.383 (2.48 GHz) | 5.128 (2.48 GHz) | +13.62% | met | model against the settling run | kelso, commit 6239820 |
+| `logic_bench` | at most 0, judged once | 0 |  |  | +0 | met | RTL (cocotb and Icarus) | kelso, commit 6239820 |
+| `logic_reset` | at most 0, judged once | 0 |  |  | +0 | met | RTL (cocotb and Icarus) | kelso, commit 6239820 |
+| `flow_routing` | at most 0, judged once | 0 |  |  | +0 | met | OpenROAD flow | kelso, commit 6239820 |
+| `flow_setup` | at least 0 ns, judged once | 2.19 |  |  | +2.19 ns | met | OpenROAD flow | kelso, commit 6239820 |
+| `flow_hold` | at least 0 ns, judged once | 0.0985 |  |  | +0.0985 ns | met | OpenROAD flow | kelso, commit 6239820 |
+| `flow_derate` | at least 5%, judged once | 5 |  |  | +0% | met | OpenROAD flow | kelso, commit 6239820 |
+| `crossing_band` | at least 0.5 steps, judged once | 2.501 |  |  | +2.001 steps | met | schematic with the extracted core, varactor and bank (crossings bench, four crossings) | kelso, commit 6239820 |
+| `crossing_frac_band` | at least 0.5 steps, judged once | 1.636 |  |  | +1.136 steps | met | schematic with the extracted core, varactor and bank (crossings bench, four crossings) | kelso, commit 6239820 |
+| `crossing_amplitude` | at least 0.25 V, judged once | 0.3932 |  |  | +0.1432 V | met | schematic with the extracted core, varactor and bank (crossings bench, four crossings) | kelso, commit 6239820 |
+| `crossing_duty` | 45 to 55%, judged once | 52.83 |  |  | +2.172% | met | schematic (crossings bench, output buffer at four crossings) | kelso, commit 6239820 |
+| `bank_dnl` | at most 0.5 LSB | 0.3492 | 0.3343 | 0.3698 | +0.1302 LSB | met | extracted layout (bank bench) | bank, commit 6239820 |
 
 | Row | What it measures |
 |---|---|
@@ -144,6 +153,12 @@ Where a cell holds two figures, they are for 2.40 and 2.48 GHz, in that order (f
 | `static_phase_slow` | magnitude of the static phase error at the detector inputs, under mismatch and with no trim, at the slow corner (pump bench) |
 | `pump_memory` | largest difference of the pump's net charge per reference cycle, over the five on-time cycles that follow ten cycles with FB 0.2 ns late, from a run of on-time cycles started with VCTRL and C1 at the values those ten cycles leave (detector, pump, filter and bias, starting at VHOLD, schematic) |
 | `pump_start` | time from the bias enable's edge, with the supply up and the bias block off, until the pump's reference current is within 2% of its settled value (bias block, pump and filter, schematic); 2 us is the sequencer's bias state |
+| `vvar_search` | departure of VVAR from its settled value when the bank search's first window opens, with the core started from rest through the class-B start, handover and release in the sequencer's states (transistors, on the bias block); 5 mV moves the oscillator by about 0.06 of a step |
+| `frac_bandwidth` | open-loop unity-gain frequency in fractional mode (one pump source unit, the filter's fractional resistor and added pole), at 2.39 and 2.49 GHz (model, with the fitted pump gain) |
+| `frac_margin` | phase margin in fractional mode at 2.39 and 2.49 GHz (model, with the fitted pump gain) |
+| `frac_spur` | largest fractional spur at N = 30 with F of 256, 4,096, 16,384 and 32,768, from the bit-exact modulator through the fractional loop with the pump's measured charge curve (model) |
+| `frac_jitter` | rms jitter integrated from 10 kHz to 40 MHz in fractional mode at N = 30 and F = 32,768, with the modulator's noise folded by the pump's charge curve (estimate from the impulse sensitivity function, .noise and the modulator's sequence) |
+| `pump_gain_match` | difference of the pump's up and down charge gains in fractional mode, each the slope of net charge against phase error from 0.1 to 1.5 ns on its side, as a share of their mean (detector, pump, filter and bias, schematic) |
 | `bank_dnl_schematic` | largest difference between one code step of the schematic bank's differential capacitance at 2.44 GHz and the mean step, over the 31 steps, as a share of the mean step (schematic bank alone) |
 | `filter_bandwidth` | open-loop unity-gain frequency of each channel with the filter deck's R and C1 put into the typical fit recorded in the project (model with the schematic filter) |
 | `filter_margin` | phase margin of each channel with the filter deck's R and C1 put into the typical fit recorded in the project (model with the schematic filter) |
@@ -161,8 +176,9 @@ Where a cell holds two figures, they are for 2.40 and 2.48 GHz, in that order (f
 | `flow_setup` | worst setup slack over the slow and fast corners |
 | `flow_hold` | worst hold slack over the slow and fast corners |
 | `flow_derate` | on-chip variation derate applied in the timing of both corners |
-| `crossing_band` | least margin, in steps of the bank at that end, of code 0 above 2.48 GHz and of code 31 below 2.40 GHz at VHOLD, over slow and cold, fast and hot at low supply, slow with best-case passives and fast with worst-case passives (transistors with the extracted bank, on the bias block) |
-| `crossing_amplitude` | least differential amplitude of the oscillator at code 31 and VHOLD over the same four crossings (transistors with the extracted bank, on the bias block) |
+| `crossing_band` | least margin, in steps of the bank at that end, of code 0 above 2.48 GHz and of code 31 below 2.40 GHz at VHOLD, over slow and cold, fast and hot at low supply, slow with best-case passives and fast with worst-case passives (transistors with every drawn block extracted, on the bias block) |
+| `crossing_frac_band` | least margin, in steps of the bank at that end, of code 0 above 2.49 GHz and of code 31 below 2.39 GHz at VHOLD, the ends of the fractional band, over the same four crossings (transistors with every drawn block extracted, on the bias block) |
+| `crossing_amplitude` | least differential amplitude of the oscillator at code 31 and VHOLD over the same four crossings (transistors with every drawn block extracted, on the bias block) |
 | `crossing_duty` | CLKOUT duty cycle over the same four crossings, the buffer driven at the least amplitude that the oscillator gives there (schematic) |
 | `bank_dnl` | largest difference between one code step of the bank's differential capacitance at 2.44 GHz and the mean step, over the 31 steps, as a share of the mean step (extracted bank alone) |
 
@@ -172,7 +188,12 @@ These rows stood in the project's pending list at the run, so the run ends open 
 
 | Row | Reason |
 |---|---|
-| `static_phase_slow` | the pump bench's ten mismatch samples at slow give 9.3 to 52.4 ps, with sample 2 at 52.4 ps against 50 ps, on commit fea895e as in the 2-core .ci/run of commit aae3479; the four-flip-flop detector of commit 7b5bace read 6.8 to 35.5 ps on these samples but costs too much CPU for CI; most of the spread comes from the detector's kit cells (pump-seeds-slow) |
+| `vvar_search` | the sequencer holds VVAR's bypass from the bias state through the release, and the start run through the first window (benches/vvar_start.sp, port falling at 0.8 us, drawn core, varactor and bank) read 0.81, 0.50 and 0.95 mV at typ, slow and fast by hand on the deck of commit 2a2a807, but the replica returns VVAR on its 10 uA, so the run simulates 0.81 us of the running core, 1,405 s of CPU at typ and 1,126 and 1,826 s of wall time at slow and fast, which the CI budget cannot hold; the oscillator bench runs it only with KELSO_VVAR_START=1 (make vvar-start) until a replica of ten times the current shortens it (design notes, VVAR before the search) |
+| `frac_bandwidth` | not built: the fractional loop's crossover comes with the pump and filter in fractional mode (the fractional mode's second part) |
+| `frac_margin` | not built: the fractional loop's margin comes with the pump and filter in fractional mode (the fractional mode's second part) |
+| `frac_spur` | not built: the fractional spurs come with the modulator in the model and the pump's charge curve (the fractional mode's second part) |
+| `frac_jitter` | not built: the fractional jitter estimate comes with the fractional mode's pump, filter and modulator (the fractional mode's second part) |
+| `pump_gain_match` | not built: the charge bench of the pump in fractional mode comes with the fractional mode's second part |
 | `divider_ratio_errors` | not built: the divider bench of the fractional mode, whose ratio comes from flip-flops clocked by FB, comes with the fractional mode's divider |
 
 ## Loop dynamics
@@ -181,28 +202,28 @@ These figures come from the loop model of the same run, fitted at each corner wi
 
 | Corner | Pump gain, up and down | Crossover (MHz) | Closed-loop bandwidth (MHz) | Peaking (dB) |
 |---|---|---|---|---|
-| typ | 0.734, 0.767 | 2.93, 2.94 | 4.84, 4.85 | 1.53, 1.53 |
-| slow | 0.756, 0.799 | 3.08, 3.13 | 5.16, 5.27 | 1.24, 1.23 |
-| fast | 0.698, 0.750 | 2.83, 2.97 | 4.65, 4.93 | 1.90, 1.84 |
+| typ | 0.725, 0.779 | 3.09, 3.37 | 5.16, 5.76 | 1.48, 1.40 |
+| slow | 0.748, 0.807 | 3.21, 3.38 | 5.44, 5.81 | 1.21, 1.17 |
+| fast | 0.696, 0.768 | 3.09, 3.22 | 5.17, 5.43 | 1.80, 1.75 |
 
 ## Power by block
 
-The supply power splits by block as below, at typ (tt, 1.2 V, 27 °C) at the 2.40 GHz lock point (code 18, VCTRL 0.591 V). It comes from one ngspice run of `benches/power_split.sp` by `benches/power_split.py` on the tree of commit 34448f6, with the extracted bank of the sign-off run of commit 34448f6, and is a schematic figure with the extracted bank. Every block has its own supply source, and the power is the mean over two reference cycles (14 to 39 ns), which differ by 0.16%. The detector sees the reference on both inputs, as in lock, and the divider's output drives only its wire. The oscillator ran at 2.3995 GHz.
+The supply power splits by block as below, at typ (tt, 1.2 V, 27 °C) at the 2.40 GHz lock point (code 10, VCTRL 0.561 V). It comes from one ngspice run of `benches/power_split.sp` by `benches/power_split.py` on the tree of commit 6239820 with local changes, with the extracted bank of the sign-off run of commit 6239820 with local changes, and is a schematic figure with the extracted bank. Every block has its own supply source, and the power is the mean over two reference cycles (14 to 39 ns), which differ by 0.11%. The detector sees the reference on both inputs, as in lock, and the divider's output drives only its wire. The oscillator ran at 2.5309 GHz.
 
 | Block | Power (mW) | Share |
 |---|---|---|
-| oscillator core | 2.868 | 25.8% |
-| output buffer | 2.409 | 21.7% |
-| ADC clock input (load) | 0.141 | 1.3% |
-| divider buffer | 1.371 | 12.3% |
-| divider | 0.233 | 2.1% |
-| charge pump | 3.748 | 33.7% |
+| oscillator core | 2.876 | 25.5% |
+| output buffer | 2.499 | 22.2% |
+| ADC clock input (load) | 0.149 | 1.3% |
+| divider buffer | 1.411 | 12.5% |
+| divider | 0.246 | 2.2% |
+| charge pump | 3.728 | 33.1% |
 | phase detector | 0.060 | 0.5% |
-| bias | 0.239 | 2.2% |
+| bias | 0.239 | 2.1% |
 | bank drivers | 0.052 | 0.5% |
-| total | 11.120 | 100% |
+| total | 11.261 | 100% |
 
-The loop bench's ten transistor cycles of the same sign-off run give 11.14, 11.26 mW for the whole loop at typ (2.40, 2.48 GHz). The filter, varactor and coil draw no supply.
+The loop bench's ten transistor cycles of the sign-off run of commit 6239820 give 11.18 (2.48 GHz) mW for the whole loop at typ (2.40, 2.48 GHz). The filter, varactor and coil draw no supply.
 
 ## Temperature drift of a stored code
 
@@ -225,7 +246,7 @@ Every code in the table, stored at either end of the range, stays inside the con
 
 ## Plots
 
-The plots below are drawn by `doc/plots.py` from the bench folders of the sign-off run of commit 34448f6. Each one names its source and run in its own caption.
+The plots below are drawn by `doc/plots.py` from the bench folders of the sign-off run of commit 6239820. Each one names its source and run in its own caption.
 
 ![Tuning curves at typ, slow and fast, schematic with the extracted bank](tuning_corners.png)
 
