@@ -42,9 +42,7 @@ def lock_point(env, oscillator, target_ghz, count=TUNING_POINTS):
     vhold = env.vdd / 2
 
     # place the code between both ends of the bank, then walk to the nearest one at VHOLD
-    table = oscillator.table([(0, vhold), (CODES - 1, vhold)])
-    first, last = table[(0, vhold)], table[(CODES - 1, vhold)]
-    accept = lock.ACCEPT_STEPS * (first - last) / (CODES - 1)
+    first, last, accept = lock.bank_ends(oscillator, vhold)
     start = lock.predicted_code(first, last, target_ghz)
     code, at_hold = lock.nearest_code(oscillator, vhold, start, target_ghz, accept)
 

@@ -95,6 +95,13 @@ def channel_point(oscillator, name, vhold, start, accept_ghz, vdd):
     return LockPoint(name, code, vctrl, kvco, volts, frequencies)
 
 
+def bank_ends(oscillator, vhold):
+    """Code 0 and the last code at VHOLD in GHz, and how near its target a code is taken as nearest."""
+    table = oscillator.table([(0, vhold), (CODES - 1, vhold)])
+    first, last = table[(0, vhold)], table[(CODES - 1, vhold)]
+    return first, last, ACCEPT_STEPS * (first - last) / (CODES - 1)
+
+
 def lock_points(env, oscillator=None):
     """Code, VCTRL and oscillator gain of both channels at VHOLD's nearest code."""
     oscillator = oscillator or Oscillator(env)
@@ -102,9 +109,7 @@ def lock_points(env, oscillator=None):
 
     # place each channel's code between both ends of the bank
     progress(f"lock: codes 0 and {CODES - 1} at VHOLD {vhold} V on {workers()} workers")
-    table = oscillator.table([(0, vhold), (CODES - 1, vhold)])
-    first, last = table[(0, vhold)], table[(CODES - 1, vhold)]
-    accept = ACCEPT_STEPS * (first - last) / (CODES - 1)
+    first, last, accept = bank_ends(oscillator, vhold)
     starts = {name: predicted_code(first, last, target) for name, (target, _) in CHANNELS.items()}
     progress("lock: " + ", ".join(f"{name} GHz near code {code}" for name, code in starts.items()))
 
