@@ -9,10 +9,11 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
-GDS := build/layout/bank.gds build/layout/vco.gds build/layout/varactor.gds build/layout/varactor.spice
+GDS := build/layout/bank.gds build/layout/vco.gds build/layout/varactor.gds build/layout/bank.spice \
+  build/layout/vco.spice build/layout/varactor.spice
 SEED_CORES ?= 4
 
-.PHONY: all venv unit test loop corners oscillator vvar-start model logic layout pump-seeds powerup datasheet sweeps clean
+.PHONY: all venv unit test loop corners oscillator model logic layout pump-seeds powerup datasheet sweeps clean
 
 all: test
 
@@ -41,11 +42,6 @@ loop: venv check-corner $(GDS)
 
 oscillator: venv check-corner $(GDS)
 	signoff sim signoff/kelso.toml oscillator --corner $(CORNER)
-
-# The oscillator bench with the VVAR start run through the first window, outside CI, about
-# 1,400 s of CPU more a corner
-vvar-start: venv check-corner $(GDS)
-	KELSO_VVAR_START=1 signoff sim signoff/kelso.toml oscillator --corner $(CORNER)
 
 corners: venv
 	$(MAKE) loop CORNER=slow
@@ -78,9 +74,10 @@ build/layout/vco.gds: layout/vco.py
 build/layout/varactor.gds: layout/varactor.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/varactor.py
 
-# Magic has no isolbox, so signoff simulates the project's own extraction of the varactor.
-build/layout/varactor.spice: build/layout/varactor.gds layout/varactor_extract.py
-	PDK_ROOT=$(PDK_ROOT) klayout -zz -r layout/varactor_extract.py
+# The closed loop's benches simulate the project's own extraction of each drawn block: Magic's,
+# with parallel fingers merged, and the isolbox that Magic has no device for.
+build/layout/%.spice: build/layout/%.gds layout/extract.py layout/fingers.py
+	PDK_ROOT=$(PDK_ROOT) klayout -zz -rd cell=$* -r layout/extract.py
 
 layout: venv $(GDS)
 	signoff run signoff/bank.toml

@@ -2743,6 +2743,36 @@ Savings taken
      of a binary search, and the loop and model benches fit each stored code at five VCTRL points
      instead of seven (0.15 V apart, about the settling run's largest excursion of 0.13 V).
    - The noise bench kicks 20 times instead of 30 (Jitter estimate, Cost of the kick transient).
+
+Merged fingers of the drawn blocks
+   Magic writes each finger as a device of its own: 222 transistors in the core, 120 in the
+   varactor and 120 in the bank, where the kit's subcircuits take one device with ``m`` fingers
+   and pass ``m`` to the model's multiplier. ``layout/extract.py`` (which replaces the varactor's
+   own extraction script) now extracts all three blocks with signoff's Magic commands and writes
+   the fingers that share their four nets, sizes, junction areas and perimeters once, with ``m``
+   set to their count (``layout/fingers.py``, with short tests in ``tests/test_fingers.py``).
+   Drain and source are swapped with their junctions where that makes two fingers alike, since
+   the kit's transistors are symmetric. No device, size or capacitor changes, and
+   ``signoff/kelso.toml`` names the three netlists with ``extracted``, whose match against each
+   schematic signoff checks ("Circuits match uniquely" for the core and the bank in the
+   oscillator bench's run folder). ``signoff/vco.toml`` and ``signoff/bank.toml`` still sign the
+   blocks off on signoff's own extraction.
+
+   The core goes from 240 lines to 27 devices, the varactor from 125 to 11 and the bank from 203
+   to 63, with 188, 25 and 533 capacitors. One run of ``benches/vco.sp`` at typ, code 16 and VCTRL
+   0.9 V, in a copy of the oscillator bench's run folder of the 8-core ``.ci/run`` of commit
+   6239820, run by hand with ``ngspice -b``:
+
+   ======================================== ========== ============= ==========
+   netlist of the drawn blocks              CPU        frequency     amplitude
+   ======================================== ========== ============= ==========
+   signoff's, each finger a device          11.78 s    2.4458 GHz    0.6992 V
+   merged fingers                           2.94 s     2.4458 GHz    0.6994 V
+   ======================================== ========== ============= ==========
+
+   ``signoff sim signoff/kelso.toml oscillator --corner typ`` on the merged netlists printed 215 s
+   of CPU (3.07 s a run) against 772 s in that ``.ci/run``, with the same band ends (2.632 and
+   2.259 GHz) to the MHz.
 Band centred on the drawn core and varactor
 -------------------------------------------
 
@@ -2967,9 +2997,17 @@ Start run outside CI
    0.5, 0.6 and 0.7 µs, and ``vvar_search_mv`` of 0.81 mV with the port falling at 0.8 µs, in
    1,405 s of CPU. With the port falling at 0.4 µs it read 13.5 mV in 829 s. A run of 1,100 to
    1,800 s a corner cannot fit the CI budget, so the oscillator bench runs the start run only with
-   ``KELSO_VVAR_START=1`` (``make vvar-start CORNER=C``), says so in its output, and
-   ``vvar_search`` stays in ``signoff/pending`` until the faster replica above makes the run
-   short.
+   ``KELSO_VVAR_START=1`` (``make vvar-start CORNER=C``), said so in its output, and
+   ``vvar_search`` stayed in ``signoff/pending``.
+
+Start run in every oscillator run
+   With the fingers of the drawn blocks merged (Cost of the drawn core and varactor, Merged
+   fingers of the drawn blocks), the same deck run by ``benches/deck.py vvar_start.sp --corner
+   typ --cells F`` (F the three merged netlists of this tree, commit after 73b49b3) read
+   ``vvar_search_mv`` of 0.79 mV (VVAR 0.79 mV low, the replica 0.03 mV low, the bypass gate at
+   0.012 V) in 404 s of CPU, on a machine running two other simulations. That fits the CI
+   budget, so the oscillator bench now runs the start run at every corner, and ``make
+   vvar-start`` and its switch are gone. The faster replica was not built.
 
 Start-from-rest deck missed the bypass port
    The 2-core ``.ci/run`` of commit 77e530e stopped in the oscillator bench at typ and slow with

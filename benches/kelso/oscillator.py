@@ -1,6 +1,5 @@
 """Oscillator mode: every code at both window ends and at the centre."""
 
-import os
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
 
@@ -14,9 +13,9 @@ from .spice import SimulationError, run
 # release until the port falls, and the window read 10 ns later. The first window opens 16 cycles
 # after the release at 12.5 ns a cycle.
 VVAR_START = {"tbypass": "800n", "twindow": "810n"}
-# The start run simulates 0.81 us of the running core on the drawn blocks, about 1,400 s of CPU a
-# corner, which CI's budget cannot hold, so it runs only on request (make vvar-start).
-VVAR_REQUEST = "KELSO_VVAR_START"
+# The start run simulates 0.81 us of the running core on the drawn blocks, about 400 s of CPU a
+# corner with their fingers merged (design notes, Merged fingers of the drawn blocks). It starts
+# first, because it is the bench's longest run.
 # Above this the bypass would be letting go before the window, which the shortened settle state
 # does not show.
 BYPASS_GATE_LIMIT_V = 0.3
@@ -140,21 +139,16 @@ def run_mode(env):
              f"VCTRL {vctrl:.2f} V, on {workers()} workers")
     oscillator = Oscillator(env)
     from_rest = Oscillator(env, "vco_start.sp", kick=False)
-    requested = os.environ.get(VVAR_REQUEST, "") == "1"
-    if requested:
-        progress(f"oscillator: VVAR start run at code 16 and VHOLD with shortened states, since the held bypass "
-                 f"returns VVAR to the replica long before the release ends: class-B start 1.8 ns, handover 1.5 ns, "
-                 f"bypass released at {VVAR_START['tbypass']}s, window read at {VVAR_START['twindow']}s")
-    else:
-        progress(f"oscillator: no VVAR start run, which costs about 1,400 s of CPU a corner and runs only with "
-                 f"{VVAR_REQUEST}=1 (make vvar-start), so vvar_search_mv is not printed")
+    progress(f"oscillator: VVAR start run at code 16 and VHOLD with shortened states, since the held bypass "
+             f"returns VVAR to the replica long before the release ends: class-B start 1.8 ns, handover 1.5 ns, "
+             f"bypass released at {VVAR_START['tbypass']}s, window read at {VVAR_START['twindow']}s")
     with ThreadPoolExecutor(workers()) as pool:
-        held = pool.submit(vvar_start, env, 16) if requested else None
+        held = pool.submit(vvar_start, env, 16)
         start = pool.submit(from_rest.figures, code, vctrl, f"start_code{code:02d}_v{vctrl:.3f}")
         futures = {point: pool.submit(oscillator.frequency, *point) for point in points}
         table = {point: future.result() for point, future in futures.items()}
         start = start.result()
-        held = held.result() if requested else None
+        held = held.result()
     results = bank_figures(table, env.vdd)
     for name, value in results.items():
         figure(name, value)
@@ -175,8 +169,7 @@ def run_mode(env):
              f"{start['freq_ghz']:.5f} GHz from rest, {shift:+.3f} MHz apart")
 
     # VVAR at the search's first window
-    if held is not None:
-        report_vvar(held)
+    report_vvar(held)
 
     # cost
     figure("oscillator_run_s", oscillator.seconds / max(oscillator.runs, 1))
