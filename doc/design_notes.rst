@@ -2756,7 +2756,10 @@ Merged fingers of the drawn blocks
    ``signoff/kelso.toml`` names the three netlists with ``extracted``, whose match against each
    schematic signoff checks ("Circuits match uniquely" for the core and the bank in the
    oscillator bench's run folder). ``signoff/vco.toml`` and ``signoff/bank.toml`` still sign the
-   blocks off on signoff's own extraction.
+   blocks off on signoff's own extraction. Under mismatch a merged device takes one draw, whose
+   threshold spread the kit's mismatch library scales by the square root of ``m`` times its
+   area, as for the fingers apart; only its width and length draws are not scaled. No bench
+   simulates the drawn blocks under mismatch: the pump bench's samples hold no oscillator.
 
    The core goes from 240 lines to 27 devices, the varactor from 125 to 11 and the bank from 203
    to 63, with 188, 25 and 533 capacitors. One run of ``benches/vco.sp`` at typ, code 16 and VCTRL
