@@ -2776,6 +2776,46 @@ Merged fingers of the drawn blocks
    ``signoff sim signoff/kelso.toml oscillator --corner typ`` on the merged netlists printed 215 s
    of CPU (3.07 s a run) against 772 s in that ``.ci/run``, with the same band ends (2.632 and
    2.259 GHz) to the MHz.
+
+Bench CPU before and after
+   Before is the 8-core clean-clone ``.ci/run`` of commit 6239820 (signoff's extraction of the
+   three drawn blocks, no VVAR start run). After is the clean-clone ``.ci/run`` of commit cb12e3a
+   pinned to two cores (``taskset -c 0,1``, empty ``HOME``, ``KELSO_WORKERS=1``), with merged
+   fingers and the VVAR start run at every corner, while simulations outside CI ran on four of the
+   other six cores. That run stopped in the faults check (Bank fault behind the extraction check,
+   below); every bench had run. Seconds of CPU as the benches printed them, typ, slow, fast:
+
+   ========================= ======================== ========================
+   bench                     6239820, 8 cores         cb12e3a, 2 cores
+   ========================= ======================== ========================
+   loop                      1,268, 1,175, 1,404      854, 727, 826
+   oscillator                772, 690, 842            604, 480, 790
+   of which VVAR start run   not run                  374, 260, 561
+   model                     416, 423, 422            255, 258, 245
+   spur                      341, 317, 358            261, 256, 273
+   noise, slow               660                      226
+   crossings                 838                      234
+   pump, each of 20 samples  51 to 68                 47 to 74
+   memory                    53, 47, 52               59, 48, 49
+   start, each of 12 runs    4.8 to 8.4               4.8 to 11.9
+   flow                      327                      346
+   logic                     114                      85
+   ========================= ======================== ========================
+
+   The benches of the cb12e3a run printed 135.1 CPU-minutes, and 137.5 with the reruns of the
+   faults check, against 150, and the run took 71 minutes of wall time (4,258 s) against 100.
+   The settling run, whose oscillator is the fitted stand-in, is now the loop bench's largest
+   part (281 to 293 s a corner), and the ten transistor cycles took 402 s at typ against 763 s.
+
+Bank fault behind the extraction check
+   With ``extracted`` set on the bank, the planted fault that adds four unit pairs to the
+   schematic bank alone no longer moved ``bank_dnl_schematic``: signoff checked the bank's
+   netlist against the patched schematic for the bank linearity bench, found "is not an
+   extraction of this cell", and the row gave no value, which the faults check does not count as
+   caught. The bench names the schematic in its row and reads ``circuits/bank.sp`` itself, so it
+   now names no cell and adds the schematic bank to its netlist. With the patch applied to a copy
+   of the tree, ``signoff sim signoff/kelso.toml bankcheck --corner typ`` read 4.01 LSB against
+   0.356 LSB without it.
 Band centred on the drawn core and varactor
 -------------------------------------------
 
@@ -2992,6 +3032,35 @@ Whole power-up through the first window
    at 9.84 µs and 5,543 s of CPU, for want of time.
    The fast_hot_low run was stopped at 2.29 µs to free a core for the start runs and was not
    repeated.
+
+   Both crossings were then run whole, from the bias enable to the end of the 6.4 µs first
+   window, with the three drawn blocks' merged netlists (``benches/deck.py powerup.sp --corner C
+   --cells F --prepare`` on the tree of commit cb12e3a, F the project's extractions of the core,
+   varactor and bank, then ``ngspice -b run.sp``, about two hours of CPU each). VVAR, from the
+   bias enable, in V, and the oscillator at code 16 over the window:
+
+   ============================ ==================== ====================
+   point                        slow_cold            fast_hot_low
+   ============================ ==================== ====================
+   0.5 µs, bias state           1.06645              0.93428
+   2.0 µs, end of bias state    1.06252              0.93448
+   2.5 µs, class-B start        1.04744              0.93389
+   3.0 µs                       1.06225              0.93457
+   4.0 µs, handover             1.06244              0.93465
+   5.0 µs, release              1.06240              0.93473
+   window opens (5.4 µs)        1.06245              0.93483
+   bypass gate at the opening   0.118 V              0.304 V
+   end of the window (11.8 µs)  1.06251              0.93458
+   oscillator over the window   2.35296 GHz          2.49611 to 2.49613 GHz
+   ============================ ==================== ====================
+
+   The held bypass keeps VVAR within 16 mV of its level through the class-B start at slow_cold and
+   within 0.6 mV at fast_hot_low, and VVAR has returned before the handover. Over the window, as
+   the bypass gate rises through the switch's threshold and the filter takes over, VVAR moves by
+   at most 0.12 mV at slow_cold and 0.28 mV at fast_hot_low, and the oscillator's frequency in each
+   0.8 µs part of the window moves by at most 40 kHz, under a two-hundredth of a step. At
+   fast_hot_low the bypass gate already stands at 0.30 V when the window opens, at the bound that
+   the oscillator bench's shortened run checks, but VVAR had returned 2.4 µs earlier.
 
 Start run outside CI
    The same deck, run by hand with ``ngspice -b`` at typ in a copy of the oscillator bench's run

@@ -280,11 +280,10 @@ Every figure it prints is an estimate.
 | `make test` | unit tests, then `signoff run` on each configuration in `signoff/` (what `.ci/run` calls) | see Results |
 | `make loop CORNER=typ` | the whole transistor loop at one corner until settled, outside CI, on the 2.40 GHz channel (`CHANNEL=2.48` for the other) | over an hour a corner |
 | `make corners` | the whole transistor loop at slow and fast | over two hours |
-| `make oscillator CORNER=typ` | the bank sweep at one corner | about 11 CPU-minutes |
-| `make vvar-start CORNER=typ` | the oscillator bench with the VVAR start run through the search's first window, which prints `vvar_search_mv` | about 35 CPU-minutes |
+| `make oscillator CORNER=typ` | the bank sweep and the VVAR start run through the search's first window at one corner | about 10 CPU-minutes |
 | `make model` | the model mode at every corner, the typ and slow fits into `tests/cases/`, and the comparison with the recorded whole loops at typ and slow, written into the design notes | about 12 CPU-minutes |
 | `make logic` | the cocotb testbench, the reset test, and the OpenROAD flow of `kelso_ctrl` (`flow/run.py`) | about 5 minutes |
-| `make layout` | draws the bank, the oscillator core and the varactor into `build/layout/bank.gds`, `vco.gds` and `varactor.gds`, with the varactor's own extraction `build/layout/varactor.spice`, signs each off with `signoff/bank.toml`, `signoff/vco.toml` and `signoff/varactor.toml` (DRC, LVS, capacitance extraction, the bank, core and varactor benches at every corner and each layout fault), and redraws `doc/layout_bank.png`, `doc/layout_vco.png` and `doc/layout_varactor.png` with `layout/plot.py` under `$PYTHON_EXE`; `signoff/kelso.toml` takes all three blocks from these files, so every oscillator, model, loop, spur, noise and crossings run simulates their extraction | about 3 minutes |
+| `make layout` | draws the bank, the oscillator core and the varactor into `build/layout/bank.gds`, `vco.gds` and `varactor.gds`, with the project's own extraction of each (`layout/extract.py`: Magic's, with parallel fingers written once with `m`, and the varactor's isolbox) into `build/layout/bank.spice`, `vco.spice` and `varactor.spice`, signs each off with `signoff/bank.toml`, `signoff/vco.toml` and `signoff/varactor.toml` (DRC, LVS, capacitance extraction, the bank, core and varactor benches at every corner and each layout fault), and redraws `doc/layout_bank.png`, `doc/layout_vco.png` and `doc/layout_varactor.png` with `layout/plot.py` under `$PYTHON_EXE`; `signoff/kelso.toml` takes all three blocks' extractions from these files, so every oscillator, model, loop, spur, noise and crossings run simulates their extraction | about 3 minutes |
 | `make pump-seeds` | the pump bench on 50 fixed mismatch seeds at typ and slow, with the mean, sigma and \|mean\| + 3σ of the static phase error of each channel, into `build/pump_seeds/` (`SEED_CORES` samples at once, 4 by default) | about 1.4 CPU-hours |
 | `make datasheet` | the power split at typ, the plots and `doc/datasheet.md` from the last `signoff run` in `build/signoff/kelso` | about 3 minutes |
 | `make sweeps` | the long sweeps of `benches/sweeps.py` (the whole transistor loop at every corner, the 50 pump seeds, cold lock over 20 seeds at every corner, and the temperature ramp in the model), each recorded in `doc/sweeps/` and summed up in [the sweep summary](doc/sweeps.md), failures too | over ten CPU-hours |
