@@ -3072,6 +3072,20 @@ Start run outside CI
    ``KELSO_VVAR_START=1`` (``make vvar-start CORNER=C``), said so in its output, and
    ``vvar_search`` stayed in ``signoff/pending``.
 
+Free-running phase noise with the held bypass
+   In lock the port is low and both bypass devices are off, so VVAR's filter works as before: the
+   noise bench at slow in the 2-core ``.ci/run`` of commit c23d3cc gives the varactor bias 0.39 dB
+   of excess at 1 MHz (``osc_varactor_bias_excess_db``), against 0.40 dB on commit b47a5f2 (Jitter
+   estimate, Free-running oscillator against its core and tank). The free-running phase noise at
+   1 MHz is -115.85 dBc/Hz, 1.10 dB above the README's -116.95 dBc/Hz of that commit, which the
+   design review asks to hold within 0.5 dB. The 1.1 dB come from the core and tank: without the
+   VVAR path they read -116.24 dBc/Hz on the drawn core, varactor and bank against -117.35 dBc/Hz on
+   the schematic ones, the same 1.1 dB, and the figure read -115.85 dBc/Hz on signoff's own
+   extraction as well (8-core run of commit 6239820). So the 0.5 dB is missed
+   by the drawn blocks, not by VVAR; the jitter estimate of 0.539 ps stays within its 1.5 ps.
+   Regaining it would need more core current or less wiring capacitance on the core, and was not
+   tried here.
+
 Start run in every oscillator run
    With the fingers of the drawn blocks merged (Cost of the drawn core and varactor, Merged
    fingers of the drawn blocks), the same deck run by ``benches/deck.py vvar_start.sp --corner

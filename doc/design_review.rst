@@ -501,16 +501,16 @@ Findings of the review of the drawn core and varactor
      - serious
      - The sequencer holds the bias block's bypass closed from the bias state to the end of the
        release, so that VVAR lies within 5 mV of its settled value when the first window opens.
-     - Partly covered. ``kelso_ctrl`` drives ``vvar_bypass`` from the bias state through the
-       release, and the bias block holds its bypass gate low while it is high. The oscillator
-       bench's start run (``benches/vvar_start.sp``, row ``vvar_search``) read 0.50 and 0.95 mV at
-       slow and fast on the drawn blocks, and the whole power-up deck at slow_cold read VVAR
-       0.23 mV from its settled level at the first window (design notes, VVAR before the search).
-       The logic case ``vvar_recovery_at_search`` stores code 15 settled and with the held
-       design's recovery, and code 16 with the unheld one. A run of the same deck by hand
-       read 0.81 mV at typ in 1,405 s of CPU. The row stays pending, because a start run of 1,100
-       to 1,800 s a corner cannot fit the CI budget, so the oscillator bench runs it only with
-       ``KELSO_VVAR_START=1`` (``make vvar-start``), and fast_hot_low's power-up was not run.
+     - Covered. ``kelso_ctrl`` drives ``vvar_bypass`` from the bias state through the release,
+       and the bias block holds its bypass gate low while it is high. The oscillator bench's start
+       run (``benches/vvar_start.sp``, row ``vvar_search``) now runs at every corner in CI on the
+       drawn blocks' merged extractions, and read 0.79, 0.55 and 1.13 mV at typ, slow and fast in
+       the 2-core ``.ci/run`` of commit cb12e3a, against 5 mV. The whole power-up through the
+       first window on transistors at slow_cold and fast_hot_low (drawn blocks, outside CI) kept
+       VVAR within 0.12 and 0.28 mV over the window and the oscillator within 40 kHz (design
+       notes, VVAR before the search). The logic case ``vvar_recovery_at_search`` stores code 15
+       settled and with the held design's recovery, and code 16 with the unheld one.
+
    * - RV-29
      - The logic README and the README's long sweeps gave cold-lock times from runs before the
        present lock count, and the datasheet gave ``pready`` as always high and no full count for
