@@ -69,6 +69,10 @@ xadc adc_clock clkout vdd 0 sg13g2_buf_8
 * Loosen reltol to 2e-3, which the loop absorbs as a small frequency offset and which
 * saves about a third of the run. The 1 TOhm shunts give the transistors' internal noise
 * nodes a DC path, without which the operating point finds a singular matrix.
+* Both detector flip-flops start clear (q low, qn high), as a reset leaves them. Without it the
+* operating point can stall between the two states of their keepers.
+.ic v(xpll.xpfd.up_q)=0 v(xpll.xpfd.down_q)=0 v(xpll.xpfd.up_qn)={vdd} v(xpll.xpfd.down_qn)={vdd}
+
 .option method=trap klu reltol=2e-3 rshunt=1e12
 .tran {step_ps*1p} {stop_ns*1n} 0 {step_ps*1p}
 

@@ -83,6 +83,10 @@ xadc adc_clock clkout vdd 0 sg13g2_buf_8
 * Keep reltol at 1e-3 for the picosecond figures. The 10 GOhm shunts and a gmin of 1e-10 give
 * the transistors' internal nodes a DC path. With 1 TOhm and the default gmin the operating point
 * found a singular matrix in the varactor's bias resistor at slow.
+* Both detector flip-flops start clear (q low, qn high), as a reset leaves them. Without it the
+* operating point can stall between the two states of their keepers.
+.ic v(xpll.xpfd.up_q)=0 v(xpll.xpfd.down_q)=0 v(xpll.xpfd.up_qn)={vdd} v(xpll.xpfd.down_qn)={vdd}
+
 .option method=trap klu reltol=1e-3 rshunt=1e10 gmin=1e-10
 .tran {step_max_ps*1p} {lead_ns*1n+(cycles+5)*ref_period} 0 {step_max_ps*1p}
 

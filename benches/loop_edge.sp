@@ -16,6 +16,10 @@ xwfb fb 0 cparasitic c=6f
 vref ref 0 0
 xpfd ref fb up upb dn dnb phase_ok vdd 0 pfd
 
+* Both detector flip-flops start clear (q low, qn high), as a reset leaves them. Without it the
+* operating point can stall between the two states of their keepers.
+.ic v(xpfd.up_q)=0 v(xpfd.down_q)=0 v(xpfd.up_qn)={vdd} v(xpfd.down_qn)={vdd}
+
 .option method=trap klu
 .tran 2p 2.5n 0 2p
 

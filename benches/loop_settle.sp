@@ -65,6 +65,10 @@ xwdnb dnb 0 cparasitic c=3f
 * Setting trtol or abstol changed nothing, and method=gear and chgtol=1e-16 cost 1.4 and 2.4 times
 * as much. The time step follows the detector and pump, up to max_step_ps between edges. The
 * 1 TOhm shunts give the transistors' internal noise nodes a DC path, as in the loop bench.
+* Both detector flip-flops start clear (q low, qn high), as a reset leaves them. Without it the
+* operating point can stall between the two states of their keepers.
+.ic v(xpfd.up_q)=0 v(xpfd.down_q)=0 v(xpfd.up_qn)={vdd} v(xpfd.down_qn)={vdd}
+
 .option method=trap klu reltol=5e-4 rshunt=1e12
 .tran {max_step_ps*1p} {stop} 0 {max_step_ps*1p}
 

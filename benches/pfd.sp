@@ -31,6 +31,10 @@ rvco_load ibias_vco vdd 10k
 * where a flip-flop's internal node left the matrix singular; the edges move by under 0.01 ps.
 * KLU is left out, because with the pump's start-up in place its operating point failed at typ
 * in the bias block's VVAR filter, where the default solver converges.
+* Both detector flip-flops start clear (q low, qn high), as a reset leaves them. Without it the
+* operating point can stall between the two states of their keepers.
+.ic v(xpfd.up_q)=0 v(xpfd.down_q)=0 v(xpfd.up_qn)={vdd} v(xpfd.down_qn)={vdd}
+
 .option method=trap rshunt=1e12
 .control
 tran 10p 51n 0 30p

@@ -26,6 +26,10 @@ xwire_dn dn 0 cparasitic c=3f
 xwire_dnb dnb 0 cparasitic c=3f
 
 * The shunt lets the operating point solve at ss between 0 and 32 C, as in pfd.sp.
+* Both detector flip-flops start clear (q low, qn high), as a reset leaves them. Without it the
+* operating point can stall between the two states of their keepers.
+.ic v(xpfd.up_q)=0 v(xpfd.down_q)=0 v(xpfd.up_qn)={vdd} v(xpfd.down_qn)={vdd}
+
 .option method=trap klu rshunt=1e12
 .tran {tstep} {tstop} 0 {tmax}
 .control

@@ -96,6 +96,10 @@ xadc adc_clock clkout vdd_load 0 sg13g2_buf_8
 .ic v(vctrl)={vctrl_preset} v(vc1)={vc1_preset} v(outp)={tank_cm+kick} v(outn)={tank_cm-kick}
 + v(divclk)=0 v(clkout)=0
 
+* Both detector flip-flops start clear (q low, qn high), as a reset leaves them. Without it the
+* operating point can stall between the two states of their keepers.
+.ic v(xpfd.up_q)=0 v(xpfd.down_q)=0 v(xpfd.up_qn)={vdd} v(xpfd.down_qn)={vdd}
+
 .option method=trap klu reltol=1e-3 rshunt=1e10 gmin=1e-10
 .tran {step_max_ps*1p} {stop_ns*1n} 0 {step_max_ps*1p}
 

@@ -49,7 +49,9 @@ ccharge charge 0 1p
 
 * Preset the filter at the lock voltage and start both detector flip-flops clear, so that
 * no start-up pulse moves C1.
-.ic v(vctrl)={vlock} v(vc1)={vlock} v(out)={vlock} v(xpfd.up_q)=0 v(xpfd.down_q)=0 v(charge)=0
+* Each flip-flop starts with q low and qn high, so that its keeper starts in one state; with q
+* alone set, KLU's operating point under mismatch at slow failed at seed 1.
+.ic v(vctrl)={vlock} v(vc1)={vlock} v(out)={vlock} v(xpfd.up_q)=0 v(xpfd.down_q)=0 v(xpfd.up_qn)={vdd} v(xpfd.down_qn)={vdd} v(charge)=0
 
 * Steps are left to the truncation error with trtol=1, up to 200 ps. With the default trtol of 7
 * VCTRL ran 6 mV away in five cycles at 0 ps, and a fixed 10 ps step costs 2.7 times as much for

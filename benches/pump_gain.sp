@@ -68,9 +68,9 @@ xvaractor_channel_early vctrl_early 0 cap_cmim w=19.8u l=19.8u
 
 * Preset every filter at the lock voltage and start the detectors clear, so that each copy
 * meets its edge pair from rest.
-.ic v(vctrl_late)={vlock} v(vc1_late)={vlock} v(out_late)={vlock} v(xpfd_late.up_q)=0 v(xpfd_late.down_q)=0
-.ic v(vctrl_on)={vlock} v(vc1_on)={vlock} v(out_on)={vlock} v(xpfd_on.up_q)=0 v(xpfd_on.down_q)=0
-.ic v(vctrl_early)={vlock} v(vc1_early)={vlock} v(out_early)={vlock} v(xpfd_early.up_q)=0 v(xpfd_early.down_q)=0
+.ic v(vctrl_late)={vlock} v(vc1_late)={vlock} v(out_late)={vlock} v(xpfd_late.up_q)=0 v(xpfd_late.down_q)=0 v(xpfd_late.up_qn)={vdd} v(xpfd_late.down_qn)={vdd}
+.ic v(vctrl_on)={vlock} v(vc1_on)={vlock} v(out_on)={vlock} v(xpfd_on.up_q)=0 v(xpfd_on.down_q)=0 v(xpfd_on.up_qn)={vdd} v(xpfd_on.down_qn)={vdd}
+.ic v(vctrl_early)={vlock} v(vc1_early)={vlock} v(out_early)={vlock} v(xpfd_early.up_q)=0 v(xpfd_early.down_q)=0 v(xpfd_early.up_qn)={vdd} v(xpfd_early.down_qn)={vdd}
 
 .option method=trap klu
 .control

@@ -41,7 +41,9 @@ xvaractor_channel vctrl 0 cap_cmim w=19.8u l=19.8u
 
 * Preset the filter at the lock voltage and start both detector flip-flops clear, so that
 * no start-up pulse moves C1.
-.ic v(vctrl)={vlock} v(vc1)={vlock} v(out)={vlock} v(xpfd.up_q)=0 v(xpfd.down_q)=0
+* Each flip-flop starts with q low and qn high, so that its keeper starts in one state; with q
+* alone set, KLU's operating point under mismatch at slow failed at seed 1.
+.ic v(vctrl)={vlock} v(vc1)={vlock} v(out)={vlock} v(xpfd.up_q)=0 v(xpfd.down_q)=0 v(xpfd.up_qn)={vdd} v(xpfd.down_qn)={vdd}
 
 .option method=trap klu
 .control

@@ -50,7 +50,9 @@ ccharge charge 0 1p
 
 * Preset the filter and start both detector flip-flops clear. Every other node, the dummy node
 * and the trim gate among them, starts from the operating point, which holds no memory.
-.ic v(vctrl)={vctrl_start} v(vc1)={c1_start} v(out)={vctrl_start} v(xpfd.up_q)=0 v(xpfd.down_q)=0 v(charge)=0
+* Each flip-flop starts with q low and qn high, so that its keeper starts in one state; with q
+* alone set, KLU's operating point under mismatch at slow failed at seed 1.
+.ic v(vctrl)={vctrl_start} v(vc1)={c1_start} v(out)={vctrl_start} v(xpfd.up_q)=0 v(xpfd.down_q)=0 v(xpfd.up_qn)={vdd} v(xpfd.down_qn)={vdd} v(charge)=0
 
 .option method=trap klu
 .control

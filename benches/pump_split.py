@@ -18,6 +18,8 @@ from pump_seeds import statistics  # noqa: E402
 DEVICE = re.compile(r"^(x\S+ .* sg13_lv_[np]mos .*)$", re.M | re.I)
 HELD = ("none", "pump", "detector", "cells")
 CELL = re.compile(r"\b(sg13g2_\w+)$", re.M)
+# an instance of one of the project's subcircuits: a name that is neither a kit cell nor a device
+OWN = re.compile(r"^x\S+ [^=\n]* (?!sg13)([a-z]\w*)$", re.M)
 
 
 def progress(message):
@@ -42,7 +44,8 @@ def held_at_nominal(text):
 
 
 def detector_held(netlist, cells):
-    """The netlist with the detector's kit cells swapped for copies held at nominal."""
+    """The netlist with the detector's kit cells swapped for copies held at nominal, and the
+    detector's own transistors, and those of the project's subcircuits inside it, held too."""
     detector = re.search(r"^\.subckt pfd .*?^\.ends pfd$", netlist, re.M | re.S)
     if detector is None:
         raise SimulationError("the netlist has no detector")
@@ -54,7 +57,15 @@ def detector_held(netlist, cells):
             raise SimulationError(f"the kit has no cell {name}")
         copies.append(held_at_nominal(body.group(0)).replace(f".subckt {name} ", f".subckt {name}_held ", 1))
     swapped = CELL.sub(r"\1_held", detector.group(0))
-    return netlist.replace(detector.group(0), swapped) + "\n" + "\n".join(copies) + "\n"
+    if DEVICE.search(swapped):
+        swapped = held_at_nominal(swapped)
+    held = netlist.replace(detector.group(0), swapped)
+    for name in sorted(set(OWN.findall(detector.group(0)))):
+        body = re.search(rf"^\.subckt {name} .*?^\.ends {name}$", held, re.M | re.S)
+        if body is None:
+            raise SimulationError(f"the netlist has no subcircuit {name}, which the detector holds")
+        held = held.replace(body.group(0), held_at_nominal(body.group(0)))
+    return held + "\n" + "\n".join(copies) + "\n"
 
 
 def balance(corner, seed, volts, held, out):

@@ -59,6 +59,10 @@ xadc adc_clock clkout vdd 0 sg13g2_buf_8
 * Hold both buffer outputs low for the operating point, as in the loop bench.
 .ic v(xpll.outp)={tank_cm+kick} v(xpll.outn)={tank_cm-kick} v(xpll.divclk)=0 v(clkout)=0
 * The 1 TOhm shunts give the transistors' internal noise nodes a DC path, as in the loop bench.
+* Both detector flip-flops start clear (q low, qn high), as a reset leaves them. Without it the
+* operating point can stall between the two states of their keepers.
+.ic v(xpll.xpfd.up_q)=0 v(xpll.xpfd.down_q)=0 v(xpll.xpfd.up_qn)={vdd} v(xpll.xpfd.down_qn)={vdd}
+
 .option method=trap klu rshunt=1e12
 .tran 8p {settle_ns*1n+cycles/(probe_mhz*1meg)} 0 8p
 

@@ -3042,3 +3042,39 @@ Earlier 2-core runs
 
    The run of commit aae3479 took 80 minutes and printed 141.2 CPU-minutes, against 144 for
    commit 45cbbf0 and 127 for commit ff56a14.
+
+The detector's own flip-flops
+-----------------------------
+
+The kit's ``dfrbp_1`` flip-flops and inverters carried most of the static phase spread at slow
+(Headroom of the pump at slow), and four of them in parallel a side met the sweep but cost too
+much CPU. ``circuits/pfd_flop.sp`` is the project's own flip-flop for both halves: a true
+single-phase flip-flop with its data input tied high and an active-high reset, ten transistors
+against the kit cell's 34.
+
+Circuit
+   ``x`` is the master node, precharged through two narrow PMOS while the clock and the reset are
+   low, and cleared by one NMOS on the reset. ``y`` (``qn``) is the slave node: the clock pulls it
+   low through a series NMOS pair when ``x`` is high, and a PMOS on ``x`` pulls it high again once
+   the reset has cleared ``x``. An inverter gives ``q``, and a weak inverter from ``q`` back to
+   ``y`` (0.3/0.5 µm) holds ``y`` through a long low clock or a long wait for the reset. The set
+   path is the NMOS pair and the output PMOS, the reset path the reset NMOS, the slave PMOS and the
+   output NMOS. Each of these devices is 2 to 4 µm wide at 0.13 µm, about four times the area of
+   the kit cell's 0.42 to 1.12 µm devices, because a delay's spread follows the threshold spread,
+   which falls with the square root of the area; a longer channel would slow the stage as much as
+   it narrowed the spread. The two driver inverters of each pump switch are the project's own as
+   well, at twice the area of the kit inverters they replace (4.48/2.96 µm and 8.96/5.92 µm), and
+   the ``upb`` and ``dnb`` chains start narrower (2.24/1.48 µm), since ``qn`` leads ``q`` by one
+   stage. The AND that makes the reset stays the kit's ``and2_1``, because it is common to both
+   halves and its spread moves both pulses alike. The detector holds 20 transistors of its own in
+   each flip-flop pair and 16 in its drivers, with the kit's AND, four delay gates, two sampling
+   flip-flops and a NOR, against 2 kit flip-flops, 9 kit gates and 6 delay gates before.
+
+Operating point
+   Each flip-flop's keeper has two states at rest, and a detector whose flip-flops start in
+   neither state left the operating point to stall: ``benches/pfd.sp`` failed at typ, slow and
+   slow_cold with "Transient op failed", and the balance deck under mismatch at slow failed at
+   seed 1 with KLU. Every deck that holds the detector now starts both flip-flops clear with
+   ``.ic`` on ``q`` (low) and ``qn`` (high), as the pump decks already did on ``q``; with ``q`` alone
+   the balance deck still failed at seed 1 and 0.75 V. A ``.nodeset`` inside the flip-flop's
+   subcircuit mended typ and slow but not slow_cold, and was not kept.

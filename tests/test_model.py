@@ -517,7 +517,22 @@ def test_window_ends_lie_within_half_a_fine_step(monkeypatch, early_end, late_en
     assert window[1] == pytest.approx(late_end * 1e-9, abs=half_step + 1e-15)
     assert overlap == pytest.approx(0.39e-9)
     assert sorted(name for name, _ in asked) == ["early_coarse", "early_fine", "late_coarse", "late_fine"]
-    assert sum(cycles for _, cycles in asked) <= 2 * (fitting.WINDOW_COARSE_CYCLES + 8)
+    assert sum(cycles for _, cycles in asked) <= 2 * (fitting.WINDOW_COARSE_CYCLES + 12)
+
+
+def test_window_end_found_when_the_fine_sweep_reads_the_coarse_end_not_ok(monkeypatch):
+    # The coarse sweep reads ok out to its step at 0.66 ns; the fine sweep reads the end 30 ps
+    # nearer zero, as a reading within a time step of the end can.
+    def sweep(env, sign, start_ns, step_ps, cycles, name):
+        errors = 1e-9 * sign * (start_ns + 1e-3 * step_ps * np.arange(cycles))
+        end = 0.7e-9 if name.endswith("coarse") else 0.63e-9
+        return errors, np.abs(errors) <= end
+    monkeypatch.setattr(fitting, "window_sweep", sweep)
+    monkeypatch.setattr(fitting, "detector_run", lambda env, error_ns: ({"overlap_ns": 0.39}, True))
+    _, window = fitting.detector(Corner())
+    half_step = 0.5 * fitting.WINDOW_FINE_PS * 1e-12
+    assert window[0] == pytest.approx(-0.63e-9, abs=half_step + 1e-15)
+    assert window[1] == pytest.approx(0.63e-9, abs=half_step + 1e-15)
 
 
 def test_window_still_ok_at_the_widest_step_fails(monkeypatch):

@@ -84,3 +84,38 @@ def test_detector_held_swaps_only_the_detector_cells():
 def test_detector_held_refuses_a_missing_detector_or_cell(netlist, cells):
     with pytest.raises(SimulationError):
         pump_split.detector_held(netlist, cells)
+
+
+OWN_DETECTOR = """.subckt pfd ref fb up vdd vss
+xup_flop up_q up_qn ref reset vdd vss pfd_flop
+xreset_and reset up_q down_q vdd vss sg13g2_and2_1
+xup_drive1_p up_int up_q vdd vdd sg13_lv_pmos w=4.48u l=0.13u
+.ends pfd
+.subckt pfd_flop q qn clk rst vdd vss
+xslave_clk_n slave_mid clk vss vss sg13_lv_nmos w=4u l=0.13u
+xout_p q qn vdd vdd sg13_lv_pmos w=4u l=0.13u
+.ends pfd_flop
+.subckt pump up vdd vss
+xup_source a b vdd vdd sg13_lv_pmos w=240u l=1u ng=24
+.ends pump
+"""
+
+AND_CELL = """.subckt sg13g2_and2_1 X A B VDD VSS
+XN0 net4 A net2 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
+.ends
+"""
+
+
+def test_detector_held_holds_its_own_transistors_and_flip_flops_but_not_the_pump():
+    text = pump_split.detector_held(OWN_DETECTOR, AND_CELL)
+    assert "l=0.13u mm_ok=0\n.ends pfd\n" in text
+    assert "xslave_clk_n slave_mid clk vss vss sg13_lv_nmos w=4u l=0.13u mm_ok=0" in text
+    assert "xout_p q qn vdd vdd sg13_lv_pmos w=4u l=0.13u mm_ok=0" in text
+    assert "xup_source a b vdd vdd sg13_lv_pmos w=240u l=1u ng=24\n" in text
+    assert "vss sg13g2_and2_1_held\n" in text and "xup_flop up_q up_qn ref reset vdd vss pfd_flop mm_ok=0" not in text
+    assert text.count("mm_ok=0") == 4
+
+
+def test_detector_held_refuses_a_missing_flip_flop():
+    with pytest.raises(SimulationError):
+        pump_split.detector_held(OWN_DETECTOR.split(".subckt pfd_flop")[0], AND_CELL)

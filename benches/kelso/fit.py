@@ -134,8 +134,12 @@ def window_end(env, sign):
     try:
         coarse = window_sweep(env, sign, WINDOW_START_NS, WINDOW_COARSE_PS, WINDOW_COARSE_CYCLES, f"{side}_coarse")
         inside, outside = measure.window_end(*coarse)
-        cycles = int(round(abs(outside - inside) / (WINDOW_FINE_PS * 1e-12))) + 1
-        fine = window_sweep(env, sign, abs(inside) * 1e9, WINDOW_FINE_PS, cycles, f"{side}_fine")
+        # The fine sweep starts half a coarse step inside the last coarse reading that was ok,
+        # because a reading within a time step of the end can differ between two sweeps: the
+        # fine sweep of the project's detector at fast read not ok where the coarse had read ok.
+        start_ns = max(WINDOW_START_NS, abs(inside) * 1e9 - 0.5e-3 * WINDOW_COARSE_PS)
+        cycles = int(round((abs(outside) * 1e9 - start_ns) / (WINDOW_FINE_PS * 1e-3))) + 1
+        fine = window_sweep(env, sign, start_ns, WINDOW_FINE_PS, cycles, f"{side}_fine")
         inside, outside = measure.window_end(*fine)
     except measure.MeasureError as error:
         raise SimulationError(f"PHASE_OK window, {side} side: {error} (see {env.folder}/pfd_window)") from error
