@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-BLOCKS = ("bias", "pll", "vco", "varactor", "bank", "pump", "pfd", "filter", "buffer", "divider")
+BLOCKS = ("bias", "pll", "vco", "varactor", "bank", "pump", "pfd", "pfd_flop", "filter", "buffer", "divider")
 
 
 def joined_lines(text):
