@@ -3081,3 +3081,87 @@ Operating point
    ``.ic`` on ``q`` (low) and ``qn`` (high), as the pump decks already did on ``q``; with ``q`` alone
    the balance deck still failed at seed 1 and 0.75 V. A ``.nodeset`` inside the flip-flop's
    subcircuit mended typ and slow but not slow_cold, and was not kept.
+
+Overlap, dead zone and the reset's delay
+   The first cut cleared the flip-flops straight from the kit's ``and2_1``: both pump halves were
+   on together for 0.215, 0.299 and 0.156 ns at typ, slow and fast (``benches/pfd.sp``, FB 0.2 ns
+   late), against 0.403, 0.558 and 0.296 ns with the kit's flip-flops. To keep the reset delay as
+   it was, a ``dlygate4sd2_1`` after the AND gave 0.375, 0.524 and 0.273 ns (a ``dlygate4sd1_1``
+   gave 0.324, 0.451 and 0.235 ns). ``benches/pump_split.py --corner slow --seeds 10`` then read:
+
+   ==================================== ============================ ============================
+   detector (slow, seeds 1 to 10)       0.45 V: mean, σ, bound (ps)  0.75 V: mean, σ, bound (ps)
+   ==================================== ============================ ============================
+   kit flip-flops, nothing held         -11.88, 15.45, 58.22         +3.55, 22.72, 71.72
+   kit flip-flops, detector held        -8.47, 9.44, 36.80           +7.22, 11.63, 42.12
+   own, delay gate, nothing held        -12.78, 12.69, 50.85         -8.35, 15.69, 55.41
+   own, delay gate, detector held       -13.15, 10.20, 43.76         -7.38, 12.27, 44.20
+   own, no delay gate, nothing held     -6.24, 4.74, 20.47           -2.37, 5.00, 17.37
+   ==================================== ============================ ============================
+
+   The kit rows were run on the tree of commit cb12e3a, the others on the detector branch with its
+   first PHASE_OK clocks (three ``dlygate4sd3_1``), which do not touch the set and reset paths.
+   "Detector held" holds every transistor of the detector at nominal, its kit cells and its own
+   devices alike. With the delay gate, the detector's share of the variance fell from 63% and 74%
+   to 35% and 39%, and its own spread (the square root of the difference) from 12.2 and 19.5 ps to
+   7.5 and 9.7 ps, but what is left, mostly the mismatch of the pump's two currents acting over the
+   overlap, kept the bound above 50 ps. Without the gate the overlap is about half as long and the
+   bound fell to 20.5 and 17.4 ps. Ten seeds give each σ to about a quarter, and the draws of the
+   pump's devices differ between rows, so the table ranks the choices rather than splitting them
+   exactly.
+
+   The shorter reset was kept because it leaves no dead zone. The dead zone was measured as the
+   net charge of the balance deck's first run (``benches/deck.py pump_balance.sp --param
+   first_ps=E --param vlock=0.6 --param tolerance=1e-4``) at FB offsets E of -20, -2, -1, 0, +1,
+   +2 and +20 ps from the source edges, without the delay gate:
+
+   ====== ============================================== ==========================
+   corner net charge at -2, -1, 0, +1, +2 ps (fC)        slope at ±20 ps (fC/ps)
+   ====== ============================================== ==========================
+   typ    2.093, 3.093, 4.088, 5.092, 6.096              0.993
+   slow   2.633, 3.439, 4.256, 5.061, 5.868              0.798
+   fast   1.078, 2.285, 3.499, 4.718, 5.932              1.198
+   ====== ============================================== ==========================
+
+   Every 1 ps step moves the net charge by the same amount as the slope far from zero, within 3%,
+   so the least phase error that moves net charge through the pump is below the 1 ps step at typ,
+   slow and fast: no dead zone shows. The same sweep with the delay gate gave slopes of 0.79 fC/ps
+   near zero and far from it at typ, and 0.64 at slow.
+
+PHASE_OK window
+   The window is as wide as the sampling clocks' delay leaves beyond the flip-flops' set and reset,
+   and the project's flip-flops set and clear sooner than the kit's. With three ``dlygate4sd3_1`` a
+   clock the typ sweep read ok out to ±0.66 ns (about 1.3 ns wide against 0.74 ns before), too
+   wide for the lock count, so the third gate went. ``.venv/bin/python benches/pfd_window.py typ
+   slow fast slow_cold fast_hot_low slow_bcs fast_wcs`` with the two gates and no delay gate on the
+   reset (ends in ns, width in ns):
+
+   ============ =============== ======= ====================
+   corner       ends            width   kit flip-flops
+   ============ =============== ======= ====================
+   typ          -0.34 / +0.34   0.68    0.74
+   slow         -0.46 / +0.46   0.92    1.04
+   fast         -0.24 / +0.24   0.48    0.54
+   slow_cold    -0.26 / +0.26   0.52    0.46
+   fast_hot_low -0.42 / +0.42   0.84    1.02
+   slow_bcs     -0.46 / +0.46   0.92    1.04
+   fast_wcs     -0.24 / +0.24   0.48    0.54
+   ============ =============== ======= ====================
+
+   The widest window, 0.92 ns at slow, is crossed in 1,024 cycles at 72 ppm, against 81 ppm
+   before, and the narrowest, ±0.24 ns, is still nearly five times the 50 ps of static phase that
+   the specification allows.
+
+Window sweep read the end twice
+   With the first sampling clocks, the model's window sweep at typ failed: the coarse sweep read
+   ok at -0.66 ns, and the fine sweep that started there read not ok at once. A reading within a
+   time step (30 ps) of the end can differ between two sweeps. The fine sweep now starts half a
+   coarse step inside the last ok coarse reading (``benches/kelso/fit.py``), and a unit test
+   gives it a detector whose fine sweep reads the end 70 ps nearer zero than the coarse one.
+
+Input loads
+   ``benches/pfd_load.sp`` drives REF and FB from ideal sources with 80 ps edges and integrates
+   each source's charge over its rising edge. REF and FB draw 11.9 and 12.0 fF at typ, 11.3 and
+   11.5 fF at slow and 12.7 and 12.7 fF at fast, against 5.5, 5.2 and 5.8 fF with the kit
+   flip-flops: the wide clocked NMOS of the slave stack doubles the load, and both inputs keep
+   equal loads, which the settled phase needs (Detector inputs and the settled phase at slow).
