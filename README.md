@@ -169,7 +169,7 @@ and [the sweep summary](doc/sweeps.md) gives every run that made a record.
 
 | Sweep | Result | Source |
 |---|---|---|
-| pump bench, 50 fixed mismatch seeds at typ and slow, balanced at VCTRL 0.45 and 0.75 V | every sample balanced; \|mean\| + 3σ of the signed static phase error 31.4 ps at typ, and 45.1 and 59.0 ps at slow at 0.45 and 0.75 V against 50 ps, so the sweep fails at slow and 0.75 V (pending) | schematic with the extracted bank, redrawn pump, tree of commit 1238c60 |
+| pump bench, 50 fixed mismatch seeds at typ and slow, balanced at VCTRL 0.45 and 0.75 V | every sample balanced; \|mean\| + 3σ of the signed static phase error 24.6 and 24.3 ps at typ and 32.0 and 30.4 ps at slow at 0.45 and 0.75 V against 50 ps, with the detector's own flip-flops (45.1 and 59.0 ps at slow with the kit's, tree of commit 1238c60) | schematic, detector branch at commit 5825ad8 |
 | cold lock over 20 fixed seeds at each corner | 60 of 60 locked, the worst in 91.58 µs (typ and fast) against 100 µs, on fits of the drawn core, varactor and bank (commits 77e530e and 877f8bc) | logic around the model |
 | temperature ramp of codes stored at -40 and 105 °C, at the slow and fast process | every stored code stays inside the control window and in lock from -40 to 105 °C | model |
 | whole transistor loop at every corner on both channels | all six runs locked, to 0.04 to 1.35 ppm over their last 40 cycles, and settled a 0.15 ns step to 2% in 422 to 679 ns, with 4,370 to 5,470 s of CPU a run | transistors, schematic with the extracted bank, tree of commit 42ac7c3 |
@@ -185,7 +185,6 @@ These stand in `signoff/pending`, each with its figure and reason, and CI prints
 | VVAR at the search's first window | the held bypass reads 0.81, 0.50 and 0.95 mV at typ, slow and fast, but the start run costs 1,100 to 1,800 s a corner, so `vvar_search` runs with `make vvar-start` and stays pending |
 | fractional mode's second part | `frac_bandwidth`, `frac_margin`, `frac_spur`, `frac_jitter` and `pump_gain_match` wait for the pump and filter in fractional mode |
 | kicked oscillator start near VHOLD | the kicked runs read 0.8 to 1.4 MHz above the start from rest at code 16 and VHOLD |
-| static phase at slow | the ten samples of `static_phase_slow` now read 11.0 to 33.9 ps, but the 50-seed sweep exceeds 50 ps at slow and VCTRL 0.75 V (`pump-seeds-slow`) |
 | fractional divider | the row `divider_ratio_errors` belongs to the fractional mode, which is not built |
 | varactor LVS | signoff's LVS reads no isolbox in the schematic and the kit's deck leaves the isolated well's n-type layer unconnected, so the varactor's LVS stays open with a `tool:` reason, and the pex check's match of the project's extraction stands in |
 
