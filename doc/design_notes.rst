@@ -3248,3 +3248,41 @@ Input loads
    11.5 fF at slow and 12.7 and 12.7 fF at fast, against 5.5, 5.2 and 5.8 fF with the kit
    flip-flops: the wide clocked NMOS of the slave stack doubles the load, and both inputs keep
    equal loads, which the settled phase needs (Detector inputs and the settled phase at slow).
+
+Sweeps and rows that the detector moved
+   ``benches/pump_seeds.py --corners typ,slow --samples 50 --cores 4`` (KELSO_WORKERS=1, on the
+   detector branch with the circuits of commit 5825ad8, recorded by ``benches/sweeps.py pump-seeds
+   --existing .``) balanced all 200 runs: |mean| + 3σ of 24.6 and 24.3 ps at typ and 32.0 and
+   30.4 ps at slow at VCTRL 0.45 and 0.75 V (σ 6.8, 7.0, 8.7 and 9.4 ps), against 31.4, 45.1 and
+   59.0 ps with the kit's flip-flops (tree of commit 1238c60). Samples 1 to 10, those of the rows,
+   read 1.2 to 15.8 ps at typ and 4.9 to 20.6 ps at slow, so ``static_phase_slow`` is met and
+   ``pump-seeds-slow`` is off the pending list. A split of the final detector with its devices held
+   at nominal was started and stopped to keep the 2-core CI runs beside it unloaded, so the split
+   table above has no row for it.
+
+   The clean-clone ``.ci/run`` of commit 5825ad8 pinned to two cores (``taskset -c 4,5``, beside
+   the run of commit c23d3cc on cores 0 and 1) ended in ``SIGNOFF OPEN`` for
+   ``signoff/kelso.toml``, with only the fractional rows open. Against the run of commit c23d3cc
+   with the kit's flip-flops (typ, slow, fast):
+
+   ===================== ============================ ============================
+   figure                kit flip-flops, c23d3cc      own flip-flops, 5825ad8
+   ===================== ============================ ============================
+   overlap (model fit)   0.40, 0.56, 0.30 ns (before) 0.215, 0.295, 0.157 ns
+   bandwidth, 2.40 GHz   3.09, 3.21, 3.10 MHz         3.51, 3.62, 3.51 MHz
+   phase margin, worst   57.5°                        56.9°
+   spur, worst           -67.4 dBc                    -71.5 dBc
+   pump_memory           0.41, 0.18, 0.53 fC          0.58, 0.72, 0.98 fC
+   lock                  1.52, 4.63, 0.20 ppm         0.94, 1.63, 0.11 ppm
+   agree_overshoot       0.8, 9.1, 5.6%               3.7, 1.7, 6.0%
+   agree_settling        4.3, 6.4, 2.5%               2.3, 16.1, 5.4%
+   jitter (estimate)     0.539 ps                     0.490 ps
+   pump sample CPU       50 to 78 s                   37 to 50 s
+   ===================== ============================ ============================
+
+   The pump's gain per picosecond rose (1.0 fC/ps at typ in the dead-zone sweep against 0.79 with
+   the longer overlap), so the fitted bandwidth rose by about 13% and stays inside 2.5 to 5.5 MHz.
+   Two margins narrowed and are recorded here as the detector's cost: ``pump_memory`` at fast is
+   0.98 fC against 1 fC, and ``agree_settling`` at slow is 16.1% against 20%, with the settling
+   run's 2% settling at 700 ns (the run leaves 800 ns before its 40 measured cycles). Neither was
+   worked on in this change.

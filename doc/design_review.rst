@@ -161,9 +161,11 @@ for them in that review.
      - The pump bench (``pump`` mode) judges the ``static_phase`` row on ten mismatch samples at
        typ, each balanced at VCTRL 0.45 and 0.75 V, which bracket every lock point at the corners
        and crossings, and takes the worse end. ``make pump-seeds`` runs 50 fixed seeds at typ and
-       slow and prints |mean| + 3σ of the signed error against 50 ps. Its run of commit 80b410e
-       balanced all 100 samples and gave 27.7 and 27.8 ps at typ and 37.1 and 41.8 ps at slow at
-       the two ends (design notes, Pump and spur benches).
+       slow and prints |mean| + 3σ of the signed error against 50 ps. With the detector's own
+       flip-flops (``circuits/pfd_flop.sp``, sized for matching, with a shorter overlap) its run
+       on the detector branch at commit 5825ad8 balanced all 200 runs and gave 24.6 and 24.3 ps at
+       typ and 32.0 and 30.4 ps at slow at the two ends, where the kit's flip-flops had given 45.1
+       and 59.0 ps at slow (design notes, The detector's own flip-flops).
 
 Findings of the first loop's review
 -----------------------------------

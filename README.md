@@ -33,50 +33,52 @@ hop loads the other stored code and N in the same cycle. The registers, ports an
 ## Results
 
 The core, the varactor and the bank are drawn, and every oscillator, model, loop, spur, noise and
-crossings run simulates all three extracted (capacitance only). Every other block is simulated from
-its schematic (transistors and kit devices), and the loop rows come from the loop model fitted to
-those block decks or from the two runs that stand in for the whole transistor loop. Unless a line
-says otherwise, the figures come from the `.ci/run` of commit 6239820 on a clean clone with an
-empty `HOME` on 8 cores, in 51 minutes. It ended in `SIGNOFF PASS` for `signoff/bank.toml`. For
-`signoff/kelso.toml` every row was met or open in `signoff/pending`, but the run ended in `SIGNOFF
-FAIL` because `static_phase_slow`, still listed as pending, was met (the row is now off the list),
-so `make` stopped before the core and the varactor. `signoff run` in the same clone afterwards
-ended in `SIGNOFF PASS` for `signoff/vco.toml` and in `SIGNOFF OPEN` for
-`signoff/varactor.toml`, with only its `tool:` LVS item open.
+crossings run simulates all three from the project's own extraction (`layout/extract.py`:
+Magic's, capacitance only, with parallel fingers written once with `m`). Every other block is
+simulated from its schematic (transistors and kit devices), and the loop rows come from the loop
+model fitted to those block decks or from the two runs that stand in for the whole transistor
+loop. Unless a line says otherwise, the figures come from the `.ci/run` of commit 5825ad8 (the
+detector's own flip-flops, whose circuits and benches are those of this tree) on a clean clone
+with an empty `HOME`, pinned to two cores, in 65 minutes. It ended in `SIGNOFF PASS` for
+`signoff/bank.toml` and `signoff/vco.toml`, and in `SIGNOFF OPEN` for `signoff/kelso.toml`, whose
+open rows are the fractional mode's, and for `signoff/varactor.toml`, whose only open item is its
+`tool:` LVS item.
 
 | Row | Limit | Source | typ | slow | fast |
 |---|---|---|---|---|---|
 | `bank_bottom`: code 31 at VCTRL 0.3 V | at most 2.40 GHz | oscillator bench | 2.259 | 2.185 | 2.329 |
 | `bank_top`: code 0 at vdd - 0.3 V | at least 2.48 GHz | oscillator bench | 2.632 | 2.565 | 2.701 |
-| `bank_overlap` | at least 30% | oscillator bench | 290% | 236% | 355% |
-| `bandwidth` (2.40, 2.48 GHz) | 2.5 to 5.5 MHz | model, with the fitted pump gain | 3.09, 3.37 | 3.21, 3.38 | 3.09, 3.22 |
-| `phase_margin` (2.40, 2.48 GHz) | at least 55° | model, with the fitted pump gain | 59.8, 59.2 | 60.8, 60.3 | 57.6, 57.5 |
-| `hop` (there, back) | at most 4 µs | model | 0.39, 0.56 | 0.70, 0.61 | 0.60, 0.68 |
-| `cold_lock` (worst case, a search that counts code 0) | at most 100 µs | logic around the model | 91.58 | 91.56 | 91.58 |
-| `lock_typ`, `lock` (2.48 GHz) | at most 10 ppm | settling run | 1.55 | 4.63 | 0.18 |
+| `bank_overlap` | at least 30% | oscillator bench | 291% | 236% | 352% |
+| `vvar_search` | at most 5 mV | oscillator bench, start run through the first window | 0.79 mV | 0.55 mV | 1.13 mV |
+| `bandwidth` (2.40, 2.48 GHz) | 2.5 to 5.5 MHz | model, with the fitted pump gain | 3.51, 3.83 | 3.62, 3.81 | 3.51, 3.65 |
+| `phase_margin` (2.40, 2.48 GHz) | at least 55° | model, with the fitted pump gain | 58.9, 58.0 | 59.5, 58.9 | 57.1, 56.9 |
+| `hop` (there, back) | at most 4 µs | model | 0.23, 0.46 | 0.68, 0.52 | 0.54, 0.62 |
+| `cold_lock` (worst case, a search that counts code 0) | at most 100 µs | logic around the model | 91.53 | 91.53 | 91.57 |
+| `lock_typ`, `lock` (2.48 GHz) | at most 10 ppm | settling run | 0.94 | 1.63 | 0.11 |
 | `loop_count` (2.48 GHz) | 0 | ten transistor cycles | 0 | 0 | 0 |
 | `loop_correction` (2.48 GHz) | +1 | ten transistor cycles | +1 | +1 | +1 |
-| `power` (2.48 GHz) | at most 35 mW at typ | ten transistor cycles | 11.18 mW | 8.95 mW | 13.90 mW |
-| `agree_overshoot` (2.48 GHz) | at most 20% | model against settling run | 1.7 | 9.1 | 5.4 |
-| `agree_settling` (2.48 GHz) | at most 20% | model against settling run | 4.3 | 6.4 | 5.1 |
-| `spur` (2.40, 2.48 GHz) | at most -42 dBc | spur bench | -70.7, -70.2 dBc | -76.3, -76.5 dBc | -68.0, -67.5 dBc |
-| `static_phase` | at most 50 ps | pump bench, ten mismatch samples at typ | 7.3 to 18.7 ps | | |
-| `static_phase_slow` | at most 50 ps | pump bench, ten mismatch samples at slow | | 11.0 to 33.9 ps | |
-| `pump_memory` | at most 1 fC | memory bench | 0.41 fC | 0.18 fC | 0.53 fC |
+| `power` (2.48 GHz) | at most 35 mW at typ | ten transistor cycles | 11.19 mW | 8.96 mW | 13.91 mW |
+| `agree_overshoot` (2.48 GHz) | at most 20% | model against settling run | 3.7 | 1.7 | 6.0 |
+| `agree_settling` (2.48 GHz) | at most 20% | model against settling run | 2.3 | 16.1 | 5.4 |
+| `spur` (2.40, 2.48 GHz) | at most -42 dBc | spur bench | -73.0, -72.9 dBc | -75.9, -75.8 dBc | -72.2, -71.5 dBc |
+| `static_phase` | at most 50 ps | pump bench, ten mismatch samples at typ | 1.2 to 15.8 ps | | |
+| `static_phase_slow` | at most 50 ps | pump bench, ten mismatch samples at slow | | 4.9 to 20.6 ps | |
+| `pump_memory` | at most 1 fC | memory bench | 0.58 fC | 0.72 fC | 0.98 fC |
 | `pump_start` (-40 and 105 °C, 1.14 and 1.26 V) | at most 2 µs | start bench | 0.080 to 0.151 µs over the twelve runs | | |
-| `jitter` (estimate) | at most 1.5 ps at slow | noise bench | | 0.54 ps | |
+| `jitter` (estimate) | at most 1.5 ps at slow | noise bench | | 0.49 ps | |
 | `crossing_band`, `crossing_frac_band` | at least 0.5 steps | crossings bench, four crossings | 2.50 and 1.64 steps (fast_wcs, code 0) | | |
 | `crossing_amplitude`, `crossing_duty` | at least 0.25 V, 45 to 55% | crossings bench | 0.393 V (slow_cold), 52.83% (slow_bcs) | | |
 | `flow_setup`, `flow_hold` | at least 0 | OpenROAD flow | 2.190 ns, 0.0985 ns | | |
 
 The loop bench runs the settling run and the ten transistor cycles on the 2.48 GHz channel (How
-the loop is judged). The `static_phase_slow` samples moved because the bias block's two new
-devices moved every sample's draws, not because the detector changed, and the 50-seed sweep at slow
-still exceeds 50 ps (`pump-seeds-slow`). The free-running oscillator reads -115.85 dBc/Hz at
-1 MHz in the noise bench, against -116.95 dBc/Hz with the schematic core and varactor, and the
-jitter estimate moved from 0.508 to 0.539 ps. `vvar_search` is open: the start run that prints it
-costs 1,100 to 1,800 s of CPU a corner and runs with `make vvar-start` (design notes, VVAR before
-the search).
+the loop is judged). The detector's own flip-flops (design notes, The detector's own flip-flops)
+shortened the overlap of both pump halves to 0.22, 0.30 and 0.16 ns and narrowed the static phase
+spread; they moved `pump_memory` at fast from 0.53 to 0.98 fC, close to its limit, and
+`agree_settling` at slow from 6.4 to 16.1%. The free-running oscillator reads -115.85 dBc/Hz at
+1 MHz in the noise bench, 1.1 dB above the -116.95 dBc/Hz of the schematic core and varactor, which
+the drawn blocks cost and VVAR's filter does not (design notes, Free-running phase noise with the
+held bypass). The table below is still that of the 8-core run of commit 6239820, before the
+detector changed; the datasheet gives the figures of the run above.
 
 | Loop figure (model) | typ | slow | fast |
 |---|---|---|---|
@@ -118,41 +120,41 @@ slow and 0.099 ns of hold slack at fast. The constraints and settings are in `fl
 `.ci/run` must fit a machine with two cores. Every bench runs at full priority, `.ci/run` gives
 each bench one ngspice run at a time, and each bench's time-out in `signoff/kelso.toml` is at
 least 1.5 times its wall time on two cores. The table gives the CPU time in seconds that each
-bench printed in clean-clone runs of `.ci/run` with an empty `HOME`: the 2-core runs (`taskset -c
-0,1`) of commits c51f1b5 and 34448f6 on the schematic core and varactor, and the 8-core run of
-commit 6239820 on all three drawn blocks. A time holds only for the machine that made it, and eight
-benches at once on 8 cores have cost about 23% more CPU than two on two cores.
+bench printed in the two latest clean-clone runs of `.ci/run` with an empty `HOME`, each pinned to
+two cores (`taskset -c 0,1` and `taskset -c 4,5`), which ran side by side: commit c23d3cc with the
+kit's detector flip-flops and commit 5825ad8 with the project's own. Both simulate the drawn core,
+varactor and bank from their merged extractions and run the VVAR start run at every corner. A
+time holds only for the machine that made it.
 
-| Bench | c51f1b5, 2 cores | 34448f6, 2 cores | 6239820, 8 cores, drawn blocks |
-|---|---|---|---|
-| loop (typ, slow, fast) | 1,405, 1,287, 1,761 | 1,306, 1,214, 1,337 | 1,268, 1,175, 1,404 (one channel) |
-| oscillator | 297, 298, 336 | 300 to 337 | 772, 690, 842 (68 runs) |
-| model | 214, 203, 218 | 211 to 221 | 416, 423, 422 |
-| spur | 227, 223, 232 | 244 to 254 | 341, 317, 358 |
-| noise, slow | 360 | 383 | 660 (20 kicks) |
-| crossings | 304 | 238 | 838 |
-| pump, each of 20 samples | 41 to 67 | 42 to 59 | 51 to 68 |
-| memory | 64, 50, 48 | 41 to 48 | 53, 47, 52 |
-| start, each of twelve runs | 4.7 to 8.9 | 4.8 to 10.3 | 4.8 to 8.4 |
-| flow | 335 | 288 | 327 |
-| logic | 68 | 66 | 114 |
+| Bench | c23d3cc, 2 cores | 5825ad8, 2 cores |
+|---|---|---|
+| loop (typ, slow, fast) | 735, 716, 817 | 624, 583, 683 |
+| oscillator | 701, 559, 715 | 702, 555, 780 |
+| of which the VVAR start run | 482, 350, 478 | 463, 326, 524 |
+| model | 238, 247, 277 | 218, 256, 225 |
+| spur | 324, 308, 297 | 207, 201, 196 |
+| noise, slow | 253 | 231 |
+| crossings | 287 | 234 |
+| pump, each of 20 samples | 50 to 78 | 37 to 50 |
+| memory | 49, 52, 54 | 47, 40, 42 |
+| start, each of twelve runs | 5.1 to 9.0 | 4.7 to 8.7 |
+| flow | 324 | 336 |
+| logic | 90 | 86 |
 
-The run of commit 34448f6 took 77 minutes of wall time and its benches printed 139.4 CPU-minutes.
-The run of commit 6239820 printed 196.6 CPU-minutes on 8 cores in 51 minutes, about 160 on two
-cores by the usual ratio, so the 150 CPU-minutes that a 2-core machine allows are missed, and the
-item `ci-budget` in `signoff/pending` says so. The extraction costs 2.4 to 2.9 times the CPU of an
-oscillator run on the schematic core, and the savings taken so far are in the design notes (Cost of
-the drawn core and varactor). A 2-core run of commit 77e530e printed 658, 625 and 765 s for the
-oscillator bench and 391, 340 and 403 s for the model bench before it stopped on a deck that missed
-the bypass port. The history of the earlier 2-core runs is in the design notes (Time in CI on two
-cores).
+The benches of commit c23d3cc printed 139.1 CPU-minutes (141.4 with the faults check's reruns)
+in 74 minutes of wall time, and those of commit 5825ad8 119.6 CPU-minutes (122.1 with the
+reruns) in 65 minutes, against 150 CPU-minutes and 100 minutes. The c23d3cc run shared the
+machine with the 5825ad8 run and, for its first half, with a 50-seed pump sweep on four other
+cores; a run of commit cb12e3a with lighter company printed 135.1 CPU-minutes in 71 minutes. The
+earlier runs and the savings are in the design notes (Cost of the drawn core and varactor, Time in
+CI on two cores).
 
 ### Plots and datasheet
 
 `make datasheet` writes [the datasheet](doc/datasheet.md) and these plots from the last sign-off
 run in `build/signoff/kelso`, with the power split by block from one extra run of
-`benches/power_split.sp`. The plots below come from the 2-core `.ci/run` of commit aae3479, and each
-one names its source in its caption.
+`benches/power_split.sp`. The datasheet and the plots below come from the 2-core `.ci/run` of commit
+5825ad8, and each plot names its source in its caption.
 
 ![Phase noise by source at slow, estimate](doc/phase_noise_slow.png)
 
@@ -180,13 +182,15 @@ These stand in `signoff/pending`, each with its figure and reason, and CI prints
 
 | Item | State |
 |---|---|
-| CI budget | about 160 CPU-minutes on two cores against 150 (Time, above) |
-| budgets of the loop and spur benches | over their planned CPU a corner (Time, above), with four recorded attempts on the loop bench |
-| VVAR at the search's first window | the held bypass reads 0.81, 0.50 and 0.95 mV at typ, slow and fast, but the start run costs 1,100 to 1,800 s a corner, so `vvar_search` runs with `make vvar-start` and stays pending |
 | fractional mode's second part | `frac_bandwidth`, `frac_margin`, `frac_spur`, `frac_jitter` and `pump_gain_match` wait for the pump and filter in fractional mode |
 | kicked oscillator start near VHOLD | the kicked runs read 0.8 to 1.4 MHz above the start from rest at code 16 and VHOLD |
 | fractional divider | the row `divider_ratio_errors` belongs to the fractional mode, which is not built |
 | varactor LVS | signoff's LVS reads no isolbox in the schematic and the kit's deck leaves the isolated well's n-type layer unconnected, so the varactor's LVS stays open with a `tool:` reason, and the pex check's match of the project's extraction stands in |
+
+One figure outside the specification's rows is also missed: the free-running phase noise at
+1 MHz at slow reads -115.85 dBc/Hz on the drawn blocks, 1.1 dB above the schematic's -116.95
+dBc/Hz, where the review of the drawn core asked for 0.5 dB (design notes, Free-running phase
+noise with the held bypass).
 
 ## How the loop is judged
 

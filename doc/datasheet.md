@@ -1,6 +1,6 @@
 # KELSO datasheet
 
-Written by `doc/datasheet.py` (`make datasheet`) from the run folders `build/signoff/kelso` and `build/signoff/bank` of the sign-off run of commit 6239820.
+Written by `doc/datasheet.py` (`make datasheet`) from the run folders `build/signoff/kelso` and `build/signoff/bank` of the sign-off run of commit 5825ad8.
 
 ## The design
 
@@ -86,55 +86,55 @@ A channel whose nearest count misses 512 by more than 3 sets `cal_fail`, as does
 
 ## Results
 
-The sign-off run of commit 6239820 ended in SIGNOFF FAIL for `signoff/kelso.toml` and in SIGNOFF PASS for `signoff/bank.toml`. The core, the varactor and the bank are drawn and extracted (capacitance only), and every oscillator, model, loop, spur, noise and crossings run simulates those extractions with every other block from its schematic. The loop rows come from the specification's two runs that stand in for the whole transistor loop, on the 2.48 GHz channel: the settling run, with transistor bias, detector, pump and filter and an oscillator and divider fitted at that corner, and ten reference cycles of the whole transistor deck from the settled state.
+The sign-off run of commit 5825ad8 ended in SIGNOFF OPEN for `signoff/kelso.toml` and in SIGNOFF PASS for `signoff/bank.toml`. The core, the varactor and the bank are drawn and extracted (capacitance only), and every oscillator, model, loop, spur, noise and crossings run simulates those extractions with every other block from its schematic. The loop rows come from the specification's two runs that stand in for the whole transistor loop, on the 2.48 GHz channel: the settling run, with transistor bias, detector, pump and filter and an oscillator and divider fitted at that corner, and ten reference cycles of the whole transistor deck from the settled state.
 
 Where a cell holds two figures, they are for 2.40 and 2.48 GHz, in that order (for `hop`, 2.40 to 2.48 GHz and back), and "both" marks a figure that both channels gave, while a channel in parentheses marks a row run on that channel alone. The margin is the limit minus the worst figure, in the row's unit, and is positive where the limit is met. A stretch row gates nothing.
 
 | Row | Limit | typ | slow | fast | Margin | Status | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| `bank_bottom` | at most 2.4 GHz | 2.259 | 2.185 | 2.329 | +0.07107 GHz | met | schematic with the extracted core, varactor and bank (oscillator bench) | kelso, commit 6239820 |
-| `bank_top` | at least 2.48 GHz | 2.632 | 2.565 | 2.701 | +0.08523 GHz | met | schematic with the extracted core, varactor and bank (oscillator bench) | kelso, commit 6239820 |
-| `bank_overlap` | at least 30% | 290.4 | 236.4 | 355.5 | +206.4% | met | schematic with the extracted core, varactor and bank (oscillator bench) | kelso, commit 6239820 |
-| `bandwidth` | 2.5 to 5.5 MHz | 3.09, 3.374 | 3.21, 3.378 | 3.089, 3.217 | +0.589 MHz | met | model | kelso, commit 6239820 |
-| `phase_margin` | at least 55° | 59.82, 59.24 | 60.81, 60.3 | 57.63, 57.51 | +2.515° | met | model | kelso, commit 6239820 |
-| `cold_lock` | at most 100 µs | 91.58 | 91.56 | 91.58 | +8.419 µs | met | model, with the RTL closed around it | kelso, commit 6239820 |
-| `hop` | at most 4 µs | 0.3875, 0.5625 | 0.7, 0.6125 | 0.6, 0.675 | +3.3 µs | met | model | kelso, commit 6239820 |
-| `jitter` | at most 1.5 ps, slow only |  | 0.5392 |  | +0.9608 ps | met | estimate | kelso, commit 6239820 |
-| `jitter_stretch` | at most 1.2 ps, slow only |  | 0.5392 |  | +0.6608 ps | met (stretch) | estimate | kelso, commit 6239820 |
-| `spur` | at most -42 dBc | -70.7, -70.16 | -76.26, -76.47 | -68.03, -67.49 | +25.49 dBc | met | schematic with the extracted core, varactor and bank (spur bench) | kelso, commit 6239820 |
-| `spur_stretch` | at most -45 dBc | -70.7, -70.16 | -76.26, -76.47 | -68.03, -67.49 | +22.49 dBc | met (stretch) | schematic with the extracted core, varactor and bank (spur bench) | kelso, commit 6239820 |
-| `static_phase` | at most 50 ps, typ only | 7.332 to 18.68 (10 samples) |  |  | +31.32 ps | met | schematic with the extracted core, varactor and bank (pump bench, mismatch samples) | kelso, commit 6239820 |
-| `static_phase_slow` | at most 50 ps, slow only |  | 10.96 to 33.88 (10 samples) |  | +16.12 ps | met | schematic with the extracted core, varactor and bank (pump bench, mismatch samples) | kelso, commit 6239820 |
-| `pump_memory` | at most 1 fC | 0.4127 | 0.1812 | 0.5266 | +0.4734 fC | met | schematic (pump memory bench) | kelso, commit 6239820 |
-| `pump_start` | at most 2 µs | 0.1059, 0.1506, 0.1118, 0.1045 | 0.1381, 0.08498, 0.1203, 0.119 | 0.08872, 0.0801, 0.09905, 0.09246 | +1.849 µs | met | schematic (start bench, bias block, pump and filter from off) | kelso, commit 6239820 |
-| `vvar_search` | at most 5 mV | not measured | not measured | not measured |  | open | schematic with the extracted core, varactor and bank (oscillator bench) | kelso, commit 6239820 |
-| `frac_bandwidth` | 0.6 to 1.2 MHz | not measured | not measured | not measured |  | open | model | kelso, commit 6239820 |
-| `frac_margin` | at least 55° | not measured | not measured | not measured |  | open | model | kelso, commit 6239820 |
-| `frac_spur` | at most -45 dBc | not measured | not measured | not measured |  | open | model | kelso, commit 6239820 |
-| `frac_jitter` | at most 1.5 ps, slow only |  | not measured |  |  | open | estimate | kelso, commit 6239820 |
-| `pump_gain_match` | at most 1.7% | not measured | not measured | not measured |  | open | schematic (charge bench) | kelso, commit 6239820 |
-| `bank_dnl_schematic` | at most 0.5 LSB, typ only | 0.3561 |  |  | +0.1439 LSB | met | schematic (bank alone) | kelso, commit 6239820 |
-| `filter_bandwidth` | 2.5 to 5.5 MHz, typ only | 2.945, 2.946 |  |  | +0.4449 MHz | met | model with the schematic filter | kelso, commit 6239820 |
-| `filter_margin` | at least 55°, typ only | 60.07, 60.07 |  |  | +5.074° | met | model with the schematic filter | kelso, commit 6239820 |
-| `divider_ratio_errors` | at most 0 | not measured | not measured | not measured |  | open | schematic (divider on transistors) | kelso, commit 6239820 |
-| `power` | at most 35 mW, typ only | 11.18 (2.48 GHz) |  |  | +23.82 mW | met | schematic with the extracted core, varactor and bank (ten transistor cycles) | kelso, commit 6239820 |
-| `lock_typ` | at most 10 ppm, typ only | 1.548 (2.48 GHz) |  |  | +8.452 ppm | met | schematic with the extracted core, varactor and bank (settling run, fitted oscillator and divider) | kelso, commit 6239820 |
-| `lock` | at most 10 ppm | 1.548 (2.48 GHz) | 4.631 (2.48 GHz) | 0.1769 (2.48 GHz) | +5.369 ppm | met | schematic with the extracted core, varactor and bank (settling run, fitted oscillator and divider) | kelso, commit 6239820 |
-| `loop_count` | at most 0 | 0 (2.48 GHz) | 0 (2.48 GHz) | 0 (2.48 GHz) | +0 | met | schematic with the extracted core, varactor and bank (ten transistor cycles) | kelso, commit 6239820 |
-| `loop_correction` | at least 1 | 1 (2.48 GHz) | 1 (2.48 GHz) | 1 (2.48 GHz) | +0 | met | schematic with the extracted core, varactor and bank (ten transistor cycles) | kelso, commit 6239820 |
-| `agree_overshoot` | at most 20% | 1.655 (2.48 GHz) | 9.077 (2.48 GHz) | 5.423 (2.48 GHz) | +10.92% | met | model against the settling run | kelso, commit 6239820 |
-| `agree_settling` | at most 20% | 4.255 (2.48 GHz) | 6.383 (2.48 GHz) | 5.128 (2.48 GHz) | +13.62% | met | model against the settling run | kelso, commit 6239820 |
-| `logic_bench` | at most 0, judged once | 0 |  |  | +0 | met | RTL (cocotb and Icarus) | kelso, commit 6239820 |
-| `logic_reset` | at most 0, judged once | 0 |  |  | +0 | met | RTL (cocotb and Icarus) | kelso, commit 6239820 |
-| `flow_routing` | at most 0, judged once | 0 |  |  | +0 | met | OpenROAD flow | kelso, commit 6239820 |
-| `flow_setup` | at least 0 ns, judged once | 2.19 |  |  | +2.19 ns | met | OpenROAD flow | kelso, commit 6239820 |
-| `flow_hold` | at least 0 ns, judged once | 0.0985 |  |  | +0.0985 ns | met | OpenROAD flow | kelso, commit 6239820 |
-| `flow_derate` | at least 5%, judged once | 5 |  |  | +0% | met | OpenROAD flow | kelso, commit 6239820 |
-| `crossing_band` | at least 0.5 steps, judged once | 2.501 |  |  | +2.001 steps | met | schematic with the extracted core, varactor and bank (crossings bench, four crossings) | kelso, commit 6239820 |
-| `crossing_frac_band` | at least 0.5 steps, judged once | 1.636 |  |  | +1.136 steps | met | schematic with the extracted core, varactor and bank (crossings bench, four crossings) | kelso, commit 6239820 |
-| `crossing_amplitude` | at least 0.25 V, judged once | 0.3932 |  |  | +0.1432 V | met | schematic with the extracted core, varactor and bank (crossings bench, four crossings) | kelso, commit 6239820 |
-| `crossing_duty` | 45 to 55%, judged once | 52.83 |  |  | +2.172% | met | schematic (crossings bench, output buffer at four crossings) | kelso, commit 6239820 |
-| `bank_dnl` | at most 0.5 LSB | 0.3492 | 0.3343 | 0.3698 | +0.1302 LSB | met | extracted layout (bank bench) | bank, commit 6239820 |
+| `bank_bottom` | at most 2.4 GHz | 2.259 | 2.185 | 2.329 | +0.07107 GHz | met | schematic with the extracted core, varactor and bank (oscillator bench) | kelso, commit 5825ad8 |
+| `bank_top` | at least 2.48 GHz | 2.632 | 2.565 | 2.701 | +0.08523 GHz | met | schematic with the extracted core, varactor and bank (oscillator bench) | kelso, commit 5825ad8 |
+| `bank_overlap` | at least 30% | 291.1 | 236.4 | 352 | +206.4% | met | schematic with the extracted core, varactor and bank (oscillator bench) | kelso, commit 5825ad8 |
+| `bandwidth` | 2.5 to 5.5 MHz | 3.51, 3.831 | 3.617, 3.806 | 3.51, 3.647 | +1.01 MHz | met | model | kelso, commit 5825ad8 |
+| `phase_margin` | at least 55° | 58.91, 58.03 | 59.52, 58.86 | 57.11, 56.86 | +1.858° | met | model | kelso, commit 5825ad8 |
+| `cold_lock` | at most 100 µs | 91.53 | 91.53 | 91.57 | +8.431 µs | met | model, with the RTL closed around it | kelso, commit 5825ad8 |
+| `hop` | at most 4 µs | 0.225, 0.4625 | 0.675, 0.525 | 0.5375, 0.625 | +3.325 µs | met | model | kelso, commit 5825ad8 |
+| `jitter` | at most 1.5 ps, slow only |  | 0.4896 |  | +1.01 ps | met | estimate | kelso, commit 5825ad8 |
+| `jitter_stretch` | at most 1.2 ps, slow only |  | 0.4896 |  | +0.7104 ps | met (stretch) | estimate | kelso, commit 5825ad8 |
+| `spur` | at most -42 dBc | -73.04, -72.9 | -75.85, -75.76 | -72.2, -71.51 | +29.51 dBc | met | schematic with the extracted core, varactor and bank (spur bench) | kelso, commit 5825ad8 |
+| `spur_stretch` | at most -45 dBc | -73.04, -72.9 | -75.85, -75.76 | -72.2, -71.51 | +26.51 dBc | met (stretch) | schematic with the extracted core, varactor and bank (spur bench) | kelso, commit 5825ad8 |
+| `static_phase` | at most 50 ps, typ only | 1.184 to 15.79 (10 samples) |  |  | +34.21 ps | met | schematic with the extracted core, varactor and bank (pump bench, mismatch samples) | kelso, commit 5825ad8 |
+| `static_phase_slow` | at most 50 ps, slow only |  | 4.894 to 20.64 (10 samples) |  | +29.36 ps | met | schematic with the extracted core, varactor and bank (pump bench, mismatch samples) | kelso, commit 5825ad8 |
+| `pump_memory` | at most 1 fC | 0.5788 | 0.7248 | 0.9776 | +0.0224 fC | met | schematic (pump memory bench) | kelso, commit 5825ad8 |
+| `pump_start` | at most 2 µs | 0.1059, 0.1506, 0.1118, 0.1045 | 0.1381, 0.08498, 0.1203, 0.119 | 0.08872, 0.0801, 0.09905, 0.09246 | +1.849 µs | met | schematic (start bench, bias block, pump and filter from off) | kelso, commit 5825ad8 |
+| `vvar_search` | at most 5 mV | 0.7914 | 0.5502 | 1.129 | +3.871 mV | met | schematic with the extracted core, varactor and bank (oscillator bench) | kelso, commit 5825ad8 |
+| `frac_bandwidth` | 0.6 to 1.2 MHz | not measured | not measured | not measured |  | open | model | kelso, commit 5825ad8 |
+| `frac_margin` | at least 55° | not measured | not measured | not measured |  | open | model | kelso, commit 5825ad8 |
+| `frac_spur` | at most -45 dBc | not measured | not measured | not measured |  | open | model | kelso, commit 5825ad8 |
+| `frac_jitter` | at most 1.5 ps, slow only |  | not measured |  |  | open | estimate | kelso, commit 5825ad8 |
+| `pump_gain_match` | at most 1.7% | not measured | not measured | not measured |  | open | schematic (charge bench) | kelso, commit 5825ad8 |
+| `bank_dnl_schematic` | at most 0.5 LSB, typ only | 0.3561 |  |  | +0.1439 LSB | met | schematic (bank alone) | kelso, commit 5825ad8 |
+| `filter_bandwidth` | 2.5 to 5.5 MHz, typ only | 2.945, 2.946 |  |  | +0.4449 MHz | met | model with the schematic filter | kelso, commit 5825ad8 |
+| `filter_margin` | at least 55°, typ only | 60.07, 60.07 |  |  | +5.074° | met | model with the schematic filter | kelso, commit 5825ad8 |
+| `divider_ratio_errors` | at most 0 | not measured | not measured | not measured |  | open | schematic (divider on transistors) | kelso, commit 5825ad8 |
+| `power` | at most 35 mW, typ only | 11.19 (2.48 GHz) |  |  | +23.81 mW | met | schematic with the extracted core, varactor and bank (ten transistor cycles) | kelso, commit 5825ad8 |
+| `lock_typ` | at most 10 ppm, typ only | 0.9366 (2.48 GHz) |  |  | +9.063 ppm | met | schematic with the extracted core, varactor and bank (settling run, fitted oscillator and divider) | kelso, commit 5825ad8 |
+| `lock` | at most 10 ppm | 0.9366 (2.48 GHz) | 1.633 (2.48 GHz) | 0.1055 (2.48 GHz) | +8.367 ppm | met | schematic with the extracted core, varactor and bank (settling run, fitted oscillator and divider) | kelso, commit 5825ad8 |
+| `loop_count` | at most 0 | 0 (2.48 GHz) | 0 (2.48 GHz) | 0 (2.48 GHz) | +0 | met | schematic with the extracted core, varactor and bank (ten transistor cycles) | kelso, commit 5825ad8 |
+| `loop_correction` | at least 1 | 1 (2.48 GHz) | 1 (2.48 GHz) | 1 (2.48 GHz) | +0 | met | schematic with the extracted core, varactor and bank (ten transistor cycles) | kelso, commit 5825ad8 |
+| `agree_overshoot` | at most 20% | 3.743 (2.48 GHz) | 1.75 (2.48 GHz) | 6.01 (2.48 GHz) | +13.99% | met | model against the settling run | kelso, commit 5825ad8 |
+| `agree_settling` | at most 20% | 2.273 (2.48 GHz) | 16.07 (2.48 GHz) | 5.405 (2.48 GHz) | +3.929% | met | model against the settling run | kelso, commit 5825ad8 |
+| `logic_bench` | at most 0, judged once | 0 |  |  | +0 | met | RTL (cocotb and Icarus) | kelso, commit 5825ad8 |
+| `logic_reset` | at most 0, judged once | 0 |  |  | +0 | met | RTL (cocotb and Icarus) | kelso, commit 5825ad8 |
+| `flow_routing` | at most 0, judged once | 0 |  |  | +0 | met | OpenROAD flow | kelso, commit 5825ad8 |
+| `flow_setup` | at least 0 ns, judged once | 2.19 |  |  | +2.19 ns | met | OpenROAD flow | kelso, commit 5825ad8 |
+| `flow_hold` | at least 0 ns, judged once | 0.0985 |  |  | +0.0985 ns | met | OpenROAD flow | kelso, commit 5825ad8 |
+| `flow_derate` | at least 5%, judged once | 5 |  |  | +0% | met | OpenROAD flow | kelso, commit 5825ad8 |
+| `crossing_band` | at least 0.5 steps, judged once | 2.502 |  |  | +2.002 steps | met | schematic with the extracted core, varactor and bank (crossings bench, four crossings) | kelso, commit 5825ad8 |
+| `crossing_frac_band` | at least 0.5 steps, judged once | 1.637 |  |  | +1.137 steps | met | schematic with the extracted core, varactor and bank (crossings bench, four crossings) | kelso, commit 5825ad8 |
+| `crossing_amplitude` | at least 0.25 V, judged once | 0.3932 |  |  | +0.1432 V | met | schematic with the extracted core, varactor and bank (crossings bench, four crossings) | kelso, commit 5825ad8 |
+| `crossing_duty` | 45 to 55%, judged once | 52.83 |  |  | +2.172% | met | schematic (crossings bench, output buffer at four crossings) | kelso, commit 5825ad8 |
+| `bank_dnl` | at most 0.5 LSB | 0.3492 | 0.3343 | 0.3698 | +0.1302 LSB | met | extracted layout (bank bench) | bank, commit 5825ad8 |
 
 | Row | What it measures |
 |---|---|
@@ -188,7 +188,6 @@ These rows stood in the project's pending list at the run, so the run ends open 
 
 | Row | Reason |
 |---|---|
-| `vvar_search` | the sequencer holds VVAR's bypass from the bias state through the release, and the start run through the first window (benches/vvar_start.sp, port falling at 0.8 us, drawn core, varactor and bank) read 0.81, 0.50 and 0.95 mV at typ, slow and fast by hand on the deck of commit 2a2a807, but the replica returns VVAR on its 10 uA, so the run simulates 0.81 us of the running core, 1,405 s of CPU at typ and 1,126 and 1,826 s of wall time at slow and fast, which the CI budget cannot hold; the oscillator bench runs it only with KELSO_VVAR_START=1 (make vvar-start) until a replica of ten times the current shortens it (design notes, VVAR before the search) |
 | `frac_bandwidth` | not built: the fractional loop's crossover comes with the pump and filter in fractional mode (the fractional mode's second part) |
 | `frac_margin` | not built: the fractional loop's margin comes with the pump and filter in fractional mode (the fractional mode's second part) |
 | `frac_spur` | not built: the fractional spurs come with the modulator in the model and the pump's charge curve (the fractional mode's second part) |
@@ -202,28 +201,28 @@ These figures come from the loop model of the same run, fitted at each corner wi
 
 | Corner | Pump gain, up and down | Crossover (MHz) | Closed-loop bandwidth (MHz) | Peaking (dB) |
 |---|---|---|---|---|
-| typ | 0.725, 0.779 | 3.09, 3.37 | 5.16, 5.76 | 1.48, 1.40 |
-| slow | 0.748, 0.807 | 3.21, 3.38 | 5.44, 5.81 | 1.21, 1.17 |
-| fast | 0.696, 0.768 | 3.09, 3.22 | 5.17, 5.43 | 1.80, 1.75 |
+| typ | 0.843, 0.886 | 3.51, 3.83 | 6.05, 6.76 | 1.37, 1.31 |
+| slow | 0.850, 0.920 | 3.62, 3.81 | 6.34, 6.77 | 1.13, 1.10 |
+| fast | 0.812, 0.871 | 3.51, 3.65 | 6.04, 6.33 | 1.67, 1.63 |
 
 ## Power by block
 
-The supply power splits by block as below, at typ (tt, 1.2 V, 27 °C) at the 2.40 GHz lock point (code 10, VCTRL 0.561 V). It comes from one ngspice run of `benches/power_split.sp` by `benches/power_split.py` on the tree of commit 6239820 with local changes, with the extracted bank of the sign-off run of commit 6239820 with local changes, and is a schematic figure with the extracted bank. Every block has its own supply source, and the power is the mean over two reference cycles (14 to 39 ns), which differ by 0.11%. The detector sees the reference on both inputs, as in lock, and the divider's output drives only its wire. The oscillator ran at 2.5309 GHz.
+The supply power splits by block as below, at typ (tt, 1.2 V, 27 °C) at the 2.40 GHz lock point (code 10, VCTRL 0.561 V). It comes from one ngspice run of `benches/power_split.sp` by `benches/power_split.py` on the tree of commit 5825ad8, with the extracted bank of the sign-off run of commit 5825ad8, and is a schematic figure with the extracted bank. Every block has its own supply source, and the power is the mean over two reference cycles (14 to 39 ns), which differ by 0.10%. The detector sees the reference on both inputs, as in lock, and the divider's output drives only its wire. The oscillator ran at 2.5310 GHz.
 
 | Block | Power (mW) | Share |
 |---|---|---|
 | oscillator core | 2.876 | 25.5% |
 | output buffer | 2.499 | 22.2% |
 | ADC clock input (load) | 0.149 | 1.3% |
-| divider buffer | 1.411 | 12.5% |
+| divider buffer | 1.412 | 12.5% |
 | divider | 0.246 | 2.2% |
 | charge pump | 3.728 | 33.1% |
-| phase detector | 0.060 | 0.5% |
+| phase detector | 0.069 | 0.6% |
 | bias | 0.239 | 2.1% |
 | bank drivers | 0.052 | 0.5% |
-| total | 11.261 | 100% |
+| total | 11.270 | 100% |
 
-The loop bench's ten transistor cycles of the sign-off run of commit 6239820 give 11.18 (2.48 GHz) mW for the whole loop at typ (2.40, 2.48 GHz). The filter, varactor and coil draw no supply.
+The loop bench's ten transistor cycles of the same sign-off run give 11.19 (2.48 GHz) mW for the whole loop at typ (2.40, 2.48 GHz). The filter, varactor and coil draw no supply.
 
 ## Temperature drift of a stored code
 
@@ -246,7 +245,7 @@ Every code in the table, stored at either end of the range, stays inside the con
 
 ## Plots
 
-The plots below are drawn by `doc/plots.py` from the bench folders of the sign-off run of commit 6239820. Each one names its source and run in its own caption.
+The plots below are drawn by `doc/plots.py` from the bench folders of the sign-off run of commit 5825ad8. Each one names its source and run in its own caption.
 
 ![Tuning curves at typ, slow and fast, schematic with the extracted bank](tuning_corners.png)
 
