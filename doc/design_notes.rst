@@ -3268,7 +3268,7 @@ Sweeps and rows that the detector moved
    ===================== ============================ ============================
    figure                kit flip-flops, c23d3cc      own flip-flops, 5825ad8
    ===================== ============================ ============================
-   overlap (model fit)   0.40, 0.56, 0.30 ns (before) 0.215, 0.295, 0.157 ns
+   overlap (model fit)   0.403, 0.558, 0.296 ns       0.215, 0.295, 0.157 ns
    bandwidth, 2.40 GHz   3.09, 3.21, 3.10 MHz         3.51, 3.62, 3.51 MHz
    phase margin, worst   57.5°                        56.9°
    spur, worst           -67.4 dBc                    -71.5 dBc
