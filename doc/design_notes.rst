@@ -3256,9 +3256,12 @@ Sweeps and rows that the detector moved
    30.4 ps at slow at VCTRL 0.45 and 0.75 V (σ 6.8, 7.0, 8.7 and 9.4 ps), against 31.4, 45.1 and
    59.0 ps with the kit's flip-flops (tree of commit 1238c60). Samples 1 to 10, those of the rows,
    read 1.2 to 15.8 ps at typ and 4.9 to 20.6 ps at slow, so ``static_phase_slow`` is met and
-   ``pump-seeds-slow`` is off the pending list. A split of the final detector with its devices held
-   at nominal was started and stopped to keep the 2-core CI runs beside it unloaded, so the split
-   table above has no row for it.
+   ``pump-seeds-slow`` is off the pending list. ``benches/pump_split.py --corner slow --seeds 10``
+   on the final detector (tree of commit 91a718f, four cores beside a 2-core CI run) read σ of
+   5.68 and 5.69 ps (bounds 22.6 and 19.3 ps) with nothing held and 6.63 and 7.66 ps (27.8 and
+   27.2 ps) with the detector held at nominal. Holding the detector no longer narrows the spread:
+   its share lies below what ten seeds resolve, since holding its devices changes the draws of the
+   pump's, and what is left is the pump's own mismatch over the shorter overlap.
 
    The clean-clone ``.ci/run`` of commit 5825ad8 pinned to two cores (``taskset -c 4,5``, beside
    the run of commit c23d3cc on cores 0 and 1) ended in ``SIGNOFF OPEN`` for
