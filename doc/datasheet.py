@@ -649,8 +649,8 @@ def write(folder, name, bank_folder, power, allow_missing_power, output):
         "new search of both channels. A write of CTRL.channel is a hop: the other stored code and N are "
         "loaded on one edge and the loop locks again without a search. A hop out of the locked state sets lock "
         "once PHASE_OK has held for 64 cycles, and any other hop, such as one during a lock attempt, waits the full 1,024 (12.8 µs). The PHASE_OK window is "
-        "0.46 to 1.04 ns wide over the corners and crossings, so the count of 1,024 rejects a free-running loop "
-        "more than 81 ppm off, since its phase crosses the window in fewer cycles.",
+        "0.48 to 0.92 ns wide over the corners and crossings, so the count of 1,024 rejects a free-running loop "
+        "more than 72 ppm off, since its phase crosses the window in fewer cycles.",
         "",
         "## Results",
         "",

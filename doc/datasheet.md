@@ -82,7 +82,7 @@ CTRL.enable and CTRL.auto_recalibrate reset to 1, so the loop starts after reset
 4. With HOLD on and the pump off, the bank code of channel 0 and then channel 1 is searched bit by bit from the MSB. Each trial code settles for 19 cycles and FB is counted over a window of 512 cycles. The bit is kept while the count exceeds 512, because a higher code runs slower. The visited code whose count lies nearest 512 is stored in CODE0 or CODE1. Both searches take 5,310 cycles.
 5. HOLD is released and the pump turned on at the selected channel's code. Lock is set once PHASE_OK has held for 1,024 cycles in a row.
 
-A channel whose nearest count misses 512 by more than 3 sets `cal_fail`, as does a second search window with no FB edge. Once locked, loss of lock is raised when the FB count since lock differs from the REF count by two, when PHASE_OK fails for four cycles in a row, or when PHASE_OK does not hold within 2,048 cycles of the start of locking. With CTRL.auto_recalibrate set, loss of lock starts a new search of both channels. A write of CTRL.channel is a hop: the other stored code and N are loaded on one edge and the loop locks again without a search. A hop out of the locked state sets lock once PHASE_OK has held for 64 cycles, and any other hop, such as one during a lock attempt, waits the full 1,024 (12.8 µs). The PHASE_OK window is 0.46 to 1.04 ns wide over the corners and crossings, so the count of 1,024 rejects a free-running loop more than 81 ppm off, since its phase crosses the window in fewer cycles.
+A channel whose nearest count misses 512 by more than 3 sets `cal_fail`, as does a second search window with no FB edge. Once locked, loss of lock is raised when the FB count since lock differs from the REF count by two, when PHASE_OK fails for four cycles in a row, or when PHASE_OK does not hold within 2,048 cycles of the start of locking. With CTRL.auto_recalibrate set, loss of lock starts a new search of both channels. A write of CTRL.channel is a hop: the other stored code and N are loaded on one edge and the loop locks again without a search. A hop out of the locked state sets lock once PHASE_OK has held for 64 cycles, and any other hop, such as one during a lock attempt, waits the full 1,024 (12.8 µs). The PHASE_OK window is 0.48 to 0.92 ns wide over the corners and crossings, so the count of 1,024 rejects a free-running loop more than 72 ppm off, since its phase crosses the window in fewer cycles.
 
 ## Results
 

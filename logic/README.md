@@ -56,8 +56,9 @@ channels takes 5,310 cycles, and 531 more for each channel that counts code 0.
 
 Lock is declared when PHASE_OK has held for 1,024 cycles in a row. A free-running loop crosses the
 PHASE_OK window in its width / (12.5 ns × error) cycles. The logic assumes a window no wider than
-1.04 ns, the widest that the detector gives at any corner or crossing (table below), so this
-count rejects a loop more than 81 ppm off, wherever its phase enters the window. A hop out of the
+0.92 ns, the widest that the detector of its own flip-flops gives at any corner or crossing
+(slow and slow_bcs; design notes, The detector's own flip-flops), so this count rejects a loop
+more than 72 ppm off, wherever its phase enters the window. A hop out of the
 locked state declares lock after 64 cycles, because the loop was locked a moment before on the
 other channel. A hop during a lock attempt, after a search or after loss of lock, gets the full
 count, since that loop was never shown to be locked. Once locked, loss of lock is raised when the FB count since
@@ -66,11 +67,12 @@ lock is also raised when PHASE_OK does not hold within 2,048 cycles of the start
 CTRL.auto_recalibrate set and no override, loss of lock starts a new search of both channels.
 Otherwise the logic goes back to locking on the same code.
 
-In the 8-core `.ci/run` of commit 6239820, on fits of the drawn core, varactor and bank, the model
-bench closed this logic around each corner's fit (model with the RTL) and gave cold lock in 91.58,
-91.56 and 91.58 µs at typ, slow and fast, the worst case at each corner being the search that
-counts code 0. The cold-lock sweep over 20 seeds at each corner on the same kind of fits gave the
-same worst figures. Hops settled in 0.39 to 0.70 µs in that run.
+In the 2-core `.ci/run` of commit 5825ad8, on fits of the drawn core, varactor and bank and the
+detector's own flip-flops, the model bench closed this logic around each corner's fit (model with
+the RTL) and gave cold lock in 91.53, 91.53 and 91.57 µs at typ, slow and fast, the worst case at
+each corner being the search that counts code 0, and hops that settled in 0.23 to 0.68 µs. The
+cold-lock sweep over 20 seeds at each corner (worst 91.58 µs) ran on fits with the kit's detector
+flip-flops (8-core run of commit 6239820) and was not run again.
 
 | Count | REF cycles | Applies to |
 |---|---|---|
