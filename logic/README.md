@@ -82,18 +82,22 @@ flip-flops (8-core run of commit 6239820) and was not run again.
 | PHASE_OK failures | 4 | loss of lock while locked |
 | FB slip | 2 | loss of lock while locked, counted from lock |
 
-The PHASE_OK window below was measured on the detector's schematic at commit d136555 with
-`benches/pfd_window.py`, each end within 10 ps. The lock count holds while no corner or crossing
-is wider than 1.28 ns (1,024 × 1.25 ps, the drift of a loop 100 ppm off), and the narrowest window
-must still hold the locked loop's static phase error.
+The PHASE_OK window below comes from the run that the design notes quote (The detector's own
+flip-flops, PHASE_OK window): `.venv/bin/python benches/pfd_window.py typ slow fast slow_cold
+fast_hot_low slow_bcs fast_wcs` on the schematic of the detector with its own flip-flops, two
+`dlygate4sd3_1` a sampling clock and no delay gate on the reset, as commit 5825ad8 holds it, each
+end within 10 ps. "Rejected beyond" is the width over 12.5 ns × 1,024, to the nearest ppm. The
+lock count holds while no corner or crossing is wider than 1.28 ns (1,024 × 1.25 ps, the drift of
+a loop 100 ppm off), and the narrowest window must still hold the locked loop's static phase
+error.
 
 | Corner or crossing | Early end (ns) | Late end (ns) | Width (ns) | Rejected beyond (ppm) |
 |---|---|---|---|---|
-| typ | -0.37 | +0.37 | 0.74 | 58 |
-| slow, slow_bcs | -0.53 | +0.51 | 1.04 | 81 |
-| fast, fast_wcs | -0.27 | +0.27 | 0.54 | 42 |
-| slow_cold | -0.23 | +0.23 | 0.46 | 36 |
-| fast_hot_low | -0.51 | +0.51 | 1.02 | 80 |
+| typ | -0.34 | +0.34 | 0.68 | 53 |
+| slow, slow_bcs | -0.46 | +0.46 | 0.92 | 72 |
+| fast, fast_wcs | -0.24 | +0.24 | 0.48 | 38 |
+| slow_cold | -0.26 | +0.26 | 0.52 | 41 |
+| fast_hot_low | -0.42 | +0.42 | 0.84 | 66 |
 
 A write of CTRL.channel that changes the channel is a hop. It loads the other stored code and ratio
 on one edge, clears the lock flag and goes to locking, so the loss detectors rest until PHASE_OK
