@@ -13,7 +13,7 @@ GDS := build/layout/bank.gds build/layout/vco.gds build/layout/varactor.gds buil
   build/layout/vco.spice build/layout/varactor.spice
 SEED_CORES ?= 4
 
-.PHONY: all venv unit test loop corners oscillator model logic layout pump-seeds powerup datasheet sweeps clean
+.PHONY: all venv unit latchup test loop corners oscillator model logic layout pump-seeds powerup datasheet sweeps clean
 
 all: test
 
@@ -27,7 +27,12 @@ venv: $(VENV)/ready
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-test: unit $(GDS)
+# LU.b in its full words on the drawn blocks, which the kit's deck that signoff runs judges only
+# in part (layout/latchup.py)
+latchup: build/layout/bank.gds build/layout/vco.gds build/layout/varactor.gds
+	klayout -zz -rd gds="$^" -r layout/latchup.py
+
+test: unit latchup $(GDS)
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

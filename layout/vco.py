@@ -261,9 +261,15 @@ box(half, "Metal1", X_PMOS - 0.3, 0, X_REF + 5.4, 0.7)
 box(half, "NWell", X_PMOS - 0.31, 0, X_REF + 5.64, 18.01)
 for device in (tailb, switchc, tailp, copy, reference, taildiode, tailleg, ndiode):
     to_rail(half, device)
-# a second substrate tie beside the start pair, within 20 um of all its diffusion (LU.b)
+# Every part of an NMOS diffusion lies within 20 um of a substrate tie (LU.b). The rail's tie
+# leaves the upper ends of the start and class-C pairs, up to 22.3 um above it, so a tie beside
+# each pair takes them in: the start pair's on its left, at most 13.4 um from its farthest part,
+# and the class-C pair's in the 3.4 um between it and the well, at most 9.4 um from its farthest
+# part. Each has a Metal1 strap down to the vss rail.
 place(half, pcell("ptap1", {"w": "1.2u", "l": "2.5u"}), 51.2, 16.5)
 box(half, "Metal1", 51.4, 0, 52.2, 17.0)
+place(half, pcell("ptap1", {"w": "1.0u", "l": "2.5u"}), 78.6, 19.0)
+box(half, "Metal1", 78.7, 0, 79.5, 21.5)
 
 # vss spine on Metal4 along the axis, from the divider's foot to the degeneration capacitor.
 # Its 1 um (2 mA/um) carries the capacitors' return, 1.8 mA peak a side at fast, in antiphase.
