@@ -106,6 +106,12 @@ notes, Band centred on the drawn core and varactor). The design notes (Extracted
 loop) give how far the drawn bank moves each oscillator and lock figure from the schematic. The
 picture is drawn from the GDS by `layout/plot.py`.
 
+The kit's latch-up rule LU.b asks that every part of an NMOS diffusion lie within 20 µm of a
+substrate tie, while the kit's deck that signoff runs flags only a diffusion no part of which is
+within reach. `make latchup` (in `make test`) judges every part with `layout/latchup.py`. On the
+drawn layouts of commit 6524d3f it found the farthest part of an NMOS diffusion 13.64 µm from a tie
+in the core, 7.77 µm in the bank and 2.61 µm in the varactor.
+
 ### Control logic flow
 
 `flow/run.py` takes `kelso_ctrl` through the kit's stock OpenROAD flow to a routed layout and
@@ -280,7 +286,8 @@ Every figure it prints is an estimate.
 
 | Target | What it runs | Time |
 |---|---|---|
-| `make test` | unit tests, then `signoff run` on each configuration in `signoff/` (what `.ci/run` calls) | see Results |
+| `make test` | unit tests, the latch-up check of the drawn blocks, then `signoff run` on each configuration in `signoff/` (what `.ci/run` calls) | see Results |
+| `make latchup` | draws the three blocks and judges LU.b on every part of their NMOS diffusions (`layout/latchup.py`) | under a minute |
 | `make loop CORNER=typ` | the whole transistor loop at one corner until settled, outside CI, on the 2.40 GHz channel (`CHANNEL=2.48` for the other) | over an hour a corner |
 | `make corners` | the whole transistor loop at slow and fast | over two hours |
 | `make oscillator CORNER=typ` | the bank sweep and the VVAR start run through the search's first window at one corner | about 10 CPU-minutes |
@@ -320,5 +327,5 @@ standard cells) from its run folder. `signoff sim` writes such a header for each
 | `flow/` | the OpenROAD flow script of `kelso_ctrl`, its configuration, constraints and report parser |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, fits in `tests/cases/`, and planted faults in `tests/faults/` |
-| `layout/` | the bank's layout script and the script that draws its picture |
+| `layout/` | the layout scripts of the bank, core and varactor, their extraction, the latch-up check and the script that draws their pictures |
 | `doc/` | design notes, the design review table and plots |
