@@ -29,7 +29,7 @@ unit: venv
 
 # LU.b in its full words on the drawn blocks, which the kit's deck that signoff runs judges only
 # in part (layout/latchup.py)
-latchup: build/layout/bank.gds build/layout/vco.gds build/layout/varactor.gds
+latchup: $(filter %.gds,$(GDS))
 	klayout -zz -rd gds="$^" -r layout/latchup.py
 
 test: unit latchup $(GDS)

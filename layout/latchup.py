@@ -64,8 +64,6 @@ def layers(path):
 
 def beyond(nactiv, ties, distance_dbu):
     """The parts of N+Activ farther than the distance from every tie."""
-    if distance_dbu <= 0:
-        return nactiv - ties
     return nactiv - ties.minkowski_sum(disc(distance_dbu))
 
 
